@@ -1,0 +1,200 @@
+namespace eval ::driftaudit::cells {
+    namespace export names get expression evaluate arcs
+
+    variable prefix sky130_fd_sc_hd__
+
+    # CELL TABLE
+    # supplies: port -> rail of the corner (vdd, vlow or 0). rail: the supply of each
+    # signal pin's swing. Ports that reach no device are still fed, as in a placed row.
+    variable table {
+        lpflow_isobufsrc_8 {
+            ports {A SLEEP VGND VNB VPB VPWR X}
+            supplies {VGND 0 VNB 0 VPB vdd VPWR vdd}
+            rail {A VPWR SLEEP VPWR X VPWR}
+        }
+        lpflow_inputiso1p_1 {
+            ports {A SLEEP VGND VNB VPB VPWR X}
+            supplies {VGND 0 VNB 0 VPB vdd VPWR vdd}
+            rail {A VPWR SLEEP VPWR X VPWR}
+        }
+        lpflow_inputiso0n_1 {
+            ports {A SLEEP_B VGND VNB VPB VPWR X}
+            supplies {VGND 0 VNB 0 VPB vdd VPWR vdd}
+            rail {A VPWR SLEEP_B VPWR X VPWR}
+        }
+    }
+}
+
+proc ::driftaudit::cells::names {} {
+    variable prefix
+    variable table
+    set names {}
+    foreach short [dict keys $table] {
+        lappend names $prefix$short
+    }
+    return $names
+}
+
+proc ::driftaudit::cells::get {name} {
+    variable prefix
+    variable table
+    set short [string range $name [string length $prefix] end]
+    if {![string match $prefix* $name] || ![dict exists $table $short]} {
+        return -code error "cell $name is not one driftaudit describes"
+    }
+    return [dict get $table $short]
+}
+
+# Level of a pin's swing at a corner, from the supply that its rail names.
+proc ::driftaudit::cells::level {cell pin corner} {
+    set record [get $cell]
+    if {![dict exists $record rail $pin]} {
+        return -code error "cell $cell has no rail for pin $pin"
+    }
+    set supply [dict get $record rail $pin]
+    return [supply_level $cell $supply $corner]
+}
+
+proc ::driftaudit::cells::supply_level {cell supply corner} {
+    set record [get $cell]
+    if {![dict exists $record supplies $supply]} {
+        return -code error "cell $cell has no supply $supply"
+    }
+    set source [dict get $record supplies $supply]
+    switch -- $source {
+        0 { return 0.0 }
+        vdd { return [dict get $corner vdd] }
+        vlow { return [dict get $corner vlow] }
+        default { return -code error "cell $cell: supply $supply fed from unknown rail $source" }
+    }
+}
+
+# LIBERTY FUNCTIONS
+# A Liberty function or when string becomes a Tcl expression over the array values(PIN).
+# Operators: ! (not), & or * or juxtaposition (and), | or + (or), ^ (xor). The postfix
+# complement ' is refused rather than guessed at, because no function of these cells uses it.
+proc ::driftaudit::cells::expression {function} {
+    set tokens {}
+    set text [string trim $function]
+    set position 0
+    set length [string length $text]
+    while {$position < $length} {
+        set char [string index $text $position]
+        if {[string is space $char]} {
+            incr position
+            continue
+        }
+        if {[regexp -start $position {\A[A-Za-z_][A-Za-z0-9_]*} $text name]} {
+            lappend tokens [list name $name]
+            incr position [string length $name]
+            continue
+        }
+        if {$char in {0 1 ! & * | + ^ ( )}} {
+            lappend tokens [list [expr {$char in {0 1} ? "const" : "op"}] $char]
+            incr position
+            continue
+        }
+        return -code error "function '$function': unexpected '$char' at [expr {$position + 1}]"
+    }
+    if {[llength $tokens] == 0} {
+        return -code error "function is empty"
+    }
+
+    set output ""
+    set previous ""
+    set depth 0
+    foreach token $tokens {
+        lassign $token kind value
+        set starts [expr {$kind in {name const} || $value in {( !}}]
+        if {$starts && $previous in {name const )}} {
+            append output " && "
+        }
+        switch -- $value {
+            & - * { set value " && " }
+            | - + { set value " || " }
+            ^ { set value " ^ " }
+            ( { incr depth }
+            ) { incr depth -1 }
+        }
+        if {$depth < 0} {
+            return -code error "function '$function': unbalanced parentheses"
+        }
+        if {$kind eq "name"} {
+            append output "\$values($value)"
+            set previous name
+        } else {
+            append output $value
+            set previous [expr {$kind eq "const" ? "const" : [string trim $value]}]
+        }
+    }
+    if {$depth != 0} {
+        return -code error "function '$function': unbalanced parentheses"
+    }
+    if {[catch {expr [regsub -all {\$values\([A-Za-z0-9_]+\)} $output 1]} problem]} {
+        return -code error "function '$function' does not parse: $problem"
+    }
+    return $output
+}
+
+proc ::driftaudit::cells::evaluate {function assignment} {
+    set script [expression $function]
+    array set values $assignment
+    foreach name [regexp -all -inline {\$values\([A-Za-z0-9_]+\)} $script] {
+        regexp {\(([^)]+)\)} $name -> pin
+        if {![info exists values($pin)]} {
+            return -code error "function '$function' reads pin $pin, which has no value"
+        }
+    }
+    return [expr "($script) ? 1 : 0"]
+}
+
+# Every assignment of the given pins, in binary counting order with the first pin as the
+# most significant bit.
+proc ::driftaudit::cells::assignments {pins} {
+    set states {}
+    set count [llength $pins]
+    for {set code 0} {$code < (1 << $count)} {incr code} {
+        set state {}
+        set bit [expr {$count - 1}]
+        foreach pin $pins {
+            dict set state $pin [expr {($code >> $bit) & 1}]
+            incr bit -1
+        }
+        lappend states $state
+    }
+    return $states
+}
+
+# SIDE STATES
+# For an arc from PIN to the output of FUNCTION: every state of the other inputs in which
+# an edge of PIN moves the output, limited by WHEN where the shipped timing group has one.
+# Each state carries the input edge that gives an output rise.
+proc ::driftaudit::cells::side_states {function inputs pin {when ""}} {
+    if {$pin ni $inputs} {
+        return -code error "pin $pin is not an input ($inputs)"
+    }
+    set others [lsearch -all -inline -not -exact $inputs $pin]
+    set states {}
+    foreach state [assignments $others] {
+        if {$when ne "" && ![evaluate $when [dict merge $state [list $pin 0]]]
+            && ![evaluate $when [dict merge $state [list $pin 1]]]} {
+            continue
+        }
+        set low [evaluate $function [dict merge $state [list $pin 0]]]
+        set high [evaluate $function [dict merge $state [list $pin 1]]]
+        if {$low == $high} continue
+        set rise [expr {$high ? "rise" : "fall"}]
+        lappend states [dict create side $state input_for_rise $rise]
+    }
+    if {[llength $states] == 0} {
+        return -code error "no side state lets $pin move the output of '$function'"
+    }
+    return $states
+}
+
+proc ::driftaudit::cells::sense {states} {
+    set edges [lsort -unique [lmap state $states {dict get $state input_for_rise}]]
+    if {$edges eq "rise"} { return positive_unate }
+    if {$edges eq "fall"} { return negative_unate }
+    return non_unate
+}

@@ -1,0 +1,138 @@
+namespace eval ::driftaudit::corners {
+    namespace export shipped own all get ci locked
+
+    # SHIPPED CORNERS
+    # The kit's names, one Liberty file each; the _ccsnoise files repeat two of them.
+    variable shipped {
+        ff_100C_1v65 ff_100C_1v95 ff_n40C_1v56 ff_n40C_1v65 ff_n40C_1v76 ff_n40C_1v95
+        ss_100C_1v40 ss_100C_1v60 ss_n40C_1v28 ss_n40C_1v35 ss_n40C_1v40 ss_n40C_1v44
+        ss_n40C_1v60 ss_n40C_1v76 tt_025C_1v80 tt_100C_1v80
+    }
+
+    # OWN CORNERS
+    # The shifter input rail sits below VPWR; grids and the kit-median gate come from the anchor.
+    variable own {
+        tt_025C_1v80_lv1v20 {anchor tt_025C_1v80}
+        ss_150C_1v60_lv1v20 {anchor ss_100C_1v60}
+    }
+
+    variable ci {
+        tt_025C_1v80 ss_n40C_1v28 ff_n40C_1v95 ss_100C_1v60
+        tt_025C_1v80_lv1v20 ss_150C_1v60_lv1v20
+    }
+
+    variable seed 20261222
+}
+
+proc ::driftaudit::corners::parse {name} {
+    set pattern {^(tt|ss|ff)_(n?)([0-9]+)C_([0-9])v([0-9]{2})(?:_lv([0-9])v([0-9]{2}))?$}
+    if {![regexp $pattern $name -> process minus temp vint vfrac lowint lowfrac]} {
+        return -code error "corner name '$name' is not PROCESS_TEMPC_VvVV"
+    }
+    set temp [scan $temp %d]
+    if {$minus eq "n"} { set temp [expr {-$temp}] }
+    set vdd [expr {$vint + [scan $vfrac %d] / 100.0}]
+    if {$lowint eq ""} {
+        set vlow $vdd
+    } else {
+        set vlow [expr {$lowint + [scan $lowfrac %d] / 100.0}]
+    }
+    return [dict create name $name process $process temp $temp vdd $vdd vlow $vlow]
+}
+
+proc ::driftaudit::corners::all {} {
+    variable shipped
+    variable own
+    return [concat $shipped [dict keys $own]]
+}
+
+proc ::driftaudit::corners::ci {} {
+    variable ci
+    return $ci
+}
+
+# Corner record: process, temp, vdd, vlow, anchor (the shipped corner whose grids and
+# kit tables stand behind it; itself for a shipped corner), own, seed.
+proc ::driftaudit::corners::get {name} {
+    variable shipped
+    variable own
+    variable seed
+
+    set corner [parse $name]
+    if {$name in $shipped} {
+        dict set corner anchor $name
+        dict set corner own 0
+    } elseif {[dict exists $own $name]} {
+        set anchor [dict get $own $name anchor]
+        set anchored [parse $anchor]
+        foreach key {process} {
+            if {[dict get $anchored $key] ne [dict get $corner $key]} {
+                return -code error "corner $name: anchor $anchor has another $key"
+            }
+        }
+        if {[dict get $anchored vdd] != [dict get $corner vdd]} {
+            return -code error "corner $name: anchor $anchor has another VPWR"
+        }
+        dict set corner anchor $anchor
+        dict set corner own 1
+    } else {
+        return -code error "corner $name is neither a shipped corner nor one of our own"
+    }
+    set index [lsearch [all] $name]
+    dict set corner seed [expr {$seed + $index}]
+    return $corner
+}
+
+proc ::driftaudit::corners::libfile {name} {
+    global env
+    if {![info exists env(PDK_ROOT)]} {
+        return -code error "PDK_ROOT is not set"
+    }
+    set anchor [dict get [get $name] anchor]
+    set path [file join $env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd lib sky130_fd_sc_hd__$anchor.lib]
+    if {![file readable $path]} {
+        return -code error "no shipped Liberty for $anchor at $path"
+    }
+    return $path
+}
+
+# LOCKED CORNERS
+# Reads the [[corner]] tables of the locked sign-off limits, so that a test can hold the
+# corner table above to them. Only the flat key = value lines the file uses are read.
+proc ::driftaudit::corners::locked {path} {
+    set corners {}
+    set current ""
+    set channel [open $path r]
+    set number 0
+    while {[gets $channel line] >= 0} {
+        incr number
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "#"} continue
+        if {$line eq {[[corner]]}} {
+            if {$current ne ""} { lappend corners $current }
+            set current [dict create]
+            continue
+        }
+        if {[string index $line 0] eq "\["} {
+            if {$current ne ""} { lappend corners $current }
+            set current ""
+            continue
+        }
+        if {$current eq ""} continue
+        if {![regexp {^([A-Za-z_]+)\s*=\s*(.+)$} $line -> key value]} {
+            close $channel
+            return -code error "$path:$number: cannot read '$line'"
+        }
+        if {[regexp {^\{\s*vlow\s*=\s*([0-9.]+)\s*\}$} $value -> vlow]} {
+            dict set current vlow $vlow
+        } else {
+            dict set current $key [string trim $value \"]
+        }
+    }
+    close $channel
+    if {$current ne ""} { lappend corners $current }
+    if {[llength $corners] == 0} {
+        return -code error "$path: no \[\[corner\]\] table"
+    }
+    return $corners
+}

@@ -1,0 +1,155 @@
+namespace eval ::driftaudit::decks {
+    namespace export template fill arc ramp
+
+    variable folder [file normalize [file join [file dirname [info script]] .. .. decks]]
+
+    # The ramp starts after this lead, so that the DC point at zero is the settled start.
+    variable lead 20e-12
+}
+
+proc ::driftaudit::decks::template {name} {
+    variable folder
+    set path [file join $folder $name.sp]
+    if {![file readable $path]} {
+        return -code error "no deck template $path"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+proc ::driftaudit::decks::fill {text mapping} {
+    set filled [string map $mapping $text]
+    if {[regexp {@[A-Z_]+@} $filled left]} {
+        return -code error "deck placeholder $left has no value"
+    }
+    return $filled
+}
+
+proc ::driftaudit::decks::number {value} {
+    return [format %.6g $value]
+}
+
+# Full 0 to 100 % time of a straight ramp whose time between the slew thresholds, read
+# as Liberty does (times the derate), is SLEW.
+proc ::driftaudit::decks::ramp {slew lower upper derate} {
+    if {$upper <= $lower} {
+        return -code error "slew thresholds $lower and $upper are not increasing"
+    }
+    if {$derate <= 0} {
+        return -code error "slew derate $derate is not positive"
+    }
+    return [expr {$slew * $derate * 100.0 / ($upper - $lower)}]
+}
+
+proc ::driftaudit::decks::vector {name values} {
+    if {[llength $values] == 0} {
+        return -code error "vector $name is empty"
+    }
+    return "compose $name values [lmap value $values {number $value}]"
+}
+
+# ARC DECK
+# JOB: cell, corner (record), header (thresholds), netlist, models (text), ports,
+# supplies (port -> volts), pin, output, edge (of the output), rail (output volts),
+# points (list of dicts: slew, load, tstop, side (pin -> level), input (rise or fall),
+# swing (input volts)).
+proc ::driftaudit::decks::arc {job} {
+    variable lead
+    set header [dict get $job header]
+    set edge [dict get $job edge]
+    set rail [dict get $job rail]
+    set output [dict get $job output]
+    set pin [dict get $job pin]
+    if {$edge ni {rise fall}} {
+        return -code error "output edge '$edge' is neither rise nor fall"
+    }
+
+    set supplies {}
+    foreach {port volts} [dict get $job supplies] {
+        lappend supplies "v[string tolower $port] [string tolower $port] 0 [number $volts]"
+    }
+
+    set sides [lsort [dict keys [dict get [lindex [dict get $job points] 0] side]]]
+    set side_lines {}
+    set side_alters {}
+    foreach side $sides {
+        set node [string tolower $side]
+        lappend side_lines "vside_$node $node 0 0"
+        lappend side_alters "  let level = side_$node\[point\]" "  alter vside_$node = \$&level"
+    }
+
+    set ramps {}
+    set loads {}
+    set stops {}
+    set froms {}
+    set tos {}
+    set thresholds {}
+    set side_values [dict create]
+    foreach point [dict get $job points] {
+        set input [dict get $point input]
+        set swing [dict get $point swing]
+        set lower [dict get $header slew_lower_threshold_pct_$input]
+        set upper [dict get $header slew_upper_threshold_pct_$input]
+        set derate [dict get $header slew_derate_from_library]
+        lappend ramps [expr {[ramp [dict get $point slew] $lower $upper $derate] * 1e-9}]
+        lappend loads [expr {[dict get $point load] * 1e-12}]
+        lappend stops [expr {[dict get $point tstop] * 1e-9}]
+        if {$input eq "rise"} {
+            lappend froms 0
+            lappend tos $swing
+        } else {
+            lappend froms $swing
+            lappend tos 0
+        }
+        lappend thresholds [expr {$swing * [dict get $header input_threshold_pct_$input] / 100.0}]
+        if {[lsort [dict keys [dict get $point side]]] ne $sides} {
+            return -code error "points of one deck set different side pins"
+        }
+        foreach side $sides {
+            dict lappend side_values $side [dict get $point side $side]
+        }
+    }
+
+    set vectors [list [vector ramp $ramps] [vector load $loads] [vector tstop $stops] \
+        [vector vfrom $froms] [vector vto $tos] [vector vthreshold $thresholds]]
+    foreach side $sides {
+        lappend vectors [vector side_[string tolower $side] [dict get $side_values $side]]
+    }
+
+    set out_threshold [expr {$rail * [dict get $header output_threshold_pct_$edge] / 100.0}]
+    set low [expr {$rail * [dict get $header slew_lower_threshold_pct_$edge] / 100.0}]
+    set high [expr {$rail * [dict get $header slew_upper_threshold_pct_$edge] / 100.0}]
+    if {$edge eq "rise"} {
+        set first $low
+        set second $high
+    } else {
+        set first $high
+        set second $low
+    }
+
+    set mapping [list \
+        @CELL@ [dict get $job cell] \
+        @PIN@ $pin \
+        @OUTPUT@ $output \
+        @EDGE@ $edge \
+        @CORNER@ [dict get $job corner name] \
+        @MODELS@ [dict get $job models] \
+        @NETLIST@ [dict get $job netlist] \
+        @TEMP@ [dict get $job corner temp] \
+        @SUPPLIES@ [join $supplies \n] \
+        @PIN_NODE@ [string tolower $pin] \
+        @SIDES@ [join $side_lines \n] \
+        @OUTPUT_NODE@ [string tolower $output] \
+        @PORT_NODES@ [string tolower [dict get $job ports]] \
+        @VECTORS@ [join $vectors \n] \
+        @LEAD@ $lead \
+        @SIDE_ALTERS@ [join $side_alters \n] \
+        @OUT_THRESHOLD@ [number $out_threshold] \
+        @OUT_EDGE@ $edge \
+        @OUT_SLEW_FIRST@ [number $first] \
+        @OUT_SLEW_SECOND@ [number $second] \
+    ]
+    return [fill [template arc] $mapping]
+}

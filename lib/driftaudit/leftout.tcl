@@ -1,0 +1,518 @@
+package require csv
+package require json
+package require cmdline
+
+namespace eval ::driftaudit::leftout {
+    namespace export read corners cells check run
+
+    variable gates {reference anchor arcs}
+    variable header {part gate error_pct run}
+    variable tolerance 0.5 ;# percentage points
+    variable number {^[+-]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][+-]?[0-9]+)?$}
+}
+
+# READ
+# Note that this namespace has its own read, so file reads below call ::read.
+proc ::driftaudit::leftout::read {path} {
+    variable gates
+    variable header
+    variable number
+
+    if {![file readable $path]} {
+        return -code error "left-out list $path cannot be read"
+    }
+    set channel [open $path r]
+    set text [::read $channel]
+    close $channel
+
+    set rows {}
+    set parts {}
+    set seen_header 0
+    set line_number 0
+    foreach line [split $text \n] {
+        incr line_number
+        set trimmed [string trim $line]
+        if {$trimmed eq "" || [string index $trimmed 0] eq "#"} continue
+        set where "$path:$line_number"
+        if {[catch {csv::split $trimmed} fields]} {
+            return -code error "$where: cannot split '$trimmed'"
+        }
+        set fields [lmap field $fields {string trim $field}]
+
+        if {!$seen_header} {
+            if {$fields ne $header} {
+                return -code error "$where: the header must be [join $header ,], not '$trimmed'"
+            }
+            set seen_header 1
+            continue
+        }
+
+        if {[llength $fields] != [llength $header]} {
+            return -code error "$where: [llength $fields] columns where [llength $header] are needed"
+        }
+        lassign $fields part gate error_pct run
+        if {$gate ni $gates} {
+            return -code error "$where: gate '$gate' is none of [join $gates {, }]"
+        }
+        if {![regexp $number $error_pct] || $error_pct < 0} {
+            return -code error "$where: error_pct '$error_pct' is not a percentage of zero or more"
+        }
+        if {$run eq ""} {
+            return -code error "$where: the run is empty"
+        }
+        if {[catch {part_check $part $gate} message]} {
+            return -code error "$where: $message"
+        }
+        if {[dict exists $parts $part]} {
+            return -code error "$where: $part is already listed on line [dict get $parts $part]"
+        }
+        dict set parts $part $line_number
+        lappend rows [dict create part $part gate $gate error_pct $error_pct run $run line $line_number]
+    }
+    if {!$seen_header} {
+        return -code error "$path: no header line"
+    }
+    return $rows
+}
+
+proc ::driftaudit::leftout::part_check {part gate} {
+    switch -- $gate {
+        reference - anchor {
+            set record [::driftaudit::corners::get $part]
+            if {$gate eq "reference" && [dict get $record own]} {
+                return -code error "$part is one of our own corners, so its gate is anchor"
+            }
+            if {$gate eq "anchor" && ![dict get $record own]} {
+                return -code error "$part is a shipped corner, so its gate is reference"
+            }
+        }
+        arcs {
+            set fields [split $part /]
+            if {[llength $fields] != 2 || ![regexp {^[A-Za-z_][A-Za-z0-9_]*$} [lindex $fields 0]]} {
+                return -code error "part '$part' is not CELL/CORNER"
+            }
+            ::driftaudit::corners::get [lindex $fields 1]
+        }
+    }
+}
+
+proc ::driftaudit::leftout::corner_of {row} {
+    return [lindex [split [dict get $row part] /] end]
+}
+
+proc ::driftaudit::leftout::corners {rows} {
+    set result {}
+    foreach row $rows {
+        if {[dict get $row gate] ne "arcs" && [dict get $row part] ni $result} {
+            lappend result [dict get $row part]
+        }
+    }
+    return $result
+}
+
+proc ::driftaudit::leftout::cells {rows corner} {
+    set result {}
+    foreach row $rows {
+        if {[dict get $row gate] eq "arcs" && [corner_of $row] eq $corner} {
+            lappend result [lindex [split [dict get $row part] /] 0]
+        }
+    }
+    return $result
+}
+
+# REPORT
+proc ::driftaudit::leftout::load_report {path} {
+    if {![file readable $path]} {
+        return -code error "report $path cannot be read"
+    }
+    set channel [open $path r]
+    fconfigure $channel -encoding utf-8
+    set text [::read $channel]
+    close $channel
+    if {[catch {json::json2dict $text} report]} {
+        return -code error "report $path is not JSON ($report)"
+    }
+    if {[catch {dict size $report}]} {
+        return -code error "report $path is not a JSON object"
+    }
+    return $report
+}
+
+# Items of one check as a list of {name status text}, or an error when the check is absent.
+proc ::driftaudit::leftout::items {report check path} {
+    if {[catch {dict get $report checks $check items} items]} {
+        return -code error "report $path has no $check check"
+    }
+    set result {}
+    foreach item $items {
+        if {[catch {dict get $item name} name] || [catch {dict get $item status} status]} {
+            return -code error "report $path holds a $check item without a name or status"
+        }
+        set text ""
+        catch {set text [dict get $item text]}
+        lappend result [list $name $status $text]
+    }
+    return $result
+}
+
+# The kit median of a corner, from the reference check's figures or else the top-level ones.
+proc ::driftaudit::leftout::median {report corner} {
+    variable number
+    set name kit_median_error_${corner}_plain_pct
+    if {![catch {dict get $report checks reference figures $name} figure]} {
+        if {![regexp $number $figure] && [catch {dict get $figure value} figure]} {
+            return -code error "figure $name holds no value"
+        }
+    } elseif {[catch {dict get $report figures $name} figure]} {
+        return -code error "the report has no figure $name"
+    }
+    if {![regexp $number $figure]} {
+        return -code error "figure $name is '$figure', not a number"
+    }
+    return $figure
+}
+
+# Status of CORNER/plain: pass, fail, missing, or an error for any other status.
+proc ::driftaudit::leftout::plain {reference corner} {
+    set name $corner/plain
+    set found {}
+    foreach item $reference {
+        if {[lindex $item 0] eq $name} {
+            lappend found [lindex $item 1]
+        }
+    }
+    if {[llength $found] == 0} {
+        return missing
+    }
+    if {[llength $found] > 1} {
+        return -code error "the report holds [llength $found] items named $name"
+    }
+    set status [lindex $found 0]
+    if {$status ni {pass fail}} {
+        return -code error "item $name has status '$status'"
+    }
+    return $status
+}
+
+# Delay and slew items of the arcs check, grouped by CELL/CORNER.
+proc ::driftaudit::leftout::timing {arcs path} {
+    set groups [dict create]
+    foreach item $arcs {
+        set fields [split [lindex $item 0] /]
+        if {[llength $fields] < 3} {
+            return -code error "report $path holds an arcs item '[lindex $item 0]' that is not CELL/CORNER/KIND/..."
+        }
+        if {[lindex $fields 2] in {delay slew}} {
+            dict lappend groups [join [lrange $fields 0 1] /] $item
+        }
+    }
+    return $groups
+}
+
+# Largest absolute error among the failing items, as {percentage name}, or {} when none fails.
+proc ::driftaudit::leftout::worst {items} {
+    set result {}
+    foreach item $items {
+        lassign $item name status text
+        if {$status eq "pass"} continue
+        if {$status ne "fail"} {
+            return -code error "item $name has status '$status'"
+        }
+        if {![regexp {\(([+-]?[0-9]+(?:\.[0-9]+)?)%} $text -> signed]} {
+            return -code error "failing item $name gives no error percentage"
+        }
+        set size [expr {abs($signed)}]
+        if {$result eq "" || $size > [lindex $result 0]} {
+            set result [list $size $name]
+        }
+    }
+    return $result
+}
+
+# CHECK
+proc ::driftaudit::leftout::check {rows report_path covered {pending_path ""} {toml_path ""}} {
+    variable tolerance
+
+    foreach corner $covered {
+        ::driftaudit::corners::get $corner
+    }
+    set problems {}
+    set out_corners [corners $rows]
+
+    # rows against the drift run
+    set have_report [expr {![catch {load_report $report_path} report]}]
+    if {!$have_report} {
+        lappend problems $report
+    }
+    set have_reference 0
+    if {$have_report} {
+        if {[catch {items $report reference $report_path} reference]} {
+            lappend problems $reference
+        } else {
+            set have_reference 1
+        }
+    }
+    set arcs_rows 0
+    foreach row $rows {
+        if {[dict get $row gate] eq "arcs"} { incr arcs_rows }
+    }
+    set have_arcs 0
+    if {$have_report && $arcs_rows > 0} {
+        if {[catch {items $report arcs $report_path} arcs]} {
+            lappend problems "$arcs, and $arcs_rows arcs rows need it"
+        } elseif {[catch {timing $arcs $report_path} groups]} {
+            lappend problems $groups
+        } else {
+            set have_arcs 1
+        }
+    }
+
+    foreach row $rows {
+        set part [dict get $row part]
+        set gate [dict get $row gate]
+        set line [dict get $row line]
+        set given [dict get $row error_pct]
+        set corner [corner_of $row]
+        if {$corner ni $covered} {
+            lappend problems "$part is left out on line $line, but the drift run did not cover $corner"
+            continue
+        }
+
+        switch -- $gate {
+            reference - anchor {
+                if {!$have_reference} continue
+                set anchor [dict get [::driftaudit::corners::get $corner] anchor]
+                set label [expr {$gate eq "anchor" ? "anchor item" : "item"}]
+                if {[catch {plain $reference $anchor} status]} {
+                    lappend problems "$part: $status"
+                    continue
+                }
+                if {$status eq "missing"} {
+                    lappend problems "$part: the report has no $label $anchor/plain for the $gate row on line $line"
+                    continue
+                }
+                if {$status eq "pass"} {
+                    lappend problems "$part: $label $anchor/plain passes, so the $gate row on line $line is no longer true"
+                    continue
+                }
+                if {[catch {median $report $anchor} measured]} {
+                    lappend problems "$part: $measured"
+                    continue
+                }
+                if {abs($measured - $given) > $tolerance} {
+                    lappend problems "$part: the $gate row on line $line gives $given % but the report gives $measured % for $anchor"
+                }
+            }
+            arcs {
+                if {!$have_arcs} continue
+                if {![dict exists $groups $part]} {
+                    lappend problems "$part: the report has no delay or slew item for the arcs row on line $line"
+                    continue
+                }
+                if {[catch {worst [dict get $groups $part]} found]} {
+                    lappend problems "$part: $found"
+                    continue
+                }
+                if {$found eq ""} {
+                    lappend problems "$part: every delay and slew item passes, so the arcs row on line $line is no longer true"
+                    continue
+                }
+                lassign $found measured name
+                if {abs($measured - $given) > $tolerance} {
+                    lappend problems "$part: the arcs row on line $line gives $given % but the worst failing item gives $measured % ($name)"
+                }
+            }
+        }
+    }
+
+    # corners the run covered that are not left out
+    if {$have_reference} {
+        foreach corner $covered {
+            if {$corner in $out_corners} continue
+            set record [::driftaudit::corners::get $corner]
+            set anchor [dict get $record anchor]
+            set label [expr {[dict get $record own] ? "its anchor item" : "item"}]
+            if {[catch {plain $reference $anchor} status]} {
+                lappend problems "$corner: $status"
+            } elseif {$status eq "missing"} {
+                lappend problems "$corner is present but the report has no $anchor/plain item"
+            } elseif {$status eq "fail"} {
+                lappend problems "$corner is present but $label $anchor/plain fails"
+            }
+        }
+    }
+
+    if {$pending_path ne ""} {
+        lappend problems {*}[pending_problems $rows $pending_path]
+    }
+    if {$toml_path ne ""} {
+        lappend problems {*}[toml_problems $out_corners $covered $toml_path]
+    }
+    return $problems
+}
+
+# PENDING
+proc ::driftaudit::leftout::pending_problems {rows path} {
+    if {![file readable $path]} {
+        return [list "pending list $path cannot be read"]
+    }
+    set channel [open $path r]
+    set text [::read $channel]
+    close $channel
+
+    set pended [dict create]
+    set line_number 0
+    foreach line [split $text \n] {
+        incr line_number
+        set trimmed [string trim $line]
+        if {$trimmed eq "" || [string index $trimmed 0] eq "#"} continue
+        set key [lindex [split $trimmed] 0]
+        if {[regexp {^driftaudit:liberty:(.+)/present$} $key -> part]} {
+            dict set pended $part $line_number
+        }
+    }
+
+    set problems {}
+    set parts {}
+    foreach row $rows {
+        set part [dict get $row part]
+        lappend parts $part
+        if {![dict exists $pended $part]} {
+            lappend problems "$part is left out on line [dict get $row line], but $path has no row driftaudit:liberty:$part/present"
+        }
+    }
+    dict for {part line_number} $pended {
+        if {$part ni $parts} {
+            lappend problems "$part: $path line $line_number pends driftaudit:liberty:$part/present, but the left-out list has no row for it"
+        }
+    }
+    return $problems
+}
+
+# SIGN-OFF CONFIGURATION
+# Reads name and lib of every [[corner]] table, as a dict name -> 1 when it lists a lib.
+proc ::driftaudit::leftout::corner_libs {path} {
+    set channel [open $path r]
+    set text [::read $channel]
+    close $channel
+
+    set tables [dict create]
+    set current ""
+    set line_number 0
+    foreach line [split $text \n] {
+        incr line_number
+        set trimmed [string trim $line]
+        if {$trimmed eq "" || [string index $trimmed 0] eq "#"} continue
+        if {[string index $trimmed 0] eq "\["} {
+            if {$current ne ""} {
+                set tables [close_table $tables $current $path]
+            }
+            set current [expr {$trimmed eq {[[corner]]} ? [dict create line $line_number lib 0] : ""}]
+            continue
+        }
+        if {$current eq ""} continue
+
+        set where "$path:$line_number"
+        if {[regexp {^name\s*=\s*"([^"]*)"\s*(#.*)?$} $trimmed -> name]} {
+            if {[dict exists $current name]} {
+                return -code error "$where: a second name in one \[\[corner\]\] table"
+            }
+            dict set current name $name
+        } elseif {[regexp {^lib\s*=\s*\[(.*)\]\s*(#.*)?$} $trimmed -> list]} {
+            set list [string trim $list]
+            if {![regexp {^("[^"]*"\s*,\s*)*("[^"]*"\s*,?)?$} $list]} {
+                return -code error "$where: cannot read the lib list '$trimmed'"
+            }
+            dict set current lib [expr {$list ne ""}]
+        } elseif {[regexp {^(name|lib)\s*=} $trimmed]} {
+            return -code error "$where: cannot read '$trimmed'"
+        } elseif {![regexp {^[A-Za-z0-9_-]+\s*=\s*\S} $trimmed]} {
+            return -code error "$where: cannot read '$trimmed'"
+        }
+    }
+    if {$current ne ""} {
+        set tables [close_table $tables $current $path]
+    }
+    return $tables
+}
+
+proc ::driftaudit::leftout::close_table {tables current path} {
+    set line_number [dict get $current line]
+    if {![dict exists $current name]} {
+        return -code error "$path:$line_number: a \[\[corner\]\] table without a name"
+    }
+    set name [dict get $current name]
+    if {[dict exists $tables $name]} {
+        return -code error "$path:$line_number: a second \[\[corner\]\] table for $name"
+    }
+    dict set tables $name [dict get $current lib]
+    return $tables
+}
+
+proc ::driftaudit::leftout::toml_problems {out_corners covered path} {
+    if {![file readable $path]} {
+        return [list "sign-off configuration $path cannot be read"]
+    }
+    set tables [corner_libs $path]
+
+    set problems {}
+    foreach corner [lsort -unique [concat $covered $out_corners]] {
+        if {![dict exists $tables $corner]} {
+            lappend problems "$corner has no \[\[corner\]\] table in $path"
+        }
+    }
+    dict for {corner has_lib} $tables {
+        if {$corner in $out_corners && $has_lib} {
+            lappend problems "$corner is left out, but its \[\[corner\]\] table in $path lists a lib"
+        } elseif {$corner ni $out_corners && !$has_lib} {
+            lappend problems "$corner is not left out, but its \[\[corner\]\] table in $path lists no lib"
+        }
+    }
+    return $problems
+}
+
+# COMMAND LINE
+proc ::driftaudit::leftout::run {arguments} {
+    set usage "driftaudit leftout check ?options?"
+    if {[lindex $arguments 0] ne "check"} {
+        puts stderr "usage: $usage"
+        return 2
+    }
+    set argv [lrange $arguments 1 end]
+    set spec {
+        {report.arg "build/signoff/drift/report.json" "report of the drift run"}
+        {corners.arg "" "corners the drift run covered (default: the CI sample)"}
+        {left-out.arg "signoff/left_out" "the committed left-out list"}
+        {pending.arg "signoff/pending" "pending list (empty to skip)"}
+        {toml.arg "signoff/driftaudit.toml" "sign-off configuration (empty to skip)"}
+    }
+    if {[catch {cmdline::getoptions argv $spec $usage} options]} {
+        puts stderr $options
+        return 2
+    }
+    if {[llength $argv] > 0} {
+        puts stderr "$usage: unexpected arguments $argv"
+        return 2
+    }
+    set covered [dict get $options corners]
+    if {$covered eq ""} {
+        set covered [::driftaudit::corners::ci]
+    }
+
+    # An unreadable list or configuration stops the check, and is printed as its one problem.
+    if {[catch {
+        set rows [read [dict get $options left-out]]
+        set problems [check $rows [dict get $options report] $covered \
+            [dict get $options pending] [dict get $options toml]]
+    } message]} {
+        set problems [list $message]
+    }
+    if {[llength $problems] > 0} {
+        foreach problem $problems {
+            puts "left-out check: $problem"
+        }
+        return 1
+    }
+    puts "left-out check: [llength $rows] rows true, [llength $covered] corners consistent"
+    return 0
+}

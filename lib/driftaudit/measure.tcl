@@ -1,0 +1,116 @@
+namespace eval ::driftaudit::measure {
+    namespace export log point
+
+    # Output within this share of a rail counts as at that rail (function check).
+    variable function_share 0.10
+
+    # Output within this share of its final rail at tstop counts as settled.
+    variable settle_share 0.01
+}
+
+# LOG READING
+# Returns a dict point index -> dict of the values the deck echoed, each value a number or
+# "" where the measure gave none. A log without the closing line, or with a fatal ngspice
+# message, is an error that names the job.
+proc ::driftaudit::measure::log {path name} {
+    if {![file readable $path]} {
+        return -code error "job $name: no log $path"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+
+    set points [dict create]
+    set finished 0
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        if {[regexp {^\s*(Fatal error|fatal error|Error: circuit not parsed|.*Timestep too small|Error on line)} $line]} {
+            return -code error "job $name: ngspice stopped at $path:$number: [string trim $line]"
+        }
+        if {[string trim $line] eq "DA done"} {
+            set finished 1
+            continue
+        }
+        if {![string match "DA point=*" [string trimleft $line]]} continue
+        set values [dict create]
+        foreach field [lrange [split [string trim $line]] 1 end] {
+            if {$field eq ""} continue
+            if {![regexp {^([a-z]+)=(.*)$} $field -> key value]} {
+                return -code error "job $name: cannot read '$field' at $path:$number"
+            }
+            if {$value ne "" && ![string is double -strict $value]} {
+                return -code error "job $name: value '$value' of $key is not a number at $path:$number"
+            }
+            dict set values $key $value
+        }
+        if {![dict exists $values point] || [dict get $values point] eq ""} {
+            return -code error "job $name: a point line without its index at $path:$number"
+        }
+        set index [expr {int([dict get $values point])}]
+        if {[dict exists $points $index]} {
+            return -code error "job $name: point $index echoed twice in $path"
+        }
+        dict set points $index $values
+    }
+    if {!$finished} {
+        return -code error "job $name: ngspice did not reach the end of its deck ($path)"
+    }
+    return $points
+}
+
+# ONE POINT
+# VALUES as echoed, RAIL the output supply, EDGE the output edge, DERATE the library's
+# slew derate. Returns a dict with status ok, rerun (crossing outside the window or not
+# settled at tstop) or fail (the output starts or ends at the wrong rail), and delay and
+# slew in seconds where status is ok.
+proc ::driftaudit::measure::point {values rail edge derate} {
+    variable function_share
+    variable settle_share
+    foreach key {tin tout tfirst tsecond vstart vend} {
+        if {![dict exists $values $key]} {
+            return -code error "point echo lacks $key"
+        }
+    }
+    if {$rail <= 0} {
+        return -code error "output rail $rail is not positive"
+    }
+    if {$edge eq "rise"} {
+        set start 0.0
+        set end $rail
+    } elseif {$edge eq "fall"} {
+        set start $rail
+        set end 0.0
+    } else {
+        return -code error "output edge '$edge' is neither rise nor fall"
+    }
+
+    set vstart [dict get $values vstart]
+    set vend [dict get $values vend]
+    if {$vstart eq "" || $vend eq ""} {
+        return [dict create status fail reason "no output level at the start or end"]
+    }
+    if {abs($vstart - $start) > $function_share * $rail} {
+        return [dict create status fail reason [format "output starts at %.3f V, not within 10 %% of %.3f V" $vstart $start]]
+    }
+
+    set missing {}
+    foreach key {tin tout tfirst tsecond} {
+        if {[dict get $values $key] eq ""} { lappend missing $key }
+    }
+    set settled [expr {abs($vend - $end) <= $settle_share * $rail}]
+    if {[llength $missing] > 0 || !$settled} {
+        set reason [format "output at %.4f V at tstop" $vend]
+        if {[llength $missing] > 0} {
+            set reason "no [join $missing {, }] in the window"
+        }
+        if {abs($vend - $end) > $function_share * $rail} {
+            return [dict create status rerun final fail reason $reason]
+        }
+        return [dict create status rerun final window reason $reason]
+    }
+
+    set delay [expr {[dict get $values tout] - [dict get $values tin]}]
+    set slew [expr {abs([dict get $values tsecond] - [dict get $values tfirst]) / $derate}]
+    return [dict create status ok delay $delay slew $slew]
+}

@@ -1,0 +1,91 @@
+namespace eval ::driftaudit::models {
+    namespace export libfile lines text
+}
+
+proc ::driftaudit::models::libfile {} {
+    if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} {
+        return -code error "PDK_ROOT is not set"
+    }
+    return [file join $::env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
+}
+
+# Decks copy the section's .param and .include lines instead of `.lib FILE PROCESS`,
+# which loads about 20 times slower in every ngspice process. A glob over continuous/
+# must never be used, because the five parameters_fet files all load and the last one
+# read wins without a warning (an ss deck then simulates tt devices).
+proc ::driftaudit::models::lines {process {libfile ""}} {
+    if {$libfile eq ""} {
+        set libfile [libfile]
+    }
+    if {![file isfile $libfile]} {
+        return -code error "model library $libfile not found"
+    }
+    set folder [file dirname [file normalize $libfile]]
+    set handle [open $libfile r]
+    set body [split [read $handle] \n]
+    close $handle
+
+    # FIND THE SECTION
+    set start -1
+    set index 0
+    foreach line $body {
+        if {[regexp -nocase {^\s*\.lib\s+(\S+)\s*$} $line -> name] && [string equal -nocase $name $process]} {
+            if {$start >= 0} {
+                return -code error "$libfile:[expr {$index + 1}]: section .lib $process appears twice"
+            }
+            set start $index
+        }
+        incr index
+    }
+    if {$start < 0} {
+        return -code error "no section .lib $process in $libfile"
+    }
+
+    # COPY PARAMS AND INCLUDES
+    set result {}
+    set includes 0
+    set closed 0
+    for {set index [expr {$start + 1}]} {$index < [llength $body]} {incr index} {
+        set line [string trim [lindex $body $index]]
+        set where "$libfile:[expr {$index + 1}]"
+        if {$line eq "" || [string index $line 0] eq "*"} {
+            continue
+        }
+        if {[regexp -nocase {^\.endl(?:\s+(\S+))?$} $line -> name]} {
+            if {$name ne "" && ![string equal -nocase $name $process]} {
+                return -code error "$where: .endl $name closes section .lib $process"
+            }
+            set closed 1
+            break
+        }
+        if {[regexp -nocase {^\.param\s+\S} $line]} {
+            lappend result $line
+            continue
+        }
+        if {[regexp -nocase {^\.inc(?:lude)?\s+(?:"([^"]+)"|'([^']+)'|(\S+))$} $line -> double single bare]} {
+            set path [file normalize [file join $folder "$double$single$bare"]]
+            if {![file isfile $path]} {
+                return -code error "$where: included file $path not found"
+            }
+            if {[regexp {\s} $path]} {
+                lappend result ".include \"$path\""
+            } else {
+                lappend result ".include $path"
+            }
+            incr includes
+            continue
+        }
+        return -code error "$where: unparsed line in section .lib $process: $line"
+    }
+    if {!$closed} {
+        return -code error "$libfile: section .lib $process has no .endl"
+    }
+    if {$includes == 0} {
+        return -code error "$libfile: section .lib $process includes no file"
+    }
+    return $result
+}
+
+proc ::driftaudit::models::text {process {libfile ""}} {
+    return [join [lines $process $libfile] \n]
+}

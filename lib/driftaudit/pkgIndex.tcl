@@ -1,0 +1,8 @@
+package ifneeded driftaudit 0.1 [list apply {{dir} {
+    foreach file {
+        liberty netlist models corners cells table decks runner measure plan writer leftout report
+    } {
+        source [file join $dir $file.tcl]
+    }
+    package provide driftaudit 0.1
+}} $dir]

@@ -1,0 +1,110 @@
+namespace eval ::driftaudit::runner {
+    namespace export run workers
+
+    variable state
+}
+
+proc ::driftaudit::runner::workers {requested} {
+    if {$requested ne "" && $requested ne "auto"} {
+        if {![string is integer -strict $requested] || $requested < 1} {
+            return -code error "-jobs wants a whole number of at least 1, not '$requested'"
+        }
+        return $requested
+    }
+    if {[catch {exec nproc} count] || ![string is integer -strict $count] || $count < 1} {
+        return -code error "nproc gave no core count; give -jobs N"
+    }
+    return $count
+}
+
+# JOB POOL
+# JOBS is a list of dicts {name deck log folder}. At most WORKERS ngspice processes run at
+# once, each in its own folder FOLDER/run/WORKER and each on one thread. Returns a dict
+# name -> exit status (0 when ngspice ended normally). A job's output goes to its log.
+proc ::driftaudit::runner::run {jobs workers {label jobs}} {
+    variable state
+    if {[auto_execok ngspice] eq ""} {
+        return -code error "ngspice is not on PATH"
+    }
+    set ::env(OMP_NUM_THREADS) 1
+
+    array unset state
+    set state(queue) $jobs
+    set state(total) [llength $jobs]
+    set state(done) 0
+    set state(running) 0
+    set state(free) {}
+    set state(label) $label
+    set state(result) [dict create]
+    set state(reported) -1
+    for {set worker 1} {$worker <= $workers} {incr worker} {
+        lappend state(free) $worker
+    }
+
+    if {$state(total) == 0} {
+        return [dict create]
+    }
+    start_more
+    while {$state(done) < $state(total)} {
+        vwait ::driftaudit::runner::state(done)
+        progress
+    }
+    return $state(result)
+}
+
+proc ::driftaudit::runner::start_more {} {
+    variable state
+    while {[llength $state(queue)] > 0 && [llength $state(free)] > 0} {
+        set job [lindex $state(queue) 0]
+        set state(queue) [lrange $state(queue) 1 end]
+        set worker [lindex $state(free) 0]
+        set state(free) [lrange $state(free) 1 end]
+
+        set folder [file join [dict get $job folder] run $worker]
+        file mkdir $folder
+        set deck [file normalize [dict get $job deck]]
+        set log [file normalize [dict get $job log]]
+        file mkdir [file dirname $log]
+        set command "cd [shell_quote $folder] && exec ngspice -b [shell_quote $deck] > [shell_quote $log] 2>&1"
+        set channel [open [list | sh -c $command] r]
+        fconfigure $channel -blocking 0
+        fileevent $channel readable [list ::driftaudit::runner::finished $channel $worker [dict get $job name]]
+        incr state(running)
+    }
+}
+
+proc ::driftaudit::runner::finished {channel worker name} {
+    variable state
+    read $channel
+    if {![eof $channel]} return
+    fconfigure $channel -blocking 1
+    set status 0
+    if {[catch {close $channel} problem options]} {
+        set code [dict get $options -errorcode]
+        if {[lindex $code 0] eq "CHILDSTATUS"} {
+            set status [lindex $code 2]
+        } else {
+            set status -1
+        }
+    }
+    dict set state(result) $name $status
+    lappend state(free) $worker
+    incr state(running) -1
+    start_more
+    incr state(done)
+}
+
+proc ::driftaudit::runner::progress {} {
+    variable state
+    set done $state(done)
+    set total $state(total)
+    set step [expr {max(1, $total / 20)}]
+    if {$done == $total || $done - $state(reported) >= $step} {
+        puts stderr "$state(label): $done done, [expr {$total - $done}] left"
+        set state(reported) $done
+    }
+}
+
+proc ::driftaudit::runner::shell_quote {text} {
+    return '[string map {' '\\''} $text]'
+}

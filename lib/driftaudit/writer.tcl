@@ -1,0 +1,281 @@
+namespace eval ::driftaudit::writer {
+    namespace export library leftout
+
+    # Rails of the kit's voltage_map and where each is fed at a corner.
+    variable rails {
+        VSS 0 VGND 0 VNB 0
+        VPWR vdd VPB vdd KAPWR vdd
+        LOWLVPWR vlow VPWRIN vlow
+    }
+
+    # Shipped parts not yet measured by driftaudit; they are left out, never copied.
+    variable unmeasured_attrs {capacitance rise_capacitance fall_capacitance cell_leakage_power}
+    variable unmeasured_groups {leakage_power internal_power}
+}
+
+proc ::driftaudit::writer::number {value} {
+    return [format %.7f $value]
+}
+
+proc ::driftaudit::writer::index {values} {
+    return [join [lmap value $values {number $value}] ", "]
+}
+
+proc ::driftaudit::writer::table_group {type template table} {
+    set rows [lmap row [dict get $table values] {index $row}]
+    set items [list \
+        [list complex index_1 [list [index [dict get $table index_1]]]] \
+        [list complex index_2 [list [index [dict get $table index_2]]]] \
+        [list complex values $rows]]
+    return [dict create type $type args [list $template] line 0 items $items]
+}
+
+proc ::driftaudit::writer::set_attr {group name raw} {
+    set items {}
+    set found 0
+    foreach item [dict get $group items] {
+        if {[lindex $item 0] eq "attr" && [lindex $item 1] eq $name} {
+            if {!$found} {
+                lappend items [list attr $name $raw]
+                set found 1
+            }
+            continue
+        }
+        lappend items $item
+    }
+    if {!$found} {
+        lappend items [list attr $name $raw]
+    }
+    dict set group items $items
+    return $group
+}
+
+# HEADER
+# The shipped header with the corner's own conditions and rails; units, thresholds,
+# derate, driver waveform, templates and delay_model stay as shipped.
+proc ::driftaudit::writer::header {shipped corner} {
+    variable rails
+    set name [dict get $corner name]
+    set items {}
+    foreach item [dict get $shipped items] {
+        lassign $item kind key value
+        if {$kind eq "group"} { set value $key }
+        switch -- $kind {
+            attr {
+                switch -- $key {
+                    default_operating_conditions { set value [::driftaudit::liberty::quote $name] }
+                    nom_voltage { set value [number [dict get $corner vdd]] }
+                    nom_temperature { set value [number [dict get $corner temp]] }
+                    default_cell_leakage_power - default_leakage_power_density { continue }
+                }
+                lappend items [list attr $key $value]
+            }
+            complex {
+                if {$key eq "voltage_map"} {
+                    set rail [lindex $value 0]
+                    if {![dict exists $rails $rail]} {
+                        return -code error "voltage_map names rail $rail, which driftaudit does not feed"
+                    }
+                    set source [dict get $rails $rail]
+                    set volts [expr {$source eq "0" ? 0.0 : [dict get $corner $source]}]
+                    lappend items [list complex voltage_map [list $rail [number $volts]]]
+                    continue
+                }
+                lappend items $item
+            }
+            group {
+                if {[dict get $value type] eq "operating_conditions"} {
+                    set group [dict create type operating_conditions args [list $name] line 0 items {}]
+                    set group [set_attr $group voltage [number [dict get $corner vdd]]]
+                    set group [set_attr $group process [number 1.0]]
+                    set group [set_attr $group temperature [number [dict get $corner temp]]]
+                    set group [set_attr $group tree_type [::driftaudit::liberty::quote balanced_tree]]
+                    lappend items [list group $group]
+                    continue
+                }
+                if {[dict get $value type] eq "wire_load"} continue
+                lappend items $item
+            }
+            default {
+                if {$kind eq "comment"} continue
+                lappend items $item
+            }
+        }
+    }
+    set header [dict create type library args [list driftaudit_lpflow__$name] line 0 items $items]
+    foreach key {default_wire_load default_wire_load_mode} {
+        set header [drop_attr $header $key]
+    }
+    return $header
+}
+
+proc ::driftaudit::writer::drop_attr {group name} {
+    set items {}
+    foreach item [dict get $group items] {
+        if {[lindex $item 0] eq "attr" && [lindex $item 1] eq $name} continue
+        lappend items $item
+    }
+    dict set group items $items
+    return $group
+}
+
+# CELL
+# The shipped cell with every measured table in place of the kit's, the parts not yet
+# measured removed, std_cell_main_rail on VPWR and max_capacitance by the slew rule.
+proc ::driftaudit::writer::cell {shipped measured header} {
+    variable unmeasured_attrs
+    variable unmeasured_groups
+    set cellname [lindex [dict get $shipped args] 0]
+    set maxcaps [max_capacitances $shipped $measured]
+    set items {}
+    foreach item [dict get $shipped items] {
+        lassign $item kind key value
+        if {$kind eq "group"} { set value $key }
+        if {$kind eq "attr" && $key in $unmeasured_attrs} continue
+        if {$kind ne "group"} {
+            lappend items $item
+            continue
+        }
+        set type [dict get $value type]
+        if {$type in $unmeasured_groups} continue
+        switch -- $type {
+            pg_pin {
+                if {[lindex [dict get $value args] 0] eq "VPWR"} {
+                    set value [set_attr $value std_cell_main_rail true]
+                }
+            }
+            pin {
+                set value [pin $value $measured $maxcaps $cellname]
+            }
+        }
+        lappend items [list group $value]
+    }
+    dict set shipped items $items
+    return $shipped
+}
+
+proc ::driftaudit::writer::pin {group measured maxcaps cellname} {
+    variable unmeasured_attrs
+    variable unmeasured_groups
+    set name [lindex [dict get $group args] 0]
+    set items {}
+    set number 0
+    foreach item [dict get $group items] {
+        lassign $item kind key value
+        if {$kind eq "group"} { set value $key }
+        if {$kind eq "attr" && $key in $unmeasured_attrs} continue
+        if {$kind eq "attr" && $key eq "max_capacitance" && [dict exists $maxcaps $name]} {
+            lappend items [list attr max_capacitance [number [dict get $maxcaps $name value]]]
+            continue
+        }
+        if {$kind ne "group"} {
+            lappend items $item
+            continue
+        }
+        set type [dict get $value type]
+        if {$type in $unmeasured_groups} continue
+        if {$type eq "timing"} {
+            set value [timing $value $measured $name $number $cellname]
+            incr number
+        }
+        lappend items [list group $value]
+    }
+    dict set group items $items
+    return $group
+}
+
+proc ::driftaudit::writer::arc {measured output number edge} {
+    foreach arc [dict get $measured arcs] {
+        if {[dict get $arc output] eq $output && [dict get $arc timing] == $number
+            && [dict get $arc edge] eq $edge} {
+            return $arc
+        }
+    }
+    return -code error "no measured arc for timing group $number of $output, $edge"
+}
+
+proc ::driftaudit::writer::timing {group measured output number cellname} {
+    set items {}
+    foreach item [dict get $group items] {
+        lassign $item kind key value
+        if {$kind eq "group"} { set value $key }
+        if {$kind ne "group"} {
+            lappend items $item
+            continue
+        }
+        set type [dict get $value type]
+        set template [lindex [dict get $value args] 0]
+        switch -- $type {
+            cell_rise - cell_fall {
+                set edge [string range $type 5 end]
+                set arc [arc $measured $output $number $edge]
+                lappend items [list group [table_group $type $template [dict get $arc tables delay]]]
+            }
+            rise_transition - fall_transition {
+                set edge [lindex [split $type _] 0]
+                set arc [arc $measured $output $number $edge]
+                lappend items [list group [table_group $type $template [dict get $arc tables slew]]]
+            }
+            default {
+                return -code error "$cellname $output: timing group holds $type, which driftaudit does not measure"
+            }
+        }
+    }
+    dict set group items $items
+    return $group
+}
+
+# MAX CAPACITANCE
+# The shipped value, or where smaller the load at which the worst output slew of the pin
+# reaches its max_transition, input slews held to the related pin's max_transition.
+proc ::driftaudit::writer::max_capacitances {shipped measured} {
+    set result [dict create]
+    set inputs [dict create]
+    foreach pin [::driftaudit::liberty::groups $shipped pin] {
+        set name [lindex [dict get $pin args] 0]
+        dict set inputs $name [::driftaudit::liberty::attr $pin max_transition ""]
+    }
+    foreach pin [::driftaudit::liberty::groups $shipped pin] {
+        if {[::driftaudit::liberty::attr $pin direction] ne "output"} continue
+        set name [lindex [dict get $pin args] 0]
+        set limit [::driftaudit::liberty::attr $pin max_transition ""]
+        set cap [::driftaudit::liberty::attr $pin max_capacitance ""]
+        if {$limit eq "" || $cap eq ""} continue
+        set tables {}
+        set input_limit ""
+        foreach arc [dict get $measured arcs] {
+            if {[dict get $arc output] ne $name} continue
+            lappend tables [dict get $arc tables slew]
+            set related [dict get $arc pin]
+            set related_limit [dict get $inputs $related]
+            if {$related_limit eq ""} {
+                return -code error "input $related has no max_transition"
+            }
+            if {$input_limit eq "" || $related_limit < $input_limit} {
+                set input_limit $related_limit
+            }
+        }
+        if {[llength $tables] == 0} continue
+        dict set result $name [::driftaudit::table::max_capacitance $tables $limit $input_limit $cap]
+    }
+    return $result
+}
+
+# LIBRARY
+# Writes one library for a corner. CELLS is a list of shipped cell groups, MEASURED the
+# dict cell -> measured record, COMMAND the line that wrote it (its first comment).
+proc ::driftaudit::writer::library {path shipped_header corner cells measured command} {
+    set header [header $shipped_header $corner]
+    set cellitems {}
+    foreach group $cells {
+        set name [lindex [dict get $group args] 0]
+        lappend cellitems [list group [cell $group [dict get $measured $name] $header]]
+    }
+    dict set header items [concat [dict get $header items] $cellitems]
+    file mkdir [file dirname $path]
+    set channel [open $path w]
+    puts $channel "/* Written by driftaudit from its own ngspice runs: $command */"
+    puts -nonewline $channel [::driftaudit::liberty::format $header]
+    close $channel
+    return $path
+}

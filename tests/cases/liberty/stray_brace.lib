@@ -1,0 +1,10 @@
+library ("nokit_tt") {
+    time_unit : "1ns";
+    cell ("first") {
+        area : 1.0;
+        }
+    }
+    cell ("second") {
+        area : 1.0;
+    }
+}

@@ -1,0 +1,13 @@
+library ("nokit_tt") {
+    time_unit : "1ns";
+    cell ("first") {
+        pin ("Y") {
+            timing () {
+                cell_rise ("del_2_3") {
+                    index_1("0.01, 0.5";
+                    index_2("0.001, 0.01, 0.1");
+                }
+            }
+        }
+    }
+}

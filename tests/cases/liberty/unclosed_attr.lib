@@ -1,0 +1,9 @@
+library ("nokit_tt") {
+    time_unit : "1ns";
+    cell ("first") {
+        pin ("A") {
+            direction : "input"
+            capacitance : 0.002;
+        }
+    }
+}

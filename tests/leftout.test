@@ -1,0 +1,304 @@
+package require tcltest
+namespace import ::tcltest::*
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $root lib driftaudit corners.tcl]
+source [file join $root lib driftaudit leftout.tcl]
+
+set cases [file join $root tests cases leftout]
+set covered {tt_025C_1v80 ss_n40C_1v28 ss_100C_1v60 tt_025C_1v80_lv1v20 ss_150C_1v60_lv1v20}
+set iso1p sky130_fd_sc_hd__lpflow_inputiso1p_1/tt_025C_1v80
+set iso0n sky130_fd_sc_hd__lpflow_inputiso0n_1/tt_025C_1v80
+
+proc case {name} {
+    return [file join $::cases $name]
+}
+
+proc base_rows {} {
+    return [::driftaudit::leftout::read [case left_out]]
+}
+
+# base rows with one error_pct replaced
+proc rows_with {part error_pct} {
+    set rows {}
+    foreach row [base_rows] {
+        if {[dict get $row part] eq $part} {
+            dict set row error_pct $error_pct
+        }
+        lappend rows $row
+    }
+    return $rows
+}
+
+proc rows_without {part} {
+    set rows {}
+    foreach row [base_rows] {
+        if {[dict get $row part] ne $part} {
+            lappend rows $row
+        }
+    }
+    return $rows
+}
+
+proc check_report {report rows {corners ""}} {
+    if {$corners eq ""} { set corners $::covered }
+    return [::driftaudit::leftout::check $rows [case $report] $corners]
+}
+
+# READ
+test leftout-read-1.1 {the left-out list gives every row with its line} -body {
+    set rows [base_rows]
+    list [llength $rows] [lindex $rows 0] [dict get [lindex $rows end] part] [dict get [lindex $rows end] line]
+} -result [list 5 {part ss_n40C_1v28 gate reference error_pct 31.2 run {drift run of the CI sample} line 4} \
+    sky130_fd_sc_hd__lpflow_inputiso0n_1/tt_025C_1v80 10]
+
+test leftout-read-1.2 {whole corners and cells per corner} -body {
+    set rows [base_rows]
+    list [::driftaudit::leftout::corners $rows] \
+        [::driftaudit::leftout::cells $rows tt_025C_1v80] \
+        [::driftaudit::leftout::cells $rows ss_n40C_1v28]
+} -result {{ss_n40C_1v28 ss_100C_1v60 ss_150C_1v60_lv1v20} {sky130_fd_sc_hd__lpflow_inputiso1p_1 sky130_fd_sc_hd__lpflow_inputiso0n_1} {}}
+
+test leftout-read-2.1 {a gate outside the three fails on its line} -body {
+    ::driftaudit::leftout::read [case left_out_bad_gate]
+} -returnCodes error -match glob -result {*left_out_bad_gate:3: gate 'kit' is none of*}
+
+test leftout-read-2.2 {a non-numeric error_pct fails on its line} -body {
+    ::driftaudit::leftout::read [case left_out_bad_number]
+} -returnCodes error -match glob -result {*left_out_bad_number:3: error_pct '27.4%' *}
+
+test leftout-read-2.3 {a negative error_pct fails on its line} -body {
+    ::driftaudit::leftout::read [case left_out_negative]
+} -returnCodes error -match glob -result {*left_out_negative:3: error_pct '-27.4' *}
+
+test leftout-read-2.4 {three columns fail on their line} -body {
+    ::driftaudit::leftout::read [case left_out_columns]
+} -returnCodes error -match glob -result {*left_out_columns:3: 3 columns where 4 are needed}
+
+test leftout-read-2.5 {five columns fail on their line} -body {
+    ::driftaudit::leftout::read [case left_out_columns_extra]
+} -returnCodes error -match glob -result {*left_out_columns_extra:3: 5 columns where 4 are needed}
+
+test leftout-read-2.6 {a part listed twice fails on its second line} -body {
+    ::driftaudit::leftout::read [case left_out_duplicate]
+} -returnCodes error -match glob -result {*left_out_duplicate:4: ss_n40C_1v28 is already listed on line 2}
+
+test leftout-read-2.7 {a cell at an unknown corner fails on its line} -body {
+    ::driftaudit::leftout::read [case left_out_bad_part]
+} -returnCodes error -match glob -result {*left_out_bad_part:3: corner name 'nokit' *}
+
+test leftout-read-2.8 {an own corner under the reference gate fails on its line} -body {
+    ::driftaudit::leftout::read [case left_out_wrong_gate]
+} -returnCodes error -match glob -result {*left_out_wrong_gate:3: ss_150C_1v60_lv1v20 is one of our own corners*}
+
+test leftout-read-2.9 {an empty run fails on its line} -body {
+    ::driftaudit::leftout::read [case left_out_empty_run]
+} -returnCodes error -match glob -result {*left_out_empty_run:3: the run is empty}
+
+test leftout-read-2.10 {a list without its header fails on the first row} -body {
+    ::driftaudit::leftout::read [case left_out_no_header]
+} -returnCodes error -match glob -result {*left_out_no_header:2: the header must be part,gate,error_pct,run*}
+
+test leftout-read-2.11 {a missing list fails} -body {
+    ::driftaudit::leftout::read [case no_such_left_out]
+} -returnCodes error -match glob -result {left-out list *no_such_left_out cannot be read}
+
+# CHECK AGAINST THE DRIFT RUN
+test leftout-check-1.1 {consistent list, report, pending list and configuration give no problem} -body {
+    ::driftaudit::leftout::check [base_rows] [case report.json] $covered [case pending] [case driftaudit.toml]
+} -result {}
+
+test leftout-check-1.2 {arcs items in reverse order give no problem} -body {
+    check_report report_reversed.json [base_rows]
+} -result {}
+
+test leftout-check-1.3 {medians from the top-level figures alone give no problem} -body {
+    check_report report_top_figures.json [base_rows]
+} -result {}
+
+test leftout-check-2.1 {a reference row whose item now passes} -body {
+    check_report report_passes.json [base_rows]
+} -result {{ss_n40C_1v28: item ss_n40C_1v28/plain passes, so the reference row on line 4 is no longer true}}
+
+test leftout-check-2.2 {a reference row whose item is not in the report} -body {
+    check_report report_no_item.json [base_rows]
+} -result {{ss_n40C_1v28: the report has no item ss_n40C_1v28/plain for the reference row on line 4}}
+
+test leftout-check-2.3 {a report without the reference check} -body {
+    check_report report_no_reference.json [base_rows]
+} -match glob -result {{report *report_no_reference.json has no reference check}}
+
+test leftout-check-2.4 {a missing report} -body {
+    check_report no_such_report.json [base_rows]
+} -match glob -result {{report *no_such_report.json cannot be read}}
+
+test leftout-check-2.5 {a truncated report} -body {
+    check_report report_garbled.json [base_rows]
+} -match glob -result {{report *report_garbled.json is not JSON *}}
+
+test leftout-check-2.6 {a failing item without its median figure} -body {
+    check_report report_no_figure.json [base_rows]
+} -result {{ss_n40C_1v28: the report has no figure kit_median_error_ss_n40C_1v28_plain_pct} {ss_100C_1v60: the report has no figure kit_median_error_ss_100C_1v60_plain_pct} {ss_150C_1v60_lv1v20: the report has no figure kit_median_error_ss_100C_1v60_plain_pct}}
+
+test leftout-check-2.7 {a row at a corner the run did not cover} -body {
+    check_report report.json [base_rows] {tt_025C_1v80 ss_100C_1v60 tt_025C_1v80_lv1v20 ss_150C_1v60_lv1v20}
+} -result {{ss_n40C_1v28 is left out on line 4, but the drift run did not cover ss_n40C_1v28}}
+
+test leftout-check-2.8 {a corner of the run outside the corner table fails} -body {
+    check_report report.json [base_rows] {tt_025C_1v80 nokit}
+} -returnCodes error -match glob -result {corner name 'nokit' *}
+
+# Report median 31.2 for ss_n40C_1v28 and 27.4 for ss_100C_1v60.
+test leftout-check-3.1 {a reference figure 0.6 below the report} -body {
+    check_report report.json [rows_with ss_n40C_1v28 30.6]
+} -result {{ss_n40C_1v28: the reference row on line 4 gives 30.6 % but the report gives 31.2 % for ss_n40C_1v28}}
+
+test leftout-check-3.2 {a reference figure 0.4 below the report} -body {
+    check_report report.json [rows_with ss_n40C_1v28 30.8]
+} -result {}
+
+test leftout-check-3.3 {a reference figure 0.6 above the report} -body {
+    check_report report.json [rows_with ss_n40C_1v28 31.8]
+} -result {{ss_n40C_1v28: the reference row on line 4 gives 31.8 % but the report gives 31.2 % for ss_n40C_1v28}}
+
+test leftout-check-3.4 {a reference figure 0.4 above the report} -body {
+    check_report report.json [rows_with ss_n40C_1v28 31.6]
+} -result {}
+
+test leftout-check-3.5 {an anchor figure 0.6 above the anchor's median} -body {
+    check_report report.json [rows_with ss_150C_1v60_lv1v20 28.0]
+} -result {{ss_150C_1v60_lv1v20: the anchor row on line 6 gives 28.0 % but the report gives 27.4 % for ss_100C_1v60}}
+
+test leftout-check-3.6 {an anchor figure 0.4 above the anchor's median} -body {
+    check_report report.json [rows_with ss_150C_1v60_lv1v20 27.8]
+} -result {}
+
+# OWN AND SHIPPED CORNERS THAT ARE PRESENT
+test leftout-check-4.1 {an own corner present while its anchor fails} -body {
+    check_report report_anchor_fails.json [base_rows]
+} -result {{tt_025C_1v80 is present but item tt_025C_1v80/plain fails} {tt_025C_1v80_lv1v20 is present but its anchor item tt_025C_1v80/plain fails}}
+
+test leftout-check-4.2 {an own corner present while its anchor item is missing} -body {
+    check_report report_anchor_missing.json [base_rows]
+} -result {{tt_025C_1v80 is present but the report has no tt_025C_1v80/plain item} {tt_025C_1v80_lv1v20 is present but the report has no tt_025C_1v80/plain item}}
+
+test leftout-check-4.3 {an own corner present while its anchor is not in the run} -body {
+    check_report report_anchor_missing.json {} {tt_025C_1v80_lv1v20}
+} -result {{tt_025C_1v80_lv1v20 is present but the report has no tt_025C_1v80/plain item}}
+
+test leftout-check-4.4 {a shipped corner present while its item fails} -body {
+    check_report report.json [rows_without ss_n40C_1v28]
+} -result {{ss_n40C_1v28 is present but item ss_n40C_1v28/plain fails}}
+
+test leftout-check-4.5 {an anchor row whose anchor item passes} -body {
+    check_report report.json [list {part tt_025C_1v80_lv1v20 gate anchor error_pct 12.3 run drift line 2}] \
+        {tt_025C_1v80_lv1v20}
+} -result {{tt_025C_1v80_lv1v20: anchor item tt_025C_1v80/plain passes, so the anchor row on line 2 is no longer true}}
+
+# ARCS ROWS
+# Failing delay and slew items: +21.1 and -25.6 for inputiso1p_1, -19.0 and +23.4 for
+# inputiso0n_1. report_reversed.json gives each cell's items in the other order.
+test leftout-check-5.1 {the lesser error of inputiso1p_1 is stale in the first order} -body {
+    check_report report.json [rows_with $iso1p 21.1]
+} -result [list "$iso1p: the arcs row on line 9 gives 21.1 % but the worst failing item gives 25.6 % ($iso1p/slew/SLEEP-X/rise)"]
+
+test leftout-check-5.2 {the lesser error of inputiso1p_1 is stale in the other order} -body {
+    check_report report_reversed.json [rows_with $iso1p 21.1]
+} -result [list "$iso1p: the arcs row on line 9 gives 21.1 % but the worst failing item gives 25.6 % ($iso1p/slew/SLEEP-X/rise)"]
+
+test leftout-check-5.3 {the lesser error of inputiso0n_1 is stale in the first order} -body {
+    check_report report.json [rows_with $iso0n 19.0]
+} -result [list "$iso0n: the arcs row on line 10 gives 19.0 % but the worst failing item gives 23.4 % ($iso0n/delay/A-X/fall/between)"]
+
+test leftout-check-5.4 {the lesser error of inputiso0n_1 is stale in the other order} -body {
+    check_report report_reversed.json [rows_with $iso0n 19.0]
+} -result [list "$iso0n: the arcs row on line 10 gives 19.0 % but the worst failing item gives 23.4 % ($iso0n/delay/A-X/fall/between)"]
+
+test leftout-check-5.5 {an arcs figure 0.6 above the worst item} -body {
+    check_report report.json [rows_with $iso1p 26.2]
+} -result [list "$iso1p: the arcs row on line 9 gives 26.2 % but the worst failing item gives 25.6 % ($iso1p/slew/SLEEP-X/rise)"]
+
+test leftout-check-5.6 {an arcs figure 0.4 above the worst item} -body {
+    check_report report.json [rows_with $iso1p 26.0]
+} -result {}
+
+test leftout-check-5.7 {a cell whose delay and slew items now pass} -body {
+    check_report report_cell_passes.json [base_rows]
+} -result [list "$iso1p: every delay and slew item passes, so the arcs row on line 9 is no longer true"]
+
+test leftout-check-5.8 {a cell with no delay or slew item in the report} -body {
+    check_report report.json [list {part sky130_fd_sc_hd__lpflow_inputiso0n_1/tt_025C_1v80_lv1v20 gate arcs error_pct 20.0 run drift line 2}] \
+        {tt_025C_1v80_lv1v20}
+} -result {{sky130_fd_sc_hd__lpflow_inputiso0n_1/tt_025C_1v80_lv1v20: the report has no delay or slew item for the arcs row on line 2}}
+
+test leftout-check-5.9 {a report without the arcs check while arcs rows exist} -body {
+    check_report report_no_arcs.json [base_rows]
+} -match glob -result {{report *report_no_arcs.json has no arcs check, and 2 arcs rows need it}}
+
+test leftout-check-5.10 {a report without the arcs check and only corner rows} -body {
+    check_report report_no_arcs.json [lrange [base_rows] 0 2]
+} -result {}
+
+test leftout-check-5.11 {a failing delay item without an error percentage} -body {
+    check_report report_garbled_item.json [base_rows]
+} -result [list "$iso1p: failing item $iso1p/delay/A-X/fall gives no error percentage"]
+
+# PENDING LIST
+test leftout-pending-1.1 {a left-out row without its pending row} -body {
+    ::driftaudit::leftout::check [base_rows] [case report.json] $covered [case pending_missing_row]
+} -match glob -result [list "$iso0n is left out on line 10, but *pending_missing_row has no row driftaudit:liberty:$iso0n/present"]
+
+test leftout-pending-1.2 {a pending row without its left-out row} -body {
+    ::driftaudit::leftout::check [base_rows] [case report.json] $covered [case pending_extra_row]
+} -match glob -result {{tt_025C_1v80_lv1v20: *pending_extra_row line 9 pends driftaudit:liberty:tt_025C_1v80_lv1v20/present, but the left-out list has no row for it}}
+
+test leftout-pending-1.3 {a missing pending list} -body {
+    ::driftaudit::leftout::check [base_rows] [case report.json] $covered [case no_such_pending]
+} -match glob -result {{pending list *no_such_pending cannot be read}}
+
+# SIGN-OFF CONFIGURATION
+test leftout-toml-1.1 {a left-out corner that lists a lib} -body {
+    ::driftaudit::leftout::check [base_rows] [case report.json] $covered "" [case toml_lib_left_out]
+} -result [list "ss_n40C_1v28 is left out, but its \[\[corner\]\] table in [case toml_lib_left_out] lists a lib"]
+
+test leftout-toml-1.2 {a present corner that lists no lib} -body {
+    ::driftaudit::leftout::check [base_rows] [case report.json] $covered "" [case toml_no_lib]
+} -result [list "tt_025C_1v80_lv1v20 is not left out, but its \[\[corner\]\] table in [case toml_no_lib] lists no lib"]
+
+test leftout-toml-1.3 {an unclosed lib list fails on its line} -body {
+    ::driftaudit::leftout::check [base_rows] [case report.json] $covered "" [case toml_garbled]
+} -returnCodes error -match glob -result {*toml_garbled:28: cannot read 'lib = *}
+
+test leftout-toml-1.4 {a corner of the run without a corner table} -body {
+    set problems [::driftaudit::leftout::check [base_rows] [case report.json] \
+        [concat $covered ff_n40C_1v95] "" [case driftaudit.toml]]
+    lsearch -all -inline -glob $problems {ff_n40C_1v95 has no*}
+} -result [list "ff_n40C_1v95 has no \[\[corner\]\] table in [case driftaudit.toml]"]
+
+test leftout-toml-1.5 {a missing configuration} -body {
+    ::driftaudit::leftout::check [base_rows] [case report.json] $covered "" [case no_such.toml]
+} -match glob -result {{sign-off configuration *no_such.toml cannot be read}}
+
+# COMMAND LINE
+proc run_check {left_out report pending toml} {
+    ::driftaudit::leftout::run [list check -report [case $report] -corners $::covered \
+        -left-out [case $left_out] -pending [case $pending] -toml [case $toml]]
+}
+
+test leftout-run-1.1 {a consistent run prints the tally and returns 0} -body {
+    run_check left_out report.json pending driftaudit.toml
+} -result 0 -output "left-out check: 5 rows true, 5 corners consistent\n"
+
+test leftout-run-1.2 {a problem is printed on its own line and returns 1} -body {
+    run_check left_out report_passes.json pending driftaudit.toml
+} -result 1 -output "left-out check: ss_n40C_1v28: item ss_n40C_1v28/plain passes, so the reference row on line 4 is no longer true\n"
+
+test leftout-run-1.3 {a garbled left-out list is printed and returns 1} -body {
+    run_check left_out_bad_gate report.json pending driftaudit.toml
+} -result 1 -match glob -output "left-out check: *left_out_bad_gate:3: gate 'kit'*"
+
+test leftout-run-1.4 {an unknown subcommand returns 2} -body {
+    ::driftaudit::leftout::run {list}
+} -result 2 -errorOutput "usage: driftaudit leftout check ?options?\n"
+
+tcltest::cleanupTests

@@ -1,0 +1,381 @@
+package require tcltest 2
+namespace import ::tcltest::*
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $root lib driftaudit table.tcl]
+namespace import ::driftaudit::table::*
+
+# NUMERIC MATCH
+# Numbers agree to 1e-9 relative, words and list shapes exactly
+proc near {expected actual} {
+    if {[string is double -strict $expected] && [string is double -strict $actual]} {
+        return [expr {abs($expected - $actual) <= 1e-9 * max(1.0, abs($expected))}]
+    }
+    if {[llength $expected] != [llength $actual]} {
+        return 0
+    }
+    if {[llength $expected] == 1} {
+        if {[lindex $expected 0] eq $expected && [lindex $actual 0] eq $actual} {
+            return [expr {$expected eq $actual}]
+        }
+        return [near [lindex $expected 0] [lindex $actual 0]]
+    }
+    foreach a $expected b $actual {
+        if {![near $a $b]} {
+            return 0
+        }
+    }
+    return 1
+}
+customMatch near near
+
+# TABLES
+# Values are x*y + x^2, so the table is not bilinear and its corners are 2, 7, 20 and 40
+set grid {
+    index_1 {1 2 4}
+    index_2 {1 3 6}
+    values {{2 4 7} {6 10 16} {20 28 40}}
+}
+set line {index_1 {1 2 4} index_2 {} values {{3 5 11}}}
+
+# Five slew cells over one load cell, values x + y
+set strip {
+    index_1 {1 2 3 4 5 6}
+    index_2 {1 2}
+    values {{2 3} {3 4} {4 5} {5 6} {6 7} {7 8}}
+}
+set strip_measured {3.5 4.9 5.3 6.7 8.1}
+
+proc measured_centres {table measured} {
+    set result {}
+    foreach centre [centres $table] value $measured {
+        lappend result [list {*}$centre $value]
+    }
+    return $result
+}
+
+# Every centre on the interpolated value except cell 0,0
+proc grid_centres {value} {
+    set result {}
+    foreach centre [centres $::grid] {
+        lassign $centre i j x y
+        if {$i == 0 && $j == 0} {
+            lappend result [list $i $j $x $y $value]
+        } else {
+            lappend result [list $i $j $x $y [lookup $::grid $x $y]]
+        }
+    }
+    return $result
+}
+
+# LOOKUP
+test lookup-grid-point {grid point returns the table value} -body {
+    list [lookup $grid 2 3] [lookup $grid 1 1] [lookup $grid 4 6] [lookup $grid 4 1]
+} -match near -result {10 2 40 20}
+
+test lookup-inside-cell {off the grid in both axes in the first cell} -body {
+    lookup $grid 1.25 2.5
+} -match near -result 4.875
+
+test lookup-last-interval {last interval of both axes} -body {
+    lookup $grid 3 5
+} -match near -result 25
+
+test lookup-below {below the first index on both axes} -body {
+    lookup $grid 0.5 0
+} -match near -result -0.5
+
+test lookup-above {above the last index on both axes} -body {
+    lookup $grid 5 8
+} -match near -result 62
+
+test lookup-mixed {below in slew and above in load} -body {
+    lookup $grid 0.5 8
+} -match near -result 3.5
+
+test lookup-1d {1-D table inside and extrapolated both ways} -body {
+    list [lookup $line 3] [lookup $line 5] [lookup $line 0]
+} -match near -result {8 14 1}
+
+test lookup-single-slew {single index_1 value is constant in slew} -body {
+    lookup {index_1 {0.5} index_2 {1 3} values {{2 6}}} 7 2
+} -match near -result 4
+
+test lookup-no-load {2-D table without a load errors} -body {
+    lookup $grid 1.5
+} -returnCodes error -match glob -result {load is not a number*}
+
+test lookup-bad-slew {non-numeric slew errors} -body {
+    lookup $grid abc 2
+} -returnCodes error -match glob -result {slew is not a number*}
+
+test lookup-1d-with-load {1-D table given a load errors} -body {
+    lookup $line 3 2
+} -returnCodes error -match glob -result {1-D table takes no load*}
+
+# CHECK
+test check-good {well-formed table is returned} -body {
+    check $grid
+} -result $grid
+
+test check-repeated {repeated index_1 value fails} -body {
+    check {index_1 {1 2 2} index_2 {1 3 6} values {{2 4 7} {6 10 16} {20 28 40}}}
+} -returnCodes error -match glob -result {index_1 is not strictly increasing*}
+
+test check-decreasing {decreasing index_2 fails} -body {
+    check {index_1 {1 2 4} index_2 {1 6 3} values {{2 4 7} {6 10 16} {20 28 40}}}
+} -returnCodes error -match glob -result {index_2 is not strictly increasing*}
+
+test check-short-row {short row fails} -body {
+    check {index_1 {1 2 4} index_2 {1 3 6} values {{2 4 7} {6 10} {20 28 40}}}
+} -returnCodes error -match glob -result {row 1 has 2 values*}
+
+test check-row-count {missing row fails} -body {
+    check {index_1 {1 2 4} index_2 {1 3 6} values {{2 4 7} {6 10 16}}}
+} -returnCodes error -match glob -result {table has 2 rows for 3*}
+
+test check-not-number {non-numeric value fails} -body {
+    check {index_1 {1 2 4} index_2 {1 3 6} values {{2 4 7} {6 x 16} {20 28 40}}}
+} -returnCodes error -match glob -result {row 1 value is not a number*}
+
+test check-nan {NaN value fails} -body {
+    check {index_1 {1 2} index_2 {} values {{1 NaN}}}
+} -returnCodes error -match glob -result {row 0 value is not a number*}
+
+test check-empty-index {empty index_1 fails} -body {
+    check {index_1 {} index_2 {} values {{}}}
+} -returnCodes error -result {table has an empty index_1}
+
+test check-no-values {missing values key fails} -body {
+    check {index_1 {1 2} index_2 {}}
+} -returnCodes error -result {table has no values}
+
+# CENTRES
+test centres-grid {cell midpoints of a 3x3 table} -body {
+    centres $grid
+} -match near -result {{0 0 1.5 2} {0 1 1.5 4.5} {1 0 3 2} {1 1 3 4.5}}
+
+test centres-1d {1-D table centres carry no load} -body {
+    centres $line
+} -match near -result {{0 {} 1.5 {}} {1 {} 3 {}}}
+
+# REFINE
+# Cell 0,0 interpolates to 5.5, and 2.5 % binds at 5.5 / 0.975 and 5.5 / 1.025
+test refine-just-past-high {2.5 % plus a step above fails and adds both midpoints} -body {
+    refine $grid [grid_centres 5.642] $grid
+} -match near -result {index_1 {1 1.5 2 4} index_2 {1 2 3 6} added {{index_1 1.5} {index_2 2}} unresolved {}}
+
+test refine-just-inside-high {just inside 2.5 % above passes} -body {
+    refine $grid [grid_centres 5.641] $grid
+} -result {index_1 {1 2 4} index_2 {1 3 6} added {} unresolved {}}
+
+test refine-just-past-low {2.5 % plus a step below fails} -body {
+    dict get [refine $grid [grid_centres 5.365] $grid] added
+} -match near -result {{index_1 1.5} {index_2 2}}
+
+test refine-just-inside-low {just inside 2.5 % below passes} -body {
+    dict get [refine $grid [grid_centres 5.366] $grid] added
+} -result {}
+
+set small {index_1 {1 2} index_2 {1 3} values {{0.010 0.020} {0.030 0.040}}}
+
+test refine-floor-inside {1 ps floor governs a small value, 0.9 ps off passes} -body {
+    dict get [refine $small {{0 0 1.5 2 0.0259}} $small] added
+} -result {}
+
+test refine-floor-past {1 ps floor governs a small value, 1.1 ps off fails} -body {
+    dict get [refine $small {{0 0 1.5 2 0.0261}} $small] added
+} -match near -result {{index_1 1.5} {index_2 2}}
+
+set strip_result {
+    index_1 {1 1.5 2 2.5 3 4 4.5 5 5.5 6}
+    index_2 {1 1.5 2}
+    added {{index_1 5.5} {index_2 1.5} {index_1 2.5} {index_1 4.5} {index_1 1.5}}
+    unresolved {{2 0 3.5 1.5 5.3 5}}
+}
+
+test refine-five-fail {five failures on one axis add four midpoints, worst first} -body {
+    refine $strip [measured_centres $strip $strip_measured] $strip
+} -match near -result $strip_result
+
+test refine-five-fail-reversed {same result with the centres reversed} -body {
+    refine $strip [lreverse [measured_centres $strip $strip_measured]] $strip
+} -match near -result $strip_result
+
+test refine-three-added {three points already added leave room for one} -body {
+    refine $strip [measured_centres $strip $strip_measured] {index_1 {1 5 6} index_2 {1 2}}
+} -match near -result {
+    index_1 {1 2 3 4 5 5.5 6}
+    index_2 {1 1.5 2}
+    added {{index_1 5.5} {index_2 1.5}}
+    unresolved {{1 0 2.5 1.5 4.9 4} {3 0 4.5 1.5 6.7 6} {0 0 1.5 1.5 3.5 3} {2 0 3.5 1.5 5.3 5}}
+}
+
+test refine-load-full {no room on the load axis leaves the centre unresolved} -body {
+    set table {
+        index_1 {1 2}
+        index_2 {1 2 3 4 5 6}
+        values {{2 3 4 5 6 7} {3 4 5 6 7 8}}
+    }
+    set measured {}
+    foreach centre [centres $table] {
+        lappend measured [list {*}$centre [lookup $table {*}[lrange $centre 2 3]]]
+    }
+    lset measured 0 4 3.5
+    refine $table $measured {index_1 {1 2} index_2 {1 6}}
+} -match near -result {index_1 {1 2} index_2 {1 2 3 4 5 6} added {} unresolved {{0 0 1.5 1.5 3.5 3}}}
+
+test refine-1d {1-D table adds a slew midpoint only} -body {
+    refine $line {{0 {} 1.5 {} 4.5} {1 {} 3 {} 8}} $line
+} -match near -result {index_1 {1 1.5 2 4} index_2 {} added {{index_1 1.5}} unresolved {}}
+
+test refine-no-measured {centre without a measured value errors} -body {
+    set centres [measured_centres $strip $strip_measured]
+    lset centres 2 [lrange [lindex $centres 2] 0 3]
+    refine $strip $centres $strip
+} -returnCodes error -match glob -result {centre * does not hold i j x y measured}
+
+test refine-empty-measured {centre with an empty measured value errors} -body {
+    set centres [measured_centres $strip $strip_measured]
+    lset centres 2 4 {}
+    refine $strip $centres $strip
+} -returnCodes error -result {centre 2,0 has no measured value}
+
+test refine-garbled-measured {centre with a non-numeric measured value errors} -body {
+    set centres [measured_centres $strip $strip_measured]
+    lset centres 2 4 fail
+    refine $strip $centres $strip
+} -returnCodes error -match glob -result {centre 2,0 measured value is not a number*}
+
+test refine-empty {empty centre list errors} -body {
+    refine $strip {} $strip
+} -returnCodes error -result {no cell centres given}
+
+test refine-missing-cell {a cell without a centre errors} -body {
+    refine $strip [lrange [measured_centres $strip $strip_measured] 0 3] $strip
+} -returnCodes error -result {4 centres given for 5 cells}
+
+test refine-wrong-midpoint {centre away from its cell midpoint errors} -body {
+    set centres [measured_centres $strip $strip_measured]
+    lset centres 1 2 2.4
+    refine $strip $centres $strip
+} -returnCodes error -match glob -result {centre 1,0 slew 2.4 is not the cell midpoint*}
+
+test refine-shipped-lost {shipped point missing from the table errors} -body {
+    refine $strip [measured_centres $strip $strip_measured] {index_1 {1 2.2 6} index_2 {1 2}}
+} -returnCodes error -match glob -result {shipped index_1 value 2.2 is not in the table index}
+
+# WORST
+test worst-max-both-orders {largest value in both orders} -body {
+    list [worst {2 5}] [worst {5 2}] [worst {1 3 2}]
+} -result {1 0 1}
+
+test worst-min-both-orders {smallest value in both orders} -body {
+    list [worst {2 5} min] [worst {5 2} min] [worst {3 1 2} min]
+} -result {0 1 1}
+
+test worst-tie {tie gives the first} -body {
+    list [worst {5 5 2}] [worst {2 1 1} min]
+} -result {0 1}
+
+test worst-empty {empty list errors} -body {
+    worst {}
+} -returnCodes error -result {no values to pick from}
+
+test worst-not-number {non-number errors} -body {
+    worst {1 x 3}
+} -returnCodes error -match glob -result {value 1 is not a number*}
+
+test worst-bad-mode {unknown mode errors} -body {
+    worst {1 2} mean
+} -returnCodes error -match glob -result {mode must be max or min*}
+
+set rise {index_1 {1 2} index_2 {1 3} values {{1 8} {5 2}}}
+set fall {index_1 {1 2} index_2 {1 3} values {{4 3} {2 7}}}
+
+test worst-table-both-orders {elementwise maxima in both orders} -body {
+    list [dict get [worst_table [list $rise $fall]] values] [dict get [worst_table [list $fall $rise]] values]
+} -result {{{4 8} {5 7}} {{4 8} {5 7}}}
+
+test worst-table-index-differs {tables on different indices error} -body {
+    worst_table [list $rise {index_1 {1 2} index_2 {1 4} values {{4 3} {2 7}}}]
+} -returnCodes error -result {table 1 index_2 differs from table 0}
+
+test worst-table-empty {empty table list errors} -body {
+    worst_table {}
+} -returnCodes error -result {no tables to merge}
+
+# MAX CAPACITANCE
+set slew_table {
+    index_1 {0.1 0.5 1.5}
+    index_2 {0.01 0.05 0.1}
+    values {{0.10 0.50 1.00} {0.20 0.60 1.10} {0.40 0.80 1.30}}
+}
+
+# Row 1.5 reaches 0.75 at 0.01 + 0.35 / 0.4 * 0.04
+test maxcap-inside {limit reached inside the grid} -body {
+    max_capacitance [list $slew_table] 0.75 1.5 0.2
+} -match near -result {value 0.045 limited_by slew load_at_limit 0.045}
+
+test maxcap-shipped {shipped value smaller than the slew limit} -body {
+    max_capacitance [list $slew_table] 0.75 1.5 0.03
+} -match near -result {value 0.03 limited_by shipped load_at_limit 0.045}
+
+test maxcap-past-grid-point {limit just past the grid point at 0.05} -body {
+    max_capacitance [list $slew_table] 0.8001 1.5 0.2
+} -match near -result {value 0.05001 limited_by slew load_at_limit 0.05001}
+
+# Slews 0.1, 0.5 and 1.0 are used, row 1.0 being {0.3 0.7 1.2}
+test maxcap-input-limit {input slew past the input max_transition is ignored} -body {
+    max_capacitance [list $slew_table] 0.75 1.0 0.2
+} -match near -result {value 0.055 limited_by slew load_at_limit 0.055}
+
+test maxcap-extrapolated {limit past the last load on the last slope} -body {
+    max_capacitance [list $slew_table] 1.5 1.5 0.2
+} -match near -result {value 0.12 limited_by slew load_at_limit 0.12}
+
+# Worst slew comes from second at 0.01, first at 0.05 and 0.1, second at 0.2
+set first_arc {
+    index_1 {0.1 1.0}
+    index_2 {0.01 0.05 0.1 0.2}
+    values {{0.05 0.3 0.45 0.5} {0.1 0.6 0.9 1.0}}
+}
+set second_arc {
+    index_1 {0.1 1.0}
+    index_2 {0.01 0.05 0.1 0.2}
+    values {{0.2 0.3 0.4 1.2} {0.3 0.4 0.5 1.6}}
+}
+
+test maxcap-mixed-tables {worst table changes between load intervals} -body {
+    max_capacitance [list $first_arc $second_arc] 0.8 1.0 0.5
+} -match near -result {value 0.0833333333333 limited_by slew load_at_limit 0.0833333333333}
+
+test maxcap-mixed-tables-reversed {same result with the tables reversed} -body {
+    max_capacitance [list $second_arc $first_arc] 0.8 1.0 0.5
+} -match near -result {value 0.0833333333333 limited_by slew load_at_limit 0.0833333333333}
+
+test maxcap-never {falling and flat slews never reach the limit} -body {
+    max_capacitance [list {index_1 {0.1 1.0} index_2 {0.01 0.1} values {{0.5 0.4} {0.6 0.6}}}] 1.5 1.0 0.2
+} -result {value 0.2 limited_by shipped load_at_limit {}}
+
+test maxcap-over-at-first-load {slew above the limit at the smallest load errors} -body {
+    max_capacitance [list $slew_table] 0.3 1.5 0.2
+} -returnCodes error -match glob -result {output slew 0.4 at input slew 1.5 and the smallest load 0.01 is already above 0.3}
+
+test maxcap-no-slew {input max_transition below the index errors} -body {
+    max_capacitance [list $slew_table] 0.75 0.05 0.2
+} -returnCodes error -result {transition table 0 has no input slew up to 0.05}
+
+test maxcap-1d {1-D transition table errors} -body {
+    max_capacitance [list $line] 0.75 1.5 0.2
+} -returnCodes error -result {transition table 0 has no load index}
+
+test maxcap-empty {empty table list errors} -body {
+    max_capacitance {} 0.75 1.5 0.2
+} -returnCodes error -result {no transition tables given}
+
+test maxcap-bad-limit {non-numeric max_transition errors} -body {
+    max_capacitance [list $slew_table] {} 1.5 0.2
+} -returnCodes error -match glob -result {max_transition is not a number*}
+
+tcltest::cleanupTests
