@@ -125,20 +125,19 @@ proc tableOf {cell path} {
 
 # KIT FILES
 
-test kit-header-tt {tt_025C_1v80 header thresholds, derate and VPWR} -body {
+test kit-header-tt {tt_025C_1v80 header thresholds, derate, units and VPWR} -body {
     set info [lib header_info [dict get [kit tt_025C_1v80] header]]
-    list [dict get $info input_threshold_pct_rise] [dict get $info output_threshold_pct_fall] \
-        [dict get $info slew_lower_threshold_pct_rise] [dict get $info slew_upper_threshold_pct_fall] \
+    list [dict values [dict filter $info key *threshold_pct_*]] \
         [dict get $info slew_derate_from_library] [dict get $info voltage_map VPWR] \
-        [dict get $info capacitive_load_unit] [dict get $info time_unit]
-} -result {50.0 50.0 20.0 80.0 1.0 1.8 {1.0 pf} 1ns}
+        [dict get $info capacitive_load_unit] [dict get $info time_unit] [dict get $info delay_model]
+} -result {{50.0 50.0 50.0 50.0 20.0 20.0 80.0 80.0} 1.0 1.8 {1.0 pf} 1ns table_lookup}
 
 test kit-header-ss {ss_100C_1v60 header thresholds and VPWR} -body {
     set info [lib header_info [dict get [kit ss_100C_1v60] header]]
     list [dict get $info input_threshold_pct_fall] [dict get $info slew_lower_threshold_pct_fall] \
         [dict get $info slew_upper_threshold_pct_rise] [dict get $info voltage_map VPWR] \
         [dict get $info nom_temperature] [dict get [dict get $info operating_conditions] voltage]
-} -result {50.0 20.0 80.0 1.6 100.0 1.6000000000}
+} -result {50.0 20.0 80.0 1.6 100.0 1.6}
 
 test kit-cells-order {cells come back in the order asked, header holds no cell} -body {
     set result [kit tt_025C_1v80]
@@ -247,12 +246,12 @@ test small-round-trip {format and read again give the same hand-written header a
 
 test small-operating-conditions {operating conditions named by default_operating_conditions, second of two} -body {
     dict get [lib header_info [smallHeader]] operating_conditions
-} -result {voltage 1.60 temperature 100}
+} -result {voltage 1.6 temperature 100.0}
 
 test small-operating-conditions-first {operating conditions named by default_operating_conditions, first of two} -body {
     dict get [lib header_info [withAttr [smallHeader] default_operating_conditions {"fast"}]] \
         operating_conditions
-} -result {voltage 1.95 temperature -40}
+} -result {voltage 1.95 temperature -40.0}
 
 test small-operating-conditions-missing {default_operating_conditions naming no group fails} -body {
     lib header_info [withAttr [smallHeader] default_operating_conditions {"nokit"}]
@@ -292,14 +291,25 @@ test table-template-kind {template of a shared name: power tables take power_lut
     }]
     set delay {type cell_rise args shared line 4 items {{complex values {{0.1, 0.2}}}}}
     set power {type rise_power args shared line 5 items {{complex values {{0.1, 0.2}}}}}
-    list [dict get [lib table $delay $header] index_1] [dict get [lib table $power $header] index_1]
-} -result {{1.0 2.0} {3.0 4.0}}
+    set swapped [dict replace $header items [lreverse [dict get $header items]]]
+    list [dict get [lib table $delay $header] index_1] [dict get [lib table $power $header] index_1] \
+        [dict get [lib table $delay $swapped] index_1] [dict get [lib table $power $swapped] index_1]
+} -result {{1.0 2.0} {3.0 4.0} {1.0 2.0} {3.0 4.0}}
 
-test table-bad-row {values row of the wrong length fails with the table's line} -body {
-    set file [case bad_row.lib]
-    set cell [dict get [lib read $file first] cells first]
-    list [catch {lib table [tableOf $cell {pin Y timing {} cell_rise {}}]} message] $message
-} -result [list 1 "line [lineWith [case bad_row.lib] cell_rise]: cell_rise (del_2_3) values row 2 has 2 numbers, not 3"]
+test table-bad-row {values row of the wrong length fails with the row's line} -body {
+    lib read [case bad_row.lib] first
+} -returnCodes error -result "[case bad_row.lib]:10: values row has 2 numbers, the first row has 3"
+
+test table-bad-row-count {values with a row more than index_1 fails with the table's line} -body {
+    lib read [case bad_row.lib] second
+} -returnCodes error -result "[case bad_row.lib]:18: cell_fall values are 3 by 3, index_1 and index_2 give 2 by 3"
+
+test table-bad-row-length {table on a row of the wrong length fails with the table's line} -body {
+    lib table {type cell_rise args t line 7 items {
+        {complex index_1 {{1, 2}}} {complex index_2 {{1, 2}}}
+        {complex values {{1, 2} {3}}}
+    }}
+} -returnCodes error -result {line 7: cell_rise (t) values row 2 has 1 numbers, not 2}
 
 test table-extra-row {one row more than index_1 fails} -body {
     lib table {type cell_rise args t line 7 items {
@@ -358,6 +368,10 @@ test garbled-unclosed-attribute {attribute line without a semicolon fails with i
     lib read [case unclosed_attr.lib] first
 } -returnCodes error -result "[case unclosed_attr.lib]:5: attribute direction is not closed by ';'"
 
+test garbled-attribute-two-lines {attribute value running onto the next line fails with its line} -body {
+    lib read [case unclosed_attr.lib] second
+} -returnCodes error -result "[case unclosed_attr.lib]:10: attribute area is not closed by ';' on its line"
+
 test garbled-unterminated-string {unterminated string in a skipped cell fails with its line} -body {
     lib read [case unterminated_string.lib] first
 } -returnCodes error -result "[case unterminated_string.lib]:5: unterminated string"
@@ -389,13 +403,17 @@ test garbled-missing-file {a missing file fails} -body {
 } -returnCodes error -result "[case nokit.lib]: no such file"
 
 test garbled-unclosed-library {a library group that never closes fails} -body {
-    set channel [file tempfile file]
-    puts $channel "library (nokit) \{\n  a : 1;\n  cell (x) \{\n  \}\n"
-    close $channel
-    catch {lib read $file {}} message
-    file delete $file
-    string map [list $file FILE] $message
-} -result {FILE:1: unbalanced braces: the group that opens here is never closed, the last group inside it opens at line 3}
+    lib read [case unclosed_library.lib] {}
+} -returnCodes error -result "[case unclosed_library.lib]:1: unbalanced braces: the group that opens\
+    here is never closed, the last group inside it opens at line 3"
+
+test garbled-no-library {a file without a library group fails} -body {
+    lib read [case no_library.lib] {}
+} -returnCodes error -result "[case no_library.lib]:3: no library group"
+
+test garbled-before-library {a statement before the library group fails} -body {
+    lib read [case before_library.lib] {}
+} -returnCodes error -result "[case before_library.lib]:2: text before the library group"
 
 # HEADER CHECKS
 
@@ -481,9 +499,9 @@ test access-groups {groups by type and by name, in file order} -body {
 
 # WRITER
 
-test format-quote {quote wraps a string, a string holding a quote fails} -body {
-    list [lib quote sky130] [catch {lib quote {a"b}}]
-} -result {{"sky130"} 1}
+test format-quote {quote wraps a string, a string holding a quote or a newline fails} -body {
+    list [lib quote sky130] [catch {lib quote {a"b}}] [catch {lib quote "a\nb"}]
+} -result {{"sky130"} 1 1}
 
 test format-group {format writes groups, attributes, comments and numbers as given} -body {
     lib format {type cell args {c} items {
@@ -492,6 +510,8 @@ test format-group {format writes groups, attributes, comments and numbers as giv
         {comment { note }}
         {group {type pin args {A} items {{attr direction {"input"}}}}}
         {group {type timing args {} items {}}}
+        {group {type fall_power args scalar items {{complex values 0.25}}}}
+        {complex voltage_map {VPWR 1.80}}
     }}
 } -result {cell ("c") {
     area : 1.50;
@@ -502,6 +522,10 @@ test format-group {format writes groups, attributes, comments and numbers as giv
     }
     timing () {
     }
+    fall_power ("scalar") {
+        values("0.25");
+    }
+    voltage_map("VPWR", 1.80);
 }
 }
 

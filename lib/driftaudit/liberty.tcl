@@ -6,7 +6,7 @@ namespace eval ::driftaudit::liberty {
     # Strings may not hold a bare newline, so an unterminated string is caught on its own line.
     variable tokenPattern {"[^"\n]*(?:\\\n[^"\n]*)*"|/\*(?:[^*]|\*+[^*/])*\*+/|\\\n|[{}():;,]|[^\s{}():;,"\\/]+|\S}
     variable namePattern {^[A-Za-z_][A-Za-z0-9_]*$}
-    variable numberPattern {^[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eEdD][-+]?[0-9]+)?$}
+    variable numberPattern {^[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?$}
 
     # Per-read state, cleared when read returns
     variable text ""
@@ -321,9 +321,9 @@ namespace eval ::driftaudit::liberty {
     }
 
     # TABLE SHAPE
-    # Rows of one values attribute must agree with each other, and a table that carries its
-    # own indexes must match them. Tables that take an index from a template are checked by
-    # the table procedure.
+    # Rows of one values attribute must agree with each other, and a table that carries both
+    # of its indexes must match them. A table that may take an index from its template is
+    # left to the table procedure, because the template can lie outside what was parsed.
 
     proc CheckRows {rows} {
         variable argumentOffsets
@@ -342,19 +342,16 @@ namespace eval ::driftaudit::liberty {
                 set found([lindex $item 1]) [lindex $item 2]
             }
         }
-        if {![info exists found(values)] || ![info exists found(index_1)] || [info exists found(index_3)]} {
+        if {![info exists found(values)] || ![info exists found(index_1)]
+                || ![info exists found(index_2)] || [info exists found(index_3)]} {
             return
         }
         set rows [llength $found(values)]
         set width [llength [split [lindex $found(values) 0] ,]]
         set points [llength [split [join $found(index_1) ,] ,]]
-        if {[info exists found(index_2)]} {
-            set columns [llength [split [join $found(index_2) ,] ,]]
-            if {$rows != $points || $width != $columns} {
-                Fail $offset "$type values are $rows by $width, index_1 and index_2 give $points by $columns"
-            }
-        } elseif {$rows != 1 || $width != $points} {
-            Fail $offset "$type values are $rows by $width, index_1 gives 1 by $points"
+        set columns [llength [split [join $found(index_2) ,] ,]]
+        if {$rows != $points || $width != $columns} {
+            Fail $offset "$type values are $rows by $width, index_1 and index_2 give $points by $columns"
         }
     }
 
@@ -693,7 +690,7 @@ namespace eval ::driftaudit::liberty {
                 return -code error "line [dict get $group line]: [dict get $group type]\
                     ([join [dict get $group args] {, }]) $what has '$field', not a number"
             }
-            lappend result [expr {double([string map {d e D e} $field])}]
+            lappend result [expr {double($field)}]
         }
         return $result
     }
@@ -883,8 +880,16 @@ namespace eval ::driftaudit::liberty {
         } else {
             set conditions [groups $library operating_conditions]
         }
-        dict set info operating_conditions \
-            [expr {[llength $conditions] ? [attrs [lindex $conditions 0]] : {}}]
+        set values {}
+        if {[llength $conditions]} {
+            dict for {name value} [attrs [lindex $conditions 0]] {
+                if {[regexp $numberPattern $value]} {
+                    set value [expr {double($value)}]
+                }
+                dict set values $name $value
+            }
+        }
+        dict set info operating_conditions $values
         dict set info driver_waveform [lindex [groups $library normalized_driver_waveform] 0]
         return $info
     }
@@ -892,8 +897,8 @@ namespace eval ::driftaudit::liberty {
     # WRITER
 
     proc quote {string} {
-        if {[string first \" $string] >= 0} {
-            return -code error "cannot quote a string that holds a double quote: $string"
+        if {[string first \" $string] >= 0 || [string first \n $string] >= 0} {
+            return -code error "cannot quote a string that holds a double quote or a newline: $string"
         }
         return "\"$string\""
     }
@@ -902,7 +907,7 @@ namespace eval ::driftaudit::liberty {
         variable numberPattern
         set result {}
         foreach argument $arguments {
-            if {[regexp $numberPattern $argument]
+            if {($name ni {index_1 index_2 index_3 values} && [regexp $numberPattern $argument])
                     || ($name eq "define" && [regexp {^[A-Za-z_][A-Za-z0-9_]*$} $argument])} {
                 lappend result $argument
             } else {
@@ -961,7 +966,7 @@ namespace eval ::driftaudit::liberty {
                     }
                 }
                 group {
-                    lappend lines [FormatGroup $name $inner]
+                    lappend lines [FormatGroup [lindex $item 1] $inner]
                 }
                 comment {
                     if {[string first */ $name] >= 0} {

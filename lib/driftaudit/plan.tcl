@@ -143,6 +143,8 @@ proc ::driftaudit::plan::tstop {task header slew load} {
     return [expr {max($window, $floor)}]
 }
 
+# Writes the deck of a task's pending points; returns the job and the task with the
+# window of each new point.
 proc ::driftaudit::plan::deck_job {context task} {
     set header [dict get $context header]
     set corner [dict get $context corner]
@@ -186,7 +188,7 @@ proc ::driftaudit::plan::deck_job {context task} {
     set channel [open $deck w]
     puts -nonewline $channel $text
     close $channel
-    return [dict create name [dict get $context name]/[dict get $task name].$pass deck $deck log $log folder $folder]
+    return [list [dict create name [dict get $context name]/[dict get $task name].$pass deck $deck log $log folder $folder] $task]
 }
 
 # Reads a finished pass of one task into its results, reruns and failures.
@@ -340,9 +342,9 @@ proc ::driftaudit::plan::simulate {contexts tasks workers} {
                 if {[dict get $task done]} continue
             }
             dict set task pass $pass
-            lset tasks $index $task
             set context [dict get $contexts [dict get $task corner]]
-            set job [deck_job $context $task]
+            lassign [deck_job $context $task] job task
+            lset tasks $index $task
             lappend jobs $job
             dict set owners [dict get $job name] $index
             record $context $job $pass

@@ -12,4 +12,17 @@ library ("nokit_tt") {
             }
         }
     }
+    cell ("second") {
+        pin ("Y") {
+            timing () {
+                cell_fall ("del_2_3") {
+                    index_1("0.01, 0.5");
+                    index_2("0.001, 0.01, 0.1");
+                    values("0.11, 0.12, 0.15", \
+                        "0.21, 0.24, 0.33", \
+                        "0.31, 0.34, 0.43");
+                }
+            }
+        }
+    }
 }

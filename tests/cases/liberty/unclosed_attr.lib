@@ -6,4 +6,8 @@ library ("nokit_tt") {
             capacitance : 0.002;
         }
     }
+    cell ("second") {
+        area : 1.0
+            5.0;
+    }
 }

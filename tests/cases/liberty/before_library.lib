@@ -1,0 +1,4 @@
+
+time_unit : "1ns";
+library (nokit) {
+}

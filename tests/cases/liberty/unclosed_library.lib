@@ -1,0 +1,4 @@
+library (nokit) {
+  a : 1;
+  cell (x) {
+  }

@@ -1,0 +1,216 @@
+package require tcltest 2
+namespace import ::tcltest::*
+package require fileutil
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $root lib driftaudit corners.tcl]
+
+set limits [file join $root signoff driftaudit.limits.toml]
+set scratch [fileutil::maketempdir -prefix driftaudit_corners]
+
+proc limits_file {name text} {
+    set path [file join $::scratch $name]
+    fileutil::writeFile $path $text
+    return $path
+}
+
+# PARSE
+test corners-parse-tt {typical shipped name} -body {
+    ::driftaudit::corners::parse tt_025C_1v80
+} -result {name tt_025C_1v80 process tt temp 25 vdd 1.8 vlow 1.8}
+
+test corners-parse-cold {n40C is -40 C and 1v28 is 1.28 V} -body {
+    set corner [::driftaudit::corners::parse ss_n40C_1v28]
+    list [dict get $corner temp] [expr {[dict get $corner vdd] == 1.28}] [expr {[dict get $corner vlow] == 1.28}]
+} -result {-40 1 1}
+
+test corners-parse-low-rail {lv1v20 gives a shifter input rail of 1.2 V under VPWR 1.6 V} -body {
+    set corner [::driftaudit::corners::parse ss_150C_1v60_lv1v20]
+    list [dict get $corner process] [dict get $corner temp] \
+        [expr {[dict get $corner vdd] == 1.6}] [expr {[dict get $corner vlow] == 1.2}]
+} -result {ss 150 1 1}
+
+test corners-parse-garbled {names that do not follow PROCESS_TEMPC_VvVV fail} -body {
+    set failed {}
+    foreach name {tt_025_1v80 tt_025C_1v8 tt_025C_1v80_lv1v2 TT_025C_1v80 {tt_025C_1v80 } tt_025C_1v80_ {}} {
+        if {[catch {::driftaudit::corners::parse $name}]} {
+            lappend failed $name
+        }
+    }
+    llength $failed
+} -result 7
+
+test corners-parse-nokit {a made-up process fails} -body {
+    ::driftaudit::corners::parse nokit_025C_1v80
+} -returnCodes error -match glob -result {corner name 'nokit_025C_1v80' is not*}
+
+test corners-get-nokit {a made-up process fails in get as well} -body {
+    ::driftaudit::corners::get nokit_025C_1v80
+} -returnCodes error -match glob -result {*nokit_025C_1v80*}
+
+test corners-get-unknown {a well-formed name that is neither shipped nor own fails} -body {
+    ::driftaudit::corners::get tt_050C_1v80
+} -returnCodes error -result {corner tt_050C_1v80 is neither a shipped corner nor one of our own}
+
+# RECORDS
+test corners-get-shipped {a shipped corner is its own anchor} -body {
+    set corner [::driftaudit::corners::get ss_n40C_1v28]
+    list [dict get $corner anchor] [dict get $corner own]
+} -result {ss_n40C_1v28 0}
+
+test corners-get-own {own corners give their anchors} -body {
+    lmap name {tt_025C_1v80_lv1v20 ss_150C_1v60_lv1v20} {
+        set corner [::driftaudit::corners::get $name]
+        list [dict get $corner anchor] [dict get $corner own]
+    }
+} -result {{tt_025C_1v80 1} {ss_100C_1v60 1}}
+
+test corners-all-count {16 shipped and 2 own corners, all different} -body {
+    set names [::driftaudit::corners::all]
+    list [llength $::driftaudit::corners::shipped] [llength $names] [llength [lsort -unique $names]]
+} -result {16 18 18}
+
+test corners-seeds {every corner has its own seed} -body {
+    set seeds [lmap name [::driftaudit::corners::all] {dict get [::driftaudit::corners::get $name] seed}]
+    list [llength $seeds] [llength [lsort -unique -integer $seeds]]
+} -result {18 18}
+
+test corners-anchor-process {an own corner whose anchor has another process fails} -setup {
+    set saved $::driftaudit::corners::own
+    dict set ::driftaudit::corners::own ff_025C_1v80_lv1v20 {anchor tt_025C_1v80}
+} -body {
+    ::driftaudit::corners::get ff_025C_1v80_lv1v20
+} -cleanup {
+    set ::driftaudit::corners::own $saved
+} -returnCodes error -result {corner ff_025C_1v80_lv1v20: anchor tt_025C_1v80 has another process}
+
+test corners-anchor-vdd {an own corner whose anchor has another VPWR fails} -setup {
+    set saved $::driftaudit::corners::own
+    dict set ::driftaudit::corners::own tt_025C_1v60_lv1v20 {anchor tt_025C_1v80}
+} -body {
+    ::driftaudit::corners::get tt_025C_1v60_lv1v20
+} -cleanup {
+    set ::driftaudit::corners::own $saved
+} -returnCodes error -result {corner tt_025C_1v60_lv1v20: anchor tt_025C_1v80 has another VPWR}
+
+# KIT FILES
+test corners-libfile-shipped {a shipped corner reads its own kit Liberty} -body {
+    file tail [::driftaudit::corners::libfile ss_n40C_1v28]
+} -result sky130_fd_sc_hd__ss_n40C_1v28.lib
+
+test corners-libfile-own {own corners read their anchor's kit Liberty} -body {
+    lmap name {tt_025C_1v80_lv1v20 ss_150C_1v60_lv1v20} {
+        set path [::driftaudit::corners::libfile $name]
+        list [file tail $path] [file readable $path]
+    }
+} -result {{sky130_fd_sc_hd__tt_025C_1v80.lib 1} {sky130_fd_sc_hd__ss_100C_1v60.lib 1}}
+
+test corners-libfile-no-pdk-root {libfile fails when PDK_ROOT is not set} -setup {
+    set saved $::env(PDK_ROOT)
+    unset ::env(PDK_ROOT)
+} -body {
+    ::driftaudit::corners::libfile tt_025C_1v80
+} -cleanup {
+    set ::env(PDK_ROOT) $saved
+} -returnCodes error -result {PDK_ROOT is not set}
+
+test corners-libfile-missing {libfile fails when the kit file is not there} -setup {
+    set saved $::env(PDK_ROOT)
+    set ::env(PDK_ROOT) $scratch
+} -body {
+    ::driftaudit::corners::libfile tt_025C_1v80
+} -cleanup {
+    set ::env(PDK_ROOT) $saved
+} -returnCodes error -match glob -result {no shipped Liberty for tt_025C_1v80 at *}
+
+# LOCKED LIMITS
+test corners-locked-agree {every locked corner has the process, vdd, temp and vlow that get gives} -body {
+    set differences {}
+    foreach locked [::driftaudit::corners::locked $limits] {
+        set name [dict get $locked name]
+        if {[catch {::driftaudit::corners::get $name} corner]} {
+            lappend differences "$name: $corner"
+            continue
+        }
+        if {[dict get $locked process] ne [dict get $corner process]} {
+            lappend differences "$name process"
+        }
+        foreach key {vdd temp vlow} {
+            if {![dict exists $locked $key] || [dict get $locked $key] != [dict get $corner $key]} {
+                lappend differences "$name $key"
+            }
+        }
+    }
+    set differences
+} -result {}
+
+test corners-locked-ci {ci is exactly the locked corner names} -body {
+    set names [lmap locked [::driftaudit::corners::locked $limits] {dict get $locked name}]
+    expr {[lsort $names] eq [lsort [::driftaudit::corners::ci]]}
+} -result 1
+
+test corners-locked-one {a file with one corner table reads that corner} -body {
+    ::driftaudit::corners::locked [limits_file one.toml {kind = "models"
+
+[[corner]]
+name = "tt_025C_1v80"
+process = "tt"
+vdd = 1.8
+temp = 25
+params = {vlow = 1.8}
+}]
+} -result {{name tt_025C_1v80 process tt vdd 1.8 temp 25 vlow 1.8}}
+
+test corners-locked-garbled {a line without key = value in a corner table fails with its line} -body {
+    ::driftaudit::corners::locked [limits_file garbled.toml {kind = "models"
+
+[[corner]]
+name = "tt_025C_1v80"
+process "tt"
+vdd = 1.8
+}]
+} -returnCodes error -match glob -result {*garbled.toml:5: cannot read 'process "tt"'}
+
+test corners-locked-garbled-header {a corner table header missing a bracket fails with its line} -body {
+    ::driftaudit::corners::locked [limits_file header.toml {kind = "models"
+
+[[corner]]
+name = "tt_025C_1v80"
+process = "tt"
+vdd = 1.8
+temp = 25
+params = {vlow = 1.8}
+
+[[corner]
+name = "ss_n40C_1v28"
+process = "ss"
+vdd = 1.28
+temp = -40
+params = {vlow = 1.28}
+}]
+} -returnCodes error -match glob -result {*header.toml:10:*}
+
+test corners-locked-garbled-top {a garbled line before the first table fails with its line} -body {
+    ::driftaudit::corners::locked [limits_file top.toml {kind "models"
+
+[[corner]]
+name = "tt_025C_1v80"
+process = "tt"
+vdd = 1.8
+temp = 25
+params = {vlow = 1.8}
+}]
+} -returnCodes error -match glob -result {*top.toml:1:*}
+
+test corners-locked-none {a file without a corner table fails} -body {
+    ::driftaudit::corners::locked [limits_file none.toml {kind = "models"
+kit = "sky130hd"
+}]
+} -returnCodes error -match glob -result {*none.toml: no \[\[corner\]\] table}
+
+test corners-locked-missing {a missing limits file fails} -body {
+    ::driftaudit::corners::locked [file join $scratch absent.toml]
+} -returnCodes error -match glob -result {*absent.toml*}
+
+file delete -force $scratch
+cleanupTests
