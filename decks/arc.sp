@@ -21,7 +21,7 @@ set num_threads=1
 @VECTORS@
 
 let point = 0
-while point < length(ramp)
+while point < @COUNT@
   let t1 = @LEAD@
   let t2 = t1 + ramp[point]
   let stop = tstop[point]

@@ -26,7 +26,7 @@ foreach file [lsort [glob -directory $folder $pattern]] {
     catch {exec [info nameofexecutable] $file -verbose e 2>@1} output
     set total ""
     foreach line [split $output \n] {
-        if {[regexp {^==== (\S+) .*FAILED} $line -> test]} {
+        if {[regexp {^==== (\S+) FAILED$} $line -> test]} {
             if {[dict exists $misses $test]} {
                 lappend missed $test
             } else {
@@ -53,7 +53,7 @@ foreach file [lsort [glob -directory $folder $pattern]] {
 }
 
 foreach test [dict keys $misses] {
-    if {$test ni $missed} {
+    if {[llength $argv] == 0 && $test ni $missed} {
         lappend problems "$test is listed in tests/misses but did not fail; take it off the list"
     }
 }

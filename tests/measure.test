@@ -26,33 +26,33 @@ proc verdict {result} {
 
 # LOG
 test measure-log-two {a log with two points gives both, a missing measure as empty} -body {
-    set points [::driftaudit::measure::log [file join $cases two_points.log] two]
+    set points [::driftaudit::measure::log [file join $cases two_points.txt] two]
     list [dict keys $points] [dict get $points 0 tout] [dict get $points 1 tout] [dict get $points 1 vend]
 } -result {{0 1} 2.07171E-10 {} 1.1}
 
 test measure-log-no-done {a log without DA done fails naming the job} -body {
-    ::driftaudit::measure::log [file join $cases no_done.log] tt_025C_1v80/arc.0
+    ::driftaudit::measure::log [file join $cases no_done.txt] tt_025C_1v80/arc.0
 } -returnCodes error -match glob -result {job tt_025C_1v80/arc.0: ngspice did not reach the end of its deck*}
 
 test measure-log-not-number {a value that is not a number fails with its line} -body {
-    ::driftaudit::measure::log [file join $cases not_number.log] bad
-} -returnCodes error -match glob -result {job bad: value '$&tout' of tout is not a number at *not_number.log:5}
+    ::driftaudit::measure::log [file join $cases not_number.txt] bad
+} -returnCodes error -match glob -result {job bad: value '$&tout' of tout is not a number at *not_number.txt:5}
 
 test measure-log-twice {a point echoed twice fails} -body {
-    ::driftaudit::measure::log [file join $cases twice.log] twice
-} -returnCodes error -match glob -result {job twice: point 0 echoed twice in *twice.log}
+    ::driftaudit::measure::log [file join $cases twice.txt] twice
+} -returnCodes error -match glob -result {job twice: point 0 echoed twice in *twice.txt}
 
 test measure-log-fatal {a time step failure fails with its line} -body {
-    ::driftaudit::measure::log [file join $cases fatal.log] fatal
-} -returnCodes error -match glob -result {job fatal: ngspice stopped at *fatal.log:4: doAnalyses: TRAN:  Timestep too small*}
+    ::driftaudit::measure::log [file join $cases fatal.txt] fatal
+} -returnCodes error -match glob -result {job fatal: ngspice stopped at *fatal.txt:4: doAnalyses: TRAN:  Timestep too small*}
 
 test measure-log-unevaluated {a deck whose control lines ngspice could not evaluate fails} -body {
-    ::driftaudit::measure::log [file join $cases unevaluated.log] unevaluated
+    ::driftaudit::measure::log [file join $cases unevaluated.txt] unevaluated
 } -returnCodes error -match glob -result {job unevaluated: *}
 
 test measure-log-missing {a missing log fails naming the job} -body {
-    ::driftaudit::measure::log [file join $cases absent.log] absent
-} -returnCodes error -match glob -result {job absent: no log *absent.log}
+    ::driftaudit::measure::log [file join $cases absent.txt] absent
+} -returnCodes error -match glob -result {job absent: no log *absent.txt}
 
 # START CHECK
 # 10 % of 1.8 V is 0.18 V

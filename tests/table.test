@@ -161,9 +161,9 @@ test centres-1d {1-D table centres carry no load} -body {
 
 # REFINE
 # Cell 0,0 interpolates to 5.5, and 2.5 % binds at 5.5 / 0.975 and 5.5 / 1.025
-test refine-just-past-high {2.5 % plus a step above fails and adds both midpoints} -body {
+test refine-just-past-high {2.5 % plus a step above fails and adds the slew midpoint, the axis the table bends along} -body {
     refine $grid [grid_centres 5.642] $grid
-} -match near -result {index_1 {1 1.5 2 4} index_2 {1 2 3 6} added {{index_1 1.5} {index_2 2}} unresolved {}}
+} -match near -result {index_1 {1 1.5 2 4} index_2 {1 3 6} added {{index_1 1.5}} unresolved {}}
 
 test refine-just-inside-high {just inside 2.5 % above passes} -body {
     refine $grid [grid_centres 5.641] $grid
@@ -171,7 +171,37 @@ test refine-just-inside-high {just inside 2.5 % above passes} -body {
 
 test refine-just-past-low {2.5 % plus a step below fails} -body {
     dict get [refine $grid [grid_centres 5.365] $grid] added
-} -match near -result {{index_1 1.5} {index_2 2}}
+} -match near -result {{index_1 1.5}}
+
+# Bent along load only (x + y*y), then along both (x*x + y*y)
+set loadbent {index_1 {1 2 4} index_2 {1 3 6} values {{2 10 37} {3 11 38} {5 13 40}}}
+set bothbent {index_1 {1 2 4} index_2 {1 3 6} values {{2 10 37} {5 13 40} {17 25 52}}}
+
+proc bent_centres {table value} {
+    set result {}
+    foreach centre [centres $table] {
+        lassign $centre i j x y
+        if {$i == 0 && $j == 0} {
+            lappend result [list $i $j $x $y $value]
+        } else {
+            lappend result [list $i $j $x $y [lookup $table $x $y]]
+        }
+    }
+    return $result
+}
+
+test refine-axis-load {a table bent along load only gets the load midpoint} -body {
+    dict get [refine $loadbent [bent_centres $loadbent 5.0] $loadbent] added
+} -result {{index_2 2.0}}
+
+test refine-axis-both {a table bent along both axes gets both midpoints} -body {
+    dict get [refine $bothbent [bent_centres $bothbent 7.0] $bothbent] added
+} -result {{index_1 1.5} {index_2 2.0}}
+
+test refine-axis-two-points {with two points on an axis no bend can be told, so both midpoints are added} -body {
+    set small {index_1 {1 2} index_2 {1 3} values {{2 4} {6 10}}}
+    dict get [refine $small [list [list 0 0 1.5 2.0 6.5]] $small] added
+} -result {{index_1 1.5} {index_2 2.0}}
 
 test refine-just-inside-low {just inside 2.5 % below passes} -body {
     dict get [refine $grid [grid_centres 5.366] $grid] added

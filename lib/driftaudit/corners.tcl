@@ -102,35 +102,41 @@ proc ::driftaudit::corners::libfile {name} {
 proc ::driftaudit::corners::locked {path} {
     set corners {}
     set current ""
+    set inside 0
     set channel [open $path r]
     set number 0
     while {[gets $channel line] >= 0} {
         incr number
         set line [string trim $line]
         if {$line eq "" || [string index $line 0] eq "#"} continue
-        if {$line eq {[[corner]]}} {
-            if {$current ne ""} { lappend corners $current }
+        if {[string index $line 0] eq "\["} {
+            if {$inside} { lappend corners $current }
+            if {![regexp {^\[\[?[A-Za-z_.]+\]\]?$} $line]
+                || ([string range $line 0 1] eq "\[\[") != ([string range $line end-1 end] eq "\]\]")} {
+                close $channel
+                return -code error "$path:$number: cannot read table header '$line'"
+            }
+            set inside [expr {$line eq {[[corner]]}}]
             set current [dict create]
             continue
         }
-        if {[string index $line 0] eq "\["} {
-            if {$current ne ""} { lappend corners $current }
-            set current ""
-            continue
-        }
-        if {$current eq ""} continue
         if {![regexp {^([A-Za-z_]+)\s*=\s*(.+)$} $line -> key value]} {
             close $channel
             return -code error "$path:$number: cannot read '$line'"
         }
-        if {[regexp {^\{\s*vlow\s*=\s*([0-9.]+)\s*\}$} $value -> vlow]} {
+        if {!$inside} continue
+        if {$key eq "params"} {
+            if {![regexp {^\{\s*vlow\s*=\s*([0-9.]+)\s*\}$} $value -> vlow]} {
+                close $channel
+                return -code error "$path:$number: params other than vlow: '$value'"
+            }
             dict set current vlow $vlow
         } else {
             dict set current $key [string trim $value \"]
         }
     }
     close $channel
-    if {$current ne ""} { lappend corners $current }
+    if {$inside} { lappend corners $current }
     if {[llength $corners] == 0} {
         return -code error "$path: no \[\[corner\]\] table"
     }

@@ -43,9 +43,14 @@ proc ::driftaudit::decks::ramp {slew lower upper derate} {
     return [expr {$slew * $derate * 100.0 / ($upper - $lower)}]
 }
 
+# ngspice takes a vector of one value for a scalar and refuses to index it, so a
+# one-point deck repeats its value; the loop runs over the point count, not the length.
 proc ::driftaudit::decks::vector {name values} {
     if {[llength $values] == 0} {
         return -code error "vector $name is empty"
+    }
+    if {[llength $values] == 1} {
+        lappend values [lindex $values 0]
     }
     return "compose $name values [lmap value $values {number $value}]"
 }
@@ -145,6 +150,7 @@ proc ::driftaudit::decks::arc {job} {
         @PORT_NODES@ [string tolower [dict get $job ports]] \
         @VECTORS@ [join $vectors \n] \
         @LEAD@ $lead \
+        @COUNT@ [llength [dict get $job points]] \
         @SIDE_ALTERS@ [join $side_alters \n] \
         @OUT_THRESHOLD@ [number $out_threshold] \
         @OUT_EDGE@ $edge \

@@ -25,7 +25,7 @@ proc ::driftaudit::measure::log {path name} {
     set number 0
     foreach line [split $text \n] {
         incr number
-        if {[regexp {^\s*(Fatal error|fatal error|Error: circuit not parsed|.*Timestep too small|Error on line)} $line]} {
+        if {[regexp {^\s*(Fatal error|fatal error|Error: circuit not parsed|.*Timestep too small|Error on line|Error: Can't evaluate|Error: indexing|.*simulation\(s\) aborted)} $line]} {
             return -code error "job $name: ngspice stopped at $path:$number: [string trim $line]"
         }
         if {[string trim $line] eq "DA done"} {

@@ -216,6 +216,61 @@ namespace eval ::driftaudit::table {
 
     # REFINEMENT
 
+    # Bend of the table along one axis at the middle of cell (I, J): the quadratic through
+    # three neighbouring index points, less the straight line, at the cell midpoint. Both
+    # edges of the cell across the other axis are taken and the larger kept. An axis with
+    # fewer than three points gives "".
+    proc Bend {table axis i j} {
+        set along [dict get $table $axis]
+        if {[llength $along] < 3} {
+            return ""
+        }
+        set start [expr {$axis eq "index_1" ? $i : $j}]
+        set first [expr {min($start, [llength $along] - 3)}]
+        if {$first > 0 && $start + 1 == [llength $along] - 1} {
+            set first [expr {$start - 1}]
+        }
+        lassign [lrange $along $first [expr {$first + 2}]] x0 x1 x2
+        set low [lindex $along $start]
+        set high [lindex $along [expr {$start + 1}]]
+        set half [expr {($high - $low) / 2.0}]
+        set rows [dict get $table values]
+        set bend 0.0
+        foreach across [expr {$axis eq "index_1" ? [list $j [expr {$j + 1}]] : [list $i [expr {$i + 1}]]}] {
+            set values {}
+            foreach k [list $first [expr {$first + 1}] [expr {$first + 2}]] {
+                if {$axis eq "index_1"} {
+                    lappend values [lindex $rows $k $across]
+                } else {
+                    lappend values [lindex $rows $across $k]
+                }
+            }
+            lassign $values f0 f1 f2
+            set second [expr {(($f2 - $f1) / ($x2 - $x1) - ($f1 - $f0) / ($x1 - $x0)) / ($x2 - $x0)}]
+            set bend [expr {max($bend, abs($second) * $half * $half)}]
+        }
+        return $bend
+    }
+
+    # Axes whose midpoint a failing centre needs: the axis that bends more, and the other
+    # too where its own bend exceeds half the bound or where neither bend can be told.
+    proc Axes {table i j bound} {
+        if {[llength [dict get $table index_2]] == 0} {
+            return {index_1}
+        }
+        set slew [Bend $table index_1 $i $j]
+        set load [Bend $table index_2 $i $j]
+        if {$slew eq "" || $load eq ""} {
+            return {index_1 index_2}
+        }
+        set axes [expr {$slew >= $load ? "index_1" : "index_2"}]
+        set other [expr {$slew >= $load ? $load : $slew}]
+        if {$other > $bound / 2.0} {
+            return {index_1 index_2}
+        }
+        return $axes
+    }
+
     # Defaults are half of the arc bound of 5 % or 2 ps
     proc refine {table centres original {pct 2.5} {floor 0.001}} {
         variable extra
@@ -317,9 +372,11 @@ namespace eval ::driftaudit::table {
         set unresolved {}
         foreach entry $failing {
             lassign $entry excess i j x y measured interpolated
+            set bound [expr {max($pct / 100.0 * abs($measured), $floor)}]
+            set needed [Axes $table $i $j $bound]
             set wanted {}
             foreach axis $axes point [list $x $y] {
-                if {$axis ni $movable || $point eq "" || [Find $index($axis) $point] >= 0} {
+                if {$axis ni $movable || $axis ni $needed || $point eq "" || [Find $index($axis) $point] >= 0} {
                     continue
                 }
                 lappend wanted $axis $point

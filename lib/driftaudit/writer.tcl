@@ -14,7 +14,7 @@ namespace eval ::driftaudit::writer {
 }
 
 proc ::driftaudit::writer::number {value} {
-    return [format %.7f $value]
+    return [format %.10f $value]
 }
 
 proc ::driftaudit::writer::index {values} {
@@ -126,7 +126,7 @@ proc ::driftaudit::writer::cell {shipped measured header} {
     variable unmeasured_attrs
     variable unmeasured_groups
     set cellname [lindex [dict get $shipped args] 0]
-    set maxcaps [max_capacitances $shipped $measured]
+    set maxcaps [max_capacitances $shipped $measured $header]
     set items {}
     foreach item [dict get $shipped items] {
         lassign $item kind key value
@@ -228,35 +228,44 @@ proc ::driftaudit::writer::timing {group measured output number cellname} {
 # MAX CAPACITANCE
 # The shipped value, or where smaller the load at which the worst output slew of the pin
 # reaches its max_transition, input slews held to the related pin's max_transition.
-proc ::driftaudit::writer::max_capacitances {shipped measured} {
+proc ::driftaudit::writer::max_capacitances {shipped measured header} {
     set result [dict create]
     set inputs [dict create]
     foreach pin [::driftaudit::liberty::groups $shipped pin] {
         set name [lindex [dict get $pin args] 0]
         dict set inputs $name [::driftaudit::liberty::attr $pin max_transition ""]
     }
+    set default [::driftaudit::liberty::attr $header default_max_transition ""]
     foreach pin [::driftaudit::liberty::groups $shipped pin] {
         if {[::driftaudit::liberty::attr $pin direction] ne "output"} continue
         set name [lindex [dict get $pin args] 0]
-        set limit [::driftaudit::liberty::attr $pin max_transition ""]
         set cap [::driftaudit::liberty::attr $pin max_capacitance ""]
-        if {$limit eq "" || $cap eq ""} continue
-        set tables {}
-        set input_limit ""
+        if {$cap eq ""} continue
+        set limit [::driftaudit::liberty::attr $pin max_transition $default]
+        if {$limit eq ""} {
+            return -code error "output $name has max_capacitance but no max_transition, and the header no default_max_transition"
+        }
+
+        # Each arc is held to its own related pin's max_transition; the least load wins.
+        set best ""
         foreach arc [dict get $measured arcs] {
             if {[dict get $arc output] ne $name} continue
-            lappend tables [dict get $arc tables slew]
             set related [dict get $arc pin]
             set related_limit [dict get $inputs $related]
             if {$related_limit eq ""} {
+                set related_limit $default
+            }
+            if {$related_limit eq ""} {
                 return -code error "input $related has no max_transition"
             }
-            if {$input_limit eq "" || $related_limit < $input_limit} {
-                set input_limit $related_limit
+            set found [::driftaudit::table::max_capacitance [list [dict get $arc tables slew]] $limit $related_limit $cap]
+            if {$best eq "" || [dict get $found value] < [dict get $best value]} {
+                set best $found
             }
         }
-        if {[llength $tables] == 0} continue
-        dict set result $name [::driftaudit::table::max_capacitance $tables $limit $input_limit $cap]
+        if {$best ne ""} {
+            dict set result $name $best
+        }
     }
     return $result
 }

@@ -1,0 +1,108 @@
+Design review faults
+====================
+
+Each fault found in the design review of the architecture, with the fix in driftaudit
+and the test or run that covers it. A fault whose part is not built yet says so and
+names its row in ``signoff/pending``. Figures name the run that made them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 46 40
+
+   * - id
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - B1
+     - high
+     - Decks load the models with the include lines of the ``.lib PROCESS`` section of
+       ``libs.tech/combined/sky130.lib.spice``, with absolute paths (``models.tcl``). No
+       glob over ``continuous/``.
+     - ``tests/models.test``: nfet_01v8 W=1 L=0.15 at Vgs = Vds = 1.6 V, direct includes
+       against the ``.lib`` line, agree within 0.1 % at tt, ss and ff (365.49, 310.80 and
+       431.06 uA by both routes in the run that wrote the test).
+   * - B2
+     - high
+     - The timed path starts at the shifter input with an ideal ramp at the low rail, and
+       every later cell is in the VPWR domain. Not built yet.
+     - Nothing yet. Pending row ``own:sta:paths``.
+   * - L1
+     - high
+     - Every transient's start and end level is checked against the rail the function gives
+       (10 %), and a job that fails the check leaves its table unwritten
+       (``measure.tcl``, ``plan.tcl``). The DC points and the joined copy of
+       lsbuf_lh_isowell_4 are not built yet.
+     - ``tests/measure.test`` (start just inside and just past 10 %, end more than 10 % off
+       on the last try). Pending rows ``own:cells:lpflow_lsbuf_lh_isowell_4`` and
+       ``own:power:leakage``.
+   * - L2
+     - high
+     - The two shifter faults are to be planted on lsbuf_lh_hl_isowell_tap_2 and judged at
+       the crossing corner. Not built yet.
+     - Nothing yet. Pending rows ``own:faults:deck-input-rail`` and
+       ``own:faults:related-power-pin``.
+   * - L3
+     - medium
+     - The window of each point is the lead, the ramp and twice the shipped delay plus slew
+       there. The output must be within 1 % of its rail at the end, else the point is rerun
+       with the window doubled, at most three times, then fails. Every point echoes its
+       index, so a missing value is tied to its point.
+     - ``tests/plan.test`` (window sizing, reruns counted to the fourth try),
+       ``tests/measure.test``. The CI sample run reruns points at every corner and ends
+       with no failed job.
+   * - L4
+     - medium
+     - ``signoff/left_out`` is read by the writer and paired with its pending row. A
+       left-out corner has no ``lib`` in ``signoff/driftaudit.toml``.
+     - ``tests/leftout.test``, ``tests/report.test``. The CI sample leaves out
+       ss_n40C_1v28, ss_100C_1v60 and ss_150C_1v60_lv1v20 this way.
+   * - L5
+     - medium
+     - The one-point leakage comparison is to be made where states exceed 5 pW and differ by
+       more than two times, and states under 1 pW reported as under the floor. Not built
+       yet.
+     - Nothing yet. Pending row ``own:power:leakage-check``.
+   * - M1
+     - high
+     - A corner that misses the kit median is left out and listed with its figure.
+     - Drift run of the CI sample (three isolation cells, plain netlists): tt_025C_1v80
+       16.90 %, ff_n40C_1v95 15.57 %, ss_n40C_1v28 27.10 %, ss_100C_1v60 25.87 %, against
+       25 %. The two ss corners are left out.
+   * - M2
+     - high
+     - The report is to attribute the drift per arc class to parasitics and to the model
+       revision. Not built yet.
+     - Nothing yet. Pending row ``own:report:figures``.
+   * - R1
+     - high
+     - An own corner is written only while its anchor passes the kit median with the same
+       netlists, models and method. The left-out check fails when an own corner is present
+       over a failing or missing anchor item, and when a row is no longer true.
+     - ``tests/leftout.test``. Drift run of the CI sample: ss_100C_1v60 misses at 25.87 %,
+       so ss_150C_1v60_lv1v20 is left out, while its tables pass sign-off's arcs there (48 of
+       48 items), the case the fault describes.
+   * - R2
+     - medium
+     - Input-pin power groups are to carry a ``when`` holding only the states in which
+       their edge cannot move the output. Not built yet, because no power table is written
+       so far.
+     - Nothing yet. Pending rows ``own:power:energy`` and ``own:power:cycle-energy``.
+   * - O1
+     - high
+     - lpflow_clkinvkapwr_1 is to be written with the other cells. Not built yet.
+     - Nothing yet. Pending rows ``own:cells:lpflow_clkinvkapwr_1`` and
+       ``own:synth:mapping``.
+   * - O2
+     - medium
+     - Each table starts on exactly the shipped ``index_1`` and ``index_2``, including
+       loads past ``max_capacitance``, and refinement only adds points between them.
+     - ``tests/liberty.test`` (the ss_100C_1v60 load index of isobufsrc_8 reaches 0.920 pF
+       against a max_capacitance of 0.264 pF), ``tests/table.test`` (shipped points must
+       stay in the index).
+   * - C1
+     - high
+     - The writer puts every measured cell and corner into ``build/lib-all``, which only the
+       drift run reads. ``signoff/left_out`` governs ``build/lib`` and the ``lib`` keys of
+       ``signoff/driftaudit.toml``.
+     - ``tests/report.test``. The drift run of the CI sample gives the
+       ``ss_100C_1v60/plain`` item while that corner is left out of ``build/lib``.

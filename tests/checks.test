@@ -1,0 +1,99 @@
+package require tcltest
+namespace import ::tcltest::*
+package require fileutil
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+foreach module {liberty corners checks} {
+    source [file join $root lib driftaudit $module.tcl]
+}
+
+set iso1p sky130_fd_sc_hd__lpflow_inputiso1p_1
+set kit [::driftaudit::liberty::read [::driftaudit::corners::libfile tt_025C_1v80] [list $iso1p]]
+set shipped [dict get $kit cells $iso1p]
+
+# HELPERS
+
+# The shipped cell with attributes of one pin replaced or, for an empty value, removed
+proc with_pin {cell pin args} {
+    set items {}
+    foreach item [dict get $cell items] {
+        if {[lindex $item 0] eq "group" && [dict get [lindex $item 1] type] eq "pin"
+                && [lindex [dict get [lindex $item 1] args] 0] eq $pin} {
+            set group [lindex $item 1]
+            foreach {name value} $args {
+                set pinitems {}
+                foreach entry [dict get $group items] {
+                    if {[lindex $entry 0] eq "attr" && [lindex $entry 1] eq $name} {
+                        if {$value eq ""} continue
+                        set entry [list attr $name $value]
+                    }
+                    lappend pinitems $entry
+                }
+                dict set group items $pinitems
+            }
+            set item [list group $group]
+        }
+        lappend items $item
+    }
+    dict set cell items $items
+    return $cell
+}
+
+proc limits {written {related A}} {
+    return [::driftaudit::checks::limits $written $::shipped X $related]
+}
+
+# LIMITS
+# X of inputiso1p ships with max_capacitance 0.1648050 pF and max_transition 1.5039020 ns.
+test checks-limits-equal {a written max_capacitance equal to the shipped one gives nothing to check} -body {
+    limits [with_pin $shipped X max_capacitance 0.1648050]
+} -result {}
+
+test checks-limits-smaller {a smaller written max_capacitance gives load, transition and input limit} -body {
+    limits [with_pin $shipped X max_capacitance 0.0919918]
+} -result {0.0919918 1.5039020000 1.5000000000}
+
+test checks-limits-just-below {a written value 0.0000001 pF below the shipped one is checked} -body {
+    limits [with_pin $shipped X max_capacitance 0.1648049]
+} -result {0.1648049 1.5039020000 1.5000000000}
+
+test checks-limits-just-above {a written value 0.0000001 pF above the shipped one gives nothing to check} -body {
+    limits [with_pin $shipped X max_capacitance 0.1648051]
+} -result {}
+
+# Inputs at unequal max_transition, each related pin in turn
+test checks-limits-input-a {the input limit is that of the related pin A} -body {
+    limits [with_pin [with_pin $shipped X max_capacitance 0.0919918] SLEEP max_transition 0.9000000] A
+} -result {0.0919918 1.5039020000 1.5000000000}
+
+test checks-limits-input-sleep {the input limit is that of the related pin SLEEP} -body {
+    limits [with_pin [with_pin $shipped X max_capacitance 0.0919918] SLEEP max_transition 0.9000000] SLEEP
+} -result {0.0919918 1.5039020000 0.9000000}
+
+# MISSING AND GARBLED INPUT
+test checks-limits-missing-output {a missing output pin fails} -body {
+    ::driftaudit::checks::limits $shipped $shipped Y A
+} -returnCodes error -result {pin Y or A is missing from the written or the shipped cell}
+
+test checks-limits-missing-related {a missing related pin fails} -body {
+    ::driftaudit::checks::limits $shipped $shipped X NOPE
+} -returnCodes error -result {pin X or NOPE is missing from the written or the shipped cell}
+
+test checks-limits-no-max-capacitance {a written output without max_capacitance fails} -body {
+    limits [with_pin $shipped X max_capacitance ""]
+} -returnCodes error -match glob -result {no attribute max_capacitance in pin (X)*}
+
+test checks-limits-garbled {a written max_capacitance that is not a number fails} -body {
+    limits [with_pin $shipped X max_capacitance 0.16x]
+} -returnCodes error -match glob -result {*0.16x*}
+
+test checks-maxcap-no-library {a corner whose written library is missing fails} -body {
+    set build [fileutil::maketempdir -prefix driftaudit_checks]
+    try {
+        ::driftaudit::checks::max_capacitance {tt_025C_1v80} [list $iso1p] $build 1
+    } finally {
+        file delete -force $build
+    }
+} -returnCodes error -match glob -result {*tt_025C_1v80*}
+
+cleanupTests

@@ -1,0 +1,420 @@
+package require tcltest
+namespace import ::tcltest::*
+package require fileutil
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+foreach module {liberty corners table writer} {
+    source [file join $root lib driftaudit $module.tcl]
+}
+
+set scratch [fileutil::maketempdir -prefix driftaudit_writer]
+set corner [::driftaudit::corners::get tt_025C_1v80_lv1v20]
+set command "bin/driftaudit characterise -corners {tt_025C_1v80_lv1v20}"
+set kitCells [list sky130_fd_sc_hd__lpflow_isobufsrc_8 sky130_fd_sc_hd__lpflow_inputiso1p_1 \
+    sky130_fd_sc_hd__lpflow_inputiso0n_1]
+set iso1p sky130_fd_sc_hd__lpflow_inputiso1p_1
+set kit [::driftaudit::liberty::read [::driftaudit::corners::libfile tt_025C_1v80] $kitCells]
+set header [dict get $kit header]
+
+# HELPERS
+
+proc shipped {cell} {
+    return [dict get $::kit cells $cell]
+}
+
+proc pin_of {group name} {
+    return [lindex [::driftaudit::liberty::groups $group pin $name] 0]
+}
+
+# Index with the midpoint of its fourth interval added, as a refinement would
+proc refined {axis} {
+    set middle [format %.7f [expr {([lindex $axis 3] + [lindex $axis 4]) / 2.0}]]
+    return [lsort -real [concat $axis $middle]]
+}
+
+# Every entry of every table distinct and far from the kit: delays from 1000 ns up,
+# slews from 0.5 ns up in steps of 0.1 ps, all below every output max_transition.
+proc measured_record {cell} {
+    global header
+    set arcs {}
+    foreach pin [::driftaudit::liberty::groups [shipped $cell] pin] {
+        if {[::driftaudit::liberty::attr $pin direction] ne "output"} continue
+        set output [lindex [dict get $pin args] 0]
+        set number 0
+        foreach timing [::driftaudit::liberty::groups $pin timing] {
+            set kit [::driftaudit::liberty::table [lindex [::driftaudit::liberty::groups $timing cell_rise] 0] $header]
+            set index_1 [refined [dict get $kit index_1]]
+            set index_2 [refined [dict get $kit index_2]]
+            foreach edge {rise fall} {
+                set table [incr ::tableCount]
+                set delays {}
+                set slews {}
+                for {set i 0} {$i < [llength $index_1]} {incr i} {
+                    set delay_row {}
+                    set slew_row {}
+                    for {set j 0} {$j < [llength $index_2]} {incr j} {
+                        lappend delay_row [expr {1000 + 100 * $table + 10 * $i + $j}]
+                        lappend slew_row [format %.4f [expr {0.5 + 0.0001 * (100 * $table + 10 * $i + $j)}]]
+                    }
+                    lappend delays $delay_row
+                    lappend slews $slew_row
+                }
+                lappend arcs [dict create pin [::driftaudit::liberty::attr $timing related_pin] \
+                    output $output timing $number edge $edge tables [dict create \
+                    delay [dict create index_1 $index_1 index_2 $index_2 values $delays] \
+                    slew [dict create index_1 $index_1 index_2 $index_2 values $slews]]]
+            }
+            incr number
+        }
+    }
+    return [dict create status ok failures {} arcs $arcs]
+}
+set tableCount 0
+
+set measured [dict create]
+foreach cell $kitCells {
+    dict set measured $cell [measured_record $cell]
+}
+
+proc measured_arc {arcs number edge} {
+    foreach arc $arcs {
+        if {[dict get $arc timing] == $number && [dict get $arc edge] eq $edge} {
+            return $arc
+        }
+    }
+    error "no measured arc $number $edge"
+}
+
+# Entries as numbers, index points within SPAN
+proc same_table {read wanted {span 1e-7}} {
+    foreach axis {index_1 index_2} {
+        if {[llength [dict get $read $axis]] != [llength [dict get $wanted $axis]]} {
+            return "$axis has [llength [dict get $read $axis]] points, not [llength [dict get $wanted $axis]]"
+        }
+        foreach a [dict get $read $axis] b [dict get $wanted $axis] {
+            if {abs($a - $b) > $span} {
+                return "$axis point $a, not $b"
+            }
+        }
+    }
+    foreach row [dict get $read values] wanted_row [dict get $wanted values] {
+        foreach a $row b $wanted_row {
+            if {$a != $b} {
+                return "entry $a, not $b"
+            }
+        }
+    }
+    return ""
+}
+
+# Attribute names and group types anywhere below a group
+proc names_below {group} {
+    set names {}
+    foreach item [dict get $group items] {
+        switch -- [lindex $item 0] {
+            attr { lappend names [lindex $item 1] }
+            group {
+                lappend names [dict get [lindex $item 1] type] {*}[names_below [lindex $item 1]]
+            }
+        }
+    }
+    return $names
+}
+
+# Written max_capacitance of X of the isolation cell for a set of slew tables, one per
+# arc in the order A rise, A fall, SLEEP rise, SLEEP fall.
+proc max_capacitance_of {tables {cell ""}} {
+    if {$cell eq ""} {
+        set cell [shipped $::iso1p]
+    }
+    set delay [dict create index_1 {0.01 1.5} index_2 {0.001 0.1} values {{0.1 0.2} {0.3 0.4}}]
+    set arcs {}
+    foreach table $tables {pin number edge} {A 0 rise A 0 fall SLEEP 1 rise SLEEP 1 fall} {
+        lappend arcs [dict create pin $pin output X timing $number edge $edge \
+            tables [dict create delay $delay slew $table]]
+    }
+    set written [::driftaudit::writer::cell $cell [dict create status ok failures {} arcs $arcs] $::header]
+    return [format %.7f [::driftaudit::liberty::attr [pin_of $written X] max_capacitance]]
+}
+
+# Rows at input slews 0.01, 0.5, 1.5 and 3.0 ns over loads 0.001, 0.05 and 0.1 pF; ROW
+# is the one at 1.5 ns, the input max_transition, and LAST the one past it.
+proc slew_table {row {last {2.0 3.0 4.0}} {loads {0.001 0.05 0.1}}} {
+    return [dict create index_1 {0.01 0.5 1.5 3.0} index_2 $loads \
+        values [list {0.1 0.2 0.3} {0.1 0.2 0.3} $row $last]]
+}
+
+set flat [slew_table {0.3 0.3 0.3}]
+
+# X of inputiso1p has max_transition 1.5039020 ns and max_capacitance 0.1648050 pF.
+# R1 crosses at 0.05 + (1.503902 - 1.0) / 0.6 * 0.05 = 0.0919918 pF,
+# R2 at 0.05 + (1.503902 - 0.9) / 0.65 * 0.05 = 0.0964540 pF.
+set reach_1 [slew_table {0.3 1.0 1.6}]
+set reach_2 [slew_table {0.3 0.9 1.55}]
+
+# Shipped cell with one input's max_transition replaced
+proc with_input_limit {pin value} {
+    set cell [shipped $::iso1p]
+    set items {}
+    foreach item [dict get $cell items] {
+        if {[lindex $item 0] eq "group" && [dict get [lindex $item 1] type] eq "pin"
+                && [lindex [dict get [lindex $item 1] args] 0] eq $pin} {
+            set item [list group [::driftaudit::writer::set_attr [lindex $item 1] max_transition $value]]
+        }
+        lappend items $item
+    }
+    dict set cell items $items
+    return $cell
+}
+
+# ROUND TRIP
+set path [::driftaudit::writer::library [file join $scratch lib lpflow__tt_025C_1v80_lv1v20.lib] \
+    $header $corner [lmap cell $kitCells {shipped $cell}] $measured $command]
+set written [::driftaudit::liberty::read $path $kitCells]
+set writtenInfo [::driftaudit::liberty::header_info $written]
+set kitInfo [::driftaudit::liberty::header_info $kit]
+
+# Every written table against its measured one, index points within SPAN
+proc table_problems {span} {
+    global kitCells measured written
+    set problems {}
+    set count 0
+    foreach cell $kitCells {
+        set arcs [dict get $measured $cell arcs]
+        set number 0
+        foreach timing [::driftaudit::liberty::groups [pin_of [dict get $written cells $cell] X] timing] {
+            foreach {type edge kind} {cell_rise rise delay cell_fall fall delay
+                    rise_transition rise slew fall_transition fall slew} {
+                set wanted [dict get [measured_arc $arcs $number $edge] tables $kind]
+                set read [::driftaudit::liberty::table [lindex [::driftaudit::liberty::groups $timing $type] 0] \
+                    [dict get $written header]]
+                set problem [same_table $read $wanted $span]
+                if {$problem ne ""} {
+                    lappend problems "$cell timing $number $type: $problem"
+                }
+                incr count
+            }
+            incr number
+        }
+    }
+    return [list $count $problems]
+}
+
+test writer-tables {every delay and transition table comes back as measured, entry by entry, on its own index to 1e-7} -body {
+    table_problems 1e-7
+} -result {24 {}}
+
+# Kit load points such as 0.00345385 pF carry eight decimals.
+test writer-index-digits {every index point comes back as measured to 1e-12} -body {
+    lsort -unique [lmap problem [lindex [table_problems 1e-12] 1] {regsub {^.*: } $problem {}}]
+} -result {}
+
+test writer-maxcap-written {slews below max_transition keep the shipped max_capacitance in the file} -body {
+    lmap cell $kitCells {
+        ::driftaudit::liberty::attr [pin_of [dict get $written cells $cell] X] max_capacitance
+    }
+} -result {0.4202370000 0.1648050000 0.1583960000}
+
+test writer-unmeasured-removed {no capacitance, leakage or internal power is left in any cell} -body {
+    set left {}
+    foreach cell $kitCells {
+        foreach name [names_below [dict get $written cells $cell]] {
+            if {$name in {capacitance rise_capacitance fall_capacitance internal_power
+                    leakage_power cell_leakage_power}} {
+                lappend left "$cell $name"
+            }
+        }
+    }
+    set left
+} -result {}
+
+test writer-main-rail {VPWR has std_cell_main_rail true and VGND has none} -body {
+    lmap cell $kitCells {
+        set group [dict get $written cells $cell]
+        list [::driftaudit::liberty::attr [lindex [::driftaudit::liberty::groups $group pg_pin VPWR] 0] std_cell_main_rail ""] \
+            [::driftaudit::liberty::attr [lindex [::driftaudit::liberty::groups $group pg_pin VGND] 0] std_cell_main_rail ""]
+    }
+} -result {{true {}} {true {}} {true {}}}
+
+test writer-voltage-map {the shifter input rails are at 1.2 V and VPWR at 1.8 V} -body {
+    set map [dict get $writtenInfo voltage_map]
+    list [dict get $map VPWRIN] [dict get $map LOWLVPWR] [dict get $map VPWR] [dict get $map VGND]
+} -result {1.2 1.2 1.8 0.0}
+
+test writer-operating-conditions {operating conditions carry the corner name, 1.8 V and 25 C} -body {
+    set conditions [dict get $writtenInfo operating_conditions]
+    list [dict get $writtenInfo default_operating_conditions] \
+        [llength [::driftaudit::liberty::groups [dict get $written header] operating_conditions tt_025C_1v80_lv1v20]] \
+        [dict get $conditions voltage] [dict get $conditions temperature] \
+        [dict get $writtenInfo nom_voltage] [dict get $writtenInfo nom_temperature]
+} -result {tt_025C_1v80_lv1v20 1 1.8 25.0 1.8 25.0}
+
+test writer-thresholds {thresholds and slew derate equal the shipped header} -body {
+    set differ {}
+    foreach name {input_threshold_pct_rise input_threshold_pct_fall output_threshold_pct_rise
+            output_threshold_pct_fall slew_lower_threshold_pct_rise slew_lower_threshold_pct_fall
+            slew_upper_threshold_pct_rise slew_upper_threshold_pct_fall slew_derate_from_library} {
+        if {[dict get $writtenInfo $name] != [dict get $kitInfo $name]} {
+            lappend differ $name
+        }
+    }
+    set differ
+} -result {}
+
+test writer-first-line {the first line is a comment naming the command} -body {
+    set channel [open $path r]
+    gets $channel line
+    close $channel
+    list [string match "/\\**\\*/" $line] [expr {[string first $command $line] >= 0}]
+} -result {1 1}
+
+# MAX CAPACITANCE
+test writer-maxcap-reach {a slew crossing max_transition below the shipped load sets the crossing load} -body {
+    max_capacitance_of [list $reach_1 $flat $flat $flat]
+} -result 0.0919918
+
+test writer-maxcap-least-first {of two crossings the smaller load is written, smaller one first} -body {
+    max_capacitance_of [list $reach_1 $reach_2 $flat $flat]
+} -result 0.0919918
+
+test writer-maxcap-least-last {of two crossings the smaller load is written, smaller one last} -body {
+    max_capacitance_of [list $flat $flat $reach_2 $reach_1]
+} -result 0.0919918
+
+test writer-maxcap-never {a slew that never reaches max_transition keeps the shipped value} -body {
+    max_capacitance_of [list $flat $flat $flat $flat]
+} -result 0.1648050
+
+test writer-maxcap-past-input-limit {a crossing only at an input slew above 1.5 ns is ignored} -body {
+    max_capacitance_of [list [slew_table {0.3 0.3 0.3} {0.3 1.2 1.8}] $flat $flat $flat]
+} -result 0.1648050
+
+# The input max_transition of 1.5 ns lies a quarter into the last slew interval, where
+# the row is 0.75 * {0.2 0.8 1.4} + 0.25 * {0.6 1.6 2.2} = {0.3 1.0 1.6}, the row of R1.
+test writer-maxcap-off-grid {a crossing on an interpolated input slew row in the last intervals} -body {
+    set table [dict create index_1 {0.01 0.5 1.0 3.0} index_2 {0.001 0.05 0.1} \
+        values {{0.1 0.2 0.3} {0.1 0.2 0.3} {0.2 0.8 1.4} {0.6 1.6 2.2}}]
+    max_capacitance_of [list $table $flat $flat $flat]
+} -result 0.0919918
+
+# Crossing on a grid load, 0.001 pF below and above the shipped 0.164805 pF
+test writer-maxcap-just-below {a crossing at 0.164804 pF is written} -body {
+    max_capacitance_of [list [slew_table {0.2 1.503902 2.0} {2.0 3.0 4.0} {0.001 0.164804 0.3}] $flat $flat $flat]
+} -result 0.1648040
+
+test writer-maxcap-just-above {a crossing at 0.164806 pF keeps the shipped value} -body {
+    max_capacitance_of [list [slew_table {0.2 1.503902 2.0} {2.0 3.0 4.0} {0.001 0.164806 0.3}] $flat $flat $flat]
+} -result 0.1648050
+
+# A arcs cross at 1.5 ns input slew; at 0.9 ns their slew stays below the limit.
+test writer-maxcap-own-input-limit {each arc is held to its own related pin's max_transition, the other input at 0.9 ns} -body {
+    max_capacitance_of [list $reach_1 $reach_1 $flat $flat] [with_input_limit SLEEP 0.9000000000]
+} -result 0.0919918
+
+test writer-maxcap-own-input-limit-low {an arc whose related pin stops at 0.9 ns ignores its crossing at 1.5 ns} -body {
+    max_capacitance_of [list $reach_1 $reach_1 $flat $flat] [with_input_limit A 0.9000000000]
+} -result 0.1648050
+
+test writer-maxcap-no-input-limit {a related input without max_transition and no header default fails} -body {
+    set saved $::header
+    set ::header [::driftaudit::writer::drop_attr $::header default_max_transition]
+    set cell [shipped $::iso1p]
+    set items {}
+    foreach item [dict get $cell items] {
+        if {[lindex $item 0] eq "group" && [lindex [dict get [lindex $item 1] args] 0] eq "SLEEP"} {
+            set item [list group [::driftaudit::writer::drop_attr [lindex $item 1] max_transition]]
+        }
+        lappend items $item
+    }
+    dict set cell items $items
+    max_capacitance_of [list $flat $flat $flat $flat] $cell
+} -cleanup {
+    set ::header $saved
+} -returnCodes error -result {input SLEEP has no max_transition}
+
+proc without_output_limit {} {
+    set cell [shipped $::iso1p]
+    set items {}
+    foreach item [dict get $cell items] {
+        if {[lindex $item 0] eq "group" && [lindex [dict get [lindex $item 1] args] 0] eq "X"} {
+            set item [list group [::driftaudit::writer::drop_attr [lindex $item 1] max_transition]]
+        }
+        lappend items $item
+    }
+    dict set cell items $items
+    return $cell
+}
+
+# With no max_transition on X, Liberty's default_max_transition of the header (1.5 ns)
+# holds: R1 crosses at 0.05 + (1.5 - 1.0) / 0.6 * 0.05 = 0.0916667 pF.
+test writer-maxcap-default-output-limit {an output without max_transition is held to the header's default_max_transition} -body {
+    max_capacitance_of [list $reach_1 $flat $flat $flat] [without_output_limit]
+} -result 0.0916667
+
+test writer-maxcap-no-output-limit {an output without max_transition and no header default fails} -body {
+    set saved $::header
+    set ::header [::driftaudit::writer::drop_attr $::header default_max_transition]
+    max_capacitance_of [list $reach_1 $flat $flat $flat] [without_output_limit]
+} -cleanup {
+    set ::header $saved
+} -returnCodes error -match glob -result {*X*max_transition*}
+
+test writer-maxcap-over-at-smallest-load {a slew already above max_transition at the smallest load fails} -body {
+    max_capacitance_of [list [dict create index_1 {0.01 1.5} index_2 {0.001 0.1} values {{1.6 1.7} {1.6 1.7}}] $flat $flat $flat]
+} -returnCodes error -match glob -result {output slew 1.6 at input slew 0.01 *}
+
+# MISSING AND GARBLED INPUT
+test writer-missing-edge {a measured record without one arc's edge fails naming it} -body {
+    set record [dict get $measured $iso1p]
+    dict set record arcs [lmap arc [dict get $record arcs] {
+        if {[dict get $arc timing] == 1 && [dict get $arc edge] eq "fall"} continue
+        set arc
+    }]
+    ::driftaudit::writer::cell [shipped $iso1p] $record $header
+} -returnCodes error -result {no measured arc for timing group 1 of X, fall}
+
+test writer-unmeasured-table {a timing group with a table kind driftaudit does not measure fails} -body {
+    set cell [shipped $iso1p]
+    set pin [pin_of $cell X]
+    set extra [dict create type output_current_rise args {} line 0 items {}]
+    set pinitems {}
+    foreach item [dict get $pin items] {
+        if {[lindex $item 0] eq "group" && [dict get [lindex $item 1] type] eq "timing"} {
+            set timing [lindex $item 1]
+            dict lappend timing items [list group $extra]
+            set item [list group $timing]
+        }
+        lappend pinitems $item
+    }
+    dict set pin items $pinitems
+    dict set cell items [lmap item [dict get $cell items] {
+        if {[lindex $item 0] eq "group" && [lindex [dict get [lindex $item 1] args] 0] eq "X"} {
+            set item [list group $pin]
+        }
+        set item
+    }]
+    ::driftaudit::writer::cell $cell [dict get $measured $iso1p] $header
+} -returnCodes error -result {sky130_fd_sc_hd__lpflow_inputiso1p_1 X: timing group holds output_current_rise, which driftaudit does not measure}
+
+test writer-unmeasured-cell {a cell without a measured record fails} -body {
+    ::driftaudit::writer::library [file join $scratch missing.lib] $header $corner \
+        [list [shipped $iso1p]] [dict create] $command
+} -returnCodes error -match glob -result {*sky130_fd_sc_hd__lpflow_inputiso1p_1*}
+
+test writer-garbled-delay {a delay entry that is not a number fails} -body {
+    set record [dict get $measured $iso1p]
+    set arc [lindex [dict get $record arcs] 0]
+    dict set arc tables delay values [lreplace [dict get $arc tables delay values] 0 0 \
+        [lreplace [lindex [dict get $arc tables delay values] 0] 0 0 1.0x]]
+    dict set record arcs [lreplace [dict get $record arcs] 0 0 $arc]
+    ::driftaudit::writer::cell [shipped $iso1p] $record $header
+} -returnCodes error -match glob -result {*1.0x*}
+
+test writer-unknown-rail {a voltage_map rail driftaudit does not feed fails} -body {
+    set odd $header
+    dict lappend odd items [list complex voltage_map {VDDX 1.8}]
+    ::driftaudit::writer::header $odd $corner
+} -returnCodes error -result {voltage_map names rail VDDX, which driftaudit does not feed}
+
+file delete -force $scratch
+cleanupTests

@@ -1,0 +1,69 @@
+# driftaudit
+
+driftaudit is a library QA tool for the sky130_fd_sc_hd lpflow level-shifter, isolation and always-on cells. It reads the kit's shipped Liberty and SPICE, re-measures every timing table in ngspice 45 on the shipped index grids, and writes a fresh Liberty file per corner from its own measurements only. The same runs show how far the shipped tables drift from the kit's own device models, which matters most to a team working at high junction temperature.
+
+## Design
+
+The flow runs one pass per corner and keeps its stages apart, each writing files under `build/` that the next one reads:
+
+- **Read.** The Liberty reader takes the header and the audited cells out of the shipped file of the corner (or of its anchor, for our own corners), keeping every table's own index. The netlist reader copies each cell's subcircuit out of the kit's SPICE.
+- **Plan and simulate.** One task per cell, timing group and output edge measures the delay and transition tables together, in every side state that the function allows, on exactly the shipped index. Each task becomes one deck from `decks/arc.sp` with a `.control` loop over its points. At most N ngspice processes run at once (`-jobs N`, default `nproc`), each on one thread in its own folder.
+- **Measure.** Every point echoes its index with its crossing times and the output level at the start and end of the transient. An output that starts or ends away from its rail fails the job, and a crossing outside the window is rerun with the window doubled, at most three times.
+- **Tabulate.** The centre of every grid cell is simulated and compared with bilinear interpolation of its corners. Where it is off by more than half of the arc bound (2.5 % or 1 ps), the slew or load midpoint, whichever axis the table bends along, is added as a whole row or column, at most four per axis.
+- **Write.** Each corner gets `build/lib-all/CORNER/lpflow__CORNER.lib` with every measured cell, and `build/lib/CORNER/lpflow__CORNER.lib` without the parts that `signoff/left_out` lists. The header, pins and pg_pins come from the shipped file with the corner's own conditions and rails. `std_cell_main_rail` is set on VPWR, and `max_capacitance` is the shipped value or, where smaller, the load at which the worst output slew reaches `max_transition`.
+- **Judge.** The drift run (`signoff/drift.toml`) judges `build/lib-all` against the kit's tables and fresh ngspice runs. Its figures decide what `signoff/left_out` holds, and our left-out check fails when that list and the figures disagree. Sign-off proper (`signoff/driftaudit.toml`) then judges `build/lib`.
+
+Device models are loaded with the include lines of the `.lib PROCESS` section of `libs.tech/combined/sky130.lib.spice`, copied with absolute paths, because a glob over its folder loads the wrong process.
+
+## Corners
+
+| corner | VPWR (V) | shifter input rail (V) | temperature (C) | anchor |
+|---|---|---|---|---|
+| tt_025C_1v80 | 1.80 | 1.80 | 25 | |
+| ss_n40C_1v28 | 1.28 | 1.28 | -40 | |
+| ff_n40C_1v95 | 1.95 | 1.95 | -40 | |
+| ss_100C_1v60 | 1.60 | 1.60 | 100 | |
+| tt_025C_1v80_lv1v20 | 1.80 | 1.20 | 25 | tt_025C_1v80 |
+| ss_150C_1v60_lv1v20 | 1.60 | 1.20 | 150 | ss_100C_1v60 |
+
+These six form the CI sample and are locked in `signoff/driftaudit.limits.toml`. An own corner is written only while its anchor passes the kit median. The hot corner lies above 125 C, so its figures are a model extrapolation. What was written and left out, with the figures, is in `reports/ci-sample.md`.
+
+## Use
+
+Two commands do all the work:
+
+| command | what it does |
+|---|---|
+| `make audit` | characterises the CI sample and writes `build/lib/CORNER/*.lib`, `build/lib-all/CORNER/*.lib` and a one-screen summary per corner in `build/report/CORNER.md` |
+| `make test` | runs every tcltest file, the CI sample, the max_capacitance check, the drift run with its left-out check, and `signoff run signoff/driftaudit.toml`; it fails when sign-off ends in FAIL or ERROR, and its last line is the tally |
+
+`make audit JOBS=2` limits the pool to two ngspice processes. `bin/driftaudit report -sample` writes `build/report/ci-sample.md`, of which `reports/ci-sample.md` is the committed copy.
+
+## Requirements
+
+| tool | version used here | note |
+|---|---|---|
+| Tcl | 8.6 | Debian `tcl8.6` |
+| tcllib | 2.0 | Debian `tcllib` (cmdline, json, csv, fileutil, tcltest) |
+| ngspice | 45 | batch mode, one thread per run |
+| OpenSTA | `sta` 3.1.0 | read by sign-off's liberty check |
+| Yosys | 0.69 | read by sign-off's liberty check |
+| signoff | 1.6c | the project's sign-off |
+| sky130A | in `$PDK_ROOT` (default `/opt/pdk`) | `libs.ref/sky130_fd_sc_hd` and `libs.tech/combined` |
+
+`.ci/run` installs the Debian packages and stops with a clear message when ngspice 45, `sta`, `yosys`, `signoff` or the kit is missing.
+
+`signoff` is the sign-off of this project. The last line it prints is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands on `signoff/pending`, which CI prints. No release is cut while that list holds a row.
+
+## Layout
+
+| path | contents |
+|---|---|
+| `bin/driftaudit` | command line (`characterise`, `write`, `report`, `crosscheck`, `leftout`) |
+| `lib/driftaudit/` | the Tcl package, one file per stage |
+| `decks/` | SPICE deck templates |
+| `signoff/` | sign-off configurations, the locked limits, `pending` and `left_out` |
+| `liberty/` | the committed sample of the crossing corner, kept equal to a fresh build by sign-off's `rebuilt` |
+| `reports/` | short committed reports, each naming the run that made it |
+| `doc/` | `design_review.rst` |
+| `tests/` | tcltest files, `cases/` (inputs written here), `fixtures/`, `faults/`, `misses` (failing cases kept in) |
