@@ -162,10 +162,13 @@ proc ::driftaudit::report::sample {options drift} {
     foreach corner [dict get $options corners] {
         set record [::driftaudit::corners::get $corner]
         set median "not compared"
+        set figure kit_median_error_${corner}_plain_pct
         foreach item [dict get $data checks reference items] {
             if {[dict get $item name] eq "$corner/plain"} {
-                regexp {^([0-9.]+) %} [dict get $item text] -> value
-                set median [format "%.2f %% (%s)" $value [dict get $item status]]
+                if {![dict exists $data figures $figure]} {
+                    return -code error "$drift has the item $corner/plain but no figure $figure"
+                }
+                set median [format "%.2f %% (%s)" [dict get $data figures $figure] [dict get $item status]]
             }
         }
         if {[dict get $record own]} {
