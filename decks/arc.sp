@@ -41,9 +41,10 @@ while point < @COUNT@
   meas tran tout when v(@OUTPUT_NODE@)=@OUT_THRESHOLD@ @OUT_EDGE@=1
   meas tran tfirst when v(@OUTPUT_NODE@)=@OUT_SLEW_FIRST@ @OUT_EDGE@=1
   meas tran tsecond when v(@OUTPUT_NODE@)=@OUT_SLEW_SECOND@ @OUT_EDGE@=1
+@CHARGE_MEASURES@
   let vstart = v(@OUTPUT_NODE@)[0]
   let vend = v(@OUTPUT_NODE@)[length(v(@OUTPUT_NODE@)) - 1]
-  echo DA point=$&point tin=$&tin tout=$&tout tfirst=$&tfirst tsecond=$&tsecond vstart=$&vstart vend=$&vend
+  echo DA point=$&point tin=$&tin tout=$&tout tfirst=$&tfirst tsecond=$&tsecond vstart=$&vstart vend=$&vend stop=$&stop @CHARGE_ECHO@
   setplot const
   destroy all
   let point = point + 1

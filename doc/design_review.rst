@@ -28,13 +28,13 @@ names its row in ``signoff/pending``. Figures name the run that made them.
      - Nothing yet. Pending row ``own:sta:paths``.
    * - L1
      - high
-     - Every transient's start and end level is checked against the rail the function gives
-       (10 %), and a job that fails the check leaves its table unwritten
-       (``measure.tcl``, ``plan.tcl``). The DC points and the joined copy of
-       lsbuf_lh_isowell_4 are not built yet.
-     - ``tests/measure.test`` (start just inside and just past 10 %, end more than 10 % off
-       on the last try). Pending rows ``own:cells:lpflow_lsbuf_lh_isowell_4`` and
-       ``own:power:leakage``.
+     - Every transient's start and end level and every DC operating point is checked
+       against the rail the function gives (10 %), and a job that fails the check leaves
+       its cell unwritten (``measure.tcl``, ``plan.tcl``). The joined copy of
+       lsbuf_lh_isowell_4 is not built yet.
+     - ``tests/measure.test`` and ``tests/power.test`` (start just inside and just past
+       10 %, end more than 10 % off on the last try, a DC output just past 10 %). Pending
+       row ``own:cells:lpflow_lsbuf_lh_isowell_4``.
    * - L2
      - high
      - The two shifter faults are to be planted on lsbuf_lh_hl_isowell_tap_2 and judged at
@@ -58,10 +58,15 @@ names its row in ``signoff/pending``. Figures name the run that made them.
        ss_n40C_1v28, ss_100C_1v60 and ss_150C_1v60_lv1v20 this way.
    * - L5
      - medium
-     - The one-point leakage comparison is to be made where states exceed 5 pW and differ by
-       more than two times, and states under 1 pW reported as under the floor. Not built
-       yet.
-     - Nothing yet. Pending row ``own:power:leakage-check``.
+     - Every leakage state of every cell at every CI corner is compared with a second run, a
+       plain ``.op`` deck whose printed branch currents are read, within 5 % or 1 pW. States
+       under 1 pW are reported as under the floor, not as agreement. The check fails unless
+       some cell has two states over 5 pW that differ by more than two times, where a
+       doubled or swapped state would show.
+     - ``bin/driftaudit crosscheck`` in ``make test``: in the CI sample run, 57 states
+       agree, 15 are under the floor (every state at ss_n40C_1v28), and isobufsrc_8 gives
+       the telling pair at tt_025C_1v80, ff_n40C_1v95, ss_100C_1v60 and both own corners.
+       ``tests/power.test`` covers the bound and the pair rule.
    * - M1
      - high
      - A corner that misses the kit median is left out and listed with its figure.
@@ -83,10 +88,16 @@ names its row in ``signoff/pending``. Figures name the run that made them.
        48 items), the case the fault describes.
    * - R2
      - medium
-     - Input-pin power groups are to carry a ``when`` holding only the states in which
-       their edge cannot move the output. Not built yet, because no power table is written
-       so far.
-     - Nothing yet. Pending rows ``own:power:energy`` and ``own:power:cycle-energy``.
+     - Each input-pin power group carries a ``when`` holding only the states in which its
+       edge cannot move the output (``SLEEP`` for A of isobufsrc_8, ``!A`` for SLEEP), and
+       a pin whose every edge moves the output gets none. One active cycle's energy in
+       OpenSTA is compared with ngspice.
+     - ``bin/driftaudit cycle`` in ``make test``: isobufsrc_8 at tt_025C_1v80_lv1v20, slew
+       0.07 ns, load 10 fF, A up and down with SLEEP low. On the written library OpenSTA
+       gives 0.1472 pJ against 0.1483 pJ from ngspice (-0.74 %, bound 5 % or 1 fJ). On the
+       kit's own tt_025C_1v80 tables, whose input-pin groups have no ``when``, the same
+       check gives 0.1806 pJ (+21.8 %), the double count the fault describes
+       (``tests/cycle.test``).
    * - O1
      - high
      - lpflow_clkinvkapwr_1 is to be written with the other cells. Not built yet.

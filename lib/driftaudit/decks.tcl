@@ -55,28 +55,32 @@ proc ::driftaudit::decks::vector {name values} {
     return "compose $name values [lmap value $values {number $value}]"
 }
 
-# ARC DECK
-# JOB: cell, corner (record), header (thresholds), netlist, models (text), ports,
-# supplies (port -> volts), pin, output, edge (of the output), rail (output volts),
-# points (list of dicts: slew, load, tstop, side (pin -> level), input (rise or fall),
-# swing (input volts)).
-proc ::driftaudit::decks::arc {job} {
-    variable lead
-    set header [dict get $job header]
-    set edge [dict get $job edge]
-    set rail [dict get $job rail]
-    set output [dict get $job output]
-    set pin [dict get $job pin]
-    if {$edge ni {rise fall}} {
-        return -code error "output edge '$edge' is neither rise nor fall"
+# Node and source names of the ports of a cell: supply sources are v<port>.
+proc ::driftaudit::decks::supply_lines {supplies} {
+    set lines {}
+    foreach {port volts} $supplies {
+        lappend lines "v[string tolower $port] [string tolower $port] 0 [number $volts]"
     }
+    return [join $lines \n]
+}
 
-    set supplies {}
-    foreach {port volts} [dict get $job supplies] {
-        lappend supplies "v[string tolower $port] [string tolower $port] 0 [number $volts]"
+# Charge measures of every supply that is not at 0 V; keys are q<port>.
+proc ::driftaudit::decks::charges {supplies} {
+    set measures {}
+    set echoes {}
+    foreach {port volts} $supplies {
+        if {$volts == 0} continue
+        set name q[string tolower $port]
+        lappend measures "  meas tran $name integ i(v[string tolower $port]) from=0 to=\$&stop"
+        lappend echoes "$name=\$&$name"
     }
+    return [list [join $measures \n] [join $echoes " "]]
+}
 
-    set sides [lsort [dict keys [dict get [lindex [dict get $job points] 0] side]]]
+# STIMULUS
+# The vectors of a list of ramp points and the side sources they set.
+proc ::driftaudit::decks::stimulus {header points} {
+    set sides [lsort [dict keys [dict get [lindex $points 0] side]]]
     set side_lines {}
     set side_alters {}
     foreach side $sides {
@@ -92,7 +96,7 @@ proc ::driftaudit::decks::arc {job} {
     set tos {}
     set thresholds {}
     set side_values [dict create]
-    foreach point [dict get $job points] {
+    foreach point $points {
         set input [dict get $point input]
         set swing [dict get $point swing]
         set lower [dict get $header slew_lower_threshold_pct_$input]
@@ -122,6 +126,41 @@ proc ::driftaudit::decks::arc {job} {
     foreach side $sides {
         lappend vectors [vector side_[string tolower $side] [dict get $side_values $side]]
     }
+    return [list @SIDES@ [join $side_lines \n] @SIDE_ALTERS@ [join $side_alters \n] \
+        @VECTORS@ [join $vectors \n] @COUNT@ [llength $points]]
+}
+
+proc ::driftaudit::decks::common {job} {
+    variable lead
+    lassign [charges [dict get $job supplies]] measures echoes
+    return [list \
+        @CELL@ [dict get $job cell] \
+        @CORNER@ [dict get $job corner name] \
+        @MODELS@ [dict get $job models] \
+        @NETLIST@ [dict get $job netlist] \
+        @TEMP@ [dict get $job corner temp] \
+        @SUPPLIES@ [supply_lines [dict get $job supplies]] \
+        @PORT_NODES@ [string tolower [dict get $job ports]] \
+        @LEAD@ $lead \
+        @CHARGE_MEASURES@ $measures \
+        @CHARGE_ECHO@ $echoes]
+}
+
+# ARC DECK
+# JOB: cell, corner (record), header (thresholds), netlist, models (text), ports,
+# supplies (port -> volts), pin, output, edge (of the output), rail (output volts),
+# points (list of dicts: slew, load, tstop, side (pin -> level), input (rise or fall),
+# swing (input volts)).
+proc ::driftaudit::decks::arc {job} {
+    set header [dict get $job header]
+    set edge [dict get $job edge]
+    set rail [dict get $job rail]
+    if {$edge ni {rise fall}} {
+        return -code error "output edge '$edge' is neither rise nor fall"
+    }
+    if {[llength [dict get $job points]] == 0} {
+        return -code error "an arc deck needs at least one point"
+    }
 
     set out_threshold [expr {$rail * [dict get $header output_threshold_pct_$edge] / 100.0}]
     set low [expr {$rail * [dict get $header slew_lower_threshold_pct_$edge] / 100.0}]
@@ -134,28 +173,74 @@ proc ::driftaudit::decks::arc {job} {
         set second $low
     }
 
-    set mapping [list \
-        @CELL@ [dict get $job cell] \
-        @PIN@ $pin \
-        @OUTPUT@ $output \
+    set mapping [concat [common $job] [stimulus $header [dict get $job points]] [list \
+        @PIN@ [dict get $job pin] \
+        @OUTPUT@ [dict get $job output] \
         @EDGE@ $edge \
-        @CORNER@ [dict get $job corner name] \
-        @MODELS@ [dict get $job models] \
-        @NETLIST@ [dict get $job netlist] \
-        @TEMP@ [dict get $job corner temp] \
-        @SUPPLIES@ [join $supplies \n] \
-        @PIN_NODE@ [string tolower $pin] \
-        @SIDES@ [join $side_lines \n] \
-        @OUTPUT_NODE@ [string tolower $output] \
-        @PORT_NODES@ [string tolower [dict get $job ports]] \
-        @VECTORS@ [join $vectors \n] \
-        @LEAD@ $lead \
-        @COUNT@ [llength [dict get $job points]] \
-        @SIDE_ALTERS@ [join $side_alters \n] \
+        @PIN_NODE@ [string tolower [dict get $job pin]] \
+        @OUTPUT_NODE@ [string tolower [dict get $job output]] \
         @OUT_THRESHOLD@ [number $out_threshold] \
         @OUT_EDGE@ $edge \
         @OUT_SLEW_FIRST@ [number $first] \
         @OUT_SLEW_SECOND@ [number $second] \
-    ]
+    ]]
     return [fill [template arc] $mapping]
+}
+
+# PIN DECK
+# An input edge in any state of the other inputs, for the charge it draws from its
+# source and the energy the supplies give. JOB as for an arc deck, without edge and rail.
+proc ::driftaudit::decks::pin {job} {
+    if {[llength [dict get $job points]] == 0} {
+        return -code error "a pin deck needs at least one point"
+    }
+    set mapping [concat [common $job] [stimulus [dict get $job header] [dict get $job points]] [list \
+        @PIN@ [dict get $job pin] \
+        @PIN_NODE@ [string tolower [dict get $job pin]] \
+        @OUTPUT_NODE@ [string tolower [dict get $job output]] \
+    ]]
+    return [fill [template pin] $mapping]
+}
+
+# LEAKAGE DECK
+# A DC point for each state: STATES is a list of dicts input pin -> volts.
+proc ::driftaudit::decks::leakage {job} {
+    set states [dict get $job states]
+    if {[llength $states] == 0} {
+        return -code error "a leakage deck needs at least one state"
+    }
+    set pins [lsort [dict keys [lindex $states 0]]]
+    set inputs {}
+    set alters {}
+    set vectors {}
+    foreach pin $pins {
+        set node [string tolower $pin]
+        lappend inputs "vin_$node $node 0 0"
+        lappend alters "  let level = in_$node\[point\]" "  alter vin_$node = \$&level"
+        set values {}
+        foreach state $states {
+            if {[lsort [dict keys $state]] ne $pins} {
+                return -code error "states of one deck set different pins"
+            }
+            lappend values [dict get $state $pin]
+        }
+        lappend vectors [vector in_$node $values]
+    }
+    set currents {}
+    set echoes {}
+    foreach {port volts} [dict get $job supplies] {
+        set name i[string tolower $port]
+        lappend currents "  let $name = i(v[string tolower $port])"
+        lappend echoes "$name=\$&$name"
+    }
+    set mapping [concat [common $job] [list \
+        @INPUTS@ [join $inputs \n] \
+        @INPUT_ALTERS@ [join $alters \n] \
+        @VECTORS@ [join $vectors \n] \
+        @COUNT@ [llength $states] \
+        @CURRENTS@ [join $currents \n] \
+        @CURRENT_ECHO@ [join $echoes " "] \
+        @OUTPUT_NODE@ [string tolower [dict get $job output]] \
+    ]]
+    return [fill [template leakage] $mapping]
 }

@@ -114,3 +114,89 @@ proc ::driftaudit::measure::point {values rail edge derate} {
     set slew [expr {abs([dict get $values tsecond] - [dict get $values tfirst]) / $derate}]
     return [dict create status ok delay $delay slew $slew]
 }
+
+# ONE INPUT-PIN POINT
+# The output starts at START and ends at END (volts, from the function); it may move or
+# stay. Returns ok with the echoed charges, rerun, or fail as for an arc point.
+proc ::driftaudit::measure::pin_point {values rail start end} {
+    variable function_share
+    variable settle_share
+    foreach key {tin qin vstart vend stop} {
+        if {![dict exists $values $key]} {
+            return -code error "point echo lacks $key"
+        }
+    }
+    if {$rail <= 0} {
+        return -code error "output rail $rail is not positive"
+    }
+    set vstart [dict get $values vstart]
+    set vend [dict get $values vend]
+    if {$vstart eq "" || $vend eq ""} {
+        return [dict create status fail reason "no output level at the start or end"]
+    }
+    if {abs($vstart - $start) > $function_share * $rail} {
+        return [dict create status fail reason [format "output starts at %.3f V, not within 10 %% of %.3f V" $vstart $start]]
+    }
+    set missing {}
+    dict for {key value} $values {
+        if {$value eq ""} { lappend missing $key }
+    }
+    set settled [expr {abs($vend - $end) <= $settle_share * $rail}]
+    if {[llength $missing] > 0 || !$settled} {
+        set reason [format "output at %.4f V at tstop" $vend]
+        if {[llength $missing] > 0} {
+            set reason "no [join $missing {, }] in the window"
+        }
+        set final [expr {abs($vend - $end) > $function_share * $rail ? "fail" : "window"}]
+        return [dict create status rerun final $final reason $reason]
+    }
+    return [dict merge [dict create status ok] $values]
+}
+
+# ONE DC POINT
+# The output must sit within 10 % of the rail that the function gives in that state.
+proc ::driftaudit::measure::dc_point {values rail level} {
+    variable function_share
+    if {![dict exists $values vout]} {
+        return -code error "point echo lacks vout"
+    }
+    dict for {key value} $values {
+        if {$value eq ""} {
+            return [dict create status fail reason "no value of $key at the operating point"]
+        }
+    }
+    set vout [dict get $values vout]
+    if {abs($vout - $level) > $function_share * $rail} {
+        return [dict create status fail reason [format "output at %.3f V, not within 10 %% of %.3f V" $vout $level]]
+    }
+    return [dict merge [dict create status ok] $values]
+}
+
+# Energy the supplies give, from the charges q<port> that a deck echoes: the sum of
+# minus V times the integral of the source current (a supply sourcing current reads
+# negative in ngspice). SUPPLIES is port -> volts.
+proc ::driftaudit::measure::supply_energy {values supplies} {
+    set energy 0.0
+    foreach {port volts} $supplies {
+        if {$volts == 0} continue
+        set key q[string tolower $port]
+        if {![dict exists $values $key] || [dict get $values $key] eq ""} {
+            return -code error "no charge $key for supply $port"
+        }
+        set energy [expr {$energy - $volts * [dict get $values $key]}]
+    }
+    return $energy
+}
+
+# Static power of a DC point: minus V times I over every supply.
+proc ::driftaudit::measure::supply_power {values supplies} {
+    set power 0.0
+    foreach {port volts} $supplies {
+        set key i[string tolower $port]
+        if {![dict exists $values $key] || [dict get $values $key] eq ""} {
+            return -code error "no current $key for supply $port"
+        }
+        set power [expr {$power - $volts * [dict get $values $key]}]
+    }
+    return $power
+}

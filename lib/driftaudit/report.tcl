@@ -212,10 +212,131 @@ proc ::driftaudit::report::sample {options drift} {
         lappend lines "| $corner | $median | $passed of $total | $tables | $unresolved | [join $written {, }] | [join $left {, }]$reason |"
     }
     lappend lines "" "The kit median is the median error of our delay and slew tables against the kit's tables of that corner, as sign-off's reference check gives it. An own corner has no kit tables, so its row is held to its anchor (left out while the anchor misses). ss_150C_1v60_lv1v20 lies above 125 C, so its figures are a model extrapolation."
+
+    lappend lines "" "## Power against the kit" ""
+    lappend lines "Median of |ours - kit| / |kit| over the kit's entries, from build/lib-all (left-out corners included). These figures are reported, not gated." ""
+    lappend lines "| corner | leakage states | pin capacitance | input-pin energy | arc energy |" "|---|---|---|---|---|"
+    foreach corner [dict get $options corners] {
+        if {[dict get [::driftaudit::corners::get $corner] own]} continue
+        set medians [power_medians [dict get $options build] $corner $cells]
+        set cells_text {}
+        foreach kind {leakage capacitance input_energy arc_energy} {
+            lassign [dict get $medians $kind] median count
+            lappend cells_text [format "%.1f %% (%d)" $median $count]
+        }
+        lappend lines "| $corner | [join $cells_text { | }] |"
+    }
+
+    lappend lines "" "## Own checks" ""
+    lappend lines "From `bin/driftaudit crosscheck` and `bin/driftaudit cycle` in the same run (`make test`)." ""
+    lappend lines "| check | bound | passed | failed | under the floor |" "|---|---|---|---|---|"
+    foreach {check label bound} {
+        max_capacitance "max_capacitance against a second simulation" "5 % or 2 ps"
+        leakage "leakage per state against a second DC run" "5 % or 1 pW"
+        energy "internal energy at unseen points against a direct run" "5 % or 1 fJ"
+    } {
+        set path [file join [dict get $options build] report $check.csv]
+        if {![file readable $path]} {
+            return -code error "no results of the $check check ($path)"
+        }
+        set counts [dict create pass 0 fail 0 under 0 note 0]
+        set channel [open $path r]
+        gets $channel
+        while {[gets $channel line] >= 0} {
+            dict incr counts [lindex [split $line ,] 1]
+        }
+        close $channel
+        lappend lines "| $label | $bound | [dict get $counts pass] | [dict get $counts fail] | [dict get $counts under] |"
+    }
+    set path [file join [dict get $options build] report cycle.txt]
+    if {![file readable $path]} {
+        return -code error "no result of the cycle check ($path)"
+    }
+    set channel [open $path r]
+    set cycle [string trim [read $channel]]
+    close $channel
+    lappend lines "" "One active cycle of isobufsrc_8 at tt_025C_1v80_lv1v20 (A up and down, SLEEP low), OpenSTA report_power on the written library against ngspice, bound 5 % or 1 fJ: $cycle"
     set path [file join [dict get $options build] report ci-sample.md]
     file mkdir [file dirname $path]
     set channel [open $path w]
     puts $channel [join $lines \n]
     close $channel
     return $path
+}
+
+# POWER AGAINST THE KIT
+# Median of |ours - kit| / |kit| per kind of power figure at one corner, read from our
+# library of every measured cell and the kit's file of the anchor. Our power tables hold
+# every shipped index point, so each kit entry is compared at its own point.
+proc ::driftaudit::report::power_medians {build corner cells} {
+    package require math::statistics
+    set ours [::driftaudit::liberty::read [file join $build lib-all $corner [libname $corner]] $cells]
+    set kit [::driftaudit::liberty::read [::driftaudit::corners::libfile $corner] $cells]
+    set header [dict get $kit header]
+    set differences [dict create leakage {} capacitance {} input_energy {} arc_energy {}]
+    foreach cell $cells {
+        set mine [dict get $ours cells $cell]
+        set theirs [dict get $kit cells $cell]
+        foreach group [::driftaudit::liberty::groups $theirs leakage_power] {
+            set when [::driftaudit::liberty::attr $group when]
+            foreach candidate [::driftaudit::liberty::groups $mine leakage_power] {
+                if {[::driftaudit::liberty::attr $candidate when] eq $when} {
+                    dict lappend differences leakage [relative [::driftaudit::liberty::attr $candidate value] \
+                        [::driftaudit::liberty::attr $group value]]
+                }
+            }
+        }
+        foreach pin [::driftaudit::liberty::groups $theirs pin] {
+            set name [lindex [dict get $pin args] 0]
+            set mypin [lindex [::driftaudit::liberty::groups $mine pin $name] 0]
+            foreach key {rise_capacitance fall_capacitance} {
+                set value [::driftaudit::liberty::attr $pin $key ""]
+                if {$value ne ""} {
+                    dict lappend differences capacitance [relative [::driftaudit::liberty::attr $mypin $key] $value]
+                }
+            }
+            set mine_power [::driftaudit::liberty::groups $mypin internal_power]
+            foreach power [::driftaudit::liberty::groups $pin internal_power] {
+                set related [::driftaudit::liberty::attr $power related_pin ""]
+                set match ""
+                foreach candidate $mine_power {
+                    if {[::driftaudit::liberty::attr $candidate related_pin ""] eq $related} {
+                        set match $candidate
+                    }
+                }
+                if {$match eq ""} continue
+                set kind [expr {$related eq "" ? "input_energy" : "arc_energy"}]
+                foreach edge {rise_power fall_power} {
+                    set kit_table [::driftaudit::liberty::table [lindex [::driftaudit::liberty::groups $power $edge] 0] $header]
+                    set our_table [::driftaudit::liberty::table [lindex [::driftaudit::liberty::groups $match $edge] 0]]
+                    if {[llength [dict get $kit_table index_2]] == 0} {
+                        foreach slew [dict get $kit_table index_1] value [lindex [dict get $kit_table values] 0] {
+                            dict lappend differences $kind [relative [::driftaudit::table::lookup $our_table $slew] $value]
+                        }
+                        continue
+                    }
+                    foreach slew [dict get $kit_table index_1] row [dict get $kit_table values] {
+                        foreach load [dict get $kit_table index_2] value $row {
+                            dict lappend differences $kind [relative [::driftaudit::table::lookup $our_table $slew $load] $value]
+                        }
+                    }
+                }
+            }
+        }
+    }
+    set medians [dict create]
+    dict for {kind values} $differences {
+        if {[llength $values] == 0} {
+            return -code error "$corner: no $kind figure to compare with the kit"
+        }
+        dict set medians $kind [list [expr {100.0 * [::math::statistics::median $values]}] [llength $values]]
+    }
+    return $medians
+}
+
+proc ::driftaudit::report::relative {ours kit} {
+    if {$kit == 0} {
+        return [expr {$ours == 0 ? 0.0 : 1.0}]
+    }
+    return [expr {abs($ours - $kit) / abs($kit)}]
 }

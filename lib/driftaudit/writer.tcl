@@ -8,9 +8,9 @@ namespace eval ::driftaudit::writer {
         LOWLVPWR vlow VPWRIN vlow
     }
 
-    # Shipped parts not yet measured by driftaudit; they are left out, never copied.
-    variable unmeasured_attrs {capacitance rise_capacitance fall_capacitance cell_leakage_power}
-    variable unmeasured_groups {leakage_power internal_power}
+    # Power index points within this share of a measured grid point are that point: the
+    # kit writes its power and timing indices with different rounding.
+    variable match 1e-5
 }
 
 proc ::driftaudit::writer::number {value} {
@@ -23,10 +23,11 @@ proc ::driftaudit::writer::index {values} {
 
 proc ::driftaudit::writer::table_group {type template table} {
     set rows [lmap row [dict get $table values] {index $row}]
-    set items [list \
-        [list complex index_1 [list [index [dict get $table index_1]]]] \
-        [list complex index_2 [list [index [dict get $table index_2]]]] \
-        [list complex values $rows]]
+    set items [list [list complex index_1 [list [index [dict get $table index_1]]]]]
+    if {[llength [dict get $table index_2]] > 0} {
+        lappend items [list complex index_2 [list [index [dict get $table index_2]]]]
+    }
+    lappend items [list complex values $rows]
     return [dict create type $type args [list $template] line 0 items $items]
 }
 
@@ -123,22 +124,34 @@ proc ::driftaudit::writer::drop_attr {group name} {
 # The shipped cell with every measured table in place of the kit's, the parts not yet
 # measured removed, std_cell_main_rail on VPWR and max_capacitance by the slew rule.
 proc ::driftaudit::writer::cell {shipped measured header} {
-    variable unmeasured_attrs
-    variable unmeasured_groups
     set cellname [lindex [dict get $shipped args] 0]
     set maxcaps [max_capacitances $shipped $measured $header]
+    set inputs {}
+    foreach pin [::driftaudit::liberty::groups $shipped pin] {
+        if {[::driftaudit::liberty::attr $pin direction] eq "input"} {
+            lappend inputs [lindex [dict get $pin args] 0]
+        }
+    }
+    set states [list]
+    set total 0.0
     set items {}
     foreach item [dict get $shipped items] {
         lassign $item kind key value
         if {$kind eq "group"} { set value $key }
-        if {$kind eq "attr" && $key in $unmeasured_attrs} continue
+        if {$kind eq "attr" && $key eq "cell_leakage_power"} {
+            set item [list attr cell_leakage_power CELL_LEAKAGE]
+        }
         if {$kind ne "group"} {
             lappend items $item
             continue
         }
-        set type [dict get $value type]
-        if {$type in $unmeasured_groups} continue
-        switch -- $type {
+        switch -- [dict get $value type] {
+            leakage_power {
+                set when [::driftaudit::liberty::attr $value when]
+                set power [leakage $measured $inputs $when $cellname]
+                lappend states $power
+                set value [set_attr $value value [number $power]]
+            }
             pg_pin {
                 if {[lindex [dict get $value args] 0] eq "VPWR"} {
                     set value [set_attr $value std_cell_main_rail true]
@@ -150,20 +163,55 @@ proc ::driftaudit::writer::cell {shipped measured header} {
         }
         lappend items [list group $value]
     }
+    if {[llength $states] == 0} {
+        return -code error "$cellname: the shipped cell has no leakage_power state to write"
+    }
+    set mean [expr {[::tcl::mathop::+ {*}$states] / [llength $states]}]
+    set items [lmap item $items {
+        expr {$item eq {attr cell_leakage_power CELL_LEAKAGE} ? [list attr cell_leakage_power [number $mean]] : $item}
+    }]
     dict set shipped items $items
     return $shipped
 }
 
+# Leakage of a when state, the mean over the input states it holds.
+proc ::driftaudit::writer::leakage {measured inputs when cellname} {
+    set powers {}
+    foreach state [::driftaudit::cells::assignments $inputs] {
+        if {![::driftaudit::cells::evaluate $when $state]} continue
+        set key [lsort -stride 2 -index 0 $state]
+        if {![dict exists $measured leakage $key]} {
+            return -code error "$cellname: no leakage measured in state $state"
+        }
+        lappend powers [dict get $measured leakage $key]
+    }
+    if {[llength $powers] == 0} {
+        return -code error "$cellname: leakage state '$when' holds no input state"
+    }
+    return [expr {[::tcl::mathop::+ {*}$powers] / [llength $powers]}]
+}
+
 proc ::driftaudit::writer::pin {group measured maxcaps cellname} {
-    variable unmeasured_attrs
-    variable unmeasured_groups
     set name [lindex [dict get $group args] 0]
+    set direction [::driftaudit::liberty::attr $group direction]
+    if {$direction eq "input" && ![dict exists $measured pins $name]} {
+        return -code error "$cellname: no pin figures measured for input $name"
+    }
     set items {}
     set number 0
     foreach item [dict get $group items] {
         lassign $item kind key value
         if {$kind eq "group"} { set value $key }
-        if {$kind eq "attr" && $key in $unmeasured_attrs} continue
+        if {$kind eq "attr" && $key in {capacitance rise_capacitance fall_capacitance}} {
+            if {$direction ne "input"} continue
+            set figures [dict get $measured pins $name capacitance]
+            set rise [dict get $figures rise]
+            set fall [dict get $figures fall]
+            set written [dict create capacitance [expr {($rise + $fall) / 2.0}] \
+                rise_capacitance $rise fall_capacitance $fall]
+            lappend items [list attr $key [number [dict get $written $key]]]
+            continue
+        }
         if {$kind eq "attr" && $key eq "max_capacitance" && [dict exists $maxcaps $name]} {
             lappend items [list attr max_capacitance [number [dict get $maxcaps $name value]]]
             continue
@@ -172,16 +220,132 @@ proc ::driftaudit::writer::pin {group measured maxcaps cellname} {
             lappend items $item
             continue
         }
-        set type [dict get $value type]
-        if {$type in $unmeasured_groups} continue
-        if {$type eq "timing"} {
-            set value [timing $value $measured $name $number $cellname]
-            incr number
+        switch -- [dict get $value type] {
+            timing {
+                set value [timing $value $measured $name $number $cellname]
+                incr number
+            }
+            internal_power {
+                if {$direction eq "input"} {
+                    set value [input_power $value [dict get $measured pins $name] $cellname $name]
+                    if {$value eq ""} continue
+                } else {
+                    set value [output_power $value $measured $name $cellname]
+                }
+            }
         }
         lappend items [list group $value]
     }
     dict set group items $items
     return $group
+}
+
+# Input-pin power holds only the states in which the pin's edge cannot move the output,
+# so that no tool adds it to the energy of an arc on the same edge. A pin whose every
+# edge moves the output has no such group.
+proc ::driftaudit::writer::input_power {group figures cellname pin} {
+    if {[dict size [dict get $figures power]] == 0} {
+        return ""
+    }
+    set items [list [list attr when [::driftaudit::liberty::quote [dict get $figures when]]]]
+    foreach item [dict get $group items] {
+        lassign $item kind key value
+        if {$kind eq "group"} { set value $key }
+        if {$kind eq "attr" && $key eq "when"} continue
+        if {$kind ne "group"} {
+            lappend items $item
+            continue
+        }
+        set type [dict get $value type]
+        if {$type ni {rise_power fall_power}} {
+            return -code error "$cellname $pin: internal_power holds $type, which driftaudit does not measure"
+        }
+        set edge [string range $type 0 3]
+        set measured [dict get $figures power $edge]
+        set shipped [::driftaudit::liberty::table $value]
+        set values {}
+        foreach slew [dict get $shipped index_1] {
+            set at [lsearch -real -exact [dict get $measured index_1] $slew]
+            if {$at < 0} {
+                return -code error "$cellname $pin: no $type measured at slew $slew"
+            }
+            lappend values [lindex [dict get $measured values] 0 $at]
+        }
+        set table [dict create index_1 [dict get $shipped index_1] index_2 {} values [list $values]]
+        lappend items [list group [table_group $type [lindex [dict get $value args] 0] $table]]
+    }
+    return [dict create type internal_power args [dict get $group args] line 0 items $items]
+}
+
+# Output power on the shipped power index plus the points refinement added to the arc;
+# each value is the arc's energy at that grid point.
+proc ::driftaudit::writer::output_power {group measured output cellname} {
+    set related [::driftaudit::liberty::attr $group related_pin]
+    set number ""
+    foreach arc [dict get $measured arcs] {
+        if {[dict get $arc output] eq $output && [dict get $arc pin] eq $related} {
+            set number [dict get $arc timing]
+        }
+    }
+    if {$number eq ""} {
+        return -code error "$cellname $output: no arc from $related for its internal_power"
+    }
+    set items {}
+    foreach item [dict get $group items] {
+        lassign $item kind key value
+        if {$kind eq "group"} { set value $key }
+        if {$kind ne "group"} {
+            lappend items $item
+            continue
+        }
+        set type [dict get $value type]
+        if {$type ni {rise_power fall_power}} {
+            return -code error "$cellname $output: internal_power holds $type, which driftaudit does not measure"
+        }
+        set edge [string range $type 0 3]
+        set energy [dict get [arc $measured $output $number $edge] tables energy]
+        set arc [arc $measured $output $number $edge]
+        set shipped [::driftaudit::liberty::table $value]
+        set index_1 [merged [dict get $shipped index_1] [dict get $arc added] index_1]
+        set index_2 [merged [dict get $shipped index_2] [dict get $arc added] index_2]
+        set rows {}
+        foreach slew $index_1 {
+            set row {}
+            set i [nearest [dict get $energy index_1] $slew "$cellname $output $type slew"]
+            foreach load $index_2 {
+                set j [nearest [dict get $energy index_2] $load "$cellname $output $type load"]
+                lappend row [lindex [dict get $energy values] $i $j]
+            }
+            lappend rows $row
+        }
+        set table [dict create index_1 $index_1 index_2 $index_2 values $rows]
+        lappend items [list group [table_group $type [lindex [dict get $value args] 0] $table]]
+    }
+    dict set group items $items
+    return $group
+}
+
+proc ::driftaudit::writer::merged {shipped added axis} {
+    set values $shipped
+    foreach item $added {
+        lassign $item which value
+        if {$which eq $axis} {
+            lappend values $value
+        }
+    }
+    return [lsort -real -unique $values]
+}
+
+proc ::driftaudit::writer::nearest {axis value what} {
+    variable match
+    set index 0
+    foreach point $axis {
+        if {abs($point - $value) <= $match * max(abs($point), abs($value))} {
+            return $index
+        }
+        incr index
+    }
+    return -code error "$what $value is no measured grid point"
 }
 
 proc ::driftaudit::writer::arc {measured output number edge} {

@@ -1,0 +1,376 @@
+package require fileutil
+
+namespace eval ::driftaudit::cycle {
+    namespace export opensta ngspice run compare report_energy simulate off_grid
+
+    variable root [file normalize [file join [file dirname [info script]] .. ..]]
+    variable cell sky130_fd_sc_hd__lpflow_isobufsrc_8
+    variable corner tt_025C_1v80_lv1v20
+    variable ports {A SLEEP VGND VNB VPB VPWR X}
+
+    # Off every grid point of the tables, with a period in which every edge settles.
+    variable slew 0.07
+    variable load 0.01
+    variable period 10.0
+
+    variable bound_pct 5.0
+    variable floor_fj 1.0
+    variable settle_share 0.01
+
+    # Kit thresholds (20 % and 80 %) and derate 1.0, so the full ramp is the slew over 0.6.
+    variable ramp_share 0.6
+}
+
+# TOOLS
+# PATH is searched on every call instead of through auto_execok, whose cache would hide
+# a tool that was taken away.
+proc ::driftaudit::cycle::tool {name} {
+    if {[info exists ::env(PATH)]} {
+        foreach folder [split $::env(PATH) :] {
+            if {$folder eq ""} continue
+            set path [file join $folder $name]
+            if {[file isfile $path] && [file executable $path]} {
+                return $path
+            }
+        }
+    }
+    return -code error "$name is not on PATH"
+}
+
+proc ::driftaudit::cycle::positive {what value} {
+    if {[catch {expr {double($value) > 0 && double($value) < Inf}} good] || !$good} {
+        return -code error "$what '$value' is not a positive number"
+    }
+    return $value
+}
+
+# Runs a command in FOLDER with its output in FOLDER/LOG. Returns the output, or raises an
+# error with its first error line (or its last lines) when the command ends with a
+# non-zero status.
+proc ::driftaudit::cycle::execute {folder log command} {
+    set script {cd "$1" && shift && log=$1 && shift && exec "$@" > "$log" 2>&1}
+    set failed [catch {exec sh -c $script sh $folder $log {*}$command} problem]
+    set text ""
+    if {[file readable [file join $folder $log]]} {
+        set text [fileutil::cat [file join $folder $log]]
+    }
+    if {$failed} {
+        set lines [split [string trimright $text] \n]
+        set first [lsearch -inline -regexp $lines {^\s*(Error|ERROR|Fatal)}]
+        if {$first eq ""} {
+            set first [join [lrange $lines end-5 end] \n]
+        }
+        return -code error "[file tail [lindex $command 0]] failed: [string trim $first]"
+    }
+    return $text
+}
+
+# OPENSTA
+# Reads a report_power text, with report_units ahead of it, and returns the energies of
+# one period in pJ (the total as energy, and the internal, switching and leakage groups).
+# OpenSTA's internal group holds the arc groups of X, each weighted by the toggles of its
+# related pin, and the input-pin groups of A and SLEEP times their pin's toggles and the
+# share of time their when holds. Switching is 1/2 C V^2 per toggle of X, C being the
+# set_load plus the pin capacitances on the net, and leakage weights each leakage_power by
+# its when. The input ports' own pin capacitance is not counted, because OpenSTA charges
+# switching to cell outputs only.
+proc ::driftaudit::cycle::report_energy {text period} {
+    positive period $period
+    set units [dict create]
+    set totals {}
+    set header 0
+    set number {[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?}
+    foreach line [split $text \n] {
+        if {[regexp {^\s*(Warning|Error)\M} $line]} {
+            return -code error "OpenSTA: [string trim $line]"
+        }
+        if {[regexp {^\s*(time|capacitance)\s+(\S+)\s*$} $line -> quantity unit]} {
+            dict set units $quantity $unit
+        }
+        if {[regexp {Power \(Watts\)\s*$} $line]} {
+            set header 1
+        }
+        if {[regexp {^Total\M} $line]} {
+            lappend totals $line
+        }
+    }
+    foreach {quantity unit} {time 1ns capacitance 1pF} {
+        if {![dict exists $units $quantity]} {
+            return -code error "OpenSTA report gives no $quantity unit"
+        }
+        if {[dict get $units $quantity] ne $unit} {
+            return -code error "OpenSTA $quantity unit is [dict get $units $quantity], not $unit"
+        }
+    }
+    if {!$header} {
+        return -code error "OpenSTA report has no power table in Watts"
+    }
+    if {[llength $totals] != 1} {
+        return -code error "OpenSTA report has [llength $totals] Total lines, not one"
+    }
+    set pattern "^Total\\s+($number)\\s+($number)\\s+($number)\\s+($number)\\s+$number%\\s*\$"
+    if {![regexp $pattern [lindex $totals 0] -> internal switching leakage total]} {
+        return -code error "OpenSTA Total line does not read as four powers: [lindex $totals 0]"
+    }
+
+    # Six digits leave a rounding of one in a million on each figure.
+    set sum [expr {$internal + $switching + $leakage}]
+    if {abs($sum - $total) > 1e-5 * max(abs($total), 1e-30)} {
+        return -code error "OpenSTA total $total W is not the sum $sum W of its groups"
+    }
+    if {!($internal > 0)} {
+        return -code error "OpenSTA reports no internal power; the Liberty holds no internal_power for the cell"
+    }
+    set result [dict create]
+    foreach {key watts} [list energy $total internal $internal switching $switching leakage $leakage] {
+        dict set result $key [expr {$watts * $period * 1e3}]
+    }
+    return $result
+}
+
+proc ::driftaudit::cycle::opensta {lib slew load period} {
+    variable root
+    positive slew $slew
+    positive load $load
+    positive period $period
+    set sta [tool sta]
+    if {![file isfile $lib]} {
+        return -code error "Liberty $lib not found"
+    }
+    set lib [file normalize $lib]
+
+    set folder [fileutil::maketempdir -prefix driftaudit-sta-]
+    set script [list \
+        [list set lib $lib] \
+        [list set netlist [file join $root sta cycle.v]] \
+        [list set slew $slew] \
+        [list set load $load] \
+        [list set period $period] \
+        [list source [file join $root sta cycle.tcl]]]
+    fileutil::writeFile [file join $folder run.tcl] "[join $script \n]\n"
+    try {
+        set text [execute $folder report.txt [list $sta -no_init -no_splash -exit run.tcl]]
+        return [report_energy $text $period]
+    } finally {
+        file delete -force $folder
+    }
+}
+
+# NGSPICE
+# DUT is a dict: cell, netlist (file holding the subckt), ports (in subckt order), models
+# (text) and corner (record of ::driftaudit::corners::get). Returns the energy in pJ that
+# VPWR and VPB deliver over one period, with each supply's share and the output levels.
+proc ::driftaudit::cycle::simulate {dut slew load period} {
+    variable root
+    variable ports
+    variable settle_share
+    variable ramp_share
+    positive slew $slew
+    positive load $load
+    positive period $period
+    if {[lsort [dict get $dut ports]] ne [lsort $ports]} {
+        return -code error "[dict get $dut cell] has ports [dict get $dut ports], not $ports"
+    }
+    set ngspice [tool ngspice]
+    set corner [dict get $dut corner]
+    set vdd [dict get $corner vdd]
+
+    # STIMULUS TIMES
+    # A rises after a twentieth of the period, so the operating point at zero is the settled
+    # start, and falls at half the period.
+    set ramp [expr {$slew / $ramp_share * 1e-9}]
+    set stop [expr {$period * 1e-9}]
+    set rise_start [expr {$stop / 20.0}]
+    set fall_start [expr {$stop / 2.0}]
+    if {$rise_start + $ramp >= $fall_start || $fall_start + $ramp >= $stop} {
+        return -code error "period $period ns is too short for a ramp of [expr {$ramp * 1e9}] ns"
+    }
+
+    set template [file join $root decks cycle.sp]
+    if {![file readable $template]} {
+        return -code error "no deck template $template"
+    }
+    set mapping [list \
+        @CELL@ [dict get $dut cell] \
+        @CORNER@ [dict get $corner name] \
+        @SLEW@ $slew \
+        @LOAD@ $load \
+        @PERIOD@ $period \
+        @MODELS@ [dict get $dut models] \
+        @NETLIST@ [file normalize [dict get $dut netlist]] \
+        @TEMP@ [dict get $corner temp] \
+        @VDD@ [number $vdd] \
+        @RISE_START@ [number $rise_start] \
+        @RISE_END@ [number [expr {$rise_start + $ramp}]] \
+        @FALL_START@ [number $fall_start] \
+        @FALL_END@ [number [expr {$fall_start + $ramp}]] \
+        @LOAD_FARAD@ [number [expr {$load * 1e-12}]] \
+        @PORT_NODES@ [string tolower [dict get $dut ports]] \
+        @STEP@ [number [expr {$ramp / 20.0}]] \
+        @STOP@ [number $stop] \
+    ]
+    set deck [string map $mapping [fileutil::cat $template]]
+    if {[regexp {@[A-Z_]+@} $deck left]} {
+        return -code error "deck placeholder $left has no value"
+    }
+
+    set folder [fileutil::maketempdir -prefix driftaudit-cycle-]
+    fileutil::writeFile [file join $folder cycle.sp] $deck
+    try {
+        set text [execute $folder cycle.txt [list $ngspice -b cycle.sp]]
+        set values [echoed $text]
+    } finally {
+        file delete -force $folder
+    }
+
+    # WINDOW CHECKS
+    set high [dict get $values xhigh]
+    set low [dict get $values xlow]
+    if {abs($high - $vdd) > $settle_share * $vdd} {
+        return -code error [format "X at %.4f V when A starts to fall, not within 1 %% of %.2f V" $high $vdd]
+    }
+    if {abs($low) > $settle_share * $vdd} {
+        return -code error [format "X at %.4f V at the end of the period, not within 1 %% of 0 V" $low]
+    }
+
+    set vpwr [expr {$vdd * [dict get $values qvpwr]}]
+    set vpb [expr {$vdd * [dict get $values qvpb]}]
+    return [dict create energy [expr {$vpwr + $vpb}] vpwr $vpwr vpb $vpb xhigh $high xlow $low]
+}
+
+proc ::driftaudit::cycle::number {value} {
+    return [format %.9g $value]
+}
+
+# The deck's one DA cycle line, every value a number, and its closing DA done line
+proc ::driftaudit::cycle::echoed {text} {
+    set values ""
+    set done 0
+    foreach line [split $text \n] {
+        set line [string trim $line]
+        if {[regexp {^(Fatal error|Error|.*Timestep too small|.*simulation\(s\) aborted)} $line]} {
+            return -code error "ngspice stopped: $line"
+        }
+        if {$line eq "DA done"} {
+            set done 1
+        } elseif {[string match "DA cycle *" $line]} {
+            if {$values ne ""} {
+                return -code error "ngspice echoed the cycle line twice"
+            }
+            set values [dict create]
+            foreach field [lrange [split $line] 2 end] {
+                if {![regexp {^([a-z]+)=(.*)$} $field -> key value]
+                        || ![string is double -strict $value]} {
+                    return -code error "ngspice cycle line does not read: $line"
+                }
+                dict set values $key $value
+            }
+        }
+    }
+    if {!$done || $values eq ""} {
+        return -code error "ngspice did not reach the end of the cycle deck"
+    }
+    foreach key {qvpwr qvpb xhigh xlow} {
+        if {![dict exists $values $key]} {
+            return -code error "ngspice cycle line lacks $key"
+        }
+    }
+    return $values
+}
+
+# The kit's transistor netlist of the cell at CORNER
+proc ::driftaudit::cycle::ngspice {slew load period {corner ""}} {
+    variable cell
+    if {$corner eq ""} {
+        set corner $::driftaudit::cycle::corner
+    }
+    set record [::driftaudit::corners::get $corner]
+    set subckt [dict get [::driftaudit::netlist::read [::driftaudit::netlist::kitfile] [list $cell]] $cell]
+    set folder [fileutil::maketempdir -prefix driftaudit-netlist-]
+    set path [::driftaudit::netlist::write $subckt [file join $folder $cell.sp]]
+    set dut [dict create cell $cell netlist $path ports [dict get $subckt ports] \
+        models [::driftaudit::models::text [dict get $record process]] corner $record]
+    try {
+        return [simulate $dut $slew $load $period]
+    } finally {
+        file delete -force $folder
+    }
+}
+
+# COMPARISON
+# Energies in pJ, ngspice being the reference of the percentage and of the bound.
+proc ::driftaudit::cycle::compare {opensta ngspice} {
+    variable bound_pct
+    variable floor_fj
+    foreach {what value} [list OpenSTA $opensta ngspice $ngspice] {
+        if {[catch {positive "$what energy" $value} problem]} {
+            return -code error $problem
+        }
+    }
+    set difference [expr {$opensta - $ngspice}]
+    set error_pct [expr {100.0 * $difference / $ngspice}]
+    set bound_fj [expr {max($bound_pct / 100.0 * $ngspice * 1e3, $floor_fj)}]
+    set status [expr {abs($difference) * 1e3 <= $bound_fj ? "pass" : "fail"}]
+    set text [format "OpenSTA %.4f pJ, ngspice %.4f pJ, difference %+.2f fJ (%+.2f %%), bound %.2f fJ: %s" \
+        $opensta $ngspice [expr {$difference * 1e3}] $error_pct $bound_fj $status]
+    return [dict create opensta $opensta ngspice $ngspice error_pct $error_pct \
+        bound_fj $bound_fj status $status text $text]
+}
+
+# GRID
+# Raises an error when SLEW is on the first index or LOAD on the second index of a
+# rise_power or fall_power table of the cell in LIB, because OpenSTA would then read a
+# table value and its interpolation would go unchecked.
+proc ::driftaudit::cycle::off_grid {lib slew load} {
+    variable cell
+    positive slew $slew
+    positive load $load
+    set group [dict get [::driftaudit::liberty::read $lib [list $cell]] cells $cell]
+    set tables 0
+    foreach pin [::driftaudit::liberty::groups $group pin] {
+        foreach power [::driftaudit::liberty::groups $pin internal_power] {
+            foreach table [concat [::driftaudit::liberty::groups $power rise_power] \
+                    [::driftaudit::liberty::groups $power fall_power]] {
+                incr tables
+                foreach {index value what} [list index_1 $slew slew index_2 $load load] {
+                    foreach list [::driftaudit::liberty::complexes $table $index] {
+                        foreach point [split [join $list ,] ,] {
+                            set point [string trim $point]
+                            if {$point eq ""} continue
+                            if {![string is double -strict $point]} {
+                                return -code error "$lib: $index value '$point' of $cell is not a number"
+                            }
+                            if {abs($point - $value) <= 1e-6 * $value} {
+                                return -code error "$what $value is on the $index grid of $cell in $lib"
+                            }
+                        }
+                    }
+                }
+            }
+        }
+    }
+    if {$tables == 0} {
+        return -code error "$lib holds no internal power tables for $cell"
+    }
+    return $tables
+}
+
+proc ::driftaudit::cycle::run {lib {slew ""} {load ""}} {
+    variable period
+    if {$slew eq ""} {
+        set slew $::driftaudit::cycle::slew
+    }
+    if {$load eq ""} {
+        set load $::driftaudit::cycle::load
+    }
+    off_grid $lib $slew $load
+    set sta [opensta $lib $slew $load $period]
+    set spice [ngspice $slew $load $period]
+    set result [compare [dict get $sta energy] [dict get $spice energy]]
+    dict set result groups [dict remove $sta energy]
+    dict set result supplies [dict create VPWR [dict get $spice vpwr] VPB [dict get $spice vpb]]
+    dict set result slew $slew
+    dict set result load $load
+    dict set result period $period
+    return $result
+}

@@ -9,6 +9,7 @@ The flow runs one pass per corner and keeps its stages apart, each writing files
 - **Read.** The Liberty reader takes the header and the audited cells out of the shipped file of the corner (or of its anchor, for our own corners), keeping every table's own index. The netlist reader copies each cell's subcircuit out of the kit's SPICE.
 - **Plan and simulate.** One task per cell, timing group and output edge measures the delay and transition tables together, in every side state that the function allows, on exactly the shipped index. Each task becomes one deck from `decks/arc.sp` with a `.control` loop over its points. At most N ngspice processes run at once (`-jobs N`, default `nproc`), each on one thread in its own folder.
 - **Measure.** Every point echoes its index with its crossing times and the output level at the start and end of the transient. An output that starts or ends away from its rail fails the job, and a crossing outside the window is rerun with the window doubled, at most three times.
+- **Power.** The same arc decks integrate every supply current over the window, so each delay point also gives the arc's internal energy: the supply energy less the leakage of the states before and after the input crossing, less half of C_load V squared on each edge. A pin deck ramps each input in every state of the others at the smallest load for its capacitance (charge over swing, the larger over the states) and for the input-pin energy of the states in which the edge cannot move the output. Each input-pin power group carries a `when` holding only those states, so that OpenSTA never adds it to an arc's energy on the same edge. Leakage is a DC point per input state at gmin 1e-15, summed as V times I over every supply, and `cell_leakage_power` is the mean of the shipped `when` states.
 - **Tabulate.** The centre of every grid cell is simulated and compared with bilinear interpolation of its corners. Where it is off by more than half of the arc bound (2.5 % or 1 ps), the slew or load midpoint, whichever axis the table bends along, is added as a whole row or column, at most four per axis.
 - **Write.** Each corner gets `build/lib-all/CORNER/lpflow__CORNER.lib` with every measured cell, and `build/lib/CORNER/lpflow__CORNER.lib` without the parts that `signoff/left_out` lists. The header, pins and pg_pins come from the shipped file with the corner's own conditions and rails. `std_cell_main_rail` is set on VPWR, and `max_capacitance` is the shipped value or, where smaller, the load at which the worst output slew reaches `max_transition`.
 - **Judge.** The drift run (`signoff/drift.toml`) judges `build/lib-all` against the kit's tables and fresh ngspice runs. Its figures decide what `signoff/left_out` holds, and our left-out check fails when that list and the figures disagree. Sign-off proper (`signoff/driftaudit.toml`) then judges `build/lib`.
@@ -35,7 +36,16 @@ Two commands do all the work:
 | command | what it does |
 |---|---|
 | `make audit` | characterises the CI sample and writes `build/lib/CORNER/*.lib`, `build/lib-all/CORNER/*.lib` and a one-screen summary per corner in `build/report/CORNER.md` |
-| `make test` | runs every tcltest file, the CI sample, the max_capacitance check, the drift run with its left-out check, and `signoff run signoff/driftaudit.toml`; it fails when sign-off ends in FAIL or ERROR, and its last line is the tally |
+| `make test` | runs every tcltest file, the CI sample, the own checks, the drift run with its left-out check, the sample report and `signoff run signoff/driftaudit.toml`; it fails when sign-off ends in FAIL or ERROR, and its last line is the tally |
+
+The own checks hold the figures that sign-off compares only roughly or not at all:
+
+| check | bound | command |
+|---|---|---|
+| `max_capacitance` where the slew rule set it, against a second simulation at that load | 5 % or 2 ps | `bin/driftaudit crosscheck` |
+| leakage per state against a second DC run (plain `.op` deck) | 5 % or 1 pW; states under 1 pW reported as under the floor | `bin/driftaudit crosscheck` |
+| internal energy at points the tables never held (drawn with the corner's seed) against a direct run | 5 % or 1 fJ | `bin/driftaudit crosscheck` |
+| one active cycle of isobufsrc_8 in OpenSTA `report_power` against ngspice | 5 % or 1 fJ | `bin/driftaudit cycle` |
 
 `make audit JOBS=2` limits the pool to two ngspice processes. `bin/driftaudit report -sample` writes `build/report/ci-sample.md`, of which `reports/ci-sample.md` is the committed copy.
 
@@ -59,9 +69,10 @@ Two commands do all the work:
 
 | path | contents |
 |---|---|
-| `bin/driftaudit` | command line (`characterise`, `write`, `report`, `crosscheck`, `leftout`) |
+| `bin/driftaudit` | command line (`characterise`, `write`, `report`, `crosscheck`, `cycle`, `leftout`) |
 | `lib/driftaudit/` | the Tcl package, one file per stage |
 | `decks/` | SPICE deck templates |
+| `sta/` | the OpenSTA script and netlist of the cycle check |
 | `signoff/` | sign-off configurations, the locked limits, `pending` and `left_out` |
 | `liberty/` | the committed sample of the crossing corner, kept equal to a fresh build by sign-off's `rebuilt` |
 | `reports/` | short committed reports, each naming the run that made it |
