@@ -14,6 +14,9 @@ cload @OUTPUT_NODE@ 0 1f
 
 xdut @PORT_NODES@ @CELL@
 
+* SUPPLY CHARGE
+@INTEGRATORS@
+
 .control
 set num_threads=1
 

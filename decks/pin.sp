@@ -14,6 +14,9 @@ cload @OUTPUT_NODE@ 0 1f
 
 xdut @PORT_NODES@ @CELL@
 
+* SUPPLY CHARGE
+@INTEGRATORS@
+
 .control
 set num_threads=1
 
@@ -38,11 +41,10 @@ while point < @COUNT@
   alter @vin[pwl] = [ 0 $&from $&t1 $&from $&t2 $&to ]
   tran $&maxstep $&stop 0 $&maxstep
   meas tran tin when v(@PIN_NODE@)=$&threshold cross=1
-  meas tran qin integ i(vin) from=0 to=$&stop
 @CHARGE_MEASURES@
   let vstart = v(@OUTPUT_NODE@)[0]
   let vend = v(@OUTPUT_NODE@)[length(v(@OUTPUT_NODE@)) - 1]
-  echo DA point=$&point tin=$&tin qin=$&qin vstart=$&vstart vend=$&vend stop=$&stop @CHARGE_ECHO@
+  echo DA point=$&point tin=$&tin vstart=$&vstart vend=$&vend stop=$&stop @CHARGE_ECHO@
   setplot const
   destroy all
   let point = point + 1

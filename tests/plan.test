@@ -7,6 +7,7 @@ foreach module {liberty corners cells table decks measure plan} {
 }
 
 set cases [file join $root tests cases plan]
+set powerCases [file join $root tests cases power]
 set iso1p sky130_fd_sc_hd__lpflow_inputiso1p_1
 set lib [::driftaudit::liberty::read [::driftaudit::corners::libfile tt_025C_1v80] [list $iso1p]]
 set header [::driftaudit::liberty::header_info $lib]
@@ -57,13 +58,23 @@ proc state_task {results} {
 }
 
 # TASKS
-test plan-tasks-count {the isolation cell gives one task per timing group and output edge} -body {
-    lmap task $tasks {dict get $task name}
-} -result {sky130_fd_sc_hd__lpflow_inputiso1p_1-A-X-rise sky130_fd_sc_hd__lpflow_inputiso1p_1-A-X-fall sky130_fd_sc_hd__lpflow_inputiso1p_1-SLEEP-X-rise sky130_fd_sc_hd__lpflow_inputiso1p_1-SLEEP-X-fall}
+test plan-tasks-count {the isolation cell gives one task per timing group and output edge, one per input and one for leakage} -body {
+    lmap task $tasks {list [::driftaudit::plan::kind $task] [dict get $task name]}
+} -result {{arc sky130_fd_sc_hd__lpflow_inputiso1p_1-A-X-rise} {arc sky130_fd_sc_hd__lpflow_inputiso1p_1-A-X-fall} {arc sky130_fd_sc_hd__lpflow_inputiso1p_1-SLEEP-X-rise} {arc sky130_fd_sc_hd__lpflow_inputiso1p_1-SLEEP-X-fall} {pin sky130_fd_sc_hd__lpflow_inputiso1p_1-A-pin} {pin sky130_fd_sc_hd__lpflow_inputiso1p_1-SLEEP-pin} {leakage sky130_fd_sc_hd__lpflow_inputiso1p_1-leakage}}
 
-test plan-tasks-pending {each task asks for 49 grid points and 36 centres in its one side state} -body {
+test plan-tasks-pending {an arc asks for 49 grid points and 36 centres in its one side state, an input for 2 edges at 7 slews in 2 states, leakage for 4 states} -body {
     lmap task $tasks {list [llength [dict get $task states]] [llength [dict get $task pending]]}
-} -result {{1 85} {1 85} {1 85} {1 85}}
+} -result {{1 85} {1 85} {1 85} {1 85} {2 28} {2 28} {4 4}}
+
+# X = A | SLEEP: with SLEEP=1 an edge of A leaves X high.
+test plan-pin-task {an input task holds the other input's states, the shipped power slews and the smallest load} -body {
+    set task [task_named $iso1p-A-pin]
+    list [dict get $task states] [dict get $task slews] [dict get $task load] [dict get $task swing]
+} -result {{{side {SLEEP 0} low 0 high 1} {side {SLEEP 1} low 1 high 1}} {0.01 0.0230506 0.0531329 0.122474 0.282311 0.650743 1.5} 0.0005 1.8}
+
+test plan-leakage-task {the leakage task holds every state of the inputs} -body {
+    dict get [task_named $iso1p-leakage] states
+} -result {{A 0 SLEEP 0} {A 0 SLEEP 1} {A 1 SLEEP 0} {A 1 SLEEP 1}}
 
 # TRANSIENT WINDOW
 # A to X rise at 0.0531329 ns and 0.00345385 pF: cell_rise 0.0953857, rise_transition
@@ -147,6 +158,42 @@ test plan-collect-no-log {a missing log fails the task naming the job} -body {
     dict get $task failed
 } -match glob -result {job tt_025C_1v80/arc.0: no log *absent.txt}
 
+# COLLECT, INPUT PINS AND LEAKAGE
+# Pin A of X = A | SLEEP: a rise with SLEEP=0 moves X up, with SLEEP=1 X stays high.
+proc pin_collect {log} {
+    set task [dict create kind pin name pin pending {0|1|0.01 1|1|0.01} results [dict create] \
+        tries [dict create] stops [dict create 0|1|0.01 0.4 1|1|0.01 0.4] rail 1.8 failed "" \
+        states {{side {SLEEP 0} low 0 high 1} {side {SLEEP 1} low 1 high 1}}]
+    return [::driftaudit::plan::collect $task [dict create name tt_025C_1v80/pin.0 \
+        log [file join $::powerCases $log]] 0 $::header]
+}
+
+proc leakage_collect {log} {
+    set task [dict create kind leakage name leakage pending {0 3} results [dict create] \
+        tries [dict create] stops [dict create] rail 1.8 failed "" function {(A) | (SLEEP)} \
+        states {{A 0 SLEEP 0} {A 0 SLEEP 1} {A 1 SLEEP 0} {A 1 SLEEP 1}}]
+    return [::driftaudit::plan::collect $task [dict create name tt_025C_1v80/leakage.0 \
+        log [file join $::powerCases $log]] 0 $::header]
+}
+
+test plan-collect-pin {an input edge that moves the output and one that leaves it are both stored} -body {
+    set task [pin_collect pin_ok.txt]
+    list [dict get $task failed] [dict keys [dict get $task results]] [dict get $task results 1|1|0.01 qin]
+} -result {{} {0|1|0.01 1|1|0.01} -1.98E-15}
+
+test plan-collect-pin-level {an output that starts low where the state holds it high fails the function check} -body {
+    dict get [pin_collect pin_wrong.txt] failed
+} -match glob -result {job tt_025C_1v80/pin.0: point 1|1|0.01 failed the function check: output starts at 0.000 V*}
+
+test plan-collect-leakage {operating points at the function's level are stored by state} -body {
+    set task [leakage_collect leakage_ok.txt]
+    list [dict get $task failed] [dict keys [dict get $task results]] [dict get $task results 3 ivpwr]
+} -result {{} {0 3} -3.0E-13}
+
+test plan-collect-leakage-level {an output 0.3 V off the function's level fails the function check} -body {
+    dict get [leakage_collect leakage_wrong.txt] failed
+} -match glob -result {job tt_025C_1v80/leakage.0: point 3 failed the function check: output at 1.500 V*}
+
 # SLOWEST SIDE STATE
 # State 0 has the larger delay and state 1 the larger slew everywhere, then the reverse.
 proc state_results {first second} {
@@ -189,5 +236,62 @@ test plan-wanted-done {no point is wanted once every result is in} -body {
     }
     ::driftaudit::plan::wanted $task
 } -result {}
+
+# MEASURED RECORD
+# The isolation cell with one arc, one input and its leakage measured by hand. Leakage of
+# state N is 1.8 * (N + 1) pW from VPWR.
+proc record_tasks {} {
+    set states [::driftaudit::cells::assignments {A SLEEP}]
+    set results [dict create]
+    for {set state 0} {$state < 4} {incr state} {
+        dict set results $state [dict create vout 0.0 ivgnd 0.0 ivnb 0.0 ivpb 0.0 \
+            ivpwr [expr {-1e-12 * ($state + 1)}]]
+    }
+    set leakage [dict create kind leakage name $::iso1p-leakage corner tt_025C_1v80 cell $::iso1p \
+        states $states results $results failed ""]
+    set arc [dict create name $::iso1p-A-X-rise corner tt_025C_1v80 cell $::iso1p pin A output X \
+        timing 0 edge rise rail 1.8 states {{side {SLEEP 0} input_for_rise rise}} \
+        index_1 {0.1} index_2 {0.01} results {0|0.1|0.01 {0.2 0.3}} \
+        charges {0|0.1|0.01 {tin 1e-10 stop 5e-10 qvpb 0 qvpwr -1e-13}} \
+        added {} unresolved {} failed ""]
+    set points [dict create]
+    foreach state {0 1} {
+        foreach code {1 0} charge {-1.8e-15 1.8e-15} {
+            dict set points [::driftaudit::plan::key [list $state $code 0.01]] \
+                [dict create tin 1e-10 stop 5e-10 qin $charge qvpb 0 qvpwr -1e-15]
+        }
+    }
+    set pin [dict create kind pin name $::iso1p-A-pin corner tt_025C_1v80 cell $::iso1p pin A \
+        states {{side {SLEEP 0} low 0 high 1} {side {SLEEP 1} low 1 high 1}} slews {0.01} \
+        swing 1.8 results $points failed ""]
+    return [list $arc $pin $leakage]
+}
+
+# 1.8e-13 J from VPWR less half of 0.01 pF * 1.8^2 is 0.1638 pJ; the leakage takes 2.3e-21 J.
+test plan-assemble {the measured record holds status, arcs with energy, pins and leakage in nW} -body {
+    set record [::driftaudit::plan::assemble $context $iso1p [record_tasks]]
+    set arc [lindex [dict get $record arcs] 0]
+    list [dict keys $record] [dict get $record status] [dict keys [dict get $arc tables]] \
+        [format %.6f [lindex [dict get $arc tables energy values] 0 0]] \
+        [dict keys [dict get $record pins A]] [dict get $record pins A when] \
+        [lmap {state power} [dict get $record leakage] {list $state [format %.4f $power]}]
+} -result {{status failures arcs pins leakage} ok {delay slew energy} 0.163800 {capacitance power when} SLEEP {{{A 0 SLEEP 0} 0.0018} {{A 0 SLEEP 1} 0.0036} {{A 1 SLEEP 0} 0.0054} {{A 1 SLEEP 1} 0.0072}}}
+
+test plan-assemble-failed {a failed task gives a failed record with its reason} -body {
+    set tasks [record_tasks]
+    lset tasks 0 [dict replace [lindex $tasks 0] failed "job tt_025C_1v80/arc.0: ngspice exited with status 1"]
+    ::driftaudit::plan::assemble $context $iso1p $tasks
+} -result {status failed failures {{job tt_025C_1v80/arc.0: ngspice exited with status 1}} arcs {}}
+
+test plan-assemble-no-charges {an arc without its charges gives a failed record} -body {
+    set tasks [record_tasks]
+    lset tasks 0 [dict replace [lindex $tasks 0] charges {}]
+    set record [::driftaudit::plan::assemble $context $iso1p $tasks]
+    list [dict get $record status] [dict get $record failures]
+} -result {failed {{tt_025C_1v80 sky130_fd_sc_hd__lpflow_inputiso1p_1: sky130_fd_sc_hd__lpflow_inputiso1p_1-A-X-rise: no charges at 0|0.1|0.01}}}
+
+test plan-assemble-no-leakage {a cell without its leakage task fails} -body {
+    ::driftaudit::plan::assemble $context $iso1p [lrange [record_tasks] 0 1]
+} -returnCodes error -result {tt_025C_1v80 sky130_fd_sc_hd__lpflow_inputiso1p_1: no leakage task}
 
 cleanupTests

@@ -3,7 +3,7 @@ namespace import ::tcltest::*
 package require fileutil
 
 set root [file normalize [file join [file dirname [info script]] ..]]
-foreach module {liberty corners cells table writer leftout report} {
+foreach module {liberty corners cells table netlist models decks runner measure plan writer leftout report} {
     source [file join $root lib driftaudit $module.tcl]
 }
 
@@ -79,12 +79,28 @@ test report-stale-removed {a second write removes the library of a cell that fai
 } -match glob -result {1 sky130_fd_sc_hd__lpflow_inputiso1p_1 sky130_fd_sc_hd__lpflow_inputiso1p_1} \
     -errorOutput {*left unwritten*}
 
-test report-not-measured {a cell missing from measured.tcl makes the call return 1} -body {
+test report-not-measured {a cell missing from measured.tcl is not written, and the call returns 0} -body {
     set options [build_with measured_both_ok.tcl left_out_none]
     dict set options cells [list $iso1p sky130_fd_sc_hd__lpflow_isobufsrc_8]
-    list [write_all $options] [cells_in $options lib-all]
-} -result {1 sky130_fd_sc_hd__lpflow_inputiso1p_1} \
-    -errorOutput "tt_025C_1v80: sky130_fd_sc_hd__lpflow_isobufsrc_8 was not measured\n"
+    list [write_all $options] [cells_in $options lib-all] [cells_in $options lib]
+} -result {0 sky130_fd_sc_hd__lpflow_inputiso1p_1 sky130_fd_sc_hd__lpflow_inputiso1p_1} \
+    -errorOutput "tt_025C_1v80: sky130_fd_sc_hd__lpflow_isobufsrc_8 was not measured, so it is not written\n"
+
+# EARLIER RECORDS
+# A run on no cells starts no ngspice job, so only the merge with measured.tcl is exercised.
+test report-merge-keeps {a run on other cells keeps the records already in measured.tcl} -body {
+    set options [build_with measured_both_ok.tcl left_out_none]
+    set measured [::driftaudit::plan::characterise {tt_025C_1v80} {} [dict get $options build] 1]
+    list [dict keys [dict get $measured tt_025C_1v80]] \
+        [dict keys [dict get [::driftaudit::report::load_measured $options] tt_025C_1v80]] \
+        [write_all $options] [cells_in $options lib-all]
+} -result {{sky130_fd_sc_hd__lpflow_inputiso1p_1 sky130_fd_sc_hd__lpflow_inputiso0n_1} {sky130_fd_sc_hd__lpflow_inputiso1p_1 sky130_fd_sc_hd__lpflow_inputiso0n_1} 0 {sky130_fd_sc_hd__lpflow_inputiso1p_1 sky130_fd_sc_hd__lpflow_inputiso0n_1}} \
+    -errorOutput "characterise: 0 tasks at 1 corners on 1 workers\n"
+
+test report-merge-garbled {an earlier measured.tcl that is not a dict fails the run} -body {
+    set options [build_with measured_garbled.tcl left_out_none]
+    ::driftaudit::plan::characterise {tt_025C_1v80} {} [dict get $options build] 1
+} -returnCodes error -match glob -result {*measured.tcl*} -errorOutput "characterise: 0 tasks at 1 corners on 1 workers\n"
 
 # MISSING AND GARBLED INPUT
 test report-no-measured {a corner without measured.tcl fails} -body {

@@ -3,7 +3,7 @@ namespace import ::tcltest::*
 package require fileutil
 
 set root [file normalize [file join [file dirname [info script]] ..]]
-foreach module {liberty corners table writer} {
+foreach module {liberty corners cells table writer} {
     source [file join $root lib driftaudit $module.tcl]
 }
 
@@ -32,8 +32,17 @@ proc refined {axis} {
     return [lsort -real [concat $axis $middle]]
 }
 
+# The when of each input, as pin_figures gives it for the cell's function
+set quietWhen {
+    sky130_fd_sc_hd__lpflow_isobufsrc_8 {A SLEEP SLEEP !A}
+    sky130_fd_sc_hd__lpflow_inputiso1p_1 {A SLEEP SLEEP A}
+    sky130_fd_sc_hd__lpflow_inputiso0n_1 {A !SLEEP_B SLEEP_B !A}
+}
+
 # Every entry of every table distinct and far from the kit: delays from 1000 ns up,
-# slews from 0.5 ns up in steps of 0.1 ps, all below every output max_transition.
+# slews from 0.5 ns up in steps of 0.1 ps, all below every output max_transition. Power
+# figures are far from the kit too: leakage from 2000 nW, capacitance from 3000 pF, arc
+# energy from 4000 pJ and input-pin energy from 5000 pJ.
 proc measured_record {cell} {
     global header
     set arcs {}
@@ -45,29 +54,68 @@ proc measured_record {cell} {
             set kit [::driftaudit::liberty::table [lindex [::driftaudit::liberty::groups $timing cell_rise] 0] $header]
             set index_1 [refined [dict get $kit index_1]]
             set index_2 [refined [dict get $kit index_2]]
+            set added {}
+            foreach axis {index_1 index_2} {
+                foreach value [set $axis] {
+                    if {$value ni [dict get $kit $axis]} {
+                        lappend added [list $axis $value]
+                    }
+                }
+            }
             foreach edge {rise fall} {
                 set table [incr ::tableCount]
                 set delays {}
                 set slews {}
+                set energies {}
                 for {set i 0} {$i < [llength $index_1]} {incr i} {
                     set delay_row {}
                     set slew_row {}
+                    set energy_row {}
                     for {set j 0} {$j < [llength $index_2]} {incr j} {
                         lappend delay_row [expr {1000 + 100 * $table + 10 * $i + $j}]
                         lappend slew_row [format %.4f [expr {0.5 + 0.0001 * (100 * $table + 10 * $i + $j)}]]
+                        lappend energy_row [expr {4000 + 100 * $table + 10 * $i + $j}]
                     }
                     lappend delays $delay_row
                     lappend slews $slew_row
+                    lappend energies $energy_row
                 }
                 lappend arcs [dict create pin [::driftaudit::liberty::attr $timing related_pin] \
                     output $output timing $number edge $edge tables [dict create \
                     delay [dict create index_1 $index_1 index_2 $index_2 values $delays] \
-                    slew [dict create index_1 $index_1 index_2 $index_2 values $slews]]]
+                    slew [dict create index_1 $index_1 index_2 $index_2 values $slews] \
+                    energy [dict create index_1 $index_1 index_2 $index_2 values $energies]] \
+                    added $added]
             }
             incr number
         }
     }
-    return [dict create status ok failures {} arcs $arcs]
+
+    # Input pins and leakage
+    set pins [dict create]
+    set inputs {}
+    foreach {name when} [dict get $::quietWhen $cell] {
+        set count [incr ::tableCount]
+        set group [pin_of [shipped $cell] $name]
+        set power [lindex [::driftaudit::liberty::groups $group internal_power] 0]
+        set slews [dict get [::driftaudit::liberty::table [lindex [::driftaudit::liberty::groups $power rise_power] 0] $header] index_1]
+        set tables [dict create]
+        foreach edge {rise fall} offset {0 50} {
+            set row {}
+            for {set i 0} {$i < [llength $slews]} {incr i} {
+                lappend row [expr {5000 + 100 * $count + $offset + $i}]
+            }
+            dict set tables $edge [dict create index_1 $slews index_2 {} values [list $row]]
+        }
+        dict set pins $name [dict create capacitance [dict create rise [expr {3000 + $count}] \
+            fall [expr {3000.5 + $count}]] power $tables when $when]
+        lappend inputs $name
+    }
+    set leakage [dict create]
+    foreach state [::driftaudit::cells::assignments [lsort $inputs]] {
+        dict set leakage $state [expr {2000 + [incr ::tableCount]}]
+    }
+    return [dict create status ok failures {} arcs $arcs pins $pins leakage $leakage]
 }
 set tableCount 0
 
@@ -128,12 +176,16 @@ proc max_capacitance_of {tables {cell ""}} {
         set cell [shipped $::iso1p]
     }
     set delay [dict create index_1 {0.01 1.5} index_2 {0.001 0.1} values {{0.1 0.2} {0.3 0.4}}]
+    set power [lindex [::driftaudit::liberty::groups [pin_of [shipped $::iso1p] X] internal_power] 0]
+    set energy [::driftaudit::liberty::table [lindex [::driftaudit::liberty::groups $power rise_power] 0]]
     set arcs {}
     foreach table $tables {pin number edge} {A 0 rise A 0 fall SLEEP 1 rise SLEEP 1 fall} {
-        lappend arcs [dict create pin $pin output X timing $number edge $edge \
-            tables [dict create delay $delay slew $table]]
+        lappend arcs [dict create pin $pin output X timing $number edge $edge added {} \
+            tables [dict create delay $delay slew $table energy $energy]]
     }
-    set written [::driftaudit::writer::cell $cell [dict create status ok failures {} arcs $arcs] $::header]
+    set record [dict get $::measured $::iso1p]
+    dict set record arcs $arcs
+    set written [::driftaudit::writer::cell $cell $record $::header]
     return [format %.7f [::driftaudit::liberty::attr [pin_of $written X] max_capacitance]]
 }
 
@@ -215,17 +267,126 @@ test writer-maxcap-written {slews below max_transition keep the shipped max_capa
     }
 } -result {0.4202370000 0.1648050000 0.1583960000}
 
-test writer-unmeasured-removed {no capacitance, leakage or internal power is left in any cell} -body {
+# Capacitance, leakage and energy values with their names, anywhere below a group
+proc power_figures {group} {
+    set figures {}
+    foreach item [dict get $group items] {
+        lassign $item kind name value
+        if {$kind eq "attr" && $name in {capacitance rise_capacitance fall_capacitance
+                value cell_leakage_power}} {
+            lappend figures $name [::driftaudit::liberty::attr $group $name]
+        }
+        if {$kind ne "group"} continue
+        if {[dict get $name type] in {rise_power fall_power}} {
+            foreach row [dict get [::driftaudit::liberty::table $name] values] {
+                foreach entry $row {
+                    lappend figures [dict get $name type] $entry
+                }
+            }
+            continue
+        }
+        lappend figures {*}[power_figures $name]
+    }
+    return $figures
+}
+
+# Every measured power figure is 1000 or more and every kit one below 1.
+test writer-unmeasured-removed {no kit capacitance, leakage or internal power value is left in any cell} -body {
     set left {}
+    set kinds [dict create]
     foreach cell $kitCells {
-        foreach name [names_below [dict get $written cells $cell]] {
-            if {$name in {capacitance rise_capacitance fall_capacitance internal_power
-                    leakage_power cell_leakage_power}} {
-                lappend left "$cell $name"
+        foreach {name value} [power_figures [dict get $written cells $cell]] {
+            dict incr kinds $name
+            if {$value < 1000} {
+                lappend left "$cell $name $value"
             }
         }
     }
-    set left
+    list [lsort [dict keys $kinds]] $left
+} -result {{capacitance cell_leakage_power fall_capacitance fall_power rise_capacitance rise_power value} {}}
+
+# Kit power index points differ from the timing index in the 8th digit, so index points are
+# compared to 1e-6.
+test writer-power-tables {every output power table comes back as the arc's energy, entry by entry} -body {
+    set problems {}
+    set count 0
+    foreach cell $kitCells {
+        set arcs [dict get $measured $cell arcs]
+        foreach power [::driftaudit::liberty::groups [pin_of [dict get $written cells $cell] X] internal_power] {
+            set related [::driftaudit::liberty::attr $power related_pin]
+            set number [lindex [lmap arc $arcs {
+                expr {[dict get $arc pin] eq $related ? [dict get $arc timing] : [continue]}
+            }] 0]
+            foreach edge {rise fall} {
+                set wanted [dict get [measured_arc $arcs $number $edge] tables energy]
+                set read [::driftaudit::liberty::table [lindex [::driftaudit::liberty::groups $power ${edge}_power] 0]]
+                set problem [same_table $read $wanted 1e-6]
+                if {$problem ne ""} {
+                    lappend problems "$cell $related ${edge}_power: $problem"
+                }
+                incr count
+            }
+        }
+    }
+    list $count $problems
+} -result {12 {}}
+
+test writer-pin-figures {every input pin comes back with its capacitances, when and energy} -body {
+    set problems {}
+    foreach cell $kitCells {
+        dict for {name figures} [dict get $measured $cell pins] {
+            set pin [pin_of [dict get $written cells $cell] $name]
+            set rise [dict get $figures capacitance rise]
+            set fall [dict get $figures capacitance fall]
+            foreach attribute {capacitance rise_capacitance fall_capacitance} value [list [expr {($rise + $fall) / 2.0}] $rise $fall] {
+                if {[::driftaudit::liberty::attr $pin $attribute] != $value} {
+                    lappend problems "$cell $name $attribute [::driftaudit::liberty::attr $pin $attribute], not $value"
+                }
+            }
+            set power [lindex [::driftaudit::liberty::groups $pin internal_power] 0]
+            if {[::driftaudit::liberty::attr $power when] ne [dict get $figures when]} {
+                lappend problems "$cell $name when [::driftaudit::liberty::attr $power when]"
+            }
+            foreach edge {rise fall} {
+                set read [::driftaudit::liberty::table [lindex [::driftaudit::liberty::groups $power ${edge}_power] 0]]
+                foreach a [lindex [dict get $read values] 0] b [lindex [dict get $figures power $edge values] 0] {
+                    if {$a eq "" || $b eq "" || $a != $b} {
+                        lappend problems "$cell $name ${edge}_power entry $a, not $b"
+                    }
+                }
+            }
+        }
+    }
+    set problems
+} -result {}
+
+test writer-leakage {each leakage state comes back as measured and cell_leakage_power as their mean} -body {
+    set problems {}
+    foreach cell $kitCells {
+        set group [dict get $written cells $cell]
+        set values {}
+        foreach power [::driftaudit::liberty::groups $group leakage_power] {
+            set when [::driftaudit::liberty::attr $power when]
+            set state {}
+            foreach factor [split $when &] {
+                dict set state [string trimleft $factor !] [expr {[string index $factor 0] ne "!"}]
+            }
+            set wanted [dict get $measured $cell leakage [lsort -stride 2 -index 0 $state]]
+            set value [::driftaudit::liberty::attr $power value]
+            if {$value != $wanted} {
+                lappend problems "$cell $when $value, not $wanted"
+            }
+            lappend values $value
+        }
+        set mean [expr {[::tcl::mathop::+ {*}$values] / [llength $values]}]
+        if {abs([::driftaudit::liberty::attr $group cell_leakage_power] - $mean) > 1e-9} {
+            lappend problems "$cell cell_leakage_power [::driftaudit::liberty::attr $group cell_leakage_power], not $mean"
+        }
+        if {[llength $values] != 4} {
+            lappend problems "$cell has [llength $values] leakage states"
+        }
+    }
+    set problems
 } -result {}
 
 test writer-main-rail {VPWR has std_cell_main_rail true and VGND has none} -body {

@@ -6,21 +6,51 @@ namespace eval ::driftaudit::cells {
     # CELL TABLE
     # supplies: port -> rail of the corner (vdd, vlow or 0). rail: the supply of each
     # signal pin's swing. Ports that reach no device are still fed, as in a placed row.
+    # output: the output pin. join: an internal net that the kit's SPICE leaves without a port, and the port that
+    # the placed row joins it to; the cell is simulated on a copy with the two joined.
     variable table {
         lpflow_isobufsrc_8 {
             ports {A SLEEP VGND VNB VPB VPWR X}
             supplies {VGND 0 VNB 0 VPB vdd VPWR vdd}
             rail {A VPWR SLEEP VPWR X VPWR}
+            output X
         }
         lpflow_inputiso1p_1 {
             ports {A SLEEP VGND VNB VPB VPWR X}
             supplies {VGND 0 VNB 0 VPB vdd VPWR vdd}
             rail {A VPWR SLEEP VPWR X VPWR}
+            output X
         }
         lpflow_inputiso0n_1 {
             ports {A SLEEP_B VGND VNB VPB VPWR X}
             supplies {VGND 0 VNB 0 VPB vdd VPWR vdd}
             rail {A VPWR SLEEP_B VPWR X VPWR}
+            output X
+        }
+        lpflow_lsbuf_lh_hl_isowell_tap_2 {
+            ports {A VGND VPB VPWRIN VPWR X}
+            supplies {VGND 0 VPB vdd VPWRIN vlow VPWR vdd}
+            rail {A VPWRIN X VPWR}
+            output X
+        }
+        lpflow_lsbuf_lh_isowell_4 {
+            ports {A LOWLVPWR VGND VNB VPB VPWR X}
+            supplies {LOWLVPWR vlow VGND 0 VNB 0 VPB vdd VPWR vdd}
+            rail {A LOWLVPWR X VPWR}
+            output X
+            join {a_424_82# VGND}
+        }
+        lpflow_clkbufkapwr_2 {
+            ports {A KAPWR VGND VNB VPB VPWR X}
+            supplies {KAPWR vdd VGND 0 VNB 0 VPB vdd VPWR vdd}
+            rail {A KAPWR X KAPWR}
+            output X
+        }
+        lpflow_clkinvkapwr_1 {
+            ports {A KAPWR VGND VNB VPB VPWR Y}
+            supplies {KAPWR vdd VGND 0 VNB 0 VPB vdd VPWR vdd}
+            rail {A KAPWR Y KAPWR}
+            output Y
         }
     }
 }

@@ -64,17 +64,28 @@ proc ::driftaudit::decks::supply_lines {supplies} {
     return [join $lines \n]
 }
 
-# Charge measures of every supply that is not at 0 V; keys are q<port>.
-proc ::driftaudit::decks::charges {supplies} {
+# Charge of every supply that is not at 0 V, keys q<port>: each source current drives a
+# 1 pF capacitor, so the solver integrates it on its own steps. A sum over the saved
+# points reads low across a fast edge (2.7 % on a 2 ps switch). The charge keeps the sign
+# of the source current, negative while the supply delivers.
+proc ::driftaudit::decks::charges {supplies {extra {}}} {
+    set elements {}
     set measures {}
     set echoes {}
+    set sources {}
     foreach {port volts} $supplies {
         if {$volts == 0} continue
-        set name q[string tolower $port]
-        lappend measures "  meas tran $name integ i(v[string tolower $port]) from=0 to=\$&stop"
+        lappend sources q[string tolower $port] v[string tolower $port]
+    }
+    lappend sources {*}$extra
+    foreach {name source} $sources {
+        lappend elements "f$name n$name 0 $source 1" "c$name n$name 0 1p"
+        lappend measures "  let $name = -1e-12 * v(n$name)\[length(v(n$name)) - 1\]"
         lappend echoes "$name=\$&$name"
     }
-    return [list [join $measures \n] [join $echoes " "]]
+    set initial [lmap {name source} $sources {string cat "v(n$name)=0"}]
+    lappend elements ".ic [join $initial { }]"
+    return [list [join $elements \n] [join $measures \n] [join $echoes " "]]
 }
 
 # STIMULUS
@@ -130,9 +141,9 @@ proc ::driftaudit::decks::stimulus {header points} {
         @VECTORS@ [join $vectors \n] @COUNT@ [llength $points]]
 }
 
-proc ::driftaudit::decks::common {job} {
+proc ::driftaudit::decks::common {job {extra {}}} {
     variable lead
-    lassign [charges [dict get $job supplies]] measures echoes
+    lassign [charges [dict get $job supplies] $extra] elements measures echoes
     return [list \
         @CELL@ [dict get $job cell] \
         @CORNER@ [dict get $job corner name] \
@@ -142,6 +153,7 @@ proc ::driftaudit::decks::common {job} {
         @SUPPLIES@ [supply_lines [dict get $job supplies]] \
         @PORT_NODES@ [string tolower [dict get $job ports]] \
         @LEAD@ $lead \
+        @INTEGRATORS@ $elements \
         @CHARGE_MEASURES@ $measures \
         @CHARGE_ECHO@ $echoes]
 }
@@ -194,7 +206,7 @@ proc ::driftaudit::decks::pin {job} {
     if {[llength [dict get $job points]] == 0} {
         return -code error "a pin deck needs at least one point"
     }
-    set mapping [concat [common $job] [stimulus [dict get $job header] [dict get $job points]] [list \
+    set mapping [concat [common $job {qin vin}] [stimulus [dict get $job header] [dict get $job points]] [list \
         @PIN@ [dict get $job pin] \
         @PIN_NODE@ [string tolower [dict get $job pin]] \
         @OUTPUT_NODE@ [string tolower [dict get $job output]] \

@@ -32,8 +32,16 @@ proc ::driftaudit::plan::prepare {name cells build} {
     set netlists [dict create]
     set subckts [::driftaudit::netlist::read [kitspice] $cells]
     foreach cell $cells {
-        set target [file normalize [file join $build netlists $cell.sp]]
-        ::driftaudit::netlist::write [dict get $subckts $cell] $target
+        set subckt [dict get $subckts $cell]
+        set record [::driftaudit::cells::get $cell]
+        if {[dict exists $record join]} {
+            lassign [dict get $record join] net port
+            set subckt [::driftaudit::netlist::rename_net $subckt $net $port]
+            set target [file normalize [file join $build $name $cell.sp]]
+        } else {
+            set target [file normalize [file join $build netlists $cell.sp]]
+        }
+        ::driftaudit::netlist::write $subckt $target
         dict set netlists $cell $target
     }
 
@@ -152,19 +160,6 @@ proc ::driftaudit::plan::input_tasks {context cell group inputs arcs} {
     foreach pin [::driftaudit::liberty::groups $group pin] {
         if {[::driftaudit::liberty::attr $pin direction] ne "input"} continue
         set name [lindex [dict get $pin args] 0]
-        set power [lindex [::driftaudit::liberty::groups $pin internal_power] 0]
-        if {$power eq ""} {
-            return -code error "$cell $name: the shipped pin has no internal_power group to take its slews from"
-        }
-        set slews {}
-        foreach edge {rise fall} {
-            set table [lindex [::driftaudit::liberty::groups $power ${edge}_power] 0]
-            if {$table eq ""} {
-                return -code error "$cell $name: the shipped internal_power group lacks ${edge}_power"
-            }
-            set slews [union $slews [dict get [::driftaudit::liberty::table $table $header] index_1]]
-        }
-
         # Window and smallest load from the pin's own arcs.
         set related {}
         foreach task $arcs {
@@ -176,6 +171,21 @@ proc ::driftaudit::plan::input_tasks {context cell group inputs arcs} {
             return -code error "$cell $name: no arc starts at this input"
         }
         set load [lindex [dict get [lindex $related 0] original index_2] 0]
+
+        # Slews of the pin's shipped power table; a pin the kit ships without one is
+        # measured at the smallest slew of its arcs, for its capacitance.
+        set power [lindex [::driftaudit::liberty::groups $pin internal_power] 0]
+        set slews {}
+        if {$power eq ""} {
+            set slews [list [lindex [dict get [lindex $related 0] original index_1] 0]]
+        }
+        foreach edge [expr {$power eq "" ? {} : {rise fall}}] {
+            set table [lindex [::driftaudit::liberty::groups $power ${edge}_power] 0]
+            if {$table eq ""} {
+                return -code error "$cell $name: the shipped internal_power group lacks ${edge}_power"
+            }
+            set slews [union $slews [dict get [::driftaudit::liberty::table $table $header] index_1]]
+        }
 
         set others [lsearch -all -inline -not -exact $inputs $name]
         set states {}
@@ -698,6 +708,9 @@ proc ::driftaudit::plan::pin_figures {task supplies leakages} {
         lappend terms [join $factors &]
     }
     set when [expr {[llength $terms] == 1 ? [lindex $terms 0] : "([join $terms {)|(}])"}]
+    if {[llength $terms] == 0} {
+        set when ""
+    }
     return [dict create capacitance $capacitance power $tables when $when]
 }
 
@@ -761,7 +774,7 @@ proc ::driftaudit::plan::characterise {corners cells build workers} {
             [file join [dict get $context folder] decks] [file join [dict get $context folder] logs]
         lappend tasks {*}[tasks $context]
     }
-    puts stderr "characterise: [llength $tasks] tables at [llength $corners] corners on $workers workers"
+    puts stderr "characterise: [llength $tasks] tasks at [llength $corners] corners on $workers workers"
     set tasks [simulate $contexts $tasks $workers]
 
     set measured [dict create]
@@ -770,8 +783,19 @@ proc ::driftaudit::plan::characterise {corners cells build workers} {
         foreach cell $cells {
             dict set cellsdone $cell [assemble [dict get $contexts $name] $cell $tasks]
         }
-        dict set measured $name $cellsdone
         set path [file join $build $name measured.tcl]
+
+        # A run on some cells keeps the records of the others, so that one cell can be
+        # measured again and the library written whole.
+        if {[file readable $path]} {
+            set channel [open $path r]
+            set earlier [read $channel]
+            close $channel
+            if {![catch {dict size $earlier}]} {
+                set cellsdone [dict merge $earlier $cellsdone]
+            }
+        }
+        dict set measured $name $cellsdone
         set channel [open $path w]
         puts $channel $cellsdone
         close $channel

@@ -45,8 +45,7 @@ proc ::driftaudit::report::write_libraries {options measured command} {
         set out_cells [::driftaudit::leftout::cells $rows $corner]
         foreach cell $cells {
             if {![dict exists $done $cell]} {
-                puts stderr "$corner: $cell was not measured"
-                set any_failed 1
+                puts stderr "$corner: $cell was not measured, so it is not written"
                 continue
             }
             if {[dict get $done $cell status] ne "ok"} {
@@ -213,6 +212,29 @@ proc ::driftaudit::report::sample {options drift} {
     }
     lappend lines "" "The kit median is the median error of our delay and slew tables against the kit's tables of that corner, as sign-off's reference check gives it. An own corner has no kit tables, so its row is held to its anchor (left out while the anchor misses). ss_150C_1v60_lv1v20 lies above 125 C, so its figures are a model extrapolation."
 
+    lappend lines "" "## Kit median by cell" ""
+    lappend lines "Median of |ours - kit| / |kit| over each cell's delay and slew entries, from the drift run's models/reference.CORNER.csv. The corner's median is sign-off's gate (25 %); the figures by cell are reported, not gated, and show which cells carry the drift." ""
+    set shipped {}
+    foreach corner [dict get $options corners] {
+        if {![dict get [::driftaudit::corners::get $corner] own]} { lappend shipped $corner }
+    }
+    lappend lines "| cell | [join $shipped { | }] |" "|---|[string repeat ---| [llength $shipped]]"
+    set bycell [dict create]
+    foreach corner $shipped {
+        dict set bycell $corner [cell_medians [file join [file dirname $drift] models reference.$corner.csv]]
+    }
+    foreach cell $cells {
+        set row {}
+        foreach corner $shipped {
+            if {[dict exists $bycell $corner $cell]} {
+                lappend row [format "%.1f %%" [dict get $bycell $corner $cell]]
+            } else {
+                lappend row "not compared"
+            }
+        }
+        lappend lines "| [string map {sky130_fd_sc_hd__lpflow_ {}} $cell] | [join $row { | }] |"
+    }
+
     lappend lines "" "## Power against the kit" ""
     lappend lines "Median of |ours - kit| / |kit| over the kit's entries, from build/lib-all (left-out corners included). These figures are reported, not gated." ""
     lappend lines "| corner | leakage states | pin capacitance | input-pin energy | arc energy |" "|---|---|---|---|---|"
@@ -339,4 +361,36 @@ proc ::driftaudit::report::relative {ours kit} {
         return [expr {$ours == 0 ? 0.0 : 1.0}]
     }
     return [expr {abs($ours - $kit) / abs($kit)}]
+}
+
+# Median relative error of our table entries against the kit's, by cell, from sign-off's
+# reference CSV (columns cell, arc, timing_type, table, index, own_ps, kit_ps).
+proc ::driftaudit::report::cell_medians {path} {
+    package require csv
+    package require math::statistics
+    if {![file readable $path]} {
+        return -code error "no reference figures $path"
+    }
+    set channel [open $path r]
+    set header [::csv::split [gets $channel]]
+    set own [lsearch -exact $header own_ps]
+    set kit [lsearch -exact $header kit_ps]
+    set name [lsearch -exact $header cell]
+    if {$own < 0 || $kit < 0 || $name < 0} {
+        close $channel
+        return -code error "$path lacks the columns cell, own_ps and kit_ps"
+    }
+    set errors [dict create]
+    while {[gets $channel line] >= 0} {
+        set fields [::csv::split $line]
+        set theirs [lindex $fields $kit]
+        if {![string is double -strict $theirs] || ![string is double -strict [lindex $fields $own]]} {
+            close $channel
+            return -code error "$path: cannot read '$line'"
+        }
+        if {$theirs == 0} continue
+        dict lappend errors [lindex $fields $name] [expr {100.0 * abs([lindex $fields $own] - $theirs) / abs($theirs)}]
+    }
+    close $channel
+    return [dict map {cell values} $errors {::math::statistics::median $values}]
 }

@@ -21,7 +21,20 @@ proc ::driftaudit::writer::index {values} {
     return [join [lmap value $values {number $value}] ", "]
 }
 
+# A table whose index differs in length from its template's takes a template of its own
+# shape: Yosys's abc refuses a table whose index is longer or shorter than the template's.
 proc ::driftaudit::writer::table_group {type template table} {
+    variable shapes
+    set count_1 [llength [dict get $table index_1]]
+    set count_2 [llength [dict get $table index_2]]
+    if {[info exists shapes] && [dict exists $shapes templates $template]} {
+        lassign [dict get $shapes templates $template] length_1 length_2
+        if {$length_1 != $count_1 || $length_2 != $count_2} {
+            set shaped [expr {$count_2 ? "${template}_${count_1}x${count_2}" : "${template}_${count_1}"}]
+            dict set shapes made $shaped [list $template $count_1 $count_2]
+            set template $shaped
+        }
+    }
     set rows [lmap row [dict get $table values] {index $row}]
     set items [list [list complex index_1 [list [index [dict get $table index_1]]]]]
     if {[llength [dict get $table index_2]] > 0} {
@@ -166,7 +179,7 @@ proc ::driftaudit::writer::cell {shipped measured header} {
     if {[llength $states] == 0} {
         return -code error "$cellname: the shipped cell has no leakage_power state to write"
     }
-    set mean [expr {[::tcl::mathop::+ {*}$states] / [llength $states]}]
+    set mean [expr {[::tcl::mathop::+ {*}$states] / double([llength $states])}]
     set items [lmap item $items {
         expr {$item eq {attr cell_leakage_power CELL_LEAKAGE} ? [list attr cell_leakage_power [number $mean]] : $item}
     }]
@@ -188,7 +201,7 @@ proc ::driftaudit::writer::leakage {measured inputs when cellname} {
     if {[llength $powers] == 0} {
         return -code error "$cellname: leakage state '$when' holds no input state"
     }
-    return [expr {[::tcl::mathop::+ {*}$powers] / [llength $powers]}]
+    return [expr {[::tcl::mathop::+ {*}$powers] / double([llength $powers])}]
 }
 
 proc ::driftaudit::writer::pin {group measured maxcaps cellname} {
@@ -437,14 +450,71 @@ proc ::driftaudit::writer::max_capacitances {shipped measured header} {
 # LIBRARY
 # Writes one library for a corner. CELLS is a list of shipped cell groups, MEASURED the
 # dict cell -> measured record, COMMAND the line that wrote it (its first comment).
+# Placeholder index of a template, as the kit writes them: 1, 2, ... COUNT.
+proc ::driftaudit::writer::counting {count} {
+    set values {}
+    for {set value 1} {$value <= $count} {incr value} {
+        lappend values $value
+    }
+    return [join $values {, }]
+}
+
 proc ::driftaudit::writer::library {path shipped_header corner cells measured command} {
+    variable shapes
     set header [header $shipped_header $corner]
+
+    # Template shapes of the header, by name
+    set shapes [dict create templates {} made {}]
+    set originals [dict create]
+    foreach item [dict get $header items] {
+        if {[lindex $item 0] ne "group"} continue
+        set group [lindex $item 1]
+        if {[dict get $group type] ni {lu_table_template power_lut_template}} continue
+        set name [lindex [dict get $group args] 0]
+        set lengths {}
+        foreach axis {index_1 index_2} {
+            set values [lindex [::driftaudit::liberty::complexes $group $axis] 0 0]
+            lappend lengths [expr {$values eq "" ? 0 : [llength [split $values ,]]}]
+        }
+        dict set shapes templates $name $lengths
+        dict set originals $name $group
+    }
+
     set cellitems {}
     foreach group $cells {
         set name [lindex [dict get $group args] 0]
         lappend cellitems [list group [cell $group [dict get $measured $name] $header]]
     }
-    dict set header items [concat [dict get $header items] $cellitems]
+
+    # Templates of the shapes the cells took, after the one each comes from
+    set items {}
+    foreach item [dict get $header items] {
+        lappend items $item
+        if {[lindex $item 0] ne "group"} continue
+        set group [lindex $item 1]
+        if {[dict get $group type] ni {lu_table_template power_lut_template}} continue
+        set name [lindex [dict get $group args] 0]
+        dict for {shaped record} [dict get $shapes made] {
+            lassign $record original count_1 count_2
+            if {$original ne $name} continue
+            set copy [dict create type [dict get $group type] args [list $shaped] line 0 items {}]
+            set copied {}
+            foreach entry [dict get $group items] {
+                lassign $entry kind key
+                if {$kind eq "complex" && $key eq "index_1"} {
+                    lappend copied [list complex index_1 [list [counting $count_1]]]
+                } elseif {$kind eq "complex" && $key eq "index_2"} {
+                    lappend copied [list complex index_2 [list [counting $count_2]]]
+                } else {
+                    lappend copied $entry
+                }
+            }
+            dict set copy items $copied
+            lappend items [list group $copy]
+        }
+    }
+    dict set header items [concat $items $cellitems]
+    unset shapes
     file mkdir [file dirname $path]
     set channel [open $path w]
     puts $channel "/* Written by driftaudit from its own ngspice runs: $command */"

@@ -1,0 +1,151 @@
+namespace eval ::driftaudit::findings {
+    namespace export kit write
+
+    variable columns {cell pin attribute found implied fix}
+}
+
+proc ::driftaudit::findings::row {cell pin attribute found implied fix} {
+    return [dict create cell $cell pin $pin attribute $attribute found $found implied $implied fix $fix]
+}
+
+# FLOATING LOWER RAIL
+# An output whose channel paths reach no ground port cannot fall. The internal nets on its
+# pull-down side that touch only nfet channels are named as the missing rail.
+proc ::driftaudit::findings::floating_rail {subckt outputs grounds} {
+    set rows {}
+    set cell [dict get $subckt name]
+    foreach output $outputs {
+        set reached [::driftaudit::netlist::driven_by $subckt $output]
+        set found 0
+        foreach ground $grounds {
+            if {$ground in $reached} { set found 1 }
+        }
+        if {$found} continue
+        set rails [nfet_rails $subckt $output]
+        set names [expr {[llength $rails] ? [join $rails {, }] : "none"}]
+        lappend rows [row $cell $output "pull-down rail" \
+            "channel paths reach [join $reached {, }] only; nfet-only internal net $names" \
+            [lindex $grounds 0] \
+            "join $names to [lindex $grounds 0] in the SPICE subcircuit; as shipped the output never falls in ngspice (driftaudit simulates a copy with the join)"]
+    }
+    return $rows
+}
+
+# Internal nets reached from NET through nfet channels that connect to nothing but nfet
+# sources and drains.
+proc ::driftaudit::findings::nfet_rails {subckt net} {
+    set ports [dict get $subckt ports]
+    set devices [dict get $subckt devices]
+    set seen [list $net]
+    set queue [list $net]
+    while {[llength $queue] > 0} {
+        set current [lindex $queue 0]
+        set queue [lrange $queue 1 end]
+        foreach device $devices {
+            if {![string match *nfet* [dict get $device model]]} continue
+            foreach {this other} [list [dict get $device d] [dict get $device s] [dict get $device s] [dict get $device d]] {
+                if {$this eq $current && $other ni $seen && $other ni $ports} {
+                    lappend seen $other
+                    lappend queue $other
+                }
+            }
+        }
+    }
+    set rails {}
+    foreach candidate [lrange $seen 1 end] {
+        set only 1
+        set count 0
+        foreach device $devices {
+            foreach terminal {d g s b} {
+                if {[dict get $device $terminal] ne $candidate} continue
+                if {$terminal in {g b} || ![string match *nfet* [dict get $device model]]} {
+                    set only 0
+                }
+                incr count
+            }
+        }
+        if {$only && $count >= 2} {
+            lappend rails $candidate
+        }
+    }
+    return $rails
+}
+
+# SUPPLY PORTS THAT REACH NO DEVICE
+proc ::driftaudit::findings::unused_ports {subckt supplies} {
+    set rows {}
+    set cell [dict get $subckt name]
+    set reach [::driftaudit::netlist::port_reach $subckt]
+    foreach port $supplies {
+        if {![dict exists $reach $port]} {
+            return -code error "$cell has no port $port"
+        }
+        if {[llength [dict get $reach $port]] == 0} {
+            lappend rows [row $cell $port "device connection" "reaches no device" \
+                "a supply of the cell's devices" \
+                "treat $port as a pass-through row rail: timing, power and power-down checks of this cell must follow the supply its devices use, not $port"]
+        }
+    }
+    return $rows
+}
+
+# EQUAL RAILS IN THE SHIPPED VOLTAGE_MAP
+# A shipped corner whose shifter and always-on rails all equal VPWR describes no crossing.
+proc ::driftaudit::findings::voltage_map {corner header} {
+    set map [dict get [::driftaudit::liberty::header_info [dict create header $header cells {}]] voltage_map]
+    foreach rail {VPWR LOWLVPWR VPWRIN KAPWR} {
+        if {![dict exists $map $rail]} {
+            return -code error "$corner: voltage_map has no $rail"
+        }
+    }
+    set vpwr [dict get $map VPWR]
+    set equal {}
+    foreach rail {LOWLVPWR VPWRIN KAPWR} {
+        if {[dict get $map $rail] == $vpwr} {
+            lappend equal $rail
+        }
+    }
+    if {[llength $equal] < 3} {
+        return {}
+    }
+    return [list [row "(library $corner)" voltage_map "LOWLVPWR, VPWRIN, KAPWR" \
+        [format "all %.2f V, equal to VPWR" $vpwr] "a shifter input rail below VPWR" \
+        "read the shipped shifter tables as same-rail buffers; a real low-to-high crossing needs tables measured with LOWLVPWR and VPWRIN below VPWR, as driftaudit's crossing corner has"]]
+}
+
+# KIT FINDINGS
+# Read from the kit's SPICE and the headers of its shipped Liberty files.
+proc ::driftaudit::findings::kit {cells corners} {
+    set rows {}
+    set subckts [::driftaudit::netlist::read [::driftaudit::plan::kitspice] $cells]
+    foreach cell $cells {
+        set record [::driftaudit::cells::get $cell]
+        set grounds {}
+        set powers {}
+        set outputs [list [dict get $record output]]
+        foreach {port source} [dict get $record supplies] {
+            if {$source eq "0"} { lappend grounds $port } else { lappend powers $port }
+        }
+        set subckt [dict get $subckts $cell]
+        lappend rows {*}[floating_rail $subckt $outputs $grounds]
+        lappend rows {*}[unused_ports $subckt $powers]
+    }
+    foreach corner $corners {
+        set lib [::driftaudit::liberty::read [::driftaudit::corners::libfile $corner] {}]
+        lappend rows {*}[voltage_map $corner [dict get $lib header]]
+    }
+    return $rows
+}
+
+proc ::driftaudit::findings::write {path rows} {
+    package require csv
+    variable columns
+    file mkdir [file dirname $path]
+    set channel [open $path w]
+    puts $channel [::csv::join $columns]
+    foreach row $rows {
+        puts $channel [::csv::join [lmap column $columns {dict get $row $column}]]
+    }
+    close $channel
+    return $path
+}

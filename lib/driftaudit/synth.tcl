@@ -1,0 +1,114 @@
+namespace eval ::driftaudit::synth {
+    namespace export map check
+
+    variable design [file normalize [file join [file dirname [info script]] .. .. synth clamp.v]]
+
+    # Cells the clamps must map onto: y0 = a & !sleep and y1 = b | sleep.
+    variable clamps {sky130_fd_sc_hd__lpflow_isobufsrc_8 sky130_fd_sc_hd__lpflow_inputiso1p_1}
+}
+
+# Maps the clamp design onto LIB with Yosys's abc and returns a dict cell -> count of the
+# mapped netlist. Any ERROR from Yosys or abc, a warning that abc found no inverter, or a
+# design left with unmapped gates is an error.
+proc ::driftaudit::synth::map {lib {top clamp}} {
+    variable design
+    if {[auto_execok yosys] eq ""} {
+        return -code error "yosys is not on PATH"
+    }
+    if {![file readable $lib]} {
+        return -code error "no library $lib"
+    }
+    if {![file readable $design]} {
+        return -code error "no design $design"
+    }
+
+    # abc hangs under a long TMPDIR, so it gets the machine's own.
+    set ::env(TMPDIR) /tmp
+    set script [join [list \
+        "read_verilog $design" \
+        "read_liberty -lib $lib" \
+        "synth -top $top" \
+        "abc -liberty $lib" \
+        "opt_clean" \
+        "stat"] "; "]
+    if {[catch {exec yosys -p $script 2>@1} output]} {
+        set lines [lsearch -all -inline -regexp [split $output \n] {ERROR|Assertion}]
+        return -code error "yosys failed on $lib: [join [lrange $lines 0 2] { }]"
+    }
+    foreach line [split $output \n] {
+        if {[regexp {ERROR|cannot find .*inverter|Assertion} $line]} {
+            return -code error "yosys on $lib: [string trim $line]"
+        }
+    }
+    return [cells $output]
+}
+
+# Cell counts of the last stat report in a Yosys log: a line "N cells" followed by one
+# line "COUNT NAME" per cell type.
+proc ::driftaudit::synth::cells {output} {
+    set lines [split $output \n]
+    set start -1
+    for {set index 0} {$index < [llength $lines]} {incr index} {
+        if {[regexp {^\s+(\d+) cells$} [lindex $lines $index] -> total]} {
+            set start $index
+        }
+    }
+    if {$start < 0} {
+        return -code error "no stat report in the Yosys output"
+    }
+    set counts [dict create]
+    set sum 0
+    foreach line [lrange $lines [expr {$start + 1}] end] {
+        if {![regexp {^\s+(\d+)\s+(\S+)$} $line -> count name]} break
+        dict set counts $name $count
+        incr sum $count
+    }
+    if {$sum != $total} {
+        return -code error "the stat report lists $sum cells by type against a total of $total"
+    }
+    if {$total == 0} {
+        return -code error "the stat report lists no cell"
+    }
+    return $counts
+}
+
+# Every mapped cell is a library cell, and each clamp cell is used.
+proc ::driftaudit::synth::check {counts} {
+    variable clamps
+    set problems {}
+    dict for {name count} $counts {
+        if {[string match {$*} $name]} {
+            lappend problems "gate $name is left unmapped"
+        }
+    }
+    foreach clamp $clamps {
+        if {![dict exists $counts $clamp]} {
+            lappend problems "the clamps do not map onto $clamp"
+        }
+    }
+    return $problems
+}
+
+proc ::driftaudit::synth::run {libs} {
+    set failed 0
+    foreach lib $libs {
+        if {[catch {map $lib} counts]} {
+            puts "mapping check fail: $lib: $counts"
+            incr failed
+            continue
+        }
+        set problems [check $counts]
+        set listing [join [lmap {name count} $counts {string cat $count " " $name}] {, }]
+        if {[llength $problems] > 0} {
+            puts "mapping check fail: $lib: [join $problems {; }] ($listing)"
+            incr failed
+        } else {
+            puts "mapping check pass: $lib: $listing"
+        }
+    }
+    if {[llength $libs] == 0} {
+        puts "mapping check fail: no written library to map onto"
+        incr failed
+    }
+    return [expr {$failed > 0 ? 1 : 0}]
+}

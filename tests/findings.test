@@ -1,0 +1,144 @@
+package require tcltest 2
+namespace import ::tcltest::*
+package require fileutil
+package require csv
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+foreach module {liberty corners cells netlist plan findings} {
+    source [file join $root lib driftaudit $module.tcl]
+}
+
+set cases [file join $root tests cases findings]
+set scratch [fileutil::maketempdir -prefix driftaudit_findings]
+set prefix sky130_fd_sc_hd__lpflow_
+set kit [::driftaudit::netlist::read [::driftaudit::plan::kitspice] \
+    [lmap short {lsbuf_lh_isowell_4 clkbufkapwr_2 clkinvkapwr_1 isobufsrc_8} {string cat $prefix $short}]]
+
+# HELPERS
+
+proc subckt {short} {
+    return [dict get $::kit $::prefix$short]
+}
+
+# Ground and powered supply ports of a cell, as the cell table feeds them
+proc ports_of {short kind} {
+    set ports {}
+    foreach {port source} [dict get [::driftaudit::cells::get $::prefix$short] supplies] {
+        if {($source eq "0") == ($kind eq "ground")} {
+            lappend ports $port
+        }
+    }
+    return $ports
+}
+
+proc rail_rows {subckt} {
+    ::driftaudit::findings::floating_rail $subckt X {VGND VNB}
+}
+
+proc map_rows {name} {
+    set lib [::driftaudit::liberty::read [file join $::cases $name.lib] {}]
+    ::driftaudit::findings::voltage_map nokit [dict get $lib header]
+}
+
+proc hand_written {name} {
+    dict get [::driftaudit::netlist::read [file join $::cases $name.spice] two_rails] two_rails
+}
+
+# PULL-DOWN RAIL
+test findings-isowell-rail {the kit's isowell_4 X reaches no ground, and a_424_82# is named as its rail} -body {
+    set rows [rail_rows [subckt lsbuf_lh_isowell_4]]
+    set row [lindex $rows 0]
+    list [llength $rows] [dict get $row pin] [dict get $row attribute] [dict get $row implied] \
+        [dict get $row found]
+} -result {1 X {pull-down rail} VGND {channel paths reach LOWLVPWR, VPWR only; nfet-only internal net a_424_82#}}
+
+test findings-isowell-joined {the copy with a_424_82# joined to VGND gives no finding} -body {
+    rail_rows [::driftaudit::netlist::rename_net [subckt lsbuf_lh_isowell_4] a_424_82# VGND]
+} -result {}
+
+test findings-rails-two {two nfet-only nets under the output are both named} -body {
+    set subckt [hand_written two_rails]
+    list [lsort [::driftaudit::findings::nfet_rails $subckt Y]] \
+        [dict get [lindex [::driftaudit::findings::floating_rail $subckt Y {VGND VNB}] 0] found]
+} -result {{a_210_47# a_390_47#} {channel paths reach VPWR only; nfet-only internal net a_210_47#, a_390_47#}}
+
+test findings-rails-two-reversed {with the devices in reverse order both nets are named} -body {
+    set subckt [hand_written two_rails_reversed]
+    list [lsort [::driftaudit::findings::nfet_rails $subckt Y]] \
+        [dict get [lindex [::driftaudit::findings::floating_rail $subckt Y {VGND VNB}] 0] found]
+} -result {{a_210_47# a_390_47#} {channel paths reach VPWR only; nfet-only internal net a_390_47#, a_210_47#}}
+
+test findings-rail-no-output {an output the subcircuit lacks fails} -body {
+    ::driftaudit::findings::floating_rail [subckt lsbuf_lh_isowell_4] Y {VGND VNB}
+} -returnCodes error -result {net Y is not in sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4}
+
+# SUPPLY PORTS THAT REACH NO DEVICE
+test findings-kapwr-vpwr {VPWR of clkbufkapwr_2 and of clkinvkapwr_1 reaches no device} -body {
+    lmap short {clkbufkapwr_2 clkinvkapwr_1} {
+        lmap row [::driftaudit::findings::unused_ports [subckt $short] [ports_of $short power]] {
+            list [dict get $row pin] [dict get $row found]
+        }
+    }
+} -result {{{VPWR {reaches no device}}} {{VPWR {reaches no device}}}}
+
+test findings-isobufsrc-ports {every supply port of isobufsrc_8 reaches a device} -body {
+    ::driftaudit::findings::unused_ports [subckt isobufsrc_8] [ports_of isobufsrc_8 power]
+} -result {}
+
+test findings-port-missing {a supply port the subcircuit lacks fails} -body {
+    ::driftaudit::findings::unused_ports [subckt isobufsrc_8] {KAPWR VPWR}
+} -returnCodes error -result {sky130_fd_sc_hd__lpflow_isobufsrc_8 has no port KAPWR}
+
+# SHIPPED VOLTAGE_MAP
+test findings-map-vpwrin-low {a VPWRIN of 1.2 V under a VPWR of 1.8 V gives no row} -body {
+    map_rows vpwrin_low
+} -result {}
+
+test findings-map-kapwr-below {a KAPWR of 1.79 V under a VPWR of 1.8 V gives no row} -body {
+    map_rows kapwr_below
+} -result {}
+
+test findings-map-equal {LOWLVPWR, VPWRIN and KAPWR all at VPWR give one row} -body {
+    set rows [map_rows rails_equal]
+    list [llength $rows] [dict get [lindex $rows 0] cell] [dict get [lindex $rows 0] found]
+} -result {1 {(library nokit)} {all 1.80 V, equal to VPWR}}
+
+test findings-map-no-kapwr {a voltage_map without KAPWR fails} -body {
+    map_rows no_kapwr
+} -returnCodes error -result {nokit: voltage_map has no KAPWR}
+
+test findings-map-garbled {a voltage_map entry that is not a voltage fails} -body {
+    map_rows voltage_garbled
+} -returnCodes error -match glob -result {header voltage_map (VPWRIN, high) *}
+
+# WHOLE KIT
+test findings-kit {the seven cells at tt_025C_1v80 give the isowell_4 rail, the two VPWR rows and the voltage_map row} -body {
+    lmap row [::driftaudit::findings::kit [::driftaudit::cells::names] {tt_025C_1v80}] {
+        list [dict get $row cell] [dict get $row pin]
+    }
+} -result {{sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4 X} {sky130_fd_sc_hd__lpflow_clkbufkapwr_2 VPWR} {sky130_fd_sc_hd__lpflow_clkinvkapwr_1 VPWR} {{(library tt_025C_1v80)} voltage_map}}
+
+test findings-kit-unknown-cell {a cell the table does not describe fails} -body {
+    ::driftaudit::findings::kit [list ${prefix}isobufsrc_8 sky130_fd_sc_hd__nokit_1] {tt_025C_1v80}
+} -returnCodes error -match glob -result {*sky130_fd_sc_hd__nokit_1*}
+
+# CSV
+set rows [list \
+    [::driftaudit::findings::row cell_a X "pull-down rail" "nets a, b" VGND "join a to VGND; \"as shipped\""] \
+    [::driftaudit::findings::row cell_b VPWR "device connection" "reaches no device" "a supply" "none"]]
+
+test findings-csv-round-trip {the written CSV reads back through tcllib csv, header and rows} -body {
+    set path [::driftaudit::findings::write [file join $scratch findings.csv] $rows]
+    set lines [split [string trimright [fileutil::cat $path] \n] \n]
+    set read [lmap line [lrange $lines 1 end] {::csv::split $line}]
+    list [::csv::split [lindex $lines 0]] \
+        [expr {$read eq [lmap row $rows {dict values $row}]}]
+} -result {{cell pin attribute found implied fix} 1}
+
+test findings-csv-missing-column {a row without its fix column fails} -body {
+    ::driftaudit::findings::write [file join $scratch short.csv] \
+        [list [dict remove [lindex $rows 0] fix]]
+} -returnCodes error -match glob -result {*fix*}
+
+file delete -force $scratch
+cleanupTests
