@@ -23,23 +23,29 @@ names its row in ``signoff/pending``. Figures name the run that made them.
        431.06 uA by both routes in the run that wrote the test).
    * - B2
      - high
-     - The timed path starts at the shifter input with an ideal ramp at the low rail, and
-       every later cell is in the VPWR domain. Not built yet.
+     - The timed path is to start at the shifter input with an ideal ramp at the low rail,
+       every later cell in the VPWR domain. Not built yet.
      - Nothing yet. Pending row ``own:sta:paths``.
    * - L1
      - high
      - Every transient's start and end level and every DC operating point is checked
        against the rail the function gives (10 %), and a job that fails the check leaves
-       its cell unwritten (``measure.tcl``, ``plan.tcl``). The joined copy of
-       lsbuf_lh_isowell_4 is not built yet.
-     - ``tests/measure.test`` and ``tests/power.test`` (start just inside and just past
-       10 %, end more than 10 % off on the last try, a DC output just past 10 %). Pending
-       row ``own:cells:lpflow_lsbuf_lh_isowell_4``.
+       its cell unwritten. lsbuf_lh_isowell_4 is simulated on a copy with ``a_424_82#``
+       joined to VGND, written to ``build/CORNER/`` and given to sign-off by the
+       ``netlist`` key, and the kit findings report the floating rail.
+     - ``tests/measure.test``, ``tests/power.test`` (each bound just inside and just past),
+       ``tests/shifters.test`` (the kit's subcircuit fails the DC check with A low, the
+       joined copy passes), ``tests/findings.test``. In the CI sample run sign-off's logic
+       check passes on the joined copy at every corner.
    * - L2
      - high
-     - The two shifter faults are to be planted on lsbuf_lh_hl_isowell_tap_2 and judged at
-       the crossing corner. Not built yet.
-     - Nothing yet. Pending rows ``own:faults:deck-input-rail`` and
+     - The deck fault (the shifter input stage fed from VPWR while the input still swings to
+       the low rail) is planted on lsbuf_lh_hl_isowell_tap_2 and on lsbuf_lh_isowell_4 and
+       judged at the crossing corner, where both are written. The related_power_pin fault
+       is planted on tap_2's A.
+     - Sign-off ``faults`` in the CI sample run: both deck faults are caught by the fall
+       delay item of ``arcs`` at tt_025C_1v80_lv1v20 (75 ps in the table against 1188 ps in
+       ngspice for tap_2). The related_power_pin fault is pending row
        ``own:faults:related-power-pin``.
    * - L3
      - medium
@@ -70,9 +76,12 @@ names its row in ``signoff/pending``. Figures name the run that made them.
    * - M1
      - high
      - A corner that misses the kit median is left out and listed with its figure.
-     - Drift run of the CI sample (three isolation cells, plain netlists): tt_025C_1v80
-       16.90 %, ff_n40C_1v95 15.57 %, ss_n40C_1v28 27.10 %, ss_100C_1v60 25.87 %, against
-       25 %. The two ss corners are left out.
+     - Drift run of the CI sample, seven cells on plain netlists: tt_025C_1v80 14.41 %,
+       ss_n40C_1v28 22.85 %, ff_n40C_1v95 14.12 %, ss_100C_1v60 23.27 %, against 25 %. With
+       the three isolation cells alone the two ss corners missed (27.10 % and 25.87 %) and
+       were left out; the medians by cell in ``reports/ci-sample.md`` show that
+       isobufsrc_8, inputiso1p_1 and inputiso0n_1 still carry more than 25 % at
+       ss_n40C_1v28, and isobufsrc_8 and lsbuf_lh_isowell_4 at ss_100C_1v60.
    * - M2
      - high
      - The report is to attribute the drift per arc class to parasitics and to the model
@@ -83,9 +92,11 @@ names its row in ``signoff/pending``. Figures name the run that made them.
      - An own corner is written only while its anchor passes the kit median with the same
        netlists, models and method. The left-out check fails when an own corner is present
        over a failing or missing anchor item, and when a row is no longer true.
-     - ``tests/leftout.test``. Drift run of the CI sample: ss_100C_1v60 misses at 25.87 %,
-       so ss_150C_1v60_lv1v20 is left out, while its tables pass sign-off's arcs there (48 of
-       48 items), the case the fault describes.
+     - ``tests/leftout.test``. With the three isolation cells the anchor ss_100C_1v60
+       missed at 25.87 % and the hot corner was left out, while its tables passed sign-off's
+       arcs there, the case the fault describes. With all seven cells the anchor passes at
+       23.27 %, so the hot corner is written and its sample committed, and the left-out
+       check holds that state in every run.
    * - R2
      - medium
      - Each input-pin power group carries a ``when`` holding only the states in which its
@@ -100,9 +111,12 @@ names its row in ``signoff/pending``. Figures name the run that made them.
        (``tests/cycle.test``).
    * - O1
      - high
-     - lpflow_clkinvkapwr_1 is to be written with the other cells. Not built yet.
-     - Nothing yet. Pending rows ``own:cells:lpflow_clkinvkapwr_1`` and
-       ``own:synth:mapping``.
+     - lpflow_clkinvkapwr_1 is characterised and written with the other cells. Tables whose
+       refined index is longer than the template get a template of their own shape, since
+       abc asserts on a mismatch.
+     - ``bin/driftaudit synth`` in ``make test``: ``abc -liberty`` maps the clamp design
+       onto each of the six written libraries of the CI sample run, to one isobufsrc_8 and
+       one inputiso1p_1. ``tests/synth.test`` shows the failure without the inverter.
    * - O2
      - medium
      - Each table starts on exactly the shipped ``index_1`` and ``index_2``, including

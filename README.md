@@ -16,6 +16,20 @@ The flow runs one pass per corner and keeps its stages apart, each writing files
 
 Device models are loaded with the include lines of the `.lib PROCESS` section of `libs.tech/combined/sky130.lib.spice`, copied with absolute paths, because a glob over its folder loads the wrong process.
 
+## Cells
+
+| cell (sky130_fd_sc_hd__) | function | device supplies | note |
+|---|---|---|---|
+| lpflow_isobufsrc_8 | X = A&!SLEEP | VPWR, VGND | isolation |
+| lpflow_inputiso1p_1 | X = A\|SLEEP | VPWR, VGND | isolation |
+| lpflow_inputiso0n_1 | X = A&SLEEP_B | VPWR, VGND | isolation |
+| lpflow_lsbuf_lh_hl_isowell_tap_2 | X = A | VPWRIN (input stage), VPWR, VGND | level shifter |
+| lpflow_lsbuf_lh_isowell_4 | X = A | LOWLVPWR (input stage), VPWR, VGND | level shifter, simulated with `a_424_82#` joined to VGND |
+| lpflow_clkbufkapwr_2 | X = A | KAPWR, VGND | always-on; VPWR reaches no device |
+| lpflow_clkinvkapwr_1 | Y = !A | KAPWR, VGND | always-on; written because Yosys's abc needs an inverter |
+
+The kit's SPICE of lsbuf_lh_isowell_4 leaves its lower rail `a_424_82#` without a port, so X never falls in ngspice. driftaudit simulates a copy with the rail joined to VGND (`build/CORNER/`), gives sign-off the same file, and reports the join with the other kit findings in `build/report/findings.csv` (`bin/driftaudit audit`).
+
 ## Corners
 
 | corner | VPWR (V) | shifter input rail (V) | temperature (C) | anchor |
@@ -36,7 +50,7 @@ Two commands do all the work:
 | command | what it does |
 |---|---|
 | `make audit` | characterises the CI sample and writes `build/lib/CORNER/*.lib`, `build/lib-all/CORNER/*.lib` and a one-screen summary per corner in `build/report/CORNER.md` |
-| `make test` | runs every tcltest file, the CI sample, the own checks, the drift run with its left-out check, the sample report and `signoff run signoff/driftaudit.toml`; it fails when sign-off ends in FAIL or ERROR, and its last line is the tally |
+| `make test` | runs every tcltest file, the kit findings, the CI sample, the own checks, the Yosys mapping, the drift run with its left-out check, the sample report and `signoff run signoff/driftaudit.toml` with its planted faults; it fails when sign-off ends in FAIL or ERROR, and its last line is the tally |
 
 The own checks hold the figures that sign-off compares only roughly or not at all:
 
@@ -46,6 +60,7 @@ The own checks hold the figures that sign-off compares only roughly or not at al
 | leakage per state against a second DC run (plain `.op` deck) | 5 % or 1 pW; states under 1 pW reported as under the floor | `bin/driftaudit crosscheck` |
 | internal energy at points the tables never held (drawn with the corner's seed) against a direct run | 5 % or 1 fJ | `bin/driftaudit crosscheck` |
 | one active cycle of isobufsrc_8 in OpenSTA `report_power` against ngspice | 5 % or 1 fJ | `bin/driftaudit cycle` |
+| Yosys `abc -liberty` maps the clamp design (`synth/clamp.v`) onto every written library, using isobufsrc_8 and inputiso1p_1 | no error | `bin/driftaudit synth` |
 
 `make audit JOBS=2` limits the pool to two ngspice processes. `bin/driftaudit report -sample` writes `build/report/ci-sample.md`, of which `reports/ci-sample.md` is the committed copy.
 
@@ -69,12 +84,12 @@ The own checks hold the figures that sign-off compares only roughly or not at al
 
 | path | contents |
 |---|---|
-| `bin/driftaudit` | command line (`characterise`, `write`, `report`, `crosscheck`, `cycle`, `leftout`) |
+| `bin/driftaudit` | command line (`audit`, `characterise`, `write`, `report`, `crosscheck`, `cycle`, `synth`, `leftout`) |
 | `lib/driftaudit/` | the Tcl package, one file per stage |
 | `decks/` | SPICE deck templates |
-| `sta/` | the OpenSTA script and netlist of the cycle check |
+| `sta/`, `synth/` | the OpenSTA script and netlist of the cycle check, and the clamp design Yosys maps |
 | `signoff/` | sign-off configurations, the locked limits, `pending` and `left_out` |
-| `liberty/` | the committed sample of the crossing corner, kept equal to a fresh build by sign-off's `rebuilt` |
+| `liberty/` | the committed samples of the crossing and the hot corner, kept equal to a fresh build by sign-off's `rebuilt` |
 | `reports/` | short committed reports, each naming the run that made it |
 | `doc/` | `design_review.rst` |
 | `tests/` | tcltest files, `cases/` (inputs written here), `fixtures/`, `faults/`, `misses` (failing cases kept in) |
