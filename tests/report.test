@@ -87,7 +87,7 @@ test report-not-measured {a cell missing from measured.tcl is not written, and t
     -errorOutput "tt_025C_1v80: sky130_fd_sc_hd__lpflow_isobufsrc_8 was not measured, so it is not written\n"
 
 # EARLIER RECORDS
-# A run on no cells starts no ngspice job, so only the merge with measured.tcl is exercised.
+# A run on no cells starts no ngspice job and only merges with the measured.tcl already there.
 test report-merge-keeps {a run on other cells keeps the records already in measured.tcl} -body {
     set options [build_with measured_both_ok.tcl left_out_none]
     set measured [::driftaudit::plan::characterise {tt_025C_1v80} {} [dict get $options build] 1]

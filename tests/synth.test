@@ -184,11 +184,11 @@ test synth-map-fixture {the fixture maps the clamps onto both clamp cells} -body
 
 test synth-map-no-inverter {the fixture without clkinvkapwr_1 fails} -body {
     ::driftaudit::synth::map [library_of no_inverter [list $isobufsrc $iso1p $clkbuf]]
-} -returnCodes error -match glob -result {yosys failed on *no_inverter.lib: ERROR: *}
+} -returnCodes error -match glob -result {*no_inverter.lib has no inverter cell*}
 
 test synth-map-no-buffer {the fixture without clkbufkapwr_2 fails} -body {
     ::driftaudit::synth::map [library_of no_buffer [list $isobufsrc $iso1p $clkinv]]
-} -returnCodes error -match glob -result {yosys failed on *no_buffer.lib: ERROR: *}
+} -returnCodes error -match glob -result {*no_buffer.lib has no buffer cell*}
 
 test synth-map-long-table {a table with 8 slews under a template of 7 fails} -body {
     ::driftaudit::synth::map [long_table_library]

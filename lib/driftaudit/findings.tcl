@@ -141,11 +141,12 @@ proc ::driftaudit::findings::write {path rows} {
     package require csv
     variable columns
     file mkdir [file dirname $path]
-    set channel [open $path w]
-    puts $channel [::csv::join $columns]
+    set lines [list [::csv::join $columns]]
     foreach row $rows {
-        puts $channel [::csv::join [lmap column $columns {dict get $row $column}]]
+        lappend lines [::csv::join [lmap column $columns {dict get $row $column}]]
     }
+    set channel [open $path w]
+    puts $channel [join $lines \n]
     close $channel
     return $path
 }

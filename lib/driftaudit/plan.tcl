@@ -791,9 +791,10 @@ proc ::driftaudit::plan::characterise {corners cells build workers} {
             set channel [open $path r]
             set earlier [read $channel]
             close $channel
-            if {![catch {dict size $earlier}]} {
-                set cellsdone [dict merge $earlier $cellsdone]
+            if {[catch {dict size $earlier}]} {
+                return -code error "measurements of $name in $path do not read as a dict"
             }
+            set cellsdone [dict merge $earlier $cellsdone]
         }
         dict set measured $name $cellsdone
         set channel [open $path w]

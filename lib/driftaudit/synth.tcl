@@ -22,16 +22,28 @@ proc ::driftaudit::synth::map {lib {top clamp}} {
         return -code error "no design $design"
     }
 
-    # abc hangs under a long TMPDIR, so it gets the machine's own.
+    set missing [missing_gates $lib]
+    if {[llength $missing] > 0} {
+        return -code error "$lib has no [join $missing { and no }] cell, and abc crashes without one"
+    }
+
+    # abc hangs under a long TMPDIR, so it gets the machine's own. Yosys keeps a cache of
+    # libraries by path and time, so each run maps a copy at a path of its own.
     set ::env(TMPDIR) /tmp
+    package require fileutil
+    set folder [::fileutil::maketempdir -prefix driftaudit_synth]
+    set copy [file join $folder [file tail $lib]]
+    file copy $lib $copy
     set script [join [list \
         "read_verilog $design" \
-        "read_liberty -lib $lib" \
+        "read_liberty -lib $copy" \
         "synth -top $top" \
-        "abc -liberty $lib" \
+        "abc -liberty $copy" \
         "opt_clean" \
         "stat"] "; "]
-    if {[catch {exec yosys -p $script 2>@1} output]} {
+    set failed [catch {exec yosys -p $script 2>@1} output]
+    file delete -force $folder
+    if {$failed} {
         set lines [lsearch -all -inline -regexp [split $output \n] {ERROR|Assertion}]
         return -code error "yosys failed on $lib: [join [lrange $lines 0 2] { }]"
     }
@@ -41,6 +53,41 @@ proc ::driftaudit::synth::map {lib {top clamp}} {
         }
     }
     return [cells $output]
+}
+
+# Single-input gates abc needs: an inverter and a buffer, found by the functions of the
+# library's cells.
+proc ::driftaudit::synth::missing_gates {lib} {
+    set channel [open $lib r]
+    set text [read $channel]
+    close $channel
+    set names [regexp -all -inline {cell \("([^"]+)"\)} $text]
+    set names [lmap {whole name} $names {set name}]
+    set library [::driftaudit::liberty::read $lib $names]
+    set found {}
+    dict for {name group} [dict get $library cells] {
+        set inputs {}
+        foreach pin [::driftaudit::liberty::groups $group pin] {
+            if {[::driftaudit::liberty::attr $pin direction] eq "input"} {
+                lappend inputs [lindex [dict get $pin args] 0]
+            }
+        }
+        if {[llength $inputs] != 1} continue
+        set input [lindex $inputs 0]
+        foreach pin [::driftaudit::liberty::groups $group pin] {
+            set function [::driftaudit::liberty::attr $pin function ""]
+            if {$function eq ""} continue
+            set low [::driftaudit::cells::evaluate $function [list $input 0]]
+            set high [::driftaudit::cells::evaluate $function [list $input 1]]
+            if {!$low && $high} { lappend found buffer }
+            if {$low && !$high} { lappend found inverter }
+        }
+    }
+    set missing {}
+    foreach gate {inverter buffer} {
+        if {$gate ni $found} { lappend missing $gate }
+    }
+    return $missing
 }
 
 # Cell counts of the last stat report in a Yosys log: a line "N cells" followed by one

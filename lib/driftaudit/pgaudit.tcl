@@ -1,0 +1,577 @@
+namespace eval ::driftaudit::pgaudit {
+    namespace export cell library summary
+
+    variable pgTypes {
+        primary_power primary_ground backup_power backup_ground internal_power internal_ground
+        nwell pwell deepnwell deeppwell
+    }
+    variable shifterTypes {LH HL HL_LH}
+    variable tolerance 1e-6 ;# volts
+}
+
+# LIBERTY ACCESS
+
+proc ::driftaudit::pgaudit::Boolean {group name where} {
+    set value [::driftaudit::liberty::attr $group $name false]
+    switch -- $value {
+        true { return 1 }
+        false { return 0 }
+    }
+    return -code error "$where: $name is '$value', not true or false"
+}
+
+proc ::driftaudit::pgaudit::voltage_map {header} {
+    set map {}
+    foreach entry [::driftaudit::liberty::complexes $header voltage_map] {
+        lassign $entry name value
+        if {[llength $entry] != 2 || ![string is double -strict $value]} {
+            return -code error "voltage_map ([join $entry {, }]) is not a name and a voltage"
+        }
+        if {[dict exists $map $name]} {
+            return -code error "voltage_map names $name twice"
+        }
+        dict set map $name [expr {double($value)}]
+    }
+    if {![dict size $map]} {
+        return -code error "the library has no voltage_map"
+    }
+    return $map
+}
+
+# Printed to the microvolt, which is the tolerance
+proc ::driftaudit::pgaudit::Volts {value} {
+    set text [string trimright [string trimright [format %.6f $value] 0] .]
+    if {$text in {"" -0}} {
+        set text 0
+    }
+    return "$text V"
+}
+
+# NETS
+
+# Channel and body roles of every net: pfet_sd, nfet_sd, pfet_body, nfet_body
+proc ::driftaudit::pgaudit::Roles {subckt} {
+    set roles {}
+    foreach device [dict get $subckt devices] {
+        set kind [::driftaudit::netlist::kind $device]
+        foreach terminal {d s} {
+            dict lappend roles [dict get $device $terminal] ${kind}_sd
+        }
+        dict lappend roles [dict get $device b] ${kind}_body
+    }
+    return $roles
+}
+
+# Supply ports reached from the channels of the KIND devices that INPUT gates, walking over
+# KIND channels only and stopping at every port.
+proc ::driftaudit::pgaudit::stage_supplies {subckt input kind supplies} {
+    set ports [dict get $subckt ports]
+    set queue {}
+    foreach device [dict get $subckt devices] {
+        set other [::driftaudit::netlist::kind $device]
+        if {$other ne $kind} continue
+        set drain [dict get $device d]
+        set source [dict get $device s]
+        lappend neighbours($drain) $source
+        lappend neighbours($source) $drain
+        if {[dict get $device g] eq $input} {
+            lappend queue $drain $source
+        }
+    }
+    if {![llength $queue]} {
+        return -code error "[dict get $subckt name]: input $input gates no $kind"
+    }
+
+    set result {}
+    foreach net $queue {
+        set seen($net) 1
+    }
+    while {[llength $queue]} {
+        set queue [lassign $queue net]
+        if {$net in $ports} {
+            if {$net in $supplies} {
+                lappend result $net
+            }
+            continue
+        }
+        foreach next $neighbours($net) {
+            if {![info exists seen($next)]} {
+                set seen($next) 1
+                lappend queue $next
+            }
+        }
+    }
+    return [lsort -unique $result]
+}
+
+proc ::driftaudit::pgaudit::Only {list what} {
+    if {[llength $list] != 1} {
+        set names [expr {[llength $list] ? [join $list {, }] : "none"}]
+        return -code error "$what: [llength $list] ports ($names) where one is needed"
+    }
+    return [lindex $list 0]
+}
+
+# FUNCTION
+
+proc ::driftaudit::pgaudit::function_pins {function} {
+    set pins {}
+    foreach {- pin} [regexp -all -inline {\$values\(([A-Za-z0-9_]+)\)} \
+            [::driftaudit::cells::expression $function]] {
+        if {$pin ni $pins} {
+            lappend pins $pin
+        }
+    }
+    return $pins
+}
+
+# An enable is an input with a level that holds the output constant whatever the other
+# inputs do, while at its other level another input still moves the output. A cell is an
+# isolation cell exactly when its function has an enable. A single-input function has
+# none, so the shifters and the always-on buffers are not isolation cells, which matches
+# the kit. An AND or OR of two pins is symmetric and leaves both as candidates. The kit
+# names the data input A, so the enable is then the one candidate not named A.
+proc ::driftaudit::pgaudit::enable_pin {function} {
+    set pins [function_pins $function]
+    set candidates {}
+    foreach pin $pins {
+        set others [lsearch -all -inline -exact -not $pins $pin]
+        if {![llength $others]} continue
+        foreach level {0 1} {
+            set held {}
+            set free {}
+            foreach state [::driftaudit::cells::assignments $others] {
+                lappend held [::driftaudit::cells::evaluate $function [dict merge $state [list $pin $level]]]
+                lappend free [::driftaudit::cells::evaluate $function [dict merge $state [list $pin [expr {!$level}]]]]
+            }
+            if {[llength [lsort -unique $held]] == 1 && [llength [lsort -unique $free]] == 2} {
+                lappend candidates $pin
+                break
+            }
+        }
+    }
+    if {[llength $candidates] < 2} {
+        return [lindex $candidates 0]
+    }
+    set named [lsearch -all -inline -regexp -not $candidates {^A[0-9]*$}]
+    if {[llength $named] != 1} {
+        return -code error "function '$function': cannot tell the enable among [join $candidates {, }]"
+    }
+    return [lindex $named 0]
+}
+
+# ONE CELL
+
+proc ::driftaudit::pgaudit::cell {libcell subckt record corner voltages} {
+    variable pgTypes
+    variable shifterTypes
+    variable tolerance
+
+    # inputs
+    if {[dict get $libcell type] ne "cell"} {
+        return -code error "[dict get $libcell type] group given where a cell is needed"
+    }
+    set name [lindex [dict get $libcell args] 0]
+    set rows {}
+    set pgPins [::driftaudit::liberty::groups $libcell pg_pin]
+    if {![llength $pgPins]} {
+        return -code error "$name has no pg_pin group"
+    }
+    set pg {}
+    foreach group $pgPins {
+        set port [dict get $group args]
+        if {[llength $port] != 1 || $port eq ""} {
+            return -code error "$name: pg_pin at line [dict get $group line] has no single name"
+        }
+        if {[dict exists $pg $port]} {
+            return -code error "$name: pg_pin $port appears twice"
+        }
+        set type [::driftaudit::liberty::attr $group pg_type ""]
+        if {$type eq ""} {
+            return -code error "$name: pg_pin $port has no pg_type"
+        }
+        if {$type ni $pgTypes} {
+            return -code error "$name: pg_pin $port has pg_type '$type', which Liberty does not define"
+        }
+        dict set pg $port $group
+    }
+    set pins {}
+    foreach group [::driftaudit::liberty::groups $libcell pin] {
+        set pin [dict get $group args]
+        set direction [::driftaudit::liberty::attr $group direction ""]
+        if {[llength $pin] != 1 || $pin eq ""} {
+            return -code error "$name: pin at line [dict get $group line] has no single name"
+        }
+        if {$direction ni {input output}} {
+            return -code error "$name: pin $pin has direction '$direction', not input or output"
+        }
+        if {$pin ni [dict get $subckt ports]} {
+            return -code error "$name: pin $pin is no port of [dict get $subckt name]"
+        }
+        dict set pins $pin $group
+    }
+    set output [dict get $record output]
+    if {![dict exists $pins $output]
+            || [::driftaudit::liberty::attr [dict get $pins $output] direction] ne "output"} {
+        return -code error "$name: no output pin $output"
+    }
+    set function [::driftaudit::liberty::attr [dict get $pins $output] function ""]
+    if {$function eq ""} {
+        return -code error "$name: output $output has no function"
+    }
+    foreach pin [function_pins $function] {
+        if {![dict exists $pins $pin] || $pin eq $output} {
+            return -code error "$name: function $function reads $pin, which is no input pin"
+        }
+    }
+
+    # supply ports of the subcircuit, as the cell table feeds them
+    set roles [Roles $subckt]
+    set feeds [dict get $record supplies]
+    set supplies [dict keys $feeds]
+    foreach port $supplies {
+        if {$port ni [dict get $subckt ports]} {
+            return -code error "$name: the cell table feeds $port, which is no port of [dict get $subckt name]"
+        }
+    }
+    foreach port [::driftaudit::netlist::supplies $subckt] {
+        if {$port ni $supplies} {
+            return -code error "$name: supply port $port of [dict get $subckt name] is not fed by the cell table"
+        }
+    }
+    set level {}
+    foreach {port feed} $feeds {
+        switch -- $feed {
+            0 { dict set level $port 0.0 }
+            vdd - vlow { dict set level $port [expr {double([dict get $corner $feed])}] }
+            default { return -code error "$name: supply $port fed from unknown rail '$feed'" }
+        }
+    }
+    set powers {}
+    set grounds {}
+    set unused {}
+    foreach port $supplies {
+        set list [expr {[dict exists $roles $port] ? [dict get $roles $port] : {}}]
+        if {"pfet_sd" in $list && "nfet_sd" in $list} {
+            return -code error "$name: supply $port is on both pfet and nfet channels"
+        }
+        if {"pfet_sd" in $list} {
+            lappend powers $port
+        } elseif {"nfet_sd" in $list} {
+            lappend grounds $port
+        } elseif {![llength $list] && [dict get $feeds $port] ne "0"} {
+            lappend unused $port
+        }
+    }
+
+    # output and input stage supplies
+    set reached [::driftaudit::netlist::driven_by $subckt $output $supplies]
+    set outGround [Only [lmap port $reached {if {$port ni $grounds} continue; set port}] \
+        "$name: ground ports reached from $output"]
+    set outPower [Only [lmap port $reached {if {$port ni $powers} continue; set port}] \
+        "$name: power ports reached from $output"]
+    set related [dict create $output [list $outPower $outGround]]
+    foreach pin [dict keys $pins] {
+        if {$pin eq $output} continue
+        if {[::driftaudit::liberty::attr [dict get $pins $pin] direction] ne "input"} {
+            return -code error "$name: pin $pin is a second output"
+        }
+        dict set related $pin [list \
+            [Only [stage_supplies $subckt $pin pfet $powers] "$name: input stage supply of $pin"] \
+            [Only [stage_supplies $subckt $pin nfet $grounds] "$name: input stage ground of $pin"]]
+    }
+
+    # always-on shape
+    # The output is driven from one port alone, every pfet channel is on it, and one powered
+    # port reaches no device. The Liberty then decides between always-on (that port is
+    # backup_power) and a plain cell.
+    set eligible [expr {$powers eq [list $outPower] && [llength $unused] == 1}]
+    set alwaysOn 0
+    if {$eligible && [dict exists $pg $outPower]} {
+        set alwaysOn [expr {[::driftaudit::liberty::attr [dict get $pg $outPower] pg_type] eq "backup_power"}]
+    }
+
+    # PG_TYPE
+    foreach port $supplies {
+        set list [expr {[dict exists $roles $port] ? [dict get $roles $port] : {}}]
+        if {$port in $powers} {
+            set implied($port) [expr {$eligible && $port eq $outPower ? {backup_power primary_power} : {primary_power}}]
+        } elseif {$port in $grounds} {
+            set implied($port) primary_ground
+        } elseif {"pfet_body" in $list && "nfet_body" in $list} {
+            return -code error "$name: supply $port is the body of both pfets and nfets"
+        } elseif {"pfet_body" in $list} {
+            set implied($port) nwell
+        } elseif {"nfet_body" in $list} {
+            set implied($port) pwell
+        } elseif {$alwaysOn && $port in $unused} {
+            set implied($port) primary_power
+        } else {
+            set implied($port) {}
+        }
+    }
+    dict for {port group} $pg {
+        set type [::driftaudit::liberty::attr $group pg_type]
+        if {$port ni [dict get $subckt ports]} {
+            lappend rows [::driftaudit::findings::row $name $port pg_pin \
+                "no port $port in [dict get $subckt name]" "no pg_pin" \
+                "remove pg_pin $port, or give the subcircuit the port"]
+        } elseif {$port ni $supplies} {
+            lappend rows [::driftaudit::findings::row $name $port pg_type $type "none, a signal port" \
+                "remove pg_pin $port"]
+        } elseif {![llength $implied($port)]} {
+            lappend rows [::driftaudit::findings::row $name $port pg_type $type \
+                "none, $port reaches no device and the cell is not always-on" \
+                "remove pg_pin $port, or mark the device supply backup_power where the cell is always-on"]
+        } elseif {$type ni $implied($port)} {
+            lappend rows [::driftaudit::findings::row $name $port pg_type $type [join $implied($port) " or "] \
+                "set pg_type of $port to [lindex $implied($port) 0]"]
+        }
+    }
+    foreach port $supplies {
+        if {![dict exists $pg $port]} {
+            set type [expr {[llength $implied($port)] ? [lindex $implied($port) 0] : "none"}]
+            lappend rows [::driftaudit::findings::row $name $port pg_pin absent "pg_pin with pg_type $type" \
+                "add pg_pin $port"]
+        }
+    }
+
+    # VOLTAGE_NAME
+    dict for {port group} $pg {
+        set entry [::driftaudit::liberty::attr $group voltage_name ""]
+        set want [expr {[dict exists $level $port] ? [Volts [dict get $level $port]] : "a voltage_map entry"}]
+        if {$entry eq ""} {
+            lappend rows [::driftaudit::findings::row $name $port voltage_name absent $want \
+                "add voltage_name naming a voltage_map entry at $want"]
+        } elseif {![dict exists $voltages $entry]} {
+            lappend rows [::driftaudit::findings::row $name $port voltage_name $entry \
+                "an entry of voltage_map ([join [dict keys $voltages] {, }])" \
+                "name a voltage_map entry at $want"]
+        } elseif {[dict exists $level $port]
+                && abs([dict get $voltages $entry] - [dict get $level $port]) > $tolerance} {
+            set feed [dict get $feeds $port]
+            set rail [expr {$feed eq "0" ? "ground" : $feed}]
+            lappend rows [::driftaudit::findings::row $name $port voltage_name \
+                "$entry at [Volts [dict get $voltages $entry]]" \
+                "$want, $rail at [dict get $corner name]" \
+                "name a voltage_map entry at $want, or correct $entry"]
+        }
+    }
+
+    # RELATED PINS
+    dict for {pin group} $pins {
+        foreach attribute {related_power_pin related_ground_pin} want [dict get $related $pin] {
+            set found [::driftaudit::liberty::attr $group $attribute ""]
+            if {$found eq ""} {
+                lappend rows [::driftaudit::findings::row $name $pin $attribute absent $want \
+                    "set $attribute of $pin to $want"]
+            } elseif {$found ne $want} {
+                lappend rows [::driftaudit::findings::row $name $pin $attribute $found $want \
+                    "set $attribute of $pin to $want"]
+            } elseif {![dict exists $pg $found]} {
+                lappend rows [::driftaudit::findings::row $name $pin $attribute $found "a pg_pin of the cell" \
+                    "add pg_pin $found"]
+            }
+        }
+    }
+
+    # STD_CELL_MAIN_RAIL
+    # In an always-on cell the main rail is the row rail that reaches no device.
+    set main [expr {$alwaysOn ? [lindex $unused 0] : $outPower}]
+    set marked {}
+    dict for {port group} $pg {
+        if {[Boolean $group std_cell_main_rail "$name pg_pin $port"]} {
+            lappend marked $port
+        }
+    }
+    foreach port $marked {
+        if {$port ne $main} {
+            lappend rows [::driftaudit::findings::row $name $port std_cell_main_rail true absent \
+                "remove std_cell_main_rail from $port (the main rail is $main)"]
+        }
+    }
+    if {$main ni $marked} {
+        lappend rows [::driftaudit::findings::row $name $main std_cell_main_rail absent true \
+            "set std_cell_main_rail : true on $main"]
+    }
+
+    # LEVEL SHIFTER
+    set inputs [lsearch -all -inline -exact -not [dict keys $pins] $output]
+    set crossing {}
+    foreach pin $inputs {
+        set supply [lindex [dict get $related $pin] 0]
+        if {$supply ne $outPower && $supply ni $crossing} {
+            lappend crossing $supply
+        }
+    }
+    set shifter [expr {[llength $crossing] > 0}]
+    set flag [Boolean $libcell is_level_shifter $name]
+    if {$flag != $shifter} {
+        lappend rows [::driftaudit::findings::row $name (cell) is_level_shifter \
+            [expr {$flag ? "true" : "false"}] [expr {$shifter ? "true" : "false"}] \
+            [expr {$shifter ? "set is_level_shifter : true, the input stage runs from [join $crossing {, }]" \
+                : "remove is_level_shifter, every input stage runs from $outPower"}]]
+    }
+    set type [::driftaudit::liberty::attr $libcell level_shifter_type ""]
+    set ranges {}
+    if {!$shifter} {
+        if {$type ne ""} {
+            lappend rows [::driftaudit::findings::row $name (cell) level_shifter_type $type absent \
+                "remove level_shifter_type"]
+        }
+    } else {
+        if {$type ne "" && $type ni $shifterTypes} {
+            return -code error "$name: level_shifter_type is '$type', not one of [join $shifterTypes {, }]"
+        }
+        set outVolts [dict get $level $outPower]
+        foreach supply $crossing {
+            set inVolts [dict get $level $supply]
+            set allowed [expr {$inVolts <= $outVolts + $tolerance ? {LH HL_LH} : {HL HL_LH}}]
+            if {$type ni $allowed} {
+                lappend rows [::driftaudit::findings::row $name (cell) level_shifter_type \
+                    [expr {$type eq "" ? "absent" : $type}] [join $allowed " or "] \
+                    "set level_shifter_type for $supply at [Volts $inVolts] into $outPower at [Volts $outVolts]"]
+            }
+            lappend ranges input_voltage_range $supply $inVolts
+        }
+        lappend ranges output_voltage_range $outPower $outVolts
+        foreach {attribute supply volts} $ranges {
+            set entries [::driftaudit::liberty::complexes $libcell $attribute]
+            set range [lindex $entries 0]
+            set problem ""
+            if {![llength $entries]} {
+                set problem absent
+            } elseif {[llength $entries] > 1 || [llength $range] != 2
+                    || ![string is double -strict [lindex $range 0]]
+                    || ![string is double -strict [lindex $range 1]]
+                    || [lindex $range 0] > [lindex $range 1]} {
+                set problem "garbled ([join [join $entries] {, }])"
+            } elseif {$volts < [lindex $range 0] - $tolerance || $volts > [lindex $range 1] + $tolerance} {
+                set problem "[Volts [lindex $range 0]] to [Volts [lindex $range 1]]"
+            }
+            if {$problem ne ""} {
+                lappend rows [::driftaudit::findings::row $name (cell) $attribute $problem \
+                    "a range holding [Volts $volts] ($supply)" \
+                    "give $attribute a low and a high voltage around [Volts $volts]"]
+            }
+        }
+    }
+
+    # ISOLATION
+    set enable [enable_pin $function]
+    set isolation [expr {$enable ne ""}]
+    set flag [Boolean $libcell is_isolation_cell $name]
+    if {$flag != $isolation} {
+        lappend rows [::driftaudit::findings::row $name (cell) is_isolation_cell \
+            [expr {$flag ? "true" : "false"}] [expr {$isolation ? "true" : "false"}] \
+            [expr {$isolation ? "set is_isolation_cell : true, $enable holds $output constant" \
+                : "remove is_isolation_cell, no input of $function holds $output constant"}]]
+    }
+    foreach pin $inputs {
+        set group [dict get $pins $pin]
+        set expected(isolation_cell_enable_pin) [expr {$isolation && $pin eq $enable}]
+        set expected(isolation_cell_data_pin) [expr {$isolation && $pin ne $enable}]
+        foreach attribute {isolation_cell_enable_pin isolation_cell_data_pin} {
+            set flag [Boolean $group $attribute "$name pin $pin"]
+            if {$flag != $expected($attribute)} {
+                lappend rows [::driftaudit::findings::row $name $pin $attribute \
+                    [expr {$flag ? "true" : "absent"}] [expr {$expected($attribute) ? "true" : "absent"}] \
+                    [expr {$expected($attribute) ? "set $attribute : true on $pin" : "remove $attribute from $pin"}]]
+            }
+        }
+    }
+
+    # ALWAYS_ON
+    set flag [Boolean $libcell always_on $name]
+    if {$flag != $alwaysOn} {
+        lappend rows [::driftaudit::findings::row $name (cell) always_on \
+            [expr {$flag ? "true" : "false"}] [expr {$alwaysOn ? "true" : "false"}] \
+            [expr {$alwaysOn ? "set always_on : true, the devices run from backup_power $outPower only" \
+                : "remove always_on, the devices run from primary_power"}]]
+    }
+    return $rows
+}
+
+# LIBRARY
+
+proc ::driftaudit::pgaudit::present {path names} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    set found {}
+    foreach name $names {
+        set at -1
+        while {[set at [string first $name $text [expr {$at + 1}]]] >= 0} {
+            set before [string range $text [expr {$at - 40}] [expr {$at - 1}]]
+            set after [string range $text [expr {$at + [string length $name]}] [expr {$at + [string length $name] + 8}]]
+            if {[regexp {\mcell\s*\(\s*"?$} $before] && [regexp {^"?\s*\)} $after]} {
+                lappend found $name
+                break
+            }
+        }
+    }
+    return $found
+}
+
+# The kit's lsbuf_lh_isowell_4 leaves its lower rail a_424_82# without a port, so its output
+# reaches no ground. The cell is audited on a copy with the net joined to the port that the
+# cell table names (VGND), as the placed row connects it.
+proc ::driftaudit::pgaudit::library {path corner args} {
+    if {[llength $args] > 1} {
+        return -code error "usage: library PATH CORNER ?CELLS?"
+    }
+    set record [::driftaudit::corners::get $corner]
+    if {![file isfile $path]} {
+        return -code error "Liberty $path not found"
+    }
+    set all [::driftaudit::cells::names]
+    if {[llength $args]} {
+        set cells [lindex $args 0]
+        foreach name $cells {
+            ::driftaudit::cells::get $name
+        }
+    } else {
+        set cells [present $path $all]
+    }
+    if {![llength $cells]} {
+        return -code error "$path holds none of the audited cells"
+    }
+
+    set lib [::driftaudit::liberty::read $path $cells]
+    set header [dict get $lib header]
+    if {[string match sky130_fd_sc_hd__* [lindex [dict get $header args] 0]] && ![llength $args]
+            && [llength $cells] != [llength $all]} {
+        return -code error "$path is a kit library but holds only [llength $cells] of the [llength $all] audited cells"
+    }
+    set voltages [voltage_map $header]
+    set subckts [::driftaudit::netlist::read [::driftaudit::netlist::kitfile] $cells]
+
+    set rows {}
+    foreach name $cells {
+        set entry [::driftaudit::cells::get $name]
+        set subckt [dict get $subckts $name]
+        if {[dict exists $entry join]} {
+            lassign [dict get $entry join] net port
+            set subckt [::driftaudit::netlist::rename_net $subckt $net $port]
+        }
+        lappend rows {*}[cell [dict get $lib cells $name] $subckt $entry $record $voltages]
+    }
+    return $rows
+}
+
+# SUMMARY
+
+proc ::driftaudit::pgaudit::summary {rows} {
+    set counts {}
+    foreach row $rows {
+        if {[catch {dict get $row attribute} attribute]} {
+            return -code error "finding without an attribute: $row"
+        }
+        dict incr counts $attribute
+    }
+    set result {}
+    foreach attribute [lsort [dict keys $counts]] {
+        dict set result $attribute [dict get $counts $attribute]
+    }
+    return $result
+}

@@ -1,0 +1,54 @@
+/* The kit's inputiso1p_1 pin data at tt_025C_1v80 without tables, with std_cell_main_rail on VPWR and the rails of tt_025C_1v80_lv1v20. Edit: enable and data marks swapped between A and SLEEP. */
+library ("pgaudit_case") {
+    voltage_map("VSS", 0);
+    voltage_map("KAPWR", 1.8);
+    voltage_map("LOWLVPWR", 1.2);
+    voltage_map("VGND", 0);
+    voltage_map("VNB", 0);
+    voltage_map("VPB", 1.8);
+    voltage_map("VPWR", 1.8);
+    voltage_map("VPWRIN", 1.2);
+    cell ("sky130_fd_sc_hd__lpflow_inputiso1p_1") {
+        is_isolation_cell : "true";
+        pg_pin ("VGND") {
+            pg_type : "primary_ground";
+            related_bias_pin : "VNB";
+            voltage_name : "VGND";
+        }
+        pg_pin ("VNB") {
+            pg_type : "pwell";
+            physical_connection : "device_layer";
+            voltage_name : "VNB";
+        }
+        pg_pin ("VPB") {
+            pg_type : "nwell";
+            physical_connection : "device_layer";
+            voltage_name : "VPB";
+        }
+        pg_pin ("VPWR") {
+            pg_type : "primary_power";
+            related_bias_pin : "VPB";
+            voltage_name : "VPWR";
+            std_cell_main_rail : "true";
+        }
+        pin ("A") {
+            direction : "input";
+            isolation_cell_enable_pin : "true";
+            related_ground_pin : "VGND";
+            related_power_pin : "VPWR";
+        }
+        pin ("SLEEP") {
+            direction : "input";
+            isolation_cell_data_pin : "true";
+            related_ground_pin : "VGND";
+            related_power_pin : "VPWR";
+        }
+        pin ("X") {
+            direction : "output";
+            function : "(A) | (SLEEP)";
+            power_down_function : "(!VPWR+VGND)";
+            related_ground_pin : "VGND";
+            related_power_pin : "VPWR";
+        }
+    }
+}

@@ -1,0 +1,33 @@
+/* The kit's isobufsrc_8 pin data at tt_025C_1v80 without tables, with std_cell_main_rail on VPWR and the rails of tt_025C_1v80_lv1v20. Edit: every pg_pin group removed. */
+library ("pgaudit_case") {
+    voltage_map("VSS", 0);
+    voltage_map("KAPWR", 1.8);
+    voltage_map("LOWLVPWR", 1.2);
+    voltage_map("VGND", 0);
+    voltage_map("VNB", 0);
+    voltage_map("VPB", 1.8);
+    voltage_map("VPWR", 1.8);
+    voltage_map("VPWRIN", 1.2);
+    cell ("sky130_fd_sc_hd__lpflow_isobufsrc_8") {
+        is_isolation_cell : "true";
+        pin ("A") {
+            direction : "input";
+            isolation_cell_data_pin : "true";
+            related_ground_pin : "VGND";
+            related_power_pin : "VPWR";
+        }
+        pin ("SLEEP") {
+            direction : "input";
+            isolation_cell_enable_pin : "true";
+            related_ground_pin : "VGND";
+            related_power_pin : "VPWR";
+        }
+        pin ("X") {
+            direction : "output";
+            function : "(A&!SLEEP)";
+            power_down_function : "(!VPWR+VGND)";
+            related_ground_pin : "VGND";
+            related_power_pin : "VPWR";
+        }
+    }
+}

@@ -1,0 +1,353 @@
+package require tcltest 2
+namespace import ::tcltest::*
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+foreach module {liberty netlist cells corners findings pgaudit} {
+    source [file join $root lib driftaudit $module.tcl]
+}
+
+set cases [file join $root tests cases pgaudit]
+set written [file join $root tests fixtures pgaudit lpflow__tt_025C_1v80_lv1v20.lib]
+set shipped [::driftaudit::corners::libfile tt_025C_1v80]
+set prefix sky130_fd_sc_hd__lpflow_
+set kit [::driftaudit::netlist::read [::driftaudit::netlist::kitfile] [::driftaudit::cells::names]]
+
+# HELPERS
+
+proc brief {rows} {
+    lmap row $rows {list [dict get $row pin] [dict get $row attribute] [dict get $row found] [dict get $row implied]}
+}
+
+# Findings of a one-cell case file as {pin attribute found implied}
+proc audit {name {corner tt_025C_1v80_lv1v20}} {
+    brief [::driftaudit::pgaudit::library [file join $::cases $name.lib] $corner]
+}
+
+proc short {cell} {
+    string range $cell [string length $::prefix] end
+}
+
+# One cell of a case file through `cell`, with a subcircuit and table entry given here
+proc audit_cell {file name subckt record corner} {
+    set lib [::driftaudit::liberty::read [file join $::cases $file] [list $name]]
+    set voltages [::driftaudit::pgaudit::voltage_map [dict get $lib header]]
+    brief [::driftaudit::pgaudit::cell [dict get $lib cells $name] $subckt $record $corner $voltages]
+}
+
+proc spare {name} {
+    dict get [::driftaudit::netlist::read [file join $::cases spare_rail.spice] [list $name]] $name
+}
+
+set spareRecord {
+    ports {A VGND VNB VPB VPWR VSPARE Y}
+    supplies {VGND 0 VNB 0 VPB vdd VPWR vdd VSPARE vdd}
+    rail {A VPWR Y VPWR}
+    output Y
+}
+
+# SHIPPED AND WRITTEN LIBRARIES
+
+test pgaudit-shipped-tt {the shipped tt_025C_1v80 Liberty lacks std_cell_main_rail on VPWR of every cell, and nothing else} -body {
+    lmap row [::driftaudit::pgaudit::library $shipped tt_025C_1v80] {
+        list [short [dict get $row cell]] [dict get $row pin] [dict get $row attribute] [dict get $row found]
+    }
+} -result {{isobufsrc_8 VPWR std_cell_main_rail absent} {inputiso1p_1 VPWR std_cell_main_rail absent} {inputiso0n_1 VPWR std_cell_main_rail absent} {lsbuf_lh_hl_isowell_tap_2 VPWR std_cell_main_rail absent} {lsbuf_lh_isowell_4 VPWR std_cell_main_rail absent} {clkbufkapwr_2 VPWR std_cell_main_rail absent} {clkinvkapwr_1 VPWR std_cell_main_rail absent}}
+
+test pgaudit-shipped-low-rail {the shipped tt_025C_1v80 Liberty read at the crossing corner puts VPWRIN and LOWLVPWR at 1.8 V, not 1.2 V} -body {
+    set rows [::driftaudit::pgaudit::library $shipped tt_025C_1v80_lv1v20]
+    lmap row $rows {
+        if {[dict get $row attribute] ne "voltage_name"} continue
+        list [short [dict get $row cell]] [dict get $row pin] [dict get $row found] [dict get $row implied]
+    }
+} -result {{lsbuf_lh_hl_isowell_tap_2 VPWRIN {VPWRIN at 1.8 V} {1.2 V, vlow at tt_025C_1v80_lv1v20}} {lsbuf_lh_isowell_4 LOWLVPWR {LOWLVPWR at 1.8 V} {1.2 V, vlow at tt_025C_1v80_lv1v20}}}
+
+test pgaudit-written {the written tt_025C_1v80_lv1v20 library gives no finding on its seven cells} -body {
+    list [llength [::driftaudit::pgaudit::present $written [::driftaudit::cells::names]]] \
+        [::driftaudit::pgaudit::library $written tt_025C_1v80_lv1v20]
+} -result {7 {}}
+
+test pgaudit-written-wrong-corner {the written crossing library read as tt_025C_1v80 gives the two low rails} -body {
+    lmap row [::driftaudit::pgaudit::library $written tt_025C_1v80] {
+        list [short [dict get $row cell]] [dict get $row pin] [dict get $row attribute] [dict get $row implied]
+    }
+} -result {{lsbuf_lh_hl_isowell_tap_2 VPWRIN voltage_name {1.8 V, vlow at tt_025C_1v80}} {lsbuf_lh_isowell_4 LOWLVPWR voltage_name {1.8 V, vlow at tt_025C_1v80}}}
+
+test pgaudit-written-some-cells {a library asked for two cells audits those two} -body {
+    ::driftaudit::pgaudit::library $written tt_025C_1v80_lv1v20 \
+        [list ${prefix}isobufsrc_8 ${prefix}clkinvkapwr_1]
+} -result {}
+
+test pgaudit-clean-cases {the unedited case cells give no finding} -body {
+    lmap short {isobufsrc_8 inputiso1p_1 inputiso0n_1 lsbuf_lh_hl_isowell_tap_2 lsbuf_lh_isowell_4 clkbufkapwr_2 clkinvkapwr_1} {
+        llength [audit clean_$short]
+    }
+} -result {0 0 0 0 0 0 0}
+
+# VOLTAGE_NAME
+
+test pgaudit-voltage-unknown {a voltage_name naming no voltage_map entry} -body {
+    lrange [lindex [audit isobufsrc_voltage_unknown] 0] 0 2
+} -result {VPWR voltage_name VDD}
+
+test pgaudit-voltage-absent {a pg_pin without voltage_name} -body {
+    audit isobufsrc_voltage_absent
+} -result {{VGND voltage_name absent {0 V}}}
+
+test pgaudit-voltage-past {VPWRIN in voltage_map 2 uV off the corner's 1.2 V} -body {
+    audit tap2_vpwrin_past
+} -result {{VPWRIN voltage_name {VPWRIN at 1.200002 V} {1.2 V, vlow at tt_025C_1v80_lv1v20}}}
+
+test pgaudit-voltage-within {VPWRIN in voltage_map 0.5 uV off the corner's 1.2 V} -body {
+    audit tap2_vpwrin_within
+} -result {}
+
+# PG_TYPE
+
+test pgaudit-pgtype-vpb {VPB reaches pfet bodies only and is marked primary_power} -body {
+    audit isobufsrc_vpb_primary
+} -result {{VPB pg_type primary_power nwell}}
+
+test pgaudit-pgtype-backup {backup_power on VPWR of a cell that has no row rail apart from its device supply} -body {
+    audit isobufsrc_vpwr_backup
+} -result {{VPWR pg_type backup_power primary_power}}
+
+test pgaudit-pgpin-missing {the subcircuit's VNB has no pg_pin} -body {
+    audit isobufsrc_no_vnb
+} -result {{VNB pg_pin absent {pg_pin with pg_type pwell}}}
+
+test pgaudit-pgpin-extra {a pg_pin VPWR2 that the subcircuit lacks} -body {
+    audit isobufsrc_extra_pg
+} -result {{VPWR2 pg_pin {no port VPWR2 in sky130_fd_sc_hd__lpflow_isobufsrc_8} {no pg_pin}}}
+
+test pgaudit-kapwr-row-rail {VPWR of the always-on cells reaches no device and gives no finding} -body {
+    list [dict get [::driftaudit::netlist::port_reach [dict get $kit ${prefix}clkinvkapwr_1]] VPWR] \
+        [dict get [::driftaudit::netlist::port_reach [dict get $kit ${prefix}clkbufkapwr_2]] VPWR] \
+        [audit clean_clkinvkapwr_1] [audit clean_clkbufkapwr_2]
+} -result {{} {} {} {}}
+
+test pgaudit-kapwr-primary {with KAPWR marked primary_power the cell is not always-on, so VPWR reaching no device is a finding} -body {
+    lmap row [audit clkinvkapwr_primary] {lrange $row 0 2}
+} -result {{VPWR pg_type primary_power} {VPWR std_cell_main_rail true} {KAPWR std_cell_main_rail absent}}
+
+test pgaudit-spare-plain {a plain inverter with a primary_power port that reaches no device} -body {
+    lmap row [audit_cell spare_rail.lib spare_rail [spare spare_rail] $spareRecord \
+        [::driftaudit::corners::get tt_025C_1v80]] {lrange $row 0 2}
+} -result {{VSPARE pg_type primary_power}}
+
+test pgaudit-spare-two {with two ports that reach no device the inverter cannot be always-on} -body {
+    set record {supplies {VGND 0 VNB 0 VPB vdd VPWR vdd VSPARE vdd VSPARE2 vdd} output Y}
+    lmap row [audit_cell spare_rail_always.lib spare_rail [spare two_spares] $record \
+        [::driftaudit::corners::get tt_025C_1v80]] {lrange $row 0 2}
+} -result {{VPWR pg_type backup_power} {VSPARE pg_type primary_power} {VSPARE2 pg_pin absent} {VSPARE std_cell_main_rail true} {VPWR std_cell_main_rail absent} {(cell) always_on true}}
+
+test pgaudit-spare-always {the same inverter described as always-on, VPWR backup_power and VSPARE the row rail} -body {
+    audit_cell spare_rail_always.lib spare_rail [spare spare_rail] $spareRecord \
+        [::driftaudit::corners::get tt_025C_1v80]
+} -result {}
+
+# RELATED PINS
+
+test pgaudit-related-tap2 {related_power_pin of tap_2's A set to VPWR, where its input stage runs from VPWRIN} -body {
+    audit tap2_power_vpwr
+} -result {{A related_power_pin VPWR VPWRIN}}
+
+test pgaudit-related-stage {input stage supplies of the kit's tap_2 and of the joined isowell_4} -body {
+    set tap [dict get $kit ${prefix}lsbuf_lh_hl_isowell_tap_2]
+    set isowell [::driftaudit::netlist::rename_net [dict get $kit ${prefix}lsbuf_lh_isowell_4] a_424_82# VGND]
+    list [::driftaudit::pgaudit::stage_supplies $tap A pfet {VPWRIN VPWR}] \
+        [::driftaudit::pgaudit::stage_supplies $tap A nfet {VGND}] \
+        [::driftaudit::pgaudit::stage_supplies $isowell A pfet {LOWLVPWR VPWR}] \
+        [::driftaudit::pgaudit::stage_supplies $isowell A nfet {VGND}]
+} -result {VPWRIN VGND LOWLVPWR VGND}
+
+test pgaudit-unjoined-isowell {the kit's isowell_4 without the join fails, its output reaching no ground} -body {
+    set lib [::driftaudit::liberty::read $shipped [list ${prefix}lsbuf_lh_isowell_4]]
+    ::driftaudit::pgaudit::cell [dict get $lib cells ${prefix}lsbuf_lh_isowell_4] \
+        [dict get $kit ${prefix}lsbuf_lh_isowell_4] [::driftaudit::cells::get ${prefix}lsbuf_lh_isowell_4] \
+        [::driftaudit::corners::get tt_025C_1v80] [::driftaudit::pgaudit::voltage_map [dict get $lib header]]
+} -returnCodes error -match glob -result {*ground ports reached from X: 0 ports (none)*}
+
+test pgaudit-stage-two {an input gating pfets on two ports reaches both} -body {
+    ::driftaudit::pgaudit::stage_supplies [spare two_pullups] A pfet {KAPWR VPWR}
+} -result {KAPWR VPWR}
+
+test pgaudit-two-pullups {an output pulled up from two ports fails} -body {
+    set record {supplies {KAPWR vdd VGND 0 VNB 0 VPB vdd VPWR vdd} output Y}
+    audit_cell spare_rail.lib spare_rail [spare two_pullups] $record [::driftaudit::corners::get tt_025C_1v80]
+} -returnCodes error -match glob -result {*power ports reached from Y: 2 ports (KAPWR, VPWR)*}
+
+# STD_CELL_MAIN_RAIL
+
+test pgaudit-rail-two {std_cell_main_rail on VGND as well as VPWR} -body {
+    audit isobufsrc_rail_two
+} -result {{VGND std_cell_main_rail true absent}}
+
+test pgaudit-rail-none {no std_cell_main_rail} -body {
+    audit isobufsrc_rail_none
+} -result {{VPWR std_cell_main_rail absent true}}
+
+test pgaudit-rail-kapwr {std_cell_main_rail on KAPWR of an always-on cell instead of VPWR} -body {
+    audit clkinvkapwr_rail_kapwr
+} -result {{KAPWR std_cell_main_rail true absent} {VPWR std_cell_main_rail absent true}}
+
+# LEVEL SHIFTER
+
+test pgaudit-range-low {input_voltage_range 1.3 to 2.1 V does not hold VPWRIN at 1.2 V} -body {
+    lrange [lindex [audit tap2_range_low] 0] 0 3
+} -result {(cell) input_voltage_range {1.3 V to 2.1 V} {a range holding 1.2 V (VPWRIN)}}
+
+test pgaudit-range-past {input_voltage_range starting 2 uV above VPWRIN} -body {
+    lrange [lindex [audit tap2_range_past] 0] 0 2
+} -result {(cell) input_voltage_range {1.200002 V to 2.1 V}}
+
+test pgaudit-range-absent {a shifter without output_voltage_range} -body {
+    lrange [lindex [audit tap2_range_absent] 0] 0 2
+} -result {(cell) output_voltage_range absent}
+
+test pgaudit-range-garbled {input_voltage_range with its bounds reversed} -body {
+    lrange [lindex [audit tap2_range_garbled] 0] 0 2
+} -result {(cell) input_voltage_range {garbled (2.1000000000, 1.2000000000)}}
+
+test pgaudit-type-hl {level_shifter_type HL on a shifter from 1.2 V up to 1.8 V} -body {
+    lrange [lindex [audit isowell4_type_hl] 0] 0 3
+} -result {(cell) level_shifter_type HL {LH or HL_LH}}
+
+test pgaudit-type-absent {a shifter without level_shifter_type} -body {
+    lrange [lindex [audit tap2_type_absent] 0] 0 3
+} -result {(cell) level_shifter_type absent {LH or HL_LH}}
+
+test pgaudit-type-hl-lh {level_shifter_type HL_LH on the same shifter} -body {
+    audit isowell4_type_hl_lh
+} -result {}
+
+test pgaudit-type-equal-rails {level_shifter_type HL with both rails at 1.8 V} -body {
+    lrange [lindex [audit isowell4_type_hl tt_025C_1v80] end] 0 3
+} -result {(cell) level_shifter_type HL {LH or HL_LH}}
+
+test pgaudit-type-down {with the input rail above the output rail, LH is a finding and HL is not} -body {
+    set corner {name nokit vdd 1.2 vlow 1.8}
+    set voltages {VSS 0 KAPWR 1.2 LOWLVPWR 1.8 VGND 0 VNB 0 VPB 1.2 VPWR 1.2 VPWRIN 1.8}
+    set name ${prefix}lsbuf_lh_isowell_4
+    set subckt [::driftaudit::netlist::rename_net [dict get $kit $name] a_424_82# VGND]
+    set record [::driftaudit::cells::get $name]
+    set result {}
+    foreach file {clean_lsbuf_lh_isowell_4.lib isowell4_type_hl.lib} {
+        set lib [::driftaudit::liberty::read [file join $cases $file] [list $name]]
+        lappend result [brief [::driftaudit::pgaudit::cell [dict get $lib cells $name] $subckt $record $corner $voltages]]
+    }
+    set result
+} -result {{{(cell) level_shifter_type LH {HL or HL_LH}}} {}}
+
+test pgaudit-shifter-flag {is_level_shifter missing on tap_2 and set on isobufsrc_8} -body {
+    list {*}[lmap row [audit tap2_not_shifter] {lrange $row 0 3}] \
+        {*}[lmap row [audit isobufsrc_shifter] {lrange $row 0 3}]
+} -result {{(cell) is_level_shifter false true} {(cell) is_level_shifter true false}}
+
+# ISOLATION
+
+test pgaudit-enable-pin {the enable pin read from the function} -body {
+    lmap function {(A&!SLEEP) {(A) | (SLEEP)} (SLEEP_B&A) (A) (!A) A^B (A&B)|C} {
+        ::driftaudit::pgaudit::enable_pin $function
+    }
+} -result {SLEEP SLEEP SLEEP_B {} {} {} C}
+
+test pgaudit-enable-pin-undecided {an AND of two data-named pins leaves no enable} -body {
+    ::driftaudit::pgaudit::enable_pin A1&A2
+} -returnCodes error -result {function 'A1&A2': cannot tell the enable among A1, A2}
+
+test pgaudit-enable-on-a {isolation_cell_enable_pin on the data pin A of isobufsrc_8} -body {
+    lmap row [audit isobufsrc_enable_a] {lrange $row 0 3}
+} -result {{A isolation_cell_enable_pin true absent} {A isolation_cell_data_pin absent true}}
+
+test pgaudit-enable-swapped {enable and data marks swapped on isobufsrc_8 and on inputiso1p_1} -body {
+    list [lmap row [audit isobufsrc_enable_swapped] {lrange $row 0 2}] \
+        [lmap row [audit inputiso1p_enable_swapped] {lrange $row 0 2}]
+} -result [lrepeat 2 {{A isolation_cell_enable_pin true} {A isolation_cell_data_pin absent} {SLEEP isolation_cell_enable_pin absent} {SLEEP isolation_cell_data_pin true}}]
+
+test pgaudit-isolation-flag {is_isolation_cell missing on isobufsrc_8 and set on tap_2} -body {
+    list {*}[lmap row [audit isobufsrc_not_isolation] {lrange $row 0 3}] \
+        {*}[lmap row [audit tap2_isolation] {lrange $row 0 3}]
+} -result {{(cell) is_isolation_cell false true} {(cell) is_isolation_cell true false}}
+
+# ALWAYS_ON
+
+test pgaudit-always-on {always_on missing on clkinvkapwr_1 and set on isobufsrc_8} -body {
+    list {*}[lmap row [audit clkinvkapwr_no_always] {lrange $row 0 3}] \
+        {*}[lmap row [audit isobufsrc_always_on] {lrange $row 0 3}]
+} -result {{(cell) always_on false true} {(cell) always_on true false}}
+
+# CHECKS THAT CANNOT RUN
+
+test pgaudit-no-pg-pin {a cell without pg_pin groups fails} -body {
+    audit isobufsrc_no_pg_pin
+} -returnCodes error -result {sky130_fd_sc_hd__lpflow_isobufsrc_8 has no pg_pin group}
+
+test pgaudit-no-pg-type {a pg_pin without pg_type fails} -body {
+    audit isobufsrc_pg_type_absent
+} -returnCodes error -result {sky130_fd_sc_hd__lpflow_isobufsrc_8: pg_pin VNB has no pg_type}
+
+test pgaudit-garbled-pg-type {a misspelt pg_type fails} -body {
+    audit isobufsrc_pg_type_garbled
+} -returnCodes error -match glob -result {*pg_pin VPB has pg_type 'nwel'*}
+
+test pgaudit-unnamed-pg-pin {a pg_pin without a name fails} -body {
+    audit isobufsrc_pg_pin_unnamed
+} -returnCodes error -match glob -result {*pg_pin at line * has no single name}
+
+test pgaudit-garbled-boolean {is_isolation_cell : yes fails} -body {
+    audit isobufsrc_boolean_garbled
+} -returnCodes error -match glob -result {*is_isolation_cell is 'yes', not true or false}
+
+test pgaudit-garbled-shifter-type {level_shifter_type LX fails} -body {
+    audit isowell4_type_garbled
+} -returnCodes error -match glob -result {*level_shifter_type is 'LX'*}
+
+test pgaudit-no-voltage-map {a library without voltage_map fails} -body {
+    audit isobufsrc_no_voltage_map
+} -returnCodes error -result {the library has no voltage_map}
+
+test pgaudit-kit-one-cell {a library under the kit's name with one audited cell fails} -body {
+    audit kit_one_cell tt_025C_1v80
+} -returnCodes error -match glob -result {*is a kit library but holds only 1 of the 7 audited cells}
+
+test pgaudit-no-audited-cell {a library with none of the audited cells fails} -body {
+    audit spare_rail
+} -returnCodes error -match glob -result {*holds none of the audited cells}
+
+test pgaudit-garbled-function {a function reading a pin the cell lacks fails} -body {
+    audit isobufsrc_function_garbled
+} -returnCodes error -match glob -result {*function (A&!SLEP) reads SLEP, which is no input pin}
+
+test pgaudit-missing-cell {a cell asked for that the file lacks fails} -body {
+    ::driftaudit::pgaudit::library [file join $cases clean_isobufsrc_8.lib] tt_025C_1v80_lv1v20 \
+        [list ${prefix}clkinvkapwr_1]
+} -returnCodes error -match glob -result {*no cell sky130_fd_sc_hd__lpflow_clkinvkapwr_1 in this file}
+
+test pgaudit-unknown-cell {a cell outside the cell table fails} -body {
+    ::driftaudit::pgaudit::library $written tt_025C_1v80_lv1v20 [list sky130_fd_sc_hd__nokit_1]
+} -returnCodes error -result {cell sky130_fd_sc_hd__nokit_1 is not one driftaudit describes}
+
+test pgaudit-unknown-corner {an unknown corner fails} -body {
+    ::driftaudit::pgaudit::library $written nokit
+} -returnCodes error -match glob -result {corner name 'nokit'*}
+
+test pgaudit-missing-file {a missing Liberty file fails} -body {
+    ::driftaudit::pgaudit::library [file join $cases nokit.lib] tt_025C_1v80
+} -returnCodes error -match glob -result {Liberty * not found}
+
+# SUMMARY
+
+test pgaudit-summary {counts by attribute, the same in both orders} -body {
+    set rows [list \
+        [::driftaudit::findings::row c1 VPWR std_cell_main_rail absent true fix] \
+        [::driftaudit::findings::row c1 A related_power_pin VPWR VPWRIN fix] \
+        [::driftaudit::findings::row c2 VPWR std_cell_main_rail absent true fix]]
+    list [::driftaudit::pgaudit::summary $rows] [::driftaudit::pgaudit::summary [lreverse $rows]] \
+        [::driftaudit::pgaudit::summary {}]
+} -result {{related_power_pin 1 std_cell_main_rail 2} {related_power_pin 1 std_cell_main_rail 2} {}}
+
+test pgaudit-summary-garbled {a row without an attribute fails} -body {
+    ::driftaudit::pgaudit::summary [list {cell c1 pin VPWR}]
+} -returnCodes error -match glob -result {finding without an attribute*}
+
+cleanupTests
