@@ -61,6 +61,13 @@ test pgaudit-shipped-low-rail {the shipped tt_025C_1v80 Liberty read at the cros
     }
 } -result {{lsbuf_lh_hl_isowell_tap_2 VPWRIN {VPWRIN at 1.8 V} {1.2 V, vlow at tt_025C_1v80_lv1v20}} {lsbuf_lh_isowell_4 LOWLVPWR {LOWLVPWR at 1.8 V} {1.2 V, vlow at tt_025C_1v80_lv1v20}}}
 
+test pgaudit-shipped-ss-1v76 {the shipped ss_n40C_1v76 Liberty also lacks isolation_cell_data_pin on A of the three isolation cells} -body {
+    lmap row [::driftaudit::pgaudit::library [::driftaudit::corners::libfile ss_n40C_1v76] ss_n40C_1v76] {
+        if {[dict get $row attribute] eq "std_cell_main_rail"} continue
+        list [short [dict get $row cell]] [dict get $row pin] [dict get $row attribute] [dict get $row found]
+    }
+} -result {{isobufsrc_8 A isolation_cell_data_pin absent} {inputiso1p_1 A isolation_cell_data_pin absent} {inputiso0n_1 A isolation_cell_data_pin absent}}
+
 test pgaudit-written {the written tt_025C_1v80_lv1v20 library gives no finding on its seven cells} -body {
     list [llength [::driftaudit::pgaudit::present $written [::driftaudit::cells::names]]] \
         [::driftaudit::pgaudit::library $written tt_025C_1v80_lv1v20]
@@ -119,6 +126,10 @@ test pgaudit-pgpin-extra {a pg_pin VPWR2 that the subcircuit lacks} -body {
     audit isobufsrc_extra_pg
 } -result {{VPWR2 pg_pin {no port VPWR2 in sky130_fd_sc_hd__lpflow_isobufsrc_8} {no pg_pin}}}
 
+test pgaudit-pgpin-signal {a pg_pin on the signal port SLEEP} -body {
+    audit isobufsrc_pg_on_signal
+} -result {{SLEEP pg_type primary_power {none, a signal port}}}
+
 test pgaudit-kapwr-row-rail {VPWR of the always-on cells reaches no device and gives no finding} -body {
     list [dict get [::driftaudit::netlist::port_reach [dict get $kit ${prefix}clkinvkapwr_1]] VPWR] \
         [dict get [::driftaudit::netlist::port_reach [dict get $kit ${prefix}clkbufkapwr_2]] VPWR] \
@@ -150,6 +161,14 @@ test pgaudit-spare-always {the same inverter described as always-on, VPWR backup
 test pgaudit-related-tap2 {related_power_pin of tap_2's A set to VPWR, where its input stage runs from VPWRIN} -body {
     audit tap2_power_vpwr
 } -result {{A related_power_pin VPWR VPWRIN}}
+
+test pgaudit-related-absent {X of tap_2 without related_ground_pin} -body {
+    audit tap2_ground_absent
+} -result {{X related_ground_pin absent VGND}}
+
+test pgaudit-related-no-pg-pin {related pins naming VPWR, which has no pg_pin} -body {
+    lmap row [audit isobufsrc_no_vpwr] {lrange $row 0 3}
+} -result {{VPWR pg_pin absent {pg_pin with pg_type primary_power}} {A related_power_pin VPWR {a pg_pin of the cell}} {SLEEP related_power_pin VPWR {a pg_pin of the cell}} {X related_power_pin VPWR {a pg_pin of the cell}} {VPWR std_cell_main_rail absent true}}
 
 test pgaudit-related-stage {input stage supplies of the kit's tap_2 and of the joined isowell_4} -body {
     set tap [dict get $kit ${prefix}lsbuf_lh_hl_isowell_tap_2]

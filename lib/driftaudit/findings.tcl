@@ -1,7 +1,7 @@
 namespace eval ::driftaudit::findings {
     namespace export kit write
 
-    variable columns {cell pin attribute found implied fix}
+    variable columns {source cell pin attribute found implied fix}
 }
 
 proc ::driftaudit::findings::row {cell pin attribute found implied fix} {
@@ -108,9 +108,9 @@ proc ::driftaudit::findings::voltage_map {corner header} {
     if {[llength $equal] < 3} {
         return {}
     }
-    return [list [row "(library $corner)" voltage_map "LOWLVPWR, VPWRIN, KAPWR" \
+    return [list [dict merge [dict create source "$corner Liberty"] [row "(library)" voltage_map "LOWLVPWR, VPWRIN, KAPWR" \
         [format "all %.2f V, equal to VPWR" $vpwr] "a shifter input rail below VPWR" \
-        "read the shipped shifter tables as same-rail buffers; a real low-to-high crossing needs tables measured with LOWLVPWR and VPWRIN below VPWR, as driftaudit's crossing corner has"]]
+        "read the shipped shifter tables as same-rail buffers; a real low-to-high crossing needs tables measured with LOWLVPWR and VPWRIN below VPWR, as driftaudit's crossing corner has"]]]
 }
 
 # KIT FINDINGS
@@ -127,8 +127,9 @@ proc ::driftaudit::findings::kit {cells corners} {
             if {$source eq "0"} { lappend grounds $port } else { lappend powers $port }
         }
         set subckt [dict get $subckts $cell]
-        lappend rows {*}[floating_rail $subckt $outputs $grounds]
-        lappend rows {*}[unused_ports $subckt $powers]
+        foreach found [concat [floating_rail $subckt $outputs $grounds] [unused_ports $subckt $powers]] {
+            lappend rows [dict merge [dict create source "kit SPICE"] $found]
+        }
     }
     foreach corner $corners {
         set lib [::driftaudit::liberty::read [::driftaudit::corners::libfile $corner] {}]
@@ -143,6 +144,9 @@ proc ::driftaudit::findings::write {path rows} {
     file mkdir [file dirname $path]
     set lines [list [::csv::join $columns]]
     foreach row $rows {
+        if {![dict exists $row source]} {
+            dict set row source ""
+        }
         lappend lines [::csv::join [lmap column $columns {dict get $row $column}]]
     }
     set channel [open $path w]
