@@ -45,8 +45,9 @@ names its row in ``signoff/pending``. Figures name the run that made them.
        is planted on tap_2's A.
      - Sign-off ``faults`` in the CI sample run: both deck faults are caught by the fall
        delay item of ``arcs`` at tt_025C_1v80_lv1v20 (75 ps in the table against 1188 ps in
-       ngspice for tap_2). The related_power_pin fault is pending row
-       ``own:faults:related-power-pin``.
+       ngspice for tap_2). The related_power_pin fault on tap_2's A is caught by the own pg
+       audit of the written library (``bin/driftaudit pgaudit`` names
+       ``related_power_pin``), also in sign-off ``faults``.
    * - L3
      - medium
      - The window of each point is the lead, the ramp and twice the shipped delay plus slew

@@ -28,7 +28,9 @@ Device models are loaded with the include lines of the `.lib PROCESS` section of
 | lpflow_clkbufkapwr_2 | X = A | KAPWR, VGND | always-on; VPWR reaches no device |
 | lpflow_clkinvkapwr_1 | Y = !A | KAPWR, VGND | always-on; written because Yosys's abc needs an inverter |
 
-The kit's SPICE of lsbuf_lh_isowell_4 leaves its lower rail `a_424_82#` without a port, so X never falls in ngspice. driftaudit simulates a copy with the rail joined to VGND (`build/CORNER/`), gives sign-off the same file, and reports the join with the other kit findings in `build/report/findings.csv` (`bin/driftaudit audit`).
+`bin/driftaudit audit` runs the same pg_pin audit on the shipped Liberty of all 16 shipped corners, with the kit findings read from the SPICE, and writes every finding with the fix a designer can make to `build/report/findings.csv`. Its summary is committed as `reports/pg-audit.md`.
+
+The kit's SPICE of lsbuf_lh_isowell_4 leaves its lower rail `a_424_82#` without a port, so X never falls in ngspice. driftaudit simulates a copy with the rail joined to VGND (`build/CORNER/`), gives sign-off the same file, and reports the join with the other kit findings.
 
 ## Corners
 
@@ -61,6 +63,7 @@ The own checks hold the figures that sign-off compares only roughly or not at al
 | internal energy at points the tables never held (drawn with the corner's seed) against a direct run | 5 % or 1 fJ | `bin/driftaudit crosscheck` |
 | one active cycle of isobufsrc_8 in OpenSTA `report_power` against ngspice | 5 % or 1 fJ | `bin/driftaudit cycle` |
 | Yosys `abc -liberty` maps the clamp design (`synth/clamp.v`) onto every written library, using isobufsrc_8 and inputiso1p_1 | no error | `bin/driftaudit synth` |
+| pg_pin audit of every written library against the kit netlist (voltage_name, pg_type, related pins, std_cell_main_rail, level-shifter and isolation attributes) | no finding | `bin/driftaudit pgaudit` |
 
 `make audit JOBS=2` limits the pool to two ngspice processes. `bin/driftaudit report -sample` writes `build/report/ci-sample.md`, of which `reports/ci-sample.md` is the committed copy.
 
