@@ -100,8 +100,8 @@ test findings-map-kapwr-below {a KAPWR of 1.79 V under a VPWR of 1.8 V gives no 
 
 test findings-map-equal {LOWLVPWR, VPWRIN and KAPWR all at VPWR give one row} -body {
     set rows [map_rows rails_equal]
-    list [llength $rows] [dict get [lindex $rows 0] cell] [dict get [lindex $rows 0] found]
-} -result {1 {(library nokit)} {all 1.80 V, equal to VPWR}}
+    list [llength $rows] [dict get [lindex $rows 0] source] [dict get [lindex $rows 0] cell] [dict get [lindex $rows 0] found]
+} -result {1 {nokit Liberty} (library) {all 1.80 V, equal to VPWR}}
 
 test findings-map-no-kapwr {a voltage_map without KAPWR fails} -body {
     map_rows no_kapwr
@@ -114,9 +114,9 @@ test findings-map-garbled {a voltage_map entry that is not a voltage fails} -bod
 # WHOLE KIT
 test findings-kit {the seven cells at tt_025C_1v80 give the isowell_4 rail, the two VPWR rows and the voltage_map row} -body {
     lmap row [::driftaudit::findings::kit [::driftaudit::cells::names] {tt_025C_1v80}] {
-        list [dict get $row cell] [dict get $row pin]
+        list [dict get $row source] [dict get $row cell] [dict get $row pin]
     }
-} -result {{sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4 X} {sky130_fd_sc_hd__lpflow_clkbufkapwr_2 VPWR} {sky130_fd_sc_hd__lpflow_clkinvkapwr_1 VPWR} {{(library tt_025C_1v80)} voltage_map}}
+} -result {{{kit SPICE} sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4 X} {{kit SPICE} sky130_fd_sc_hd__lpflow_clkbufkapwr_2 VPWR} {{kit SPICE} sky130_fd_sc_hd__lpflow_clkinvkapwr_1 VPWR} {{tt_025C_1v80 Liberty} (library) voltage_map}}
 
 test findings-kit-unknown-cell {a cell the table does not describe fails} -body {
     ::driftaudit::findings::kit [list ${prefix}isobufsrc_8 sky130_fd_sc_hd__nokit_1] {tt_025C_1v80}
@@ -132,8 +132,8 @@ test findings-csv-round-trip {the written CSV reads back through tcllib csv, hea
     set lines [split [string trimright [fileutil::cat $path] \n] \n]
     set read [lmap line [lrange $lines 1 end] {::csv::split $line}]
     list [::csv::split [lindex $lines 0]] \
-        [expr {$read eq [lmap row $rows {dict values $row}]}]
-} -result {{cell pin attribute found implied fix} 1}
+        [expr {$read eq [lmap row $rows {list "" {*}[dict values $row]}]}]
+} -result {{source cell pin attribute found implied fix} 1}
 
 test findings-csv-missing-column {a row without its fix column fails} -body {
     ::driftaudit::findings::write [file join $scratch short.csv] \

@@ -238,7 +238,7 @@ test plan-wanted-done {no point is wanted once every result is in} -body {
 } -result {}
 
 # MEASURED RECORD
-# The isolation cell with one arc, one input and its leakage measured by hand. Leakage of
+# The isolation cell with one arc, one input and leakage currents the test sets. Leakage of
 # state N is 1.8 * (N + 1) pW from VPWR.
 proc record_tasks {} {
     set states [::driftaudit::cells::assignments {A SLEEP}]

@@ -31,7 +31,7 @@ proc ::driftaudit::checks::max_capacitance {corners cells build workers} {
         set context [::driftaudit::plan::prepare $name $cells $build]
         dict set context folder [file normalize [file join $build $name crosscheck]]
         dict set contexts $name $context
-        set written [::driftaudit::liberty::read $path [present_cells $path $cells]]
+        set written [::driftaudit::liberty::read $path [::driftaudit::liberty::present $path $cells]]
         set shipped [dict get $context lib]
         foreach task [::driftaudit::plan::tasks $context] {
             if {[::driftaudit::plan::kind $task] ne "arc"} continue
@@ -92,19 +92,6 @@ proc ::driftaudit::checks::max_capacitance {corners cells build workers} {
             $load $simulated $transition $bound]]
     }
     return $results
-}
-
-proc ::driftaudit::checks::present_cells {path cells} {
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    set present {}
-    foreach cell $cells {
-        if {[string first "cell (\"$cell\")" $text] >= 0} {
-            lappend present $cell
-        }
-    }
-    return $present
 }
 
 # The written max_capacitance of OUTPUT when the slew rule set it (smaller than the
@@ -325,7 +312,7 @@ proc ::driftaudit::checks::energy {corners cells build workers} {
         dict set context folder [file normalize [file join $build $name energycheck]]
         dict set contexts $name $context
         expr {srand([dict get $context corner seed])}
-        set present [present_cells $path $cells]
+        set present [::driftaudit::liberty::present $path $cells]
         set written [::driftaudit::liberty::read $path $present]
         set channel [open [file join $build $name measured.tcl] r]
         set measured [read $channel]

@@ -987,3 +987,24 @@ namespace eval ::driftaudit::liberty {
         return "[FormatGroup $group $indent]\n"
     }
 }
+
+# Which of NAMES have a cell group in the file at PATH, found in its text without
+# parsing it.
+proc ::driftaudit::liberty::present {path names} {
+    set channel [open $path r]
+    set text [::read $channel]
+    close $channel
+    set found {}
+    foreach name $names {
+        set at -1
+        while {[set at [string first $name $text [expr {$at + 1}]]] >= 0} {
+            set before [string range $text [expr {$at - 40}] [expr {$at - 1}]]
+            set after [string range $text [expr {$at + [string length $name]}] [expr {$at + [string length $name] + 8}]]
+            if {[regexp {\mcell\s*\(\s*"?$} $before] && [regexp {^"?\s*\)} $after]} {
+                lappend found $name
+                break
+            }
+        }
+    }
+    return $found
+}

@@ -495,22 +495,7 @@ proc ::driftaudit::pgaudit::cell {libcell subckt record corner voltages} {
 # LIBRARY
 
 proc ::driftaudit::pgaudit::present {path names} {
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    set found {}
-    foreach name $names {
-        set at -1
-        while {[set at [string first $name $text [expr {$at + 1}]]] >= 0} {
-            set before [string range $text [expr {$at - 40}] [expr {$at - 1}]]
-            set after [string range $text [expr {$at + [string length $name]}] [expr {$at + [string length $name] + 8}]]
-            if {[regexp {\mcell\s*\(\s*"?$} $before] && [regexp {^"?\s*\)} $after]} {
-                lappend found $name
-                break
-            }
-        }
-    }
-    return $found
+    return [::driftaudit::liberty::present $path $names]
 }
 
 # The kit's lsbuf_lh_isowell_4 leaves its lower rail a_424_82# without a port, so its output

@@ -316,8 +316,8 @@ proc ::driftaudit::writer::output_power {group measured output cellname} {
             return -code error "$cellname $output: internal_power holds $type, which driftaudit does not measure"
         }
         set edge [string range $type 0 3]
-        set energy [dict get [arc $measured $output $number $edge] tables energy]
         set arc [arc $measured $output $number $edge]
+        set energy [dict get $arc tables energy]
         set shipped [::driftaudit::liberty::table $value]
         set index_1 [merged [dict get $shipped index_1] [dict get $arc added] index_1]
         set index_2 [merged [dict get $shipped index_2] [dict get $arc added] index_2]
