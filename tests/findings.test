@@ -141,4 +141,28 @@ test findings-csv-missing-column {a row without its fix column fails} -body {
 } -returnCodes error -match glob -result {*fix*}
 
 file delete -force $scratch
+test findings-merge-replaces {merge replaces the rows of its source prefix and keeps the others} -body {
+    set path [file join $scratch merged.csv]
+    set kit [dict merge [dict create source "kit SPICE"] [lindex $rows 0]]
+    set old [dict merge [dict create source "written tt"] [lindex $rows 1]]
+    set new [dict merge [dict create source "written ff"] [lindex $rows 0]]
+    ::driftaudit::findings::write $path [list $kit $old]
+    ::driftaudit::findings::merge $path "written " [list $new]
+    set lines [split [string trimright [fileutil::cat $path] \n] \n]
+    lmap line [lrange $lines 1 end] {lindex [::csv::split $line] 0}
+} -result {{kit SPICE} {written ff}}
+
+test findings-merge-empty {merge with no rows drops the old rows of its prefix} -body {
+    set path [file join $scratch merged_empty.csv]
+    ::driftaudit::findings::write $path [list [dict merge [dict create source "written tt"] [lindex $rows 1]]]
+    ::driftaudit::findings::merge $path "written " {}
+    llength [split [string trimright [fileutil::cat $path] \n] \n]
+} -result 1
+
+test findings-merge-garbled {merge on a file with another header fails} -body {
+    set path [file join $scratch garbled_merge.csv]
+    fileutil::writeFile $path "cell,pin\nA,B\n"
+    ::driftaudit::findings::merge $path "written " {}
+} -returnCodes error -match glob -result {*does not start with the columns*}
+
 cleanupTests

@@ -154,3 +154,33 @@ proc ::driftaudit::findings::write {path rows} {
     close $channel
     return $path
 }
+
+# Replaces the rows of one kind of source in the CSV at PATH (the rows whose source starts
+# with PREFIX) by ROWS, keeping the others; a missing file starts empty.
+proc ::driftaudit::findings::merge {path prefix rows} {
+    package require csv
+    variable columns
+    set kept {}
+    if {[file exists $path]} {
+        set channel [open $path r]
+        set lines [split [string trimright [::read $channel] \n] \n]
+        close $channel
+        if {[::csv::split [lindex $lines 0]] ne $columns} {
+            return -code error "$path does not start with the columns $columns"
+        }
+        foreach line [lrange $lines 1 end] {
+            set fields [::csv::split $line]
+            if {[llength $fields] != [llength $columns]} {
+                return -code error "$path: cannot read '$line'"
+            }
+            set row [dict create]
+            foreach column $columns field $fields {
+                dict set row $column $field
+            }
+            if {![string match $prefix* [dict get $row source]]} {
+                lappend kept $row
+            }
+        }
+    }
+    return [write $path [concat $kept $rows]]
+}
