@@ -78,7 +78,7 @@ names its row in ``signoff/pending``. Figures name the run that made them.
      - high
      - A corner that misses the kit median is left out and listed with its figure.
      - Drift run of the CI sample, seven cells on plain netlists: tt_025C_1v80 14.41 %,
-       ss_n40C_1v28 22.85 %, ff_n40C_1v95 14.12 %, ss_100C_1v60 23.27 %, against 25 %. With
+       ss_n40C_1v28 22.85 %, ff_n40C_1v95 13.92 %, ss_100C_1v60 23.27 %, against 25 %. With
        the three isolation cells alone the two ss corners missed (27.10 % and 25.87 %) and
        were left out; the medians by cell in ``reports/ci-sample.md`` show that
        isobufsrc_8, inputiso1p_1 and inputiso0n_1 still carry more than 25 % at

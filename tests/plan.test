@@ -294,4 +294,21 @@ test plan-assemble-no-leakage {a cell without its leakage task fails} -body {
     ::driftaudit::plan::assemble $context $iso1p [lrange [record_tasks] 0 1]
 } -returnCodes error -result {tt_025C_1v80 sky130_fd_sc_hd__lpflow_inputiso1p_1: no leakage task}
 
+# REFINEMENT BUDGET
+test plan-budget-order {the per-axis budget keeps the delay's midpoints first, in the worst-first order given} -body {
+    ::driftaudit::plan::budget {0.3 0.1 0.2 0.05 0.4} 4
+} -result {0.3 0.1 0.2 0.05}
+
+test plan-budget-other-order {the same values in another order keep that order} -body {
+    ::driftaudit::plan::budget {0.4 0.05 0.2 0.1 0.3} 4
+} -result {0.4 0.05 0.2 0.1}
+
+test plan-budget-repeat {a midpoint both tables ask for counts once} -body {
+    ::driftaudit::plan::budget {0.3 0.1 0.3 0.2} 3
+} -result {0.3 0.1 0.2}
+
+test plan-budget-full {no room keeps nothing, one place keeps the first} -body {
+    list [::driftaudit::plan::budget {0.3 0.1} 0] [::driftaudit::plan::budget {0.3 0.1} 1]
+} -result {{} 0.3}
+
 cleanupTests

@@ -253,7 +253,6 @@ proc ::driftaudit::plan::wanted {task} {
 # Window of a point from the shipped delay and slew there, with a factor of two margin.
 proc ::driftaudit::plan::tstop {task header slew load} {
     variable floor
-    set input [dict get $task edge]
     set ramp [::driftaudit::decks::ramp $slew \
         [dict get $header slew_lower_threshold_pct_rise] \
         [dict get $header slew_upper_threshold_pct_rise] \
@@ -482,6 +481,18 @@ proc ::driftaudit::plan::worst {task count slew load column} {
     return [lindex $values [::driftaudit::table::worst $values max]]
 }
 
+# The first ROOM distinct values of VALUES, in their order.
+proc ::driftaudit::plan::budget {values room} {
+    set kept {}
+    foreach value $values {
+        if {[llength $kept] >= $room} break
+        if {$value ni $kept} {
+            lappend kept $value
+        }
+    }
+    return $kept
+}
+
 # Refinement once every wanted point is in: centres against bilinear interpolation.
 proc ::driftaudit::plan::refine {task} {
     if {[llength [dict get $task index_1]] < 2 || [llength [dict get $task index_2]] < 2} {
@@ -500,13 +511,12 @@ proc ::driftaudit::plan::refine {task} {
             lappend centres [list $i $j $slew $load [worst $task $count $slew $load $column]]
         }
         set decision [::driftaudit::table::refine [dict get $tables $kind] $centres [dict get $task original]]
-        set new_1 [dict get $decision index_1]
-        set new_2 [dict get $decision index_2]
-        foreach value $new_1 {
-            if {$value ni [dict get $task index_1]} { lappend added_1 $value }
-        }
-        foreach value $new_2 {
-            if {$value ni [dict get $task index_2]} { lappend added_2 $value }
+        foreach item [dict get $decision added] {
+            lassign $item axis value
+            set list [expr {$axis eq "index_1" ? "added_1" : "added_2"}]
+            if {$value ni [set $list]} {
+                lappend $list $value
+            }
         }
         foreach item [dict get $decision unresolved] {
             lappend unresolved [list $kind {*}$item]
@@ -515,14 +525,14 @@ proc ::driftaudit::plan::refine {task} {
     dict set task unresolved $unresolved
 
     # Delay and slew decide apart, so their additions are merged and held to the
-    # per-axis count, delay first.
+    # per-axis count: the delay's first, each list worst centre first.
     set limit 4
     set index_1 [dict get $task index_1]
     set index_2 [dict get $task index_2]
     set room_1 [expr {$limit - ([llength $index_1] - [llength [dict get $task original index_1]])}]
     set room_2 [expr {$limit - ([llength $index_2] - [llength [dict get $task original index_2]])}]
-    set added_1 [lrange [lsort -unique -real $added_1] 0 [expr {$room_1 - 1}]]
-    set added_2 [lrange [lsort -unique -real $added_2] 0 [expr {$room_2 - 1}]]
+    set added_1 [budget $added_1 $room_1]
+    set added_2 [budget $added_2 $room_2]
     if {[llength $added_1] == 0 && [llength $added_2] == 0} {
         dict set task done 1
         return $task
