@@ -70,10 +70,11 @@ names its row in ``signoff/pending``. Figures name the run that made them.
        under 1 pW are reported as under the floor, not as agreement. The check fails unless
        some cell has two states over 5 pW that differ by more than two times, where a
        doubled or swapped state would show.
-     - ``bin/driftaudit crosscheck`` in ``make test``: in the CI sample run, 57 states
-       agree, 15 are under the floor (every state at ss_n40C_1v28), and isobufsrc_8 gives
-       the telling pair at tt_025C_1v80, ff_n40C_1v95, ss_100C_1v60 and both own corners.
-       ``tests/power.test`` covers the bound and the pair rule.
+     - ``bin/driftaudit crosscheck`` in ``make test``: in the CI sample run of the seven
+       cells, 93 states agree and 27 are under the floor (all 20 states at ss_n40C_1v28
+       among them). isobufsrc_8 gives the telling pair at tt_025C_1v80, ff_n40C_1v95,
+       ss_100C_1v60 and both own corners, and lsbuf_lh_isowell_4 at the crossing corner.
+       ``tests/power.test`` tests the bound and the pair rule.
    * - M1
      - high
      - A corner that misses the kit median is left out and listed with its figure.

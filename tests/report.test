@@ -116,4 +116,29 @@ test report-no-leftout {a missing left-out list fails} -body {
 } -returnCodes error -match glob -result {left-out list * cannot be read}
 
 file delete -force $scratch
+# FIGURES AGAINST THE KIT
+# cell_a errs by 10, 20 and 30 % (median 20 %), cell_b by 25 % with one entry at a kit
+# value of zero that is passed over.
+test report-cell-medians {medians by cell from a hand-written reference file} -body {
+    set medians [::driftaudit::report::cell_medians [file join $cases reference_small.csv]]
+    list [format %.1f [dict get $medians cell_a]] [format %.1f [dict get $medians cell_b]] [dict size $medians]
+} -result {20.0 25.0 2}
+
+test report-cell-medians-garbled {a value that is not a number fails} -body {
+    ::driftaudit::report::cell_medians [file join $cases reference_garbled.csv]
+} -returnCodes error -match glob -result {*cannot read*}
+
+test report-cell-medians-columns {a file without own_ps and kit_ps fails} -body {
+    ::driftaudit::report::cell_medians [file join $cases reference_columns.csv]
+} -returnCodes error -match glob -result {*lacks the columns*}
+
+test report-cell-medians-missing {a missing file fails} -body {
+    ::driftaudit::report::cell_medians [file join $cases nokit.csv]
+} -returnCodes error -match glob -result {no reference figures*}
+
+test report-relative {relative error in both orders, and at a kit value of zero} -body {
+    list [::driftaudit::report::relative 1.2 1.0] [::driftaudit::report::relative 1.0 1.2] \
+        [::driftaudit::report::relative 0.0 0.0] [::driftaudit::report::relative 0.1 0.0]
+} -match glob -result {0.199999* 0.1666* 0.0 1.0}
+
 cleanupTests

@@ -65,8 +65,6 @@ proc ::driftaudit::measure::log {path name} {
 # settled at tstop) or fail (the output starts or ends at the wrong rail), and delay and
 # slew in seconds where status is ok.
 proc ::driftaudit::measure::point {values rail edge derate} {
-    variable function_share
-    variable settle_share
     foreach key {tin tout tfirst tsecond vstart vend} {
         if {![dict exists $values $key]} {
             return -code error "point echo lacks $key"
@@ -85,29 +83,9 @@ proc ::driftaudit::measure::point {values rail edge derate} {
         return -code error "output edge '$edge' is neither rise nor fall"
     }
 
-    set vstart [dict get $values vstart]
-    set vend [dict get $values vend]
-    if {$vstart eq "" || $vend eq ""} {
-        return [dict create status fail reason "no output level at the start or end"]
-    }
-    if {abs($vstart - $start) > $function_share * $rail} {
-        return [dict create status fail reason [format "output starts at %.3f V, not within 10 %% of %.3f V" $vstart $start]]
-    }
-
-    set missing {}
-    foreach key {tin tout tfirst tsecond} {
-        if {[dict get $values $key] eq ""} { lappend missing $key }
-    }
-    set settled [expr {abs($vend - $end) <= $settle_share * $rail}]
-    if {[llength $missing] > 0 || !$settled} {
-        set reason [format "output at %.4f V at tstop" $vend]
-        if {[llength $missing] > 0} {
-            set reason "no [join $missing {, }] in the window"
-        }
-        if {abs($vend - $end) > $function_share * $rail} {
-            return [dict create status rerun final fail reason $reason]
-        }
-        return [dict create status rerun final window reason $reason]
+    set check [levels $values $rail $start $end {tin tout tfirst tsecond}]
+    if {[dict get $check status] ne "ok"} {
+        return $check
     }
 
     set delay [expr {[dict get $values tout] - [dict get $values tin]}]
@@ -115,20 +93,13 @@ proc ::driftaudit::measure::point {values rail edge derate} {
     return [dict create status ok delay $delay slew $slew]
 }
 
-# ONE INPUT-PIN POINT
-# The output starts at START and ends at END (volts, from the function); it may move or
-# stay. Returns ok with the echoed charges, rerun, or fail as for an arc point.
-proc ::driftaudit::measure::pin_point {values rail start end} {
+# OUTPUT LEVELS
+# The function check of a transient: the output starts within 10 % of the rail at START,
+# else the point fails; it ends within 1 % of END with every one of KEYS measured, else it
+# is rerun, and the last rerun fails where the end is more than 10 % off.
+proc ::driftaudit::measure::levels {values rail start end keys} {
     variable function_share
     variable settle_share
-    foreach key {tin qin vstart vend stop} {
-        if {![dict exists $values $key]} {
-            return -code error "point echo lacks $key"
-        }
-    }
-    if {$rail <= 0} {
-        return -code error "output rail $rail is not positive"
-    }
     set vstart [dict get $values vstart]
     set vend [dict get $values vend]
     if {$vstart eq "" || $vend eq ""} {
@@ -138,8 +109,8 @@ proc ::driftaudit::measure::pin_point {values rail start end} {
         return [dict create status fail reason [format "output starts at %.3f V, not within 10 %% of %.3f V" $vstart $start]]
     }
     set missing {}
-    dict for {key value} $values {
-        if {$value eq ""} { lappend missing $key }
+    foreach key $keys {
+        if {[dict get $values $key] eq ""} { lappend missing $key }
     }
     set settled [expr {abs($vend - $end) <= $settle_share * $rail}]
     if {[llength $missing] > 0 || !$settled} {
@@ -149,6 +120,25 @@ proc ::driftaudit::measure::pin_point {values rail start end} {
         }
         set final [expr {abs($vend - $end) > $function_share * $rail ? "fail" : "window"}]
         return [dict create status rerun final $final reason $reason]
+    }
+    return [dict create status ok]
+}
+
+# ONE INPUT-PIN POINT
+# The output starts at START and ends at END (volts, from the function); it may move or
+# stay. Returns ok with the echoed charges, rerun, or fail as for an arc point.
+proc ::driftaudit::measure::pin_point {values rail start end} {
+    foreach key {tin qin vstart vend stop} {
+        if {![dict exists $values $key]} {
+            return -code error "point echo lacks $key"
+        }
+    }
+    if {$rail <= 0} {
+        return -code error "output rail $rail is not positive"
+    }
+    set check [levels $values $rail $start $end [dict keys $values]]
+    if {[dict get $check status] ne "ok"} {
+        return $check
     }
     return [dict merge [dict create status ok] $values]
 }
