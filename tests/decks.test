@@ -195,7 +195,7 @@ test decks-arc-edge {an output edge other than rise or fall fails} -body {
 
 test decks-arc-no-points {a deck without points fails} -body {
     ::driftaudit::decks::arc [arc_job $kit_header {}]
-} -returnCodes error -match glob -result *
+} -returnCodes error -result {an arc deck needs at least one point}
 
 file delete -force $scratch
 cleanupTests

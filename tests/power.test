@@ -486,7 +486,11 @@ test power-leakage-one-under {one value under 1 pW and one over is compared} -bo
 
 test power-leakage-garbled {a value that is not a number fails} -body {
     ::driftaudit::checks::leakage_compare 1.0x 1e-10
-} -returnCodes error -match glob -result *
+} -returnCodes error -result {expected number but got "1.0x"}
+
+test power-leakage-garbled-second {a second value that is not a number fails} -body {
+    ::driftaudit::checks::leakage_compare 1e-10 1.0x
+} -returnCodes error -result {expected number but got "1.0x"}
 
 # TELLING STATES
 test power-telling-rising {two states over 5 pW, 2.1 times apart, smaller first} -body {
@@ -511,7 +515,11 @@ test power-telling-just-over {a state at 5.1 pW counts} -body {
 
 test power-telling-garbled {a power that is not a number fails} -body {
     ::driftaudit::checks::telling {6e-12 x}
-} -returnCodes error -match glob -result *
+} -returnCodes error -result {expected floating-point number but got "x"}
+
+test power-telling-garbled-small {a garbled power below 5 pW fails too} -body {
+    ::driftaudit::checks::telling {6e-12 12.6e-12 1e-13x}
+} -returnCodes error -result {expected floating-point number but got "1e-13x"}
 
 # OPERATING POINT LOG
 set opSupplies {VGND 0 VNB 0 VPB 1.8 VPWR 1.8}
@@ -557,6 +565,10 @@ test power-energy-floor-past {1.1 fJ apart at the floor fails} -body {
 
 test power-energy-garbled {an energy that is not a number fails} -body {
     ::driftaudit::checks::energy_compare 0.01 {}
-} -returnCodes error -match glob -result *
+} -returnCodes error -result {expected number but got ""}
+
+test power-energy-garbled-table {a table energy that is not a number fails with its value} -body {
+    ::driftaudit::checks::energy_compare 0.01x 0.01
+} -returnCodes error -result {expected number but got "0.01x"}
 
 cleanupTests

@@ -24,8 +24,10 @@ test runner-workers-word {a word fails} -body {
 } -returnCodes error -result {-jobs wants a whole number of at least 1, not 'x'}
 
 test runner-workers-garbled {a negative or fractional count fails} -body {
-    lmap requested {-1 1.5 2x} {catch {::driftaudit::runner::workers $requested}}
-} -result {1 1 1}
+    lmap requested {-1 1.5 2x} {
+        list [catch {::driftaudit::runner::workers $requested} message] $message
+    }
+} -result {{1 {-jobs wants a whole number of at least 1, not '-1'}} {1 {-jobs wants a whole number of at least 1, not '1.5'}} {1 {-jobs wants a whole number of at least 1, not '2x'}}}
 
 test runner-workers-given {a count of 1 or 3 is taken as given} -body {
     list [::driftaudit::runner::workers 1] [::driftaudit::runner::workers 3]
