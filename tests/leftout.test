@@ -184,20 +184,24 @@ test leftout-check-4.2 {an own corner present while its anchor item is missing} 
 
 test leftout-check-4.3 {an own corner present while its anchor is not in the run} -body {
     check_report report_anchor_missing.json {} {tt_025C_1v80_lv1v20}
-} -result {{tt_025C_1v80_lv1v20 is present but the report has no tt_025C_1v80/plain item}}
+} -result [list {tt_025C_1v80_lv1v20 is present but the report has no tt_025C_1v80/plain item} \
+    {ss_n40C_1v28 is present but item ss_n40C_1v28/plain fails} \
+    {ss_100C_1v60 is present but item ss_100C_1v60/plain fails} \
+    "$iso1p fails in the drift run, but no left_out row names it or its corner: capacitance/A, delay/A-X/fall, leakage/A&SLEEP, slew/SLEEP-X/rise" \
+    "$iso0n fails in the drift run, but no left_out row names it or its corner: delay/A-X/fall/between, energy/X, slew/A-X/fall"]
 
 test leftout-check-4.4 {a shipped corner present while its item fails} -body {
     check_report report.json [rows_without ss_n40C_1v28]
-} -result {{ss_n40C_1v28 is present but item ss_n40C_1v28/plain fails}}
+} -result {{ss_n40C_1v28 is present but item ss_n40C_1v28/plain fails} {ss_n40C_1v28 is present but the report has no arcs item at it}}
 
 test leftout-check-4.5 {an anchor row whose anchor item passes} -body {
-    check_report report.json [list {part tt_025C_1v80_lv1v20 gate anchor error_pct 12.3 run drift line 2}] \
-        {tt_025C_1v80_lv1v20}
+    check_report report.json [linsert [base_rows] 0 {part tt_025C_1v80_lv1v20 gate anchor error_pct 12.3 run drift line 2}]
 } -result {{tt_025C_1v80_lv1v20: anchor item tt_025C_1v80/plain passes, so the anchor row on line 2 is no longer true}}
 
 # ARCS ROWS
 # Failing delay and slew items: +21.1 and -25.6 for inputiso1p_1, -19.0 and +23.4 for
-# inputiso0n_1. report_reversed.json gives each cell's items in the other order.
+# inputiso0n_1. Their capacitance, leakage and energy items fail too, and give no percentage.
+# report_reversed.json gives each cell's items in the other order.
 test leftout-check-5.1 {the lesser error of inputiso1p_1 is stale in the first order} -body {
     check_report report.json [rows_with $iso1p 21.1]
 } -result [list "$iso1p: the arcs row on line 9 gives 21.1 % but the worst failing item gives 25.6 % ($iso1p/slew/SLEEP-X/rise)"]
@@ -222,26 +226,99 @@ test leftout-check-5.6 {an arcs figure 0.4 above the worst item} -body {
     check_report report.json [rows_with $iso1p 26.0]
 } -result {}
 
-test leftout-check-5.7 {a cell whose delay and slew items now pass} -body {
+test leftout-check-5.7 {a cell whose arcs items now all pass} -body {
     check_report report_cell_passes.json [base_rows]
-} -result [list "$iso1p: every delay and slew item passes, so the arcs row on line 9 is no longer true"]
+} -result [list "$iso1p: every arcs item passes, so the arcs row on line 9 is no longer true"]
 
-test leftout-check-5.8 {a cell with no delay or slew item in the report} -body {
-    check_report report.json [list {part sky130_fd_sc_hd__lpflow_inputiso0n_1/tt_025C_1v80_lv1v20 gate arcs error_pct 20.0 run drift line 2}] \
-        {tt_025C_1v80_lv1v20}
-} -result {{sky130_fd_sc_hd__lpflow_inputiso0n_1/tt_025C_1v80_lv1v20: the report has no delay or slew item for the arcs row on line 2}}
+test leftout-check-5.8 {a cell with no arcs item in the report} -body {
+    check_report report.json [linsert [base_rows] 0 {part sky130_fd_sc_hd__lpflow_inputiso0n_1/tt_025C_1v80_lv1v20 gate arcs error_pct 20.0 run drift line 2}]
+} -result {{sky130_fd_sc_hd__lpflow_inputiso0n_1/tt_025C_1v80_lv1v20: the report has no arcs item for the arcs row on line 2}}
 
 test leftout-check-5.9 {a report without the arcs check while arcs rows exist} -body {
     check_report report_no_arcs.json [base_rows]
-} -match glob -result {{report *report_no_arcs.json has no arcs check, and 2 arcs rows need it}}
+} -match glob -result {{report *report_no_arcs.json has no arcs check}}
 
 test leftout-check-5.10 {a report without the arcs check and only corner rows} -body {
     check_report report_no_arcs.json [lrange [base_rows] 0 2]
-} -result {}
+} -match glob -result {{report *report_no_arcs.json has no arcs check}}
 
 test leftout-check-5.11 {a failing delay item without an error percentage} -body {
     check_report report_garbled_item.json [base_rows]
 } -result [list "$iso1p: failing item $iso1p/delay/A-X/fall gives no error percentage"]
+
+test leftout-check-5.12 {a cell that fails only on items without a percentage} -body {
+    check_report report_cell_rough.json [base_rows]
+} -result [list "$iso1p: no failing item gives a percentage (capacitance/A), so the 25.6 % of the arcs row on line 9 cannot be checked"]
+
+test leftout-check-5.13 {one failing item first among the passing ones gives the row's figure} -body {
+    check_report report_one_fail_first.json [base_rows]
+} -result {}
+
+test leftout-check-5.14 {one failing item last among the passing ones gives the row's figure} -body {
+    check_report report_one_fail_last.json [base_rows]
+} -result {}
+
+# FAILING PARTS WITHOUT A ROW
+test leftout-unlisted-1.1 {a failing cell whose row was dropped} -body {
+    check_report report.json [rows_without $iso0n]
+} -result [list "$iso0n fails in the drift run, but no left_out row names it or its corner: delay/A-X/fall/between, energy/X, slew/A-X/fall"]
+
+test leftout-unlisted-1.2 {a dropped row, the one failing item first among passing ones} -body {
+    check_report report_one_fail_first.json [rows_without $iso0n]
+} -result [list "$iso0n fails in the drift run, but no left_out row names it or its corner: delay/A-X/fall/between"]
+
+test leftout-unlisted-1.3 {a dropped row, the one failing item last among passing ones} -body {
+    check_report report_one_fail_last.json [rows_without $iso0n]
+} -result [list "$iso0n fails in the drift run, but no left_out row names it or its corner: delay/A-X/fall/between"]
+
+test leftout-unlisted-1.4 {a failing item of every kind needs its row} -body {
+    check_report report_kinds.json [base_rows]
+} -result [lmap {cell kinds} {
+    isobufsrc_8 capacitance/A
+    clkbufkapwr_2 energy/A
+    clkinvkapwr_1 leakage/mean
+    lsbuf_lh_hl_isowell_tap_2 run
+    lsbuf_lh_isowell_4 leakage/run
+} {
+    format "sky130_fd_sc_hd__lpflow_%s/tt_025C_1v80 fails in the drift run, but no left_out row names it or its corner: %s" $cell $kinds
+}]
+
+test leftout-unlisted-1.5 {corner rows cover failing cells at a shipped and an own corner} -body {
+    check_report report_corner_covers.json [base_rows]
+} -result {}
+
+test leftout-unlisted-1.6 {without its corner row a failing cell at that corner needs its own} -body {
+    check_report report_corner_covers.json [rows_without ss_n40C_1v28]
+} -result {{ss_n40C_1v28 is present but item ss_n40C_1v28/plain fails} {sky130_fd_sc_hd__lpflow_inputiso0n_1/ss_n40C_1v28 fails in the drift run, but no left_out row names it or its corner: delay/A-X/fall}}
+
+test leftout-unlisted-1.7 {failing reference items beside the anchors need a corner row} -body {
+    check_report report_range.json [base_rows]
+} -result {{tt_025C_1v80 is present but item tt_025C_1v80/range fails} {ff_n40C_1v95 is present but item ff_n40C_1v95/plain fails}}
+
+test leftout-unlisted-1.8 {a corner of the run without arcs items} -body {
+    check_report report.json [base_rows] [concat $covered ff_n40C_1v95]
+} -result {{ff_n40C_1v95 is present but the report has no ff_n40C_1v95/plain item} {ff_n40C_1v95 is present but the report has no arcs item at it}}
+
+# GARBLED ITEMS
+test leftout-item-1.1 {an item with a status sign-off does not give} -body {
+    check_report report_bad_status.json [base_rows]
+} -match glob -result [list "report *report_bad_status.json holds an item $iso1p/delay/A-X/rise/between of the arcs check with status 'skipped'"]
+
+test leftout-item-1.2 {an item without a status} -body {
+    check_report report_no_status.json [base_rows]
+} -match glob -result {{report *report_no_status.json holds an item of the arcs check without a name or status}}
+
+test leftout-item-1.3 {a stopped arcs check, whose one item names no cell} -body {
+    check_report report_arcs_run.json [base_rows]
+} -match glob -result {{report *report_arcs_run.json holds an arcs item 'run' that is not CELL/CORNER/KIND/... (error: signoff itself failed (KeyError('X')); see build/signoff/drift/arcs.traceback)}}
+
+test leftout-item-1.4 {a stopped reference check, whose one item names no corner} -body {
+    check_report report_reference_run.json [base_rows]
+} -match glob -result {{report *report_reference_run.json holds a failing reference item 'run' that names no corner (signoff itself failed (ValueError()); see build/signoff/drift/reference.traceback)}}
+
+test leftout-item-1.5 {items named for a pending row name no part} -body {
+    check_report report_pending_items.json [base_rows]
+} -match glob -result {{report *report_pending_items.json holds an arcs item 'pending/sky130_fd_sc_hd__lpflow_isobufsrc_8/tt_025C_1v80/delay/A-X/fall' that is not CELL/CORNER/KIND/... (fail: nothing fails under the pending row)} {report *report_pending_items.json holds a failing reference item 'pending/tt_025C_1v80/range' that names no corner (nothing fails under the pending row)}}
 
 # PENDING LIST
 test leftout-pending-1.1 {a left-out row without its pending row} -body {
@@ -297,7 +374,11 @@ test leftout-run-1.3 {a garbled left-out list is printed and returns 1} -body {
     run_check left_out_bad_gate report.json pending driftaudit.toml
 } -result 1 -match glob -output "left-out check: *left_out_bad_gate:3: gate 'kit'*"
 
-test leftout-run-1.4 {an unknown subcommand returns 2} -body {
+test leftout-run-1.4 {a failing cell whose row and pending row were dropped returns 1} -body {
+    run_check left_out_dropped report.json pending_dropped driftaudit.toml
+} -result 1 -output "left-out check: $iso0n fails in the drift run, but no left_out row names it or its corner: delay/A-X/fall/between, energy/X, slew/A-X/fall\n"
+
+test leftout-run-1.5 {an unknown subcommand returns 2} -body {
     ::driftaudit::leftout::run {list}
 } -result 2 -errorOutput "usage: driftaudit leftout check ?options?\n"
 

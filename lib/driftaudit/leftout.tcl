@@ -146,7 +146,10 @@ proc ::driftaudit::leftout::items {report check path} {
     set result {}
     foreach item $items {
         if {[catch {dict get $item name} name] || [catch {dict get $item status} status]} {
-            return -code error "report $path holds a $check item without a name or status"
+            return -code error "report $path holds an item of the $check check without a name or status"
+        }
+        if {$status ni {pass fail error}} {
+            return -code error "report $path holds an item $name of the $check check with status '$status'"
         }
         set text ""
         catch {set text [dict get $item text]}
@@ -194,19 +197,37 @@ proc ::driftaudit::leftout::plain {reference corner} {
     return $status
 }
 
-# Delay and slew items of the arcs check, grouped by CELL/CORNER.
-proc ::driftaudit::leftout::timing {arcs path} {
+# Items of the arcs check, grouped by CELL/CORNER.
+proc ::driftaudit::leftout::by_part {arcs path} {
     set groups [dict create]
     foreach item $arcs {
-        set fields [split [lindex $item 0] /]
-        if {[llength $fields] < 3} {
-            return -code error "report $path holds an arcs item '[lindex $item 0]' that is not CELL/CORNER/KIND/..."
+        lassign $item name status text
+        set fields [split $name /]
+        if {[llength $fields] < 3 || [lindex $fields 1] ni [::driftaudit::corners::all]} {
+            return -code error "report $path holds an arcs item '$name' that is not CELL/CORNER/KIND/... ($status: $text)"
         }
-        if {[lindex $fields 2] in {delay slew}} {
-            dict lappend groups [join [lrange $fields 0 1] /] $item
-        }
+        dict lappend groups [join [lrange $fields 0 1] /] $item
     }
     return $groups
+}
+
+# Delay and slew items, the kinds whose failing text gives an error percentage.
+proc ::driftaudit::leftout::timing {items} {
+    lmap item $items {
+        expr {[lindex [split [lindex $item 0] /] 2] in {delay slew} ? $item : [continue]}
+    }
+}
+
+# Names of the items that fail or could not run, without the PART prefix, sorted.
+proc ::driftaudit::leftout::failing {items part} {
+    set result {}
+    foreach item $items {
+        lassign $item name status
+        if {$status ne "pass"} {
+            lappend result [string range $name [string length $part/] end]
+        }
+    }
+    return [lsort $result]
 }
 
 # Largest absolute error among the failing items, as {percentage name}, or {} when none fails.
@@ -252,15 +273,11 @@ proc ::driftaudit::leftout::check {rows report_path covered {pending_path ""} {t
             set have_reference 1
         }
     }
-    set arcs_rows 0
-    foreach row $rows {
-        if {[dict get $row gate] eq "arcs"} { incr arcs_rows }
-    }
     set have_arcs 0
-    if {$have_report && $arcs_rows > 0} {
+    if {$have_report} {
         if {[catch {items $report arcs $report_path} arcs]} {
-            lappend problems "$arcs, and $arcs_rows arcs rows need it"
-        } elseif {[catch {timing $arcs $report_path} groups]} {
+            lappend problems $arcs
+        } elseif {[catch {by_part $arcs $report_path} groups]} {
             lappend problems $groups
         } else {
             set have_arcs 1
@@ -306,15 +323,20 @@ proc ::driftaudit::leftout::check {rows report_path covered {pending_path ""} {t
             arcs {
                 if {!$have_arcs} continue
                 if {![dict exists $groups $part]} {
-                    lappend problems "$part: the report has no delay or slew item for the arcs row on line $line"
+                    lappend problems "$part: the report has no arcs item for the arcs row on line $line"
                     continue
                 }
-                if {[catch {worst [dict get $groups $part]} found]} {
+                set failed [failing [dict get $groups $part] $part]
+                if {$failed eq ""} {
+                    lappend problems "$part: every arcs item passes, so the arcs row on line $line is no longer true"
+                    continue
+                }
+                if {[catch {worst [timing [dict get $groups $part]]} found]} {
                     lappend problems "$part: $found"
                     continue
                 }
                 if {$found eq ""} {
-                    lappend problems "$part: every delay and slew item passes, so the arcs row on line $line is no longer true"
+                    lappend problems "$part: no failing item gives a percentage ([join $failed {, }]), so the $given % of the arcs row on line $line cannot be checked"
                     continue
                 }
                 lassign $found measured name
@@ -342,6 +364,18 @@ proc ::driftaudit::leftout::check {rows report_path covered {pending_path ""} {t
         }
     }
 
+    # failing parts without a row
+    set named [lmap row $rows {dict get $row part}]
+    if {$have_reference} {
+        lappend problems {*}[unlisted_corners $reference $named $covered $report_path]
+    }
+    if {$have_arcs} {
+        lappend problems {*}[unlisted_cells $groups $named]
+        lappend problems {*}[unjudged $groups [lmap corner $covered {
+            expr {$corner in $out_corners ? [continue] : $corner}
+        }]]
+    }
+
     if {$pending_path ne ""} {
         lappend problems {*}[pending_problems $rows $pending_path]
     }
@@ -349,6 +383,44 @@ proc ::driftaudit::leftout::check {rows report_path covered {pending_path ""} {t
         lappend problems {*}[toml_problems $out_corners $covered $toml_path]
     }
     return $problems
+}
+
+# A failing reference item names its corner, which must be left out. CORNER/plain of a
+# covered corner is judged with the anchors above, so it is skipped here.
+proc ::driftaudit::leftout::unlisted_corners {reference named covered path} {
+    set problems {}
+    foreach item $reference {
+        lassign $item name status text
+        if {$status eq "pass"} continue
+        set corner [lindex [split $name /] 0]
+        if {$corner eq $name || $corner ni [::driftaudit::corners::all]} {
+            lappend problems "report $path holds a failing reference item '$name' that names no corner ($text)"
+            continue
+        }
+        if {$corner in $named || ($name eq "$corner/plain" && $corner in $covered)} continue
+        lappend problems "$corner is present but item $name fails"
+    }
+    return $problems
+}
+
+# A failing arcs item needs a row for its cell at that corner, or for the whole corner.
+proc ::driftaudit::leftout::unlisted_cells {groups named} {
+    set problems {}
+    dict for {part items} $groups {
+        if {$part in $named || [lindex [split $part /] 1] in $named} continue
+        set failed [failing $items $part]
+        if {$failed ne ""} {
+            lappend problems "$part fails in the drift run, but no left_out row names it or its corner: [join $failed {, }]"
+        }
+    }
+    return $problems
+}
+
+proc ::driftaudit::leftout::unjudged {groups present} {
+    set judged [lsort -unique [lmap part [dict keys $groups] {lindex [split $part /] 1}]]
+    lmap corner $present {
+        expr {$corner in $judged ? [continue] : "$corner is present but the report has no arcs item at it"}
+    }
 }
 
 # PENDING
