@@ -81,7 +81,7 @@ test runner-missing-include {a deck with a missing include gives a non-zero stat
 
 test runner-missing-include-log {the log of that deck fails in measure::log} -body {
     ::driftaudit::measure::log [file join $scratch include logs missing_include.log] missing_include
-} -returnCodes error -match glob -result {job missing_include: *}
+} -returnCodes error -result "job missing_include: ngspice did not reach the end of its deck ([file join $scratch include logs missing_include.log])"
 
 test runner-missing-deck {a deck file that is not there gives a non-zero status} -body {
     set folder [file join $scratch absent]
