@@ -416,6 +416,7 @@ proc ::driftaudit::leftout::unlisted_cells {groups named} {
     return $problems
 }
 
+# Corners written to build/lib that the arcs check did not judge
 proc ::driftaudit::leftout::unjudged {groups present} {
     set judged [lsort -unique [lmap part [dict keys $groups] {lindex [split $part /] 1}]]
     lmap corner $present {
