@@ -85,7 +85,66 @@ test checks-limits-no-max-capacitance {a written output without max_capacitance 
 
 test checks-limits-garbled {a written max_capacitance that is not a number fails} -body {
     limits [with_pin $shipped X max_capacitance 0.16x]
-} -returnCodes error -match glob -result {*0.16x*}
+} -returnCodes error -result {max_capacitance '0.16x' of X is not a number}
+
+test checks-limits-garbled-transition {a written max_transition that is not a number fails} -body {
+    limits [with_pin [with_pin $shipped X max_capacitance 0.0919918] X max_transition 1.5x]
+} -returnCodes error -result {max_transition '1.5x' of X is not a positive number}
+
+test checks-limits-garbled-input {a related max_transition that is not a number fails} -body {
+    limits [with_pin [with_pin $shipped X max_capacitance 0.0919918] A max_transition 1,5]
+} -returnCodes error -result {max_transition '1,5' of A is not a positive number}
+
+# SLEW AGAINST MAX_TRANSITION
+# A 1.5039 ns limit gives a bound of 0.0752 ns; a 0.03 ns limit gives 1.5 ps, so the 2 ps floor.
+proc slew {simulated transition} {
+    lassign [::driftaudit::checks::slew_compare $simulated $transition] status bound
+    return [list $status [format %.4f $bound]]
+}
+
+test checks-slew-1v55 {1.55 ns against 1.5039 ns is inside the bound} -body {
+    slew 1.55 1.5039
+} -result {pass 0.0752}
+
+test checks-slew-1v60 {1.60 ns against 1.5039 ns is past the bound} -body {
+    slew 1.60 1.5039
+} -result {fail 0.0752}
+
+test checks-slew-above-edge {just inside and just past the bound above the limit} -body {
+    list [slew 1.5790 1.5039] [slew 1.5792 1.5039]
+} -result {{pass 0.0752} {fail 0.0752}}
+
+test checks-slew-below {a slew below the limit by more than the bound fails} -body {
+    list [slew 1.43 1.5039] [slew 1.42 1.5039]
+} -result {{pass 0.0752} {fail 0.0752}}
+
+test checks-slew-below-edge {just inside and just past the bound below the limit} -body {
+    list [slew 1.4288 1.5039] [slew 1.4286 1.5039]
+} -result {{pass 0.0752} {fail 0.0752}}
+
+test checks-slew-floor-above {the 2 ps floor, just inside and just past above a small limit} -body {
+    list [slew 0.0319 0.03] [slew 0.0321 0.03]
+} -result {{pass 0.0020} {fail 0.0020}}
+
+test checks-slew-floor-below {the 2 ps floor, just inside and just past below a small limit} -body {
+    list [slew 0.0281 0.03] [slew 0.0279 0.03]
+} -result {{pass 0.0020} {fail 0.0020}}
+
+test checks-slew-garbled {a simulated slew that is not a number fails} -body {
+    ::driftaudit::checks::slew_compare 1.5x 1.5039
+} -returnCodes error -result {simulated output slew '1.5x' is not a number}
+
+test checks-slew-empty {an empty simulated slew fails} -body {
+    ::driftaudit::checks::slew_compare "" 1.5039
+} -returnCodes error -result {simulated output slew '' is not a number}
+
+test checks-slew-infinite-limit {an infinite max_transition fails, not a bound without end} -body {
+    ::driftaudit::checks::slew_compare 1.55 Inf
+} -returnCodes error -result {max_transition 'Inf' is not a positive number}
+
+test checks-slew-zero-limit {a max_transition of zero fails} -body {
+    ::driftaudit::checks::slew_compare 0.001 0
+} -returnCodes error -result {max_transition '0' is not a positive number}
 
 test checks-maxcap-no-library {a corner whose written library is missing fails} -body {
     set build [fileutil::maketempdir -prefix driftaudit_checks]

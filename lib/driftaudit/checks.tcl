@@ -10,6 +10,8 @@ namespace eval ::driftaudit::checks {
     variable leakage_floor 1e-12
     variable energy_percent 5.0
     variable energy_floor 0.001
+
+    variable number {^[+-]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][+-]?[0-9]+)?$}
 }
 
 # MAX CAPACITANCE
@@ -18,8 +20,6 @@ namespace eval ::driftaudit::checks {
 # related pin's max_transition and at that limit itself. The worst output slew must meet
 # the pin's max_transition within the bound. Returns a list of result dicts.
 proc ::driftaudit::checks::max_capacitance {corners cells build workers} {
-    variable percent
-    variable floor
     set contexts [dict create]
     set tasks {}
     set expected [dict create]
@@ -85,8 +85,11 @@ proc ::driftaudit::checks::max_capacitance {corners cells build workers} {
             continue
         }
         set simulated [dict get $worst $key]
-        set bound [expr {max($percent / 100.0 * $transition, $floor)}]
-        set status [expr {abs($simulated - $transition) <= $bound ? "pass" : "fail"}]
+        if {[catch {slew_compare $simulated $transition} outcome]} {
+            lappend results [dict create part $key status fail load $load limit $transition simulated "" text $outcome]
+            continue
+        }
+        lassign $outcome status bound
         lappend results [dict create part $key status $status load $load limit $transition \
             simulated $simulated text [format "max_capacitance %.4f pF: worst output slew %.4f ns against max_transition %.4f ns (bound %.4f ns)" \
             $load $simulated $transition $bound]]
@@ -94,9 +97,26 @@ proc ::driftaudit::checks::max_capacitance {corners cells build workers} {
     return $results
 }
 
+# The worst output slew at the written max_capacitance against the pin's max_transition,
+# on either side, within 5 % of the limit or 2 ps. Returns the status and the bound.
+proc ::driftaudit::checks::slew_compare {simulated transition} {
+    variable percent
+    variable floor
+    variable number
+    if {![regexp $number $simulated]} {
+        return -code error "simulated output slew '$simulated' is not a number"
+    }
+    if {![regexp $number $transition] || $transition <= 0} {
+        return -code error "max_transition '$transition' is not a positive number"
+    }
+    set bound [expr {max($percent / 100.0 * $transition, $floor)}]
+    return [list [expr {abs($simulated - $transition) <= $bound ? "pass" : "fail"}] $bound]
+}
+
 # The written max_capacitance of OUTPUT when the slew rule set it (smaller than the
 # shipped value), with the pin's max_transition and the related input's max_transition.
 proc ::driftaudit::checks::limits {written shipped output related} {
+    variable number
     set pin [lindex [::driftaudit::liberty::groups $written pin $output] 0]
     set shipped_pin [lindex [::driftaudit::liberty::groups $shipped pin $output] 0]
     set input [lindex [::driftaudit::liberty::groups $written pin $related] 0]
@@ -113,8 +133,14 @@ proc ::driftaudit::checks::limits {written shipped output related} {
     if {$load >= $shipped_load} {
         return ""
     }
-    return [list $load [::driftaudit::liberty::attr $pin max_transition] \
-        [::driftaudit::liberty::attr $input max_transition]]
+    set transition [::driftaudit::liberty::attr $pin max_transition]
+    set input_limit [::driftaudit::liberty::attr $input max_transition]
+    foreach value [list $transition $input_limit] name [list $output $related] {
+        if {![regexp $number $value] || $value <= 0} {
+            return -code error "max_transition '$value' of $name is not a positive number"
+        }
+    }
+    return [list $load $transition $input_limit]
 }
 
 # OWN CHECKS
