@@ -3,10 +3,10 @@ namespace import ::tcltest::*
 package require fileutil
 
 set root [file normalize [file join [file dirname [info script]] ..]]
-foreach module {liberty corners checks} {
-    source [file join $root lib driftaudit $module.tcl]
-}
+lappend auto_path [file join $root lib]
+package require driftaudit
 
+set cases [file join $root tests cases checks]
 set iso1p sky130_fd_sc_hd__lpflow_inputiso1p_1
 set kit [::driftaudit::liberty::read [::driftaudit::corners::libfile tt_025C_1v80] [list $iso1p]]
 set shipped [dict get $kit cells $iso1p]
@@ -154,5 +154,33 @@ test checks-maxcap-no-library {a corner whose written library is missing fails} 
         file delete -force $build
     }
 } -returnCodes error -match glob -result {*tt_025C_1v80*}
+
+# RUN
+# Each check removes its figure file first, so one that stops leaves none behind.
+proc plant {build} {
+    file mkdir [file join $build report]
+    foreach check {max_capacitance leakage energy} {
+        set channel [open [file join $build report $check.csv] w]
+        puts $channel "part,status,text\nold,pass,from an earlier run"
+        close $channel
+    }
+}
+
+proc figures {build} {
+    lmap check {max_capacitance leakage energy} {file exists [file join $build report $check.csv]}
+}
+
+set build [fileutil::maketempdir -prefix driftaudit_checks]
+test checks-run-stale {checks that stop with an error leave no figure file of an earlier run} -setup {
+    plant $build
+} -body {
+    list [::driftaudit::checks::run {tt_025C_1v80} [list $iso1p] $build 1 [file join $cases left_out_none]] [figures $build]
+} -cleanup {
+    file delete -force $build
+} -result {1 {0 0 0}} -output [join [list \
+    "max_capacitance check fail: corner tt_025C_1v80 has no written library [file join $build lib tt_025C_1v80 lpflow__tt_025C_1v80.lib]" \
+    "leakage against a second run check fail: no measurements of tt_025C_1v80 ([file join $build tt_025C_1v80 measured.tcl])" \
+    "energy at unseen points check fail: corner tt_025C_1v80 has no written library [file join $build lib tt_025C_1v80 lpflow__tt_025C_1v80.lib]" \
+    ""] \n]
 
 cleanupTests

@@ -145,7 +145,9 @@ proc ::driftaudit::checks::limits {written shipped output related} {
 
 # OWN CHECKS
 # Corners that signoff/left_out lists have no written library; their written figures are
-# not checked, but the leakage check runs on every measured corner.
+# not checked, but the leakage check runs on every measured corner. Each check removes its
+# figure file before it starts, so a check that stops with an error leaves none for the
+# report to read.
 proc ::driftaudit::checks::run {corners cells build workers leftout} {
     set out [::driftaudit::leftout::corners [::driftaudit::leftout::read $leftout]]
     set present {}
@@ -157,13 +159,15 @@ proc ::driftaudit::checks::run {corners cells build workers leftout} {
     foreach {check label scope} [list max_capacitance "max_capacitance" $present \
             leakage "leakage against a second run" $corners \
             energy "energy at unseen points" $present] {
+        set path [file join $build report $check.csv]
+        file delete -force $path
         if {[catch {$check $scope $cells $build $workers} results]} {
             puts "$label check fail: $results"
             incr failed
             continue
         }
         set counts [dict create pass 0 fail 0 under 0 note 0]
-        set channel [open [file join $build report $check.csv] w]
+        set channel [open $path.tmp w]
         puts $channel "part,status,text"
         foreach result $results {
             set status [dict get $result status]
@@ -172,6 +176,7 @@ proc ::driftaudit::checks::run {corners cells build workers leftout} {
             puts $channel [join [list [dict get $result part] $status "\"[dict get $result text]\""] ,]
         }
         close $channel
+        file rename -force $path.tmp $path
         puts [format "%s check: %d passed, %d failed, %d under the floor" $label \
             [dict get $counts pass] [dict get $counts fail] [dict get $counts under]]
         if {[dict get $counts fail] > 0} { incr failed }
