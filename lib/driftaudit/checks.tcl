@@ -1,5 +1,7 @@
+package require csv
+
 namespace eval ::driftaudit::checks {
-    namespace export max_capacitance
+    namespace export max_capacitance leakage energy run
 
     # A written figure against its second simulation: 5 % or 2 ps, as an arc.
     variable percent 5.0
@@ -14,53 +16,124 @@ namespace eval ::driftaudit::checks {
     variable number {^[+-]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][+-]?[0-9]+)?$}
 }
 
-# MAX CAPACITANCE
-# Where the written max_capacitance of an output comes from the slew rule, every arc and
-# edge of that pin is simulated again at that load, at each shipped input slew up to the
-# related pin's max_transition and at that limit itself. The worst output slew must meet
-# the pin's max_transition within the bound. Returns a list of result dicts.
-proc ::driftaudit::checks::max_capacitance {corners cells build workers} {
-    set contexts [dict create]
-    set tasks {}
-    set expected [dict create]
+# WRITTEN LIBRARIES
+# The written library of each corner and the cells it holds, as {corner path cells}, and
+# the results for what is absent. A corner or cell that signoff/left_out lists is absent
+# from build/lib by design and is counted as excluded; any other absent cell fails.
+proc ::driftaudit::checks::written {corners cells build rows} {
+    set out [::driftaudit::leftout::corners $rows]
+    set libraries {}
+    set results {}
     foreach name $corners {
+        if {$name in $out} {
+            lappend results [dict create part $name status excluded \
+                text "corner $name is left out by signoff/left_out, so it has no written library"]
+            continue
+        }
         set path [file join $build lib $name lpflow__$name.lib]
         if {![file exists $path]} {
             return -code error "corner $name has no written library $path"
         }
-        set context [::driftaudit::plan::prepare $name $cells $build]
+        set present [::driftaudit::liberty::present $path $cells]
+        set listed [::driftaudit::leftout::cells $rows $name]
+        set kept {}
+        foreach cell $cells {
+            set found [expr {$cell in $present}]
+            if {$cell in $listed} {
+                set status [expr {$found ? "fail" : "excluded"}]
+                set text [expr {$found ? "cell $cell is listed in signoff/left_out at $name, yet $path holds it"
+                    : "cell $cell is left out at $name by signoff/left_out"}]
+                lappend results [dict create part $name/$cell status $status text $text]
+            } elseif {!$found} {
+                lappend results [dict create part $name/$cell status fail \
+                    text "cell $cell is missing from $path, and signoff/left_out does not list it at $name"]
+            } else {
+                lappend kept $cell
+            }
+        }
+        lappend libraries [list $name $path $kept]
+    }
+    return [list $libraries $results]
+}
+
+# MAX CAPACITANCE
+# Where the written max_capacitance of an output comes from the slew rule, every arc and
+# edge of that pin is simulated again at that load, at each shipped input slew up to the
+# related pin's max_transition and at that limit itself. The worst output slew must meet
+# the pin's max_transition within the bound. An output that keeps the shipped value is a
+# note. The check fails when no output at all has its value from the slew rule, because
+# it then compares nothing. Returns a list of result dicts.
+proc ::driftaudit::checks::max_capacitance {corners cells build workers rows} {
+    lassign [written $corners $cells $build $rows] libraries results
+    set contexts [dict create]
+    set tasks {}
+    set expected [dict create]
+    foreach library $libraries {
+        lassign $library name path present
+        if {[llength $present] == 0} continue
+        set context [::driftaudit::plan::prepare $name $present $build]
         dict set context folder [file normalize [file join $build $name crosscheck]]
         dict set contexts $name $context
-        set written [::driftaudit::liberty::read $path [::driftaudit::liberty::present $path $cells]]
-        set shipped [dict get $context lib]
-        foreach task [::driftaudit::plan::tasks $context] {
-            if {[::driftaudit::plan::kind $task] ne "arc"} continue
-            set cell [dict get $task cell]
-            if {![dict exists $written cells $cell]} continue
-            set output [dict get $task output]
-            set limits [limits [dict get $written cells $cell] [dict get $shipped cells $cell] $output [dict get $task pin]]
-            if {$limits eq ""} continue
-            lassign $limits load transition input_limit
-            set slews {}
-            foreach slew [dict get $task original index_1] {
-                if {$slew <= $input_limit} { lappend slews $slew }
-            }
-            lappend slews $input_limit
-            dict set task index_1 [lsort -real -unique $slews]
-            dict set task index_2 [list $load]
-            dict set task pending [::driftaudit::plan::wanted $task]
-            dict set task name [dict get $task name]-maxcap
-            lappend tasks $task
-            dict set expected $name/$cell/$output [list $load $transition]
-        }
+        set written [::driftaudit::liberty::read $path $present]
+        lassign [maxcap_tasks $context $written] found limits notes
+        lappend tasks {*}$found
+        set expected [dict merge $expected $limits]
+        lappend results {*}$notes
     }
-    if {[llength $tasks] == 0} {
-        return {}
+    if {[dict size $expected] == 0} {
+        lappend results [dict create part max_capacitance status fail \
+            text "no output of the checked cells has its max_capacitance from the slew rule at [join $corners {, }], so there is nothing to compare"]
+        return $results
     }
 
     set tasks [::driftaudit::plan::simulate $contexts $tasks $workers]
+    lappend results {*}[maxcap_results $expected $tasks]
+    return $results
+}
 
-    set worst [dict create]
+# The arc tasks of one corner at the written max_capacitance of their output, the load
+# and max_transition of each such output, and a note for each output without one.
+proc ::driftaudit::checks::maxcap_tasks {context written} {
+    set name [dict get $context name]
+    set shipped [dict get $context lib]
+    set tasks {}
+    set expected [dict create]
+    set kept [dict create]
+    foreach task [::driftaudit::plan::tasks $context] {
+        if {[::driftaudit::plan::kind $task] ne "arc"} continue
+        set cell [dict get $task cell]
+        set output [dict get $task output]
+        set limits [limits [dict get $written cells $cell] [dict get $shipped cells $cell] $output [dict get $task pin]]
+        if {$limits eq ""} {
+            dict set kept $name/$cell/$output 1
+            continue
+        }
+        lassign $limits load transition input_limit
+        set slews {}
+        foreach slew [dict get $task original index_1] {
+            if {$slew <= $input_limit} { lappend slews $slew }
+        }
+        lappend slews $input_limit
+        dict set task index_1 [lsort -real -unique $slews]
+        dict set task index_2 [list $load]
+        dict set task pending [::driftaudit::plan::wanted $task]
+        dict set task name [dict get $task name]-maxcap
+        lappend tasks $task
+        dict set expected $name/$cell/$output [list $load $transition]
+    }
+    set notes {}
+    foreach key [dict keys $kept] {
+        if {[dict exists $expected $key]} continue
+        lappend notes [dict create part $key status note \
+            text "keeps the shipped max_capacitance, which the slew rule did not lower"]
+    }
+    return [list $tasks $expected $notes]
+}
+
+# The worst output slew of each output over its arcs, edges and input slews, judged
+# against its max_transition.
+proc ::driftaudit::checks::maxcap_results {expected tasks} {
+    set slews [dict create]
     set failures [dict create]
     foreach task $tasks {
         set key [dict get $task corner]/[dict get $task cell]/[dict get $task output]
@@ -68,31 +141,39 @@ proc ::driftaudit::checks::max_capacitance {corners cells build workers} {
             dict lappend failures $key [dict get $task failed]
             continue
         }
-        foreach row [dict get [::driftaudit::plan::tables $task] slew values] {
-            set value [lindex $row 0]
-            if {![dict exists $worst $key] || $value > [dict get $worst $key]} {
-                dict set worst $key $value
-            }
+        if {[catch {::driftaudit::plan::tables $task} tables]} {
+            dict lappend failures $key $tables
+            continue
+        }
+        foreach row [dict get $tables slew values] {
+            dict lappend slews $key [lindex $row 0]
         }
     }
 
     set results {}
     foreach key [dict keys $expected] {
         lassign [dict get $expected $key] load transition
-        if {[dict exists $failures $key] || ![dict exists $worst $key]} {
-            set reason [expr {[dict exists $failures $key] ? [join [dict get $failures $key] {; }] : "no simulation"}]
-            lappend results [dict create part $key status fail load $load limit $transition simulated "" text $reason]
+        set result [dict create part $key status fail load $load limit $transition simulated ""]
+        if {[dict exists $failures $key]} {
+            lappend results [dict merge $result [list text [join [dict get $failures $key] {; }]]]
             continue
         }
-        set simulated [dict get $worst $key]
-        if {[catch {slew_compare $simulated $transition} outcome]} {
-            lappend results [dict create part $key status fail load $load limit $transition simulated "" text $outcome]
+        if {![dict exists $slews $key]} {
+            lappend results [dict merge $result [list text "no simulation"]]
+            continue
+        }
+        set values [dict get $slews $key]
+        if {[catch {
+            set simulated [lindex $values [::driftaudit::table::worst $values max]]
+            slew_compare $simulated $transition
+        } outcome]} {
+            lappend results [dict merge $result [list text $outcome]]
             continue
         }
         lassign $outcome status bound
-        lappend results [dict create part $key status $status load $load limit $transition \
-            simulated $simulated text [format "max_capacitance %.4f pF: worst output slew %.4f ns against max_transition %.4f ns (bound %.4f ns)" \
-            $load $simulated $transition $bound]]
+        lappend results [dict merge $result [list status $status simulated $simulated \
+            text [format "max_capacitance %.4f pF: worst output slew %.4f ns against max_transition %.4f ns (bound %.4f ns)" \
+            $load $simulated $transition $bound]]]
     }
     return $results
 }
@@ -144,44 +225,61 @@ proc ::driftaudit::checks::limits {written shipped output related} {
 }
 
 # OWN CHECKS
-# Corners that signoff/left_out lists have no written library; their written figures are
-# not checked, but the leakage check runs on every measured corner. Each check removes its
-# figure file before it starts, so a check that stops with an error leaves none for the
-# report to read.
+# The written figures are checked on the corners and cells that signoff/left_out does not
+# list, and leakage on every measured corner. Each check removes its figure file before
+# it starts, so a check that stops with an error leaves none for the report to read.
 proc ::driftaudit::checks::run {corners cells build workers leftout} {
-    set out [::driftaudit::leftout::corners [::driftaudit::leftout::read $leftout]]
-    set present {}
-    foreach corner $corners {
-        if {$corner ni $out} { lappend present $corner }
-    }
+    set rows [::driftaudit::leftout::read $leftout]
     set failed 0
     file mkdir [file join $build report]
-    foreach {check label scope} [list max_capacitance "max_capacitance" $present \
-            leakage "leakage against a second run" $corners \
-            energy "energy at unseen points" $present] {
+    foreach {check label} {
+        max_capacitance max_capacitance
+        leakage "leakage against a second run"
+        energy "energy at unseen points"
+    } {
         set path [file join $build report $check.csv]
         file delete -force $path
-        if {[catch {$check $scope $cells $build $workers} results]} {
+        set command [list $check $corners $cells $build $workers]
+        if {$check ne "leakage"} {
+            lappend command $rows
+        }
+        if {[catch $command results]} {
             puts "$label check fail: $results"
             incr failed
             continue
         }
-        set counts [dict create pass 0 fail 0 under 0 note 0]
-        set channel [open $path.tmp w]
-        puts $channel "part,status,text"
-        foreach result $results {
-            set status [dict get $result status]
-            dict incr counts $status
-            puts "$label check $status: [dict get $result part]: [dict get $result text]"
-            puts $channel [join [list [dict get $result part] $status "\"[dict get $result text]\""] ,]
-        }
-        close $channel
-        file rename -force $path.tmp $path
-        puts [format "%s check: %d passed, %d failed, %d under the floor" $label \
-            [dict get $counts pass] [dict get $counts fail] [dict get $counts under]]
+        set counts [tally $label $results]
+        save $path $results
+        puts [format "%s check: %d passed, %d failed, %d under the floor, %d excluded, %d notes" $label \
+            {*}[lmap status {pass fail under excluded note} {dict get $counts $status}]]
         if {[dict get $counts fail] > 0} { incr failed }
     }
     return [expr {$failed > 0 ? 1 : 0}]
+}
+
+# Prints each result and counts them by status.
+proc ::driftaudit::checks::tally {label results} {
+    set counts [dict create pass 0 fail 0 under 0 excluded 0 note 0]
+    foreach result $results {
+        set status [dict get $result status]
+        if {![dict exists $counts $status]} {
+            return -code error "$label check: result [dict get $result part] has status '$status'"
+        }
+        dict incr counts $status
+        puts "$label check $status: [dict get $result part]: [dict get $result text]"
+    }
+    return $counts
+}
+
+# The results as CSV, written under a temporary name and moved into place.
+proc ::driftaudit::checks::save {path results} {
+    set channel [open $path.tmp w]
+    puts $channel "part,status,text"
+    foreach result $results {
+        puts $channel [::csv::join [list [dict get $result part] [dict get $result status] [dict get $result text]]]
+    }
+    close $channel
+    file rename -force $path.tmp $path
 }
 
 # LEAKAGE AGAINST A SECOND RUN
@@ -318,6 +416,8 @@ proc ::driftaudit::checks::leakage {corners cells build workers} {
 # ENERGY AT UNSEEN POINTS
 # One point in each power table of the written library, drawn with the corner's seed
 # inside the grid, is simulated directly and compared with the table's bilinear value.
+# An input pin without a power table is a note where none is due (the kit ships the pin
+# without one, or every edge of the pin moves the output) and fails otherwise.
 proc ::driftaudit::checks::energy_compare {table direct} {
     variable energy_percent
     variable energy_floor
@@ -329,93 +429,179 @@ proc ::driftaudit::checks::draw {low high} {
     return [expr {$low + ($high - $low) * (0.1 + 0.8 * rand())}]
 }
 
-proc ::driftaudit::checks::energy {corners cells build workers} {
+proc ::driftaudit::checks::energy {corners cells build workers rows} {
+    lassign [written $corners $cells $build $rows] libraries results
     set contexts [dict create]
     set tasks {}
     set expected [dict create]
     set leakages [dict create]
-    foreach name $corners {
-        set path [file join $build lib $name lpflow__$name.lib]
-        if {![file exists $path]} {
-            return -code error "corner $name has no written library $path"
-        }
-        set context [::driftaudit::plan::prepare $name $cells $build]
+    foreach library $libraries {
+        lassign $library name path present
+        if {[llength $present] == 0} continue
+        set context [::driftaudit::plan::prepare $name $present $build]
         dict set context folder [file normalize [file join $build $name energycheck]]
         dict set contexts $name $context
         expr {srand([dict get $context corner seed])}
-        set present [::driftaudit::liberty::present $path $cells]
         set written [::driftaudit::liberty::read $path $present]
-        set channel [open [file join $build $name measured.tcl] r]
-        set measured [read $channel]
-        close $channel
-        foreach cell $present {
-            dict set leakages $name/$cell [dict map {state power} [dict get $measured $cell leakage] {expr {$power * 1e-9}}]
-        }
+        set leakages [dict merge $leakages [measured_leakage $name $present $build]]
         foreach task [::driftaudit::plan::tasks $context] {
+            set kind [::driftaudit::plan::kind $task]
+            if {$kind eq "leakage"} continue
             set cell [dict get $task cell]
-            if {$cell ni $present} continue
-            set group [dict get $written cells $cell]
-            switch -- [::driftaudit::plan::kind $task] {
-                arc {
-                    set output [lindex [::driftaudit::liberty::groups $group pin [dict get $task output]] 0]
-                    set power [lindex [::driftaudit::liberty::groups $output internal_power] [dict get $task timing]]
-                    set table [::driftaudit::liberty::table [lindex [::driftaudit::liberty::groups $power [dict get $task edge]_power] 0]]
-                    set slew [draw [lindex [dict get $table index_1] 0] [lindex [dict get $table index_1] end]]
-                    set load [draw [lindex [dict get $table index_2] 0] [lindex [dict get $table index_2] end]]
-                    dict set task index_1 [list $slew]
-                    dict set task index_2 [list $load]
-                    dict set task name [dict get $task name]-energy
-                    dict set task pending [::driftaudit::plan::wanted $task]
-                    lappend tasks $task
-                    dict set expected $name/[dict get $task name] [list [::driftaudit::table::lookup $table $slew $load] $slew $load]
-                }
-                pin {
-                    set input [lindex [::driftaudit::liberty::groups $group pin [dict get $task pin]] 0]
-                    set power [lindex [::driftaudit::liberty::groups $input internal_power] 0]
-                    if {$power eq ""} continue
-                    set slew [draw [lindex [dict get $task slews] 0] [lindex [dict get $task slews] end]]
-                    foreach edge {rise fall} {
-                        set table [::driftaudit::liberty::table [lindex [::driftaudit::liberty::groups $power ${edge}_power] 0]]
-                        dict set expected $name/[dict get $task name]-energy/$edge [list [::driftaudit::table::lookup $table $slew] $slew ""]
-                    }
-                    dict set task slews [list $slew]
-                    dict set task name [dict get $task name]-energy
-                    set pending {}
-                    for {set state 0} {$state < [llength [dict get $task states]]} {incr state} {
-                        foreach code {1 0} {
-                            lappend pending [::driftaudit::plan::key [list $state $code $slew]]
-                        }
-                    }
-                    dict set task pending $pending
-                    lappend tasks $task
-                }
+            if {[catch {energy_$kind $task [dict get $written cells $cell] [dict get $context lib cells $cell]} outcome]} {
+                lappend results [dict create part $name/[dict get $task name] status fail text "$name: $outcome"]
+                continue
+            }
+            lassign $outcome task points note
+            if {$note ne ""} {
+                lappend results [dict create part $name/[dict get $task name] status note text $note]
+                continue
+            }
+            lappend tasks $task
+            dict for {part point} $points {
+                dict set expected $name/$part $point
             }
         }
     }
+    if {[llength $tasks] == 0} {
+        lappend results [dict create part energy status fail \
+            text "no power table of the checked cells at [join $corners {, }], so there is nothing to compare"]
+        return $results
+    }
 
     set tasks [::driftaudit::plan::simulate $contexts $tasks $workers]
-
-    set results {}
     foreach task $tasks {
-        set name [dict get $task corner]
-        set cell [dict get $task cell]
-        set part $name/[dict get $task name]
-        if {[dict get $task failed] ne ""} {
-            lappend results [dict create part $part status fail text [dict get $task failed]]
-            continue
+        if {[catch {energy_results $task $contexts $leakages $expected} outcome]} {
+            set outcome [list [dict create part [dict get $task corner]/[dict get $task name] status fail text $outcome]]
         }
-        set supplies [::driftaudit::plan::supplies $cell [dict get $contexts $name corner]]
-        set leakage [dict get $leakages $name/$cell]
-        if {[::driftaudit::plan::kind $task] eq "arc"} {
-            set direct [lindex [dict get [::driftaudit::plan::energy_table $task $supplies $leakage] values] 0 0]
-            lappend results [energy_result $part [dict get $expected $part] $direct]
-        } else {
-            set figures [::driftaudit::plan::pin_figures $task $supplies $leakage]
-            foreach edge {rise fall} {
-                set direct [lindex [dict get $figures power $edge values] 0 0]
-                lappend results [energy_result $part/$edge [dict get $expected $part/$edge] $direct]
-            }
+        lappend results {*}$outcome
+    }
+    return $results
+}
+
+# Leakage of every state of each cell in W, keyed by CORNER/CELL, from measured.tcl.
+proc ::driftaudit::checks::measured_leakage {name cells build} {
+    set path [file join $build $name measured.tcl]
+    if {![file readable $path]} {
+        return -code error "no measurements of $name ($path)"
+    }
+    set channel [open $path r]
+    set measured [read $channel]
+    close $channel
+    set leakages [dict create]
+    foreach cell $cells {
+        if {![dict exists $measured $cell leakage]} {
+            return -code error "$path: no leakage of $cell"
         }
+        dict set leakages $name/$cell [dict map {state power} [dict get $measured $cell leakage] {expr {$power * 1e-9}}]
+    }
+    return $leakages
+}
+
+# An arc task at one drawn point of the output's power table of its related pin and edge,
+# with that point's table value.
+proc ::driftaudit::checks::energy_arc {task group shipped} {
+    set output [dict get $task output]
+    set related [dict get $task pin]
+    set edge [dict get $task edge]
+    set cell [lindex [dict get $group args] 0]
+    set pin [lindex [::driftaudit::liberty::groups $group pin $output] 0]
+    if {$pin eq ""} {
+        return -code error "output $output of $cell is missing from the written library"
+    }
+    set power [lindex [::driftaudit::liberty::groups $pin internal_power] [dict get $task timing]]
+    if {$power eq "" || [::driftaudit::liberty::attr $power related_pin ""] ne $related} {
+        return -code error "output $output of $cell has no internal_power related to $related in the written library"
+    }
+    set table [power_table $power $edge "output $output of $cell"]
+    set slew [draw [lindex [dict get $table index_1] 0] [lindex [dict get $table index_1] end]]
+    set load [draw [lindex [dict get $table index_2] 0] [lindex [dict get $table index_2] end]]
+    dict set task index_1 [list $slew]
+    dict set task index_2 [list $load]
+    dict set task name [dict get $task name]-energy
+    dict set task pending [::driftaudit::plan::wanted $task]
+    set points [dict create [dict get $task name] [list [::driftaudit::table::lookup $table $slew $load] $slew $load]]
+    return [list $task $points ""]
+}
+
+# An input pin task at one drawn slew of the pin's power tables, with their values at it,
+# or a note where no table is due.
+proc ::driftaudit::checks::energy_pin {task group shipped} {
+    set name [dict get $task pin]
+    set cell [lindex [dict get $group args] 0]
+    set pin [lindex [::driftaudit::liberty::groups $group pin $name] 0]
+    if {$pin eq ""} {
+        return -code error "input $name of $cell is missing from the written library"
+    }
+    set power [lindex [::driftaudit::liberty::groups $pin internal_power] 0]
+    if {$power eq ""} {
+        return [list $task {} [power_absent $task $shipped $cell]]
+    }
+    set tables [dict create]
+    foreach edge {rise fall} {
+        dict set tables $edge [power_table $power $edge "input $name of $cell"]
+    }
+    set slew [draw [lindex [dict get $task slews] 0] [lindex [dict get $task slews] end]]
+    dict set task slews [list $slew]
+    dict set task name [dict get $task name]-energy
+    set points [dict create]
+    foreach edge {rise fall} {
+        dict set points [dict get $task name]/$edge [list [::driftaudit::table::lookup [dict get $tables $edge] $slew] $slew ""]
+    }
+    set pending {}
+    for {set state 0} {$state < [llength [dict get $task states]]} {incr state} {
+        foreach code {1 0} {
+            lappend pending [::driftaudit::plan::key [list $state $code $slew]]
+        }
+    }
+    dict set task pending $pending
+    return [list $task $points ""]
+}
+
+# Why an input pin may have no power table, or an error when it must have one.
+proc ::driftaudit::checks::power_absent {task shipped cell} {
+    set name [dict get $task pin]
+    set kit [lindex [::driftaudit::liberty::groups $shipped pin $name] 0]
+    if {$kit eq "" || [llength [::driftaudit::liberty::groups $kit internal_power]] == 0} {
+        return "the kit ships input $name of $cell without internal_power"
+    }
+    set quiet 0
+    foreach state [dict get $task states] {
+        if {[dict get $state low] == [dict get $state high]} { incr quiet }
+    }
+    if {$quiet == 0} {
+        return "every edge of input $name of $cell moves the output, so it has no input-pin power"
+    }
+    return -code error "input $name of $cell has no internal_power in the written library, though its edge leaves the output still in $quiet of [llength [dict get $task states]] states"
+}
+
+proc ::driftaudit::checks::power_table {power edge where} {
+    set group [lindex [::driftaudit::liberty::groups $power ${edge}_power] 0]
+    if {$group eq ""} {
+        return -code error "$where: internal_power has no ${edge}_power in the written library"
+    }
+    return [::driftaudit::liberty::table $group]
+}
+
+# The direct energy of one simulated task against its table values.
+proc ::driftaudit::checks::energy_results {task contexts leakages expected} {
+    set name [dict get $task corner]
+    set cell [dict get $task cell]
+    set part $name/[dict get $task name]
+    if {[dict get $task failed] ne ""} {
+        return [list [dict create part $part status fail text [dict get $task failed]]]
+    }
+    set supplies [::driftaudit::plan::supplies $cell [dict get $contexts $name corner]]
+    set leakage [dict get $leakages $name/$cell]
+    if {[::driftaudit::plan::kind $task] eq "arc"} {
+        set direct [lindex [dict get [::driftaudit::plan::energy_table $task $supplies $leakage] values] 0 0]
+        return [list [energy_result $part [dict get $expected $part] $direct]]
+    }
+    set figures [::driftaudit::plan::pin_figures $task $supplies $leakage]
+    set results {}
+    foreach edge {rise fall} {
+        set direct [lindex [dict get $figures power $edge values] 0 0]
+        lappend results [energy_result $part/$edge [dict get $expected $part/$edge] $direct]
     }
     return $results
 }
