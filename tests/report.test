@@ -79,12 +79,27 @@ test report-stale-removed {a second write removes the library of a cell that fai
 } -match glob -result {1 sky130_fd_sc_hd__lpflow_inputiso1p_1 sky130_fd_sc_hd__lpflow_inputiso1p_1} \
     -errorOutput {*left unwritten*}
 
-test report-not-measured {a cell missing from measured.tcl is not written, and the call returns 0} -body {
+test report-not-measured {a described cell missing from measured.tcl is not written, and the call returns 1} -body {
     set options [build_with measured_both_ok.tcl left_out_none]
     dict set options cells [list $iso1p sky130_fd_sc_hd__lpflow_isobufsrc_8]
     list [write_all $options] [cells_in $options lib-all] [cells_in $options lib]
-} -result {0 sky130_fd_sc_hd__lpflow_inputiso1p_1 sky130_fd_sc_hd__lpflow_inputiso1p_1} \
-    -errorOutput "tt_025C_1v80: sky130_fd_sc_hd__lpflow_isobufsrc_8 was not measured, so it is not written\n"
+} -result {1 sky130_fd_sc_hd__lpflow_inputiso1p_1 sky130_fd_sc_hd__lpflow_inputiso1p_1} \
+    -errorOutput "tt_025C_1v80: sky130_fd_sc_hd__lpflow_isobufsrc_8 has no record in [file join $scratch build tt_025C_1v80 measured.tcl], so it is not written\n"
+
+# A build characterised on two cells only, written for every described cell
+test report-write-command-missing {bin/driftaudit write exits 1 and names each cell without a record} -body {
+    set options [build_with measured_both_ok.tcl left_out_none]
+    set build [dict get $options build]
+    set status 0
+    if {[catch {exec [info nameofexecutable] [file join $root bin driftaudit] write -build $build \
+            -corners tt_025C_1v80 -leftout [dict get $options leftout] 2>@1} output details]} {
+        set status [lindex [dict get $details -errorcode] 2]
+    }
+    list $status $output [cells_in $options lib-all]
+} -result [list 1 [join [lmap short {isobufsrc_8 lsbuf_lh_hl_isowell_tap_2 lsbuf_lh_isowell_4 clkbufkapwr_2 clkinvkapwr_1} {
+    string cat "tt_025C_1v80: sky130_fd_sc_hd__lpflow_$short has no record in " \
+        [file join $scratch build tt_025C_1v80 measured.tcl] ", so it is not written"
+}] \n]\nchild\ process\ exited\ abnormally [list $iso1p $iso0n]]
 
 # EARLIER RECORDS
 # A run on no cells starts no ngspice job and only merges with the measured.tcl already there.

@@ -26,8 +26,8 @@ proc ::driftaudit::report::libname {corner} {
 
 # WRITE
 # Every measured cell of every corner goes to build/lib-all, and the same less what
-# signoff/left_out lists to build/lib. A cell with a failed job goes to neither.
-# Returns 1 when any cell failed.
+# signoff/left_out lists to build/lib. A cell with a failed job or without a record in
+# measured.tcl goes to neither. Returns 1 when any cell was not written.
 proc ::driftaudit::report::write_libraries {options measured command} {
     set build [dict get $options build]
     set rows [::driftaudit::leftout::read [dict get $options leftout]]
@@ -45,7 +45,8 @@ proc ::driftaudit::report::write_libraries {options measured command} {
         set out_cells [::driftaudit::leftout::cells $rows $corner]
         foreach cell $cells {
             if {![dict exists $done $cell]} {
-                puts stderr "$corner: $cell was not measured, so it is not written"
+                puts stderr "$corner: $cell has no record in [file join $build $corner measured.tcl], so it is not written"
+                set any_failed 1
                 continue
             }
             if {[dict get $done $cell status] ne "ok"} {
