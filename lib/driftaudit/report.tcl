@@ -1,5 +1,8 @@
 namespace eval ::driftaudit::report {
-    namespace export write_libraries summaries load_measured
+    namespace export write_libraries summaries load_measured sample
+
+    # Above this junction temperature in C every figure is a model extrapolation.
+    variable model_top 125
 }
 
 proc ::driftaudit::report::load_measured {options} {
@@ -78,6 +81,7 @@ proc ::driftaudit::report::write_libraries {options measured command} {
 # SUMMARY
 # One screen per corner: what was measured, refined, written and left out.
 proc ::driftaudit::report::summaries {options} {
+    variable model_top
     set build [dict get $options build]
     set rows [::driftaudit::leftout::read [dict get $options leftout]]
     set measured [load_measured $options]
@@ -90,8 +94,8 @@ proc ::driftaudit::report::summaries {options} {
         lappend lines [format "Process %s, VPWR %.2f V, shifter input rail %.2f V, %d C. Grids and window sizes from %s." \
             [dict get $record process] [dict get $record vdd] [dict get $record vlow] \
             [dict get $record temp] [dict get $record anchor]]
-        if {[dict get $record temp] > 125} {
-            lappend lines "" "This corner lies above 125 C, so every figure of it is a model extrapolation."
+        if {[dict get $record temp] > $model_top} {
+            lappend lines "" "This corner lies above $model_top C, so every figure of it is a model extrapolation."
         }
         lappend lines "" "| cell | status | tables | points added | centres over half the bound | written |" "|---|---|---|---|---|---|"
         set out_corner [expr {$corner in [::driftaudit::leftout::corners $rows]}]
@@ -140,214 +144,294 @@ proc ::driftaudit::report::summaries {options} {
 # written or left out. Written to build/report/ci-sample.md; reports/ci-sample.md is a
 # committed copy.
 proc ::driftaudit::report::sample {options drift} {
+    set build [dict get $options build]
+    set corners [dict get $options corners]
+    set data [read_drift $drift]
+    set rows [::driftaudit::leftout::read [dict get $options leftout]]
+    set measured [load_measured $options]
+    complete $measured $options
+    set shipped [lmap corner $corners {
+        expr {[dict get [::driftaudit::corners::get $corner] own] ? [continue] : $corner}
+    }]
+    set sources [lmap corner $corners {file join $build $corner measured.tcl}]
+    foreach {path step} [figure_files $build $drift $shipped] {
+        fresh $path $step $sources
+    }
+
+    set bound ""
+    if {[llength $shipped] > 0} {
+        set bound [kit_bound $data $drift $shipped]
+    }
+    set lines [corner_section $options $data $drift $rows $measured $bound]
+    if {[llength $shipped] > 0} {
+        lappend lines {*}[cell_section $drift [dict get $options cells] $shipped $bound]
+        lappend lines {*}[power_section $build [dict get $options cells] $shipped]
+    }
+    lappend lines {*}[checks_section $build]
+    return [write_text [file join $build report ci-sample.md] $lines]
+}
+
+proc ::driftaudit::report::read_drift {drift} {
     package require json
     if {![file readable $drift]} {
         return -code error "no drift run report $drift; run signoff/drift.toml first"
     }
     set channel [open $drift r]
-    set data [::json::json2dict [read $channel]]
+    set text [read $channel]
     close $channel
+    if {[catch {::json::json2dict $text} data]} {
+        return -code error "$drift does not read as JSON: $data"
+    }
     if {![dict exists $data checks reference items] || ![dict exists $data checks arcs items]} {
         return -code error "$drift holds no reference or arcs items"
     }
-    set rows [::driftaudit::leftout::read [dict get $options leftout]]
-    set measured [load_measured $options]
-    set cells [dict get $options cells]
+    return $data
+}
 
+# The sample stands for a whole run, so a cell without a record or with a failed job
+# stops it rather than showing as left out.
+proc ::driftaudit::report::complete {measured options} {
+    foreach corner [dict get $options corners] {
+        set path [file join [dict get $options build] $corner measured.tcl]
+        foreach cell [dict get $options cells] {
+            if {![dict exists $measured $corner $cell status]} {
+                return -code error "$corner: $cell has no record in $path, so the sample would be incomplete"
+            }
+            if {[dict get $measured $corner $cell status] ne "ok"} {
+                set failures {}
+                if {[dict exists $measured $corner $cell failures]} {
+                    set failures [dict get $measured $corner $cell failures]
+                }
+                return -code error "$corner: $cell failed ([join $failures {; }]), so the sample would be incomplete"
+            }
+        }
+    }
+}
+
+# STALE FIGURES
+# Every figure file with the step that writes it. A file from before the
+# characterisation describes tables that are gone.
+proc ::driftaudit::report::figure_files {build drift shipped} {
+    set files [list $drift "drift run"]
+    foreach corner $shipped {
+        lappend files [file join [file dirname $drift] models reference.$corner.csv] "drift run"
+    }
+    foreach check {max_capacitance leakage energy} {
+        lappend files [file join $build report $check.csv] "$check check"
+    }
+    lappend files [file join $build report cycle.txt] "cycle check"
+    return $files
+}
+
+# File times have one-second steps, so a file of the same second counts as current.
+proc ::driftaudit::report::fresh {path step sources} {
+    if {![file readable $path]} {
+        return -code error "no results of the $step ($path)"
+    }
+    foreach source $sources {
+        if {[file mtime $path] < [file mtime $source]} {
+            return -code error "$path is older than $source, so it does not report on that characterisation; run the $step again"
+        }
+    }
+}
+
+# KIT MEDIAN
+proc ::driftaudit::report::reference_item {data drift corner} {
+    foreach item [dict get $data checks reference items] {
+        if {[dict get $item name] eq "$corner/plain"} {
+            return $item
+        }
+    }
+    return -code error "$drift has no reference item $corner/plain, so the shipped corner $corner has no kit median"
+}
+
+# Sign-off states its bound in the text of each item, as "(at most 25)".
+proc ::driftaudit::report::kit_bound {data drift shipped} {
+    set bounds {}
+    foreach corner $shipped {
+        set item [reference_item $data $drift $corner]
+        set text [expr {[dict exists $item text] ? [dict get $item text] : ""}]
+        if {![regexp {\(at most ([0-9]+(?:\.[0-9]+)?)\)} $text -> bound]} {
+            return -code error "$drift: the reference item $corner/plain states no bound in '$text'"
+        }
+        lappend bounds $bound
+    }
+    set bounds [lsort -unique -real $bounds]
+    if {[llength $bounds] != 1} {
+        return -code error "$drift: the reference items give the bounds [join $bounds {, }], where the sample has one column"
+    }
+    return [format %g [lindex $bounds 0]]
+}
+
+proc ::driftaudit::report::kit_median {data drift corner} {
+    set record [::driftaudit::corners::get $corner]
+    if {[dict get $record own]} {
+        return "not compared (own corner; anchor [dict get $record anchor])"
+    }
+    set item [reference_item $data $drift $corner]
+    set figure kit_median_error_${corner}_plain_pct
+    if {![dict exists $data figures $figure]} {
+        return -code error "$drift has the item $corner/plain but no figure $figure"
+    }
+    set value [dict get $data figures $figure]
+    if {![string is double -strict $value]} {
+        return -code error "$drift: figure $figure is '$value', not a number"
+    }
+    return [format "%.2f %% (%s)" $value [dict get $item status]]
+}
+
+proc ::driftaudit::report::arcs_count {data drift corner} {
+    set passed 0
+    set total 0
+    foreach item [dict get $data checks arcs items] {
+        if {[lindex [split [dict get $item name] /] 1] ne $corner} continue
+        incr total
+        if {[dict get $item status] eq "pass"} { incr passed }
+    }
+    if {$total == 0} {
+        return -code error "$drift has no arcs item at $corner"
+    }
+    return "$passed of $total"
+}
+
+# CORNERS
+proc ::driftaudit::report::corner_section {options data drift rows measured bound} {
+    set cells [dict get $options cells]
+    set corners [dict get $options corners]
     set lines {}
     lappend lines "# CI sample" ""
     lappend lines "Generated by `bin/driftaudit report -sample` from the drift run of the CI sample (`make test`: `signoff run signoff/drift.toml --only reference,arcs` on build/lib-all), the committed signoff/left_out and build/CORNER/measured.tcl. Cells: [join [lmap cell $cells {string map {sky130_fd_sc_hd__ {}} $cell}] {, }]. Netlists: the kit's plain SPICE. Models: libs.tech/combined." ""
-    lappend lines "| corner | kit median (bound 25 %) | arcs items passed | tables | centres left over half the bound | written | left out |"
+    set heading [expr {$bound eq "" ? "kit median" : "kit median (bound $bound %)"}]
+    lappend lines "| corner | $heading | arcs items passed | tables | centres left over half the bound | written | left out |"
     lappend lines "|---|---|---|---|---|---|---|"
-    foreach corner [dict get $options corners] {
-        set record [::driftaudit::corners::get $corner]
-        set median "not compared"
-        set figure kit_median_error_${corner}_plain_pct
-        foreach item [dict get $data checks reference items] {
-            if {[dict get $item name] eq "$corner/plain"} {
-                if {![dict exists $data figures $figure]} {
-                    return -code error "$drift has the item $corner/plain but no figure $figure"
-                }
-                set median [format "%.2f %% (%s)" [dict get $data figures $figure] [dict get $item status]]
-            }
-        }
-        if {[dict get $record own]} {
-            set median "not compared (own corner; anchor [dict get $record anchor])"
-        }
-        set passed 0
-        set total 0
-        foreach item [dict get $data checks arcs items] {
-            if {[lindex [split [dict get $item name] /] 1] ne $corner} continue
-            incr total
-            if {[dict get $item status] eq "pass"} { incr passed }
-        }
-        set tables 0
-        set unresolved 0
-        set done [dict get $measured $corner]
-        foreach cell $cells {
-            if {![dict exists $done $cell arcs]} continue
-            foreach arc [dict get $done $cell arcs] {
-                incr tables 2
-                incr unresolved [llength [dict get $arc unresolved]]
-            }
-        }
-        set out_cells [::driftaudit::leftout::cells $rows $corner]
-        set out [expr {$corner in [::driftaudit::leftout::corners $rows]}]
-        set written {}
-        set left {}
-        foreach cell $cells {
-            set short [string map {sky130_fd_sc_hd__lpflow_ {}} $cell]
-            if {$out || $cell in $out_cells || ![dict exists $done $cell status] || [dict get $done $cell status] ne "ok"} {
-                lappend left $short
-            } else {
-                lappend written $short
-            }
-        }
-        set reason ""
-        foreach row $rows {
-            if {[dict get $row part] eq $corner} {
-                set reason " ([dict get $row gate] [dict get $row error_pct] %)"
-            }
-        }
-        lappend lines "| $corner | $median | $passed of $total | $tables | $unresolved | [join $written {, }] | [join $left {, }]$reason |"
+    foreach corner $corners {
+        lappend lines [corner_row $corner $cells $data $drift $rows [dict get $measured $corner]]
     }
-    lappend lines "" "The kit median is the median error of our delay and slew tables against the kit's tables of that corner, as sign-off's reference check gives it. An own corner has no kit tables, so its row is held to its anchor (left out while the anchor misses). ss_150C_1v60_lv1v20 lies above 125 C, so its figures are a model extrapolation."
+    lappend lines "" "The kit median is the median error of our delay and slew tables against the kit's tables of that corner, as sign-off's reference check gives it. An own corner has no kit tables, so its row is held to its anchor (left out while the anchor misses).[extrapolated $corners]"
+    return $lines
+}
 
-    lappend lines "" "## Kit median by cell" ""
-    lappend lines "Median of |ours - kit| / |kit| over each cell's delay and slew entries, from the drift run's models/reference.CORNER.csv. The corner's median is sign-off's gate (25 %); the figures by cell are reported, not gated, and show which cells carry the drift." ""
-    set shipped {}
-    foreach corner [dict get $options corners] {
-        if {![dict get [::driftaudit::corners::get $corner] own]} { lappend shipped $corner }
+proc ::driftaudit::report::corner_row {corner cells data drift rows done} {
+    set tables 0
+    set unresolved 0
+    foreach cell $cells {
+        foreach arc [dict get $done $cell arcs] {
+            incr tables 2
+            incr unresolved [llength [dict get $arc unresolved]]
+        }
     }
+    set out_cells [::driftaudit::leftout::cells $rows $corner]
+    set out [expr {$corner in [::driftaudit::leftout::corners $rows]}]
+    set written {}
+    set left {}
+    foreach cell $cells {
+        set short [string map {sky130_fd_sc_hd__lpflow_ {}} $cell]
+        if {$out || $cell in $out_cells} {
+            lappend left $short
+        } else {
+            lappend written $short
+        }
+    }
+    set reason ""
+    foreach row $rows {
+        if {[dict get $row part] eq $corner} {
+            set reason " ([dict get $row gate] [dict get $row error_pct] %)"
+        }
+    }
+    return "| $corner | [kit_median $data $drift $corner] | [arcs_count $data $drift $corner] | $tables | $unresolved | [join $written {, }] | [join $left {, }]$reason |"
+}
+
+proc ::driftaudit::report::extrapolated {corners} {
+    variable model_top
+    set hot [lmap corner $corners {
+        expr {[dict get [::driftaudit::corners::get $corner] temp] > $model_top ? $corner : [continue]}
+    }]
+    switch -- [llength $hot] {
+        0 { return "" }
+        1 { return " [lindex $hot 0] lies above $model_top C, so its figures are a model extrapolation." }
+        default { return " [join $hot {, }] lie above $model_top C, so their figures are a model extrapolation." }
+    }
+}
+
+# KIT MEDIAN BY CELL
+proc ::driftaudit::report::cell_section {drift cells shipped bound} {
+    set lines {}
+    lappend lines "" "## Kit median by cell" ""
+    lappend lines "Median of |ours - kit| / |kit| over each cell's delay and slew entries, from the drift run's models/reference.CORNER.csv. The corner's median is sign-off's gate ($bound %); the figures by cell are reported, not gated, and show which cells carry the drift." ""
     lappend lines "| cell | [join $shipped { | }] |" "|---|[string repeat ---| [llength $shipped]]"
     set bycell [dict create]
+    set zeros {}
     foreach corner $shipped {
-        dict set bycell $corner [cell_medians [file join [file dirname $drift] models reference.$corner.csv]]
-    }
-    foreach cell $cells {
-        set row {}
-        foreach corner $shipped {
-            if {[dict exists $bycell $corner $cell]} {
-                lappend row [format "%.1f %%" [dict get $bycell $corner $cell]]
-            } else {
-                lappend row "not compared"
+        set path [file join [file dirname $drift] models reference.$corner.csv]
+        set figures [cell_medians $path]
+        foreach cell $cells {
+            if {![dict exists $figures medians $cell]} {
+                return -code error "$path holds no entry of $cell with a kit value other than 0"
             }
         }
+        dict set bycell $corner [dict get $figures medians]
+        dict for {cell count} [dict get $figures excluded] {
+            lappend zeros "$count of [string map {sky130_fd_sc_hd__lpflow_ {}} $cell] at $corner"
+        }
+    }
+    foreach cell $cells {
+        set row [lmap corner $shipped {format "%.1f %%" [dict get $bycell $corner $cell]}]
         lappend lines "| [string map {sky130_fd_sc_hd__lpflow_ {}} $cell] | [join $row { | }] |"
     }
-
-    lappend lines "" "## Power against the kit" ""
-    lappend lines "Median of |ours - kit| / |kit| over the kit's entries, from build/lib-all (left-out corners included). These figures are reported, not gated." ""
-    lappend lines "| corner | leakage states | pin capacitance | input-pin energy | arc energy |" "|---|---|---|---|---|"
-    foreach corner [dict get $options corners] {
-        if {[dict get [::driftaudit::corners::get $corner] own]} continue
-        set medians [power_medians [dict get $options build] $corner $cells]
-        set cells_text {}
-        foreach kind {leakage capacitance input_energy arc_energy} {
-            lassign [dict get $medians $kind] median count
-            lappend cells_text [format "%.1f %% (%d)" $median $count]
-        }
-        lappend lines "| $corner | [join $cells_text { | }] |"
+    if {[llength $zeros] > 0} {
+        lappend lines "" "Entries where the kit gives 0 have no relative error and are left out of these medians: [join $zeros {, }]."
     }
-
-    lappend lines "" "## Own checks" ""
-    lappend lines "From `bin/driftaudit crosscheck` and `bin/driftaudit cycle` in the same run (`make test`)." ""
-    lappend lines "| check | bound | passed | failed | under the floor |" "|---|---|---|---|---|"
-    foreach {check label bound} {
-        max_capacitance "max_capacitance against a second simulation" "5 % or 2 ps"
-        leakage "leakage per state against a second DC run" "5 % or 1 pW"
-        energy "internal energy at unseen points against a direct run" "5 % or 1 fJ"
-    } {
-        set path [file join [dict get $options build] report $check.csv]
-        if {![file readable $path]} {
-            return -code error "no results of the $check check ($path)"
-        }
-        set counts [dict create pass 0 fail 0 under 0 note 0]
-        set channel [open $path r]
-        gets $channel
-        while {[gets $channel line] >= 0} {
-            dict incr counts [lindex [split $line ,] 1]
-        }
-        close $channel
-        lappend lines "| $label | $bound | [dict get $counts pass] | [dict get $counts fail] | [dict get $counts under] |"
-    }
-    set path [file join [dict get $options build] report cycle.txt]
-    if {![file readable $path]} {
-        return -code error "no result of the cycle check ($path)"
-    }
-    set channel [open $path r]
-    set cycle [string trim [read $channel]]
-    close $channel
-    lappend lines "" "One active cycle of isobufsrc_8 at tt_025C_1v80_lv1v20 (A up and down, SLEEP low), OpenSTA report_power on the written library against ngspice, bound 5 % or 1 fJ: $cycle"
-    set path [file join [dict get $options build] report ci-sample.md]
-    file mkdir [file dirname $path]
-    set channel [open $path w]
-    puts $channel [join $lines \n]
-    close $channel
-    return $path
+    return $lines
 }
 
 # POWER AGAINST THE KIT
+proc ::driftaudit::report::power_section {build cells shipped} {
+    set lines {}
+    lappend lines "" "## Power against the kit" ""
+    lappend lines "Median of |ours - kit| / |kit| over the kit's entries, from build/lib-all (left-out corners included). These figures are reported, not gated." ""
+    lappend lines "| corner | leakage states | pin capacitance | input-pin energy | arc energy |" "|---|---|---|---|---|"
+    set notes {}
+    foreach corner $shipped {
+        set medians [power_medians $build $corner $cells]
+        set texts {}
+        foreach kind {leakage capacitance input_energy arc_energy} {
+            lassign [dict get $medians $kind] median count
+            lappend texts [format "%.1f %% (%d)" $median $count]
+        }
+        lappend lines "| $corner | [join $texts { | }] |"
+        dict for {reason count} [dict get $medians excluded] {
+            lappend notes "$count $reason at $corner"
+        }
+    }
+    if {[llength $notes] == 0} {
+        lappend lines "" "Every kit entry is in its median."
+    } else {
+        lappend lines "" "Left out of the medians: [join $notes {; }]."
+    }
+    return $lines
+}
+
 # Median of |ours - kit| / |kit| per kind of power figure at one corner, read from our
 # library of every measured cell and the kit's file of the anchor. Our power tables hold
-# every shipped index point, so each kit entry is compared at its own point.
+# every shipped index point, so each kit entry is compared at its own point. Kit entries
+# that cannot be compared are counted by reason under the key excluded.
 proc ::driftaudit::report::power_medians {build corner cells} {
     package require math::statistics
     set ours [::driftaudit::liberty::read [file join $build lib-all $corner [libname $corner]] $cells]
     set kit [::driftaudit::liberty::read [::driftaudit::corners::libfile $corner] $cells]
     set header [dict get $kit header]
     set differences [dict create leakage {} capacitance {} input_energy {} arc_energy {}]
+    set excluded [dict create]
     foreach cell $cells {
-        set mine [dict get $ours cells $cell]
-        set theirs [dict get $kit cells $cell]
-        foreach group [::driftaudit::liberty::groups $theirs leakage_power] {
-            set when [::driftaudit::liberty::attr $group when]
-            foreach candidate [::driftaudit::liberty::groups $mine leakage_power] {
-                if {[::driftaudit::liberty::attr $candidate when] eq $when} {
-                    dict lappend differences leakage [relative [::driftaudit::liberty::attr $candidate value] \
-                        [::driftaudit::liberty::attr $group value]]
-                }
-            }
+        set found [power_differences [dict get $ours cells $cell] [dict get $kit cells $cell] $header]
+        dict for {kind values} [dict get $found differences] {
+            dict lappend differences $kind {*}$values
         }
-        foreach pin [::driftaudit::liberty::groups $theirs pin] {
-            set name [lindex [dict get $pin args] 0]
-            set mypin [lindex [::driftaudit::liberty::groups $mine pin $name] 0]
-            foreach key {rise_capacitance fall_capacitance} {
-                set value [::driftaudit::liberty::attr $pin $key ""]
-                if {$value ne ""} {
-                    dict lappend differences capacitance [relative [::driftaudit::liberty::attr $mypin $key] $value]
-                }
-            }
-            set mine_power [::driftaudit::liberty::groups $mypin internal_power]
-            foreach power [::driftaudit::liberty::groups $pin internal_power] {
-                set related [::driftaudit::liberty::attr $power related_pin ""]
-                set match ""
-                foreach candidate $mine_power {
-                    if {[::driftaudit::liberty::attr $candidate related_pin ""] eq $related} {
-                        set match $candidate
-                    }
-                }
-                if {$match eq ""} continue
-                set kind [expr {$related eq "" ? "input_energy" : "arc_energy"}]
-                foreach edge {rise_power fall_power} {
-                    set kit_table [::driftaudit::liberty::table [lindex [::driftaudit::liberty::groups $power $edge] 0] $header]
-                    set our_table [::driftaudit::liberty::table [lindex [::driftaudit::liberty::groups $match $edge] 0]]
-                    if {[llength [dict get $kit_table index_2]] == 0} {
-                        foreach slew [dict get $kit_table index_1] value [lindex [dict get $kit_table values] 0] {
-                            dict lappend differences $kind [relative [::driftaudit::table::lookup $our_table $slew] $value]
-                        }
-                        continue
-                    }
-                    foreach slew [dict get $kit_table index_1] row [dict get $kit_table values] {
-                        foreach load [dict get $kit_table index_2] value $row {
-                            dict lappend differences $kind [relative [::driftaudit::table::lookup $our_table $slew $load] $value]
-                        }
-                    }
-                }
-            }
+        dict for {reason count} [dict get $found excluded] {
+            dict incr excluded $reason $count
         }
     }
-    set medians [dict create]
+    set medians [dict create excluded $excluded]
     dict for {kind values} $differences {
         if {[llength $values] == 0} {
             return -code error "$corner: no $kind figure to compare with the kit"
@@ -357,15 +441,128 @@ proc ::driftaudit::report::power_medians {build corner cells} {
     return $medians
 }
 
+# One cell against the kit's: relative differences by kind, and the kit entries left
+# out, counted by reason.
+proc ::driftaudit::report::power_differences {mine theirs header} {
+    set found [dict create excluded [dict create] \
+        differences [dict create leakage {} capacitance {} input_energy {} arc_energy {}]]
+    set cell [lindex [dict get $theirs args] 0]
+
+    # LEAKAGE STATES
+    foreach group [::driftaudit::liberty::groups $theirs leakage_power] {
+        set when [::driftaudit::liberty::attr $group when ""]
+        set matches [lmap candidate [::driftaudit::liberty::groups $mine leakage_power] {
+            expr {[::driftaudit::liberty::attr $candidate when ""] eq $when ? $candidate : [continue]}
+        }]
+        if {[llength $matches] > 1} {
+            return -code error "$cell has [llength $matches] leakage_power groups with when '$when'"
+        }
+        if {[llength $matches] == 0} {
+            set found [exclude $found "leakage states of the kit with a when that none of ours has" 1]
+            continue
+        }
+        set found [compared $found leakage "leakage states" \
+            [::driftaudit::liberty::attr [lindex $matches 0] value] [::driftaudit::liberty::attr $group value]]
+    }
+
+    # PINS
+    foreach pin [::driftaudit::liberty::groups $theirs pin] {
+        set name [lindex [dict get $pin args] 0]
+        set mypin [lindex [::driftaudit::liberty::groups $mine pin $name] 0]
+        if {$mypin eq ""} {
+            return -code error "$cell: pin $name of the kit is missing from ours"
+        }
+        foreach key {rise_capacitance fall_capacitance} {
+            set value [::driftaudit::liberty::attr $pin $key ""]
+            if {$value ne ""} {
+                set found [compared $found capacitance "pin capacitances" \
+                    [::driftaudit::liberty::attr $mypin $key] $value]
+            }
+        }
+        foreach power [::driftaudit::liberty::groups $pin internal_power] {
+            set found [power_group $found $cell $name $power \
+                [::driftaudit::liberty::groups $mypin internal_power] $header]
+        }
+    }
+    return $found
+}
+
+# A kit internal_power group against ours of the same related_pin, at every kit entry.
+proc ::driftaudit::report::power_group {found cell pin power candidates header} {
+    set related [::driftaudit::liberty::attr $power related_pin ""]
+    set kind [expr {$related eq "" ? "input_energy" : "arc_energy"}]
+    set label [expr {$related eq "" ? "input-pin energy entries" : "arc energy entries"}]
+    set matches [lmap candidate $candidates {
+        expr {[::driftaudit::liberty::attr $candidate related_pin ""] eq $related ? $candidate : [continue]}
+    }]
+    if {[llength $matches] > 1} {
+        return -code error "$cell pin $pin has [llength $matches] internal_power groups related to '$related', where the kit has one"
+    }
+    foreach edge {rise_power fall_power} {
+        set kit_group [lindex [::driftaudit::liberty::groups $power $edge] 0]
+        if {$kit_group eq ""} continue
+        set points [table_points [::driftaudit::liberty::table $kit_group $header]]
+        if {[llength $matches] == 0} {
+            set found [exclude $found "$label of kit groups that none of ours matches by related_pin" \
+                [expr {[llength $points] / 2}]]
+            continue
+        }
+        set our_group [lindex [::driftaudit::liberty::groups [lindex $matches 0] $edge] 0]
+        if {$our_group eq ""} {
+            return -code error "$cell pin $pin: our internal_power related to '$related' has no $edge"
+        }
+        set table [::driftaudit::liberty::table $our_group]
+        foreach {point value} $points {
+            set found [compared $found $kind $label [::driftaudit::table::lookup $table {*}$point] $value]
+        }
+    }
+    return $found
+}
+
+# Index point and value of every entry of a 1-D or 2-D table, as a flat list
+proc ::driftaudit::report::table_points {table} {
+    set points {}
+    if {[llength [dict get $table index_2]] == 0} {
+        foreach slew [dict get $table index_1] value [lindex [dict get $table values] 0] {
+            lappend points [list $slew] $value
+        }
+        return $points
+    }
+    foreach slew [dict get $table index_1] row [dict get $table values] {
+        foreach load [dict get $table index_2] value $row {
+            lappend points [list $slew $load] $value
+        }
+    }
+    return $points
+}
+
+proc ::driftaudit::report::compared {found kind label ours kit} {
+    if {$kit == 0} {
+        return [exclude $found "$label where the kit gives 0" 1]
+    }
+    set differences [dict get $found differences]
+    dict lappend differences $kind [relative $ours $kit]
+    dict set found differences $differences
+    return $found
+}
+
+proc ::driftaudit::report::exclude {found reason count} {
+    set excluded [dict get $found excluded]
+    dict incr excluded $reason $count
+    dict set found excluded $excluded
+    return $found
+}
+
 proc ::driftaudit::report::relative {ours kit} {
     if {$kit == 0} {
-        return [expr {$ours == 0 ? 0.0 : 1.0}]
+        return -code error "$ours has no relative difference from a kit value of 0"
     }
     return [expr {abs($ours - $kit) / abs($kit)}]
 }
 
 # Median relative error of our table entries against the kit's, by cell, from sign-off's
-# reference CSV (columns cell, arc, timing_type, table, index, own_ps, kit_ps).
+# reference CSV (columns cell, arc, timing_type, table, index, own_ps, kit_ps). Returns
+# the medians and, by cell, the count of entries left out because the kit gives 0.
 proc ::driftaudit::report::cell_medians {path} {
     package require csv
     package require math::statistics
@@ -382,18 +579,103 @@ proc ::driftaudit::report::cell_medians {path} {
         return -code error "$path lacks the columns cell, own_ps and kit_ps"
     }
     set errors [dict create]
+    set excluded [dict create]
+    set number 1
     while {[gets $channel line] >= 0} {
+        incr number
         set fields [::csv::split $line]
         set theirs [lindex $fields $kit]
         if {![string is double -strict $theirs] || ![string is double -strict [lindex $fields $own]]} {
             close $channel
-            return -code error "$path: cannot read '$line'"
+            return -code error "$path:$number: cannot read '$line'"
         }
-        if {$theirs == 0} continue
+        if {$theirs == 0} {
+            dict incr excluded [lindex $fields $name]
+            continue
+        }
         dict lappend errors [lindex $fields $name] [expr {100.0 * abs([lindex $fields $own] - $theirs) / abs($theirs)}]
     }
     close $channel
-    return [dict map {cell values} $errors {::math::statistics::median $values}]
+    return [dict create medians [dict map {cell values} $errors {::math::statistics::median $values}] \
+        excluded $excluded]
+}
+
+# OWN CHECKS
+# Bounds as the checks define them; their floors are in ns, W and pJ.
+proc ::driftaudit::report::check_bounds {} {
+    namespace upvar ::driftaudit::checks percent percent floor floor \
+        leakage_percent leakage_percent leakage_floor leakage_floor \
+        energy_percent energy_percent energy_floor energy_floor
+    return [list \
+        max_capacitance "max_capacitance against a second simulation" \
+        [format "%g %% or %g ps" $percent [expr {$floor * 1e3}]] \
+        leakage "leakage per state against a second DC run" \
+        [format "%g %% or %g pW" $leakage_percent [expr {$leakage_floor * 1e12}]] \
+        energy "internal energy at unseen points against a direct run" \
+        [format "%g %% or %g fJ" $energy_percent [expr {$energy_floor * 1e3}]]]
+}
+
+proc ::driftaudit::report::checks_section {build} {
+    set lines {}
+    lappend lines "" "## Own checks" ""
+    lappend lines "From `bin/driftaudit crosscheck` and `bin/driftaudit cycle` in the same run (`make test`). A note of the leakage check names a cell whose states can show a doubled or swapped value." ""
+    lappend lines "| check | bound | passed | failed | under the floor | notes |" "|---|---|---|---|---|---|"
+    foreach {check label bound} [check_bounds] {
+        set counts [check_counts [file join $build report $check.csv]]
+        lappend lines "| $label | $bound | [dict get $counts pass] | [dict get $counts fail] | [dict get $counts under] | [dict get $counts note] |"
+    }
+    namespace upvar ::driftaudit::cycle cell cell corner corner bound_pct percent floor_fj floor
+    set result [cycle_result [file join $build report cycle.txt]]
+    lappend lines "" "One active cycle of [string map {sky130_fd_sc_hd__lpflow_ {}} $cell] at $corner (A up and down, SLEEP low), OpenSTA report_power on the written library against ngspice, bound [format {%g %% or %g fJ} $percent $floor]: $result"
+    return $lines
+}
+
+proc ::driftaudit::report::check_counts {path} {
+    package require csv
+    set channel [open $path r]
+    set lines [split [string trimright [read $channel] \n] \n]
+    close $channel
+    if {[lindex $lines 0] ne "part,status,text"} {
+        return -code error "$path:1: the header must be part,status,text, not '[lindex $lines 0]'"
+    }
+    set counts [dict create pass 0 fail 0 under 0 note 0]
+    set number 1
+    foreach line [lrange $lines 1 end] {
+        incr number
+        if {[catch {::csv::split $line} fields] || [llength $fields] != 3} {
+            return -code error "$path:$number: cannot read '$line'"
+        }
+        set status [lindex $fields 1]
+        if {![dict exists $counts $status]} {
+            return -code error "$path:$number: status '$status' is none of [join [dict keys $counts] {, }]"
+        }
+        dict incr counts $status
+    }
+    if {$number == 1} {
+        return -code error "$path holds no results"
+    }
+    return $counts
+}
+
+proc ::driftaudit::report::cycle_result {path} {
+    set channel [open $path r]
+    set text [string trim [read $channel]]
+    close $channel
+    if {$text eq ""} {
+        return -code error "$path is empty, so the cycle check gave no result"
+    }
+    return $text
+}
+
+# A generated file goes in under a temporary name, so that a failed write leaves no
+# half report in place.
+proc ::driftaudit::report::write_text {path lines} {
+    file mkdir [file dirname $path]
+    set channel [open $path.new w]
+    puts $channel [join $lines \n]
+    close $channel
+    file rename -force $path.new $path
+    return $path
 }
 
 # PG AUDIT REPORT
@@ -402,7 +684,15 @@ proc ::driftaudit::report::cell_medians {path} {
 proc ::driftaudit::report::pg_audit {path rows shipped} {
     set lines {}
     lappend lines "# pg_pin audit of the shipped libraries" ""
-    lappend lines "Generated by `bin/driftaudit audit`, which reads the kit's SPICE (`libs.ref/sky130_fd_sc_hd/spice`) and the shipped Liberty of the [dict size $shipped] shipped corners, and audits the pg_pin data of the seven lpflow cells against the supply nets of the netlist. lsbuf_lh_isowell_4 is audited on the copy with `a_424_82#` joined to VGND. Every finding, with the fix a designer can make, is in build/report/findings.csv." ""
+    set joins ""
+    foreach cell [::driftaudit::cells::names] {
+        set record [::driftaudit::cells::get $cell]
+        if {[dict exists $record join]} {
+            lassign [dict get $record join] net port
+            append joins " [string map {sky130_fd_sc_hd__lpflow_ {}} $cell] is audited on the copy with `$net` joined to $port."
+        }
+    }
+    lappend lines "Generated by `bin/driftaudit audit`, which reads the kit's SPICE (`libs.ref/sky130_fd_sc_hd/spice`) and the shipped Liberty of the [dict size $shipped] shipped corners, and audits the pg_pin data of the [llength [::driftaudit::cells::names]] lpflow cells against the supply nets of the netlist.$joins Every finding, with the fix a designer can make, is in build/report/findings.csv." ""
     lappend lines "| attribute | source | findings | cells | example |" "|---|---|---|---|---|"
     set groups [dict create]
     foreach row $rows {
