@@ -618,7 +618,7 @@ proc ::driftaudit::report::check_bounds {} {
 proc ::driftaudit::report::checks_section {build} {
     set lines {}
     lappend lines "" "## Own checks" ""
-    lappend lines "From `bin/driftaudit crosscheck` and `bin/driftaudit cycle` in the same run (`make test`). A note of the leakage check names a cell whose states can show a doubled or swapped value." ""
+    lappend lines "From `bin/driftaudit crosscheck` and `bin/driftaudit cycle` in the same run (`make test`). A note of the leakage check names a cell at a corner whose states can show a doubled or swapped value." ""
     lappend lines "| check | bound | passed | failed | under the floor | notes |" "|---|---|---|---|---|---|"
     foreach {check label bound} [check_bounds] {
         set counts [check_counts [file join $build report $check.csv]]
