@@ -182,6 +182,20 @@ test report-power-pin-missing {a kit pin that ours lacks fails} -body {
     ::driftaudit::report::power_differences $cell [dict get $kit cells cell_k] [dict get $kit header]
 } -returnCodes error -result {cell_k: pin B of the kit is missing from ours}
 
+# PG AUDIT REPORT
+test report-pg-audit-cells {the cell count and the joined copies follow the cell table} -setup {
+    set saved $::driftaudit::cells::table
+} -body {
+    dict set ::driftaudit::cells::table lpflow_extra_1 {ports {A X} output X join {n_1 VPWR}}
+    set path [::driftaudit::report::pg_audit [file join $scratch pg-audit.md] {} {}]
+    set channel [open $path r]
+    set line [lindex [split [read $channel] \n] 2]
+    close $channel
+    list [regexp -inline {the \d+ lpflow cells} $line] [regexp -all -inline {\S+ is audited on the copy with `[^`]+` joined to \S+} $line]
+} -cleanup {
+    set ::driftaudit::cells::table $saved
+} -result {{{the 8 lpflow cells}} {{lsbuf_lh_isowell_4 is audited on the copy with `a_424_82#` joined to VGND.} {extra_1 is audited on the copy with `n_1` joined to VPWR.}}}
+
 # SAMPLE REPORT
 # A build of two corners from tests/cases/report/sample, with lib-all written from its
 # measured.tcl. Every figure file is one second newer than the characterisation.
