@@ -14,6 +14,22 @@ proc limits_file {name text} {
     return $path
 }
 
+# Runs SCRIPT with PDK_ROOT set to VALUE, or unset when VALUE is the word unset
+proc with_pdk_root {value script} {
+    set saved [array get ::env PDK_ROOT]
+    if {$value eq "unset"} {
+        unset -nocomplain ::env(PDK_ROOT)
+    } else {
+        set ::env(PDK_ROOT) $value
+    }
+    try {
+        uplevel 1 $script
+    } finally {
+        unset -nocomplain ::env(PDK_ROOT)
+        array set ::env $saved
+    }
+}
+
 # PARSE
 test corners-parse-tt {typical shipped name} -body {
     ::driftaudit::corners::parse tt_025C_1v80
@@ -105,23 +121,41 @@ test corners-libfile-own {own corners read their anchor's kit Liberty} -body {
     }
 } -result {{sky130_fd_sc_hd__tt_025C_1v80.lib 1} {sky130_fd_sc_hd__ss_100C_1v60.lib 1}}
 
-test corners-libfile-no-pdk-root {libfile fails when PDK_ROOT is not set} -setup {
-    set saved $::env(PDK_ROOT)
-    unset ::env(PDK_ROOT)
-} -body {
-    ::driftaudit::corners::libfile tt_025C_1v80
-} -cleanup {
-    set ::env(PDK_ROOT) $saved
-} -returnCodes error -result {PDK_ROOT is not set}
+test corners-libfile-unset-pdk-root {libfile looks under /opt/pdk when PDK_ROOT is unset} -body {
+    with_pdk_root unset {::driftaudit::corners::libfile tt_025C_1v80}
+} -result /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 
-test corners-libfile-missing {libfile fails when the kit file is not there} -setup {
-    set saved $::env(PDK_ROOT)
-    set ::env(PDK_ROOT) $scratch
-} -body {
-    ::driftaudit::corners::libfile tt_025C_1v80
-} -cleanup {
-    set ::env(PDK_ROOT) $saved
-} -returnCodes error -match glob -result {no shipped Liberty for tt_025C_1v80 at *}
+test corners-libfile-empty-pdk-root {libfile fails when PDK_ROOT is set but empty} -body {
+    with_pdk_root "" {::driftaudit::corners::libfile tt_025C_1v80}
+} -returnCodes error -result {PDK_ROOT is set but empty. Unset it to use /opt/pdk, or set it to the folder that holds sky130A.}
+
+test corners-libfile-missing {libfile fails when the kit file is not there} -body {
+    with_pdk_root $scratch {::driftaudit::corners::libfile tt_025C_1v80}
+} -returnCodes error -result "no shipped Liberty for tt_025C_1v80 at $scratch/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib"
+
+# KIT FOLDER
+test corners-pdk-root-set {a set PDK_ROOT is the kit folder} -body {
+    with_pdk_root $scratch {::driftaudit::corners::pdk_root}
+} -result $scratch
+
+test corners-pdk-root-unset {an unset PDK_ROOT gives /opt/pdk} -body {
+    with_pdk_root unset {::driftaudit::corners::pdk_root}
+} -result /opt/pdk
+
+test corners-pdk-root-empty {an empty PDK_ROOT fails} -body {
+    with_pdk_root "" {::driftaudit::corners::pdk_root}
+} -returnCodes error -result {PDK_ROOT is set but empty. Unset it to use /opt/pdk, or set it to the folder that holds sky130A.}
+
+test corners-pdk-root-blank {a PDK_ROOT of two spaces fails} -body {
+    with_pdk_root "  " {::driftaudit::corners::pdk_root}
+} -returnCodes error -result {PDK_ROOT is set but empty. Unset it to use /opt/pdk, or set it to the folder that holds sky130A.}
+
+test corners-pdk-root-kept {the value of PDK_ROOT is left as it was} -body {
+    with_pdk_root unset {
+        ::driftaudit::corners::pdk_root
+        info exists ::env(PDK_ROOT)
+    }
+} -result 0
 
 # LOCKED LIMITS
 test corners-locked-agree {every locked corner has the process, vdd, temp and vlow that get gives} -body {

@@ -3,6 +3,7 @@ namespace import ::tcltest::*
 package require fileutil
 
 set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $root lib driftaudit corners.tcl]
 source [file join $root lib driftaudit models.tcl]
 
 set cases [file join $root tests cases netlist]
@@ -10,6 +11,22 @@ set caselib [file join $cases models.lib.spice]
 set scratch [fileutil::maketempdir -prefix driftaudit_models]
 
 # HELPERS
+# Runs SCRIPT with PDK_ROOT set to VALUE, or unset when VALUE is the word unset
+proc with_pdk_root {value script} {
+    set saved [array get ::env PDK_ROOT]
+    if {$value eq "unset"} {
+        unset -nocomplain ::env(PDK_ROOT)
+    } else {
+        set ::env(PDK_ROOT) $value
+    }
+    try {
+        uplevel 1 $script
+    } finally {
+        unset -nocomplain ::env(PDK_ROOT)
+        array set ::env $saved
+    }
+}
+
 proc fet_parameters {lines} {
     set found {}
     foreach line $lines {
@@ -187,14 +204,13 @@ test models-2.3 {a missing library file fails} -body {
     ::driftaudit::models::lines tt [file join $scratch nokit.lib.spice]
 } -returnCodes error -match glob -result {model library *nokit.lib.spice not found}
 
-test models-2.4 {an unset PDK_ROOT fails} -setup {
-    set saved $::env(PDK_ROOT)
-    unset ::env(PDK_ROOT)
-} -body {
-    ::driftaudit::models::lines tt
-} -cleanup {
-    set ::env(PDK_ROOT) $saved
-} -returnCodes error -result {PDK_ROOT is not set}
+test models-2.4 {an unset PDK_ROOT reads the models under /opt/pdk} -body {
+    with_pdk_root unset {::driftaudit::models::libfile}
+} -result /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice
+
+test models-2.11 {an empty PDK_ROOT fails} -body {
+    with_pdk_root "" {::driftaudit::models::lines tt}
+} -returnCodes error -result {PDK_ROOT is set but empty. Unset it to use /opt/pdk, or set it to the folder that holds sky130A.}
 
 test models-2.5 {an include of a missing file fails with its line} -body {
     ::driftaudit::models::lines missing $caselib

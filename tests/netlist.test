@@ -3,6 +3,7 @@ namespace import ::tcltest::*
 package require fileutil
 
 set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $root lib driftaudit corners.tcl]
 source [file join $root lib driftaudit netlist.tcl]
 
 set cases [file join $root tests cases netlist]
@@ -19,6 +20,22 @@ set toy [dict get [::driftaudit::netlist::read [file join $cases toy.spice] toy]
 set scratch [fileutil::maketempdir -prefix driftaudit_netlist]
 
 # HELPERS
+# Runs SCRIPT with PDK_ROOT set to VALUE, or unset when VALUE is the word unset
+proc with_pdk_root {value script} {
+    set saved [array get ::env PDK_ROOT]
+    if {$value eq "unset"} {
+        unset -nocomplain ::env(PDK_ROOT)
+    } else {
+        set ::env(PDK_ROOT) $value
+    }
+    try {
+        uplevel 1 $script
+    } finally {
+        unset -nocomplain ::env(PDK_ROOT)
+        array set ::env $saved
+    }
+}
+
 proc cell {name} {
     return [dict get $::kit $name]
 }
@@ -305,14 +322,13 @@ test netlist-7.14 {driven_by with an extra argument fails} -body {
     ::driftaudit::netlist::driven_by $toy Y {VGND VPWR} extra
 } -returnCodes error -result {usage: driven_by SUBCKT NET ?SUPPLIES?}
 
-test netlist-7.15 {an unset PDK_ROOT fails} -setup {
-    set saved $::env(PDK_ROOT)
-    unset ::env(PDK_ROOT)
-} -body {
-    ::driftaudit::netlist::kitfile
-} -cleanup {
-    set ::env(PDK_ROOT) $saved
-} -returnCodes error -result {PDK_ROOT is not set}
+test netlist-7.15 {an unset PDK_ROOT reads the kit SPICE under /opt/pdk} -body {
+    with_pdk_root unset {::driftaudit::netlist::kitfile}
+} -result /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+
+test netlist-7.16 {an empty PDK_ROOT fails} -body {
+    with_pdk_root "" {::driftaudit::netlist::kitfile}
+} -returnCodes error -result {PDK_ROOT is set but empty. Unset it to use /opt/pdk, or set it to the folder that holds sky130A.}
 
 file delete -force $scratch
 cleanupTests

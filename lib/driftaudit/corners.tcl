@@ -1,5 +1,5 @@
 namespace eval ::driftaudit::corners {
-    namespace export shipped own all get ci locked
+    namespace export shipped own all get ci locked pdk_root
 
     # SHIPPED CORNERS
     # The kit's names, one Liberty file each; the _ccsnoise files repeat two of them.
@@ -22,6 +22,22 @@ namespace eval ::driftaudit::corners {
     }
 
     variable seed 20261222
+
+    variable pdk_default /opt/pdk
+}
+
+# KIT FOLDER
+# PDK_ROOT names the folder that holds sky130A, /opt/pdk when it is unset. An empty value
+# is refused, because a path built on it would point at the root of the file system.
+proc ::driftaudit::corners::pdk_root {} {
+    variable pdk_default
+    if {![info exists ::env(PDK_ROOT)]} {
+        return $pdk_default
+    }
+    if {[string trim $::env(PDK_ROOT)] eq ""} {
+        return -code error "PDK_ROOT is set but empty. Unset it to use $pdk_default, or set it to the folder that holds sky130A."
+    }
+    return $::env(PDK_ROOT)
 }
 
 proc ::driftaudit::corners::parse {name} {
@@ -84,12 +100,8 @@ proc ::driftaudit::corners::get {name} {
 }
 
 proc ::driftaudit::corners::libfile {name} {
-    global env
-    if {![info exists env(PDK_ROOT)]} {
-        return -code error "PDK_ROOT is not set"
-    }
     set anchor [dict get [get $name] anchor]
-    set path [file join $env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd lib sky130_fd_sc_hd__$anchor.lib]
+    set path [file join [pdk_root] sky130A libs.ref sky130_fd_sc_hd lib sky130_fd_sc_hd__$anchor.lib]
     if {![file readable $path]} {
         return -code error "no shipped Liberty for $anchor at $path"
     }

@@ -3,10 +3,7 @@ namespace eval ::driftaudit::models {
 }
 
 proc ::driftaudit::models::libfile {} {
-    if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} {
-        return -code error "PDK_ROOT is not set"
-    }
-    return [file join $::env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
+    return [file join [::driftaudit::corners::pdk_root] sky130A libs.tech combined sky130.lib.spice]
 }
 
 # Decks copy the section's .param and .include lines instead of `.lib FILE PROCESS`,

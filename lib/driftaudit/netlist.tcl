@@ -6,10 +6,7 @@ namespace eval ::driftaudit::netlist {
 }
 
 proc ::driftaudit::netlist::kitfile {} {
-    if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} {
-        return -code error "PDK_ROOT is not set"
-    }
-    return [file join $::env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd spice sky130_fd_sc_hd.spice]
+    return [file join [::driftaudit::corners::pdk_root] sky130A libs.ref sky130_fd_sc_hd spice sky130_fd_sc_hd.spice]
 }
 
 # READ

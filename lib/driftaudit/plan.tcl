@@ -9,11 +9,7 @@ namespace eval ::driftaudit::plan {
 }
 
 proc ::driftaudit::plan::kitspice {} {
-    global env
-    if {![info exists env(PDK_ROOT)]} {
-        return -code error "PDK_ROOT is not set"
-    }
-    return [file join $env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd spice sky130_fd_sc_hd.spice]
+    return [::driftaudit::netlist::kitfile]
 }
 
 proc ::driftaudit::plan::key {values} {
