@@ -198,6 +198,42 @@ test synth-map-missing {a library that is not there fails} -body {
     ::driftaudit::synth::map [file join $scratch absent.lib]
 } -returnCodes error -match glob -result {no library *absent.lib}
 
+# TMPDIR
+# Runs SCRIPT with TMPDIR set to VALUE, or unset when VALUE is the word unset
+proc with_tmpdir {value script} {
+    set saved [array get ::env TMPDIR]
+    if {$value eq "unset"} {
+        unset -nocomplain ::env(TMPDIR)
+    } else {
+        set ::env(TMPDIR) $value
+    }
+    try {
+        uplevel 1 $script
+    } finally {
+        unset -nocomplain ::env(TMPDIR)
+        array set ::env $saved
+    }
+}
+
+test synth-tmpdir-child {Yosys runs with TMPDIR /tmp while ours is another folder} -body {
+    set saved $::env(PATH)
+    set ::env(PATH) [file join $cases tmpdir]:$saved
+    try {
+        with_tmpdir [file join $scratch long] {
+            list [catch {::driftaudit::synth::map $fixture} message] $message $::env(TMPDIR)
+        }
+    } finally {
+        set ::env(PATH) $saved
+    }
+} -result [list 1 "yosys failed on $fixture: ERROR: TMPDIR is /tmp" [file join $scratch long]]
+
+test synth-tmpdir-unset {a map leaves an unset TMPDIR unset} -body {
+    with_tmpdir unset {
+        ::driftaudit::synth::map $fixture
+        info exists ::env(TMPDIR)
+    }
+} -result 0
+
 test synth-run {run prints a pass line for the fixture and returns 0} -body {
     ::driftaudit::synth::run [list $fixture]
 } -result 0 -match glob -output "mapping check pass: *clamps_tt_025C_1v80.lib: 1 sky130_fd_sc_hd__lpflow_inputiso1p_1, 1 sky130_fd_sc_hd__lpflow_isobufsrc_8\n"

@@ -5,6 +5,10 @@ namespace eval ::driftaudit::synth {
 
     # Cells the clamps must map onto: y0 = a & !sleep and y1 = b | sleep.
     variable clamps {sky130_fd_sc_hd__lpflow_isobufsrc_8 sky130_fd_sc_hd__lpflow_inputiso1p_1}
+
+    # abc hangs under a long TMPDIR, so the Yosys process, and the copy of the library it
+    # maps, get the machine's own temporary folder. Our own process keeps its TMPDIR.
+    variable temporary /tmp
 }
 
 # Maps the clamp design onto LIB with Yosys's abc and returns a dict cell -> count of the
@@ -12,6 +16,7 @@ namespace eval ::driftaudit::synth {
 # design left with unmapped gates is an error.
 proc ::driftaudit::synth::map {lib {top clamp}} {
     variable design
+    variable temporary
     if {[auto_execok yosys] eq ""} {
         return -code error "yosys is not on PATH"
     }
@@ -27,11 +32,10 @@ proc ::driftaudit::synth::map {lib {top clamp}} {
         return -code error "$lib has no [join $missing { and no }] cell, and abc crashes without one"
     }
 
-    # abc hangs under a long TMPDIR, so it gets the machine's own. Yosys keeps a cache of
-    # libraries by path and time, so each run maps a copy at a path of its own.
-    set ::env(TMPDIR) /tmp
+    # Yosys keeps a cache of libraries by path and time, so each run maps a copy at a path
+    # of its own.
     package require fileutil
-    set folder [::fileutil::maketempdir -prefix driftaudit_synth]
+    set folder [::fileutil::maketempdir -prefix driftaudit_synth -dir $temporary]
     set copy [file join $folder [file tail $lib]]
     file copy $lib $copy
     set script [join [list \
@@ -41,7 +45,7 @@ proc ::driftaudit::synth::map {lib {top clamp}} {
         "abc -liberty $copy" \
         "opt_clean" \
         "stat"] "; "]
-    set failed [catch {exec yosys -p $script 2>@1} output]
+    set failed [catch {exec env TMPDIR=$temporary yosys -p $script 2>@1} output]
     file delete -force $folder
     if {$failed} {
         set lines [lsearch -all -inline -regexp [split $output \n] {ERROR|Assertion}]
