@@ -1,11 +1,14 @@
-foreach name {lib netlist slew load period} {
+foreach name {libs netlist slew load period} {
     if {![info exists $name]} {
         error "cycle.tcl needs the variable $name"
     }
 }
 
 # DESIGN
-read_liberty $lib
+# The library read last gives every cell it holds its timing and power.
+foreach lib $libs {
+    read_liberty $lib
+}
 report_units
 read_verilog $netlist
 link_design cycle

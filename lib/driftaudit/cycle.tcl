@@ -1,7 +1,7 @@
 package require fileutil
 
 namespace eval ::driftaudit::cycle {
-    namespace export opensta ngspice run compare report_energy simulate off_grid
+    namespace export opensta ngspice run compare report_energy simulate off_grid leakage read_order
 
     variable root [file normalize [file join [file dirname [info script]] .. ..]]
     variable cell sky130_fd_sc_hd__lpflow_isobufsrc_8
@@ -19,6 +19,13 @@ namespace eval ::driftaudit::cycle {
 
     # Kit thresholds (20 % and 80 %) and derate 1.0, so the full ramp is the slew over 0.6.
     variable ramp_share 0.6
+
+    # Input states of the cycle, each held for half the period (sta/cycle.tcl sets A to
+    # duty 0.5 and SLEEP to duty 0).
+    variable states {{A 0 SLEEP 0} {A 1 SLEEP 0}}
+
+    # OpenSTA prints six digits, and the Liberty values of two libraries differ by far more.
+    variable leakage_share 1e-5
 }
 
 # TOOLS
@@ -128,20 +135,26 @@ proc ::driftaudit::cycle::report_energy {text period} {
     return $result
 }
 
-proc ::driftaudit::cycle::opensta {lib slew load period} {
+# LIBS are read in their order, so the last one gives OpenSTA the cell's figures.
+proc ::driftaudit::cycle::opensta {libs slew load period} {
     variable root
     positive slew $slew
     positive load $load
     positive period $period
     set sta [tool sta]
-    if {![file isfile $lib]} {
-        return -code error "Liberty $lib not found"
+    if {[llength $libs] == 0} {
+        return -code error "OpenSTA is given no Liberty to read"
     }
-    set lib [file normalize $lib]
+    foreach lib $libs {
+        if {![file isfile $lib]} {
+            return -code error "Liberty $lib not found"
+        }
+    }
+    set libs [lmap lib $libs {file normalize $lib}]
 
     set folder [fileutil::maketempdir -prefix driftaudit-sta-]
     set script [list \
-        [list set lib $lib] \
+        [list set libs $libs] \
         [list set netlist [file join $root sta cycle.v]] \
         [list set slew $slew] \
         [list set load $load] \
@@ -297,6 +310,79 @@ proc ::driftaudit::cycle::ngspice {slew load period {corner ""}} {
     }
 }
 
+# READ ORDER
+# OpenSTA 3.1.0 times and powers a cell from the library read last, without a warning,
+# while get_lib_cells may name the other. The leakage it reports for the cell therefore
+# shows which library it used.
+
+# Leakage in W that OpenSTA gives the cell of LIB over the cycle: every leakage_power
+# weighted by the share of the cycle in which its when holds. Each state of the cycle
+# must be held by exactly one group, so that cell_leakage_power carries no weight.
+proc ::driftaudit::cycle::leakage {lib} {
+    variable cell
+    variable states
+    set library [::driftaudit::liberty::read $lib [list $cell]]
+    set unit [::driftaudit::liberty::attr [dict get $library header] leakage_power_unit ""]
+    if {![regexp {^(1|10|100)(f|p|n|u|m|)W$} $unit -> size prefix]} {
+        return -code error "$lib: leakage_power_unit '$unit' is not a unit of power"
+    }
+    set scale [expr {$size * [dict get {f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3 {} 1.0} $prefix]}]
+
+    set held [lrepeat [llength $states] {}]
+    foreach group [::driftaudit::liberty::groups [dict get $library cells $cell] leakage_power] {
+        set where "$lib:[dict get $group line]"
+        set when [::driftaudit::liberty::attr $group when ""]
+        set value [::driftaudit::liberty::attr $group value ""]
+        if {$when eq ""} {
+            return -code error "$where: a leakage_power of $cell has no when"
+        }
+        if {![string is double -strict $value]} {
+            return -code error "$where: leakage_power value '$value' of $cell is not a number"
+        }
+        for {set index 0} {$index < [llength $states]} {incr index} {
+            if {[catch {::driftaudit::cells::evaluate $when [lindex $states $index]} holds]} {
+                return -code error "$where: when '$when' of $cell does not read: $holds"
+            }
+            if {$holds} {
+                lset held $index end+1 $value
+            }
+        }
+    }
+
+    set watts 0.0
+    foreach state $states values $held {
+        if {[llength $values] != 1} {
+            set assignment [join [lmap {pin level} $state {string cat $pin = $level}]]
+            return -code error "$lib: [llength $values] leakage_power groups of $cell hold with $assignment, not one"
+        }
+        set watts [expr {$watts + $values * $scale / [llength $states]}]
+    }
+    return $watts
+}
+
+# Compares the leakage in W that OpenSTA REPORTED for the cell with the values of OURS
+# and SHIPPED, and returns ours, or an error naming the library whose value it got.
+proc ::driftaudit::cycle::read_order {reported ours shipped} {
+    variable cell
+    variable leakage_share
+    positive "OpenSTA leakage" $reported
+    set own [leakage $ours]
+    set kit [leakage $shipped]
+    if {abs($own - $kit) <= $leakage_share * $kit} {
+        return -code error [format "%s has a leakage of %.6e W in both %s and %s, so the read order cannot be checked" \
+            $cell $own $ours $shipped]
+    }
+    if {abs($reported - $own) <= $leakage_share * $own} {
+        return $own
+    }
+    if {abs($reported - $kit) <= $leakage_share * $kit} {
+        return -code error [format "OpenSTA reports a leakage of %.6e W for %s, the value of %s and not the %.6e W of %s, which must be read last" \
+            $reported $cell $shipped $own $ours]
+    }
+    return -code error [format "OpenSTA reports a leakage of %.6e W for %s, neither %.6e W of %s nor %.6e W of %s" \
+        $reported $cell $own $ours $kit $shipped]
+}
+
 # COMPARISON
 # Energies in pJ, ngspice being the reference of the percentage and of the bound.
 proc ::driftaudit::cycle::compare {opensta ngspice} {
@@ -355,8 +441,11 @@ proc ::driftaudit::cycle::off_grid {lib slew load} {
     return $tables
 }
 
+# The shipped library of the anchor corner is read first, as a user reads it for the
+# flops and inverters, and LIB last.
 proc ::driftaudit::cycle::run {lib {slew ""} {load ""}} {
     variable period
+    variable corner
     if {$slew eq ""} {
         set slew $::driftaudit::cycle::slew
     }
@@ -364,9 +453,16 @@ proc ::driftaudit::cycle::run {lib {slew ""} {load ""}} {
         set load $::driftaudit::cycle::load
     }
     off_grid $lib $slew $load
-    set sta [opensta $lib $slew $load $period]
+    set shipped [::driftaudit::corners::libfile $corner]
+    set sta [opensta [list $shipped $lib] $slew $load $period]
+    set leakage [read_order [expr {[dict get $sta leakage] / ($period * 1e3)}] $lib $shipped]
     set spice [ngspice $slew $load $period]
     set result [compare [dict get $sta energy] [dict get $spice energy]]
+    set anchor [dict get [::driftaudit::corners::get $corner] anchor]
+    dict append result text [format ", OpenSTA reading the shipped %s library first and giving the cell our leakage of %.4g W" \
+        $anchor $leakage]
+    dict set result leakage $leakage
+    dict set result libraries [list $shipped $lib]
     dict set result groups [dict remove $sta energy]
     dict set result supplies [dict create VPWR [dict get $spice vpwr] VPB [dict get $spice vpb]]
     dict set result slew $slew

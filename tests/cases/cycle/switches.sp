@@ -24,3 +24,21 @@ sxdown X VGND VPWR A fast
 sxup VPWR X A VGND fast
 sxdown X VGND VPWR A slow
 .ends
+
+* X follows A through a controlled source that ends 0.99 % or 1.01 % of VPWR over VPWR
+* while A is high, or under VGND once A is low.
+.subckt over_inside A SLEEP VGND VNB VPB VPWR X
+bx X VGND v=1.0099*v(A,VGND)
+.ends
+
+.subckt over_past A SLEEP VGND VNB VPB VPWR X
+bx X VGND v=1.0101*v(A,VGND)
+.ends
+
+.subckt under_inside A SLEEP VGND VNB VPB VPWR X
+bx X VGND v=1.0099*v(A,VGND)-0.0099*v(VPWR,VGND)
+.ends
+
+.subckt under_past A SLEEP VGND VNB VPB VPWR X
+bx X VGND v=1.0101*v(A,VGND)-0.0101*v(VPWR,VGND)
+.ends
