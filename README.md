@@ -67,6 +67,19 @@ The own checks hold the figures that sign-off compares only roughly or not at al
 
 `make audit JOBS=2` limits the pool to two ngspice processes. `bin/driftaudit report -sample` writes `build/report/ci-sample.md`, of which `reports/ci-sample.md` is the committed copy.
 
+## OpenSTA with the shipped library
+
+The written libraries hold the seven lpflow cells only, so a design also reads the shipped sky130_fd_sc_hd library of the corner (of the anchor, for our own corners) for its flops, inverters and other cells. The shipped library is read first and ours last:
+
+```tcl
+read_liberty $env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+read_liberty build/lib/tt_025C_1v80_lv1v20/lpflow__tt_025C_1v80_lv1v20.lib
+```
+
+OpenSTA 3.1.0 takes the timing and power of a cell that both libraries hold from the library read last, and gives no warning. `get_lib_cells` may still name the other library, so it cannot show which tables are in use. Read the other way round, `report_dcalc`, `report_checks` and `report_power` use the shipped tables of every lpflow cell.
+
+`bin/driftaudit cycle` reads the two libraries in this order and fails unless the leakage that OpenSTA reports for isobufsrc_8 is the value of our library. On the CI sample built by `make test` at cfd7a9a, OpenSTA gives it 5.469e-12 W over the cycle (SLEEP low, A high half the time), our figure. With the order reversed it reports the shipped 1.054e-11 W, which the check rejects and names (test `cycle-order-reversed`).
+
 ## Requirements
 
 | tool | version used here | note |
@@ -80,6 +93,8 @@ The own checks hold the figures that sign-off compares only roughly or not at al
 | sky130A | in `$PDK_ROOT` (default `/opt/pdk`) | `libs.ref/sky130_fd_sc_hd` and `libs.tech/combined` |
 
 `.ci/run` installs the Debian packages and stops with a clear message when ngspice 45, `sta`, `yosys`, `signoff` or the kit is missing.
+
+The kit is looked up in `$PDK_ROOT`, or in `/opt/pdk` when the variable is unset. A set but empty `PDK_ROOT` is an error, in `bin/driftaudit` and `.ci/run` alike. Yosys is started with `TMPDIR=/tmp` because its abc hangs under a long temporary path. Only the Yosys process gets that value, and driftaudit itself keeps the caller's `TMPDIR`.
 
 `signoff` is the sign-off of this project. The last line it prints is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands on `signoff/pending`, which CI prints. No release is cut while that list holds a row.
 
