@@ -347,6 +347,33 @@ test cycle-grid-slew-past {a slew two parts in a million off the index passes} -
     ::driftaudit::cycle::off_grid $kitlib [expr {0.0531329 * (1 + 2e-6)}] 0.01
 } -result 8
 
+# The match is within one part in a million of the value: 0.9 parts off is on the grid and
+# 1.1 parts off is not, above and below, on the first slew (0.01 ns) and the first load
+# (0.0005 pF) of every table.
+proc grid_share {what point} {
+    lmap factor {1.0000009 0.9999991 1.0000011 0.9999989} {
+        set value [expr {$point * $factor}]
+        if {$what eq "slew"} {
+            lassign [list $value 0.01 index_1] slew load index
+        } else {
+            lassign [list 0.07 $value index_2] slew load index
+        }
+        if {[catch {::driftaudit::cycle::off_grid $::kitlib $slew $load} result]} {
+            expr {$result eq "$what $value is on the $index grid of sky130_fd_sc_hd__lpflow_isobufsrc_8 in $::kitlib"}
+        } else {
+            set result
+        }
+    }
+}
+
+test cycle-grid-slew-share {slews 0.9 parts in a million off the index fail, 1.1 parts off pass} -body {
+    grid_share slew 0.01
+} -result {1 1 8 8}
+
+test cycle-grid-load-share {loads 0.9 parts in a million off the index fail, 1.1 parts off pass} -body {
+    grid_share load 0.0005
+} -result {1 1 8 8}
+
 test cycle-grid-load-last {a load on the last point of the second index fails} -body {
     ::driftaudit::cycle::off_grid $kitlib 0.07 0.4202369
 } -returnCodes error -match glob -result {load 0.4202369 is on the index_2 grid of *}
