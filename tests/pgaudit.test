@@ -38,6 +38,10 @@ proc spare {name} {
     dict get [::driftaudit::netlist::read [file join $::cases spare_rail.spice] [list $name]] $name
 }
 
+proc well {name} {
+    dict get [::driftaudit::netlist::read [file join $::cases bias.spice] [list $name]] $name
+}
+
 set spareRecord {
     ports {A VGND VNB VPB VPWR VSPARE Y}
     supplies {VGND 0 VNB 0 VPB vdd VPWR vdd VSPARE vdd}
@@ -47,11 +51,11 @@ set spareRecord {
 
 # SHIPPED AND WRITTEN LIBRARIES
 
-test pgaudit-shipped-tt {the shipped tt_025C_1v80 Liberty lacks std_cell_main_rail on VPWR of every cell, and nothing else} -body {
+test pgaudit-shipped-tt {the shipped tt_025C_1v80 Liberty lacks std_cell_main_rail on VPWR of every cell and biases the always-on cells' well from VPWR, and nothing else} -body {
     lmap row [::driftaudit::pgaudit::library $shipped tt_025C_1v80] {
         list [short [dict get $row cell]] [dict get $row pin] [dict get $row attribute] [dict get $row found]
     }
-} -result {{isobufsrc_8 VPWR std_cell_main_rail absent} {inputiso1p_1 VPWR std_cell_main_rail absent} {inputiso0n_1 VPWR std_cell_main_rail absent} {lsbuf_lh_hl_isowell_tap_2 VPWR std_cell_main_rail absent} {lsbuf_lh_isowell_4 VPWR std_cell_main_rail absent} {clkbufkapwr_2 VPWR std_cell_main_rail absent} {clkinvkapwr_1 VPWR std_cell_main_rail absent}}
+} -result {{isobufsrc_8 VPWR std_cell_main_rail absent} {inputiso1p_1 VPWR std_cell_main_rail absent} {inputiso0n_1 VPWR std_cell_main_rail absent} {lsbuf_lh_hl_isowell_tap_2 VPWR std_cell_main_rail absent} {lsbuf_lh_isowell_4 VPWR std_cell_main_rail absent} {clkbufkapwr_2 VPB related_bias_pin {named by VPWR}} {clkbufkapwr_2 VPWR std_cell_main_rail absent} {clkinvkapwr_1 VPB related_bias_pin {named by VPWR}} {clkinvkapwr_1 VPWR std_cell_main_rail absent}}
 
 test pgaudit-shipped-low-rail {the shipped tt_025C_1v80 Liberty read at the crossing corner puts VPWRIN and LOWLVPWR at 1.8 V, not 1.2 V} -body {
     set rows [::driftaudit::pgaudit::library $shipped tt_025C_1v80_lv1v20]
@@ -63,26 +67,37 @@ test pgaudit-shipped-low-rail {the shipped tt_025C_1v80 Liberty read at the cros
 
 test pgaudit-shipped-ss-1v76 {the shipped ss_n40C_1v76 Liberty also lacks isolation_cell_data_pin on A of the three isolation cells} -body {
     lmap row [::driftaudit::pgaudit::library [::driftaudit::corners::libfile ss_n40C_1v76] ss_n40C_1v76] {
-        if {[dict get $row attribute] eq "std_cell_main_rail"} continue
+        if {[dict get $row attribute] in {std_cell_main_rail related_bias_pin}} continue
         list [short [dict get $row cell]] [dict get $row pin] [dict get $row attribute] [dict get $row found]
     }
 } -result {{isobufsrc_8 A isolation_cell_data_pin absent} {inputiso1p_1 A isolation_cell_data_pin absent} {inputiso0n_1 A isolation_cell_data_pin absent}}
 
-test pgaudit-written {the written tt_025C_1v80_lv1v20 library gives no finding on its seven cells} -body {
+test pgaudit-written {the written tt_025C_1v80_lv1v20 library, its well bias copied from the kit, gives the always-on cells' related_bias_pin and nothing else} -body {
     list [llength [::driftaudit::pgaudit::present $written [::driftaudit::cells::names]]] \
-        [::driftaudit::pgaudit::library $written tt_025C_1v80_lv1v20]
+        [lmap row [::driftaudit::pgaudit::library $written tt_025C_1v80_lv1v20] {
+            list [short [dict get $row cell]] [dict get $row pin] [dict get $row attribute] [dict get $row found]
+        }]
+} -result {7 {{clkbufkapwr_2 VPB related_bias_pin {named by VPWR}} {clkinvkapwr_1 VPB related_bias_pin {named by VPWR}}}}
+
+test pgaudit-written-case {the seven case cells in one library, VPB the bias of KAPWR in the always-on cells, give no finding} -body {
+    set path [file join $cases written_seven.lib]
+    list [llength [::driftaudit::pgaudit::present $path [::driftaudit::cells::names]]] \
+        [::driftaudit::pgaudit::library $path tt_025C_1v80_lv1v20]
 } -result {7 {}}
 
 test pgaudit-written-wrong-corner {the written crossing library read as tt_025C_1v80 gives the two low rails} -body {
     lmap row [::driftaudit::pgaudit::library $written tt_025C_1v80] {
+        if {[dict get $row attribute] eq "related_bias_pin"} continue
         list [short [dict get $row cell]] [dict get $row pin] [dict get $row attribute] [dict get $row implied]
     }
 } -result {{lsbuf_lh_hl_isowell_tap_2 VPWRIN voltage_name {1.8 V, vlow at tt_025C_1v80}} {lsbuf_lh_isowell_4 LOWLVPWR voltage_name {1.8 V, vlow at tt_025C_1v80}}}
 
 test pgaudit-written-some-cells {a library asked for two cells audits those two} -body {
-    ::driftaudit::pgaudit::library $written tt_025C_1v80_lv1v20 \
-        [list ${prefix}isobufsrc_8 ${prefix}clkinvkapwr_1]
-} -result {}
+    lmap row [::driftaudit::pgaudit::library $written tt_025C_1v80_lv1v20 \
+            [list ${prefix}isobufsrc_8 ${prefix}clkinvkapwr_1]] {
+        list [short [dict get $row cell]] [dict get $row pin] [dict get $row attribute]
+    }
+} -result {{clkinvkapwr_1 VPB related_bias_pin}}
 
 test pgaudit-clean-cases {the unedited case cells give no finding} -body {
     lmap short {isobufsrc_8 inputiso1p_1 inputiso0n_1 lsbuf_lh_hl_isowell_tap_2 lsbuf_lh_isowell_4 clkbufkapwr_2 clkinvkapwr_1} {
@@ -194,6 +209,78 @@ test pgaudit-two-pullups {an output pulled up from two ports fails} -body {
     set record {supplies {KAPWR vdd VGND 0 VNB 0 VPB vdd VPWR vdd} output Y}
     audit_cell spare_rail.lib spare_rail [spare two_pullups] $record [::driftaudit::corners::get tt_025C_1v80]
 } -returnCodes error -match glob -result {*power ports reached from Y: 2 ports (KAPWR, VPWR)*}
+
+# RELATED BIAS PINS
+
+set kapwrRecord [::driftaudit::cells::get ${prefix}clkinvkapwr_1]
+set tiedRecord {supplies {KAPWR vdd VGND 0 VNB 0 VPWR vdd} output Y}
+set crossing [::driftaudit::corners::get tt_025C_1v80_lv1v20]
+set kitRow {VPB related_bias_pin {named by VPWR} {named by KAPWR, whose devices have their bulk on VPB}}
+
+test pgaudit-bias-shipped {at every shipped corner the well bias of the two always-on cells is a finding, and of no other cell} -body {
+    set cells {}
+    foreach corner $::driftaudit::corners::shipped {
+        lappend cells [lmap row [::driftaudit::pgaudit::library [::driftaudit::corners::libfile $corner] $corner] {
+            if {[dict get $row attribute] ne "related_bias_pin"} continue
+            short [dict get $row cell]
+        }]
+    }
+    list [llength $cells] [lsort -unique $cells]
+} -result {16 {{clkbufkapwr_2 clkinvkapwr_1}}}
+
+test pgaudit-bias-shipped-row {the shipped clkinvkapwr_1 names VPB as the bias of VPWR, while its pfets run from KAPWR in VPB} -body {
+    set rows [::driftaudit::pgaudit::library $shipped tt_025C_1v80 [list ${prefix}clkinvkapwr_1]]
+    set row [lindex [lsearch -all -inline -index 5 $rows related_bias_pin] 0]
+    list [dict get $row pin] [dict get $row found] [dict get $row implied] [dict get $row fix]
+} -result {VPB {named by VPWR} {named by KAPWR, whose devices have their bulk on VPB} {tie VPB to the always-on supply KAPWR, not to the row rail VPWR, so the well of the KAPWR devices stays biased while VPWR is off; in the Liberty, give KAPWR related_bias_pin : "VPB" and remove VPB from the related_bias_pin of VPWR}}
+
+test pgaudit-bias-owners {the supplies whose devices sit in each well, from the netlist, the same with the devices reversed} -body {
+    list [::driftaudit::pgaudit::bias_owners [well shared_well] {KAPWR VGND VNB VPB VPWR}] \
+        [::driftaudit::pgaudit::bias_owners [well shared_well_reversed] {KAPWR VGND VNB VPB VPWR}] \
+        [::driftaudit::pgaudit::bias_owners [dict get $kit ${prefix}clkinvkapwr_1] {KAPWR VGND VNB VPB VPWR}] \
+        [::driftaudit::pgaudit::bias_owners [dict get $kit ${prefix}lsbuf_lh_hl_isowell_tap_2] {VGND VPB VPWRIN VPWR}]
+} -result {{VNB VGND VPB {KAPWR VPWR}} {VNB VGND VPB {KAPWR VPWR}} {VNB VGND VPB KAPWR} {VPB VPWR}}
+
+test pgaudit-bias-consistent {case netlists with VPB the bias of KAPWR, or the pfet bulk on KAPWR itself, give no finding} -body {
+    list [audit_cell clean_clkinvkapwr_1.lib ${prefix}clkinvkapwr_1 [well kapwr_inverter] $kapwrRecord $crossing] \
+        [audit_cell kapwr_tied.lib kapwr_tied [well kapwr_tied] $tiedRecord $crossing]
+} -result {{} {}}
+
+test pgaudit-bias-case-kit {the case netlist drawn as clkinvkapwr_1, with VPB the bias of VPWR as shipped, gives the row} -body {
+    audit_cell clkinvkapwr_kit_bias.lib ${prefix}clkinvkapwr_1 [well kapwr_inverter] $kapwrRecord $crossing
+} -result [list $kitRow]
+
+test pgaudit-bias-order {the KAPWR and VPWR pg_pins in both orders, with the kit's bias and with the one the netlist implies} -body {
+    list [audit clkinvkapwr_kit_bias] [audit clkinvkapwr_kit_bias_vpwr_first] \
+        [audit clean_clkinvkapwr_1] [audit clkinvkapwr_vpwr_first]
+} -result [list [list $kitRow] [list $kitRow] {} {}]
+
+test pgaudit-bias-both {VPB named by VPWR as well as by KAPWR, in both orders} -body {
+    set rows [concat [::driftaudit::pgaudit::library [file join $cases clkinvkapwr_bias_both.lib] tt_025C_1v80_lv1v20] \
+        [::driftaudit::pgaudit::library [file join $cases clkinvkapwr_bias_both_vpwr_first.lib] tt_025C_1v80_lv1v20]]
+    lmap row $rows {list [dict get $row found] [dict get $row fix]}
+} -result [lrepeat 2 {{named by KAPWR, VPWR} {remove VPB from the related_bias_pin of VPWR}}]
+
+test pgaudit-bias-absent {KAPWR without related_bias_pin} -body {
+    set row [lindex [::driftaudit::pgaudit::library [file join $cases clkinvkapwr_bias_absent.lib] tt_025C_1v80_lv1v20] 0]
+    list [dict get $row pin] [dict get $row found] [dict get $row implied] [dict get $row fix]
+} -result {VPB {named by no pg_pin} {named by KAPWR, whose devices have their bulk on VPB} {tie VPB to the always-on supply KAPWR, not to the row rail VPWR, so the well of the KAPWR devices stays biased while VPWR is off; in the Liberty, give KAPWR related_bias_pin : "VPB"}}
+
+test pgaudit-bias-garbled {related_bias_pin VPBX on KAPWR} -body {
+    audit clkinvkapwr_bias_garbled
+} -result {{VPB related_bias_pin {named by no pg_pin} {named by KAPWR, whose devices have their bulk on VPB}} {VPBX related_bias_pin {named by KAPWR} {named by no pg_pin, VPBX is no pg_pin of the cell}}}
+
+test pgaudit-bias-no-pin {without the VPB pg_pin only the missing pg_pin is a finding} -body {
+    audit clkinvkapwr_no_vpb
+} -result {{VPB pg_pin absent {pg_pin with pg_type nwell}}}
+
+test pgaudit-bias-empty {an empty related_bias_pin fails} -body {
+    audit clkinvkapwr_bias_empty
+} -returnCodes error -result {sky130_fd_sc_hd__lpflow_clkinvkapwr_1: pg_pin KAPWR has an empty related_bias_pin}
+
+test pgaudit-bias-internal-well {a pfet bulk on an internal net fails} -body {
+    ::driftaudit::pgaudit::bias_owners [well internal_well] {KAPWR VGND VNB VPB VPWR}
+} -returnCodes error -result "[file join $cases bias.spice]:22: device X0 of internal_well has its bulk on well, which is no supply port"
 
 # STD_CELL_MAIN_RAIL
 

@@ -104,12 +104,57 @@ proc ::driftaudit::pgaudit::stage_supplies {subckt input kind supplies} {
     return [lsort -unique $result]
 }
 
+# Supply ports whose devices have their channel on another supply and their bulk on
+# BIAS, by BIAS. A device tied to its own supply (bulk on its source) adds nothing.
+proc ::driftaudit::pgaudit::bias_owners {subckt supplies} {
+    set owners {}
+    foreach device [dict get $subckt devices] {
+        set bulk [dict get $device b]
+        if {$bulk ni $supplies} {
+            return -code error "[dict get $subckt path]:[dict get $subckt line]: device\
+                [dict get $device name] of [dict get $subckt name] has its bulk on $bulk, which is no supply port"
+        }
+        foreach terminal {d s} {
+            set net [dict get $device $terminal]
+            if {$net in $supplies && $net ne $bulk} {
+                dict lappend owners $bulk $net
+            }
+        }
+    }
+    set result {}
+    foreach bias [lsort [dict keys $owners]] {
+        dict set result $bias [lsort -unique [dict get $owners $bias]]
+    }
+    return $result
+}
+
 proc ::driftaudit::pgaudit::Only {list what} {
     if {[llength $list] != 1} {
         set names [expr {[llength $list] ? [join $list {, }] : "none"}]
         return -code error "$what: [llength $list] ports ($names) where one is needed"
     }
     return [lindex $list 0]
+}
+
+# Where an always-on supply gains the bias pin, the well itself must move to that supply
+# first: tied to the row rail, it would leave the always-on devices unbiased while the row
+# rail is off.
+proc ::driftaudit::pgaudit::BiasFix {bias have want alwaysOn rowRail} {
+    set add [lmap port $want {if {$port in $have} continue; set port}]
+    set drop [lmap port $have {if {$port in $want} continue; set port}]
+    set steps {}
+    if {[llength $add]} {
+        lappend steps "give [join $add {, }] related_bias_pin : \"$bias\""
+    }
+    if {[llength $drop]} {
+        lappend steps "remove $bias from the related_bias_pin of [join $drop {, }]"
+    }
+    set fix [join $steps " and "]
+    if {$alwaysOn ne "" && $alwaysOn in $add} {
+        set fix "tie $bias to the always-on supply $alwaysOn, not to the row rail $rowRail,\
+            so the well of the $alwaysOn devices stays biased while $rowRail is off; in the Liberty, $fix"
+    }
+    return $fix
 }
 
 # FUNCTION
@@ -373,6 +418,39 @@ proc ::driftaudit::pgaudit::cell {libcell subckt record corner voltages} {
                     "add pg_pin $found"]
             }
         }
+    }
+
+    # RELATED BIAS PINS
+    set owners [bias_owners $subckt $supplies]
+    set named {}
+    dict for {port group} $pg {
+        set value [::driftaudit::liberty::attr $group related_bias_pin -]
+        if {$value eq "-"} continue
+        set list [regexp -all -inline {\S+} $value]
+        if {![llength $list]} {
+            return -code error "$name: pg_pin $port has an empty related_bias_pin"
+        }
+        foreach bias $list {
+            dict lappend named $bias $port
+        }
+    }
+    foreach bias [lsort -unique [concat [dict keys $owners] [dict keys $named]]] {
+        set want {}
+        if {[dict exists $owners $bias]} {
+            set want [lmap port [dict get $owners $bias] {if {![dict exists $pg $port]} continue; set port}]
+        }
+        set have [expr {[dict exists $named $bias] ? [lsort -unique [dict get $named $bias]] : {}}]
+        if {$want eq $have} continue
+        if {[llength $want]} {
+            set owner "named by [join $want {, }], whose devices have their bulk on $bias"
+        } elseif {![dict exists $pg $bias]} {
+            set owner "named by no pg_pin, $bias is no pg_pin of the cell"
+        } else {
+            set owner "named by no pg_pin, no device on a supply has its bulk on $bias"
+        }
+        lappend rows [::driftaudit::findings::row $name $bias related_bias_pin \
+            [expr {[llength $have] ? "named by [join $have {, }]" : "named by no pg_pin"}] $owner \
+            [BiasFix $bias $have $want [expr {$alwaysOn ? $outPower : ""}] [lindex $unused 0]]]
     }
 
     # STD_CELL_MAIN_RAIL

@@ -1,4 +1,4 @@
-/* The kit's clkinvkapwr_1 pin data at tt_025C_1v80 without tables, with std_cell_main_rail on VPWR and the rails of tt_025C_1v80_lv1v20. Edit: always_on removed. */
+/* The kit's clkinvkapwr_1 pin data at tt_025C_1v80 without tables, with std_cell_main_rail on VPWR, VPB as the bias of KAPWR instead of VPWR, and the rails of tt_025C_1v80_lv1v20. Edit: always_on removed. */
 library ("pgaudit_case") {
     voltage_map("VSS", 0);
     voltage_map("KAPWR", 1.8);
@@ -11,6 +11,7 @@ library ("pgaudit_case") {
     cell ("sky130_fd_sc_hd__lpflow_clkinvkapwr_1") {
         pg_pin ("KAPWR") {
             pg_type : "backup_power";
+            related_bias_pin : "VPB";
             voltage_name : "KAPWR";
         }
         pg_pin ("VGND") {
@@ -30,7 +31,6 @@ library ("pgaudit_case") {
         }
         pg_pin ("VPWR") {
             pg_type : "primary_power";
-            related_bias_pin : "VPB";
             voltage_name : "VPWR";
             std_cell_main_rail : "true";
         }

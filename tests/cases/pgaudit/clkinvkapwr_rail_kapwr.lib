@@ -1,4 +1,4 @@
-/* The kit's clkinvkapwr_1 pin data at tt_025C_1v80 without tables, with std_cell_main_rail on VPWR and the rails of tt_025C_1v80_lv1v20. Edit: std_cell_main_rail moved from VPWR to KAPWR. */
+/* The kit's clkinvkapwr_1 pin data at tt_025C_1v80 without tables, with std_cell_main_rail on VPWR, VPB as the bias of KAPWR instead of VPWR, and the rails of tt_025C_1v80_lv1v20. Edit: std_cell_main_rail moved from VPWR to KAPWR. */
 library ("pgaudit_case") {
     voltage_map("VSS", 0);
     voltage_map("KAPWR", 1.8);
@@ -12,6 +12,7 @@ library ("pgaudit_case") {
         always_on : "true";
         pg_pin ("KAPWR") {
             pg_type : "backup_power";
+            related_bias_pin : "VPB";
             std_cell_main_rail : "true";
             voltage_name : "KAPWR";
         }
@@ -32,7 +33,6 @@ library ("pgaudit_case") {
         }
         pg_pin ("VPWR") {
             pg_type : "primary_power";
-            related_bias_pin : "VPB";
             voltage_name : "VPWR";
         }
         pin ("A") {

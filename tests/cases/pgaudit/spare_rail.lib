@@ -8,6 +8,7 @@ library ("pgaudit_case") {
     cell ("spare_rail") {
         pg_pin ("VGND") {
             pg_type : "primary_ground";
+            related_bias_pin : "VNB";
             voltage_name : "VGND";
         }
         pg_pin ("VNB") {
@@ -20,6 +21,7 @@ library ("pgaudit_case") {
         }
         pg_pin ("VPWR") {
             pg_type : "primary_power";
+            related_bias_pin : "VPB";
             voltage_name : "VPWR";
             std_cell_main_rail : "true";
         }

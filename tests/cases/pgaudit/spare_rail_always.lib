@@ -9,6 +9,7 @@ library ("pgaudit_case") {
         always_on : "true";
         pg_pin ("VGND") {
             pg_type : "primary_ground";
+            related_bias_pin : "VNB";
             voltage_name : "VGND";
         }
         pg_pin ("VNB") {
@@ -21,6 +22,7 @@ library ("pgaudit_case") {
         }
         pg_pin ("VPWR") {
             pg_type : "backup_power";
+            related_bias_pin : "VPB";
             voltage_name : "VPWR";
         }
         pg_pin ("VSPARE") {
