@@ -1,8 +1,10 @@
 package require tcltest 2
 namespace import ::tcltest::*
+package require fileutil
+package require csv
 
 set root [file normalize [file join [file dirname [info script]] ..]]
-foreach module {liberty netlist cells corners findings pgaudit} {
+foreach module {liberty netlist cells corners findings leftout pgaudit} {
     source [file join $root lib driftaudit $module.tcl]
 }
 
@@ -11,6 +13,7 @@ set written [file join $root tests fixtures pgaudit lpflow__tt_025C_1v80_lv1v20.
 set shipped [::driftaudit::corners::libfile tt_025C_1v80]
 set prefix sky130_fd_sc_hd__lpflow_
 set kit [::driftaudit::netlist::read [::driftaudit::netlist::kitfile] [::driftaudit::cells::names]]
+set scratch [fileutil::maketempdir -prefix driftaudit_pgaudit]
 
 # HELPERS
 
@@ -40,6 +43,18 @@ proc spare {name} {
 
 proc well {name} {
     dict get [::driftaudit::netlist::read [file join $::cases bias.spice] [list $name]] $name
+}
+
+# A build folder holding FILE as the written library of the crossing corner, or none
+proc build_with {file} {
+    set build [file join $::scratch build]
+    file delete -force $build
+    set folder [file join $build lib tt_025C_1v80_lv1v20]
+    file mkdir $folder
+    if {$file ne ""} {
+        file copy $file [file join $folder lpflow__tt_025C_1v80_lv1v20.lib]
+    }
+    return $build
 }
 
 set spareRecord {
@@ -441,6 +456,93 @@ test pgaudit-missing-file {a missing Liberty file fails} -body {
     ::driftaudit::pgaudit::library [file join $cases nokit.lib] tt_025C_1v80
 } -returnCodes error -match glob -result {Liberty * not found}
 
+# WRITTEN LIBRARIES
+
+test pgaudit-missing-none {a written library lacking inputiso0n_1, which left_out does not name} -body {
+    ::driftaudit::pgaudit::missing [file join $cases written_six.lib] tt_025C_1v80_lv1v20 \
+        [::driftaudit::leftout::read [file join $cases left_out_empty]]
+} -result {sky130_fd_sc_hd__lpflow_inputiso0n_1}
+
+test pgaudit-missing-listed {the same library with a left_out row for inputiso0n_1 at that corner} -body {
+    ::driftaudit::pgaudit::missing [file join $cases written_six.lib] tt_025C_1v80_lv1v20 \
+        [::driftaudit::leftout::read [file join $cases left_out_cell]]
+} -result {}
+
+test pgaudit-missing-other-corner {a left_out row for inputiso0n_1 at another corner does not excuse it} -body {
+    ::driftaudit::pgaudit::missing [file join $cases written_six.lib] tt_025C_1v80_lv1v20 \
+        [::driftaudit::leftout::read [file join $cases left_out_other_corner]]
+} -result {sky130_fd_sc_hd__lpflow_inputiso0n_1}
+
+test pgaudit-missing-all-there {a written library with the seven cells} -body {
+    ::driftaudit::pgaudit::missing [file join $cases written_seven.lib] tt_025C_1v80_lv1v20 \
+        [::driftaudit::leftout::read [file join $cases left_out_empty]]
+} -result {}
+
+test pgaudit-run-missing-cell {the pg audit of a build whose written library lacks a cell that left_out does not name fails} -setup {
+    set build [build_with [file join $cases written_six.lib]]
+} -body {
+    ::driftaudit::pgaudit::run $build tt_025C_1v80_lv1v20 [file join $cases left_out_empty]
+} -result 1 -output "pg audit: tt_025C_1v80_lv1v20 sky130_fd_sc_hd__lpflow_inputiso0n_1: no cell group in [file join $scratch build lib tt_025C_1v80_lv1v20 lpflow__tt_025C_1v80_lv1v20.lib], and [file join $cases left_out_empty] names neither the cell at tt_025C_1v80_lv1v20 nor the corner
+pg audit of the written libraries: 0 findings, 1 missing cells or libraries
+"
+
+test pgaudit-run-listed-cell {the same build passes with a left_out row for the cell at that corner} -setup {
+    set build [build_with [file join $cases written_six.lib]]
+} -body {
+    ::driftaudit::pgaudit::run $build tt_025C_1v80_lv1v20 [file join $cases left_out_cell]
+} -result 0 -output "pg audit of the written libraries: 0 findings, 0 missing cells or libraries\n"
+
+test pgaudit-run-corner-out {a corner that left_out leaves out whole is not audited, and says so} -setup {
+    set build [build_with ""]
+} -body {
+    ::driftaudit::pgaudit::run $build tt_025C_1v80_lv1v20 [file join $cases left_out_corner]
+} -result 0 -output "pg audit: tt_025C_1v80_lv1v20 not audited, [file join $cases left_out_corner] leaves the whole corner out
+pg audit of the written libraries: 0 findings, 0 missing cells or libraries
+"
+
+test pgaudit-run-every-cell-out {a corner at which left_out names every cell is not audited, and says so} -setup {
+    set build [build_with ""]
+} -body {
+    ::driftaudit::pgaudit::run $build tt_025C_1v80_lv1v20 [file join $cases left_out_every_cell]
+} -result 0 -output "pg audit: tt_025C_1v80_lv1v20 not audited, [file join $cases left_out_every_cell] leaves every cell out at tt_025C_1v80_lv1v20
+pg audit of the written libraries: 0 findings, 0 missing cells or libraries
+"
+
+test pgaudit-run-one-cell-out {a corner without its written library fails though left_out names one of its cells} -setup {
+    set build [build_with ""]
+} -body {
+    ::driftaudit::pgaudit::run $build tt_025C_1v80_lv1v20 [file join $cases left_out_cell]
+} -result 1 -output "pg audit: tt_025C_1v80_lv1v20: no written library [file join $scratch build lib tt_025C_1v80_lv1v20 lpflow__tt_025C_1v80_lv1v20.lib]
+pg audit of the written libraries: 0 findings, 1 missing cells or libraries
+"
+
+test pgaudit-run-no-library {a corner without its written library fails} -setup {
+    set build [build_with ""]
+} -body {
+    ::driftaudit::pgaudit::run $build tt_025C_1v80_lv1v20 [file join $cases left_out_empty]
+} -result 1 -output "pg audit: tt_025C_1v80_lv1v20: no written library [file join $scratch build lib tt_025C_1v80_lv1v20 lpflow__tt_025C_1v80_lv1v20.lib]
+pg audit of the written libraries: 0 findings, 1 missing cells or libraries
+"
+
+test pgaudit-run-findings {the findings of a written library fail the audit and go into findings.csv} -setup {
+    set build [build_with $written]
+} -body {
+    set status [::driftaudit::pgaudit::run $build tt_025C_1v80_lv1v20 [file join $cases left_out_empty]]
+    set channel [open [file join $build report findings.csv] r]
+    set lines [split [string trim [read $channel]] \n]
+    close $channel
+    list $status [lmap line [lrange $lines 1 end] {lrange [::csv::split $line] 0 3}]
+} -result {1 {{{written tt_025C_1v80_lv1v20} sky130_fd_sc_hd__lpflow_clkbufkapwr_2 VPB related_bias_pin} {{written tt_025C_1v80_lv1v20} sky130_fd_sc_hd__lpflow_clkinvkapwr_1 VPB related_bias_pin}}} -output "pg audit: tt_025C_1v80_lv1v20 sky130_fd_sc_hd__lpflow_clkbufkapwr_2 VPB: related_bias_pin: found named by VPWR, the netlist implies named by KAPWR, whose devices have their bulk on VPB
+pg audit: tt_025C_1v80_lv1v20 sky130_fd_sc_hd__lpflow_clkinvkapwr_1 VPB: related_bias_pin: found named by VPWR, the netlist implies named by KAPWR, whose devices have their bulk on VPB
+pg audit of the written libraries: 2 findings, 0 missing cells or libraries
+"
+
+test pgaudit-run-passes {a written library of the seven case cells passes} -setup {
+    set build [build_with [file join $cases written_seven.lib]]
+} -body {
+    ::driftaudit::pgaudit::run $build tt_025C_1v80_lv1v20 [file join $cases left_out_empty]
+} -result 0 -output "pg audit of the written libraries: 0 findings, 0 missing cells or libraries\n"
+
 # SUMMARY
 
 test pgaudit-summary {counts by attribute, the same in both orders} -body {
@@ -456,4 +558,5 @@ test pgaudit-summary-garbled {a row without an attribute fails} -body {
     ::driftaudit::pgaudit::summary [list {cell c1 pin VPWR}]
 } -returnCodes error -match glob -result {finding without an attribute*}
 
+file delete -force $scratch
 cleanupTests

@@ -1,5 +1,5 @@
 namespace eval ::driftaudit::pgaudit {
-    namespace export cell library summary
+    namespace export cell library summary missing run
 
     variable pgTypes {
         primary_power primary_ground backup_power backup_ground internal_power internal_ground
@@ -620,6 +620,58 @@ proc ::driftaudit::pgaudit::library {path corner args} {
         lappend rows {*}[cell [dict get $lib cells $name] $subckt $entry $record $voltages]
     }
     return $rows
+}
+
+# WRITTEN LIBRARIES
+
+# Described cells that PATH lacks and that no left_out row names at CORNER
+proc ::driftaudit::pgaudit::missing {path corner leftout} {
+    set out [::driftaudit::leftout::cells $leftout $corner]
+    set present [present $path [::driftaudit::cells::names]]
+    set result {}
+    foreach name [::driftaudit::cells::names] {
+        if {$name ni $present && $name ni $out} {
+            lappend result $name
+        }
+    }
+    return $result
+}
+
+# Audits the written library of every corner under BUILD, prints each finding and merges
+# the rows into the findings CSV. Returns the exit status.
+proc ::driftaudit::pgaudit::run {build corners leftoutPath} {
+    set leftout [::driftaudit::leftout::read $leftoutPath]
+    set out [::driftaudit::leftout::corners $leftout]
+    set rows {}
+    set problems 0
+    foreach corner $corners {
+        if {$corner in $out} {
+            puts "pg audit: $corner not audited, $leftoutPath leaves the whole corner out"
+            continue
+        }
+        set path [file join $build lib $corner lpflow__$corner.lib]
+        set listed [::driftaudit::leftout::cells $leftout $corner]
+        if {![llength [lmap name [::driftaudit::cells::names] {if {$name in $listed} continue; set name}]]} {
+            puts "pg audit: $corner not audited, $leftoutPath leaves every cell out at $corner"
+            continue
+        }
+        if {![file isfile $path]} {
+            puts "pg audit: $corner: no written library $path"
+            incr problems
+            continue
+        }
+        foreach name [missing $path $corner $leftout] {
+            puts "pg audit: $corner $name: no cell group in $path, and $leftoutPath names neither the cell at $corner nor the corner"
+            incr problems
+        }
+        foreach row [library $path $corner] {
+            puts "pg audit: $corner [dict get $row cell] [dict get $row pin]: [dict get $row attribute]: found [dict get $row found], the netlist implies [dict get $row implied]"
+            lappend rows [dict merge [dict create source "written $corner"] $row]
+        }
+    }
+    ::driftaudit::findings::merge [file join $build report findings.csv] "written " $rows
+    puts "pg audit of the written libraries: [llength $rows] findings, $problems missing cells or libraries"
+    return [expr {[llength $rows] + $problems > 0 ? 1 : 0}]
 }
 
 # SUMMARY
