@@ -63,7 +63,7 @@ The own checks hold the figures that sign-off compares only roughly or not at al
 | internal energy at points the tables never held (drawn with the corner's seed) against a direct run | 5 % or 1 fJ | `bin/driftaudit crosscheck` |
 | one active cycle of isobufsrc_8 in OpenSTA `report_power` against ngspice | 5 % or 1 fJ | `bin/driftaudit cycle` |
 | Yosys `abc -liberty` maps the clamp design (`synth/clamp.v`) onto every written library, using isobufsrc_8 and inputiso1p_1 | no error | `bin/driftaudit synth` |
-| pg_pin audit of every written library against the kit netlist (voltage_name, pg_type, related pins, std_cell_main_rail, level-shifter and isolation attributes) | no finding | `bin/driftaudit pgaudit` |
+| pg_pin audit of every written library against the kit netlist (voltage_name, pg_type, related pins, the well that each `related_bias_pin` names, std_cell_main_rail, level-shifter and isolation attributes), with every described cell present unless `signoff/left_out` names the cell at that corner or the whole corner | no finding, no missing cell | `bin/driftaudit pgaudit` |
 
 `make audit JOBS=2` limits the pool to two ngspice processes. `bin/driftaudit report -sample` writes `build/report/ci-sample.md`, of which `reports/ci-sample.md` is the committed copy.
 
