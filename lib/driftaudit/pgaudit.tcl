@@ -1,5 +1,5 @@
 namespace eval ::driftaudit::pgaudit {
-    namespace export cell library summary
+    namespace export cell library summary missing run
 
     variable pgTypes {
         primary_power primary_ground backup_power backup_ground internal_power internal_ground
@@ -104,12 +104,57 @@ proc ::driftaudit::pgaudit::stage_supplies {subckt input kind supplies} {
     return [lsort -unique $result]
 }
 
+# Supply ports whose devices have their channel on another supply and their bulk on
+# BIAS, by BIAS. A device tied to its own supply (bulk on its source) adds nothing.
+proc ::driftaudit::pgaudit::bias_owners {subckt supplies} {
+    set owners {}
+    foreach device [dict get $subckt devices] {
+        set bulk [dict get $device b]
+        if {$bulk ni $supplies} {
+            return -code error "[dict get $subckt path]:[dict get $subckt line]: device\
+                [dict get $device name] of [dict get $subckt name] has its bulk on $bulk, which is no supply port"
+        }
+        foreach terminal {d s} {
+            set net [dict get $device $terminal]
+            if {$net in $supplies && $net ne $bulk} {
+                dict lappend owners $bulk $net
+            }
+        }
+    }
+    set result {}
+    foreach bias [lsort [dict keys $owners]] {
+        dict set result $bias [lsort -unique [dict get $owners $bias]]
+    }
+    return $result
+}
+
 proc ::driftaudit::pgaudit::Only {list what} {
     if {[llength $list] != 1} {
         set names [expr {[llength $list] ? [join $list {, }] : "none"}]
         return -code error "$what: [llength $list] ports ($names) where one is needed"
     }
     return [lindex $list 0]
+}
+
+# Where an always-on supply gains the bias pin, the well itself must move to that supply
+# first: tied to the row rail, it would leave the always-on devices unbiased while the row
+# rail is off.
+proc ::driftaudit::pgaudit::BiasFix {bias have want alwaysOn rowRail} {
+    set add [lmap port $want {if {$port in $have} continue; set port}]
+    set drop [lmap port $have {if {$port in $want} continue; set port}]
+    set steps {}
+    if {[llength $add]} {
+        lappend steps "give [join $add {, }] related_bias_pin : \"$bias\""
+    }
+    if {[llength $drop]} {
+        lappend steps "remove $bias from the related_bias_pin of [join $drop {, }]"
+    }
+    set fix [join $steps " and "]
+    if {$alwaysOn ne "" && $alwaysOn in $add} {
+        set fix "tie $bias to the always-on supply $alwaysOn, not to the row rail $rowRail,\
+            so the well of the $alwaysOn devices stays biased while $rowRail is off; in the Liberty, $fix"
+    }
+    return $fix
 }
 
 # FUNCTION
@@ -375,6 +420,39 @@ proc ::driftaudit::pgaudit::cell {libcell subckt record corner voltages} {
         }
     }
 
+    # RELATED BIAS PINS
+    set owners [bias_owners $subckt $supplies]
+    set named {}
+    dict for {port group} $pg {
+        set value [::driftaudit::liberty::attr $group related_bias_pin -]
+        if {$value eq "-"} continue
+        set list [regexp -all -inline {\S+} $value]
+        if {![llength $list]} {
+            return -code error "$name: pg_pin $port has an empty related_bias_pin"
+        }
+        foreach bias $list {
+            dict lappend named $bias $port
+        }
+    }
+    foreach bias [lsort -unique [concat [dict keys $owners] [dict keys $named]]] {
+        set want {}
+        if {[dict exists $owners $bias]} {
+            set want [lmap port [dict get $owners $bias] {if {![dict exists $pg $port]} continue; set port}]
+        }
+        set have [expr {[dict exists $named $bias] ? [lsort -unique [dict get $named $bias]] : {}}]
+        if {$want eq $have} continue
+        if {[llength $want]} {
+            set owner "named by [join $want {, }], whose devices have their bulk on $bias"
+        } elseif {![dict exists $pg $bias]} {
+            set owner "named by no pg_pin, $bias is no pg_pin of the cell"
+        } else {
+            set owner "named by no pg_pin, no device on a supply has its bulk on $bias"
+        }
+        lappend rows [::driftaudit::findings::row $name $bias related_bias_pin \
+            [expr {[llength $have] ? "named by [join $have {, }]" : "named by no pg_pin"}] $owner \
+            [BiasFix $bias $have $want [expr {$alwaysOn ? $outPower : ""}] [lindex $unused 0]]]
+    }
+
     # STD_CELL_MAIN_RAIL
     # In an always-on cell the main rail is the row rail that reaches no device.
     set main [expr {$alwaysOn ? [lindex $unused 0] : $outPower}]
@@ -542,6 +620,58 @@ proc ::driftaudit::pgaudit::library {path corner args} {
         lappend rows {*}[cell [dict get $lib cells $name] $subckt $entry $record $voltages]
     }
     return $rows
+}
+
+# WRITTEN LIBRARIES
+
+# Described cells that PATH lacks and that no left_out row names at CORNER
+proc ::driftaudit::pgaudit::missing {path corner leftout} {
+    set out [::driftaudit::leftout::cells $leftout $corner]
+    set present [present $path [::driftaudit::cells::names]]
+    set result {}
+    foreach name [::driftaudit::cells::names] {
+        if {$name ni $present && $name ni $out} {
+            lappend result $name
+        }
+    }
+    return $result
+}
+
+# Audits the written library of every corner under BUILD, prints each finding and merges
+# the rows into the findings CSV. Returns the exit status.
+proc ::driftaudit::pgaudit::run {build corners leftoutPath} {
+    set leftout [::driftaudit::leftout::read $leftoutPath]
+    set out [::driftaudit::leftout::corners $leftout]
+    set rows {}
+    set problems 0
+    foreach corner $corners {
+        if {$corner in $out} {
+            puts "pg audit: $corner not audited, $leftoutPath leaves the whole corner out"
+            continue
+        }
+        set path [file join $build lib $corner lpflow__$corner.lib]
+        set listed [::driftaudit::leftout::cells $leftout $corner]
+        if {![llength [lmap name [::driftaudit::cells::names] {if {$name in $listed} continue; set name}]]} {
+            puts "pg audit: $corner not audited, $leftoutPath leaves every cell out at $corner"
+            continue
+        }
+        if {![file isfile $path]} {
+            puts "pg audit: $corner: no written library $path"
+            incr problems
+            continue
+        }
+        foreach name [missing $path $corner $leftout] {
+            puts "pg audit: $corner $name: no cell group in $path, and $leftoutPath names neither the cell at $corner nor the corner"
+            incr problems
+        }
+        foreach row [library $path $corner] {
+            puts "pg audit: $corner [dict get $row cell] [dict get $row pin]: [dict get $row attribute]: found [dict get $row found], the netlist implies [dict get $row implied]"
+            lappend rows [dict merge [dict create source "written $corner"] $row]
+        }
+    }
+    ::driftaudit::findings::merge [file join $build report findings.csv] "written " $rows
+    puts "pg audit of the written libraries: [llength $rows] findings, $problems missing cells or libraries"
+    return [expr {[llength $rows] + $problems > 0 ? 1 : 0}]
 }
 
 # SUMMARY
