@@ -274,7 +274,7 @@ test report-sample-checks {own check counts by status, each bound from its check
     set options [sample_build left_out_none]
     concat [sample_lines $options "| max_capacitance against*"] [sample_lines $options "| leakage per*"] \
         [sample_lines $options "| internal energy*"] [sample_lines $options "One active cycle*"]
-} -result {{| max_capacitance against a second simulation | 5 % or 2 ps | 2 | 1 | 1 | 0 |} {| leakage per state against a second DC run | 5 % or 1 pW | 3 | 0 | 2 | 1 |} {| internal energy at unseen points against a direct run | 5 % or 1 fJ | 1 | 2 | 0 | 0 |} {One active cycle of isobufsrc_8 at tt_025C_1v80_lv1v20 (A up and down, SLEEP low), OpenSTA report_power on the written library against ngspice, bound 5 % or 1 fJ: OpenSTA 0.1472 pJ, ngspice 0.1483 pJ, difference -1.08 fJ (-0.73 %), bound 7.41 fJ: pass}}
+} -result {{| max_capacitance against a second simulation | 5 % or 2 ps | 2 | 1 | 1 | 0 | 0 |} {| leakage per state against a second DC run | 5 % or 1 pW | 3 | 0 | 2 | 0 | 1 |} {| internal energy at unseen points against a direct run | 5 % or 1 fJ | 1 | 2 | 0 | 0 | 0 |} {One active cycle of isobufsrc_8 at tt_025C_1v80_lv1v20 (A up and down, SLEEP low), OpenSTA report_power on the written library against ngspice, bound 5 % or 1 fJ: OpenSTA 0.1472 pJ, ngspice 0.1483 pJ, difference -1.08 fJ (-0.73 %), bound 7.41 fJ: pass}}
 
 test report-sample-left-out-cell {a cell on the left-out list is in the left-out column of its corner only} -body {
     sample_lines [sample_build left_out_cell] "| tt_025C_1v80* of *"
@@ -403,11 +403,11 @@ test report-sample-missing-cell {a described cell without a record stops the sam
 } -returnCodes error -result "tt_025C_1v80: sky130_fd_sc_hd__lpflow_isobufsrc_8 has no record in [file join $scratch build tt_025C_1v80 measured.tcl], so the sample would be incomplete"
 
 # CHECK FILES
-test report-sample-check-status {a status outside pass, fail, under and note fails on its line} -body {
+test report-sample-check-status {a status outside pass, fail, under, excluded and note fails on its line} -body {
     set options [sample_build left_out_none]
     replace $options check_bad_status.csv report max_capacitance.csv
     sample $options
-} -returnCodes error -result "[file join $scratch build report max_capacitance.csv]:3: status 'passed' is none of pass, fail, under, note"
+} -returnCodes error -result "[file join $scratch build report max_capacitance.csv]:3: status 'passed' is none of pass, fail, under, excluded, note"
 
 test report-sample-check-header {a check file with another header fails} -body {
     set options [sample_build left_out_none]

@@ -340,7 +340,7 @@ proc ::driftaudit::checks::leakage_compare {first second} {
 
 # States that can show a doubled or swapped value: over 5 pW, and unlike by two times.
 proc ::driftaudit::checks::telling {powers} {
-    set large [lsort -real [lmap power $powers {expr {$power > 5e-12 ? $power : [continue]}}]]
+    set large [lmap power [lsort -real $powers] {expr {$power > 5e-12 ? $power : [continue]}}]
     if {[llength $large] < 2} {
         return 0
     }
@@ -421,6 +421,11 @@ proc ::driftaudit::checks::leakage {corners cells build workers} {
 proc ::driftaudit::checks::energy_compare {table direct} {
     variable energy_percent
     variable energy_floor
+    foreach value [list $table $direct] {
+        if {![string is double -strict $value]} {
+            return -code error "expected number but got \"$value\""
+        }
+    }
     set bound [expr {max($energy_percent / 100.0 * abs($direct), $energy_floor)}]
     return [list [expr {abs($table - $direct) <= $bound ? "pass" : "fail"}] $bound]
 }

@@ -618,11 +618,11 @@ proc ::driftaudit::report::check_bounds {} {
 proc ::driftaudit::report::checks_section {build} {
     set lines {}
     lappend lines "" "## Own checks" ""
-    lappend lines "From `bin/driftaudit crosscheck` and `bin/driftaudit cycle` in the same run (`make test`). A note of the leakage check names a cell at a corner whose states can show a doubled or swapped value." ""
-    lappend lines "| check | bound | passed | failed | under the floor | notes |" "|---|---|---|---|---|---|"
+    lappend lines "From `bin/driftaudit crosscheck` and `bin/driftaudit cycle` in the same run (`make test`). A part that signoff/left_out keeps out of build/lib is counted as excluded. A note of the leakage check names a cell at a corner whose states can show a doubled or swapped value, and a note of the other two checks names an output or pin that has nothing to compare (an output whose max_capacitance is the shipped value, an input pin whose every edge moves the output)." ""
+    lappend lines "| check | bound | passed | failed | under the floor | excluded | notes |" "|---|---|---|---|---|---|---|"
     foreach {check label bound} [check_bounds] {
         set counts [check_counts [file join $build report $check.csv]]
-        lappend lines "| $label | $bound | [dict get $counts pass] | [dict get $counts fail] | [dict get $counts under] | [dict get $counts note] |"
+        lappend lines "| $label | $bound | [dict get $counts pass] | [dict get $counts fail] | [dict get $counts under] | [dict get $counts excluded] | [dict get $counts note] |"
     }
     namespace upvar ::driftaudit::cycle cell cell corner corner bound_pct percent floor_fj floor
     set result [cycle_result [file join $build report cycle.txt]]
@@ -638,7 +638,7 @@ proc ::driftaudit::report::check_counts {path} {
     if {[lindex $lines 0] ne "part,status,text"} {
         return -code error "$path:1: the header must be part,status,text, not '[lindex $lines 0]'"
     }
-    set counts [dict create pass 0 fail 0 under 0 note 0]
+    set counts [dict create pass 0 fail 0 under 0 excluded 0 note 0]
     set number 1
     foreach line [lrange $lines 1 end] {
         incr number

@@ -138,6 +138,7 @@ proc ::driftaudit::writer::drop_attr {group name} {
 # measured removed, std_cell_main_rail on VPWR and max_capacitance by the slew rule.
 proc ::driftaudit::writer::cell {shipped measured header} {
     set cellname [lindex [dict get $shipped args] 0]
+    set shipped [always_on_bias $shipped]
     set maxcaps [max_capacitances $shipped $measured $header]
     set inputs {}
     foreach pin [::driftaudit::liberty::groups $shipped pin] {
@@ -183,6 +184,39 @@ proc ::driftaudit::writer::cell {shipped measured header} {
     set items [lmap item $items {
         expr {$item eq {attr cell_leakage_power CELL_LEAKAGE} ? [list attr cell_leakage_power [number $mean]] : $item}
     }]
+    dict set shipped items $items
+    return $shipped
+}
+
+# ALWAYS-ON WELL
+# The devices of an always-on cell sit in VPB and run from its backup_power pin, so the
+# bias pin that the shipped file gives the row rail is moved to the backup_power pin.
+proc ::driftaudit::writer::always_on_bias {shipped} {
+    if {[::driftaudit::liberty::attr $shipped always_on false] ne "true"} {
+        return $shipped
+    }
+    set moved {}
+    foreach group [::driftaudit::liberty::groups $shipped pg_pin] {
+        if {[::driftaudit::liberty::attr $group pg_type] eq "primary_power"} {
+            lappend moved {*}[::driftaudit::liberty::attr $group related_bias_pin ""]
+        }
+    }
+    set items {}
+    foreach item [dict get $shipped items] {
+        lassign $item kind value
+        if {$kind eq "group" && [dict get $value type] eq "pg_pin"} {
+            switch -- [::driftaudit::liberty::attr $value pg_type] {
+                primary_power { set value [drop_attr $value related_bias_pin] }
+                backup_power {
+                    if {[llength $moved]} {
+                        set value [set_attr $value related_bias_pin [::driftaudit::liberty::quote [join $moved]]]
+                    }
+                }
+            }
+            set item [list group $value]
+        }
+        lappend items $item
+    }
     dict set shipped items $items
     return $shipped
 }
