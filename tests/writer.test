@@ -397,6 +397,32 @@ test writer-main-rail {VPWR has std_cell_main_rail true and VGND has none} -body
     }
 } -result {{true {}} {true {}} {true {}}}
 
+# ALWAYS-ON WELL
+set alwaysOn [::driftaudit::liberty::read [::driftaudit::corners::libfile tt_025C_1v80] \
+    {sky130_fd_sc_hd__lpflow_clkinvkapwr_1 sky130_fd_sc_hd__lpflow_isobufsrc_8}]
+
+proc bias_pins {cell} {
+    set result {}
+    foreach group [::driftaudit::liberty::groups $cell pg_pin] {
+        lappend result [lindex [dict get $group args] 0] [::driftaudit::liberty::attr $group related_bias_pin ""]
+    }
+    return $result
+}
+
+test writer-always-on-shipped {the shipped clkinvkapwr_1 gives VPB to VPWR and none to KAPWR} -body {
+    dict filter [bias_pins [dict get $alwaysOn cells sky130_fd_sc_hd__lpflow_clkinvkapwr_1]] key KAPWR VPWR
+} -result {KAPWR {} VPWR VPB}
+
+test writer-always-on-moved {an always-on cell carries VPB on KAPWR and none on VPWR} -body {
+    set cell [::driftaudit::writer::always_on_bias [dict get $alwaysOn cells sky130_fd_sc_hd__lpflow_clkinvkapwr_1]]
+    dict filter [bias_pins $cell] key KAPWR VPWR
+} -result {KAPWR VPB VPWR {}}
+
+test writer-always-on-other {a cell without always_on keeps its pg_pins as shipped} -body {
+    set cell [dict get $alwaysOn cells sky130_fd_sc_hd__lpflow_isobufsrc_8]
+    expr {[::driftaudit::writer::always_on_bias $cell] eq $cell}
+} -result 1
+
 test writer-voltage-map {the shifter input rails are at 1.2 V and VPWR at 1.8 V} -body {
     set map [dict get $writtenInfo voltage_map]
     list [dict get $map VPWRIN] [dict get $map LOWLVPWR] [dict get $map VPWR] [dict get $map VGND]
