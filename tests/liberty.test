@@ -3,6 +3,7 @@ namespace import ::tcltest::*
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root lib driftaudit liberty.tcl]
+source [file join $root lib driftaudit corners.tcl]
 
 set cases [file join $root tests cases liberty]
 set kitCells [list sky130_fd_sc_hd__lpflow_isobufsrc_8 sky130_fd_sc_hd__lpflow_inputiso1p_1 \
@@ -37,10 +38,7 @@ proc lineWith {file pattern} {
 proc kit {corner} {
     global kitRead kitCells
     if {![info exists kitRead($corner)]} {
-        if {![info exists ::env(PDK_ROOT)]} {
-            error "PDK_ROOT is not set"
-        }
-        set file [file join $::env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd lib \
+        set file [file join [::driftaudit::corners::pdk_root] sky130A libs.ref sky130_fd_sc_hd lib \
             sky130_fd_sc_hd__$corner.lib]
         set kitRead($corner) [lib read $file $kitCells]
     }
