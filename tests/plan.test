@@ -294,21 +294,133 @@ test plan-assemble-no-leakage {a cell without its leakage task fails} -body {
     ::driftaudit::plan::assemble $context $iso1p [lrange [record_tasks] 0 1]
 } -returnCodes error -result {tt_025C_1v80 sky130_fd_sc_hd__lpflow_inputiso1p_1: no leakage task}
 
-# REFINEMENT BUDGET
-test plan-budget-order {the per-axis budget keeps the delay's midpoints first, in the worst-first order given} -body {
-    ::driftaudit::plan::budget {0.3 0.1 0.2 0.05 0.4} 4
-} -result {0.3 0.1 0.2 0.05}
+# REFINEMENT
+# A fake simulator fills every pending point of a task from a function of slew and load,
+# one pass at a time, until refinement is done. The delay steps by 0.3 ns around an input
+# slew of 1.2 ns, over one interval of the shipped slews, so its bend needs more than four
+# slew points; the transition is linear.
+proc step_delay {slew load} {
+    expr {0.2 + 2.0 * $load + 0.15 * tanh(($slew - 1.2) / 0.1)}
+}
 
-test plan-budget-other-order {the same values in another order keep that order} -body {
-    ::driftaudit::plan::budget {0.4 0.05 0.2 0.1 0.3} 4
-} -result {0.4 0.05 0.2 0.1}
+proc linear_slew {slew load} {
+    expr {0.1 + 3.0 * $load + 0.05 * $slew}
+}
 
-test plan-budget-repeat {a midpoint both tables ask for counts once} -body {
-    ::driftaudit::plan::budget {0.3 0.1 0.3 0.2} 3
-} -result {0.3 0.1 0.2}
+proc fake_task {} {
+    set index_1 {0.1 0.6 1.6 2.6 3.6}
+    set index_2 {0.01 0.05 0.1}
+    set task [dict create name fake-A-X-fall corner tt_025C_1v80 cell fake pin A output X edge fall \
+        states {{side {} input_for_rise rise}} index_1 $index_1 index_2 $index_2 \
+        original [dict create index_1 $index_1 index_2 $index_2] results [dict create] \
+        pending {} done 0 added {} unresolved {} failed ""]
+    dict set task pending [::driftaudit::plan::wanted $task]
+    return $task
+}
 
-test plan-budget-full {no room keeps nothing, one place keeps the first} -body {
-    list [::driftaudit::plan::budget {0.3 0.1} 0] [::driftaudit::plan::budget {0.3 0.1} 1]
-} -result {{} 0.3}
+proc fake_run {task} {
+    while {![dict get $task done]} {
+        foreach key [dict get $task pending] {
+            lassign [split $key |] state slew load
+            dict set task results $key [list [step_delay $slew $load] [linear_slew $slew $load]]
+        }
+        dict set task pending {}
+        set task [::driftaudit::plan::refine $task]
+    }
+    return $task
+}
+
+proc with_limit {count script} {
+    set saved $::driftaudit::table::limit
+    set ::driftaudit::table::limit $count
+    try {
+        return [uplevel 1 $script]
+    } finally {
+        set ::driftaudit::table::limit $saved
+    }
+}
+
+# Largest excess, in bounds, of any stored point off the grid against the final tables
+proc largest_excess {task} {
+    set tables [::driftaudit::plan::tables $task]
+    set largest 0.0
+    foreach point [::driftaudit::plan::offgrid $task] {
+        lassign $point slew load delay transition
+        foreach kind {delay slew} value [list $delay $transition] {
+            set interpolated [::driftaudit::table::lookup [dict get $tables $kind] $slew $load]
+            set largest [expr {max($largest, [::driftaudit::table::excess $value $interpolated])}]
+        }
+    }
+    return $largest
+}
+
+# Nine slew points are added, the load index stays, and the 44 points simulated off the
+# final grid are all within half the bound.
+test plan-refine-bend {a bend that needs more than four slew points is refined until no point is over half the bound} -body {
+    set task [fake_run [fake_task]]
+    list [expr {[llength [dict get $task index_1]] - 5}] [llength [dict get $task index_2]] \
+        [dict get $task unresolved] [expr {[largest_excess $task] <= 0.5}] [llength [::driftaudit::plan::offgrid $task]]
+} -result {9 3 {} 1 44}
+
+test plan-refine-limit-past {one slew point short of the bend, the arc is listed with its worst point} -body {
+    set task [with_limit 7 {fake_run [fake_task]}]
+    list [llength [dict get $task index_1]] [llength [::driftaudit::plan::over $task]] \
+        [::driftaudit::plan::over_lines [list $task]]
+} -result {12 1 {{characterise: tt_025C_1v80 fake A to X fall delay, points over the bound: 1, the worst at slew 1.2875 ns and load 0.03 pF, 0.365586 ns simulated and 0.346255 ns interpolated (-5.29 %)} {characterise: fake/tt_025C_1v80 stays over the bound, left_out row: fake/tt_025C_1v80,centre,5.29,bin/driftaudit characterise}}}
+
+test plan-refine-limit-inside {with eight slew points no point stays over the bound, one over half} -body {
+    set task [with_limit 8 {fake_run [fake_task]}]
+    list [llength [dict get $task index_1]] [llength [dict get $task unresolved]] \
+        [::driftaudit::plan::over $task] [::driftaudit::plan::over_lines [list $task]] \
+        [expr {[largest_excess $task] <= 1.0}]
+} -result {13 1 {} {} 1}
+
+# A 3x3 grid bent along slew in both tables, each table with one centre scaled up: by
+# 1.08 the delay at slew 0.25 misses by 1.32 bounds, by 1.10 the transition at slew 0.15
+# by 1.49. Scaled the other way round, the delay misses by 1.66 and the transition by
+# 1.14. With one slew point allowed, the worse miss gets it whichever table it is in.
+proc merged_task {delay_scale slew_scale} {
+    set task [dict create name merged-A-X-rise corner tt_025C_1v80 cell merged pin A output X edge rise \
+        states {{side {} input_for_rise rise}} index_1 {0.1 0.2 0.3} index_2 {0.01 0.02 0.03} \
+        original [dict create index_1 {0.1 0.2 0.3} index_2 {0.01 0.02 0.03}] results [dict create] \
+        pending {} done 0 added {} unresolved {} failed ""]
+    foreach key [::driftaudit::plan::wanted $task] {
+        lassign [split $key |] state slew load
+        set delay [expr {1.0 + 5 * $slew * $slew + 10 * $load}]
+        set transition [expr {1.0 + 10 * $slew * $slew + 10 * $load}]
+        if {$slew == 0.25 && $load == 0.015} { set delay [expr {$delay * $delay_scale}] }
+        if {$slew == 0.15 && $load == 0.015} { set transition [expr {$transition * $slew_scale}] }
+        dict set task results $key [list $delay $transition]
+    }
+    return $task
+}
+
+test plan-refine-merged {the worse miss, in the transition table, is served first} -body {
+    set task [with_limit 1 {::driftaudit::plan::refine [merged_task 1.08 1.10]}]
+    list [dict get $task added] [lmap item [dict get $task unresolved] {lrange $item 0 2}]
+} -result {{{index_1 0.15}} {{delay 0.25 0.015}}}
+
+test plan-refine-merged-other {the worse miss, in the delay table, is served first} -body {
+    set task [with_limit 1 {::driftaudit::plan::refine [merged_task 1.10 1.08]}]
+    list [dict get $task added] [lmap item [dict get $task unresolved] {lrange $item 0 2}]
+} -result {{{index_1 0.25}} {{slew 0.15 0.015}}}
+
+test plan-refine-tiers {a miss only over half the bound waits while one over the bound gets a point} -body {
+    set task [with_limit 1 {::driftaudit::plan::refine [merged_task 1.06 1.08]}]
+    list [dict get $task added] [dict get $task unresolved] [dict get $task done]
+} -result {{{index_1 0.15}} {} 0}
+
+test plan-offgrid {points off the grid are kept with the slowest side state, sorted by slew and load} -body {
+    set results [state_results 0.3 0.1]
+    dict set results 0|0.15|0.015 {1.0 2.0}
+    dict set results 1|0.15|0.015 {1.5 1.8}
+    ::driftaudit::plan::offgrid [state_task $results]
+} -result {{0.15 0.015 1.5 2.0}}
+
+test plan-offgrid-missing {a point off the grid without a result in one state fails naming it} -body {
+    set results [state_results 0.3 0.1]
+    dict set results 0|0.15|0.015 {1.0 2.0}
+    ::driftaudit::plan::offgrid [state_task $results]
+} -returnCodes error -result {grid: no result at 1|0.15|0.015}
 
 cleanupTests

@@ -46,26 +46,43 @@ set strip {
 }
 set strip_measured {3.5 4.9 5.3 6.7 8.1}
 
+# Simulated points {slew load value} at the cell centres of TABLE, in order
 proc measured_centres {table measured} {
     set result {}
     foreach centre [centres $table] value $measured {
-        lappend result [list {*}$centre $value]
+        lassign $centre i j x y
+        lappend result [list $x $y $value]
     }
     return $result
 }
 
-# Every centre on the interpolated value except cell 0,0
-proc grid_centres {value} {
+# Every centre of TABLE on its interpolated value except cell 0,0, which gets VALUE
+proc bent_centres {table value} {
     set result {}
-    foreach centre [centres $::grid] {
+    foreach centre [centres $table] {
         lassign $centre i j x y
         if {$i == 0 && $j == 0} {
-            lappend result [list $i $j $x $y $value]
+            lappend result [list $x $y $value]
         } else {
-            lappend result [list $i $j $x $y [lookup $::grid $x $y]]
+            lappend result [list $x $y [lookup $table $x $y]]
         }
     }
     return $result
+}
+
+proc grid_centres {value} {
+    return [bent_centres $::grid $value]
+}
+
+# Runs SCRIPT with COUNT points allowed per axis
+proc with_limit {count script} {
+    set saved $::driftaudit::table::limit
+    set ::driftaudit::table::limit $count
+    try {
+        return [uplevel 1 $script]
+    } finally {
+        set ::driftaudit::table::limit $saved
+    }
 }
 
 # LOOKUP
@@ -160,7 +177,7 @@ test centres-1d {1-D table centres carry no load} -body {
 } -match near -result {{0 {} 1.5 {}} {1 {} 3 {}}}
 
 # REFINE
-# Cell 0,0 interpolates to 5.5, and 2.5 % binds at 5.5 / 0.975 and 5.5 / 1.025
+# Cell 0,0 interpolates to 5.5, and half the bound, 2.5 %, binds at 5.5 / 0.975 and 5.5 / 1.025
 test refine-just-past-high {2.5 % plus a step above fails and adds the slew midpoint, the axis the table bends along} -body {
     refine $grid [grid_centres 5.642] $grid
 } -match near -result {index_1 {1 1.5 2 4} index_2 {1 3 6} added {{index_1 1.5}} unresolved {}}
@@ -173,22 +190,13 @@ test refine-just-past-low {2.5 % plus a step below fails} -body {
     dict get [refine $grid [grid_centres 5.365] $grid] added
 } -match near -result {{index_1 1.5}}
 
+test refine-just-inside-low {just inside 2.5 % below passes} -body {
+    dict get [refine $grid [grid_centres 5.366] $grid] added
+} -result {}
+
 # Bent along load only (x + y*y), then along both (x*x + y*y)
 set loadbent {index_1 {1 2 4} index_2 {1 3 6} values {{2 10 37} {3 11 38} {5 13 40}}}
 set bothbent {index_1 {1 2 4} index_2 {1 3 6} values {{2 10 37} {5 13 40} {17 25 52}}}
-
-proc bent_centres {table value} {
-    set result {}
-    foreach centre [centres $table] {
-        lassign $centre i j x y
-        if {$i == 0 && $j == 0} {
-            lappend result [list $i $j $x $y $value]
-        } else {
-            lappend result [list $i $j $x $y [lookup $table $x $y]]
-        }
-    }
-    return $result
-}
 
 test refine-axis-load {a table bent along load only gets the load midpoint} -body {
     dict get [refine $loadbent [bent_centres $loadbent 5.0] $loadbent] added
@@ -200,100 +208,202 @@ test refine-axis-both {a table bent along both axes gets both midpoints} -body {
 
 test refine-axis-two-points {with two points on an axis no bend can be told, so both midpoints are added} -body {
     set small {index_1 {1 2} index_2 {1 3} values {{2 4} {6 10}}}
-    dict get [refine $small [list [list 0 0 1.5 2.0 6.5]] $small] added
+    dict get [refine $small [list [list 1.5 2.0 6.5]] $small] added
 } -result {{index_1 1.5} {index_2 2.0}}
-
-test refine-just-inside-low {just inside 2.5 % below passes} -body {
-    dict get [refine $grid [grid_centres 5.366] $grid] added
-} -result {}
 
 set small {index_1 {1 2} index_2 {1 3} values {{0.010 0.020} {0.030 0.040}}}
 
-test refine-floor-inside {1 ps floor governs a small value, 0.9 ps off passes} -body {
-    dict get [refine $small {{0 0 1.5 2 0.0259}} $small] added
+test refine-floor-inside {1 ps, half the 2 ps floor, governs a small value: 0.9 ps off passes} -body {
+    dict get [refine $small {{1.5 2 0.0259}} $small] added
 } -result {}
 
-test refine-floor-past {1 ps floor governs a small value, 1.1 ps off fails} -body {
-    dict get [refine $small {{0 0 1.5 2 0.0261}} $small] added
+test refine-floor-past {1 ps, half the 2 ps floor, governs a small value: 1.1 ps off fails} -body {
+    dict get [refine $small {{1.5 2 0.0261}} $small] added
 } -match near -result {{index_1 1.5} {index_2 2}}
 
+# Points simulated in an earlier pass that now lie on an index line of the table x + y*y,
+# every cell centre on its interpolation (6.5 at slew 1.5, load 2): at slew 2 and load 2
+# the value 6 is 1 below the row's interpolation, at slew 3 and load 3 the value 12 sits
+# on the column's interpolation, and 12.5 is 0.8 of the bound above it.
+test refine-on-slew-line {a point on a slew index line that misses asks for its own load} -body {
+    refine $loadbent [concat [bent_centres $loadbent 6.5] {{2 2.0 6.0} {3.0 3 12.0}}] $loadbent
+} -match near -result {index_1 {1 2 4} index_2 {1 2 3 6} added {{index_2 2.0}} unresolved {}}
+
+test refine-on-load-line {a point on a load index line that misses asks for its own slew} -body {
+    dict get [refine $loadbent [concat [bent_centres $loadbent 6.5] {{3.0 3 12.5}}] $loadbent] added
+} -match near -result {{index_1 3.0}}
+
+# Five slew cells over one load cell, values x + y. The misses, each over the full bound,
+# are 3.67 bounds at slew 2.5, 2.86 at 1.5, 2.72 at 5.5, 2.09 at 4.5 and 1.13 at 3.5.
 set strip_result {
     index_1 {1 1.5 2 2.5 3 4 4.5 5 5.5 6}
     index_2 {1 1.5 2}
-    added {{index_1 5.5} {index_2 1.5} {index_1 2.5} {index_1 4.5} {index_1 1.5}}
-    unresolved {{2 0 3.5 1.5 5.3 5}}
+    added {{index_1 2.5} {index_2 1.5} {index_1 1.5} {index_1 5.5} {index_1 4.5}}
+    unresolved {{1.1320754717 3.5 1.5 5.3 5.0 {{index_1 3.5} {index_2 1.5}}}}
 }
 
-test refine-five-fail {five failures on one axis add four midpoints, worst first} -body {
-    refine $strip [measured_centres $strip $strip_measured] $strip
+test refine-five-over {with four points per axis, five misses on one axis add four midpoints, worst first} -body {
+    with_limit 4 {refine $strip [measured_centres $strip $strip_measured] $strip}
 } -match near -result $strip_result
 
-test refine-five-fail-reversed {same result with the centres reversed} -body {
-    refine $strip [lreverse [measured_centres $strip $strip_measured]] $strip
+test refine-five-over-reversed {same result with the points reversed} -body {
+    with_limit 4 {refine $strip [lreverse [measured_centres $strip $strip_measured]] $strip}
 } -match near -result $strip_result
+
+test refine-five-over-room {with five points per axis the fifth midpoint fits too} -body {
+    with_limit 5 {dict get [refine $strip [measured_centres $strip $strip_measured] $strip] unresolved}
+} -result {}
 
 test refine-three-added {three points already added leave room for one} -body {
-    refine $strip [measured_centres $strip $strip_measured] {index_1 {1 5 6} index_2 {1 2}}
+    with_limit 4 {refine $strip [measured_centres $strip $strip_measured] {index_1 {1 5 6} index_2 {1 2}}}
 } -match near -result {
-    index_1 {1 2 3 4 5 5.5 6}
+    index_1 {1 2 2.5 3 4 5 6}
     index_2 {1 1.5 2}
-    added {{index_1 5.5} {index_2 1.5}}
-    unresolved {{1 0 2.5 1.5 4.9 4} {3 0 4.5 1.5 6.7 6} {0 0 1.5 1.5 3.5 3} {2 0 3.5 1.5 5.3 5}}
+    added {{index_1 2.5} {index_2 1.5}}
+    unresolved {
+        {2.8571428571 1.5 1.5 3.5 3.0 {{index_1 1.5} {index_2 1.5}}}
+        {2.7160493827 5.5 1.5 8.1 7.0 {{index_1 5.5} {index_2 1.5}}}
+        {2.0895522388 4.5 1.5 6.7 6.0 {{index_1 4.5} {index_2 1.5}}}
+        {1.1320754717 3.5 1.5 5.3 5.0 {{index_1 3.5} {index_2 1.5}}}
+    }
 }
 
-test refine-load-full {no room on the load axis leaves the centre unresolved} -body {
-    set table {
-        index_1 {1 2}
-        index_2 {1 2 3 4 5 6}
-        values {{2 3 4 5 6 7} {3 4 5 6 7 8}}
-    }
-    set measured {}
-    foreach centre [centres $table] {
-        lappend measured [list {*}$centre [lookup $table {*}[lrange $centre 2 3]]]
-    }
-    lset measured 0 4 3.5
-    refine $table $measured {index_1 {1 2} index_2 {1 6}}
-} -match near -result {index_1 {1 2} index_2 {1 2 3 4 5 6} added {} unresolved {{0 0 1.5 1.5 3.5 3}}}
+# Four load points already added and four allowed: the first pass adds the slew midpoint
+# that fits, and the next pass finds the point on that new slew line still 0.5 off and no
+# load point left for it.
+set tall {
+    index_1 {1 2}
+    index_2 {1 2 3 4 5 6}
+    values {{2 3 4 5 6 7} {3 4 5 6 7 8}}
+}
+test refine-load-full {no room on the load axis adds only the slew midpoint} -body {
+    set points [bent_centres $tall 3.5]
+    with_limit 4 {refine $tall $points {index_1 {1 2} index_2 {1 6}}}
+} -match near -result {index_1 {1 1.5 2} index_2 {1 2 3 4 5 6} added {{index_1 1.5}} unresolved {}}
+
+test refine-load-full-next {the point left on the new slew line is unresolved} -body {
+    set next {index_1 {1 1.5 2} index_2 {1 2 3 4 5 6} values {{2 3 4 5 6 7} {2.5 3.5 4.5 5.5 6.5 7.5} {3 4 5 6 7 8}}}
+    set points [concat [bent_centres $next [lookup $next 1.25 1.5]] {{1.5 1.5 3.5}}]
+    with_limit 4 {refine $next $points {index_1 {1 2} index_2 {1 6}}}
+} -match near -result {index_1 {1 1.5 2} index_2 {1 2 3 4 5 6} added {} unresolved {{2.8571428571 1.5 1.5 3.5 3.0 {{index_2 1.5}}}}}
 
 test refine-1d {1-D table adds a slew midpoint only} -body {
-    refine $line {{0 {} 1.5 {} 4.5} {1 {} 3 {} 8}} $line
+    refine $line {{1.5 {} 4.5} {3 {} 8}} $line
 } -match near -result {index_1 {1 1.5 2 4} index_2 {} added {{index_1 1.5}} unresolved {}}
 
-test refine-no-measured {centre without a measured value errors} -body {
-    set centres [measured_centres $strip $strip_measured]
-    lset centres 2 [lrange [lindex $centres 2] 0 3]
-    refine $strip $centres $strip
-} -returnCodes error -match glob -result {centre * does not hold i j x y measured}
+# ORDER OF SERVICE
+# Rows 10, 0.02, 0.02 on a bilinear grid, so every miss asks for its slew midpoint. At slew
+# 1.5 the value 5.25 against 5.01 is 0.91 of the bound, only over half, but 0.109 ns past
+# half of it; at slew 2.5 the value 0.0245 against 0.02 is 2.25 bounds, over the bound,
+# though only 3.5 ps past half of it.
+set mixed {index_1 {1 2 3} index_2 {1 2 3} values {{10 10 10} {0.02 0.02 0.02} {0.02 0.02 0.02}}}
+proc mixed_points {} {
+    set points {}
+    foreach centre [centres $::mixed] {
+        lassign $centre i j x y
+        set value [lookup $::mixed $x $y]
+        if {$i == 0 && $j == 0} { set value 5.25 }
+        if {$i == 1 && $j == 0} { set value 0.0245 }
+        lappend points [list $x $y $value]
+    }
+    return $points
+}
 
-test refine-empty-measured {centre with an empty measured value errors} -body {
-    set centres [measured_centres $strip $strip_measured]
-    lset centres 2 4 {}
-    refine $strip $centres $strip
-} -returnCodes error -result {centre 2,0 has no measured value}
+test misses-order {misses come worst first in units of the bound, not in ns past half of it} -body {
+    misses $mixed [mixed_points]
+} -match near -result {{2.25 2.5 1.5 0.0245 0.02 {{index_1 2.5}}} {0.9142857143 1.5 1.5 5.25 5.01 {{index_1 1.5}}}}
 
-test refine-garbled-measured {centre with a non-numeric measured value errors} -body {
-    set centres [measured_centres $strip $strip_measured]
-    lset centres 2 4 fail
-    refine $strip $centres $strip
-} -returnCodes error -match glob -result {centre 2,0 measured value is not a number*}
+test misses-order-reversed {the same order from the points reversed} -body {
+    misses $mixed [lreverse [mixed_points]]
+} -match near -result {{2.25 2.5 1.5 0.0245 0.02 {{index_1 2.5}}} {0.9142857143 1.5 1.5 5.25 5.01 {{index_1 1.5}}}}
 
-test refine-empty {empty centre list errors} -body {
+test grow-over-first {with one point left, the miss over the bound gets it and the one over half waits} -body {
+    with_limit 1 {grow $mixed $mixed [misses $mixed [mixed_points]]}
+} -match near -result {index_1 {1 2 2.5 3} index_2 {1 2 3} added {{index_1 2.5}} unresolved {}}
+
+test grow-half-next {with no miss over the bound, a miss over half gets its point} -body {
+    set points [lmap point [mixed_points] {expr {[lindex $point 0] == 2.5 ? [list 2.5 [lindex $point 1] 0.02] : $point}}]
+    with_limit 1 {grow $mixed $mixed [misses $mixed $points]}
+} -match near -result {index_1 {1 1.5 2 3} index_2 {1 2 3} added {{index_1 1.5}} unresolved {}}
+
+test grow-none-left {with no point left, both misses are unresolved, worst first} -body {
+    with_limit 0 {dict get [grow $mixed $mixed [misses $mixed [mixed_points]]] unresolved}
+} -match near -result {{2.25 2.5 1.5 0.0245 0.02 {{index_1 2.5}}} {0.9142857143 1.5 1.5 5.25 5.01 {{index_1 1.5}}}}
+
+test grow-merged {misses of two tables on one grid ask once for a shared point} -body {
+    set misses [concat [misses $mixed [mixed_points]] [misses $mixed [mixed_points]]]
+    with_limit 2 {dict get [grow $mixed $mixed $misses] added}
+} -result {{index_1 2.5}}
+
+# BOUND
+test bound-percent {5 % governs above 40 ps} -body {
+    list [bound 0.1] [bound -0.1] [bound 0.04]
+} -match near -result {0.005 0.005 0.002}
+
+test bound-floor {2 ps governs below 40 ps} -body {
+    list [bound 0.039] [bound 0.0]
+} -match near -result {0.002 0.002}
+
+test excess-edges {a difference of exactly one bound is 1, in the 5 % and the 2 ps regime} -body {
+    list [excess 0.1 0.105] [excess 0.1 0.1051] [excess 0.02 0.018] [excess 0.02 0.0179]
+} -match near -result {1.0 1.02 1.0 1.05}
+
+test bound-garbled {a value that is not a number fails} -body {
+    bound 0.1x
+} -returnCodes error -result {simulated value is not a number: "0.1x"}
+
+# REFINE, BAD INPUT
+test refine-no-measured {a point without a value errors} -body {
+    set points [measured_centres $strip $strip_measured]
+    lset points 2 [lrange [lindex $points 2] 0 1]
+    refine $strip $points $strip
+} -returnCodes error -result {point "3.5 1.5" does not hold a slew, a load and a value}
+
+test refine-empty-measured {a point with an empty value errors} -body {
+    set points [measured_centres $strip $strip_measured]
+    lset points 2 2 {}
+    refine $strip $points $strip
+} -returnCodes error -result {point at slew 3.5, load 1.5 has no measured value}
+
+test refine-garbled-measured {a point with a non-numeric value errors} -body {
+    set points [measured_centres $strip $strip_measured]
+    lset points 2 2 fail
+    refine $strip $points $strip
+} -returnCodes error -result {point at slew 3.5, load 1.5 measured value is not a number: "fail"}
+
+test refine-empty {an empty point list errors} -body {
     refine $strip {} $strip
-} -returnCodes error -result {no cell centres given}
+} -returnCodes error -result {no simulated points given}
 
-test refine-missing-cell {a cell without a centre errors} -body {
+test refine-missing-cell {a cell centre without a point errors} -body {
     refine $strip [lrange [measured_centres $strip $strip_measured] 0 3] $strip
-} -returnCodes error -result {4 centres given for 5 cells}
+} -returnCodes error -result {the cell centre at slew 5.5, load 1.5 has no simulated point}
 
-test refine-wrong-midpoint {centre away from its cell midpoint errors} -body {
-    set centres [measured_centres $strip $strip_measured]
-    lset centres 1 2 2.4
-    refine $strip $centres $strip
-} -returnCodes error -match glob -result {centre 1,0 slew 2.4 is not the cell midpoint*}
+test refine-wrong-midpoint {a point away from its interval midpoint errors} -body {
+    set points [measured_centres $strip $strip_measured]
+    lset points 1 0 2.4
+    refine $strip $points $strip
+} -returnCodes error -result {slew 2.4 is neither an index point nor the midpoint of an interval}
+
+test refine-outside {a point beyond the index errors} -body {
+    refine $strip [concat [measured_centres $strip $strip_measured] {{6.5 1.5 9.0}}] $strip
+} -returnCodes error -result {slew 6.5 is neither an index point nor the midpoint of an interval}
+
+test refine-grid-point {a grid point errors} -body {
+    refine $strip [concat [measured_centres $strip $strip_measured] {{2 1 3.0}}] $strip
+} -returnCodes error -result {point at slew 2, load 1 is an index point, not between them}
+
+test refine-twice {a point given twice errors} -body {
+    refine $strip [concat [measured_centres $strip $strip_measured] {{1.5 1.5 3.5}}] $strip
+} -returnCodes error -result {point at slew 1.5, load 1.5 is given twice}
+
+test refine-1d-load {a point of a 1-D table with a load errors} -body {
+    refine $line {{1.5 2 4.5} {3 {} 8}} $line
+} -returnCodes error -result {point at slew 1.5: a 1-D table takes no load}
 
 test refine-shipped-lost {shipped point missing from the table errors} -body {
     refine $strip [measured_centres $strip $strip_measured] {index_1 {1 2.2 6} index_2 {1 2}}
-} -returnCodes error -match glob -result {shipped index_1 value 2.2 is not in the table index}
+} -returnCodes error -result {shipped index_1 value 2.2 is not in the table index}
 
 # WORST
 test worst-max-both-orders {largest value in both orders} -body {

@@ -481,70 +481,74 @@ proc ::driftaudit::plan::worst {task count slew load column} {
     return [lindex $values [::driftaudit::table::worst $values max]]
 }
 
-# The first ROOM distinct values of VALUES, in their order.
-proc ::driftaudit::plan::budget {values room} {
-    set kept {}
-    foreach value $values {
-        if {[llength $kept] >= $room} break
-        if {$value ni $kept} {
-            lappend kept $value
+# Simulated points off the grid, each {slew load delay transition} of the slowest side state
+proc ::driftaudit::plan::offgrid {task} {
+    set count [llength [dict get $task states]]
+    set grid [dict create]
+    foreach slew [dict get $task index_1] {
+        foreach load [dict get $task index_2] {
+            dict set grid [key [list $slew $load]] 1
         }
     }
-    return $kept
+    set seen [dict create]
+    set points {}
+    foreach key [dict keys [dict get $task results]] {
+        set place [join [lrange [split $key |] 1 end] |]
+        if {[dict exists $grid $place] || [dict exists $seen $place]} continue
+        dict set seen $place 1
+        lassign [split $place |] slew load
+        lappend points [list $slew $load [worst $task $count $slew $load 0] [worst $task $count $slew $load 1]]
+    }
+    return [lsort -real -index 0 [lsort -real -index 1 $points]]
 }
 
-# Refinement once every wanted point is in: centres against bilinear interpolation.
+# Refinement once every wanted point is in: every simulated point off the grid against
+# bilinear interpolation of the delay and the slew table. Both tables draw on one count
+# per axis, worst point first whichever table it is in.
 proc ::driftaudit::plan::refine {task} {
     if {[llength [dict get $task index_1]] < 2 || [llength [dict get $task index_2]] < 2} {
         dict set task done 1
         return $task
     }
     set tables [tables $task]
-    set count [llength [dict get $task states]]
-    set added_1 {}
-    set added_2 {}
-    set unresolved {}
-    foreach {kind column} {delay 0 slew 1} {
-        set centres {}
-        foreach centre [::driftaudit::table::centres [dict get $tables $kind]] {
-            lassign $centre i j slew load
-            lappend centres [list $i $j $slew $load [worst $task $count $slew $load $column]]
-        }
-        set decision [::driftaudit::table::refine [dict get $tables $kind] $centres [dict get $task original]]
-        foreach item [dict get $decision added] {
-            lassign $item axis value
-            set list [expr {$axis eq "index_1" ? "added_1" : "added_2"}]
-            if {$value ni [set $list]} {
-                lappend $list $value
-            }
-        }
-        foreach item [dict get $decision unresolved] {
-            lappend unresolved [list $kind {*}$item]
+    set points [offgrid $task]
+    set misses {}
+    foreach {kind column} {delay 2 slew 3} {
+        set values [lmap point $points {list [lindex $point 0] [lindex $point 1] [lindex $point $column]}]
+        foreach miss [::driftaudit::table::misses [dict get $tables $kind] $values] {
+            lappend misses [linsert $miss end $kind]
         }
     }
-    dict set task unresolved $unresolved
+    set decision [::driftaudit::table::grow [dict get $tables delay] [dict get $task original] $misses]
+    dict set task unresolved [lmap miss [dict get $decision unresolved] {
+        lassign $miss excess slew load measured interpolated wanted kind
+        list $kind $slew $load $measured $interpolated $excess
+    }]
 
-    # Delay and slew decide apart, so their additions are merged and held to the
-    # per-axis count: the delay's first, each list worst centre first.
-    set limit 4
-    set index_1 [dict get $task index_1]
-    set index_2 [dict get $task index_2]
-    set room_1 [expr {$limit - ([llength $index_1] - [llength [dict get $task original index_1]])}]
-    set room_2 [expr {$limit - ([llength $index_2] - [llength [dict get $task original index_2]])}]
-    set added_1 [budget $added_1 $room_1]
-    set added_2 [budget $added_2 $room_2]
-    if {[llength $added_1] == 0 && [llength $added_2] == 0} {
+    set added [dict get $decision added]
+    if {[llength $added] == 0} {
         dict set task done 1
         return $task
     }
-    dict set task index_1 [union $index_1 $added_1]
-    dict set task index_2 [union $index_2 $added_2]
-    dict lappend task added {*}[lmap value $added_1 {list index_1 $value}] {*}[lmap value $added_2 {list index_2 $value}]
+    dict set task index_1 [dict get $decision index_1]
+    dict set task index_2 [dict get $decision index_2]
+    dict lappend task added {*}$added
     dict set task pending [wanted $task]
     if {[llength [dict get $task pending]] == 0} {
         dict set task done 1
     }
     return $task
+}
+
+# Unresolved points of an arc task over the full bound, the worst first
+proc ::driftaudit::plan::over {task} {
+    set over {}
+    foreach item [dict get $task unresolved] {
+        if {[lindex $item end] > 1.0} {
+            lappend over $item
+        }
+    }
+    return [lsort -real -decreasing -index end $over]
 }
 
 # SIMULATION PASSES
@@ -761,7 +765,8 @@ proc ::driftaudit::plan::assemble {context cell tasks} {
                     dict lappend record arcs [dict create pin [dict get $task pin] \
                         output [dict get $task output] timing [dict get $task timing] \
                         edge [dict get $task edge] tables $tables added [dict get $task added] \
-                        unresolved [dict get $task unresolved] states [dict get $task states]]
+                        unresolved [dict get $task unresolved] states [dict get $task states] \
+                        centres [offgrid $task]]
                 }
                 pin {
                     dict set record pins [dict get $task pin] [pin_figures $task $supplies $leakages]
@@ -772,6 +777,32 @@ proc ::driftaudit::plan::assemble {context cell tasks} {
         return [dict create status failed failures [list "$name $cell: $problem"] arcs {}]
     }
     return $record
+}
+
+# Arcs still over the bound when their count is spent, each with its worst point, and
+# the left_out row of each cell and corner they keep out.
+proc ::driftaudit::plan::over_lines {tasks} {
+    set lines {}
+    set parts [dict create]
+    foreach task $tasks {
+        if {[kind $task] ne "arc" || [dict get $task failed] ne ""} continue
+        set over [over $task]
+        if {[llength $over] == 0} continue
+        lassign [lindex $over 0] kind slew load measured interpolated excess
+        set error [expr {100.0 * ($interpolated - $measured) / abs($measured)}]
+        set part [dict get $task cell]/[dict get $task corner]
+        lappend lines [format "characterise: %s %s %s to %s %s %s, points over the bound: %d, the worst at slew %.6g ns and load %.6g pF, %.6f ns simulated and %.6f ns interpolated (%+.2f %%)" \
+            [dict get $task corner] [dict get $task cell] [dict get $task pin] [dict get $task output] \
+            [dict get $task edge] $kind [llength $over] $slew $load $measured $interpolated $error]
+        if {![dict exists $parts $part] || $excess > [lindex [dict get $parts $part] 0]} {
+            dict set parts $part [list $excess [expr {abs($error)}]]
+        }
+    }
+    dict for {part worst} $parts {
+        lappend lines [format "characterise: %s stays over the bound, left_out row: %s,centre,%.2f,bin/driftaudit characterise" \
+            $part $part [lindex $worst 1]]
+    }
+    return $lines
 }
 
 proc ::driftaudit::plan::characterise {corners cells build workers} {
@@ -786,6 +817,9 @@ proc ::driftaudit::plan::characterise {corners cells build workers} {
     }
     puts stderr "characterise: [llength $tasks] tasks at [llength $corners] corners on $workers workers"
     set tasks [simulate $contexts $tasks $workers]
+    foreach line [over_lines $tasks] {
+        puts $line
+    }
 
     set measured [dict create]
     foreach name $corners {

@@ -1,10 +1,14 @@
 package require Tcl 8.6
 
 namespace eval ::driftaudit::table {
-    namespace export check lookup centres refine worst worst_table max_capacitance
+    namespace export check lookup centres bound excess misses grow refine worst worst_table max_capacitance
 
-    variable extra 4          ;# points per axis beyond the shipped index
+    variable limit 16         ;# points per axis beyond the shipped index
     variable match 1e-6       ;# fraction of the index step
+
+    # Arc bound between grid points: 5 % or 2 ps, whichever is larger. Refinement aims at half.
+    variable percent 5.0
+    variable floor 0.002
 
     # HELPERS
 
@@ -271,24 +275,136 @@ namespace eval ::driftaudit::table {
         return $axes
     }
 
-    # Defaults are half of the arc bound of 5 % or 2 ps
-    proc refine {table centres original {pct 2.5} {floor 0.001}} {
-        variable extra
-        foreach {value what} [list $pct "percentage bound" $floor "absolute bound"] {
-            Number $value $what
-            if {$value < 0} {
-                error "$what is negative: $value"
+    # ARC BOUND
+
+    proc bound {value} {
+        variable percent
+        variable floor
+        Number $value "simulated value"
+        return [expr {max($percent / 100.0 * abs($value), $floor)}]
+    }
+
+    # Difference from interpolation in units of the full bound: a point above 1 is over
+    # the bound, and one above 0.5 still asks for index points.
+    proc excess {measured interpolated} {
+        Number $interpolated "interpolated value"
+        return [expr {abs($measured - $interpolated) / [bound $measured]}]
+    }
+
+    # Position of VALUE on AXIS as {position 1} on an index point, or as {lower 0} at the
+    # midpoint of the interval that starts at LOWER
+    proc Place {axis value what} {
+        set position [Find $axis $value]
+        if {$position >= 0} {
+            return [list $position 1]
+        }
+        if {[llength $axis] > 1 && $value > [lindex $axis 0] && $value < [lindex $axis end]} {
+            set lower [lindex [Locate $axis $value] 0]
+            set middle [expr {([lindex $axis $lower] + [lindex $axis $lower+1]) / 2.0}]
+            if {[Near $value $middle [Step $axis]]} {
+                return [list $lower 0]
             }
         }
+        error "$what $value is neither an index point nor the midpoint of an interval"
+    }
+
+    # MISSES
+    # Simulated points between the index points that interpolation misses by more than half
+    # the bound, worst first, each as {excess slew load measured interpolated wanted}.
+    # WANTED holds the {axis point} pairs that would put the point on the grid: its own
+    # coordinate where it lies on an index line, else the axes its cell bends along.
+    # Every cell centre of the table must be among POINTS.
+    proc misses {table points} {
         check $table
-        if {[llength $centres] == 0} {
-            error "no cell centres given"
+        if {[llength $points] == 0} {
+            error "no simulated points given"
+        }
+        set slews [dict get $table index_1]
+        set loads [dict get $table index_2]
+        set flat [expr {[llength $loads] == 0}]
+
+        set expected [dict create]
+        foreach centre [centres $table] {
+            lassign $centre i j x y
+            dict set expected [Spot $slews $loads $x $y] [list $x $y]
         }
 
-        # Shipped points must all remain
-        set axes {index_1 index_2}
-        set movable {}
-        foreach axis $axes {
+        set seen [dict create]
+        set result {}
+        foreach point $points {
+            if {[llength $point] != 3} {
+                error "point \"$point\" does not hold a slew, a load and a value"
+            }
+            lassign $point x y measured
+            set name [expr {$flat ? "point at slew $x" : "point at slew $x, load $y"}]
+            if {$flat && $y ne ""} {
+                error "$name: a 1-D table takes no load"
+            }
+            set spot [Spot $slews $loads $x $y]
+            lassign $spot i on_slew j on_load
+            if {$on_slew && ($flat || $on_load)} {
+                error "$name is an index point, not between them"
+            }
+            if {[dict exists $seen $spot]} {
+                error "$name is given twice"
+            }
+            dict set seen $spot 1
+            if {$measured eq ""} {
+                error "$name has no measured value"
+            }
+            Number $measured "$name measured value"
+
+            set interpolated [expr {$flat ? [lookup $table $x] : [lookup $table $x $y]}]
+            set excess [excess $measured $interpolated]
+            if {$excess <= 0.5} continue
+            if {$on_slew} {
+                set wanted [list [list index_2 $y]]
+            } elseif {$flat || $on_load} {
+                set wanted [list [list index_1 $x]]
+            } else {
+                set wanted {}
+                foreach axis [Axes $table $i $j [expr {[bound $measured] / 2.0}]] {
+                    lappend wanted [list $axis [expr {$axis eq "index_1" ? $x : $y}]]
+                }
+            }
+            lappend result [list $excess $x $y $measured $interpolated $wanted]
+        }
+
+        dict for {spot centre} $expected {
+            if {![dict exists $seen $spot]} {
+                lassign $centre x y
+                error "the cell centre at slew $x[expr {$flat ? "" : ", load $y"}] has no simulated point"
+            }
+        }
+        return [Worst $result]
+    }
+
+    proc Spot {slews loads x y} {
+        Number $x "slew"
+        set spot [Place $slews $x "slew"]
+        if {[llength $loads] == 0} {
+            return [concat $spot {"" 1}]
+        }
+        Number $y "load"
+        return [concat $spot [Place $loads $y "load"]]
+    }
+
+    # Largest excess first, ties by place so that the input order does not matter
+    proc Worst {misses} {
+        set misses [lsort -dictionary -index 2 $misses]
+        set misses [lsort -dictionary -index 1 $misses]
+        return [lsort -real -decreasing -index 0 $misses]
+    }
+
+    # GROWTH
+    # Adds the points that MISSES ask for, worst first, at most LIMIT per axis beyond the
+    # original index. A point over the full bound is served before any that is only over
+    # half: while points over the bound get index points, the others wait for the next
+    # pass, so that they never take room that a point over the bound needs. A miss that
+    # finds no room on any axis it asks for is returned as unresolved.
+    proc grow {table original misses} {
+        variable limit
+        foreach axis {index_1 index_2} {
             if {[catch {dict get $original $axis} shipped]} {
                 error "shipped index has no $axis"
             }
@@ -300,106 +416,57 @@ namespace eval ::driftaudit::table {
                 }
             }
             set index($axis) $current
-            set room($axis) [expr {$extra - ([llength $current] - [llength $shipped])}]
-            if {[llength $current] > 1} {
-                lappend movable $axis
-            }
+            set room($axis) [expr {$limit - ([llength $current] - [llength $shipped])}]
         }
 
-        # Every cell centre exactly once
-        set expected {}
-        foreach centre [centres $table] {
-            lassign $centre i j x y
-            dict set expected "$i,$j" [list $x $y]
-        }
-        set steps [list [Step $index(index_1)] [Step $index(index_2)]]
-        set failing {}
-        set seen {}
-        foreach centre $centres {
-            if {[llength $centre] != 5} {
-                error "centre \"$centre\" does not hold i j x y measured"
-            }
-            lassign $centre i j x y measured
-            if {![dict exists $expected "$i,$j"]} {
-                error "centre $i,$j is not a cell of the table"
-            }
-            if {[dict exists $seen "$i,$j"]} {
-                error "centre $i,$j is given twice"
-            }
-            dict set seen "$i,$j" 1
-            lassign [dict get $expected "$i,$j"] cx cy
-            Number $x "centre $i,$j slew"
-            if {![Near $x $cx [lindex $steps 0]]} {
-                error "centre $i,$j slew $x is not the cell midpoint $cx"
-            }
-            if {$cy eq "" && $y ne ""} {
-                error "centre $i,$j of a 1-D table has a load $y"
-            }
-            if {$cy ne ""} {
-                Number $y "centre $i,$j load"
-                if {![Near $y $cy [lindex $steps 1]]} {
-                    error "centre $i,$j load $y is not the cell midpoint $cy"
-                }
-            }
-            if {$measured eq ""} {
-                error "centre $i,$j has no measured value"
-            }
-            Number $measured "centre $i,$j measured value"
-
-            if {$cy eq ""} {
-                set interpolated [lookup $table $x]
+        set over {}
+        set under {}
+        foreach miss [Worst $misses] {
+            if {[lindex $miss 0] > 1.0} {
+                lappend over $miss
             } else {
-                set interpolated [lookup $table $x $y]
-            }
-            set bound [expr {max($pct / 100.0 * abs($measured), $floor)}]
-            set excess [expr {abs($measured - $interpolated) - $bound}]
-            if {$excess > 0} {
-                lappend failing [list $excess $i $j $x $y $measured $interpolated]
+                lappend under $miss
             }
         }
-        if {[dict size $seen] != [dict size $expected]} {
-            error "[dict size $seen] centres given for [dict size $expected] cells"
-        }
 
-        # Worst first, ties by cell so the input order does not matter
-        set failing [lsort -dictionary -index 2 $failing]
-        set failing [lsort -dictionary -index 1 $failing]
-        set failing [lsort -real -decreasing -index 0 $failing]
-
-        # A centre whose midpoints are already in the index was cured earlier in
-        # this pass, except on a table with no axis that can take a point.
         set added {}
         set unresolved {}
-        foreach entry $failing {
-            lassign $entry excess i j x y measured interpolated
-            set bound [expr {max($pct / 100.0 * abs($measured), $floor)}]
-            set needed [Axes $table $i $j $bound]
-            set wanted {}
-            foreach axis $axes point [list $x $y] {
-                if {$axis ni $movable || $axis ni $needed || $point eq "" || [Find $index($axis) $point] >= 0} {
+        foreach tier [list $over $under] {
+            if {[llength $added] > 0} break
+            foreach miss $tier {
+                # A miss whose points are in the index was cured earlier in this pass.
+                set wanted {}
+                foreach pair [lindex $miss 5] {
+                    lassign $pair axis point
+                    if {[Find $index($axis) $point] < 0 && $pair ni $wanted} {
+                        lappend wanted $pair
+                    }
+                }
+                if {[llength $wanted] == 0} continue
+                set fitting {}
+                foreach pair $wanted {
+                    if {$room([lindex $pair 0]) > 0} {
+                        lappend fitting $pair
+                    }
+                }
+                if {[llength $fitting] == 0} {
+                    lappend unresolved $miss
                     continue
                 }
-                lappend wanted $axis $point
-            }
-            set fits [expr {[llength $movable] > 0}]
-            foreach {axis point} $wanted {
-                if {$room($axis) < 1} {
-                    set fits 0
+                foreach pair $fitting {
+                    lassign $pair axis point
+                    set index($axis) [lsort -real [concat $index($axis) [list $point]]]
+                    incr room($axis) -1
+                    lappend added $pair
                 }
-            }
-            if {!$fits} {
-                lappend unresolved [list $i $j $x $y $measured $interpolated]
-                continue
-            }
-            foreach {axis point} $wanted {
-                lappend index($axis) $point
-                set index($axis) [lsort -real $index($axis)]
-                incr room($axis) -1
-                lappend added [list $axis $point]
             }
         }
         return [dict create index_1 $index(index_1) index_2 $index(index_2) \
             added $added unresolved $unresolved]
+    }
+
+    proc refine {table points original} {
+        return [grow $table $original [misses $table $points]]
     }
 
     # WORST PICKS
