@@ -423,4 +423,54 @@ test plan-offgrid-missing {a point off the grid without a result in one state fa
     ::driftaudit::plan::offgrid [state_task $results]
 } -returnCodes error -result {grid: no result at 1|0.15|0.015}
 
+# INPUT EDGE
+# X = A | SLEEP follows A, and Y = !A of the always-on inverter inverts it. The deck's
+# input source ramps from vfrom to vto and the output is measured on its own edge.
+set kapinv sky130_fd_sc_hd__lpflow_clkinvkapwr_1
+set kapLib [::driftaudit::liberty::read [::driftaudit::corners::libfile tt_025C_1v80] [list $kapinv]]
+set kapContext [dict create name tt_025C_1v80 corner [::driftaudit::corners::get tt_025C_1v80] lib $kapLib]
+set deckFolder [file join [::tcltest::temporaryDirectory] driftaudit_plan_decks]
+
+proc deck_edges {context name} {
+    set task {}
+    foreach candidate [::driftaudit::plan::tasks $context] {
+        if {[dict get $candidate name] eq $name} {
+            set task $candidate
+        }
+    }
+    dict set task pending [lrange [dict get $task pending] 0 0]
+    set context [dict merge $context [dict create header $::header models "* models" \
+        netlists [dict create [dict get $task cell] cell.sp] folder $::deckFolder]]
+    lassign [::driftaudit::plan::deck_job $context $task] job
+    set channel [open [dict get $job deck] r]
+    set text [read $channel]
+    close $channel
+    regexp -line {^compose vfrom values (\S+)} $text -> from
+    regexp -line {^compose vto values (\S+)} $text -> to
+    regexp -line {^  meas tran tout when v\(\w+\)=\S+ (rise|fall)=1$} $text -> output
+    return [list from $from to $to output $output]
+}
+
+test plan-edge-iso1p-fall {inputiso1p_1 A to X: an output fall is driven by an input fall} -body {
+    deck_edges $context $iso1p-A-X-fall
+} -result {from 1.8 to 0 output fall}
+
+test plan-edge-iso1p-rise {inputiso1p_1 A to X: an output rise is driven by an input rise} -body {
+    deck_edges $context $iso1p-A-X-rise
+} -result {from 0 to 1.8 output rise}
+
+test plan-edge-kapinv-rise {clkinvkapwr_1 A to Y: an output rise is driven by an input fall} -body {
+    deck_edges $kapContext $kapinv-A-Y-rise
+} -result {from 1.8 to 0 output rise}
+
+test plan-edge-kapinv-fall {clkinvkapwr_1 A to Y: an output fall is driven by an input rise} -body {
+    deck_edges $kapContext $kapinv-A-Y-fall
+} -result {from 0 to 1.8 output fall}
+
+test plan-input-edge {the input edge of each output edge, for both senses of a side state} -body {
+    list [::driftaudit::plan::input_edge {input_for_rise rise} rise] [::driftaudit::plan::input_edge {input_for_rise rise} fall] \
+        [::driftaudit::plan::input_edge {input_for_rise fall} rise] [::driftaudit::plan::input_edge {input_for_rise fall} fall]
+} -result {rise fall fall rise}
+
+file delete -force $deckFolder
 cleanupTests

@@ -274,6 +274,15 @@ proc ::driftaudit::plan::supplies {cell corner} {
     return $supplies
 }
 
+# Input edge that moves the output along EDGE in one side state
+proc ::driftaudit::plan::input_edge {state edge} {
+    set input [dict get $state input_for_rise]
+    if {$edge eq "fall"} {
+        set input [expr {$input eq "rise" ? "fall" : "rise"}]
+    }
+    return $input
+}
+
 proc ::driftaudit::plan::deck_job {context task} {
     switch -- [kind $task] {
         pin { return [pin_job $context $task] }
@@ -294,10 +303,7 @@ proc ::driftaudit::plan::deck_job {context task} {
     foreach key [dict get $task pending] {
         lassign [split $key |] state slew load
         set record_state [lindex [dict get $task states] $state]
-        set input [dict get $record_state input_for_rise]
-        if {$edge eq "fall"} {
-            set input [expr {$input eq "rise" ? "fall" : "rise"}]
-        }
+        set input [input_edge $record_state $edge]
         set side {}
         foreach {pin level} [dict get $record_state side] {
             dict set side $pin [expr {$level ? [::driftaudit::cells::level $cell $pin $corner] : 0.0}]
@@ -653,10 +659,7 @@ proc ::driftaudit::plan::energy_table {task supplies leakages} {
                     return -code error "[dict get $task name]: no charges at $key"
                 }
                 set record [lindex $states $state]
-                set input [dict get $record input_for_rise]
-                if {[dict get $task edge] eq "fall"} {
-                    set input [expr {$input eq "rise" ? "fall" : "rise"}]
-                }
+                set input [input_edge $record [dict get $task edge]]
                 set start [expr {$input eq "rise" ? 0 : 1}]
                 set before [dict merge [dict get $record side] [list $pin $start]]
                 set after [dict merge [dict get $record side] [list $pin [expr {1 - $start}]]]
