@@ -5,7 +5,7 @@ package require cmdline
 namespace eval ::driftaudit::leftout {
     namespace export read corners cells check run
 
-    variable gates {reference anchor arcs}
+    variable gates {reference anchor arcs centre}
     variable header {part gate error_pct run}
     variable tolerance 0.5 ;# percentage points
     variable number {^[+-]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][+-]?[0-9]+)?$}
@@ -86,7 +86,7 @@ proc ::driftaudit::leftout::part_check {part gate} {
                 return -code error "$part is a shipped corner, so its gate is reference"
             }
         }
-        arcs {
+        arcs - centre {
             set fields [split $part /]
             if {[llength $fields] != 2 || ![regexp {^[A-Za-z_][A-Za-z0-9_]*$} [lindex $fields 0]]} {
                 return -code error "part '$part' is not CELL/CORNER"
@@ -103,7 +103,7 @@ proc ::driftaudit::leftout::corner_of {row} {
 proc ::driftaudit::leftout::corners {rows} {
     set result {}
     foreach row $rows {
-        if {[dict get $row gate] ne "arcs" && [dict get $row part] ni $result} {
+        if {[dict get $row gate] in {reference anchor} && [dict get $row part] ni $result} {
             lappend result [dict get $row part]
         }
     }
@@ -113,7 +113,7 @@ proc ::driftaudit::leftout::corners {rows} {
 proc ::driftaudit::leftout::cells {rows corner} {
     set result {}
     foreach row $rows {
-        if {[dict get $row gate] eq "arcs" && [corner_of $row] eq $corner} {
+        if {[dict get $row gate] in {arcs centre} && [corner_of $row] eq $corner} {
             lappend result [lindex [split [dict get $row part] /] 0]
         }
     }
@@ -268,6 +268,7 @@ proc ::driftaudit::leftout::check {rows report_path covered {pending_path ""} {t
     }
 
     foreach row $rows {
+        if {[dict get $row gate] eq "centre"} continue ;# judged by the centres check
         set part [dict get $row part]
         set gate [dict get $row gate]
         set line [dict get $row line]

@@ -64,6 +64,7 @@ The own checks hold the figures that sign-off compares only roughly or not at al
 | one active cycle of isobufsrc_8 in OpenSTA `report_power` against ngspice | 5 % or 1 fJ | `bin/driftaudit cycle` |
 | Yosys `abc -liberty` maps the clamp design (`synth/clamp.v`) onto every written library, using isobufsrc_8 and inputiso1p_1 | no error | `bin/driftaudit synth` |
 | pg_pin audit of every written library against the kit netlist (voltage_name, pg_type, related pins, std_cell_main_rail, level-shifter and isolation attributes) | no finding | `bin/driftaudit pgaudit` |
+| every simulated point between the grid points (from `measured.tcl`) against the written table in `build/lib` and `build/lib-all`, read as OpenSTA does, and every `centre` row of `signoff/left_out` still true | 5 % or 2 ps, and a row within 0.5 points of its worst point | `bin/driftaudit centres` |
 
 `make audit JOBS=2` limits the pool to two ngspice processes. `bin/driftaudit report -sample` writes `build/report/ci-sample.md`, of which `reports/ci-sample.md` is the committed copy.
 
