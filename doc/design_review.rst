@@ -1,135 +1,394 @@
 Design review faults
 ====================
 
-Each fault found in the design review of the architecture, with the fix in driftaudit
-and the test or run that covers it. A fault whose part is not built yet says so and
+Each fault found in the design review of the architecture and in the review of the landed
+slices, with its failing case, the fix in driftaudit and the test or run that covers it.
+Faults B1 to C1 and S1 to S6, P1 to P5 carry the ids of the design review. CR1 to CR14 are
+the failing cases of the code review of main at cfd7a9a, by their number there, and its
+items 11, 12 and 13 are S1, S5 and S6. A fault whose part is not built yet says so and
 names its row in ``signoff/pending``. Figures name the run that made them.
 
 .. list-table::
    :header-rows: 1
-   :widths: 6 8 46 40
+   :widths: 5 6 27 31 31
 
    * - id
      - severity
+     - failing case
      - fix, or reason for none
      - covered by
+
    * - B1
      - high
+     - A glob over ``libs.tech/combined/continuous/`` loads all five
+       ``parameters_fet_*.spice``, the last one read wins, so ss and ff decks simulate
+       tt devices, and ``test.spice`` ends the deck.
      - Decks load the models with the include lines of the ``.lib PROCESS`` section of
        ``libs.tech/combined/sky130.lib.spice``, with absolute paths (``models.tcl``). No
        glob over ``continuous/``.
      - ``tests/models.test``: nfet_01v8 W=1 L=0.15 at Vgs = Vds = 1.6 V, direct includes
-       against the ``.lib`` line, agree within 0.1 % at tt, ss and ff (365.49, 310.80 and
-       431.06 uA by both routes in the run that wrote the test).
+       against the ``.lib`` line, agree within 0.1 % at tt, ss and ff (365.49, 310.80
+       and 431.06 uA by both routes in the run that wrote the test).
    * - B2
      - high
-     - The timed path is to start at the shifter input with an ideal ramp at the low rail,
-       every later cell in the VPWR domain. Not built yet.
+     - inputiso1p_1 in the low domain in front of the shifter would be timed from a 1.6
+       V library at a 1.2 V supply, about 15 % short on the path.
+     - The timed path is to start at the shifter input with an ideal ramp at the low
+       rail, every later cell in the VPWR domain. Not built yet.
      - Nothing yet. Pending row ``own:sta:paths``.
    * - L1
      - high
+     - lsbuf_lh_isowell_4 on the kit SPICE simulates without error but does not switch,
+       so its DC figures would be reported as measurements.
      - Every transient's start and end level and every DC operating point is checked
        against the rail the function gives (10 %), and a job that fails the check leaves
        its cell unwritten. lsbuf_lh_isowell_4 is simulated on a copy with ``a_424_82#``
        joined to VGND, written to ``build/CORNER/`` and given to sign-off by the
        ``netlist`` key, and the kit findings report the floating rail.
-     - ``tests/measure.test``, ``tests/power.test`` (each bound just inside and just past),
-       ``tests/shifters.test`` (the kit's subcircuit fails the DC check with A low, the
-       joined copy passes), ``tests/findings.test``. In the CI sample run sign-off's logic
-       check passes on the joined copy at every corner.
+     - ``tests/measure.test``, ``tests/power.test`` (each bound just inside and just
+       past), ``tests/shifters.test`` (the kit's subcircuit fails the DC check with A
+       low, the joined copy passes), ``tests/findings.test``. In the CI sample run
+       sign-off's logic check passes on the joined copy at every corner.
    * - L2
      - high
-     - The deck fault (the shifter input stage fed from VPWR while the input still swings to
-       the low rail) is planted on lsbuf_lh_hl_isowell_tap_2 and on lsbuf_lh_isowell_4 and
-       judged at the crossing corner, where both are written. The related_power_pin fault
-       is planted on tap_2's A.
+     - The deck and related_power_pin faults planted on a cell that is left out change
+       no item and are never caught.
+     - The deck fault (the shifter input stage fed from VPWR while the input still
+       swings to the low rail) is planted on lsbuf_lh_hl_isowell_tap_2 and on
+       lsbuf_lh_isowell_4 and judged at the crossing corner, where both are written. The
+       related_power_pin fault is planted on tap_2's A.
      - Sign-off ``faults`` in the CI sample run: both deck faults are caught by the fall
-       delay item of ``arcs`` at tt_025C_1v80_lv1v20 (75 ps in the table against 1188 ps in
-       ngspice for tap_2). The related_power_pin fault on tap_2's A is caught by the own pg
-       audit of the written library (``bin/driftaudit pgaudit`` names
+       delay item of ``arcs`` at tt_025C_1v80_lv1v20 (75 ps in the table against 1188 ps
+       in ngspice for tap_2). The related_power_pin fault on tap_2's A is caught by the
+       own pg audit of the written library (``bin/driftaudit pgaudit`` names
        ``related_power_pin``), also in sign-off ``faults``.
    * - L3
      - medium
-     - The window of each point is the lead, the ramp and twice the shipped delay plus slew
-       there. The output must be within 1 % of its rail at the end, else the point is rerun
-       with the window doubled, at most three times, then fails. Every point echoes its
-       index, so a missing value is tied to its point.
+     - A fixed ``tstop`` cuts off slow points at 5 ns and 10 ns input slews, ngspice
+       still exits 0, and an energy window cut short reads low.
+     - The window of each point is the lead, the ramp and twice the shipped delay plus
+       slew there. The output must be within 1 % of its rail at the end, else the point
+       is rerun with the window doubled, at most three times, then fails. Every point
+       echoes its index, so a missing value is tied to its point.
      - ``tests/plan.test`` (window sizing, reruns counted to the fourth try),
        ``tests/measure.test``. The CI sample run reruns points at every corner and ends
        with no failed job.
    * - L4
      - medium
+     - A cell that misses sign-off ``arcs`` is already in the written library, and a
+       missed delay cannot be pending in kind models.
      - ``signoff/left_out`` is read by the writer and paired with its pending row. A
        left-out corner has no ``lib`` in ``signoff/driftaudit.toml``.
-     - ``tests/leftout.test``, ``tests/report.test``. The CI sample leaves out
-       ss_n40C_1v28, ss_100C_1v60 and ss_150C_1v60_lv1v20 this way.
+     - ``tests/leftout.test``, ``tests/report.test``. An earlier CI sample run of the
+       three isolation cells left out ss_n40C_1v28, ss_100C_1v60 and ss_150C_1v60_lv1v20
+       this way.
    * - L5
      - medium
-     - Every leakage state of every cell at every CI corner is compared with a second run, a
-       plain ``.op`` deck whose printed branch currents are read, within 5 % or 1 pW. States
-       under 1 pW are reported as under the floor, not as agreement. The check fails unless
-       some cell has two states over 5 pW that differ by more than two times, where a
-       doubled or swapped state would show.
+     - At ss_n40C_1v28 every leakage state is under 0.4 pW, so the 5 % or 1 pW bound
+       accepts a doubled or swapped state.
+     - Every leakage state of every cell at every CI corner is compared with a second
+       run, a plain ``.op`` deck whose printed branch currents are read, within 5 % or 1
+       pW. States under 1 pW are reported as under the floor, not as agreement. The
+       check fails unless some cell has two states over 5 pW that differ by more than
+       two times.
      - ``bin/driftaudit crosscheck`` in ``make test``: in the CI sample run of the seven
-       cells, 93 states agree and 27 are under the floor (all 20 states at ss_n40C_1v28
-       among them). isobufsrc_8 gives the telling pair at tt_025C_1v80, ff_n40C_1v95,
-       ss_100C_1v60 and both own corners, and lsbuf_lh_isowell_4 at the crossing corner.
-       ``tests/power.test`` tests the bound and the pair rule.
+       cells at cfd7a9a, 93 states agree and 27 are under the floor (all 20 states at
+       ss_n40C_1v28 among them). isobufsrc_8 gives the telling pair at tt_025C_1v80,
+       ff_n40C_1v95, ss_100C_1v60 and both own corners, and lsbuf_lh_isowell_4 at the
+       crossing corner. ``tests/power.test`` tests the bound and the pair rule.
    * - M1
      - high
+     - On plain netlists the method missed the 25 % kit median at both ss corners with
+       five of the cells (27 % and 29 %).
      - A corner that misses the kit median is left out and listed with its figure.
-     - Drift run of the CI sample, seven cells on plain netlists: tt_025C_1v80 14.41 %,
-       ss_n40C_1v28 22.85 %, ff_n40C_1v95 13.92 %, ss_100C_1v60 23.27 %, against 25 %. With
-       the three isolation cells alone the two ss corners missed (27.10 % and 25.87 %) and
-       were left out; the medians by cell in ``reports/ci-sample.md`` show that
-       isobufsrc_8, inputiso1p_1 and inputiso0n_1 still carry more than 25 % at
-       ss_n40C_1v28, and isobufsrc_8 and lsbuf_lh_isowell_4 at ss_100C_1v60.
+     - Drift run of the CI sample, seven cells on plain netlists, at cfd7a9a:
+       tt_025C_1v80 14.41 %, ss_n40C_1v28 22.85 %, ff_n40C_1v95 13.92 %, ss_100C_1v60
+       23.27 %, against 25 %. With the three isolation cells alone the two ss corners
+       missed (27.10 % and 25.87 %) and were left out. The medians by cell in
+       ``reports/ci-sample.md`` show the isolation cells above 25 % at ss_n40C_1v28.
    * - M2
      - high
+     - The ss drift is mostly a revision of the device models, which no choice of
+       netlist or method here removes.
      - The report is to attribute the drift per arc class to parasitics and to the model
        revision. Not built yet.
      - Nothing yet. Pending row ``own:report:figures``.
    * - R1
      - high
-     - An own corner is written only while its anchor passes the kit median with the same
-       netlists, models and method. The left-out check fails when an own corner is present
-       over a failing or missing anchor item, and when a row is no longer true.
+     - The hot corner was held by ``arcs`` alone, which cannot see what the plain
+       netlists and models lack, while its anchor misses the kit median.
+     - An own corner is written only while its anchor passes the kit median with the
+       same netlists, models and method. The left-out check fails when an own corner is
+       present over a failing or missing anchor item, and when a row is no longer true.
      - ``tests/leftout.test``. With the three isolation cells the anchor ss_100C_1v60
-       missed at 25.87 % and the hot corner was left out, while its tables passed sign-off's
-       arcs there, the case the fault describes. With all seven cells the anchor passes at
-       23.27 %, so the hot corner is written and its sample committed, and the left-out
-       check holds that state in every run.
+       missed at 25.87 % and the hot corner was left out while its tables passed
+       sign-off's arcs there. With all seven cells the anchor passes, so the hot corner
+       is written and its sample committed, and the left-out check holds that state in
+       every run.
    * - R2
      - medium
-     - Each input-pin power group carries a ``when`` holding only the states in which its
-       edge cannot move the output (``SLEEP`` for A of isobufsrc_8, ``!A`` for SLEEP), and
-       a pin whose every edge moves the output gets none. One active cycle's energy in
-       OpenSTA is compared with ngspice.
-     - ``bin/driftaudit cycle`` in ``make test``: isobufsrc_8 at tt_025C_1v80_lv1v20, slew
-       0.07 ns, load 10 fF, A up and down with SLEEP low. On the written library OpenSTA
-       gives 0.1472 pJ against 0.1483 pJ from ngspice (-0.74 %, bound 5 % or 1 fJ). On the
-       kit's own tt_025C_1v80 tables, whose input-pin groups have no ``when``, the same
-       check gives 0.1806 pJ (+21.8 %), the double count the fault describes
-       (``tests/cycle.test``).
+     - Input-pin ``internal_power`` without a ``when`` applies to every edge, so OpenSTA
+       counts the inverting input stage of isobufsrc_8 twice.
+     - Each input-pin power group carries a ``when`` holding only the states in which
+       its edge cannot move the output (``SLEEP`` for A of isobufsrc_8, ``!A`` for
+       SLEEP), and a pin whose every edge moves the output gets none. One active cycle's
+       energy in OpenSTA is compared with ngspice.
+     - ``bin/driftaudit cycle`` in ``make test``: isobufsrc_8 at tt_025C_1v80_lv1v20,
+       slew 0.07 ns, load 10 fF, A up and down with SLEEP low, in the CI sample run of
+       ``tests/run`` on a clean clone of main at 75bf6d4 OpenSTA gives 0.1472 pJ against
+       0.1483 pJ from ngspice (-0.73 %, bound 5 % or 1 fJ). On the kit's own
+       tt_025C_1v80 tables, whose input-pin groups have no ``when``, the same check
+       gives +21.8 % (``tests/cycle.test``, ``cycle-kit``).
    * - O1
      - high
-     - lpflow_clkinvkapwr_1 is characterised and written with the other cells. Tables whose
-       refined index is longer than the template get a template of their own shape, since
-       abc asserts on a mismatch.
+     - With the six cells alone Yosys's abc cannot find an inverter and crashes on any
+       design.
+     - lpflow_clkinvkapwr_1 is characterised and written with the other cells. Tables
+       whose refined index is longer than the template get a template of their own
+       shape, since abc asserts on a mismatch.
      - ``bin/driftaudit synth`` in ``make test``: ``abc -liberty`` maps the clamp design
-       onto each of the six written libraries of the CI sample run, to one isobufsrc_8 and
-       one inputiso1p_1. ``tests/synth.test`` shows the failure without the inverter.
+       onto each of the six written libraries of the CI sample run, to one isobufsrc_8
+       and one inputiso1p_1. ``tests/synth.test`` shows the failure without the
+       inverter.
    * - O2
      - medium
+     - A load index capped at ``max_capacitance`` differs from the kit's and loses the
+       points beyond ``max_transition``.
      - Each table starts on exactly the shipped ``index_1`` and ``index_2``, including
        loads past ``max_capacitance``, and refinement only adds points between them.
-     - ``tests/liberty.test`` (the ss_100C_1v60 load index of isobufsrc_8 reaches 0.920 pF
-       against a max_capacitance of 0.264 pF), ``tests/table.test`` (shipped points must
-       stay in the index).
+     - ``tests/liberty.test`` (the ss_100C_1v60 load index of isobufsrc_8 reaches 0.920
+       pF against a max_capacitance of 0.264 pF), ``tests/table.test`` (shipped points
+       must stay in the index).
    * - C1
      - high
-     - The writer puts every measured cell and corner into ``build/lib-all``, which only the
-       drift run reads. ``signoff/left_out`` governs ``build/lib`` and the ``lib`` keys of
-       ``signoff/driftaudit.toml``.
+     - A corner left out of ``build/lib`` has no file for the drift run's ``lib``, so
+       sign-off errors and the left-out check can never hold.
+     - The writer puts every measured cell and corner into ``build/lib-all``, which only
+       the drift run reads. ``signoff/left_out`` governs ``build/lib`` and the ``lib``
+       keys of ``signoff/driftaudit.toml``.
      - ``tests/report.test``. The drift run of the CI sample gives the
        ``ss_100C_1v60/plain`` item while that corner is left out of ``build/lib``.
+   * - S1
+     - high
+     - With the crossing sample read first and the shipped tt_025C_1v80 library second,
+       OpenSTA names our isobufsrc_8 but times it and books its leakage from the shipped
+       file, without a warning.
+     - The cycle check reads the shipped library of the anchor first and ours last, and
+       fails unless the isobufsrc_8 leakage OpenSTA reports is ours, naming the library
+       whose value it got. The README has a section on reading the written library
+       beside the shipped one.
+     - ``tests/cycle.test`` (``cycle-order-*`` with OpenSTA in both orders,
+       ``cycle-leakage-*``). In the same run at 75bf6d4 the check passes with our
+       leakage of 5.469e-12 W reported. With the order reversed OpenSTA reports the
+       shipped 1.054e-11 W and the check names the shipped file
+       (``cycle-order-reversed``).
+   * - S2
+     - high
+     - At ss_100C_1v60 the shipped ``cell_leakage_power`` is 437 to 3385 times ours, and
+       the report showed it as one median.
+     - The study is to report the ratio per cell and corner with both second opinions.
+       Not built yet.
+     - Nothing yet. Pending row ``own:report:figures``.
+   * - S3
+     - medium
+     - The hot library's delays are 0.61 to 0.83 times the shipped ss_100C_1v60 tables,
+       so a path through it is shorter than with the shipped cells.
+     - The study is to give the anchor's drift beside the hot corner, and the hot
+       library's first comment is to name the models, the netlists and the
+       extrapolation. Not built yet.
+     - Nothing yet. Pending row ``own:report:figures``.
+   * - S4
+     - medium
+     - Given our library alone, abc builds ordinary logic (a 4-bit counter) from
+       isolation and always-on cells.
+     - The flow-like Yosys check is to instantiate the clamp cells and map ordinary
+       logic onto the shipped library with the lpflow cells ``dont_use``. Not built yet.
+     - Nothing yet. Pending row ``own:synth:flow``.
+   * - S5
+     - medium
+     - In the kit SPICE the PMOS devices of clkbufkapwr_2 and clkinvkapwr_1 run from
+       KAPWR in VPB, while the Liberty gives VPB as the ``related_bias_pin`` of VPWR,
+       which reaches no device.
+     - The pg audit compares each ``related_bias_pin`` with the wells of the devices on
+       each supply, from the netlist, on the shipped and the written libraries, with the
+       fix a designer can make (tie VPB to KAPWR). The writer moves ``related_bias_pin :
+       VPB`` from VPWR to the backup_power pin of an always-on cell.
+     - ``tests/pgaudit.test`` (``pgaudit-bias-*``: the kit cells, consistent case
+       netlists, both pg_pin orders, an absent, empty or garbled bias pin, a well on an
+       internal net), ``tests/writer.test`` (``writer-always-on-*``). In the run at
+       75bf6d4 the audit of the 16 shipped corners raises the row 32 times (both cells
+       at every corner), and the pg audit of the six written libraries raises none.
+   * - S6
+     - high
+     - After refinement, simulated centres of isobufsrc_8 delay tables stayed over the
+       full 5 % or 2 ps bound between grid points (at ss_100C_1v60, 2.58 ns and 34.9 fF,
+       257.3 ps simulated against 243.2 ps interpolated).
+     - Refinement tests every simulated point off the grid and serves points over the
+       full bound before those over half of it, with one count of 16 added points per
+       axis. An arc still over the bound when its count is spent is printed with its
+       worst point and its cell is left out through a ``centre`` row of
+       ``signoff/left_out``. ``bin/driftaudit centres`` reads every written table and
+       every stored point.
+     - ``tests/plan.test`` (``plan-refine-bend``: a bend that needs nine added slew
+       points, ``plan-refine-limit-*``), ``tests/table.test`` (order and tiers),
+       ``tests/centres.test``. In the run at 75bf6d4 no point is left over half the
+       bound at any corner (19, 6, 42, 74, 19 and 95 before), and ``bin/driftaudit
+       centres`` checks 20788 stored points in the 240 tables of ``build/lib``, none
+       over the bound.
+   * - P1
+     - high
+     - A plain DC point of tap_2 with VPWRIN at 0 V lands on the latch's metastable
+       point.
+     - The input rail is to be ramped down in a transient from each powered state. Not
+       built yet.
+     - Nothing yet. Pending row ``own:power:crossing``.
+   * - P2
+     - medium
+     - The kit sets ``max_transition`` to its worst table value cut to six decimals, so
+       a plain comparison counts rounding as envelope breaks.
+     - The envelope share is to count only points above the limit by more than the
+       printed resolution. Not built yet.
+     - Nothing yet. Pending row ``own:report:figures``.
+   * - P3
+     - medium
+     - An incomplete per-rail leakage split makes OpenSTA report 17.24 pW for 9.27 pW.
+     - The shifters' power is to be written per rail, the bias pin booked with the rail
+       it biases and every rail written for every ``when``. Not built yet.
+     - Nothing yet. Pending row ``own:power:rails``.
+   * - P4
+     - medium
+     - At ss_n40C_1v28 both crossings are under 1 pW and set by gmin, so a finding would
+       print a negative saving.
+     - Crossing figures under 1 pW are to be reported as under the floor, with no ratio.
+       Not built yet.
+     - Nothing yet. Pending row ``own:power:crossing``.
+   * - P5
+     - medium
+     - ``write_sdf`` with three digits moves a path by up to 0.9 ps.
+     - SDF is to be written with six digits and compared within 0.1 ps. Not built yet.
+     - Nothing yet. Pending row ``own:sta:paths``.
+   * - CR1
+     - high
+     - With the inputiso0n_1 row dropped from ``left_out`` and its failing items kept in
+       the drift report, the left-out check found no problem, so the cell would be
+       written.
+     - Every failing arcs item (delay, slew, capacitance, leakage, energy) and every
+       failing reference item needs a ``left_out`` row for its cell at that corner or
+       for the corner. A present corner without arcs items, and an item with an unknown
+       status or a name that is no part, fail.
+     - ``tests/leftout.test`` (``leftout-unlisted-1.1`` to ``1.8``, the failing item
+       first and last among passing ones, ``leftout-item-1.1`` to ``1.5``,
+       ``leftout-run-1.4``).
+   * - CR2
+     - high
+     - A crosscheck that throws leaves an older ``build/report/CHECK.csv``, which the
+       sample report read as current.
+     - Each own check removes its figure file before it runs and writes the new one
+       under a temporary name, and ``bin/driftaudit cycle`` removes ``cycle.txt``
+       likewise. The sample report refuses any figure file older than the newest
+       ``measured.tcl`` of its corners, naming both files.
+     - ``tests/checks.test`` (``checks-run-stale``), ``tests/cycle.test``
+       (``cycle-command-stale``), ``tests/report.test`` (``report-sample-stale``,
+       ``-same-second``, ``-stale-newest``).
+   * - CR3
+     - high
+     - ``max_capacitance`` with no task and ``energy`` with no point passed with 0 of 0,
+       and a cell missing from the written library or an input pin without
+       ``internal_power`` was skipped silently.
+     - Each is a failure naming the corner, cell or pin. A part that
+       ``signoff/left_out`` keeps out is counted as excluded, an output whose
+       max_capacitance stays the shipped value and an input pin whose every edge moves
+       the output are counted as notes.
+     - ``tests/checks.test`` (``checks-maxcap-no-task``, ``checks-written-*``,
+       ``checks-energy-pin-*``, ``checks-energy-arc-*``). In the run at 75bf6d4:
+       max_capacitance 16 passed and 26 notes, leakage 93 passed, 27 under the floor and
+       6 notes, energy 192 passed and 24 notes.
+   * - CR4
+     - high
+     - A cell missing from ``measured.tcl`` only printed to stderr and ``characterise``
+       and ``write`` exited 0, and ``bin/driftaudit pgaudit`` audited only the cells a
+       written library holds.
+     - ``write_libraries`` names the corner and cell and fails. The pg audit of the
+       written libraries fails on a described cell missing from ``build/lib`` unless
+       ``signoff/left_out`` names it or its corner.
+     - ``tests/report.test`` (``report-not-measured``, ``report-write-command-missing``,
+       ``report-merge-keeps``), ``tests/pgaudit.test`` (``pgaudit-missing-*``,
+       ``pgaudit-run-*``).
+   * - CR5
+     - medium
+     - ``make full`` succeeded with no recipe.
+     - The target fails and prints its pending row ``own:corners:full`` until the full
+       run is built.
+     - ``tests/make.test``.
+   * - CR6
+     - high
+     - ``tests/run`` accepted SIGNOFF PARTIAL from a whole sign-off run.
+     - Only SIGNOFF PASS or SIGNOFF OPEN passes the sign-off stage. The drift run, which
+       runs with ``--only``, keeps its own stage.
+     - ``tests/verdict.test`` (nine last lines, garbled and empty ones among them).
+   * - CR7
+     - medium
+     - The sample report showed a missing reference item as not compared, turned a kit
+       value of 0 into 0 % or 100 %, dropped unmatched kit states and groups from the
+       medians silently, listed a failed cell as left out, and typed its bounds, corners
+       and cell counts into the text.
+     - A missing item, a failed or unrecorded cell and a garbled check file are errors.
+       Kit zeros and unmatched kit entries are counted and printed. Bounds, corners,
+       cells and the cycle cell are read from where they are defined, and the kit bound
+       from sign-off's item text.
+     - ``tests/report.test`` (``report-sample-no-reference-item``,
+       ``report-relative-zero``, ``report-power-differences``,
+       ``report-sample-failed-cell``, ``report-sample-definitions``,
+       ``report-pg-audit-cells``).
+   * - CR8
+     - medium
+     - Tests in ``decks.test``, ``power.test``, ``cycle.test`` and ``runner.test``
+       passed on any error, and a level test in ``cycle.test`` checked one side.
+     - Each test compares the message, and the levels are tested just inside and just
+       past on both sides. Two of the new tests failed on the product (a garbled power
+       in the leakage pair rule, a garbled table energy), and the product was fixed.
+     - The rewritten tests, with ``power-telling-garbled-small``,
+       ``power-energy-garbled-table``, ``cycle-window-*`` and ``cycle-grid-*-share``.
+   * - CR9
+     - medium
+     - Three mutants survived: the input edge of an arc deck swapped, the own-check
+       counts of the sample report, and the ``max_capacitance`` slew comparison.
+     - The input edge comes from one procedure used by the deck and the energy table.
+       The sample report is run on a small build. The slew comparison is a procedure of
+       its own, two-sided, that refuses garbled input.
+     - ``tests/plan.test`` (``plan-edge-*``: inputiso1p_1 A to X fall from an input
+       fall, clkinvkapwr_1 A to Y rise from an input fall, and the other edges),
+       ``tests/report.test`` (``report-sample-checks`` with two passing, one failing and
+       one under-floor row), ``tests/checks.test`` (``checks-slew-1v55``,
+       ``checks-slew-1v60`` against 1.5039 ns, the 2 ps floor at 0.03 ns).
+   * - CR10
+     - medium
+     - The product set ``TMPDIR`` for its whole process, and only ``.ci/run`` applied
+       the ``PDK_ROOT`` default.
+     - Only the Yosys child gets ``TMPDIR=/tmp``. One lookup gives ``/opt/pdk`` when
+       ``PDK_ROOT`` is unset and an error when it is empty.
+     - ``tests/synth.test`` (``synth-tmpdir-*``), ``tests/corners.test``
+       (``corners-pdk-root-*``), ``tests/models.test``, ``tests/netlist.test``. The CI
+       runs start with ``PDK_ROOT`` and ``TMPDIR`` unset.
+   * - CR11
+     - high
+     - Item 11 of the code review.
+     - See S1.
+     - See S1.
+   * - CR12
+     - medium
+     - Item 12 of the code review.
+     - See S5.
+     - See S5.
+   * - CR13
+     - high
+     - Item 13 of the code review.
+     - See S6.
+     - See S6.
+   * - CR14
+     - low
+     - The later releases of the specification were not on ``signoff/pending``.
+     - Rows ``own:cells:drives`` (the 27 other lpflow cells by name),
+       ``own:netlists:extracted`` and ``own:corners:supplies``.
+     - ``tests/leftout.test`` (``leftout-pending-1.4``, ``1.5``: own rows are not
+       left-out rows, and the committed lists agree).

@@ -79,7 +79,7 @@ read_liberty build/lib/tt_025C_1v80_lv1v20/lpflow__tt_025C_1v80_lv1v20.lib
 
 OpenSTA 3.1.0 takes the timing and power of a cell that both libraries hold from the library read last, and gives no warning. `get_lib_cells` may still name the other library, so it cannot show which tables are in use. Read the other way round, `report_dcalc`, `report_checks` and `report_power` use the shipped tables of every lpflow cell.
 
-`bin/driftaudit cycle` reads the two libraries in this order and fails unless the leakage that OpenSTA reports for isobufsrc_8 is the value of our library. On the CI sample built by `make test` at cfd7a9a, OpenSTA gives it 5.469e-12 W over the cycle (SLEEP low, A high half the time), our figure. With the order reversed it reports the shipped 1.054e-11 W, which the check rejects and names (test `cycle-order-reversed`).
+`bin/driftaudit cycle` reads the two libraries in this order and fails unless the leakage that OpenSTA reports for isobufsrc_8 is the value of our library. In the CI sample run of `tests/run` on a clean clone at 75bf6d4, OpenSTA gives it 5.469e-12 W over the cycle (SLEEP low, A high half the time), our figure. With the order reversed it reports the shipped 1.054e-11 W, which the check rejects and names (test `cycle-order-reversed`).
 
 ## Requirements
 
