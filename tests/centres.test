@@ -4,7 +4,7 @@ package require fileutil
 package require json
 
 set root [file normalize [file join [file dirname [info script]] ..]]
-foreach module {liberty corners table leftout report centres} {
+foreach module {liberty corners table measure leftout report centres} {
     source [file join $root lib driftaudit $module.tcl]
 }
 
@@ -163,7 +163,7 @@ test centres-check-left-out-written {a cell that a row leaves out but build/lib 
 test centres-check-no-measured {a corner without measured.tcl fails} -body {
     set build [planted ""]
     string map [list $build BUILD] [problems [check_build $build]]
-} -result {{{} tt_025C_1v80 {} fail {no measurements BUILD/tt_025C_1v80/measured.tcl}} {{} {} {} fail {no written table has a simulated centre, so nothing was checked}}}
+} -result {{{} tt_025C_1v80 {} fail {no measurements in BUILD/tt_025C_1v80/measured.tcl; run characterise first}} {{} {} {} fail {no written table has a simulated centre, so nothing was checked}}}
 
 test centres-check-no-centres {measurements without stored centres fail naming the arc} -body {
     set build [planted measured_no_centres.tcl]
@@ -181,7 +181,7 @@ test centres-check-not-a-dict {a measured.tcl that is not a dict fails} -body {
     puts $channel "status ok arcs"
     close $channel
     lindex [string map [list $build BUILD] [problems [check_build $build]]] 0
-} -result {{} tt_025C_1v80 {} fail {BUILD/tt_025C_1v80/measured.tcl does not read as a dict of cells}}
+} -result {{} tt_025C_1v80 {} fail {measurements in BUILD/tt_025C_1v80/measured.tcl do not read as a dict of cells}}
 
 test centres-check-nothing {written tables without any centre fail the check} -body {
     set items [check_build [planted measured_empty.tcl]]

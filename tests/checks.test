@@ -401,7 +401,7 @@ test checks-run-stale {checks that stop with an error leave no figure file of an
     file delete -force $build
 } -result {1 {0 0 0}} -output [join [list \
     "max_capacitance check fail: corner tt_025C_1v80 has no written library [file join $build lib tt_025C_1v80 lpflow__tt_025C_1v80.lib]" \
-    "leakage against a second run check fail: no measurements of tt_025C_1v80 ([file join $build tt_025C_1v80 measured.tcl])" \
+    "leakage against a second run check fail: no measurements in [file join $build tt_025C_1v80 measured.tcl]; run characterise first" \
     "energy at unseen points check fail: corner tt_025C_1v80 has no written library [file join $build lib tt_025C_1v80 lpflow__tt_025C_1v80.lib]" \
     ""] \n]
 
@@ -423,7 +423,7 @@ max_capacitance,fail,\"no output of the checked cells has its max_capacitance fr
     "max_capacitance check excluded: tt_025C_1v80: corner tt_025C_1v80 is left out by signoff/left_out, so it has no written library" \
     "max_capacitance check fail: max_capacitance: no output of the checked cells has its max_capacitance from the slew rule at tt_025C_1v80, so there is nothing to compare" \
     "max_capacitance check: 0 passed, 1 failed, 0 under the floor, 1 excluded, 0 notes" \
-    "leakage against a second run check fail: no measurements of tt_025C_1v80 ([file join $build tt_025C_1v80 measured.tcl])" \
+    "leakage against a second run check fail: no measurements in [file join $build tt_025C_1v80 measured.tcl]; run characterise first" \
     "energy at unseen points check excluded: tt_025C_1v80: corner tt_025C_1v80 is left out by signoff/left_out, so it has no written library" \
     "energy at unseen points check fail: energy: no power table of the checked cells at tt_025C_1v80, so there is nothing to compare" \
     "energy at unseen points check: 0 passed, 1 failed, 0 under the floor, 1 excluded, 0 notes" \

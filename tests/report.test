@@ -115,16 +115,16 @@ test report-merge-keeps {a run on other cells keeps the records already in measu
 test report-merge-garbled {an earlier measured.tcl that is not a dict fails the run} -body {
     set options [build_with measured_garbled.tcl left_out_none]
     ::driftaudit::plan::characterise {tt_025C_1v80} {} [dict get $options build] 1
-} -returnCodes error -result "measurements of tt_025C_1v80 in [file join $scratch build tt_025C_1v80 measured.tcl] do not read as a dict" -errorOutput "characterise: 0 tasks at 1 corners on 1 workers\n"
+} -returnCodes error -result "measurements in [file join $scratch build tt_025C_1v80 measured.tcl] do not read as a dict of cells" -errorOutput "characterise: 0 tasks at 1 corners on 1 workers\n"
 
 # MISSING AND GARBLED INPUT
 test report-no-measured {a corner without measured.tcl fails} -body {
     ::driftaudit::report::load_measured [build_with "" left_out_none]
-} -returnCodes error -result "no measurements for tt_025C_1v80 ([file join $scratch build tt_025C_1v80 measured.tcl]); run characterise first"
+} -returnCodes error -result "no measurements in [file join $scratch build tt_025C_1v80 measured.tcl]; run characterise first"
 
 test report-garbled-measured {a measured.tcl that is not a dict raises an error} -body {
     write_all [build_with measured_garbled.tcl left_out_none]
-} -returnCodes error -result "measurements of tt_025C_1v80 in [file join $scratch build tt_025C_1v80 measured.tcl] do not read as a dict"
+} -returnCodes error -result "measurements in [file join $scratch build tt_025C_1v80 measured.tcl] do not read as a dict of cells"
 
 test report-no-leftout {a missing left-out list fails} -body {
     write_all [build_with measured_both_ok.tcl absent_left_out]

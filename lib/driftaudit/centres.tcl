@@ -9,16 +9,7 @@ namespace eval ::driftaudit::centres {
 
 # STORED CENTRES
 proc ::driftaudit::centres::measured {path} {
-    if {![file readable $path]} {
-        return -code error "no measurements $path"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    if {[catch {dict size $text}]} {
-        return -code error "$path does not read as a dict of cells"
-    }
-    return $text
+    return [::driftaudit::measure::load $path]
 }
 
 # The simulated points off the grid of one arc, each {slew load delay transition}, with

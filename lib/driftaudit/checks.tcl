@@ -354,13 +354,7 @@ proc ::driftaudit::checks::leakage {corners cells build workers} {
     foreach name $corners {
         set context [::driftaudit::plan::prepare $name $cells $build]
         dict set contexts $name $context
-        set path [file join $build $name measured.tcl]
-        if {![file readable $path]} {
-            return -code error "no measurements of $name ($path)"
-        }
-        set channel [open $path r]
-        set measured [read $channel]
-        close $channel
+        set measured [::driftaudit::measure::load [file join $build $name measured.tcl]]
         set folder [file normalize [file join $build $name leakcheck]]
         file mkdir $folder
         foreach cell $cells {
@@ -487,12 +481,7 @@ proc ::driftaudit::checks::energy {corners cells build workers rows} {
 # Leakage of every state of each cell in W, keyed by CORNER/CELL, from measured.tcl.
 proc ::driftaudit::checks::measured_leakage {name cells build} {
     set path [file join $build $name measured.tcl]
-    if {![file readable $path]} {
-        return -code error "no measurements of $name ($path)"
-    }
-    set channel [open $path r]
-    set measured [read $channel]
-    close $channel
+    set measured [::driftaudit::measure::load $path]
     set leakages [dict create]
     foreach cell $cells {
         if {![dict exists $measured $cell leakage]} {

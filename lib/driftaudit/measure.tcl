@@ -8,6 +8,21 @@ namespace eval ::driftaudit::measure {
     variable settle_share 0.01
 }
 
+# MEASUREMENTS OF A CORNER
+# build/CORNER/measured.tcl as a dict cell -> record.
+proc ::driftaudit::measure::load {path} {
+    if {![file readable $path]} {
+        return -code error "no measurements in $path; run characterise first"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    if {[catch {dict size $text}]} {
+        return -code error "measurements in $path do not read as a dict of cells"
+    }
+    return $text
+}
+
 # LOG READING
 # Returns a dict point index -> dict of the values the deck echoed, each value a number or
 # "" where the measure gave none. A log without the closing line, or with a fatal ngspice

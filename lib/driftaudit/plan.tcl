@@ -830,14 +830,8 @@ proc ::driftaudit::plan::characterise {corners cells build workers} {
 
         # A run on some cells keeps the records of the others, so that one cell can be
         # measured again and the library written whole.
-        if {[file readable $path]} {
-            set channel [open $path r]
-            set earlier [read $channel]
-            close $channel
-            if {[catch {dict size $earlier}]} {
-                return -code error "measurements of $name in $path do not read as a dict"
-            }
-            set cellsdone [dict merge $earlier $cellsdone]
+        if {[file exists $path]} {
+            set cellsdone [dict merge [::driftaudit::measure::load $path] $cellsdone]
         }
         dict set measured $name $cellsdone
         set channel [open $path w]

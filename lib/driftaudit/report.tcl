@@ -9,16 +9,7 @@ proc ::driftaudit::report::load_measured {options} {
     set measured [dict create]
     foreach corner [dict get $options corners] {
         set path [file join [dict get $options build] $corner measured.tcl]
-        if {![file readable $path]} {
-            return -code error "no measurements for $corner ($path); run characterise first"
-        }
-        set channel [open $path r]
-        set text [read $channel]
-        close $channel
-        if {[catch {dict size $text}]} {
-            return -code error "measurements of $corner in $path do not read as a dict"
-        }
-        dict set measured $corner $text
+        dict set measured $corner [::driftaudit::measure::load $path]
     }
     return $measured
 }
