@@ -111,8 +111,9 @@ names its row in ``signoff/pending``. Figures name the run that made them.
      - The ss drift is mostly a revision of the device models, which no choice of
        netlist or method here removes.
      - The report is to attribute the drift per arc class to parasitics and to the model
-       revision. Not built yet.
-     - Nothing yet. Pending row ``own:report:figures``.
+       revision. The study gives the drift per class on plain netlists, and the split is
+       not built yet.
+     - Nothing yet for the split. Pending row ``own:report:attribution``.
    * - R1
      - high
      - The hot corner was held by ``arcs`` alone, which cannot see what the plain

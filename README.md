@@ -52,7 +52,7 @@ Two commands do all the work:
 | command | what it does |
 |---|---|
 | `make audit` | characterises the CI sample and writes `build/lib/CORNER/*.lib`, `build/lib-all/CORNER/*.lib` and a one-screen summary per corner in `build/report/CORNER.md` |
-| `make test` | runs every tcltest file, the kit findings, the CI sample, the own checks, the Yosys mapping, the drift run with its left-out check, the sample report and `signoff run signoff/driftaudit.toml` with its planted faults; it fails unless sign-off ends in SIGNOFF PASS or SIGNOFF OPEN, and its last line is the tally |
+| `make test` | runs every tcltest file, the kit findings, the CI sample, the own checks, the Yosys mapping, the drift run with its left-out check, the sample report, the study and `signoff run signoff/driftaudit.toml` with its planted faults; it fails unless sign-off ends in SIGNOFF PASS or SIGNOFF OPEN, and its last line is the tally |
 
 The own checks hold the figures that sign-off compares only roughly or not at all:
 
@@ -67,6 +67,12 @@ The own checks hold the figures that sign-off compares only roughly or not at al
 | every simulated point between the grid points (from `measured.tcl`) against the written table in `build/lib` and `build/lib-all`, read as OpenSTA does, and every `centre` row of `signoff/left_out` still true | 5 % or 2 ps, and a row within 0.5 points of its worst point | `bin/driftaudit centres` |
 
 `make audit JOBS=2` limits the pool to two ngspice processes. `bin/driftaudit report -sample` writes `build/report/ci-sample.md`, of which `reports/ci-sample.md` is the committed copy.
+
+## Study
+
+`bin/driftaudit study` turns the CI sample into the figures a designer reads at the edge of the library's range, as the cryogenic recharacterization study asks them (Abstract): how many table points break the library's own `max_transition`, how the worst delay of a level shifter moves with the operating point, and how far the shipped tables are from the device models. It reads `build/lib-all` of every characterised corner, so a left-out part is still reported and marked, the kit's Liberty of the same corners (of the anchor for an own corner) and the drift run, and writes `build/report/study.md`, `build/report/study.csv` and histograms as SVG under `build/report/study/`. Every figure a designer must act on is added to `build/report/findings.csv` with its fix. `reports/study.md` is the committed copy and names the run that made it.
+
+STUDY_SECTIONS
 
 ## OpenSTA with the shipped library
 
@@ -103,7 +109,7 @@ The kit is looked up in `$PDK_ROOT`, or in `/opt/pdk` when the variable is unset
 
 | path | contents |
 |---|---|
-| `bin/driftaudit` | command line (`audit`, `characterise`, `write`, `report`, `crosscheck`, `centres`, `cycle`, `synth`, `pgaudit`, `leftout`) |
+| `bin/driftaudit` | command line (`audit`, `characterise`, `write`, `report`, `study`, `crosscheck`, `centres`, `cycle`, `synth`, `pgaudit`, `leftout`) |
 | `lib/driftaudit/` | the Tcl package, one file per stage |
 | `decks/` | SPICE deck templates |
 | `sta/`, `synth/` | the OpenSTA script and netlist of the cycle check, and the clamp design Yosys maps |
