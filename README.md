@@ -86,11 +86,12 @@ OpenSTA 3.1.0 takes the timing and power of a cell that both libraries hold from
 | tool | version used here | note |
 |---|---|---|
 | Tcl | 8.6 | Debian `tcl8.6` |
-| tcllib | 2.0 | Debian `tcllib` (cmdline, json, csv, fileutil, tcltest) |
+| tcllib | 2.0 | Debian `tcllib` (cmdline, json, csv, fileutil, math::statistics, tcltest) |
 | ngspice | 45 | batch mode, one thread per run |
 | OpenSTA | `sta` 3.1.0 | read by sign-off's liberty check |
 | Yosys | 0.69 | read by sign-off's liberty check |
 | signoff | 1.6c | the project's sign-off |
+| gnuplot | 6.0 | Debian `gnuplot-nox`, draws the study's histograms as SVG |
 | sky130A | in `$PDK_ROOT` (default `/opt/pdk`) | `libs.ref/sky130_fd_sc_hd` and `libs.tech/combined` |
 
 `.ci/run` installs the Debian packages and stops with a clear message when ngspice 45, `sta`, `yosys`, `signoff` or the kit is missing.
