@@ -16,9 +16,9 @@ proc class_context {corners {models ""}} {
     if {$models eq ""} {
         set models $::classcases
     }
-    set ours [::driftaudit::liberty::read [file join $::classcases leakage_ours.lib] {cell_a cell_b cell_c cell_d}]
-    set kit [::driftaudit::liberty::read [file join $::classcases leakage_kit.lib] {cell_a cell_b cell_c cell_d}]
-    return [dict create corners $corners cells {cell_a cell_b cell_c cell_d} leftout {} \
+    set ours [::driftaudit::liberty::read [file join $::classcases leakage_ours.lib] {cell_a cell_b cell_c cell_d cell_e cell_f cell_g}]
+    set kit [::driftaudit::liberty::read [file join $::classcases leakage_kit.lib] {cell_a cell_b cell_c cell_d cell_e cell_f cell_g}]
+    return [dict create corners $corners cells {cell_a cell_b cell_c cell_d cell_e cell_f cell_g} leftout {} \
         models $models out [file join $::scratch report] \
         libraries [dict create tt_025C_1v80 [dict create ours $ours kit $kit]]]
 }
@@ -79,6 +79,17 @@ test study-class-anchor {an own corner gives its anchor's signed medians with th
     ::driftaudit::study::anchor_note tt_025C_1v80_lv1v20 [::driftaudit::corners::get tt_025C_1v80_lv1v20] \
         [::driftaudit::study::corner_figures $context ss_n40C_1v28]
 } -result {tt_025C_1v80_lv1v20 has no kit tables of its own, and sign-off holds its library to ngspice only, on the same netlists and models. At its anchor tt_025C_1v80 the kit's tables are slower than ours on rise slews (-2.0 %), and not slower on rise delays (+10.0 %), fall delays (+10.0 %), fall slews (+2.0 %). The figures are signed medians of (ours - kit) / |kit|.}
+
+test study-class-table-rows {an own corner's rows carry its anchor's figures and histogram, marked as the anchor's} -body {
+    set context [class_context {tt_025C_1v80 tt_025C_1v80_lv1v20}]
+    set figures [dict create tt_025C_1v80 [::driftaudit::study::corner_figures $context tt_025C_1v80]]
+    set drawn [dict create tt_025C_1v80 [dict create cell_rise study/drift-tt_025C_1v80-cell_rise.svg]]
+    set lines [::driftaudit::study::class_lines $context $figures $drawn]
+    join [lmap line $lines {expr {[string match "*| delay rise |*" $line] ? $line : [continue]}}] \n
+} -result [join {
+    {| tt_025C_1v80 | delay rise | 5 | -4.0 % | 10.0 % | 30.0 % | 0 | [drift-tt_025C_1v80-cell_rise.svg](study/drift-tt_025C_1v80-cell_rise.svg) |}
+    {| tt_025C_1v80_lv1v20, figures of its anchor tt_025C_1v80 | delay rise | 5 | -4.0 % | 10.0 % | 30.0 % | 0 | [drift-tt_025C_1v80-cell_rise.svg](study/drift-tt_025C_1v80-cell_rise.svg) |}
+} \n]
 
 test study-class-missing-file {a missing reference CSV fails, naming it} -body {
     ::driftaudit::study::classes [class_context ff_n40C_1v95]
@@ -158,12 +169,18 @@ test study-class-leakage-ratio {kit over ours of cell_a against a hand calculati
         [format %.9g [dict get $found cell_a ratio]] [expr {abs([dict get $found cell_a ratio] - 0.0202e-9 / 10.0e-12) < 1e-12}]
 } -result {1e-11 2.02e-11 2.02 1}
 
-test study-class-leakage-findings {a ratio just past 2 or just under 0.5 is a finding, one just inside is not} -body {
+test study-class-leakage-findings {a ratio just past 2 or just under 0.5 is a finding, one just inside is not, nor one of two figures under 1 pW} -body {
     set ratios [dict create tt_025C_1v80 [::driftaudit::study::leakage_ratios [class_context tt_025C_1v80] tt_025C_1v80]]
     lmap row [::driftaudit::study::leakage_findings $ratios] {
         list [dict get $row cell] [dict get $row found] [dict get $row fix]
     }
-} -result {{cell_a {kit 2.02e-11 W, ours 1e-11 W (kit over ours 2.02)} {budget leakage with the kit's 2.02e-11 W, the larger; our 1e-11 W is what libs.tech/combined gives on the kit's netlist, and no netlist and model set on this machine reproduces the kit's figure, so the gap is not explained}} {cell_c {kit 4.9e-11 W, ours 1e-10 W (kit over ours 0.49)} {budget leakage with our 1e-10 W, the larger, measured with libs.tech/combined on the kit's netlist; the kit's 4.9e-11 W lies below what the current models give}}}
+} -result {{cell_a {kit 2.02e-11 W, ours 1e-11 W (kit over ours 2.02)} {budget leakage with the kit's 2.02e-11 W, the larger; our 1e-11 W is what libs.tech/combined gives on the kit's netlist, and no netlist and model set on this machine reproduces the kit's figure, so the gap is not explained}} {cell_c {kit 4.9e-11 W, ours 1e-10 W (kit over ours 0.49)} {budget leakage with our 1e-10 W, the larger, measured with libs.tech/combined on the kit's netlist; the kit's 4.9e-11 W lies below what the current models give}} {cell_f {kit 5e-13 W, ours 1.2e-12 W (kit over ours 0.42)} {budget leakage with our 1.2e-12 W, the larger, measured with libs.tech/combined on the kit's netlist; the kit's 5e-13 W lies below what the current models give}}}
+
+test study-class-leakage-table {the ratio table marks findings in bold and figures under the floor in italics} -body {
+    set context [class_context {tt_025C_1v80 tt_025C_1v80_lv1v20}]
+    set ratios [dict create tt_025C_1v80 [::driftaudit::study::leakage_ratios $context tt_025C_1v80]]
+    join [lrange [::driftaudit::study::leakage_lines $context $ratios] 5 end] \n
+} -result [join {{| cell | tt_025C_1v80 |} {|---|---|} {| cell_a | **2.02** |} {| cell_b | 1.98 |} {| cell_c | **0.49** |} {| cell_d | 0.51 |} {| cell_e | _0.45_ |} {| cell_f | **0.42** |} {| cell_g | _0.40_ |} {} {tt_025C_1v80_lv1v20 has no kit library of its own, so no ratio is given there.}} \n]
 
 test study-class-leakage-garbled {an unparsed leakage figure fails, naming file and cell} -body {
     set kit [::driftaudit::liberty::read [file join $classcases leakage_garbled.lib] cell_c]

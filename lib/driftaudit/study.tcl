@@ -450,6 +450,7 @@ proc ::driftaudit::study::leakage_ratios {context corner} {
             return -code error "$corner: our cell_leakage_power of $cell is $ours W, so the kit's has no ratio to it"
         }
         dict set ratios $cell [dict create ours $ours kit $kit ratio [expr {$kit / $ours}] \
+            under [expr {max($ours, $kit) < $::driftaudit::checks::leakage_floor}] \
             out [left_out $context $cell $corner]]
     }
     return $ratios
@@ -465,9 +466,13 @@ proc ::driftaudit::study::factor {ratio} {
     return [format %.2g $ratio]
 }
 
-proc ::driftaudit::study::beyond {ratio} {
+# Two figures under the floor of the leakage check raise no finding, because that check
+# cannot resolve a factor of two there.
+proc ::driftaudit::study::beyond {figures} {
     variable leakage_factor
-    return [expr {$ratio > $leakage_factor || $ratio < 1.0 / $leakage_factor}]
+    set ratio [dict get $figures ratio]
+    return [expr {![dict get $figures under]
+        && ($ratio > $leakage_factor || $ratio < 1.0 / $leakage_factor)}]
 }
 
 proc ::driftaudit::study::leakage_lines {context ratios} {
@@ -477,14 +482,16 @@ proc ::driftaudit::study::leakage_lines {context ratios} {
     if {[dict size $ratios] == 0} {
         return [concat $lines [list "No shipped corner is among the corners of this run, so there is no leakage ratio."]]
     }
-    lappend lines "The kit's `cell_leakage_power` over ours, per cell, read from build/lib-all and the shipped Liberty of the corner. A factor in bold lies above $leakage_factor or below [expr {1.0 / $leakage_factor}]." ""
+    lappend lines "The kit's `cell_leakage_power` over ours, per cell, read from build/lib-all and the shipped Liberty of the corner. A factor in bold lies above $leakage_factor or below [expr {1.0 / $leakage_factor}] and is a finding. A factor in italics has both figures under [format %g [expr {$::driftaudit::checks::leakage_floor * 1e12}]] pW, the floor of the leakage check, and raises no finding." ""
     lappend lines "| cell | [join [dict keys $ratios] { | }] |" "|---[string repeat |--- [dict size $ratios]]|"
     foreach cell [dict get $context cells] {
         set entries {}
         dict for {corner found} $ratios {
             set text [factor [dict get $found $cell ratio]]
-            if {[beyond [dict get $found $cell ratio]]} {
+            if {[beyond [dict get $found $cell]]} {
                 set text "**$text**"
+            } elseif {[dict get $found $cell under]} {
+                set text "_${text}_"
             }
             if {[dict get $found $cell out]} {
                 append text " (left out)"
@@ -497,7 +504,8 @@ proc ::driftaudit::study::leakage_lines {context ratios} {
         expr {[dict get [::driftaudit::corners::get $corner] own] ? $corner : [continue]}
     }]
     if {[llength $own] > 0} {
-        lappend lines "" "[join $own { and }] have no kit library of their own, so no ratio is given there."
+        set verb [expr {[llength $own] > 1 ? "have no kit library of their own" : "has no kit library of its own"}]
+        lappend lines "" "[join $own { and }] $verb, so no ratio is given there."
     }
     return $lines
 }
@@ -523,7 +531,7 @@ proc ::driftaudit::study::leakage_findings {ratios} {
     dict for {corner found} $ratios {
         dict for {cell figures} $found {
             set ratio [dict get $figures ratio]
-            if {![beyond $ratio]} continue
+            if {![beyond $figures]} continue
             set ours [format %.4g [dict get $figures ours]]
             set kit [format %.4g [dict get $figures kit]]
             if {$ratio > $leakage_factor} {

@@ -12,4 +12,13 @@ library (leakage_kit) {
     cell ("cell_d") {
         cell_leakage_power : 0.051;
     }
+    cell ("cell_e") {
+        cell_leakage_power : 0.0000272;
+    }
+    cell ("cell_f") {
+        cell_leakage_power : 0.0005;
+    }
+    cell ("cell_g") {
+        cell_leakage_power : 0.0004;
+    }
 }

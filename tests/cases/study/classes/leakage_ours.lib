@@ -12,4 +12,13 @@ library (leakage_ours) {
     cell ("cell_d") {
         cell_leakage_power : 100.0;
     }
+    cell ("cell_e") {
+        cell_leakage_power : 0.06;
+    }
+    cell ("cell_f") {
+        cell_leakage_power : 1.2;
+    }
+    cell ("cell_g") {
+        cell_leakage_power : 0.99;
+    }
 }
