@@ -4,6 +4,7 @@ namespace eval ::driftaudit::study {
     namespace export run
 
     variable columns {figure corner cell arc edge slew_ns load_pf value unit kit note}
+    variable order {classes leakage envelope worst}
 }
 
 # CONTEXT
@@ -551,7 +552,6 @@ proc ::driftaudit::study::leakage_findings {ratios} {
 # LEAKAGE AT THE HOT END
 
 # REPORT
-variable order {classes leakage envelope worst}
 
 proc ::driftaudit::study::run {options workers} {
     variable order
