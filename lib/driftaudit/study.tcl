@@ -47,8 +47,797 @@ proc ::driftaudit::study::section {lines rows findings {failed {}}} {
 }
 
 # ENVELOPE SHARE
+# Our transition points above the output pin's max_transition by more than the file's
+# printed resolution, on the kit's index points and, apart, on the refined ones, with the
+# kit's own share from its tables of the same corner (of the anchor for an own corner).
+
+proc ::driftaudit::study::Short {cell} {
+    return [string map {sky130_fd_sc_hd__lpflow_ {}} $cell]
+}
+
+# A liberty::table error names its line; this puts the file in front of it.
+proc ::driftaudit::study::Where {path message} {
+    if {[regsub {^line ([0-9]+): } $message "$path:\\1: " message]} {
+        return $message
+    }
+    return "$path: $message"
+}
+
+# Place of the last nonzero digit after the decimal point, 6 for 1.505322 and for
+# 1505322e-6, or "" for a zero
+proc ::driftaudit::study::Places {text} {
+    if {![regexp {^[-+]?([0-9]*)(?:\.([0-9]*))?(?:[eE]([-+]?[0-9]+))?$} $text -> whole fraction exponent]
+            || "$whole$fraction" eq ""} {
+        return -code error "'$text' is not a number"
+    }
+    set digits [string trimright $whole$fraction 0]
+    if {[string trimleft $digits 0] eq ""} {
+        return ""
+    }
+    set places [expr {[string length $digits] - [string length $whole]}]
+    if {$exponent ne ""} {
+        set places [expr {$places - [scan $exponent %d]}]
+    }
+    return $places
+}
+
+# Printed resolution of a library, as the count of decimal places: the finest place that
+# carries a nonzero digit in default_max_transition or any max_transition of CELLS.
+proc ::driftaudit::study::resolution {library cells} {
+    set path [dict get $library path]
+    set header [dict get $library header]
+    set values {}
+    set default [::driftaudit::liberty::attr $header default_max_transition ""]
+    if {$default ne ""} {
+        lappend values $default [dict get $header line] "default_max_transition"
+    }
+    foreach cell $cells {
+        foreach pin [::driftaudit::liberty::groups [dict get $library cells $cell] pin] {
+            set value [::driftaudit::liberty::attr $pin max_transition ""]
+            if {$value ne ""} {
+                lappend values $value [dict get $pin line] "max_transition of $cell pin [lindex [dict get $pin args] 0]"
+            }
+        }
+    }
+    set finest ""
+    foreach {value line what} $values {
+        if {[catch {Places $value} places]} {
+            return -code error "$path:$line: $what is '$value', not a number"
+        }
+        if {$places ne "" && $places > 0 && ($finest eq "" || $places > $finest)} {
+            set finest $places
+        }
+    }
+    if {$finest eq ""} {
+        return -code error "$path: no max_transition or default_max_transition of [join [lmap cell $cells {Short $cell}] {, }] has a nonzero digit after the decimal point, so the printed resolution cannot be told"
+    }
+    return $finest
+}
+
+# Transition limit of an output: its max_transition, else the library's default
+proc ::driftaudit::study::Limit {library cell pin} {
+    set path [dict get $library path]
+    set name [lindex [dict get $pin args] 0]
+    set value [::driftaudit::liberty::attr $pin max_transition ""]
+    if {$value eq ""} {
+        set value [::driftaudit::liberty::attr [dict get $library header] default_max_transition ""]
+    }
+    if {$value eq ""} {
+        return -code error "$path:[dict get $pin line]: output $name of $cell has no max_transition, and the library has no default_max_transition"
+    }
+    if {![string is double -strict $value] || $value <= 0} {
+        return -code error "$path:[dict get $pin line]: max_transition of $cell pin $name is '$value', not a positive number"
+    }
+    return $value
+}
+
+# A point counts above the limit only past the next printed step, so the kit's own
+# rounding of max_transition (1.5053224 against 1.505322) is not counted. The threshold
+# is printed at the resolution and read back, so a value exactly one step above is not
+# counted either.
+proc ::driftaudit::study::Threshold {limit places} {
+    return [expr {double([format %.*f $places [expr {$limit + double("1e-$places")}]])}]
+}
+
+# Timing groups of a cell's outputs, each a dict of output (the pin group), pin, related,
+# ordinal and group. The ordinal counts the pin's groups with the same related pin, which
+# pairs our groups with the kit's.
+proc ::driftaudit::study::Arcs {library cell} {
+    set path [dict get $library path]
+    set arcs {}
+    foreach pin [::driftaudit::liberty::groups [dict get $library cells $cell] pin] {
+        if {[::driftaudit::liberty::attr $pin direction ""] ne "output"} continue
+        set name [lindex [dict get $pin args] 0]
+        set seen [dict create]
+        foreach timing [::driftaudit::liberty::groups $pin timing] {
+            set related [::driftaudit::liberty::attr $timing related_pin ""]
+            if {$related eq ""} {
+                return -code error "$path:[dict get $timing line]: a timing group of $cell pin $name has no related_pin"
+            }
+            dict incr seen $related
+            lappend arcs [dict create output $pin pin $name related $related \
+                ordinal [dict get $seen $related] group $timing]
+        }
+    }
+    if {[llength $arcs] == 0} {
+        return -code error "$path: $cell has no timing group on an output pin"
+    }
+    return $arcs
+}
+
+proc ::driftaudit::study::Table {library cell arc kind} {
+    set path [dict get $library path]
+    set timing [dict get $arc group]
+    set group [lindex [::driftaudit::liberty::groups $timing $kind] 0]
+    if {$group eq ""} {
+        return -code error "$path:[dict get $timing line]: timing group [dict get $arc related] to [dict get $arc pin] of $cell has no $kind"
+    }
+    if {[catch {::driftaudit::liberty::table $group [dict get $library header]} table]} {
+        return -code error [Where $path $table]
+    }
+    if {[catch {::driftaudit::table::check $table} problem]} {
+        return -code error "$path:[dict get $group line]: $kind of $cell [dict get $arc related] to [dict get $arc pin]: $problem"
+    }
+    if {[llength [dict get $table index_2]] == 0} {
+        return -code error "$path:[dict get $group line]: $kind of $cell [dict get $arc related] to [dict get $arc pin] has no load index"
+    }
+    return $table
+}
+
+# The kit's table of the same cell, pin, arc and kind, whose index gives the shipped points
+proc ::driftaudit::study::Shipped {kit cell arc kind} {
+    foreach candidate [Arcs $kit $cell] {
+        if {[dict get $candidate pin] eq [dict get $arc pin]
+                && [dict get $candidate related] eq [dict get $arc related]
+                && [dict get $candidate ordinal] == [dict get $arc ordinal]} {
+            if {[catch {Table $kit $cell $candidate $kind} table]} {
+                return -code error "$table, so the shipped index points of our $kind cannot be told"
+            }
+            return $table
+        }
+    }
+    return -code error "[dict get $kit path]: $cell has no timing group [dict get $arc related] to [dict get $arc pin] to pair with ours, so the shipped index points of its $kind cannot be told"
+}
+
+# Our index prints the kit's points with %.10f, so a point is matched within a millionth
+# of the smallest step of the axis rather than as text.
+proc ::driftaudit::study::OnIndex {axis value} {
+    set step [expr {abs([lindex $axis 0])}]
+    foreach low [lrange $axis 0 end-1] high [lrange $axis 1 end] {
+        set step [expr {min($step, $high - $low)}]
+    }
+    set tolerance [expr {1e-6 * max($step, 1e-12)}]
+    foreach point $axis {
+        if {abs($point - $value) <= $tolerance} {
+            return 1
+        }
+    }
+    return 0
+}
+
+# Points of TABLE above THRESHOLD, as {over total refined_over refined_total}. A point is
+# a shipped one where its slew and load are both points of the index of SHIPPED, and every
+# shipped point must be in the table.
+proc ::driftaudit::study::count_over {table shipped threshold} {
+    set counts {0 0 0 0}
+    foreach slew [dict get $table index_1] row [dict get $table values] {
+        set on_slew [OnIndex [dict get $shipped index_1] $slew]
+        foreach load [dict get $table index_2] value $row {
+            set base [expr {$on_slew && [OnIndex [dict get $shipped index_2] $load] ? 0 : 2}]
+            lset counts $base+1 [expr {[lindex $counts $base+1] + 1}]
+            if {$value > $threshold} {
+                lset counts $base [expr {[lindex $counts $base] + 1}]
+            }
+        }
+    }
+    set expected [expr {[llength [dict get $shipped index_1]] * [llength [dict get $shipped index_2]]}]
+    if {[lindex $counts 1] != $expected} {
+        return -code error "the table holds [lindex $counts 1] of the $expected shipped index points"
+    }
+    return $counts
+}
+
+# Envelope counts of one cell per output pin, each {over total refined_over refined_total}
+proc ::driftaudit::study::envelope_cell {library kit cell places} {
+    set counts [dict create]
+    foreach arc [Arcs $library $cell] {
+        set pin [dict get $arc pin]
+        if {![dict exists $counts $pin]} {
+            dict set counts $pin {0 0 0 0}
+        }
+        set threshold [Threshold [Limit $library $cell [dict get $arc output]] $places]
+        foreach kind {rise_transition fall_transition} {
+            set table [Table $library $cell $arc $kind]
+            set shipped [Shipped $kit $cell $arc $kind]
+            if {[catch {count_over $table $shipped $threshold} found]} {
+                return -code error "[dict get $library path]: $kind of $cell [dict get $arc related] to $pin against [dict get $kit path]: $found"
+            }
+            dict set counts $pin [lmap sum [dict get $counts $pin] add $found {expr {$sum + $add}}]
+        }
+    }
+    return $counts
+}
+
+proc ::driftaudit::study::Sum {counts} {
+    set total {0 0 0 0}
+    dict for {pin found} $counts {
+        set total [lmap sum $total add $found {expr {$sum + $add}}]
+    }
+    return $total
+}
+
+proc ::driftaudit::study::Share {over total} {
+    if {$total == 0} {
+        return none
+    }
+    return [format "%d of %d (%.1f %%)" $over $total [expr {100.0 * $over / $total}]]
+}
+
+# Load at which TABLE read at input slew SLEW reaches LIMIT through the same bilinear
+# interpolation, on the slope of the nearest interval outside the index, or "" where it
+# never does. A table already above the limit at its first load gives the load where the
+# first interval meets it, at least 0.
+proc ::driftaudit::study::reach {table slew limit} {
+    set loads [dict get $table index_2]
+    set values [lmap load $loads {::driftaudit::table::lookup $table $slew $load}]
+    if {[llength $loads] < 2} {
+        return -code error "a table with one load cannot be read for the load at a limit"
+    }
+    if {[lindex $values 0] >= $limit} {
+        lassign $loads low high
+        lassign $values before after
+        if {$after <= $before} {
+            return [lindex $loads 0]
+        }
+        return [expr {max(0.0, $low - ($before - $limit) / ($after - $before) * ($high - $low))}]
+    }
+    foreach low [lrange $loads 0 end-1] high [lrange $loads 1 end] \
+            before [lrange $values 0 end-1] after [lrange $values 1 end] {
+        if {$after >= $limit} {
+            return [expr {$low + ($limit - $before) / ($after - $before) * ($high - $low)}]
+        }
+    }
+    if {$after <= $before} {
+        return ""
+    }
+    return [expr {$high + ($limit - $after) / ($after - $before) * ($high - $low)}]
+}
+
+# A finding for an output with our points above the envelope: the load at which its worst
+# transition reaches max_transition at the largest legal input slew, against the shipped
+# and the written max_capacitance.
+proc ::driftaudit::study::envelope_finding {library kit cell pin counts corner} {
+    set path [dict get $library path]
+    set header [dict get $library header]
+    set slew [::driftaudit::liberty::attr $header default_max_transition ""]
+    if {![string is double -strict $slew]} {
+        return -code error "$path: default_max_transition is '$slew', so the largest legal input slew cannot be told"
+    }
+    set group [lindex [::driftaudit::liberty::groups [dict get $library cells $cell] pin $pin] 0]
+    set limit [Limit $library $cell $group]
+    set written [Capacitance $library $cell $group]
+    set shipped [Capacitance $kit $cell [lindex [::driftaudit::liberty::groups [dict get $kit cells $cell] pin $pin] 0]]
+    set load ""
+    foreach arc [Arcs $library $cell] {
+        if {[dict get $arc pin] ne $pin} continue
+        foreach kind {rise_transition fall_transition} {
+            set found [reach [Table $library $cell $arc $kind] $slew $limit]
+            if {$found ne "" && ($load eq "" || $found < $load)} {
+                set load $found
+            }
+        }
+    }
+
+    lassign $counts over total
+    set found [format "%d of %d shipped transition points above max_transition %s ns" $over $total [Number $limit]]
+    if {$load eq ""} {
+        append found [format "; at input slew %s ns the worst transition stays below it at every load" [Number $slew]]
+        set fix [format "keep the input slew of every arc of %s at or below default_max_transition %s ns, because the points above max_transition lie at larger input slews" $pin [Number $slew]]
+    } else {
+        append found [format "; the worst transition reaches it at %.4f pF with input slew %s ns" $load [Number $slew]]
+        if {$load < $written * (1.0 - 1e-6)} {
+            set fix [format "hold the load on %s to %.4f pF wherever its input slew can reach %s ns, below the written max_capacitance %.4f pF" $pin $load [Number $slew] $written]
+        } elseif {$written < $shipped} {
+            set fix [format "constrain the load on %s to the written max_capacitance %.4f pF, not the shipped %.4f pF, because the points above max_transition lie at larger loads or input slews" $pin $written $shipped]
+        } else {
+            set fix [format "keep the load on %s at or below max_capacitance %.4f pF and its input slew at or below %s ns, because the points above max_transition lie beyond them" $pin $written [Number $slew]]
+        }
+    }
+    if {[Extrapolated $corner]} {
+        append found ", a model extrapolation above $::driftaudit::report::model_top C"
+    }
+    return [dict create source "study $corner" cell $cell pin $pin attribute max_transition \
+        found $found implied [format "max_capacitance %.4f pF shipped, %.4f pF written" $shipped $written] \
+        fix $fix]
+}
+
+proc ::driftaudit::study::Capacitance {library cell pin} {
+    set value [::driftaudit::liberty::attr $pin max_capacitance ""]
+    if {![string is double -strict $value] || $value <= 0} {
+        return -code error "[dict get $library path]:[dict get $pin line]: max_capacitance of $cell pin [lindex [dict get $pin args] 0] is '$value', not a positive number"
+    }
+    return $value
+}
+
+proc ::driftaudit::study::Number {value} {
+    return [format %.10g $value]
+}
+
+proc ::driftaudit::study::Extrapolated {corner} {
+    return [expr {[dict get [::driftaudit::corners::get $corner] temp] > $::driftaudit::report::model_top}]
+}
+
+# Marks of a part in a table row: left out, model extrapolation
+proc ::driftaudit::study::Marks {context cell corner} {
+    set marks {}
+    if {[left_out $context $cell $corner]} {
+        lappend marks "left out"
+    }
+    if {[Extrapolated $corner]} {
+        lappend marks "model extrapolation"
+    }
+    return $marks
+}
+
+# One cell at one corner: its line of the section's table, its study rows and findings
+proc ::driftaudit::study::envelope_part {context corner cell places kitplaces} {
+    set ours [dict get $context libraries $corner ours]
+    set kit [dict get $context libraries $corner kit]
+    set record [::driftaudit::corners::get $corner]
+    set anchor [dict get $record anchor]
+    set marks [Marks $context $cell $corner]
+
+    set counts [envelope_cell $ours $kit $cell $places]
+    lassign [Sum $counts] over total refined_over refined_total
+    lassign [Sum [envelope_cell $kit $kit $cell $kitplaces]] kit_over kit_total
+    set kitshare [Share $kit_over $kit_total]
+    if {[dict get $record own]} {
+        append kitshare ", anchor $anchor"
+    }
+    set line [format "| %s | %s | %s | %s | %s | %s |" $corner [Short $cell] [Share $over $total] \
+        [Share $refined_over $refined_total] $kitshare [join $marks {, }]]
+
+    set rows [list [dict create figure envelope_share corner $corner cell $cell \
+        value [format %.2f [expr {100.0 * $over / $total}]] unit % \
+        kit [format %.2f [expr {100.0 * $kit_over / $kit_total}]] \
+        note [join [concat [list "$over of $total shipped points" "kit $kit_over of $kit_total at $anchor"] $marks] {; }]]]
+    if {$refined_total > 0} {
+        lappend rows [dict create figure envelope_share_refined corner $corner cell $cell \
+            value [format %.2f [expr {100.0 * $refined_over / $refined_total}]] unit % \
+            note [join [concat [list "$refined_over of $refined_total refined points"] $marks] {; }]]
+    }
+
+    set findings {}
+    dict for {pin found} $counts {
+        if {[lindex $found 0] == 0} continue
+        set finding [envelope_finding $ours $kit $cell $pin $found $corner]
+        if {[left_out $context $cell $corner]} {
+            dict append finding found ", left out of the written library"
+        }
+        lappend findings $finding
+    }
+    return [list $line $rows $findings]
+}
+
+proc ::driftaudit::study::envelope {context} {
+    set table {}
+    set rows {}
+    set findings {}
+    set resolutions [dict create]
+    set cells [dict get $context cells]
+    foreach corner [dict get $context corners] {
+        set places [resolution [dict get $context libraries $corner ours] $cells]
+        set kitplaces [resolution [dict get $context libraries $corner kit] $cells]
+        dict lappend resolutions 1e-$places [dict get $context libraries $corner ours path]
+        dict lappend resolutions 1e-$kitplaces [dict get $context libraries $corner kit path]
+        foreach cell $cells {
+            lassign [envelope_part $context $corner $cell $places $kitplaces] line found_rows found_findings
+            lappend table $line
+            lappend rows {*}$found_rows
+            lappend findings {*}$found_findings
+        }
+    }
+
+    set lines [list "## Envelope share" ""]
+    lappend lines "A point counts when our rise_transition or fall_transition exceeds the output pin's max_transition (the library's default_max_transition where the pin has none) by more than the file's printed resolution. The kit prints max_transition as its worst in-range table value cut to that resolution, so a plain comparison would count its own rounding. Points on the kit's index of the same table are counted apart from the points that refinement added. The kit's share is counted by the same code on its own tables, of the anchor for an own corner." ""
+    lappend lines [Resolutions $resolutions] ""
+    lappend lines "| corner | cell | ours, shipped points | ours, refined points | kit | note |" "|---|---|---|---|---|---|"
+    lappend lines {*}$table
+    set hot [::driftaudit::report::extrapolated [dict get $context corners]]
+    if {$hot ne ""} {
+        lappend lines "" [string trim $hot]
+    }
+    return [section $lines $rows $findings]
+}
+
+proc ::driftaudit::study::Resolutions {resolutions} {
+    if {[dict size $resolutions] == 1} {
+        return "The printed resolution came out as [dict keys $resolutions] ns in every file read."
+    }
+    set parts {}
+    dict for {step paths} $resolutions {
+        lappend parts "$step ns in [join [lsort -unique $paths] {, }]"
+    }
+    return "The printed resolution came out as [join $parts {; }]."
+}
 
 # WORST DELAY
+# The largest cell_rise or cell_fall of our tables on the kit's index points and within
+# the legal envelope, the two shifters across every corner, and direct ngspice runs at
+# the worst legal point of tap_2 at the crossing corner and at the fixed point at the hot
+# corner.
+
+namespace eval ::driftaudit::study {
+    variable shifters {
+        sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_2
+        sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4
+    }
+    variable fixed {0.1 0.005}            ;# input slew in ns, load in pF
+    variable crossing tt_025C_1v80_lv1v20
+    variable hot ss_150C_1v60_lv1v20
+}
+
+# The largest of a list of picks {value ...}; the first of equal values wins.
+proc ::driftaudit::study::Largest {picks} {
+    return [lindex $picks [::driftaudit::table::worst [lmap pick $picks {lindex $pick 0}] max]]
+}
+
+# Largest value of a table on the index points of SHIPPED, as {value slew load}
+proc ::driftaudit::study::shipped_worst {table shipped} {
+    set picks {}
+    foreach slew [dict get $table index_1] row [dict get $table values] {
+        if {![OnIndex [dict get $shipped index_1] $slew]} continue
+        foreach load [dict get $table index_2] value $row {
+            if {[OnIndex [dict get $shipped index_2] $load]} {
+                lappend picks [list $value $slew $load]
+            }
+        }
+    }
+    if {[llength $picks] == 0} {
+        return -code error "no point of the table lies on the shipped index"
+    }
+    return [Largest $picks]
+}
+
+# Index points of an axis up to LIMIT, and LIMIT itself
+proc ::driftaudit::study::Edges {axis limit} {
+    set points [list $limit]
+    foreach point $axis {
+        if {$point < $limit} {
+            lappend points $point
+        }
+    }
+    return [lsort -real $points]
+}
+
+# Largest value of a table with input slew at most SLEW_LIMIT and load at most
+# LOAD_LIMIT, as {value slew load}. A bilinear table is largest at a grid point inside
+# the envelope or where its edges cross the grid lines, so those are all that are read.
+proc ::driftaudit::study::legal_worst {table slew_limit load_limit} {
+    set picks {}
+    foreach slew [Edges [dict get $table index_1] $slew_limit] {
+        foreach load [Edges [dict get $table index_2] $load_limit] {
+            lappend picks [list [::driftaudit::table::lookup $table $slew $load] $slew $load]
+        }
+    }
+    return [Largest $picks]
+}
+
+proc ::driftaudit::study::Arc {arc} {
+    return [dict get $arc related]-[dict get $arc pin]
+}
+
+# Worst delays of one cell, as a dict of shipped and legal picks, each {value arc edge
+# slew load}, and the limits of the legal envelope.
+proc ::driftaudit::study::worst_cell {library kit cell} {
+    set path [dict get $library path]
+    set slew_limit [::driftaudit::liberty::attr [dict get $library header] default_max_transition ""]
+    if {![string is double -strict $slew_limit] || $slew_limit <= 0} {
+        return -code error "$path: default_max_transition is '$slew_limit', so the legal input slew cannot be told"
+    }
+    set shipped {}
+    set legal {}
+    foreach arc [Arcs $library $cell] {
+        set load_limit [Capacitance $library $cell [dict get $arc output]]
+        foreach edge {rise fall} {
+            set table [Table $library $cell $arc cell_$edge]
+            set index [Shipped $kit $cell $arc cell_$edge]
+            if {[catch {shipped_worst $table $index} pick]} {
+                return -code error "$path: cell_$edge of $cell [Arc $arc] against [dict get $kit path]: $pick"
+            }
+            lassign $pick value slew load
+            lappend shipped [list $value [Arc $arc] $edge $slew $load]
+            lassign [legal_worst $table $slew_limit $load_limit] value slew load
+            lappend legal [list $value [Arc $arc] $edge $slew $load $load_limit]
+        }
+    }
+    return [dict create shipped [Largest $shipped] legal [Largest $legal] slew_limit $slew_limit]
+}
+
+# cell_rise and cell_fall at one point, each the largest over the cell's arcs, as
+# {rise {value arc} fall {value arc}}
+proc ::driftaudit::study::fixed_point {library cell slew load} {
+    set result [dict create]
+    foreach edge {rise fall} {
+        set picks {}
+        foreach arc [Arcs $library $cell] {
+            lappend picks [list [::driftaudit::table::lookup [Table $library $cell $arc cell_$edge] $slew $load] [Arc $arc]]
+        }
+        dict set result $edge [Largest $picks]
+    }
+    return $result
+}
+
+proc ::driftaudit::study::Pick {pick} {
+    lassign $pick value arc edge slew load
+    return [format "%.4f | %s | %s | %s | %.4f" $value $arc $edge [Number $slew] $load]
+}
+
+# ONE-POINT RUNS
+# Each comparison is simulated by the plan's own arc task, narrowed to one slew and one
+# load, as the max_capacitance check does; the deck, the side states of the arc's when
+# and the measure code are those of the characterisation. A point is {label corner cell
+# arc edge slew load table}.
+proc ::driftaudit::study::point_task {plan point} {
+    lassign $point label corner cell arc edge slew load
+    lassign [split $arc -] related output
+    foreach task [::driftaudit::plan::tasks $plan] {
+        if {[::driftaudit::plan::kind $task] ne "arc" || [dict get $task cell] ne $cell
+                || [dict get $task pin] ne $related || [dict get $task output] ne $output
+                || [dict get $task edge] ne $edge} continue
+        dict set task index_1 [list $slew]
+        dict set task index_2 [list $load]
+        dict set task name [dict get $task name]-$label
+        dict set task pending [::driftaudit::plan::wanted $task]
+        return $task
+    }
+    return -code error "no arc $arc $edge of $cell at $corner to simulate"
+}
+
+# Simulates the points together on the context's workers in FOLDER. Returns per point the
+# delay of each side state, in ns.
+proc ::driftaudit::study::simulate_points {context points folder} {
+    set plans [dict create]
+    set tasks {}
+    foreach point $points {
+        lassign $point label corner cell
+        set plan [::driftaudit::plan::prepare $corner [list $cell] [dict get $context build]]
+        dict set plan folder [file normalize [file join $folder $corner]]
+        file delete -force [file join [dict get $plan folder] jobs.tcl]
+        dict set plans $corner $plan
+        lappend tasks [point_task $plan $point]
+    }
+    set tasks [::driftaudit::plan::simulate $plans $tasks [dict get $context workers]]
+
+    set results {}
+    foreach point $points task $tasks {
+        lassign $point label corner cell arc edge slew load
+        set name "$corner [Short $cell] $arc $edge at slew [Number $slew] ns, load [Number $load] pF"
+        if {[dict get $task failed] ne ""} {
+            return -code error "one-point run of $name failed: [dict get $task failed]"
+        }
+        set delays {}
+        for {set state 0} {$state < [llength [dict get $task states]]} {incr state} {
+            set key [::driftaudit::plan::key [list $state $slew $load]]
+            if {![dict exists $task results $key]} {
+                return -code error "one-point run of $name gave no value in side state $state"
+            }
+            lappend delays [lindex [dict get $task results $key] 0]
+        }
+        lappend results $delays
+    }
+    return $results
+}
+
+# The table value against the slowest side state, within 5 % or 2 ps of the simulated
+# value. Returns {status slowest bound difference}.
+proc ::driftaudit::study::judge {table delays} {
+    if {[llength $delays] == 0} {
+        return -code error "no simulated delay to compare"
+    }
+    set slowest [lindex $delays [::driftaudit::table::worst $delays max]]
+    set bound [::driftaudit::table::bound $slowest]
+    set difference [expr {$table - $slowest}]
+    return [list [expr {abs($difference) <= $bound ? "pass" : "fail"}] $slowest $bound $difference]
+}
+
+# The points to compare: tap_2's worst legal delay at the crossing corner, and its
+# cell_rise and cell_fall at the fixed point at the hot corner. A point whose corner or
+# cell is not characterised is returned as a reason instead.
+proc ::driftaudit::study::comparison_points {context legal fixeds} {
+    variable crossing
+    variable hot
+    set cell [lindex $::driftaudit::study::shifters 0]
+    set points {}
+    set missing {}
+    lassign $::driftaudit::study::fixed slew load
+    foreach {corner what} [list $crossing "worst legal delay" $hot "fixed-point delay"] {
+        if {$corner ni [dict get $context corners] || $cell ni [dict get $context cells]} {
+            lappend missing "the $what of [Short $cell] at $corner is not compared, because that cell and corner are not among those characterised"
+            continue
+        }
+        if {$corner eq $crossing} {
+            lassign [dict get $legal $corner $cell] value arc edge slew_point load_point
+            lappend points [list legal $corner $cell $arc $edge $slew_point $load_point $value]
+            continue
+        }
+        foreach edge {rise fall} {
+            lassign [dict get $fixeds $corner $cell $edge] value arc
+            lappend points [list fixed $corner $cell $arc $edge $slew $load $value]
+        }
+    }
+    return [list $points $missing]
+}
+
+proc ::driftaudit::study::compare_points {context points} {
+    set folder [file join [dict get $context out] study points]
+    set start [clock milliseconds]
+    set delays [simulate_points $context $points $folder]
+    set seconds [expr {([clock milliseconds] - $start) / 1000.0}]
+    return [linsert [judged $points $delays] end $seconds]
+}
+
+# Table lines, study rows and failures of the compared points
+proc ::driftaudit::study::judged {points delays} {
+    set lines {}
+    set rows {}
+    set failed {}
+    foreach point $points found $delays {
+        lassign $point label corner cell arc edge slew load value
+        lassign [judge $value $found] status slowest bound difference
+        set what [expr {$label eq "legal" ? "worst legal delay" : "fixed-point delay"}]
+        lappend lines [format "| %s | %s | %s | %s | %s | %s | %s | %.4f | %.4f (%d) | %+.2f ps (%+.2f %%) | %.2f ps | %s |" \
+            $corner [Short $cell] $what $arc $edge [Number $slew] [Number $load] $value $slowest \
+            [llength $found] [expr {$difference * 1e3}] [expr {100.0 * $difference / $slowest}] \
+            [expr {$bound * 1e3}] $status]
+        lappend rows [dict create figure one_point corner $corner cell $cell arc $arc edge $edge \
+            slew_ns $slew load_pf $load value [format %.6f $slowest] unit ns \
+            note [format "%s: table %.6f ns against the slowest of %d side states in ngspice, bound %.2f ps, %s" \
+            $what $value [llength $found] [expr {$bound * 1e3}] $status]]
+        if {$status ne "pass"} {
+            lappend failed [format "%s of %s %s %s at %s (slew %s ns, load %s pF): table %.6f ns, ngspice %.6f ns, off by %+.2f ps (%+.2f %%), bound 5 %% or 2 ps (%.2f ps)" \
+                $what [Short $cell] $arc $edge $corner [Number $slew] [Number $load] $value $slowest \
+                [expr {$difference * 1e3}] [expr {100.0 * $difference / $slowest}] [expr {$bound * 1e3}]]
+        }
+    }
+    return [list $lines $rows $failed]
+}
+
+# Shifter rows across the corners: the operating point, the worst legal delay and the
+# delays at the fixed point.
+proc ::driftaudit::study::shifter_lines {context legal fixed} {
+    variable shifters
+    set lines {}
+    foreach cell $shifters {
+        if {$cell ni [dict get $context cells]} continue
+        foreach corner [dict get $context corners] {
+            set record [::driftaudit::corners::get $corner]
+            lappend lines [format "| %s | %s | %s | %.2f | %.2f | %d | %s | %.4f | %.4f | %s |" \
+                [Short $cell] $corner [dict get $record process] [dict get $record vdd] \
+                [dict get $record vlow] [dict get $record temp] [Pick [dict get $legal $corner $cell]] \
+                [lindex [dict get $fixed $corner $cell rise] 0] [lindex [dict get $fixed $corner $cell fall] 0] \
+                [join [Marks $context $cell $corner] {, }]]
+        }
+    }
+    return $lines
+}
+
+# The delay to budget for each shifter's crossing at the hot and the crossing corner
+proc ::driftaudit::study::worst_findings {context legal} {
+    variable shifters
+    variable crossing
+    variable hot
+    set findings {}
+    foreach cell $shifters {
+        foreach corner [list $hot $crossing] {
+            if {![dict exists $legal $corner $cell]} continue
+            lassign [dict get $legal $corner $cell] value arc edge slew load load_limit
+            set found [format "worst legal delay %.4f ns (%s %s, input slew %s ns, load %.4f pF)" \
+                $value $arc $edge [Number $slew] $load]
+            if {[Extrapolated $corner]} {
+                append found ", a model extrapolation above $::driftaudit::report::model_top C"
+            }
+            if {[left_out $context $cell $corner]} {
+                append found ", left out of the written library"
+            }
+            set record [::driftaudit::corners::get $corner]
+            lappend findings [dict create source "study $corner" cell $cell pin $arc \
+                attribute cell_$edge found $found \
+                implied [format "load at most max_capacitance %.4f pF, input slew at most default_max_transition %s ns" $load_limit [Number $slew]] \
+                fix [format "budget %.0f ps for the crossing through %s from a %.2f V input rail to VPWR %.2f V at %s" \
+                    [expr {ceil($value * 1e3)}] [Short $cell] [dict get $record vlow] [dict get $record vdd] $corner]]
+        }
+    }
+    return $findings
+}
+
+# One cell at one corner: its line of the section's table, its study rows, its legal
+# pick and its delays at the fixed point
+proc ::driftaudit::study::worst_part {context corner cell} {
+    variable fixed
+    variable shifters
+    lassign $fixed fixed_slew fixed_load
+    set ours [dict get $context libraries $corner ours]
+    set found [worst_cell $ours [dict get $context libraries $corner kit] $cell]
+    set at_fixed [fixed_point $ours $cell $fixed_slew $fixed_load]
+    set marks [Marks $context $cell $corner]
+    set line [format "| %s | %s | %s | %s | %s |" $corner [Short $cell] \
+        [Pick [dict get $found shipped]] [Pick [dict get $found legal]] [join $marks {, }]]
+
+    set rows {}
+    foreach figure {worst_delay worst_legal_delay} key {shipped legal} {
+        lassign [dict get $found $key] value arc edge slew load
+        lappend rows [dict create figure $figure corner $corner cell $cell arc $arc edge $edge \
+            slew_ns $slew load_pf $load value [format %.6f $value] unit ns note [join $marks {; }]]
+    }
+    if {$cell in $shifters} {
+        foreach edge {rise fall} {
+            lassign [dict get $at_fixed $edge] value arc
+            lappend rows [dict create figure fixed_point_delay corner $corner cell $cell \
+                arc $arc edge $edge slew_ns $fixed_slew load_pf $fixed_load \
+                value [format %.6f $value] unit ns note [join $marks {; }]]
+        }
+    }
+    return [list $line $rows [dict get $found legal] $at_fixed]
+}
+
+proc ::driftaudit::study::worst {context} {
+    set table {}
+    set rows {}
+    set legal [dict create]
+    set fixeds [dict create]
+    foreach corner [dict get $context corners] {
+        foreach cell [dict get $context cells] {
+            lassign [worst_part $context $corner $cell] line found_rows pick at_fixed
+            lappend table $line
+            lappend rows {*}$found_rows
+            dict set legal $corner $cell $pick
+            dict set fixeds $corner $cell $at_fixed
+        }
+    }
+
+    lassign [comparison_points $context $legal $fixeds] points missing
+    set compared {{} {} {} 0}
+    if {[llength $points] > 0} {
+        set compared [compare_points $context $points]
+    }
+    lassign $compared compare_lines compare_rows failed seconds
+    lappend rows {*}$compare_rows
+    lappend failed {*}$missing
+
+    set lines [worst_lines $context $table [shifter_lines $context $legal $fixeds]]
+    lappend lines "" "### Direct runs" ""
+    lappend lines "Each figure below is simulated again in ngspice at exactly its point, on the same arc and edge, in every side state that the arc's when allows, with the characterisation's deck and measure code. The table holds the slowest state, which is compared with the table within 5 % or 2 ps, whichever is larger."
+    if {[llength $points] > 0} {
+        lappend lines "" [format "The %d runs took %.1f s of wall time on %d workers, in %s." [llength $points] $seconds \
+            [dict get $context workers] [file join [dict get $context out] study points]]
+        lappend lines "" "| corner | cell | figure | arc | edge | slew | load | table | ngspice (states) | table - ngspice | bound | result |" \
+            "|---|---|---|---|---|---|---|---|---|---|---|---|" {*}$compare_lines
+    }
+    foreach reason $missing {
+        lappend lines "" "Not compared: $reason."
+    }
+    return [section $lines $rows [worst_findings $context $legal] $failed]
+}
+
+proc ::driftaudit::study::worst_lines {context table shifter_lines} {
+    variable fixed
+    lassign $fixed fixed_slew fixed_load
+    set lines [list "## Worst delay" ""]
+    lappend lines "The largest cell_rise or cell_fall of our tables, first over the kit's index points, then within the legal envelope: load at most the output's written max_capacitance and input slew at most the library's default_max_transition, from the first index point of each axis. The legal worst is read by bilinear interpolation at every grid point inside the envelope and where its edges cross the grid lines, which is exact for a bilinear table. Delays and slews are in ns, loads in pF." ""
+    lappend lines "| corner | cell | worst | arc | edge | slew | load | worst legal | arc | edge | slew | load | note |" \
+        "|---|---|---|---|---|---|---|---|---|---|---|---|---|" {*}$table
+    set hot [::driftaudit::report::extrapolated [dict get $context corners]]
+    if {$hot ne ""} {
+        lappend lines "" [string trim $hot]
+    }
+    lappend lines "" "### Level shifters across the corners" ""
+    lappend lines [format "The worst legal delay of each shifter and its cell_rise and cell_fall at input slew %s ns and load %s pF, by interpolation. Corners above %d C are model extrapolations." \
+        [Number $fixed_slew] [Number $fixed_load] $::driftaudit::report::model_top] ""
+    lappend lines "| cell | corner | process | VPWR (V) | input rail (V) | temperature (C) | worst legal | arc | edge | slew | load | cell_rise | cell_fall | note |" \
+        "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|" {*}$shifter_lines
+    return $lines
+}
 
 # DRIFT BY ARC CLASS
 package require math::statistics
