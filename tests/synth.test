@@ -3,7 +3,7 @@ namespace import ::tcltest::*
 package require fileutil
 
 set root [file normalize [file join [file dirname [info script]] ..]]
-foreach module {liberty corners cells table writer synth} {
+foreach module {liberty corners cells table models netlist writer synth} {
     source [file join $root lib driftaudit $module.tcl]
 }
 
@@ -139,7 +139,7 @@ proc written_library {cells} {
     }
     ::driftaudit::writer::library [file join $::scratch written.lib] $::header \
         [::driftaudit::corners::get tt_025C_1v80] [lmap cell $cells {dict get $::kit cells $cell}] \
-        $measured "synth.test"
+        $measured "synth.test" 125
 }
 
 # STAT REPORT

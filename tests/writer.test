@@ -3,13 +3,14 @@ namespace import ::tcltest::*
 package require fileutil
 
 set root [file normalize [file join [file dirname [info script]] ..]]
-foreach module {liberty corners cells table writer} {
+foreach module {liberty corners cells table models netlist writer} {
     source [file join $root lib driftaudit $module.tcl]
 }
 
 set scratch [fileutil::maketempdir -prefix driftaudit_writer]
 set corner [::driftaudit::corners::get tt_025C_1v80_lv1v20]
 set command "bin/driftaudit characterise -corners {tt_025C_1v80_lv1v20}"
+set top 125
 set kitCells [list sky130_fd_sc_hd__lpflow_isobufsrc_8 sky130_fd_sc_hd__lpflow_inputiso1p_1 \
     sky130_fd_sc_hd__lpflow_inputiso0n_1]
 set iso1p sky130_fd_sc_hd__lpflow_inputiso1p_1
@@ -221,7 +222,7 @@ proc with_input_limit {pin value} {
 
 # ROUND TRIP
 set path [::driftaudit::writer::library [file join $scratch lib lpflow__tt_025C_1v80_lv1v20.lib] \
-    $header $corner [lmap cell $kitCells {shipped $cell}] $measured $command]
+    $header $corner [lmap cell $kitCells {shipped $cell}] $measured $command $top]
 set written [::driftaudit::liberty::read $path $kitCells]
 set writtenInfo [::driftaudit::liberty::header_info $written]
 set kitInfo [::driftaudit::liberty::header_info $kit]
@@ -448,12 +449,54 @@ test writer-thresholds {thresholds and slew derate equal the shipped header} -bo
     set differ
 } -result {}
 
-test writer-first-line {the first line is a comment naming the command} -body {
+test writer-first-line {the file opens with a comment naming the command} -body {
     set channel [open $path r]
-    gets $channel line
+    set text [read $channel]
     close $channel
-    list [string match "/\\**\\*/" $line] [expr {[string first $command $line] >= 0}]
-} -result {1 1}
+    set end [string first */ $text]
+    list [string range $text 0 1] [expr {[string first $command [string range $text 0 $end]] >= 0}]
+} -result {/* 1}
+
+# FIRST COMMENT
+set isowell sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4
+set hot [::driftaudit::corners::get ss_150C_1v60_lv1v20]
+
+test writer-comment-crossing {the crossing corner names models and netlists and no extrapolation} -body {
+    ::driftaudit::writer::comment $command $corner [list $iso1p $isowell] $top
+} -result "/* Written by driftaudit from its own ngspice runs: $command
+   Device models from sky130A/libs.tech/combined/sky130.lib.spice, section tt.
+   Netlists from sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice, with $isowell simulated on a copy whose a_424_82# is joined to VGND. */"
+
+test writer-comment-hot {the hot corner states that every figure is a model extrapolation} -body {
+    ::driftaudit::writer::comment $command $hot [list $iso1p $isowell] $top
+} -result "/* Written by driftaudit from its own ngspice runs: $command
+   Device models from sky130A/libs.tech/combined/sky130.lib.spice, section ss.
+   Netlists from sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice, with $isowell simulated on a copy whose a_424_82# is joined to VGND.
+   At 150 C this corner lies above the models' 125 C, so every figure in this file is a model extrapolation. */"
+
+test writer-comment-at-top {a corner exactly at the models' top is no extrapolation} -body {
+    string match *extrapolation* [::driftaudit::writer::comment $command $hot [list $iso1p] 150]
+} -result 0
+
+test writer-comment-past-top {a corner one degree past the models' top is an extrapolation} -body {
+    string match *extrapolation* [::driftaudit::writer::comment $command $hot [list $iso1p] 149]
+} -result 1
+
+test writer-comment-no-join {without isowell_4 the netlists carry no join} -body {
+    lindex [split [::driftaudit::writer::comment $command $corner [list $iso1p] $top] \n] 2
+} -result {   Netlists from sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice. */}
+
+test writer-comment-no-pdk-path {the written comment holds no absolute kit path} -body {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    set comment [string range $text 0 [string first */ $text]]
+    list [string first [::driftaudit::corners::pdk_root] $comment] [string match "*section tt.*" $comment]
+} -result {-1 1}
+
+test writer-comment-outside-pdk {a kit path outside the PDK root fails} -body {
+    ::driftaudit::writer::kit_relative /nokit/sky130A/libs.tech/combined/sky130.lib.spice
+} -returnCodes error -result "/nokit/sky130A/libs.tech/combined/sky130.lib.spice does not lie under the PDK root [::driftaudit::corners::pdk_root]"
 
 # MAX CAPACITANCE
 test writer-maxcap-reach {a slew crossing max_transition below the shipped load sets the crossing load} -body {
@@ -585,7 +628,7 @@ test writer-unmeasured-table {a timing group with a table kind driftaudit does n
 
 test writer-unmeasured-cell {a cell without a measured record fails} -body {
     ::driftaudit::writer::library [file join $scratch missing.lib] $header $corner \
-        [list [shipped $iso1p]] [dict create] $command
+        [list [shipped $iso1p]] [dict create] $command $top
 } -returnCodes error -match glob -result {*sky130_fd_sc_hd__lpflow_inputiso1p_1*}
 
 test writer-garbled-delay {a delay entry that is not a number fails} -body {

@@ -23,6 +23,7 @@ proc ::driftaudit::report::libname {corner} {
 # signoff/left_out lists to build/lib. A cell with a failed job or without a record in
 # measured.tcl goes to neither. Returns 1 when any cell was not written.
 proc ::driftaudit::report::write_libraries {options measured command} {
+    variable model_top
     set build [dict get $options build]
     set rows [::driftaudit::leftout::read [dict get $options leftout]]
     set out_corners [::driftaudit::leftout::corners $rows]
@@ -60,10 +61,10 @@ proc ::driftaudit::report::write_libraries {options measured command} {
         set path [file join $build lib $corner [libname $corner]]
         file delete -force [file dirname $path] [file dirname $allpath]
         if {[llength $all] > 0} {
-            ::driftaudit::writer::library $allpath $header $record $all $done $command
+            ::driftaudit::writer::library $allpath $header $record $all $done $command $model_top
         }
         if {[llength $written] > 0} {
-            ::driftaudit::writer::library $path $header $record $written $done $command
+            ::driftaudit::writer::library $path $header $record $written $done $command $model_top
         }
     }
     return $any_failed

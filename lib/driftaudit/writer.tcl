@@ -493,7 +493,43 @@ proc ::driftaudit::writer::counting {count} {
     return [join $values {, }]
 }
 
-proc ::driftaudit::writer::library {path shipped_header corner cells measured command} {
+# FIRST COMMENT
+# The command, the device models and netlists every figure comes from, and for a corner
+# above TOP degrees C the extrapolation. Kit paths are given from the PDK root.
+proc ::driftaudit::writer::comment {command corner cells top} {
+    set models [kit_relative [::driftaudit::models::libfile]]
+    set netlists [kit_relative [::driftaudit::netlist::kitfile]]
+    set joins {}
+    foreach cell $cells {
+        set record [::driftaudit::cells::get $cell]
+        if {[dict exists $record join]} {
+            lassign [dict get $record join] net port
+            lappend joins "$cell simulated on a copy whose $net is joined to $port"
+        }
+    }
+    set lines [list "Written by driftaudit from its own ngspice runs: $command"]
+    lappend lines "Device models from $models, section [dict get $corner process]."
+    if {[llength $joins] == 0} {
+        lappend lines "Netlists from $netlists."
+    } else {
+        lappend lines "Netlists from $netlists, with [join $joins {, }]."
+    }
+    if {[dict get $corner temp] > $top} {
+        lappend lines "At [dict get $corner temp] C this corner lies above the models' $top C, so every figure in this file is a model extrapolation."
+    }
+    return "/* [join $lines "\n   "] */"
+}
+
+proc ::driftaudit::writer::kit_relative {path} {
+    set root [file split [file normalize [::driftaudit::corners::pdk_root]]]
+    set parts [file split [file normalize $path]]
+    if {[lrange $parts 0 [llength $root]-1] ne $root} {
+        return -code error "$path does not lie under the PDK root [::driftaudit::corners::pdk_root]"
+    }
+    return [file join {*}[lrange $parts [llength $root] end]]
+}
+
+proc ::driftaudit::writer::library {path shipped_header corner cells measured command top} {
     variable shapes
     set header [header $shipped_header $corner]
 
@@ -551,7 +587,7 @@ proc ::driftaudit::writer::library {path shipped_header corner cells measured co
     unset shapes
     file mkdir [file dirname $path]
     set channel [open $path w]
-    puts $channel "/* Written by driftaudit from its own ngspice runs: $command */"
+    puts $channel [comment $command $corner [lmap group $cells {lindex [dict get $group args] 0}] $top]
     puts -nonewline $channel [::driftaudit::liberty::format $header]
     close $channel
     return $path
