@@ -328,6 +328,22 @@ proc ::driftaudit::checks::op_currents {path supplies} {
     return $currents
 }
 
+# Voltage of one top-level node in a plain .op log, in V.
+proc ::driftaudit::checks::op_voltage {path node} {
+    if {![file readable $path]} {
+        return -code error "no operating point log $path"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    set node [string tolower $node]
+    if {![regexp -line "^\\s*${node}\\s+(\\S+)\\s*\$" $text -> value]
+        || ![string is double -strict $value]} {
+        return -code error "$path: no voltage of node $node"
+    }
+    return $value
+}
+
 proc ::driftaudit::checks::leakage_compare {first second} {
     variable leakage_percent
     variable leakage_floor
