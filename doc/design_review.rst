@@ -113,7 +113,8 @@ names its row in ``signoff/pending``. Figures name the run that made them.
      - The report is to attribute the drift per arc class to parasitics and to the model
        revision. The study gives the drift per class on plain netlists, and the split is
        not built yet.
-     - Nothing yet for the split. Pending row ``own:report:attribution``.
+     - ``tests/study.test`` (``study-class-*``) for the figures per class. Nothing yet
+       for the split. Pending row ``own:report:attribution``.
    * - R1
      - high
      - The hot corner was held by ``arcs`` alone, which cannot see what the plain
@@ -187,17 +188,29 @@ names its row in ``signoff/pending``. Figures name the run that made them.
      - high
      - At ss_100C_1v60 the shipped ``cell_leakage_power`` is 437 to 3385 times ours, and
        the report showed it as one median.
-     - The study is to report the ratio per cell and corner with both second opinions.
-       Not built yet.
-     - Nothing yet. Pending row ``own:report:figures``.
+     - The study gives the kit's ``cell_leakage_power`` over ours per cell at every
+       shipped corner, and simulates one state of lsbuf_lh_hl_isowell_tap_2 (A) and of
+       isobufsrc_8 (A&!SLEEP) again at ss_100C_1v60 and tt_025C_1v80 on the plain SPICE,
+       on the layout from ``signoff extract`` and on the older ``libs.tech/ngspice``
+       models, beside the kit's value. It says that no netlist and model here reproduces
+       the shipped hot leakage. A cell beyond a factor of two either way, both figures at
+       least 1 pW, is a finding.
+     - ``tests/study.test`` (``study-class-leakage-*``, ``study-leakage-*``). In the
+       study of the run at 5447b5b the kit is 437 to 3385 times ours at ss_100C_1v60,
+       and at the two states it is 326 and 624 times ours, while the extracted layout
+       gives 1.16 and 1.40 times and the older models 0.18 and 0.19 times.
    * - S3
      - medium
      - The hot library's delays are 0.61 to 0.83 times the shipped ss_100C_1v60 tables,
        so a path through it is shorter than with the shipped cells.
-     - The study is to give the anchor's drift beside the hot corner, and the hot
-       library's first comment is to name the models, the netlists and the
-       extrapolation. Not built yet.
-     - Nothing yet. Pending row ``own:report:figures``.
+     - The study gives the anchor's signed median per arc class beside each own corner,
+       saying that the own corner is held to ngspice only. The first comment of every
+       written library names the models file and section and the netlists, and above
+       125 C states that every figure is a model extrapolation.
+     - ``tests/study.test`` (``study-class-anchor``, ``study-class-table-rows``),
+       ``tests/writer.test`` (``writer-comment-*``). In the study of the run at 5447b5b
+       the kit at ss_100C_1v60 is slower than ours by a median of 23.3 % on rise
+       delays, 23.1 % on fall delays, 16.2 % on rise slews and 22.5 % on fall slews.
    * - S4
      - medium
      - Given our library alone, abc builds ordinary logic (a 4-bit counter) from
@@ -247,9 +260,14 @@ names its row in ``signoff/pending``. Figures name the run that made them.
      - medium
      - The kit sets ``max_transition`` to its worst table value cut to six decimals, so
        a plain comparison counts rounding as envelope breaks.
-     - The envelope share is to count only points above the limit by more than the
-       printed resolution. Not built yet.
-     - Nothing yet. Pending row ``own:report:figures``.
+     - The envelope share counts a point only above ``max_transition`` by more than the
+       file's printed resolution, the finest decimal place its limits carry (1e-6 ns in
+       every kit and written file of the CI sample), on the kit's index points, with
+       the refined points apart and the kit's share beside it.
+     - ``tests/study.test`` (``study-envelope-threshold``, ``study-envelope-hand``,
+       ``study-envelope-kit-shipped``: the kit's share at tt_025C_1v80 is 0 for all
+       seven cells). In the study of the run at 5447b5b the kit's share is 0 at
+       tt_025C_1v80, ss_n40C_1v28 and ff_n40C_1v95.
    * - P3
      - medium
      - An incomplete per-rail leakage split makes OpenSTA report 17.24 pW for 9.27 pW.

@@ -308,14 +308,19 @@ proc ::driftaudit::checks::op_deck {context cell state} {
     return [::driftaudit::decks::fill [::driftaudit::decks::template op] $mapping]
 }
 
-# Branch currents of the supply sources in a plain .op log, in A.
-proc ::driftaudit::checks::op_currents {path supplies} {
+proc ::driftaudit::checks::OpLog {path} {
     if {![file readable $path]} {
         return -code error "no operating point log $path"
     }
     set channel [open $path r]
     set text [read $channel]
     close $channel
+    return $text
+}
+
+# Branch currents of the supply sources in a plain .op log, in A.
+proc ::driftaudit::checks::op_currents {path supplies} {
+    set text [OpLog $path]
     set currents [dict create]
     foreach {port volts} $supplies {
         set source v[string tolower $port]
@@ -330,12 +335,7 @@ proc ::driftaudit::checks::op_currents {path supplies} {
 
 # Voltage of one top-level node in a plain .op log, in V.
 proc ::driftaudit::checks::op_voltage {path node} {
-    if {![file readable $path]} {
-        return -code error "no operating point log $path"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
+    set text [OpLog $path]
     set node [string tolower $node]
     if {![regexp -line "^\\s*${node}\\s+(\\S+)\\s*\$" $text -> value]
         || ![string is double -strict $value]} {

@@ -72,7 +72,18 @@ The own checks hold the figures that sign-off compares only roughly or not at al
 
 `bin/driftaudit study` turns the CI sample into the figures a designer reads at the edge of the library's range, as the cryogenic recharacterization study asks them (Abstract): how many table points break the library's own `max_transition`, how the worst delay of a level shifter moves with the operating point, and how far the shipped tables are from the device models. It reads `build/lib-all` of every characterised corner, so a left-out part is still reported and marked, the kit's Liberty of the same corners (of the anchor for an own corner) and the drift run, and writes `build/report/study.md`, `build/report/study.csv` and histograms as SVG under `build/report/study/`. Every figure a designer must act on is added to `build/report/findings.csv` with its fix. `reports/study.md` is the committed copy and names the run that made it.
 
-STUDY_SECTIONS
+| section | figures | read from |
+|---|---|---|
+| Drift by arc class | per shipped corner and class (delay rise, delay fall, slew rise, slew fall): the signed median of (ours - kit) / \|kit\|, the median and 90th percentile of its size, and a histogram drawn by gnuplot; the anchor's figures beside each own corner; the power against the kit and the kit's `cell_leakage_power` over ours per cell | sign-off's `models/reference.CORNER.csv` of the drift run, `build/lib-all`, the kit's Liberty |
+| Leakage at the hot end | one state of lsbuf_lh_hl_isowell_tap_2 and of isobufsrc_8 at ss_100C_1v60 and tt_025C_1v80 as a DC point on the plain SPICE, on the layout extracted by `signoff extract` and on the older `libs.tech/ngspice` models, beside the kit's value | direct ngspice runs in `build/study/` |
+| Envelope share | per cell and corner, our transition points above the output pin's `max_transition` by more than the file's printed resolution, counted on the kit's index points, with the refined points apart and the kit's own share beside it | `build/lib-all`, the kit's Liberty |
+| Worst delay | per cell and corner, the largest `cell_rise` or `cell_fall` on the kit's index points and within the legal envelope (load at most the written `max_capacitance`, input slew at most `default_max_transition`); for the two shifters, the worst legal delay and the delay at 0.1 ns and 5 fF at every corner | `build/lib-all`, with direct ngspice runs |
+
+The kit prints `max_transition` as its worst in-range table value cut to 1e-6 ns (lsbuf_lh_hl_isowell_tap_2 X at tt_025C_1v80: 1.5053224 in the table against 1.505322), so a point counts only when it lies above the limit by more than the resolution the file prints its limits to. The legal worst delay is read by bilinear interpolation at every grid point inside the envelope and where the envelope's edges cross the grid lines, which is exact for a bilinear table.
+
+Three figures are simulated again in ngspice by the study itself, with the characterisation's decks: the worst legal delay of lsbuf_lh_hl_isowell_tap_2 at tt_025C_1v80_lv1v20 and its two delays at the fixed point at ss_150C_1v60_lv1v20, each within 5 % or 2 ps. The plain DC run of the leakage section must give our written leakage within 5 % or 1 pW. A miss fails `bin/driftaudit study` and is listed at the end of the report.
+
+A class whose signed median lies beyond 10 % either way, a cell whose kit leakage is more than twice or under half of ours (both figures at least 1 pW), an output with shipped points above its `max_transition`, a shifter crossing at the hot or the crossing corner, and an extracted-layout leakage off ours by more than 5 % or 1 pW each become a row of `findings.csv`, whose `source` column is `study CORNER`. Every figure of ss_150C_1v60_lv1v20 is stated as a model extrapolation, and each written library's first comment names the device models and netlists it was measured on.
 
 ## OpenSTA with the shipped library
 
