@@ -344,6 +344,23 @@ proc ::driftaudit::checks::op_voltage {path node} {
     return $value
 }
 
+# Static power of a plain .op log in W, once the output passes the function check.
+proc ::driftaudit::checks::op_power {log cell corner state function} {
+    set output [dict get [::driftaudit::cells::get $cell] output]
+    set rail [::driftaudit::cells::level $cell $output $corner]
+    set supplies [::driftaudit::plan::supplies $cell $corner]
+    set values [dict create vout [op_voltage $log $output]]
+    dict for {port current} [op_currents $log $supplies] {
+        dict set values i[string tolower $port] $current
+    }
+    set level [::driftaudit::cells::evaluate $function $state]
+    set result [::driftaudit::measure::dc_point $values $rail [expr {$level * $rail}]]
+    if {[dict get $result status] ne "ok"} {
+        return -code error "$log: $cell in state [join [lmap {pin level} $state {expr {$level ? $pin : "!$pin"}}] &] fails the function check: [dict get $result reason]"
+    }
+    return [::driftaudit::measure::supply_power $values $supplies]
+}
+
 proc ::driftaudit::checks::leakage_compare {first second} {
     variable leakage_percent
     variable leakage_floor
@@ -384,7 +401,7 @@ proc ::driftaudit::checks::leakage {corners cells build workers} {
                 puts -nonewline $channel [op_deck $context $cell $state]
                 close $channel
                 lappend jobs [dict create name $name/$cell/$label deck $job.sp log $job.log folder $folder]
-                dict set expected $name/$cell/$label [list [expr {$power * 1e-9}] $job.log $name $cell]
+                dict set expected $name/$cell/$label [list [expr {$power * 1e-9}] $job.log $name $cell $state]
             }
         }
     }
@@ -393,16 +410,14 @@ proc ::driftaudit::checks::leakage {corners cells build workers} {
     set results {}
     set groups [dict create]
     dict for {part record} $expected {
-        lassign $record power log name cell
-        set supplies [::driftaudit::plan::supplies $cell [dict get $contexts $name corner]]
-        if {[dict get $statuses $part] != 0 || [catch {op_currents $log $supplies} currents]} {
-            set reason [expr {[dict get $statuses $part] != 0 ? "ngspice exited with [dict get $statuses $part]" : $currents}]
+        lassign $record power log name cell state
+        set context [dict get $contexts $name]
+        lassign [::driftaudit::plan::output_of [dict get $context lib cells $cell]] output function
+        if {[dict get $statuses $part] != 0
+                || [catch {op_power $log $cell [dict get $context corner] $state $function} second]} {
+            set reason [expr {[dict get $statuses $part] != 0 ? "ngspice exited with [dict get $statuses $part]" : $second}]
             lappend results [dict create part $part status fail text $reason]
             continue
-        }
-        set second 0.0
-        dict for {port current} $currents {
-            set second [expr {$second - [dict get $supplies $port] * $current}]
         }
         lassign [leakage_compare $power $second] status bound
         dict lappend groups $name/$cell $power

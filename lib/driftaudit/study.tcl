@@ -1567,29 +1567,12 @@ proc ::driftaudit::study::leakage_points {context picks extracted} {
             if {$status != 0} {
                 return -code error "$log: ngspice exited with status $status on $cell at $corner ($run run)"
             }
-            dict set point $run [leakage_dc $log $cell [::driftaudit::corners::get $corner] \
+            dict set point $run [::driftaudit::checks::op_power $log $cell [::driftaudit::corners::get $corner] \
                 [dict get $point state] [dict get $point function]]
         }
         lappend results $point
     }
     return $results
-}
-
-# Static power of one plain .op log in W, once the output passes the function check.
-proc ::driftaudit::study::leakage_dc {log cell corner state function} {
-    set output [dict get [::driftaudit::cells::get $cell] output]
-    set rail [::driftaudit::cells::level $cell $output $corner]
-    set supplies [::driftaudit::plan::supplies $cell $corner]
-    set values [dict create vout [::driftaudit::checks::op_voltage $log $output]]
-    dict for {port current} [::driftaudit::checks::op_currents $log $supplies] {
-        dict set values i[string tolower $port] $current
-    }
-    set level [::driftaudit::cells::evaluate $function $state]
-    set result [::driftaudit::measure::dc_point $values $rail [expr {$level * $rail}]]
-    if {[dict get $result status] ne "ok"} {
-        return -code error "$log: $cell in state [leakage_label $state] fails the function check: [dict get $result reason]"
-    }
-    return [::driftaudit::measure::supply_power $values $supplies]
 }
 
 # FIGURES
