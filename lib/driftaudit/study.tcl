@@ -305,7 +305,8 @@ proc ::driftaudit::study::reach {table slew limit} {
 
 # A finding for an output with our points above the envelope: the load at which its worst
 # transition reaches max_transition at the largest legal input slew, against the shipped
-# and the written max_capacitance.
+# and the written max_capacitance. Empty where the written limits already keep every
+# such point out.
 proc ::driftaudit::study::envelope_finding {library kit cell pin counts corner} {
     set path [dict get $library path]
     set header [dict get $library header]
@@ -328,20 +329,18 @@ proc ::driftaudit::study::envelope_finding {library kit cell pin counts corner} 
         }
     }
 
+    # Points past the envelope that both libraries' limits already forbid ask nothing of a
+    # designer, so they raise no finding.
+    if {$load eq "" || ($load >= $written * (1.0 - 1e-6) && $written >= $shipped)} {
+        return {}
+    }
     lassign $counts over total
     set found [format "%d of %d shipped transition points above max_transition %s ns" $over $total [Number $limit]]
-    if {$load eq ""} {
-        append found [format "; at input slew %s ns the worst transition stays below it at every load" [Number $slew]]
-        set fix [format "keep the input slew of every arc of %s at or below default_max_transition %s ns, because the points above max_transition lie at larger input slews" $pin [Number $slew]]
+    append found [format "; the worst transition reaches it at %.4f pF with input slew %s ns" $load [Number $slew]]
+    if {$load < $written * (1.0 - 1e-6)} {
+        set fix [format "hold the load on %s to %.4f pF wherever its input slew can reach %s ns, below the written max_capacitance %.4f pF" $pin $load [Number $slew] $written]
     } else {
-        append found [format "; the worst transition reaches it at %.4f pF with input slew %s ns" $load [Number $slew]]
-        if {$load < $written * (1.0 - 1e-6)} {
-            set fix [format "hold the load on %s to %.4f pF wherever its input slew can reach %s ns, below the written max_capacitance %.4f pF" $pin $load [Number $slew] $written]
-        } elseif {$written < $shipped} {
-            set fix [format "constrain the load on %s to the written max_capacitance %.4f pF, not the shipped %.4f pF, because the points above max_transition lie at larger loads or input slews" $pin $written $shipped]
-        } else {
-            set fix [format "keep the load on %s at or below max_capacitance %.4f pF and its input slew at or below %s ns, because the points above max_transition lie beyond them" $pin $written [Number $slew]]
-        }
+        set fix [format "constrain the load on %s to the written max_capacitance %.4f pF, not the shipped %.4f pF, because the points above max_transition lie at larger loads or input slews" $pin $written $shipped]
     }
     if {[Extrapolated $corner]} {
         append found ", a model extrapolation above $::driftaudit::report::model_top C"
@@ -411,6 +410,7 @@ proc ::driftaudit::study::envelope_part {context corner cell places kitplaces} {
     dict for {pin found} $counts {
         if {[lindex $found 0] == 0} continue
         set finding [envelope_finding $ours $kit $cell $pin $found $corner]
+        if {$finding eq ""} continue
         if {[left_out $context $cell $corner]} {
             dict append finding found ", left out of the written library"
         }
@@ -832,7 +832,7 @@ proc ::driftaudit::study::worst_lines {context table shifter_lines} {
         lappend lines "" [string trim $hot]
     }
     lappend lines "" "### Level shifters across the corners" ""
-    lappend lines [format "The worst legal delay of each shifter and its cell_rise and cell_fall at input slew %s ns and load %s pF, by interpolation. Corners above %d C are model extrapolations." \
+    lappend lines [format "The worst legal delay of each shifter and its cell_rise and cell_fall at input slew %s ns and load %s pF, by interpolation. The worst legal delay lies at each corner's own written max_capacitance and default_max_transition, so it moves with those limits as well as with the operating point, while the fixed point is the same load and slew everywhere. Corners above %d C are model extrapolations." \
         [Number $fixed_slew] [Number $fixed_load] $::driftaudit::report::model_top] ""
     lappend lines "| cell | corner | process | VPWR (V) | input rail (V) | temperature (C) | worst legal | arc | edge | slew | load | cell_rise | cell_fall | note |" \
         "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|" {*}$shifter_lines
