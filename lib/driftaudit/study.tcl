@@ -1752,7 +1752,7 @@ proc ::driftaudit::study::leakage_sentences {points failed} {
         lappend parts "$name [leakage_range [lmap point $contrast {leakage_ratio [dict get $point $key] [dict get $point ours]}]]"
     }
     lappend lines "" "At $leakage_contrast the same states give [join $parts {, }] times ours."
-    lappend lines "" "We use our written leakage, which is what the kit's device models give on its netlists, scaled at $leakage_hot by the extracted layout's ratio where the findings list one. The shipped $leakage_hot leakage is kept only as an upper bound that no run here explains."
+    lappend lines "" "Our written leakage is what the kit's device models give on its netlists, and the extracted layout's ratio scales it where the findings list one. A power budget at $leakage_hot takes the larger figure, which is the shipped one, as a bound that no run here explains."
     return $lines
 }
 
