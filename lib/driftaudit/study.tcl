@@ -1791,7 +1791,8 @@ proc ::driftaudit::study::run {options workers} {
     }
 
     set header [header $context $options]
-    ::driftaudit::report::write_text [lindex $paths 0] [concat $header $lines [failures $failed]]
+    ::driftaudit::report::write_text [lindex $paths 0] \
+        [concat $header $lines [findings_lines $findings] [failures $failed]]
     write_csv [lindex $paths 1] $rows
     ::driftaudit::findings::merge [file join $out findings.csv] "study " $findings
     puts "study: [llength $rows] figures in [lindex $paths 1], [llength $findings] findings added to [file join $out findings.csv], report [lindex $paths 0]"
@@ -1831,6 +1832,26 @@ proc ::driftaudit::study::run_name {options} {
     }
     set date [clock format [clock seconds] -format %Y-%m-%d -gmt 1]
     return "make test at $commit on $date, -jobs [dict get $options jobs]"
+}
+
+# Every finding of the sections, as build/report/findings.csv holds it
+proc ::driftaudit::study::findings_lines {findings} {
+    set lines [list "" "## Findings" ""]
+    if {[llength $findings] == 0} {
+        lappend lines "No figure of the study asks a designer to act."
+        return $lines
+    }
+    lappend lines "Each figure above that a designer must act on, as it stands in build/report/findings.csv." ""
+    lappend lines "| corner | cell | arc or pin | figure | found | against | fix |" "|---|---|---|---|---|---|---|"
+    foreach finding $findings {
+        set corner [lindex [dict get $finding source] 1]
+        set cells [list $corner [Short [dict get $finding cell]]]
+        foreach key {pin attribute found implied fix} {
+            lappend cells [string map {| \\|} [dict get $finding $key]]
+        }
+        lappend lines "| [join $cells { | }] |"
+    }
+    return $lines
 }
 
 proc ::driftaudit::study::failures {failed} {
