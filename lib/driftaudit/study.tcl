@@ -882,6 +882,7 @@ proc ::driftaudit::study::classes {context} {
     }
 
     set lines [class_lines $context $figures $drawn]
+    lappend lines {*}[median_lines $context $shipped]
     lappend lines {*}[power_lines $context $shipped]
     lappend lines {*}[ratio_lines $context $ratios]
     set rows [concat [class_rows $context $figures] [power_rows $context $shipped] \
@@ -1100,6 +1101,19 @@ proc ::driftaudit::study::class_lines {context figures drawn} {
         }
     }
     return $lines
+}
+
+# Sign-off's own figure for each shipped corner, so that the classes read against it
+proc ::driftaudit::study::median_lines {context shipped} {
+    if {[llength $shipped] == 0} {
+        return {}
+    }
+    set drift [dict get $context drift]
+    set data [::driftaudit::report::read_drift $drift]
+    set parts [lmap corner $shipped {
+        string cat "$corner " [::driftaudit::report::kit_median $data $drift $corner]
+    }]
+    return [list "" "Sign-off's kit median of the same drift run, over every class, with its verdict against the bound of [::driftaudit::report::kit_bound $data $drift $shipped] %: [join $parts {, }]."]
 }
 
 proc ::driftaudit::study::corner_label {context corner} {
