@@ -1,4 +1,5 @@
 package require csv
+package require fileutil
 
 namespace eval ::driftaudit::checks {
     namespace export max_capacitance leakage energy run
@@ -312,10 +313,7 @@ proc ::driftaudit::checks::OpLog {path} {
     if {![file readable $path]} {
         return -code error "no operating point log $path"
     }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
+    return [fileutil::cat $path]
 }
 
 # Branch currents of the supply sources in a plain .op log, in A.

@@ -1,4 +1,4 @@
-/* Written by hand for the envelope and worst-delay tests: the kit's index of every table */
+/* Written for the envelope and worst-delay tests: the kit's index of every table */
 library ("case_kit") {
     delay_model : "table_lookup";
     time_unit : "1ns";

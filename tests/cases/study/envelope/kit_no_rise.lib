@@ -1,4 +1,4 @@
-/* Written by hand for the envelope and worst-delay tests: the A arc of case_buffer lacks its rise_transition */
+/* Written for the envelope and worst-delay tests: the A arc of case_buffer lacks its rise_transition */
 library ("case_kit") {
     delay_model : "table_lookup";
     time_unit : "1ns";

@@ -1,4 +1,4 @@
-/* Written by hand for the envelope and worst-delay tests: two cells, one table refined in both axes */
+/* Written for the envelope and worst-delay tests: two cells, one table refined in both axes */
 library ("case_ours") {
     delay_model : "table_lookup";
     time_unit : "1ns";

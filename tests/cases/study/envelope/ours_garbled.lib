@@ -1,4 +1,4 @@
-/* Written by hand for the envelope and worst-delay tests: two cells, one transition value is garbled */
+/* Written for the envelope and worst-delay tests: two cells, one transition value is garbled */
 library ("case_ours") {
     delay_model : "table_lookup";
     time_unit : "1ns";

@@ -1,4 +1,4 @@
-/* Written by hand for the envelope and worst-delay tests: two cells, the SLEEP arc of case_buffer lacks its fall_transition */
+/* Written for the envelope and worst-delay tests: two cells, the SLEEP arc of case_buffer lacks its fall_transition */
 library ("case_ours") {
     delay_model : "table_lookup";
     time_unit : "1ns";

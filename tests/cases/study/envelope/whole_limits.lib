@@ -1,4 +1,4 @@
-/* Written by hand for the envelope and worst-delay tests: two cells, every max_transition is a whole number */
+/* Written for the envelope and worst-delay tests: two cells, every max_transition is a whole number */
 library ("case_ours") {
     delay_model : "table_lookup";
     time_unit : "1ns";
