@@ -127,6 +127,6 @@ The kit is looked up in `$PDK_ROOT`, or in `/opt/pdk` when the variable is unset
 | `sta/`, `synth/` | the OpenSTA script and netlist of the cycle check, and the clamp design Yosys maps |
 | `signoff/` | sign-off configurations, the locked limits, `pending` and `left_out` |
 | `liberty/` | the committed samples of the crossing and the hot corner, kept equal to a fresh build by sign-off's `rebuilt` |
-| `reports/` | short committed reports, each naming the run that made it |
+| `reports/` | short committed reports, each naming the run that made it, and the study's histograms under `reports/study/` |
 | `doc/` | `design_review.rst` |
 | `tests/` | tcltest files, `cases/` (inputs written here), `fixtures/`, `faults/`, `misses` (failing cases kept in) |
