@@ -196,7 +196,7 @@ names its row in ``signoff/pending``. Figures name the run that made them.
        the shipped hot leakage. A cell beyond a factor of two either way, both figures at
        least 1 pW, is a finding.
      - ``tests/study.test`` (``study-class-leakage-*``, ``study-leakage-*``). In the
-       study of the run at 5447b5b the kit is 437 to 3385 times ours at ss_100C_1v60,
+       study of the run at 4fe592d the kit is 437 to 3385 times ours at ss_100C_1v60,
        and at the two states it is 326 and 624 times ours, while the extracted layout
        gives 1.16 and 1.40 times and the older models 0.18 and 0.19 times.
    * - S3
@@ -208,7 +208,7 @@ names its row in ``signoff/pending``. Figures name the run that made them.
        written library names the models file and section and the netlists, and above
        125 C states that every figure is a model extrapolation.
      - ``tests/study.test`` (``study-class-anchor``, ``study-class-table-rows``),
-       ``tests/writer.test`` (``writer-comment-*``). In the study of the run at 5447b5b
+       ``tests/writer.test`` (``writer-comment-*``). In the study of the run at 4fe592d
        the kit at ss_100C_1v60 is slower than ours by a median of 23.3 % on rise
        delays, 23.1 % on fall delays, 16.2 % on rise slews and 22.5 % on fall slews.
    * - S4
@@ -266,7 +266,7 @@ names its row in ``signoff/pending``. Figures name the run that made them.
        the refined points apart and the kit's share beside it.
      - ``tests/study.test`` (``study-envelope-threshold``, ``study-envelope-hand``,
        ``study-envelope-kit-shipped``: the kit's share at tt_025C_1v80 is 0 for all
-       seven cells). In the study of the run at 5447b5b the kit's share is 0 at
+       seven cells). In the study of the run at 4fe592d the kit's share is 0 at
        tt_025C_1v80, ss_n40C_1v28 and ff_n40C_1v95.
    * - P3
      - medium
