@@ -209,10 +209,28 @@ proc figure_files {build} {
         [file join $build report energy.csv] [file join $build report cycle.txt]]
 }
 
+# Both corners take the records of measured_both_ok.tcl. At the crossing corner the first
+# cell's two A arcs carry centres left over half the bound, so that the sample counts them
+# per corner.
 proc sample_build {leftout} {
     set build [file join $::scratch build]
     file delete -force $build
     file copy [file join $::cases sample] $build
+    set records [fileutil::cat [file join $::cases measured_both_ok.tcl]]
+    file mkdir [file join $build tt_025C_1v80] [file join $build tt_025C_1v80_lv1v20]
+    fileutil::writeFile [file join $build tt_025C_1v80 measured.tcl] $records
+    set rise {pin A output X timing 0 edge rise added {} unresolved {} states}
+    set fall {pin A output X timing 0 edge fall added {} unresolved {} states}
+    if {[string first $rise $records] < 0 || [string first $fall $records] < 0} {
+        error "measured_both_ok.tcl no longer holds the A arcs that the sample marks"
+    }
+    foreach {from to} [list \
+            $rise {pin A output X timing 0 edge rise added {} unresolved {{delay 0.0530 0.0013} {slew 0.0530 0.0013}} states} \
+            $fall {pin A output X timing 0 edge fall added {} unresolved {{delay 0.6507 0.0238}} states}] {
+        set at [string first $from $records]
+        set records [string replace $records $at [expr {$at + [string length $from] - 1}] $to]
+    }
+    fileutil::writeFile [file join $build tt_025C_1v80_lv1v20 measured.tcl] $records
     set options [dict create build $build leftout [file join $::cases $leftout] \
         corners $::corners cells [list $::iso1p $::iso0n]]
     write_all $options
