@@ -437,4 +437,42 @@ test checks-run-garbled-left-out {a garbled left-out list stops the checks} -bod
     ::driftaudit::checks::run {tt_025C_1v80} [list $iso1p] [file join $cases build] 1 [file join $cases build lib tt_025C_1v80 lpflow__tt_025C_1v80.lib]
 } -returnCodes error -result "[file join $cases build lib tt_025C_1v80 lpflow__tt_025C_1v80.lib]:1: the header must be part,gate,error_pct,run, not 'library (\"lpflow__tt_025C_1v80\") \{'"
 
+# LEAKAGE RESULT
+# The second run of tap_2 in state A at ss_100C_1v60 gives 30.6701872 pW; the bound is
+# 5 % of it, 1.5335 pW.
+set leakcases [file join $root tests cases study leakage]
+set tap2 sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_2
+set hot [::driftaudit::corners::get ss_100C_1v60]
+
+proc leakage_verdict {power status log} {
+    set result [::driftaudit::checks::leakage_result part $power $status [file join $::leakcases $log] \
+        $::tap2 $::hot {A 1} A]
+    return [list [dict get $result status] [dict get $result text]]
+}
+
+test checks-leakage-result-inside {a table value 1.53 pW above the second run passes} -body {
+    lindex [leakage_verdict [expr {30.6701872e-12 + 1.53e-12}] 0 tap2_ok.txt] 0
+} -result pass
+
+test checks-leakage-result-past {a table value 1.54 pW above or below the second run fails} -body {
+    list [lindex [leakage_verdict [expr {30.6701872e-12 + 1.54e-12}] 0 tap2_ok.txt] 0] \
+        [lindex [leakage_verdict [expr {30.6701872e-12 - 1.54e-12}] 0 tap2_ok.txt] 0]
+} -result {fail fail}
+
+test checks-leakage-result-status {a run that ngspice ends with an error fails} -body {
+    leakage_verdict 30.67e-12 3 tap2_ok.txt
+} -result {fail {ngspice exited with 3}}
+
+test checks-leakage-result-off-rail {a second run whose output is off its rail fails, whatever its power} -body {
+    leakage_verdict 30.67e-12 0 tap2_off_rail.txt
+} -result [list fail "[file join $leakcases tap2_off_rail.txt]: $tap2 in state A fails the function check: output at 0.900 V, not within 10 % of 1.600 V"]
+
+test checks-leakage-result-missing {a missing log fails} -body {
+    leakage_verdict 30.67e-12 0 absent.txt
+} -result [list fail "no operating point log [file join $leakcases absent.txt]"]
+
+test checks-leakage-result-garbled {a log without the output voltage fails} -body {
+    leakage_verdict 30.67e-12 0 tap2_no_output.txt
+} -result [list fail "[file join $leakcases tap2_no_output.txt]: no voltage of node x"]
+
 cleanupTests

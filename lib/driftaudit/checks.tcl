@@ -378,6 +378,21 @@ proc ::driftaudit::checks::telling {powers} {
     return [expr {[lindex $large end] > 2.0 * [lindex $large 0]}]
 }
 
+# One state against its second DC run: the run must end, and its output must pass the
+# function check, before the two figures are compared.
+proc ::driftaudit::checks::leakage_result {part power status log cell corner state function} {
+    if {$status != 0} {
+        return [dict create part $part status fail text "ngspice exited with $status"]
+    }
+    if {[catch {op_power $log $cell $corner $state $function} second]} {
+        return [dict create part $part status fail text $second]
+    }
+    lassign [leakage_compare $power $second] verdict bound
+    return [dict create part $part status $verdict first $power second $second \
+        text [format "%.4g pW in the table, %.4g pW from the second run (bound %.3g pW)" \
+        [expr {$power * 1e12}] [expr {$second * 1e12}] [expr {$bound * 1e12}]]]
+}
+
 proc ::driftaudit::checks::leakage {corners cells build workers} {
     set jobs {}
     set expected [dict create]
@@ -411,17 +426,12 @@ proc ::driftaudit::checks::leakage {corners cells build workers} {
         lassign $record power log name cell state
         set context [dict get $contexts $name]
         lassign [::driftaudit::plan::output_of [dict get $context lib cells $cell]] output function
-        if {[dict get $statuses $part] != 0
-                || [catch {op_power $log $cell [dict get $context corner] $state $function} second]} {
-            set reason [expr {[dict get $statuses $part] != 0 ? "ngspice exited with [dict get $statuses $part]" : $second}]
-            lappend results [dict create part $part status fail text $reason]
-            continue
+        set result [leakage_result $part $power [dict get $statuses $part] $log $cell \
+            [dict get $context corner] $state $function]
+        if {[dict exists $result second]} {
+            dict lappend groups $name/$cell $power
         }
-        lassign [leakage_compare $power $second] status bound
-        dict lappend groups $name/$cell $power
-        lappend results [dict create part $part status $status first $power second $second \
-            text [format "%.4g pW in the table, %.4g pW from the second run (bound %.3g pW)" \
-            [expr {$power * 1e12}] [expr {$second * 1e12}] [expr {$bound * 1e12}]]]
+        lappend results $result
     }
     set seen 0
     dict for {group powers} $groups {
