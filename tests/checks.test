@@ -236,7 +236,7 @@ test checks-worst-missing-point {a task without a result at one of its slews fai
     judged [list [slew_task rise {0.1 1.5} {1.50}]]
 } -result [list [list fail {} "$iso1p-A-X-rise-maxcap: no result at 0|1.5|0.1426"]]
 
-# The message is the one of plan::worst, which reads each side state of a point.
+# The message is the one of table::slowest, which reads each side state of a point.
 test checks-worst-garbled {a garbled simulated slew fails its output} -body {
     judged [list [slew_task rise {0.1 1.5} {1.50 1.5x}]]
 } -result {{fail {} {value 0 is not a number: "1.5x"}}}

@@ -4,14 +4,14 @@ package require fileutil
 package require csv
 
 set root [file normalize [file join [file dirname [info script]] ..]]
-foreach module {liberty corners cells netlist plan findings} {
+foreach module {liberty corners cells netlist findings} {
     source [file join $root lib driftaudit $module.tcl]
 }
 
 set cases [file join $root tests cases findings]
 set scratch [fileutil::maketempdir -prefix driftaudit_findings]
 set prefix sky130_fd_sc_hd__lpflow_
-set kit [::driftaudit::netlist::read [::driftaudit::plan::kitspice] \
+set kit [::driftaudit::netlist::read [::driftaudit::netlist::kitfile] \
     [lmap short {lsbuf_lh_isowell_4 clkbufkapwr_2 clkinvkapwr_1 isobufsrc_8} {string cat $prefix $short}]]
 
 # HELPERS

@@ -3,7 +3,7 @@ namespace import ::tcltest::*
 package require fileutil
 
 set root [file normalize [file join [file dirname [info script]] ..]]
-foreach module {corners netlist models decks runner measure plan checks} {
+foreach module {corners netlist models table power decks runner measure plan checks} {
     source [file join $root lib driftaudit $module.tcl]
 }
 
@@ -87,7 +87,7 @@ proc edge_energies {cell} {
         set task [dict create name $cell-$edge pin A edge $edge rail 1.8 index_1 {0.05} index_2 {0.02} \
             states {{side {} input_for_rise rise}} \
             charges [dict create [::driftaudit::plan::key {0 0.05 0.02}] $values]]
-        set table [::driftaudit::plan::energy_table $task {VGND 0 VPWR 1.8} {{A 0} 0.0 {A 1} 0.0}]
+        set table [::driftaudit::power::energy_table $task {VGND 0 VPWR 1.8} {{A 0} 0.0 {A 1} 0.0}]
         set energy [lindex [dict get $table values] 0 0]
         lappend ::figures [format "%s %s: %.4f fJ" $cell $edge [expr {$energy * 1e3}]]
         lappend result [within [expr {$edge eq "rise" ? 0.0324 : -0.0324}] $energy 0.02]

@@ -2,7 +2,7 @@ package require tcltest
 namespace import ::tcltest::*
 
 set root [file normalize [file join [file dirname [info script]] ..]]
-foreach module {liberty corners cells table decks measure plan} {
+foreach module {liberty corners cells table power decks measure plan} {
     source [file join $root lib driftaudit $module.tcl]
 }
 
@@ -80,7 +80,7 @@ test plan-leakage-task {the leakage task holds every state of the inputs} -body 
 # A to X rise at 0.0531329 ns and 0.00345385 pF: cell_rise 0.0953857, rise_transition
 # 0.0464721, ramp 0.0531329 / 0.6, so 0.02 + 0.0885548333 + 2 * 0.1418578 = 0.3922704333 ns.
 test plan-tstop-kit {the window is lead, ramp and twice the shipped delay and slew} -body {
-    set stop [::driftaudit::plan::tstop [task_named $iso1p-A-X-rise] $header 0.0531329 0.00345385]
+    set stop [::driftaudit::decks::tstop [task_named $iso1p-A-X-rise] $header 0.0531329 0.00345385]
     near 0.3922704333 $stop
 } -result 1
 
@@ -88,31 +88,31 @@ test plan-tstop-kit {the window is lead, ramp and twice the shipped delay and sl
 # bilinear interpolation cell_rise 0.8132489 and rise_transition 0.9152088, so
 # 0.02 + 1.0 / 0.6 + 2 * 1.7284577 = 5.1435822 ns.
 test plan-tstop-off-grid {the window off the grid in the last interval of both axes} -body {
-    set stop [::driftaudit::plan::tstop [task_named $iso1p-A-X-rise] $header 1.0 0.1]
+    set stop [::driftaudit::decks::tstop [task_named $iso1p-A-X-rise] $header 1.0 0.1]
     expr {abs($stop - 5.1435822) < 1e-7}
 } -result 1
 
 # At 0.01 ns and 0.0005 pF: 0.02 + 0.0166667 + 2 * (0.0579334 + 0.0210835) = 0.1947005 ns
 test plan-tstop-kit-floor {a kit point whose window is below the floor gets the floor} -body {
-    ::driftaudit::plan::tstop [task_named $iso1p-A-X-rise] $header 0.01 0.0005
+    ::driftaudit::decks::tstop [task_named $iso1p-A-X-rise] $header 0.01 0.0005
 } -result 0.2
 
 # At 0.006 ns input slew the ramp is 0.01 ns, so the window is 0.03 ns plus twice delay and slew.
 test plan-tstop-below-floor {a window of 0.1999 ns is raised to the 0.2 ns floor} -body {
-    ::driftaudit::plan::tstop [flat_task 0.05 0.03495] $header 0.006 0.05
+    ::driftaudit::decks::tstop [flat_task 0.05 0.03495] $header 0.006 0.05
 } -result 0.2
 
 test plan-tstop-above-floor {a window of 0.2001 ns is kept} -body {
-    near 0.2001 [::driftaudit::plan::tstop [flat_task 0.05 0.03505] $header 0.006 0.05]
+    near 0.2001 [::driftaudit::decks::tstop [flat_task 0.05 0.03505] $header 0.006 0.05]
 } -result 1
 
 test plan-tstop-garbled {a slew that is not a number fails} -body {
-    ::driftaudit::plan::tstop [task_named $iso1p-A-X-rise] $header 0.0x 0.0005
+    ::driftaudit::decks::tstop [task_named $iso1p-A-X-rise] $header 0.0x 0.0005
 } -returnCodes error -match glob -result {*non-numeric*}
 
 # COLLECT
 test plan-collect-ok {settled points are stored in ns under their keys} -body {
-    set task [::driftaudit::plan::collect [pending_task {0|0.01|0.001 0|0.02|0.001}] [job ok.txt] 0 $header]
+    set task [::driftaudit::measure::collect [pending_task {0|0.01|0.001 0|0.02|0.001}] [job ok.txt] 0 $header]
     list [dict get $task failed] [dict get $task pending] \
         [lmap key {0|0.01|0.001 0|0.02|0.001} {
             lmap value [dict get $task results $key] {format %.6f $value}
@@ -123,7 +123,7 @@ test plan-collect-rerun {a point not settled at tstop is put back with tstop dou
     set task [pending_task {0|0.01|0.001}]
     set seen {}
     for {set pass 0} {$pass < 3} {incr pass} {
-        set task [::driftaudit::plan::collect $task [job unsettled.txt] 0 $header]
+        set task [::driftaudit::measure::collect $task [job unsettled.txt] 0 $header]
         lappend seen [list [dict get $task pending] [dict get $task tries 0|0.01|0.001] \
             [dict get $task stops 0|0.01|0.001] [dict get $task failed]]
     }
@@ -133,28 +133,28 @@ test plan-collect-rerun {a point not settled at tstop is put back with tstop dou
 test plan-collect-rerun-fourth {the fourth unsettled pass fails the task naming the job and the window} -body {
     set task [pending_task {0|0.01|0.001}]
     for {set pass 0} {$pass < 4} {incr pass} {
-        set task [::driftaudit::plan::collect $task [job unsettled.txt] 0 $header]
+        set task [::driftaudit::measure::collect $task [job unsettled.txt] 0 $header]
     }
     dict get $task failed
 } -match glob -result {job tt_025C_1v80/arc.0: point 0|0.01|0.001 failed the window after 3 reruns: *}
 
 test plan-collect-wrong-rail {an output starting at the wrong rail fails the function check at once} -body {
-    set task [::driftaudit::plan::collect [pending_task {0|0.01|0.001}] [job wrong_rail.txt] 0 $header]
+    set task [::driftaudit::measure::collect [pending_task {0|0.01|0.001}] [job wrong_rail.txt] 0 $header]
     list [dict get $task tries] [dict get $task failed]
 } -match glob -result {{} {job tt_025C_1v80/arc.0: point 0|0.01|0.001 failed the function check: output starts at 1.800 V*}}
 
 test plan-collect-missing-point {a pending point the log does not hold fails naming it} -body {
-    set task [::driftaudit::plan::collect [pending_task {0|0.01|0.001 0|0.02|0.001 0|0.03|0.001}] [job ok.txt] 0 $header]
+    set task [::driftaudit::measure::collect [pending_task {0|0.01|0.001 0|0.02|0.001 0|0.03|0.001}] [job ok.txt] 0 $header]
     dict get $task failed
 } -result {job tt_025C_1v80/arc.0: point 2 (0|0.03|0.001) was not echoed}
 
 test plan-collect-status {a non-zero ngspice status fails the task} -body {
-    set task [::driftaudit::plan::collect [pending_task {0|0.01|0.001}] [job ok.txt] 1 $header]
+    set task [::driftaudit::measure::collect [pending_task {0|0.01|0.001}] [job ok.txt] 1 $header]
     list [dict get $task failed] [dict size [dict get $task results]]
 } -result {{job tt_025C_1v80/arc.0: ngspice exited with status 1} 0}
 
 test plan-collect-no-log {a missing log fails the task naming the job} -body {
-    set task [::driftaudit::plan::collect [pending_task {0|0.01|0.001}] [job absent.txt] 0 $header]
+    set task [::driftaudit::measure::collect [pending_task {0|0.01|0.001}] [job absent.txt] 0 $header]
     dict get $task failed
 } -match glob -result {job tt_025C_1v80/arc.0: no log *absent.txt}
 
@@ -164,7 +164,7 @@ proc pin_collect {log} {
     set task [dict create kind pin name pin pending {0|1|0.01 1|1|0.01} results [dict create] \
         tries [dict create] stops [dict create 0|1|0.01 0.4 1|1|0.01 0.4] rail 1.8 failed "" \
         states {{side {SLEEP 0} low 0 high 1} {side {SLEEP 1} low 1 high 1}}]
-    return [::driftaudit::plan::collect $task [dict create name tt_025C_1v80/pin.0 \
+    return [::driftaudit::measure::collect $task [dict create name tt_025C_1v80/pin.0 \
         log [file join $::powerCases $log]] 0 $::header]
 }
 
@@ -172,7 +172,7 @@ proc leakage_collect {log} {
     set task [dict create kind leakage name leakage pending {0 3} results [dict create] \
         tries [dict create] stops [dict create] rail 1.8 failed "" function {(A) | (SLEEP)} \
         states {{A 0 SLEEP 0} {A 0 SLEEP 1} {A 1 SLEEP 0} {A 1 SLEEP 1}}]
-    return [::driftaudit::plan::collect $task [dict create name tt_025C_1v80/leakage.0 \
+    return [::driftaudit::measure::collect $task [dict create name tt_025C_1v80/leakage.0 \
         log [file join $::powerCases $log]] 0 $::header]
 }
 
@@ -209,19 +209,19 @@ proc state_results {first second} {
 }
 
 test plan-tables-first-larger {the larger value of two states is kept, larger delay in state 0} -body {
-    set tables [::driftaudit::plan::tables [state_task [state_results 0.3 0.1]]]
+    set tables [::driftaudit::table::arc_tables [state_task [state_results 0.3 0.1]]]
     list [dict get $tables delay values] [dict get $tables slew values]
 } -result {{{2.3 3.3} {3.3 4.3}} {{2.4 3.4} {3.4 4.4}}}
 
 test plan-tables-second-larger {the larger value of two states is kept, larger delay in state 1} -body {
-    set tables [::driftaudit::plan::tables [state_task [state_results 0.1 0.3]]]
+    set tables [::driftaudit::table::arc_tables [state_task [state_results 0.1 0.3]]]
     list [dict get $tables delay values] [dict get $tables slew values]
 } -result {{{2.3 3.3} {3.3 4.3}} {{2.4 3.4} {3.4 4.4}}}
 
 test plan-tables-missing {a grid point without a result in one state fails naming it} -body {
     set results [state_results 0.3 0.1]
     dict unset results 1|0.2|0.01
-    ::driftaudit::plan::tables [state_task $results]
+    ::driftaudit::table::arc_tables [state_task $results]
 } -returnCodes error -result {grid: no result at 1|0.2|0.01}
 
 # WANTED POINTS
@@ -269,7 +269,7 @@ proc record_tasks {} {
 
 # 1.8e-13 J from VPWR less half of 0.01 pF * 1.8^2 is 0.1638 pJ; the leakage takes 2.3e-21 J.
 test plan-assemble {the measured record holds status, arcs with energy, pins and leakage in nW} -body {
-    set record [::driftaudit::plan::assemble $context $iso1p [record_tasks]]
+    set record [::driftaudit::measure::record $context $iso1p [record_tasks]]
     set arc [lindex [dict get $record arcs] 0]
     list [dict keys $record] [dict get $record status] [dict keys [dict get $arc tables]] \
         [format %.6f [lindex [dict get $arc tables energy values] 0 0]] \
@@ -280,18 +280,18 @@ test plan-assemble {the measured record holds status, arcs with energy, pins and
 test plan-assemble-failed {a failed task gives a failed record with its reason} -body {
     set tasks [record_tasks]
     lset tasks 0 [dict replace [lindex $tasks 0] failed "job tt_025C_1v80/arc.0: ngspice exited with status 1"]
-    ::driftaudit::plan::assemble $context $iso1p $tasks
+    ::driftaudit::measure::record $context $iso1p $tasks
 } -result {status failed failures {{job tt_025C_1v80/arc.0: ngspice exited with status 1}} arcs {}}
 
 test plan-assemble-no-charges {an arc without its charges gives a failed record} -body {
     set tasks [record_tasks]
     lset tasks 0 [dict replace [lindex $tasks 0] charges {}]
-    set record [::driftaudit::plan::assemble $context $iso1p $tasks]
+    set record [::driftaudit::measure::record $context $iso1p $tasks]
     list [dict get $record status] [dict get $record failures]
 } -result {failed {{tt_025C_1v80 sky130_fd_sc_hd__lpflow_inputiso1p_1: sky130_fd_sc_hd__lpflow_inputiso1p_1-A-X-rise: no charges at 0|0.1|0.01}}}
 
 test plan-assemble-no-leakage {a cell without its leakage task fails} -body {
-    ::driftaudit::plan::assemble $context $iso1p [lrange [record_tasks] 0 1]
+    ::driftaudit::measure::record $context $iso1p [lrange [record_tasks] 0 1]
 } -returnCodes error -result {tt_025C_1v80 sky130_fd_sc_hd__lpflow_inputiso1p_1: no leakage task}
 
 # REFINEMENT
@@ -325,7 +325,7 @@ proc fake_run {task} {
             dict set task results $key [list [step_delay $slew $load] [linear_slew $slew $load]]
         }
         dict set task pending {}
-        set task [::driftaudit::plan::refine $task]
+        set task [::driftaudit::table::refine_arc $task]
     }
     return $task
 }
@@ -342,9 +342,9 @@ proc with_limit {count script} {
 
 # Largest excess, in bounds, of any stored point off the grid against the final tables
 proc largest_excess {task} {
-    set tables [::driftaudit::plan::tables $task]
+    set tables [::driftaudit::table::arc_tables $task]
     set largest 0.0
-    foreach point [::driftaudit::plan::offgrid $task] {
+    foreach point [::driftaudit::table::offgrid $task] {
         lassign $point slew load delay transition
         foreach kind {delay slew} value [list $delay $transition] {
             set interpolated [::driftaudit::table::lookup [dict get $tables $kind] $slew $load]
@@ -359,19 +359,19 @@ proc largest_excess {task} {
 test plan-refine-bend {a bend that needs more than four slew points is refined until no point is over half the bound} -body {
     set task [fake_run [fake_task]]
     list [expr {[llength [dict get $task index_1]] - 5}] [llength [dict get $task index_2]] \
-        [dict get $task unresolved] [expr {[largest_excess $task] <= 0.5}] [llength [::driftaudit::plan::offgrid $task]]
+        [dict get $task unresolved] [expr {[largest_excess $task] <= 0.5}] [llength [::driftaudit::table::offgrid $task]]
 } -result {9 3 {} 1 44}
 
 test plan-refine-limit-past {one slew point short of the bend, the arc is listed with its worst point} -body {
     set task [with_limit 7 {fake_run [fake_task]}]
-    list [llength [dict get $task index_1]] [llength [::driftaudit::plan::over $task]] \
-        [::driftaudit::plan::over_lines [list $task]]
+    list [llength [dict get $task index_1]] [llength [::driftaudit::table::over $task]] \
+        [::driftaudit::table::over_lines [list $task]]
 } -result {12 1 {{characterise: tt_025C_1v80 fake A to X fall delay, points over the bound: 1, the worst at slew 1.2875 ns and load 0.03 pF, 0.365586 ns simulated and 0.346255 ns interpolated (-5.29 %)} {characterise: fake/tt_025C_1v80 stays over the bound, left_out row: fake/tt_025C_1v80,centre,5.29,bin/driftaudit characterise}}}
 
 test plan-refine-limit-inside {with eight slew points no point stays over the bound, one over half} -body {
     set task [with_limit 8 {fake_run [fake_task]}]
     list [llength [dict get $task index_1]] [llength [dict get $task unresolved]] \
-        [::driftaudit::plan::over $task] [::driftaudit::plan::over_lines [list $task]] \
+        [::driftaudit::table::over $task] [::driftaudit::table::over_lines [list $task]] \
         [expr {[largest_excess $task] <= 1.0}]
 } -result {13 1 {} {} 1}
 
@@ -396,17 +396,17 @@ proc merged_task {delay_scale slew_scale} {
 }
 
 test plan-refine-merged {the worse miss, in the transition table, is served first} -body {
-    set task [with_limit 1 {::driftaudit::plan::refine [merged_task 1.08 1.10]}]
+    set task [with_limit 1 {::driftaudit::table::refine_arc [merged_task 1.08 1.10]}]
     list [dict get $task added] [lmap item [dict get $task unresolved] {lrange $item 0 2}]
 } -result {{{index_1 0.15}} {{delay 0.25 0.015}}}
 
 test plan-refine-merged-other {the worse miss, in the delay table, is served first} -body {
-    set task [with_limit 1 {::driftaudit::plan::refine [merged_task 1.10 1.08]}]
+    set task [with_limit 1 {::driftaudit::table::refine_arc [merged_task 1.10 1.08]}]
     list [dict get $task added] [lmap item [dict get $task unresolved] {lrange $item 0 2}]
 } -result {{{index_1 0.25}} {{slew 0.15 0.015}}}
 
 test plan-refine-tiers {a miss only over half the bound waits while one over the bound gets a point} -body {
-    set task [with_limit 1 {::driftaudit::plan::refine [merged_task 1.06 1.08]}]
+    set task [with_limit 1 {::driftaudit::table::refine_arc [merged_task 1.06 1.08]}]
     list [dict get $task added] [dict get $task unresolved] [dict get $task done]
 } -result {{{index_1 0.15}} {} 0}
 
@@ -414,13 +414,13 @@ test plan-offgrid {points off the grid are kept with the slowest side state, sor
     set results [state_results 0.3 0.1]
     dict set results 0|0.15|0.015 {1.0 2.0}
     dict set results 1|0.15|0.015 {1.5 1.8}
-    ::driftaudit::plan::offgrid [state_task $results]
+    ::driftaudit::table::offgrid [state_task $results]
 } -result {{0.15 0.015 1.5 2.0}}
 
 test plan-offgrid-missing {a point off the grid without a result in one state fails naming it} -body {
     set results [state_results 0.3 0.1]
     dict set results 0|0.15|0.015 {1.0 2.0}
-    ::driftaudit::plan::offgrid [state_task $results]
+    ::driftaudit::table::offgrid [state_task $results]
 } -returnCodes error -result {grid: no result at 1|0.15|0.015}
 
 # INPUT EDGE
@@ -441,7 +441,7 @@ proc deck_edges {context name} {
     dict set task pending [lrange [dict get $task pending] 0 0]
     set context [dict merge $context [dict create header $::header models "* models" \
         netlists [dict create [dict get $task cell] cell.sp] folder $::deckFolder]]
-    lassign [::driftaudit::plan::deck_job $context $task] job
+    lassign [::driftaudit::decks::job $context $task] job
     set channel [open [dict get $job deck] r]
     set text [read $channel]
     close $channel

@@ -2,7 +2,7 @@ package require tcltest 2
 namespace import ::tcltest::*
 
 set root [file normalize [file join [file dirname [info script]] ..]]
-foreach module {liberty corners cells table measure plan writer checks} {
+foreach module {liberty corners cells table measure power plan writer checks} {
     source [file join $root lib driftaudit $module.tcl]
 }
 
@@ -123,12 +123,12 @@ set leakages {{A 0 SLEEP 0} 2e-5 {A 0 SLEEP 1} 7e-5 {A 1 SLEEP 0} 5e-5 {A 1 SLEE
 # 1.8 * 1e-13 - (2e-5 * 1e-10 + 5e-5 * 4e-10) - 3e-14 = 1.8e-13 - 2.2e-14 - 3e-14 = 1.28e-13 J.
 # Before and after swapped gives 1.37e-13, the leakage added 1.72e-13, the supply doubled 3.08e-13.
 test power-internal-energy {supply energy less leakage before and after the crossing and less the load} -body {
-    near 1.28e-13 [::driftaudit::plan::internal_energy {tin 1e-10 stop 5e-10 qvpwr -1e-13} \
+    near 1.28e-13 [::driftaudit::power::internal_energy {tin 1e-10 stop 5e-10 qvpwr -1e-13} \
         {VGND 0 VPWR 1.8} {SLEEP 0 A 0} {SLEEP 0 A 1} $leakages 3e-14]
 } -result 1
 
 test power-internal-energy-no-state {a state without leakage fails} -body {
-    ::driftaudit::plan::internal_energy {tin 1e-10 stop 5e-10 qvpwr -1e-13} \
+    ::driftaudit::power::internal_energy {tin 1e-10 stop 5e-10 qvpwr -1e-13} \
         {VGND 0 VPWR 1.8} {SLEEP 0 A 0} {SLEEP 0 A 1} {{A 0 SLEEP 0} 2e-5} 0.0
 } -returnCodes error -result {no leakage measured in state SLEEP 0 A 1}
 
@@ -149,7 +149,7 @@ proc arc_task {edge load charges {states {{side {B 0} input_for_rise rise} {side
 set quiet {{A 0 B 0} 0.0 {A 0 B 1} 0.0 {A 1 B 0} 0.0 {A 1 B 1} 0.0}
 
 proc energy_of {task leakages} {
-    lindex [dict get [::driftaudit::plan::energy_table $task {VGND 0 VPWR 1.8} $leakages] values] 0 0
+    lindex [dict get [::driftaudit::power::energy_table $task {VGND 0 VPWR 1.8} $leakages] values] 0 0
 }
 
 # 1.8e-13 and 5.4e-13 J, mean 3.6e-13, less 0.5 * 0.01 pF * 1.8^2 = 1.62e-14: 0.3438 pJ
@@ -203,7 +203,7 @@ proc figures {task} {
     foreach state [::driftaudit::cells::assignments $inputs] {
         dict set leakages $state 0.0
     }
-    return [::driftaudit::plan::pin_figures $task {VGND 0 VPWR 1.8} $leakages]
+    return [::driftaudit::power::pin_figures $task {VGND 0 VPWR 1.8} $leakages]
 }
 
 proc capacitances {task} {

@@ -89,7 +89,7 @@ test shifters-prepare-joined {the joined copy has no a_424_82#, and its X pulls 
 # FUNCTION CHECK ON A DC POINT
 # A low with LOWLVPWR at 1.2 V and VPWR at 1.8 V: X must sit within 10 % of 0 V.
 set kitNetlist [::driftaudit::netlist::write \
-    [dict get [::driftaudit::netlist::read [::driftaudit::plan::kitspice] [list $isowell]] $isowell] \
+    [dict get [::driftaudit::netlist::read [::driftaudit::netlist::kitfile] [list $isowell]] $isowell] \
     [file join $scratch kit $isowell.sp]]
 
 proc leakage_deck {netlist} {

@@ -87,7 +87,7 @@ proc ::driftaudit::checks::max_capacitance {corners cells build workers rows} {
         return $results
     }
 
-    set tasks [::driftaudit::plan::simulate $contexts $tasks $workers]
+    set tasks [::driftaudit::runner::passes $contexts $tasks $workers]
     lappend results {*}[maxcap_results $expected $tasks]
     return $results
 }
@@ -142,7 +142,7 @@ proc ::driftaudit::checks::maxcap_results {expected tasks} {
             dict lappend failures $key [dict get $task failed]
             continue
         }
-        if {[catch {::driftaudit::plan::tables $task} tables]} {
+        if {[catch {::driftaudit::table::arc_tables $task} tables]} {
             dict lappend failures $key $tables
             continue
         }
@@ -507,7 +507,7 @@ proc ::driftaudit::checks::energy {corners cells build workers rows} {
         return $results
     }
 
-    set tasks [::driftaudit::plan::simulate $contexts $tasks $workers]
+    set tasks [::driftaudit::runner::passes $contexts $tasks $workers]
     foreach task $tasks {
         if {[catch {energy_results $task $contexts $leakages $expected} outcome]} {
             set outcome [list [dict create part [dict get $task corner]/[dict get $task name] status fail text $outcome]]
@@ -627,10 +627,10 @@ proc ::driftaudit::checks::energy_results {task contexts leakages expected} {
     set supplies [::driftaudit::plan::supplies $cell [dict get $contexts $name corner]]
     set leakage [dict get $leakages $name/$cell]
     if {[::driftaudit::plan::kind $task] eq "arc"} {
-        set direct [lindex [dict get [::driftaudit::plan::energy_table $task $supplies $leakage] values] 0 0]
+        set direct [lindex [dict get [::driftaudit::power::energy_table $task $supplies $leakage] values] 0 0]
         return [list [energy_result $part [dict get $expected $part] $direct]]
     }
-    set figures [::driftaudit::plan::pin_figures $task $supplies $leakage]
+    set figures [::driftaudit::power::pin_figures $task $supplies $leakage]
     set results {}
     foreach edge {rise fall} {
         set direct [lindex [dict get $figures power $edge values] 0 0]

@@ -5,6 +5,9 @@ namespace eval ::driftaudit::decks {
 
     # The ramp starts after this lead, so that the DC point at zero is the settled start.
     variable lead 20e-12
+
+    # Shortest transient window, in ns, whatever the shipped tables say.
+    variable floor 0.2
 }
 
 proc ::driftaudit::decks::template {name} {
@@ -255,4 +258,129 @@ proc ::driftaudit::decks::leakage {job} {
         @OUTPUT_NODE@ [string tolower [dict get $job output]] \
     ]]
     return [fill [template leakage] $mapping]
+}
+
+# Window of a point from the shipped delay and slew there, with a factor of two margin.
+proc ::driftaudit::decks::tstop {task header slew load} {
+    variable floor
+    set ramp [::driftaudit::decks::ramp $slew \
+        [dict get $header slew_lower_threshold_pct_rise] \
+        [dict get $header slew_upper_threshold_pct_rise] \
+        [dict get $header slew_derate_from_library]]
+    set delay [::driftaudit::table::lookup [dict get $task shipped delay] $slew $load]
+    set transition [::driftaudit::table::lookup [dict get $task shipped slew] $slew $load]
+    set window [expr {$::driftaudit::decks::lead * 1e9 + $ramp + 2.0 * (abs($delay) + abs($transition))}]
+    return [expr {max($window, $floor)}]
+}
+
+proc ::driftaudit::decks::job {context task} {
+    switch -- [::driftaudit::plan::kind $task] {
+        pin { return [pin_job $context $task] }
+        leakage { return [leakage_job $context $task] }
+    }
+    set header [dict get $context header]
+    set corner [dict get $context corner]
+    set cell [dict get $task cell]
+    set record [::driftaudit::cells::get $cell]
+    set edge [dict get $task edge]
+
+    set supplies {}
+    foreach {port source} [dict get $record supplies] {
+        lappend supplies $port [::driftaudit::cells::supply_level $cell $port $corner]
+    }
+
+    set points {}
+    foreach key [dict get $task pending] {
+        lassign [split $key |] state slew load
+        set record_state [lindex [dict get $task states] $state]
+        set input [::driftaudit::plan::input_edge $record_state $edge]
+        set side {}
+        foreach {pin level} [dict get $record_state side] {
+            dict set side $pin [expr {$level ? [::driftaudit::cells::level $cell $pin $corner] : 0.0}]
+        }
+        if {![dict exists $task stops $key]} {
+            dict set task stops $key [tstop $task $header $slew $load]
+        }
+        lappend points [dict create slew $slew load $load tstop [dict get $task stops $key] \
+            side $side input $input swing [dict get $task swing]]
+    }
+
+    set text [::driftaudit::decks::arc [dict create cell $cell corner $corner header $header \
+        netlist [dict get $context netlists $cell] models [dict get $context models] \
+        ports [dict get $record ports] supplies $supplies pin [dict get $task pin] \
+        output [dict get $task output] edge $edge rail [dict get $task rail] points $points]]
+    return [list [save $context $task $text] $task]
+}
+
+proc ::driftaudit::decks::save {context task text} {
+    set pass [dict get $task pass]
+    set folder [dict get $context folder]
+    set deck [file join $folder decks [dict get $task name].$pass.sp]
+    set log [file join $folder logs [dict get $task name].$pass.log]
+    file mkdir [file dirname $deck]
+    set channel [open $deck w]
+    puts -nonewline $channel $text
+    close $channel
+    return [dict create name [dict get $context name]/[dict get $task name].$pass deck $deck log $log folder $folder]
+}
+
+# Window of an input-pin point: the longest of the pin's arcs at that slew and load.
+proc ::driftaudit::decks::pin_job {context task} {
+    set header [dict get $context header]
+    set corner [dict get $context corner]
+    set cell [dict get $task cell]
+    set record [::driftaudit::cells::get $cell]
+    set points {}
+    foreach key [dict get $task pending] {
+        lassign [split $key |] state code slew
+        set record_state [lindex [dict get $task states] $state]
+        set input [expr {$code ? "rise" : "fall"}]
+        set side {}
+        foreach {pin level} [dict get $record_state side] {
+            dict set side $pin [expr {$level ? [::driftaudit::cells::level $cell $pin $corner] : 0.0}]
+        }
+        if {![dict exists $task stops $key]} {
+            set stop 0.0
+            foreach arc [dict get $task arcs] {
+                set stop [expr {max($stop, [tstop $arc $header $slew [dict get $task load]])}]
+            }
+            dict set task stops $key $stop
+        }
+        lappend points [dict create slew $slew load [dict get $task load] \
+            tstop [dict get $task stops $key] side $side input $input swing [dict get $task swing]]
+    }
+    set text [::driftaudit::decks::pin [dict create cell $cell corner $corner header $header \
+        netlist [dict get $context netlists $cell] models [dict get $context models] \
+        ports [dict get $record ports] supplies [::driftaudit::plan::supplies $cell $corner] pin [dict get $task pin] \
+        output [dict get $task output] points $points]]
+    return [list [save $context $task $text] $task]
+}
+
+proc ::driftaudit::decks::leakage_job {context task} {
+    set corner [dict get $context corner]
+    set cell [dict get $task cell]
+    set record [::driftaudit::cells::get $cell]
+    set states {}
+    foreach key [dict get $task pending] {
+        set state {}
+        foreach {pin level} [lindex [dict get $task states] $key] {
+            dict set state $pin [expr {$level ? [::driftaudit::cells::level $cell $pin $corner] : 0.0}]
+        }
+        lappend states $state
+    }
+    set text [::driftaudit::decks::leakage [dict create cell $cell corner $corner \
+        netlist [dict get $context netlists $cell] models [dict get $context models] \
+        ports [dict get $record ports] supplies [::driftaudit::plan::supplies $cell $corner] \
+        output [dict get $task output] states $states]]
+    return [list [save $context $task $text] $task]
+}
+
+# The job list of a corner, one ngspice command per line, as plain data.
+proc ::driftaudit::decks::save_job {context job pass} {
+    set path [file join [dict get $context folder] jobs.tcl]
+    file mkdir [file dirname $path]
+    set channel [open $path a]
+    puts $channel [list job [dict get $job name] pass $pass folder [dict get $job folder] \
+        command [list ngspice -b [dict get $job deck]] log [dict get $job log]]
+    close $channel
 }

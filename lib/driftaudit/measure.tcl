@@ -6,6 +6,9 @@ namespace eval ::driftaudit::measure {
 
     # Output within this share of its final rail at tstop counts as settled.
     variable settle_share 0.01
+
+    # Reruns of a point whose crossing falls outside its window, each with tstop doubled.
+    variable reruns 3
 }
 
 # MEASUREMENTS OF A CORNER
@@ -21,6 +24,18 @@ proc ::driftaudit::measure::load {path} {
         return -code error "measurements in $path do not read as a dict of cells"
     }
     return $text
+}
+
+# A run on some cells keeps the records of the others, so that one cell can be measured
+# again and the library written whole.
+proc ::driftaudit::measure::save {path records} {
+    if {[file exists $path]} {
+        set records [dict merge [load $path] $records]
+    }
+    set channel [open $path w]
+    puts $channel $records
+    close $channel
+    return $records
 }
 
 # LOG READING
@@ -204,4 +219,126 @@ proc ::driftaudit::measure::supply_power {values supplies} {
         set power [expr {$power - $volts * [dict get $values $key]}]
     }
     return $power
+}
+
+# Reads a finished pass of one task into its results, reruns and failures.
+proc ::driftaudit::measure::collect {task job status header} {
+    variable reruns
+    set name [dict get $job name]
+    if {$status != 0} {
+        dict set task failed "job $name: ngspice exited with status $status"
+        return $task
+    }
+    if {[catch {::driftaudit::measure::log [dict get $job log] $name} echoed]} {
+        dict set task failed $echoed
+        return $task
+    }
+    set keys [dict get $task pending]
+    set again {}
+    set derate [dict get $header slew_derate_from_library]
+    set rail [dict get $task rail]
+    for {set index 0} {$index < [llength $keys]} {incr index} {
+        set key [lindex $keys $index]
+        if {![dict exists $echoed $index]} {
+            dict set task failed "job $name: point $index ($key) was not echoed"
+            return $task
+        }
+        set values [dict get $echoed $index]
+        switch -- [::driftaudit::plan::kind $task] {
+            arc {
+                set result [::driftaudit::measure::point $values $rail [dict get $task edge] $derate]
+            }
+            pin {
+                lassign [split $key |] state code slew
+                set record [lindex [dict get $task states] $state]
+                set before [expr {$code ? [dict get $record low] : [dict get $record high]}]
+                set after [expr {$code ? [dict get $record high] : [dict get $record low]}]
+                set result [::driftaudit::measure::pin_point $values $rail \
+                    [expr {$before * $rail}] [expr {$after * $rail}]]
+            }
+            leakage {
+                set level [::driftaudit::cells::evaluate [dict get $task function] [lindex [dict get $task states] $key]]
+                set result [::driftaudit::measure::dc_point $values $rail [expr {$level * $rail}]]
+            }
+        }
+        switch -- [dict get $result status] {
+            ok {
+                if {[::driftaudit::plan::kind $task] eq "arc"} {
+                    dict set task results $key [list [expr {[dict get $result delay] * 1e9}] \
+                        [expr {[dict get $result slew] * 1e9}]]
+                    dict set task charges $key $values
+                } else {
+                    dict set task results $key $values
+                }
+            }
+            rerun {
+                set tries [expr {[dict exists $task tries $key] ? [dict get $task tries $key] : 0}]
+                if {$tries >= $reruns} {
+                    set kind [expr {[dict get $result final] eq "fail" ? "function check" : "window"}]
+                    dict set task failed "job $name: point $key failed the $kind after $reruns reruns: [dict get $result reason]"
+                    return $task
+                }
+                dict set task tries $key [expr {$tries + 1}]
+                dict set task stops $key [expr {2.0 * [dict get $task stops $key]}]
+                lappend again $key
+            }
+            fail {
+                dict set task failed "job $name: point $key failed the function check: [dict get $result reason]"
+                return $task
+            }
+        }
+    }
+    dict set task pending $again
+    return $task
+}
+
+# CHARACTERISE
+# Returns, and writes to build/CORNER/measured.tcl, a dict cell -> status and tables.
+proc ::driftaudit::measure::record {context cell tasks} {
+    set name [dict get $context name]
+    set own {}
+    set failures {}
+    foreach task $tasks {
+        if {[dict get $task corner] ne $name || [dict get $task cell] ne $cell} continue
+        lappend own $task
+        if {[dict get $task failed] ne ""} {
+            lappend failures [dict get $task failed]
+        }
+    }
+    if {[llength $failures] > 0} {
+        return [dict create status failed failures $failures arcs {}]
+    }
+    set supplies [::driftaudit::plan::supplies $cell [dict get $context corner]]
+    set leakages ""
+    foreach task $own {
+        if {[::driftaudit::plan::kind $task] eq "leakage"} {
+            set leakages [::driftaudit::power::leakages $task $supplies]
+        }
+    }
+    if {$leakages eq ""} {
+        return -code error "$name $cell: no leakage task"
+    }
+    set record [dict create status ok failures {} arcs {} pins {} \
+        leakage [dict map {state power} $leakages {expr {$power * 1e9}}]]
+    if {[catch {
+        foreach task $own {
+            switch -- [::driftaudit::plan::kind $task] {
+                arc {
+                    set tables [::driftaudit::table::arc_tables $task]
+                    dict set tables energy [::driftaudit::power::energy_table $task $supplies $leakages]
+                    dict lappend record arcs [dict create pin [dict get $task pin] \
+                        output [dict get $task output] timing [dict get $task timing] \
+                        edge [dict get $task edge] tables $tables added [dict get $task added] \
+                        unresolved [dict get $task unresolved] states [dict get $task states] \
+                        centres [::driftaudit::table::offgrid $task]]
+                }
+                pin {
+                    dict set record pins [dict get $task pin] [::driftaudit::power::pin_figures $task $supplies $leakages]
+                }
+            }
+        }
+    } problem]} {
+        return [dict create status failed failures [list "$name $cell: $problem"] arcs {}]
+    }
+    return $record
 }

@@ -108,3 +108,43 @@ proc ::driftaudit::runner::progress {} {
 proc ::driftaudit::runner::shell_quote {text} {
     return '[string map {' '\\''} $text]'
 }
+
+# SIMULATION PASSES
+# Every task with pending points gets one deck a pass; all decks of a pass share the pool.
+proc ::driftaudit::runner::passes {contexts tasks workers} {
+    set pass 0
+    while 1 {
+        set jobs {}
+        set owners [dict create]
+        for {set index 0} {$index < [llength $tasks]} {incr index} {
+            set task [lindex $tasks $index]
+            if {[dict get $task failed] ne "" || [dict get $task done]} continue
+            if {[llength [dict get $task pending]] == 0} {
+                if {[::driftaudit::plan::kind $task] eq "arc"} {
+                    set task [::driftaudit::table::refine_arc $task]
+                } else {
+                    dict set task done 1
+                }
+                lset tasks $index $task
+                if {[dict get $task done]} continue
+            }
+            dict set task pass $pass
+            set context [dict get $contexts [dict get $task corner]]
+            lassign [::driftaudit::decks::job $context $task] job task
+            lset tasks $index $task
+            lappend jobs $job
+            dict set owners [dict get $job name] $index
+            ::driftaudit::decks::save_job $context $job $pass
+        }
+        if {[llength $jobs] == 0} break
+        set statuses [::driftaudit::runner::run $jobs $workers "pass $pass"]
+        foreach job $jobs {
+            set index [dict get $owners [dict get $job name]]
+            set task [lindex $tasks $index]
+            set context [dict get $contexts [dict get $task corner]]
+            lset tasks $index [::driftaudit::measure::collect $task $job [dict get $statuses [dict get $job name]] [dict get $context header]]
+        }
+        incr pass
+    }
+    return $tasks
+}

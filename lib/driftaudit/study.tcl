@@ -607,7 +607,7 @@ proc ::driftaudit::study::simulate_points {context points folder} {
         dict set plans $corner $plan
         lappend tasks [point_task $plan $point]
     }
-    set tasks [::driftaudit::plan::simulate $plans $tasks [dict get $context workers]]
+    set tasks [::driftaudit::runner::passes $plans $tasks [dict get $context workers]]
 
     set results {}
     foreach point $points task $tasks {

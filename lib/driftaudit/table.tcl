@@ -606,3 +606,130 @@ namespace eval ::driftaudit::table {
         return [dict create value $reach limited_by slew load_at_limit $reach]
     }
 }
+
+# Delay and slew tables of a task on its current grid, each entry the slowest side state.
+proc ::driftaudit::table::arc_tables {task} {
+    set count [llength [dict get $task states]]
+    set tables [dict create]
+    foreach {kind column} {delay 0 slew 1} {
+        set rows {}
+        foreach slew [dict get $task index_1] {
+            set row {}
+            foreach load [dict get $task index_2] {
+                lappend row [slowest $task $count $slew $load $column]
+            }
+            lappend rows $row
+        }
+        dict set tables $kind [dict create index_1 [dict get $task index_1] \
+            index_2 [dict get $task index_2] values $rows]
+    }
+    return $tables
+}
+
+proc ::driftaudit::table::slowest {task count slew load column} {
+    set values {}
+    for {set state 0} {$state < $count} {incr state} {
+        set key [::driftaudit::plan::key [list $state $slew $load]]
+        if {![dict exists $task results $key]} {
+            return -code error "[dict get $task name]: no result at $key"
+        }
+        lappend values [lindex [dict get $task results $key] $column]
+    }
+    return [lindex $values [::driftaudit::table::worst $values max]]
+}
+
+# Simulated points off the grid, each {slew load delay transition} of the slowest side state
+proc ::driftaudit::table::offgrid {task} {
+    set count [llength [dict get $task states]]
+    set grid [dict create]
+    foreach slew [dict get $task index_1] {
+        foreach load [dict get $task index_2] {
+            dict set grid [::driftaudit::plan::key [list $slew $load]] 1
+        }
+    }
+    set seen [dict create]
+    set points {}
+    foreach key [dict keys [dict get $task results]] {
+        set place [join [lrange [split $key |] 1 end] |]
+        if {[dict exists $grid $place] || [dict exists $seen $place]} continue
+        dict set seen $place 1
+        lassign [split $place |] slew load
+        lappend points [list $slew $load [slowest $task $count $slew $load 0] [slowest $task $count $slew $load 1]]
+    }
+    return [lsort -real -index 0 [lsort -real -index 1 $points]]
+}
+
+# Refinement once every wanted point is in: every simulated point off the grid against
+# bilinear interpolation of the delay and the slew table. Both tables draw on one count
+# per axis, worst point first whichever table it is in.
+proc ::driftaudit::table::refine_arc {task} {
+    if {[llength [dict get $task index_1]] < 2 || [llength [dict get $task index_2]] < 2} {
+        dict set task done 1
+        return $task
+    }
+    set tables [arc_tables $task]
+    set points [offgrid $task]
+    set misses {}
+    foreach {kind column} {delay 2 slew 3} {
+        set values [lmap point $points {list [lindex $point 0] [lindex $point 1] [lindex $point $column]}]
+        foreach miss [::driftaudit::table::misses [dict get $tables $kind] $values] {
+            lappend misses [linsert $miss end $kind]
+        }
+    }
+    set decision [::driftaudit::table::grow [dict get $tables delay] [dict get $task original] $misses]
+    dict set task unresolved [lmap miss [dict get $decision unresolved] {
+        lassign $miss excess slew load measured interpolated wanted kind
+        list $kind $slew $load $measured $interpolated $excess
+    }]
+
+    set added [dict get $decision added]
+    if {[llength $added] == 0} {
+        dict set task done 1
+        return $task
+    }
+    dict set task index_1 [dict get $decision index_1]
+    dict set task index_2 [dict get $decision index_2]
+    dict lappend task added {*}$added
+    dict set task pending [::driftaudit::plan::wanted $task]
+    if {[llength [dict get $task pending]] == 0} {
+        dict set task done 1
+    }
+    return $task
+}
+
+# Unresolved points of an arc task over the full bound, the worst first
+proc ::driftaudit::table::over {task} {
+    set over {}
+    foreach item [dict get $task unresolved] {
+        if {[lindex $item end] > 1.0} {
+            lappend over $item
+        }
+    }
+    return [lsort -real -decreasing -index end $over]
+}
+
+# Arcs still over the bound when their count is spent, each with its worst point, and
+# the left_out row of each cell and corner they keep out.
+proc ::driftaudit::table::over_lines {tasks} {
+    set lines {}
+    set parts [dict create]
+    foreach task $tasks {
+        if {[::driftaudit::plan::kind $task] ne "arc" || [dict get $task failed] ne ""} continue
+        set over [over $task]
+        if {[llength $over] == 0} continue
+        lassign [lindex $over 0] kind slew load measured interpolated excess
+        set error [expr {100.0 * ($interpolated - $measured) / abs($measured)}]
+        set part [dict get $task cell]/[dict get $task corner]
+        lappend lines [format "characterise: %s %s %s to %s %s %s, points over the bound: %d, the worst at slew %.6g ns and load %.6g pF, %.6f ns simulated and %.6f ns interpolated (%+.2f %%)" \
+            [dict get $task corner] [dict get $task cell] [dict get $task pin] [dict get $task output] \
+            [dict get $task edge] $kind [llength $over] $slew $load $measured $interpolated $error]
+        if {![dict exists $parts $part] || $excess > [lindex [dict get $parts $part] 0]} {
+            dict set parts $part [list $excess [expr {abs($error)}]]
+        }
+    }
+    dict for {part worst} $parts {
+        lappend lines [format "characterise: %s stays over the bound, left_out row: %s,centre,%.2f,bin/driftaudit characterise" \
+            $part $part [lindex $worst 1]]
+    }
+    return $lines
+}

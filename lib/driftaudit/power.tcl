@@ -1,0 +1,127 @@
+namespace eval ::driftaudit::power {
+    namespace export leakages energy_table pin_figures
+}
+
+# POWER FIGURES
+# Leakage of every input state of a cell, in W, keyed by the sorted assignment.
+proc ::driftaudit::power::leakages {task supplies} {
+    set powers [dict create]
+    set states [dict get $task states]
+    for {set index 0} {$index < [llength $states]} {incr index} {
+        if {![dict exists $task results $index]} {
+            return -code error "[dict get $task name]: no operating point for state $index"
+        }
+        set state [lindex $states $index]
+        dict set powers [lsort -stride 2 -index 0 $state] \
+            [::driftaudit::measure::supply_power [dict get $task results $index] $supplies]
+    }
+    return $powers
+}
+
+proc ::driftaudit::power::leakage_of {leakages state} {
+    set key [lsort -stride 2 -index 0 $state]
+    if {![dict exists $leakages $key]} {
+        return -code error "no leakage measured in state $state"
+    }
+    return [dict get $leakages $key]
+}
+
+# Internal energy of one transient, in J: the supply energy, less leakage of the state
+# before the input crossing and of the state after it, less LOAD_ENERGY.
+proc ::driftaudit::power::internal_energy {values supplies before after leakages load_energy} {
+    set supply [::driftaudit::measure::supply_energy $values $supplies]
+    set cross [dict get $values tin]
+    set stop [dict get $values stop]
+    set leak [expr {[leakage_of $leakages $before] * $cross + [leakage_of $leakages $after] * ($stop - $cross)}]
+    return [expr {$supply - $leak - $load_energy}]
+}
+
+# Energy table of an arc task on its grid, in pJ, the mean over its side states. Half of
+# C V squared comes off each edge, so that the two edges of an output add up to the cycle
+# less the energy that charges the load.
+proc ::driftaudit::power::energy_table {task supplies leakages} {
+    set states [dict get $task states]
+    set rail [dict get $task rail]
+    set pin [dict get $task pin]
+    set rows {}
+    foreach slew [dict get $task index_1] {
+        set row {}
+        foreach load [dict get $task index_2] {
+            set sum 0.0
+            for {set state 0} {$state < [llength $states]} {incr state} {
+                set key [::driftaudit::plan::key [list $state $slew $load]]
+                if {![dict exists $task charges $key]} {
+                    return -code error "[dict get $task name]: no charges at $key"
+                }
+                set record [lindex $states $state]
+                set input [::driftaudit::plan::input_edge $record [dict get $task edge]]
+                set start [expr {$input eq "rise" ? 0 : 1}]
+                set before [dict merge [dict get $record side] [list $pin $start]]
+                set after [dict merge [dict get $record side] [list $pin [expr {1 - $start}]]]
+                set half [expr {0.5 * $load * 1e-12 * $rail * $rail}]
+                set sum [expr {$sum + [internal_energy [dict get $task charges $key] $supplies $before $after $leakages $half]}]
+            }
+            lappend row [expr {$sum / [llength $states] * 1e12}]
+        }
+        lappend rows $row
+    }
+    return [dict create index_1 [dict get $task index_1] index_2 [dict get $task index_2] values $rows]
+}
+
+# Pin capacitance (pF) of each edge, the largest over the states of the other inputs at
+# the smallest slew, and the input-pin energy tables (pJ) of the states in which the edge
+# cannot move the output, with the when that holds exactly those states.
+proc ::driftaudit::power::pin_figures {task supplies leakages} {
+    set pin [dict get $task pin]
+    set states [dict get $task states]
+    set slews [dict get $task slews]
+    set swing [dict get $task swing]
+    set capacitance [dict create]
+    set tables [dict create]
+    set quiet {}
+    for {set state 0} {$state < [llength $states]} {incr state} {
+        set record [lindex $states $state]
+        if {[dict get $record low] == [dict get $record high]} {
+            lappend quiet $state
+        }
+    }
+    foreach edge {rise fall} code {1 0} {
+        set largest ""
+        for {set state 0} {$state < [llength $states]} {incr state} {
+            set values [dict get $task results [::driftaudit::plan::key [list $state $code [lindex $slews 0]]]]
+            set charge [expr {abs([dict get $values qin]) / $swing * 1e12}]
+            if {$largest eq "" || $charge > $largest} {
+                set largest $charge
+            }
+        }
+        dict set capacitance $edge $largest
+
+        if {[llength $quiet] == 0} continue
+        set row {}
+        foreach slew $slews {
+            set sum 0.0
+            foreach state $quiet {
+                set side [dict get [lindex $states $state] side]
+                set before [dict merge $side [list $pin [expr {1 - $code}]]]
+                set after [dict merge $side [list $pin $code]]
+                set values [dict get $task results [::driftaudit::plan::key [list $state $code $slew]]]
+                set sum [expr {$sum + [internal_energy $values $supplies $before $after $leakages 0.0]}]
+            }
+            lappend row [expr {$sum / [llength $quiet] * 1e12}]
+        }
+        dict set tables $edge [dict create index_1 $slews index_2 {} values [list $row]]
+    }
+    set terms {}
+    foreach state $quiet {
+        set factors {}
+        foreach {other level} [dict get [lindex $states $state] side] {
+            lappend factors [expr {$level ? $other : "!$other"}]
+        }
+        lappend terms [join $factors &]
+    }
+    set when [expr {[llength $terms] == 1 ? [lindex $terms 0] : "([join $terms {)|(}])"}]
+    if {[llength $terms] == 0} {
+        set when ""
+    }
+    return [dict create capacitance $capacitance power $tables when $when]
+}
