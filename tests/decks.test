@@ -96,7 +96,7 @@ set point {slew 0.1 load 0.005 tstop 2 side {SLEEP 0.0} input rise swing 1.8}
 proc arc_job {header points} {
     dict create cell $::cell corner $::corner header $header netlist $::netlist \
         models [::driftaudit::models::text tt] ports [dict get $::record ports] \
-        supplies $::supplies pin A output X edge rise rail 1.8 points $points
+        supplies $::supplies pin A output X edge rise output_level 1.8 points $points
 }
 
 # Runs each deck with the output written out as well, so that the 10 to 90 % time can be

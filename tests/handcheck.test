@@ -77,14 +77,14 @@ test handcheck-pin-capacitance {the charge drawn by a rise and a fall of A over 
 proc edge_energies {cell} {
     set result {}
     foreach edge {rise fall} {
-        set text [::driftaudit::decks::arc [job $cell edge $edge rail 1.8 \
+        set text [::driftaudit::decks::arc [job $cell edge $edge output_level 1.8 \
             points [list [point $edge 0.02 1.0]]]]
         set points [::driftaudit::measure::log [simulate $cell-$edge $text] $cell-$edge]
         set values [dict get $points 0]
         set status [dict get [::driftaudit::measure::point $values 1.8 $edge 1.0] status]
         lappend result $status
         if {$status ne "ok"} continue
-        set task [dict create name $cell-$edge pin A edge $edge rail 1.8 index_1 {0.05} index_2 {0.02} \
+        set task [dict create name $cell-$edge pin A edge $edge output_level 1.8 index_1 {0.05} index_2 {0.02} \
             states {{side {} input_for_rise rise}} \
             charges [dict create [::driftaudit::plan::key {0 0.05 0.02}] $values]]
         set table [::driftaudit::power::energy_table $task {VGND 0 VPWR 1.8} {{A 0} 0.0 {A 1} 0.0}]

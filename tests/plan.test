@@ -11,7 +11,8 @@ set powerCases [file join $root tests cases power]
 set iso1p sky130_fd_sc_hd__lpflow_inputiso1p_1
 set lib [::driftaudit::liberty::read [::driftaudit::corners::libfile tt_025C_1v80] [list $iso1p]]
 set header [::driftaudit::liberty::header_info $lib]
-set context [dict create name tt_025C_1v80 corner [::driftaudit::corners::get tt_025C_1v80] lib $lib]
+set lead [expr {$::driftaudit::decks::lead * 1e9}]
+set context [dict create name tt_025C_1v80 corner [::driftaudit::corners::get tt_025C_1v80] lib $lib lead $lead]
 set tasks [::driftaudit::plan::tasks $context]
 
 # HELPERS
@@ -36,7 +37,7 @@ proc pending_task {keys} {
         dict set stops $key 0.4
     }
     return [dict create name arc pending $keys results [dict create] tries [dict create] \
-        stops $stops rail 1.8 edge rise failed ""]
+        stops $stops output_level 1.8 edge rise failed ""]
 }
 
 proc job {log} {
@@ -80,7 +81,7 @@ test plan-leakage-task {the leakage task holds every state of the inputs} -body 
 # A to X rise at 0.0531329 ns and 0.00345385 pF: cell_rise 0.0953857, rise_transition
 # 0.0464721, ramp 0.0531329 / 0.6, so 0.02 + 0.0885548333 + 2 * 0.1418578 = 0.3922704333 ns.
 test plan-tstop-kit {the window is lead, ramp and twice the shipped delay and slew} -body {
-    set stop [::driftaudit::decks::tstop [task_named $iso1p-A-X-rise] $header 0.0531329 0.00345385]
+    set stop [::driftaudit::decks::tstop [task_named $iso1p-A-X-rise] $header $lead 0.0531329 0.00345385]
     near 0.3922704333 $stop
 } -result 1
 
@@ -88,26 +89,26 @@ test plan-tstop-kit {the window is lead, ramp and twice the shipped delay and sl
 # bilinear interpolation cell_rise 0.8132489 and rise_transition 0.9152088, so
 # 0.02 + 1.0 / 0.6 + 2 * 1.7284577 = 5.1435822 ns.
 test plan-tstop-off-grid {the window off the grid in the last interval of both axes} -body {
-    set stop [::driftaudit::decks::tstop [task_named $iso1p-A-X-rise] $header 1.0 0.1]
+    set stop [::driftaudit::decks::tstop [task_named $iso1p-A-X-rise] $header $lead 1.0 0.1]
     expr {abs($stop - 5.1435822) < 1e-7}
 } -result 1
 
 # At 0.01 ns and 0.0005 pF: 0.02 + 0.0166667 + 2 * (0.0579334 + 0.0210835) = 0.1947005 ns
 test plan-tstop-kit-floor {a kit point whose window is below the floor gets the floor} -body {
-    ::driftaudit::decks::tstop [task_named $iso1p-A-X-rise] $header 0.01 0.0005
+    ::driftaudit::decks::tstop [task_named $iso1p-A-X-rise] $header $lead 0.01 0.0005
 } -result 0.2
 
 # At 0.006 ns input slew the ramp is 0.01 ns, so the window is 0.03 ns plus twice delay and slew.
 test plan-tstop-below-floor {a window of 0.1999 ns is raised to the 0.2 ns floor} -body {
-    ::driftaudit::decks::tstop [flat_task 0.05 0.03495] $header 0.006 0.05
+    ::driftaudit::decks::tstop [flat_task 0.05 0.03495] $header $lead 0.006 0.05
 } -result 0.2
 
 test plan-tstop-above-floor {a window of 0.2001 ns is kept} -body {
-    near 0.2001 [::driftaudit::decks::tstop [flat_task 0.05 0.03505] $header 0.006 0.05]
+    near 0.2001 [::driftaudit::decks::tstop [flat_task 0.05 0.03505] $header $lead 0.006 0.05]
 } -result 1
 
 test plan-tstop-garbled {a slew that is not a number fails} -body {
-    ::driftaudit::decks::tstop [task_named $iso1p-A-X-rise] $header 0.0x 0.0005
+    ::driftaudit::decks::tstop [task_named $iso1p-A-X-rise] $header $lead 0.0x 0.0005
 } -returnCodes error -match glob -result {*non-numeric*}
 
 # COLLECT
@@ -162,7 +163,7 @@ test plan-collect-no-log {a missing log fails the task naming the job} -body {
 # Pin A of X = A | SLEEP: a rise with SLEEP=0 moves X up, with SLEEP=1 X stays high.
 proc pin_collect {log} {
     set task [dict create kind pin name pin pending {0|1|0.01 1|1|0.01} results [dict create] \
-        tries [dict create] stops [dict create 0|1|0.01 0.4 1|1|0.01 0.4] rail 1.8 failed "" \
+        tries [dict create] stops [dict create 0|1|0.01 0.4 1|1|0.01 0.4] output_level 1.8 failed "" \
         states {{side {SLEEP 0} low 0 high 1} {side {SLEEP 1} low 1 high 1}}]
     return [::driftaudit::measure::collect $task [dict create name tt_025C_1v80/pin.0 \
         log [file join $::powerCases $log]] 0 $::header]
@@ -170,7 +171,7 @@ proc pin_collect {log} {
 
 proc leakage_collect {log} {
     set task [dict create kind leakage name leakage pending {0 3} results [dict create] \
-        tries [dict create] stops [dict create] rail 1.8 failed "" function {(A) | (SLEEP)} \
+        tries [dict create] stops [dict create] output_level 1.8 failed "" function {(A) | (SLEEP)} \
         states {{A 0 SLEEP 0} {A 0 SLEEP 1} {A 1 SLEEP 0} {A 1 SLEEP 1}}]
     return [::driftaudit::measure::collect $task [dict create name tt_025C_1v80/leakage.0 \
         log [file join $::powerCases $log]] 0 $::header]
@@ -250,7 +251,7 @@ proc record_tasks {} {
     set leakage [dict create kind leakage name $::iso1p-leakage corner tt_025C_1v80 cell $::iso1p \
         states $states results $results failed ""]
     set arc [dict create name $::iso1p-A-X-rise corner tt_025C_1v80 cell $::iso1p pin A output X \
-        timing 0 edge rise rail 1.8 states {{side {SLEEP 0} input_for_rise rise}} \
+        timing 0 edge rise output_level 1.8 states {{side {SLEEP 0} input_for_rise rise}} \
         index_1 {0.1} index_2 {0.01} results {0|0.1|0.01 {0.2 0.3}} \
         charges {0|0.1|0.01 {tin 1e-10 stop 5e-10 qvpb 0 qvpwr -1e-13}} \
         added {} unresolved {} failed ""]
@@ -428,7 +429,7 @@ test plan-offgrid-missing {a point off the grid without a result in one state fa
 # input source ramps from vfrom to vto and the output is measured on its own edge.
 set kapinv sky130_fd_sc_hd__lpflow_clkinvkapwr_1
 set kapLib [::driftaudit::liberty::read [::driftaudit::corners::libfile tt_025C_1v80] [list $kapinv]]
-set kapContext [dict create name tt_025C_1v80 corner [::driftaudit::corners::get tt_025C_1v80] lib $kapLib]
+set kapContext [dict create name tt_025C_1v80 corner [::driftaudit::corners::get tt_025C_1v80] lib $kapLib lead $lead]
 set deckFolder [file join [::tcltest::temporaryDirectory] driftaudit_plan_decks]
 
 proc deck_edges {context name} {

@@ -142,7 +142,7 @@ proc arc_task {edge load charges {states {{side {B 0} input_for_rise rise} {side
             [dict create tin 1e-10 stop 5e-10 qvpwr $charge]
         incr state
     }
-    return [dict create name arc pin A edge $edge rail 1.8 index_1 {0.1} index_2 [list $load] \
+    return [dict create name arc pin A edge $edge output_level 1.8 index_1 {0.1} index_2 [list $load] \
         states $states charges $table]
 }
 

@@ -116,7 +116,7 @@ set tapSupplies [::driftaudit::plan::supplies $tap $crossing]
 proc tap_job {} {
     dict create cell $::tap corner $::crossing header $::header netlist $::joined models "* models" \
         ports [dict get [::driftaudit::cells::get $::tap] ports] supplies $::tapSupplies \
-        pin A output X edge rise rail 1.8 \
+        pin A output X edge rise output_level 1.8 \
         points {{slew 0.1 load 0.005 tstop 2 side {} input rise swing 1.2}}
 }
 
@@ -132,7 +132,7 @@ test shifters-charges-arc {the arc deck integrates VPB, VPWRIN and VPWR on 1 pF 
 } -result {{{fqvpb nqvpb 0 vvpb 1} {cqvpb nqvpb 0 1p} {fqvpwrin nqvpwrin 0 vvpwrin 1} {cqvpwrin nqvpwrin 0 1p} {fqvpwr nqvpwr 0 vvpwr 1} {cqvpwr nqvpwr 0 1p}} {v(nqvpb)=0 v(nqvpwrin)=0 v(nqvpwr)=0}}
 
 test shifters-charges-pin {the pin deck integrates the input source as qin beside the supplies} -body {
-    integrators [::driftaudit::decks::pin [dict remove [tap_job] edge rail]]
+    integrators [::driftaudit::decks::pin [dict remove [tap_job] edge output_level]]
 } -result {{{fqvpb nqvpb 0 vvpb 1} {cqvpb nqvpb 0 1p} {fqvpwrin nqvpwrin 0 vvpwrin 1} {cqvpwrin nqvpwrin 0 1p} {fqvpwr nqvpwr 0 vvpwr 1} {cqvpwr nqvpwr 0 1p} {fqin nqin 0 vin 1} {cqin nqin 0 1p}} {v(nqvpb)=0 v(nqvpwrin)=0 v(nqvpwr)=0 v(nqin)=0}}
 
 test shifters-charges-echo {each charge is read off the last point of its capacitor and echoed} -body {

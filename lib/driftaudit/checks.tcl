@@ -295,8 +295,9 @@ proc ::driftaudit::checks::op_deck {context cell state} {
     set record [::driftaudit::cells::get $cell]
     set inputs {}
     set names {}
+    set levels [::driftaudit::plan::side_levels $cell $corner $state]
     foreach {pin level} $state {
-        set volts [expr {$level ? [::driftaudit::cells::level $cell $pin $corner] : 0.0}]
+        set volts [dict get $levels $pin]
         lappend inputs "vin_[string tolower $pin] [string tolower $pin] 0 [::driftaudit::decks::number $volts]"
         lappend names $pin=$level
     }
@@ -345,14 +346,14 @@ proc ::driftaudit::checks::op_voltage {path node} {
 # Static power of a plain .op log in W, once the output passes the function check.
 proc ::driftaudit::checks::op_power {log cell corner state function} {
     set output [dict get [::driftaudit::cells::get $cell] output]
-    set rail [::driftaudit::cells::level $cell $output $corner]
+    set output_level [::driftaudit::cells::level $cell $output $corner]
     set supplies [::driftaudit::plan::supplies $cell $corner]
     set values [dict create vout [op_voltage $log $output]]
     dict for {port current} [op_currents $log $supplies] {
         dict set values i[string tolower $port] $current
     }
     set level [::driftaudit::cells::evaluate $function $state]
-    set result [::driftaudit::measure::dc_point $values $rail [expr {$level * $rail}]]
+    set result [::driftaudit::measure::dc_point $values $output_level [expr {$level * $output_level}]]
     if {[dict get $result status] ne "ok"} {
         return -code error "$log: $cell in state [join [lmap {pin level} $state {expr {$level ? $pin : "!$pin"}}] &] fails the function check: [dict get $result reason]"
     }

@@ -169,7 +169,7 @@ proc ::driftaudit::decks::common {job {extra {}}} {
 proc ::driftaudit::decks::arc {job} {
     set header [dict get $job header]
     set edge [dict get $job edge]
-    set rail [dict get $job rail]
+    set output_level [dict get $job output_level]
     if {$edge ni {rise fall}} {
         return -code error "output edge '$edge' is neither rise nor fall"
     }
@@ -177,9 +177,9 @@ proc ::driftaudit::decks::arc {job} {
         return -code error "an arc deck needs at least one point"
     }
 
-    set out_threshold [expr {$rail * [dict get $header output_threshold_pct_$edge] / 100.0}]
-    set low [expr {$rail * [dict get $header slew_lower_threshold_pct_$edge] / 100.0}]
-    set high [expr {$rail * [dict get $header slew_upper_threshold_pct_$edge] / 100.0}]
+    set out_threshold [expr {$output_level * [dict get $header output_threshold_pct_$edge] / 100.0}]
+    set low [expr {$output_level * [dict get $header slew_lower_threshold_pct_$edge] / 100.0}]
+    set high [expr {$output_level * [dict get $header slew_upper_threshold_pct_$edge] / 100.0}]
     if {$edge eq "rise"} {
         set first $low
         set second $high
@@ -261,7 +261,7 @@ proc ::driftaudit::decks::leakage {job} {
 }
 
 # Window of a point from the shipped delay and slew there, with a factor of two margin.
-proc ::driftaudit::decks::tstop {task header slew load} {
+proc ::driftaudit::decks::tstop {task header lead slew load} {
     variable floor
     set ramp [::driftaudit::decks::ramp $slew \
         [dict get $header slew_lower_threshold_pct_rise] \
@@ -269,7 +269,7 @@ proc ::driftaudit::decks::tstop {task header slew load} {
         [dict get $header slew_derate_from_library]]
     set delay [::driftaudit::table::lookup [dict get $task shipped delay] $slew $load]
     set transition [::driftaudit::table::lookup [dict get $task shipped slew] $slew $load]
-    set window [expr {$::driftaudit::decks::lead * 1e9 + $ramp + 2.0 * (abs($delay) + abs($transition))}]
+    set window [expr {$lead + $ramp + 2.0 * (abs($delay) + abs($transition))}]
     return [expr {max($window, $floor)}]
 }
 
@@ -284,22 +284,16 @@ proc ::driftaudit::decks::job {context task} {
     set record [::driftaudit::cells::get $cell]
     set edge [dict get $task edge]
 
-    set supplies {}
-    foreach {port source} [dict get $record supplies] {
-        lappend supplies $port [::driftaudit::cells::supply_level $cell $port $corner]
-    }
+    set supplies [::driftaudit::plan::supplies $cell $corner]
 
     set points {}
     foreach key [dict get $task pending] {
         lassign [split $key |] state slew load
         set record_state [lindex [dict get $task states] $state]
         set input [::driftaudit::plan::input_edge $record_state $edge]
-        set side {}
-        foreach {pin level} [dict get $record_state side] {
-            dict set side $pin [expr {$level ? [::driftaudit::cells::level $cell $pin $corner] : 0.0}]
-        }
+        set side [::driftaudit::plan::side_levels $cell $corner [dict get $record_state side]]
         if {![dict exists $task stops $key]} {
-            dict set task stops $key [tstop $task $header $slew $load]
+            dict set task stops $key [tstop $task $header [dict get $context lead] $slew $load]
         }
         lappend points [dict create slew $slew load $load tstop [dict get $task stops $key] \
             side $side input $input swing [dict get $task swing]]
@@ -308,7 +302,7 @@ proc ::driftaudit::decks::job {context task} {
     set text [::driftaudit::decks::arc [dict create cell $cell corner $corner header $header \
         netlist [dict get $context netlists $cell] models [dict get $context models] \
         ports [dict get $record ports] supplies $supplies pin [dict get $task pin] \
-        output [dict get $task output] edge $edge rail [dict get $task rail] points $points]]
+        output [dict get $task output] edge $edge output_level [dict get $task output_level] points $points]]
     return [list [save $context $task $text] $task]
 }
 
@@ -335,14 +329,11 @@ proc ::driftaudit::decks::pin_job {context task} {
         lassign [split $key |] state code slew
         set record_state [lindex [dict get $task states] $state]
         set input [expr {$code ? "rise" : "fall"}]
-        set side {}
-        foreach {pin level} [dict get $record_state side] {
-            dict set side $pin [expr {$level ? [::driftaudit::cells::level $cell $pin $corner] : 0.0}]
-        }
+        set side [::driftaudit::plan::side_levels $cell $corner [dict get $record_state side]]
         if {![dict exists $task stops $key]} {
             set stop 0.0
             foreach arc [dict get $task arcs] {
-                set stop [expr {max($stop, [tstop $arc $header $slew [dict get $task load]])}]
+                set stop [expr {max($stop, [tstop $arc $header [dict get $context lead] $slew [dict get $task load]])}]
             }
             dict set task stops $key $stop
         }
@@ -362,11 +353,7 @@ proc ::driftaudit::decks::leakage_job {context task} {
     set record [::driftaudit::cells::get $cell]
     set states {}
     foreach key [dict get $task pending] {
-        set state {}
-        foreach {pin level} [lindex [dict get $task states] $key] {
-            dict set state $pin [expr {$level ? [::driftaudit::cells::level $cell $pin $corner] : 0.0}]
-        }
-        lappend states $state
+        lappend states [::driftaudit::plan::side_levels $cell $corner [lindex [dict get $task states] $key]]
     }
     set text [::driftaudit::decks::leakage [dict create cell $cell corner $corner \
         netlist [dict get $context netlists $cell] models [dict get $context models] \

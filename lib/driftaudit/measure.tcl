@@ -94,26 +94,26 @@ proc ::driftaudit::measure::log {path name} {
 # slew derate. Returns a dict with status ok, rerun (crossing outside the window or not
 # settled at tstop) or fail (the output starts or ends at the wrong rail), and delay and
 # slew in seconds where status is ok.
-proc ::driftaudit::measure::point {values rail edge derate} {
+proc ::driftaudit::measure::point {values output_level edge derate} {
     foreach key {tin tout tfirst tsecond vstart vend} {
         if {![dict exists $values $key]} {
             return -code error "point echo lacks $key"
         }
     }
-    if {$rail <= 0} {
-        return -code error "output rail $rail is not positive"
+    if {$output_level <= 0} {
+        return -code error "output rail $output_level is not positive"
     }
     if {$edge eq "rise"} {
         set start 0.0
-        set end $rail
+        set end $output_level
     } elseif {$edge eq "fall"} {
-        set start $rail
+        set start $output_level
         set end 0.0
     } else {
         return -code error "output edge '$edge' is neither rise nor fall"
     }
 
-    set check [levels $values $rail $start $end {tin tout tfirst tsecond}]
+    set check [levels $values $output_level $start $end {tin tout tfirst tsecond}]
     if {[dict get $check status] ne "ok"} {
         return $check
     }
@@ -127,7 +127,7 @@ proc ::driftaudit::measure::point {values rail edge derate} {
 # The function check of a transient: the output starts within 10 % of the rail at START,
 # else the point fails; it ends within 1 % of END with every one of KEYS measured, else it
 # is rerun, and the last rerun fails where the end is more than 10 % off.
-proc ::driftaudit::measure::levels {values rail start end keys} {
+proc ::driftaudit::measure::levels {values output_level start end keys} {
     variable function_share
     variable settle_share
     set vstart [dict get $values vstart]
@@ -135,20 +135,20 @@ proc ::driftaudit::measure::levels {values rail start end keys} {
     if {$vstart eq "" || $vend eq ""} {
         return [dict create status fail reason "no output level at the start or end"]
     }
-    if {abs($vstart - $start) > $function_share * $rail} {
+    if {abs($vstart - $start) > $function_share * $output_level} {
         return [dict create status fail reason [format "output starts at %.3f V, not within 10 %% of %.3f V" $vstart $start]]
     }
     set missing {}
     foreach key $keys {
         if {[dict get $values $key] eq ""} { lappend missing $key }
     }
-    set settled [expr {abs($vend - $end) <= $settle_share * $rail}]
+    set settled [expr {abs($vend - $end) <= $settle_share * $output_level}]
     if {[llength $missing] > 0 || !$settled} {
         set reason [format "output at %.4f V at tstop" $vend]
         if {[llength $missing] > 0} {
             set reason "no [join $missing {, }] in the window"
         }
-        set final [expr {abs($vend - $end) > $function_share * $rail ? "fail" : "window"}]
+        set final [expr {abs($vend - $end) > $function_share * $output_level ? "fail" : "window"}]
         return [dict create status rerun final $final reason $reason]
     }
     return [dict create status ok]
@@ -157,16 +157,16 @@ proc ::driftaudit::measure::levels {values rail start end keys} {
 # ONE INPUT-PIN POINT
 # The output starts at START and ends at END (volts, from the function); it may move or
 # stay. Returns ok with the echoed charges, rerun, or fail as for an arc point.
-proc ::driftaudit::measure::pin_point {values rail start end} {
+proc ::driftaudit::measure::pin_point {values output_level start end} {
     foreach key {tin qin vstart vend stop} {
         if {![dict exists $values $key]} {
             return -code error "point echo lacks $key"
         }
     }
-    if {$rail <= 0} {
-        return -code error "output rail $rail is not positive"
+    if {$output_level <= 0} {
+        return -code error "output rail $output_level is not positive"
     }
-    set check [levels $values $rail $start $end [dict keys $values]]
+    set check [levels $values $output_level $start $end [dict keys $values]]
     if {[dict get $check status] ne "ok"} {
         return $check
     }
@@ -175,7 +175,7 @@ proc ::driftaudit::measure::pin_point {values rail start end} {
 
 # ONE DC POINT
 # The output must sit within 10 % of the rail that the function gives in that state.
-proc ::driftaudit::measure::dc_point {values rail level} {
+proc ::driftaudit::measure::dc_point {values output_level level} {
     variable function_share
     if {![dict exists $values vout]} {
         return -code error "point echo lacks vout"
@@ -186,7 +186,7 @@ proc ::driftaudit::measure::dc_point {values rail level} {
         }
     }
     set vout [dict get $values vout]
-    if {abs($vout - $level) > $function_share * $rail} {
+    if {abs($vout - $level) > $function_share * $output_level} {
         return [dict create status fail reason [format "output at %.3f V, not within 10 %% of %.3f V" $vout $level]]
     }
     return [dict merge [dict create status ok] $values]
@@ -236,7 +236,7 @@ proc ::driftaudit::measure::collect {task job status header} {
     set keys [dict get $task pending]
     set again {}
     set derate [dict get $header slew_derate_from_library]
-    set rail [dict get $task rail]
+    set output_level [dict get $task output_level]
     for {set index 0} {$index < [llength $keys]} {incr index} {
         set key [lindex $keys $index]
         if {![dict exists $echoed $index]} {
@@ -246,19 +246,19 @@ proc ::driftaudit::measure::collect {task job status header} {
         set values [dict get $echoed $index]
         switch -- [::driftaudit::plan::kind $task] {
             arc {
-                set result [::driftaudit::measure::point $values $rail [dict get $task edge] $derate]
+                set result [::driftaudit::measure::point $values $output_level [dict get $task edge] $derate]
             }
             pin {
                 lassign [split $key |] state code slew
                 set record [lindex [dict get $task states] $state]
                 set before [expr {$code ? [dict get $record low] : [dict get $record high]}]
                 set after [expr {$code ? [dict get $record high] : [dict get $record low]}]
-                set result [::driftaudit::measure::pin_point $values $rail \
-                    [expr {$before * $rail}] [expr {$after * $rail}]]
+                set result [::driftaudit::measure::pin_point $values $output_level \
+                    [expr {$before * $output_level}] [expr {$after * $output_level}]]
             }
             leakage {
                 set level [::driftaudit::cells::evaluate [dict get $task function] [lindex [dict get $task states] $key]]
-                set result [::driftaudit::measure::dc_point $values $rail [expr {$level * $rail}]]
+                set result [::driftaudit::measure::dc_point $values $output_level [expr {$level * $output_level}]]
             }
         }
         switch -- [dict get $result status] {

@@ -32,7 +32,7 @@ proc ::driftaudit::plan::prepare {name cells build} {
     }
 
     return [dict create name $name corner $corner lib $lib header $header \
-        netlists $netlists models [::driftaudit::models::text [dict get $corner process]] \
+        lead [expr {$::driftaudit::decks::lead * 1e9}] netlists $netlists models [::driftaudit::models::text [dict get $corner process]] \
         folder [file normalize [file join $build $name]]]
 }
 
@@ -56,6 +56,16 @@ proc ::driftaudit::plan::union {first second} {
 }
 
 # TASKS
+# A task of KIND with the output level and an empty record of passes; FIELDS are its own.
+proc ::driftaudit::plan::task {kind name context cell output fields} {
+    set corner [dict get $context corner]
+    set task [dict create kind $kind name $name corner [dict get $context name] cell $cell \
+        output $output output_level [::driftaudit::cells::level $cell $output $corner] \
+        results [dict create] tries [dict create] stops [dict create] \
+        pending {} failed "" done 0 pass 0 added {} unresolved {}]
+    return [dict merge $task $fields]
+}
+
 # One task per (cell, timing group, output edge): the delay and transition tables of that
 # edge, measured together on the union of their shipped indices, in every side state.
 proc ::driftaudit::plan::tasks {context} {
@@ -90,17 +100,12 @@ proc ::driftaudit::plan::tasks {context} {
                     set slew [::driftaudit::liberty::table $slew_group $header]
                     set index_1 [union [dict get $delay index_1] [dict get $slew index_1]]
                     set index_2 [union [dict get $delay index_2] [dict get $slew index_2]]
-                    set task [dict create \
-                        name [format %s-%s-%s-%s $cell $related $output $edge] \
-                        corner [dict get $context name] cell $cell pin $related output $output \
-                        timing $number when $when edge $edge states $states \
-                        shipped [dict create delay $delay slew $slew] \
-                        original [dict create index_1 $index_1 index_2 $index_2] \
-                        index_1 $index_1 index_2 $index_2 \
-                        rail [::driftaudit::cells::level $cell $output $corner] \
-                        swing [::driftaudit::cells::level $cell $related $corner] \
-                        results [dict create] tries [dict create] stops [dict create] \
-                        pending {} failed "" done 0 pass 0 added {} unresolved {}]
+                    set task [task arc [format %s-%s-%s-%s $cell $related $output $edge] $context $cell $output \
+                        [dict create pin $related timing $number when $when edge $edge states $states \
+                            shipped [dict create delay $delay slew $slew] \
+                            original [dict create index_1 $index_1 index_2 $index_2] \
+                            index_1 $index_1 index_2 $index_2 \
+                            swing [::driftaudit::cells::level $cell $related $corner]]]
                     dict set task pending [wanted $task]
                     lappend tasks $task
                 }
@@ -180,7 +185,9 @@ proc ::driftaudit::plan::input_tasks {context cell group inputs arcs} {
             set high [::driftaudit::cells::evaluate $function [dict merge $side [list $name 1]]]
             lappend states [dict create side $side low $low high $high]
         }
-        set task [dict create kind pin             name [format %s-%s-pin $cell $name] corner [dict get $context name] cell $cell             pin $name output $output function $function states $states slews $slews load $load             arcs $related rail [::driftaudit::cells::level $cell $output $corner]             swing [::driftaudit::cells::level $cell $name $corner]             results [dict create] tries [dict create] stops [dict create]             pending {} failed "" done 0 pass 0 added {} unresolved {}]
+        set task [task pin [format %s-%s-pin $cell $name] $context $cell $output \
+            [dict create pin $name function $function states $states slews $slews load $load \
+                arcs $related swing [::driftaudit::cells::level $cell $name $corner]]]
         set pending {}
         for {set state 0} {$state < [llength $states]} {incr state} {
             foreach code {1 0} {
@@ -205,7 +212,8 @@ proc ::driftaudit::plan::leakage_task {context cell group inputs} {
     for {set state 0} {$state < [llength $states]} {incr state} {
         lappend pending $state
     }
-    return [dict create kind leakage name $cell-leakage corner [dict get $context name]         cell $cell output $output function $function inputs $inputs states $states         rail [::driftaudit::cells::level $cell $output $corner]         results [dict create] tries [dict create] stops [dict create]         pending $pending failed "" done 0 pass 0 added {} unresolved {}]
+    return [task leakage $cell-leakage $context $cell $output \
+        [dict create function $function inputs $inputs states $states pending $pending]]
 }
 
 # Points a task still needs: every grid point and every cell centre, in every side state.
@@ -245,6 +253,15 @@ proc ::driftaudit::plan::supplies {cell corner} {
         lappend supplies $port [::driftaudit::cells::supply_level $cell $port $corner]
     }
     return $supplies
+}
+
+# Volts of each input of ASSIGNMENT (pin -> 0 or 1) at a corner
+proc ::driftaudit::plan::side_levels {cell corner assignment} {
+    set levels [dict create]
+    foreach {pin level} $assignment {
+        dict set levels $pin [expr {$level ? [::driftaudit::cells::level $cell $pin $corner] : 0.0}]
+    }
+    return $levels
 }
 
 # Input edge that moves the output along EDGE in one side state

@@ -41,7 +41,7 @@ proc ::driftaudit::power::internal_energy {values supplies before after leakages
 # less the energy that charges the load.
 proc ::driftaudit::power::energy_table {task supplies leakages} {
     set states [dict get $task states]
-    set rail [dict get $task rail]
+    set output_level [dict get $task output_level]
     set pin [dict get $task pin]
     set rows {}
     foreach slew [dict get $task index_1] {
@@ -58,7 +58,7 @@ proc ::driftaudit::power::energy_table {task supplies leakages} {
                 set start [expr {$input eq "rise" ? 0 : 1}]
                 set before [dict merge [dict get $record side] [list $pin $start]]
                 set after [dict merge [dict get $record side] [list $pin [expr {1 - $start}]]]
-                set half [expr {0.5 * $load * 1e-12 * $rail * $rail}]
+                set half [expr {0.5 * $load * 1e-12 * $output_level * $output_level}]
                 set sum [expr {$sum + [internal_energy [dict get $task charges $key] $supplies $before $after $leakages $half]}]
             }
             lappend row [expr {$sum / [llength $states] * 1e12}]
