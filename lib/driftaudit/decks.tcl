@@ -162,10 +162,6 @@ proc ::driftaudit::decks::common {job {extra {}}} {
 }
 
 # ARC DECK
-# JOB: cell, corner (record), header (thresholds), netlist, models (text), ports,
-# supplies (port -> volts), pin, output, edge (of the output), rail (output volts),
-# points (list of dicts: slew, load, tstop, side (pin -> level), input (rise or fall),
-# swing (input volts)).
 proc ::driftaudit::decks::arc {job} {
     set header [dict get $job header]
     set edge [dict get $job edge]
@@ -203,8 +199,6 @@ proc ::driftaudit::decks::arc {job} {
 }
 
 # PIN DECK
-# An input edge in any state of the other inputs, for the charge it draws from its
-# source and the energy the supplies give. JOB as for an arc deck, without edge and rail.
 proc ::driftaudit::decks::pin {job} {
     if {[llength [dict get $job points]] == 0} {
         return -code error "a pin deck needs at least one point"
@@ -218,7 +212,6 @@ proc ::driftaudit::decks::pin {job} {
 }
 
 # LEAKAGE DECK
-# A DC point for each state: STATES is a list of dicts input pin -> volts.
 proc ::driftaudit::decks::leakage {job} {
     set states [dict get $job states]
     if {[llength $states] == 0} {
@@ -260,7 +253,9 @@ proc ::driftaudit::decks::leakage {job} {
     return [fill [template leakage] $mapping]
 }
 
-# Window of a point from the shipped delay and slew there, with a factor of two margin.
+# DECK JOBS
+# The window is twice the shipped delay and slew past the ramp, so that a point whose
+# shipped figures are far off is caught by the settle check and rerun.
 proc ::driftaudit::decks::tstop {task header lead slew load} {
     variable floor
     set ramp [::driftaudit::decks::ramp $slew \
@@ -318,7 +313,7 @@ proc ::driftaudit::decks::save {context task text} {
     return [dict create name [dict get $context name]/[dict get $task name].$pass deck $deck log $log folder $folder]
 }
 
-# Window of an input-pin point: the longest of the pin's arcs at that slew and load.
+# The window of an input-pin point is the longest of its arcs at that slew and load
 proc ::driftaudit::decks::pin_job {context task} {
     set header [dict get $context header]
     set corner [dict get $context corner]
@@ -362,7 +357,7 @@ proc ::driftaudit::decks::leakage_job {context task} {
     return [list [save $context $task $text] $task]
 }
 
-# The job list of a corner, one ngspice command per line, as plain data.
+# Job list of a corner
 proc ::driftaudit::decks::save_job {context job pass} {
     set path [file join [dict get $context folder] jobs.tcl]
     file mkdir [file dirname $path]

@@ -1,18 +1,17 @@
 namespace eval ::driftaudit::measure {
     namespace export log point
 
-    # Output within this share of a rail counts as at that rail (function check).
+    # function check
     variable function_share 0.10
 
-    # Output within this share of its final rail at tstop counts as settled.
+    # settled at tstop
     variable settle_share 0.01
 
-    # Reruns of a point whose crossing falls outside its window, each with tstop doubled.
+    # reruns of a point, each with tstop doubled
     variable reruns 3
 }
 
-# MEASUREMENTS OF A CORNER
-# build/CORNER/measured.tcl as a dict cell -> record.
+# MEASURED RECORDS
 proc ::driftaudit::measure::load {path} {
     if {![file readable $path]} {
         return -code error "no measurements in $path; run characterise first"
@@ -39,9 +38,8 @@ proc ::driftaudit::measure::save {path records} {
 }
 
 # LOG READING
-# Returns a dict point index -> dict of the values the deck echoed, each value a number or
-# "" where the measure gave none. A log without the closing line, or with a fatal ngspice
-# message, is an error that names the job.
+# A value is "" where ngspice gave no measure. A log without the closing line or with a
+# fatal message is an error, because ngspice can exit 0 on a deck it did not finish.
 proc ::driftaudit::measure::log {path name} {
     if {![file readable $path]} {
         return -code error "job $name: no log $path"
@@ -90,10 +88,7 @@ proc ::driftaudit::measure::log {path name} {
 }
 
 # ONE POINT
-# VALUES as echoed, RAIL the output supply, EDGE the output edge, DERATE the library's
-# slew derate. Returns a dict with status ok, rerun (crossing outside the window or not
-# settled at tstop) or fail (the output starts or ends at the wrong rail), and delay and
-# slew in seconds where status is ok.
+# Status ok with delay and slew in seconds, rerun, or fail
 proc ::driftaudit::measure::point {values output_level edge derate} {
     foreach key {tin tout tfirst tsecond vstart vend} {
         if {![dict exists $values $key]} {
@@ -123,10 +118,9 @@ proc ::driftaudit::measure::point {values output_level edge derate} {
     return [dict create status ok delay $delay slew $slew]
 }
 
-# OUTPUT LEVELS
-# The function check of a transient: the output starts within 10 % of the rail at START,
-# else the point fails; it ends within 1 % of END with every one of KEYS measured, else it
-# is rerun, and the last rerun fails where the end is more than 10 % off.
+# FUNCTION CHECK
+# A start off by more than 10 % fails at once. An end off by more than 1 % or a missing
+# measure is rerun, and the last rerun fails where the end is more than 10 % off.
 proc ::driftaudit::measure::levels {values output_level start end keys} {
     variable function_share
     variable settle_share
@@ -155,8 +149,6 @@ proc ::driftaudit::measure::levels {values output_level start end keys} {
 }
 
 # ONE INPUT-PIN POINT
-# The output starts at START and ends at END (volts, from the function); it may move or
-# stay. Returns ok with the echoed charges, rerun, or fail as for an arc point.
 proc ::driftaudit::measure::pin_point {values output_level start end} {
     foreach key {tin qin vstart vend stop} {
         if {![dict exists $values $key]} {
@@ -174,7 +166,6 @@ proc ::driftaudit::measure::pin_point {values output_level start end} {
 }
 
 # ONE DC POINT
-# The output must sit within 10 % of the rail that the function gives in that state.
 proc ::driftaudit::measure::dc_point {values output_level level} {
     variable function_share
     if {![dict exists $values vout]} {
@@ -192,9 +183,9 @@ proc ::driftaudit::measure::dc_point {values output_level level} {
     return [dict merge [dict create status ok] $values]
 }
 
-# Energy the supplies give, from the charges q<port> that a deck echoes: the sum of
-# minus V times the integral of the source current (a supply sourcing current reads
-# negative in ngspice). SUPPLIES is port -> volts.
+# SUPPLY ENERGY AND POWER
+# A supply that delivers current reads negative in ngspice, so the sum is of minus V
+# times the charge or current.
 proc ::driftaudit::measure::supply_energy {values supplies} {
     set energy 0.0
     foreach {port volts} $supplies {
@@ -208,7 +199,6 @@ proc ::driftaudit::measure::supply_energy {values supplies} {
     return $energy
 }
 
-# Static power of a DC point: minus V times I over every supply.
 proc ::driftaudit::measure::supply_power {values supplies} {
     set power 0.0
     foreach {port volts} $supplies {
@@ -221,7 +211,28 @@ proc ::driftaudit::measure::supply_power {values supplies} {
     return $power
 }
 
-# Reads a finished pass of one task into its results, reruns and failures.
+# COLLECTION
+proc ::driftaudit::measure::judge {task key values derate} {
+    set output_level [dict get $task output_level]
+    switch -- [::driftaudit::plan::kind $task] {
+        arc {
+            return [point $values $output_level [dict get $task edge] $derate]
+        }
+        pin {
+            lassign [split $key |] state code slew
+            set record [lindex [dict get $task states] $state]
+            set before [expr {$code ? [dict get $record low] : [dict get $record high]}]
+            set after [expr {$code ? [dict get $record high] : [dict get $record low]}]
+            return [pin_point $values $output_level \
+                [expr {$before * $output_level}] [expr {$after * $output_level}]]
+        }
+        leakage {
+            set level [::driftaudit::cells::evaluate [dict get $task function] [lindex [dict get $task states] $key]]
+            return [dc_point $values $output_level [expr {$level * $output_level}]]
+        }
+    }
+}
+
 proc ::driftaudit::measure::collect {task job status header} {
     variable reruns
     set name [dict get $job name]
@@ -236,7 +247,6 @@ proc ::driftaudit::measure::collect {task job status header} {
     set keys [dict get $task pending]
     set again {}
     set derate [dict get $header slew_derate_from_library]
-    set output_level [dict get $task output_level]
     for {set index 0} {$index < [llength $keys]} {incr index} {
         set key [lindex $keys $index]
         if {![dict exists $echoed $index]} {
@@ -244,23 +254,7 @@ proc ::driftaudit::measure::collect {task job status header} {
             return $task
         }
         set values [dict get $echoed $index]
-        switch -- [::driftaudit::plan::kind $task] {
-            arc {
-                set result [::driftaudit::measure::point $values $output_level [dict get $task edge] $derate]
-            }
-            pin {
-                lassign [split $key |] state code slew
-                set record [lindex [dict get $task states] $state]
-                set before [expr {$code ? [dict get $record low] : [dict get $record high]}]
-                set after [expr {$code ? [dict get $record high] : [dict get $record low]}]
-                set result [::driftaudit::measure::pin_point $values $output_level \
-                    [expr {$before * $output_level}] [expr {$after * $output_level}]]
-            }
-            leakage {
-                set level [::driftaudit::cells::evaluate [dict get $task function] [lindex [dict get $task states] $key]]
-                set result [::driftaudit::measure::dc_point $values $output_level [expr {$level * $output_level}]]
-            }
-        }
+        set result [judge $task $key $values $derate]
         switch -- [dict get $result status] {
             ok {
                 if {[::driftaudit::plan::kind $task] eq "arc"} {
@@ -292,8 +286,7 @@ proc ::driftaudit::measure::collect {task job status header} {
     return $task
 }
 
-# CHARACTERISE
-# Returns, and writes to build/CORNER/measured.tcl, a dict cell -> status and tables.
+# CELL RECORD
 proc ::driftaudit::measure::record {context cell tasks} {
     set name [dict get $context name]
     set own {}

@@ -7,7 +7,6 @@ proc ::driftaudit::plan::key {values} {
 }
 
 # CORNER CONTEXT
-# Reads the shipped Liberty of the corner's anchor and writes the cells' netlists.
 proc ::driftaudit::plan::prepare {name cells build} {
     set corner [::driftaudit::corners::get $name]
     set path [::driftaudit::corners::libfile $name]
@@ -36,8 +35,7 @@ proc ::driftaudit::plan::prepare {name cells build} {
         folder [file normalize [file join $build $name]]]
 }
 
-# Figures are converted with the kit's units (ns, pF, V, nW, energy in pJ); a header in
-# other units is refused rather than scaled by guess.
+# A header in other units than the kit's is refused rather than scaled by guess.
 proc ::driftaudit::plan::units {header path} {
     set expected {time_unit 1ns voltage_unit 1V leakage_power_unit 1nW}
     foreach {key value} $expected {
@@ -56,7 +54,6 @@ proc ::driftaudit::plan::union {first second} {
 }
 
 # TASKS
-# A task of KIND with the output level and an empty record of passes; FIELDS are its own.
 proc ::driftaudit::plan::task {kind name context cell output fields} {
     set corner [dict get $context corner]
     set task [dict create kind $kind name $name corner [dict get $context name] cell $cell \
@@ -66,8 +63,8 @@ proc ::driftaudit::plan::task {kind name context cell output fields} {
     return [dict merge $task $fields]
 }
 
-# One task per (cell, timing group, output edge): the delay and transition tables of that
-# edge, measured together on the union of their shipped indices, in every side state.
+# Arc tasks, one per timing group and output edge, on the union of the delay and
+# transition indices
 proc ::driftaudit::plan::tasks {context} {
     set lib [dict get $context lib]
     set header [dict get $lib header]
@@ -125,7 +122,7 @@ proc ::driftaudit::plan::kind {task} {
     return arc
 }
 
-# The only output of a cell, with its function; these cells have one.
+# Output pin and function
 proc ::driftaudit::plan::output_of {group} {
     set outputs {}
     foreach pin [::driftaudit::liberty::groups $group pin] {
@@ -140,9 +137,6 @@ proc ::driftaudit::plan::output_of {group} {
 }
 
 # INPUT PIN TASKS
-# Each edge of each input in every state of the other inputs, at the smallest load of
-# the output and at the input slews of the pin's shipped power table: the charge drawn
-# from the input source (pin capacitance) and the supply energy (input-pin power).
 proc ::driftaudit::plan::input_tasks {context cell group inputs arcs} {
     set header [dict get $context lib header]
     set corner [dict get $context corner]
@@ -151,7 +145,7 @@ proc ::driftaudit::plan::input_tasks {context cell group inputs arcs} {
     foreach pin [::driftaudit::liberty::groups $group pin] {
         if {[::driftaudit::liberty::attr $pin direction] ne "input"} continue
         set name [lindex [dict get $pin args] 0]
-        # Window and smallest load from the pin's own arcs.
+        # Arcs of the pin
         set related {}
         foreach task $arcs {
             if {[dict get $task cell] eq $cell && [kind $task] eq "arc" && [dict get $task pin] eq $name} {
@@ -163,8 +157,8 @@ proc ::driftaudit::plan::input_tasks {context cell group inputs arcs} {
         }
         set load [lindex [dict get [lindex $related 0] original index_2] 0]
 
-        # Slews of the pin's shipped power table; a pin the kit ships without one is
-        # measured at the smallest slew of its arcs, for its capacitance.
+        # A pin shipped without a power table is still measured for its capacitance, at
+        # the smallest slew of its arcs.
         set power [lindex [::driftaudit::liberty::groups $pin internal_power] 0]
         set slews {}
         if {$power eq ""} {
@@ -203,7 +197,6 @@ proc ::driftaudit::plan::input_tasks {context cell group inputs arcs} {
 }
 
 # LEAKAGE TASK
-# A DC point in every state of the inputs.
 proc ::driftaudit::plan::leakage_task {context cell group inputs} {
     lassign [output_of $group] output function
     set corner [dict get $context corner]
@@ -216,7 +209,7 @@ proc ::driftaudit::plan::leakage_task {context cell group inputs} {
         [dict create function $function inputs $inputs states $states pending $pending]]
 }
 
-# Points a task still needs: every grid point and every cell centre, in every side state.
+# Grid points and cell centres still to simulate
 proc ::driftaudit::plan::wanted {task} {
     set points {}
     set index_1 [dict get $task index_1]
@@ -244,8 +237,7 @@ proc ::driftaudit::plan::wanted {task} {
     return [lsort -unique $points]
 }
 
-# Writes the deck of a task's pending points; returns the job and the task with the
-# window of each new point.
+# SUPPLIES AND SIDE STATES
 proc ::driftaudit::plan::supplies {cell corner} {
     set record [::driftaudit::cells::get $cell]
     set supplies {}
@@ -255,7 +247,7 @@ proc ::driftaudit::plan::supplies {cell corner} {
     return $supplies
 }
 
-# Volts of each input of ASSIGNMENT (pin -> 0 or 1) at a corner
+# Input volts of a logic assignment
 proc ::driftaudit::plan::side_levels {cell corner assignment} {
     set levels [dict create]
     foreach {pin level} $assignment {
@@ -264,7 +256,7 @@ proc ::driftaudit::plan::side_levels {cell corner assignment} {
     return $levels
 }
 
-# Input edge that moves the output along EDGE in one side state
+# Input edge for an output edge
 proc ::driftaudit::plan::input_edge {state edge} {
     set input [dict get $state input_for_rise]
     if {$edge eq "fall"} {

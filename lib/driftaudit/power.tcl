@@ -2,8 +2,8 @@ namespace eval ::driftaudit::power {
     namespace export leakages energy_table pin_figures
 }
 
-# POWER FIGURES
-# Leakage of every input state of a cell, in W, keyed by the sorted assignment.
+# LEAKAGE
+# Watts per input state, keyed by the sorted assignment
 proc ::driftaudit::power::leakages {task supplies} {
     set powers [dict create]
     set states [dict get $task states]
@@ -26,8 +26,9 @@ proc ::driftaudit::power::leakage_of {leakages state} {
     return [dict get $leakages $key]
 }
 
-# Internal energy of one transient, in J: the supply energy, less leakage of the state
-# before the input crossing and of the state after it, less LOAD_ENERGY.
+# INTERNAL ENERGY
+# Joules of one transient net of the leakage before and after the input crossing and of
+# LOAD_ENERGY
 proc ::driftaudit::power::internal_energy {values supplies before after leakages load_energy} {
     set supply [::driftaudit::measure::supply_energy $values $supplies]
     set cross [dict get $values tin]
@@ -36,9 +37,9 @@ proc ::driftaudit::power::internal_energy {values supplies before after leakages
     return [expr {$supply - $leak - $load_energy}]
 }
 
-# Energy table of an arc task on its grid, in pJ, the mean over its side states. Half of
-# C V squared comes off each edge, so that the two edges of an output add up to the cycle
-# less the energy that charges the load.
+# Half of C V squared comes off each edge, so that the two edges of an output add up to
+# the cycle less the energy that charges the load. Each entry is the mean over the side
+# states, in pJ.
 proc ::driftaudit::power::energy_table {task supplies leakages} {
     set states [dict get $task states]
     set output_level [dict get $task output_level]
@@ -68,16 +69,12 @@ proc ::driftaudit::power::energy_table {task supplies leakages} {
     return [dict create index_1 [dict get $task index_1] index_2 [dict get $task index_2] values $rows]
 }
 
-# Pin capacitance (pF) of each edge, the largest over the states of the other inputs at
-# the smallest slew, and the input-pin energy tables (pJ) of the states in which the edge
-# cannot move the output, with the when that holds exactly those states.
+# INPUT PINS
+# The capacitance is the largest over the side states at the smallest slew. The energy
+# table is the mean over the states in which the edge cannot move the output, and its
+# when holds exactly those states.
 proc ::driftaudit::power::pin_figures {task supplies leakages} {
-    set pin [dict get $task pin]
     set states [dict get $task states]
-    set slews [dict get $task slews]
-    set swing [dict get $task swing]
-    set capacitance [dict create]
-    set tables [dict create]
     set quiet {}
     for {set state 0} {$state < [llength $states]} {incr state} {
         set record [lindex $states $state]
@@ -85,32 +82,55 @@ proc ::driftaudit::power::pin_figures {task supplies leakages} {
             lappend quiet $state
         }
     }
+    set tables [dict create]
+    if {[llength $quiet] > 0} {
+        foreach edge {rise fall} code {1 0} {
+            dict set tables $edge [quiet_table $task $supplies $leakages $quiet $code]
+        }
+    }
+    return [dict create capacitance [pin_capacitance $task] power $tables \
+        when [quiet_when $states $quiet]]
+}
+
+proc ::driftaudit::power::pin_capacitance {task} {
+    set states [dict get $task states]
+    set slew [lindex [dict get $task slews] 0]
+    set swing [dict get $task swing]
+    set capacitance [dict create]
     foreach edge {rise fall} code {1 0} {
         set largest ""
         for {set state 0} {$state < [llength $states]} {incr state} {
-            set values [dict get $task results [::driftaudit::plan::key [list $state $code [lindex $slews 0]]]]
+            set values [dict get $task results [::driftaudit::plan::key [list $state $code $slew]]]
             set charge [expr {abs([dict get $values qin]) / $swing * 1e12}]
             if {$largest eq "" || $charge > $largest} {
                 set largest $charge
             }
         }
         dict set capacitance $edge $largest
-
-        if {[llength $quiet] == 0} continue
-        set row {}
-        foreach slew $slews {
-            set sum 0.0
-            foreach state $quiet {
-                set side [dict get [lindex $states $state] side]
-                set before [dict merge $side [list $pin [expr {1 - $code}]]]
-                set after [dict merge $side [list $pin $code]]
-                set values [dict get $task results [::driftaudit::plan::key [list $state $code $slew]]]
-                set sum [expr {$sum + [internal_energy $values $supplies $before $after $leakages 0.0]}]
-            }
-            lappend row [expr {$sum / [llength $quiet] * 1e12}]
-        }
-        dict set tables $edge [dict create index_1 $slews index_2 {} values [list $row]]
     }
+    return $capacitance
+}
+
+proc ::driftaudit::power::quiet_table {task supplies leakages quiet code} {
+    set pin [dict get $task pin]
+    set states [dict get $task states]
+    set slews [dict get $task slews]
+    set row {}
+    foreach slew $slews {
+        set sum 0.0
+        foreach state $quiet {
+            set side [dict get [lindex $states $state] side]
+            set before [dict merge $side [list $pin [expr {1 - $code}]]]
+            set after [dict merge $side [list $pin $code]]
+            set values [dict get $task results [::driftaudit::plan::key [list $state $code $slew]]]
+            set sum [expr {$sum + [internal_energy $values $supplies $before $after $leakages 0.0]}]
+        }
+        lappend row [expr {$sum / [llength $quiet] * 1e12}]
+    }
+    return [dict create index_1 $slews index_2 {} values [list $row]]
+}
+
+proc ::driftaudit::power::quiet_when {states quiet} {
     set terms {}
     foreach state $quiet {
         set factors {}
@@ -119,9 +139,8 @@ proc ::driftaudit::power::pin_figures {task supplies leakages} {
         }
         lappend terms [join $factors &]
     }
-    set when [expr {[llength $terms] == 1 ? [lindex $terms 0] : "([join $terms {)|(}])"}]
     if {[llength $terms] == 0} {
-        set when ""
+        return ""
     }
-    return [dict create capacitance $capacitance power $tables when $when]
+    return [expr {[llength $terms] == 1 ? [lindex $terms 0] : "([join $terms {)|(}])"}]
 }

@@ -18,9 +18,8 @@ proc ::driftaudit::runner::workers {requested} {
 }
 
 # JOB POOL
-# JOBS is a list of dicts {name deck log folder}. At most WORKERS ngspice processes run at
-# once, each in its own folder FOLDER/run/WORKER and each on one thread. Returns a dict
-# name -> exit status (0 when ngspice ended normally). A job's output goes to its log.
+# Each ngspice process runs in FOLDER/run/WORKER on one thread. The result is the exit
+# status of every job by name.
 proc ::driftaudit::runner::run {jobs workers {label jobs}} {
     variable state
     if {[auto_execok ngspice] eq ""} {
@@ -110,7 +109,6 @@ proc ::driftaudit::runner::shell_quote {text} {
 }
 
 # SIMULATION PASSES
-# Every task with pending points gets one deck a pass; all decks of a pass share the pool.
 proc ::driftaudit::runner::passes {contexts tasks workers} {
     set pass 0
     while 1 {

@@ -4,7 +4,7 @@ namespace eval ::driftaudit::table {
     namespace export check lookup centres bound excess misses grow refine worst worst_table max_capacitance
 
     variable limit 16         ;# points per axis beyond the shipped index
-    variable match 1e-6       ;# fraction of the index step
+    variable step_share 1e-6  ;# fraction of the index step
 
     # Arc bound between grid points: 5 % or 2 ps, whichever is larger. Refinement aims at half.
     variable percent 5.0
@@ -71,8 +71,8 @@ namespace eval ::driftaudit::table {
     # Index values written to Liberty and read back lose their last digits,
     # so two points match within a small part of the step between them.
     proc Near {first second span} {
-        variable match
-        return [expr {abs($first - $second) <= $match * max(abs($span), 1e-12)}]
+        variable step_share
+        return [expr {abs($first - $second) <= $step_share * max(abs($span), 1e-12)}]
     }
 
     proc Step {axis} {
@@ -607,7 +607,8 @@ namespace eval ::driftaudit::table {
     }
 }
 
-# Delay and slew tables of a task on its current grid, each entry the slowest side state.
+# TASK TABLES
+# Each entry is the slowest side state at that point.
 proc ::driftaudit::table::arc_tables {task} {
     set count [llength [dict get $task states]]
     set tables [dict create]
@@ -638,7 +639,7 @@ proc ::driftaudit::table::slowest {task count slew load column} {
     return [lindex $values [::driftaudit::table::worst $values max]]
 }
 
-# Simulated points off the grid, each {slew load delay transition} of the slowest side state
+# Simulated points off the grid as {slew load delay transition}
 proc ::driftaudit::table::offgrid {task} {
     set count [llength [dict get $task states]]
     set grid [dict create]
@@ -659,24 +660,28 @@ proc ::driftaudit::table::offgrid {task} {
     return [lsort -real -index 0 [lsort -real -index 1 $points]]
 }
 
-# Refinement once every wanted point is in: every simulated point off the grid against
-# bilinear interpolation of the delay and the slew table. Both tables draw on one count
-# per axis, worst point first whichever table it is in.
+# REFINEMENT
+# The delay and the slew table of an arc draw on one count per axis, so their misses are
+# pooled and the worst point is served first whichever table it is in.
+proc ::driftaudit::table::arc_misses {tables points} {
+    set misses {}
+    foreach {kind column} {delay 2 slew 3} {
+        set values [lmap point $points {list [lindex $point 0] [lindex $point 1] [lindex $point $column]}]
+        foreach miss [misses [dict get $tables $kind] $values] {
+            lappend misses [linsert $miss end $kind]
+        }
+    }
+    return $misses
+}
+
 proc ::driftaudit::table::refine_arc {task} {
     if {[llength [dict get $task index_1]] < 2 || [llength [dict get $task index_2]] < 2} {
         dict set task done 1
         return $task
     }
     set tables [arc_tables $task]
-    set points [offgrid $task]
-    set misses {}
-    foreach {kind column} {delay 2 slew 3} {
-        set values [lmap point $points {list [lindex $point 0] [lindex $point 1] [lindex $point $column]}]
-        foreach miss [::driftaudit::table::misses [dict get $tables $kind] $values] {
-            lappend misses [linsert $miss end $kind]
-        }
-    }
-    set decision [::driftaudit::table::grow [dict get $tables delay] [dict get $task original] $misses]
+    set misses [arc_misses $tables [offgrid $task]]
+    set decision [grow [dict get $tables delay] [dict get $task original] $misses]
     dict set task unresolved [lmap miss [dict get $decision unresolved] {
         lassign $miss excess slew load measured interpolated wanted kind
         list $kind $slew $load $measured $interpolated $excess
@@ -697,7 +702,7 @@ proc ::driftaudit::table::refine_arc {task} {
     return $task
 }
 
-# Unresolved points of an arc task over the full bound, the worst first
+# Unresolved points over the full bound, worst first
 proc ::driftaudit::table::over {task} {
     set over {}
     foreach item [dict get $task unresolved] {
@@ -708,8 +713,7 @@ proc ::driftaudit::table::over {task} {
     return [lsort -real -decreasing -index end $over]
 }
 
-# Arcs still over the bound when their count is spent, each with its worst point, and
-# the left_out row of each cell and corner they keep out.
+# Arcs over the bound and their left_out rows
 proc ::driftaudit::table::over_lines {tasks} {
     set lines {}
     set parts [dict create]
