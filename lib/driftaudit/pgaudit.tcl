@@ -136,27 +136,6 @@ proc ::driftaudit::pgaudit::Only {list what} {
     return [lindex $list 0]
 }
 
-# Where an always-on supply gains the bias pin, the well itself must move to that supply
-# first: tied to the row rail, it would leave the always-on devices unbiased while the row
-# rail is off.
-proc ::driftaudit::pgaudit::BiasFix {bias have want alwaysOn rowRail} {
-    set add [lmap port $want {if {$port in $have} continue; set port}]
-    set drop [lmap port $have {if {$port in $want} continue; set port}]
-    set steps {}
-    if {[llength $add]} {
-        lappend steps "give [join $add {, }] related_bias_pin : \"$bias\""
-    }
-    if {[llength $drop]} {
-        lappend steps "remove $bias from the related_bias_pin of [join $drop {, }]"
-    }
-    set fix [join $steps " and "]
-    if {$alwaysOn ne "" && $alwaysOn in $add} {
-        set fix "tie $bias to the always-on supply $alwaysOn, not to the row rail $rowRail,\
-            so the well of the $alwaysOn devices stays biased while $rowRail is off; in the Liberty, $fix"
-    }
-    return $fix
-}
-
 # FUNCTION
 
 proc ::driftaudit::pgaudit::function_pins {function} {
@@ -208,16 +187,53 @@ proc ::driftaudit::pgaudit::enable_pin {function} {
 # ONE CELL
 
 proc ::driftaudit::pgaudit::cell {libcell subckt record corner voltages} {
-    variable pgTypes
-    variable shifterTypes
-    variable tolerance
+    set facts [Facts $libcell $subckt $record $corner]
+    set rows [PgPinRows $facts $subckt]
+    lappend rows {*}[VoltageNameRows $facts $voltages $corner]
+    lappend rows {*}[RelatedPinRows $facts]
+    lappend rows {*}[BiasPinRows $facts $subckt]
+    lappend rows {*}[MainRailRows $facts]
+    lappend rows {*}[ShifterRows $facts $libcell]
+    lappend rows {*}[IsolationRows $facts $libcell]
+    lappend rows {*}[AlwaysOnRows $facts $libcell]
+    return $rows
+}
 
-    # inputs
+# Facts every check reads
+proc ::driftaudit::pgaudit::Facts {libcell subckt record corner} {
     if {[dict get $libcell type] ne "cell"} {
         return -code error "[dict get $libcell type] group given where a cell is needed"
     }
     set name [lindex [dict get $libcell args] 0]
-    set rows {}
+    set facts [dict create name $name]
+    dict set facts pg [PgPins $libcell $name]
+    set pins [SignalPins $libcell $subckt $name]
+    set output [dict get $record output]
+    dict set facts pins $pins
+    dict set facts output $output
+    dict set facts inputs [lsearch -all -inline -exact -not [dict keys $pins] $output]
+    dict set facts function [OutputFunction $name $pins $output]
+
+    # supplies
+    dict set facts roles [Roles $subckt]
+    set feeds [dict get $record supplies]
+    dict set facts feeds $feeds
+    dict set facts supplies [FedSupplies $name $subckt $feeds]
+    dict set facts level [Levels $name $feeds $corner]
+    set facts [dict merge $facts [SupplyKinds $facts]] ;# powers, grounds, unused
+
+    # stages and pg_type
+    dict set facts related [RelatedSupplies $facts $subckt]
+    dict set facts outPower [lindex [dict get $facts related $output] 0]
+    set facts [dict merge $facts [AlwaysOnShape $facts]] ;# eligible, alwaysOn
+    dict set facts implied [ImpliedTypes $facts]
+    return $facts
+}
+
+# PINS
+
+proc ::driftaudit::pgaudit::PgPins {libcell name} {
+    variable pgTypes
     set pgPins [::driftaudit::liberty::groups $libcell pg_pin]
     if {![llength $pgPins]} {
         return -code error "$name has no pg_pin group"
@@ -240,6 +256,10 @@ proc ::driftaudit::pgaudit::cell {libcell subckt record corner voltages} {
         }
         dict set pg $port $group
     }
+    return $pg
+}
+
+proc ::driftaudit::pgaudit::SignalPins {libcell subckt name} {
     set pins {}
     foreach group [::driftaudit::liberty::groups $libcell pin] {
         set pin [dict get $group args]
@@ -255,7 +275,10 @@ proc ::driftaudit::pgaudit::cell {libcell subckt record corner voltages} {
         }
         dict set pins $pin $group
     }
-    set output [dict get $record output]
+    return $pins
+}
+
+proc ::driftaudit::pgaudit::OutputFunction {name pins output} {
     if {![dict exists $pins $output]
             || [::driftaudit::liberty::attr [dict get $pins $output] direction] ne "output"} {
         return -code error "$name: no output pin $output"
@@ -269,10 +292,13 @@ proc ::driftaudit::pgaudit::cell {libcell subckt record corner voltages} {
             return -code error "$name: function $function reads $pin, which is no input pin"
         }
     }
+    return $function
+}
 
-    # supply ports of the subcircuit, as the cell table feeds them
-    set roles [Roles $subckt]
-    set feeds [dict get $record supplies]
+# SUPPLIES
+
+# Supplies the cell table feeds
+proc ::driftaudit::pgaudit::FedSupplies {name subckt feeds} {
     set supplies [dict keys $feeds]
     foreach port $supplies {
         if {$port ni [dict get $subckt ports]} {
@@ -284,6 +310,10 @@ proc ::driftaudit::pgaudit::cell {libcell subckt record corner voltages} {
             return -code error "$name: supply port $port of [dict get $subckt name] is not fed by the cell table"
         }
     }
+    return $supplies
+}
+
+proc ::driftaudit::pgaudit::Levels {name feeds corner} {
     set level {}
     foreach {port feed} $feeds {
         switch -- $feed {
@@ -292,10 +322,17 @@ proc ::driftaudit::pgaudit::cell {libcell subckt record corner voltages} {
             default { return -code error "$name: supply $port fed from unknown rail '$feed'" }
         }
     }
+    return $level
+}
+
+proc ::driftaudit::pgaudit::SupplyKinds {facts} {
+    set name [dict get $facts name]
+    set roles [dict get $facts roles]
+    set feeds [dict get $facts feeds]
     set powers {}
     set grounds {}
     set unused {}
-    foreach port $supplies {
+    foreach port [dict get $facts supplies] {
         set list [expr {[dict exists $roles $port] ? [dict get $roles $port] : {}}]
         if {"pfet_sd" in $list && "nfet_sd" in $list} {
             return -code error "$name: supply $port is on both pfet and nfet channels"
@@ -308,53 +345,81 @@ proc ::driftaudit::pgaudit::cell {libcell subckt record corner voltages} {
             lappend unused $port
         }
     }
+    return [dict create powers $powers grounds $grounds unused $unused]
+}
 
-    # output and input stage supplies
-    set reached [::driftaudit::netlist::driven_by $subckt $output $supplies]
+# Output and input stage supplies
+proc ::driftaudit::pgaudit::RelatedSupplies {facts subckt} {
+    set name [dict get $facts name]
+    set output [dict get $facts output]
+    set powers [dict get $facts powers]
+    set grounds [dict get $facts grounds]
+    set reached [::driftaudit::netlist::driven_by $subckt $output [dict get $facts supplies]]
     set outGround [Only [lmap port $reached {if {$port ni $grounds} continue; set port}] \
         "$name: ground ports reached from $output"]
     set outPower [Only [lmap port $reached {if {$port ni $powers} continue; set port}] \
         "$name: power ports reached from $output"]
     set related [dict create $output [list $outPower $outGround]]
-    foreach pin [dict keys $pins] {
-        if {$pin eq $output} continue
-        if {[::driftaudit::liberty::attr [dict get $pins $pin] direction] ne "input"} {
+    foreach pin [dict get $facts inputs] {
+        if {[::driftaudit::liberty::attr [dict get $facts pins $pin] direction] ne "input"} {
             return -code error "$name: pin $pin is a second output"
         }
         dict set related $pin [list \
             [Only [stage_supplies $subckt $pin pfet $powers] "$name: input stage supply of $pin"] \
             [Only [stage_supplies $subckt $pin nfet $grounds] "$name: input stage ground of $pin"]]
     }
+    return $related
+}
 
-    # always-on shape
-    # The output is driven from one port alone, every pfet channel is on it, and one powered
-    # port reaches no device. The Liberty then decides between always-on (that port is
-    # backup_power) and a plain cell.
-    set eligible [expr {$powers eq [list $outPower] && [llength $unused] == 1}]
+# The output is driven from one port alone, every pfet channel is on it, and one powered
+# port reaches no device. The Liberty then decides between always-on (that port is
+# backup_power) and a plain cell.
+proc ::driftaudit::pgaudit::AlwaysOnShape {facts} {
+    set pg [dict get $facts pg]
+    set outPower [dict get $facts outPower]
+    set eligible [expr {[dict get $facts powers] eq [list $outPower] && [llength [dict get $facts unused]] == 1}]
     set alwaysOn 0
     if {$eligible && [dict exists $pg $outPower]} {
         set alwaysOn [expr {[::driftaudit::liberty::attr [dict get $pg $outPower] pg_type] eq "backup_power"}]
     }
+    return [dict create eligible $eligible alwaysOn $alwaysOn]
+}
 
-    # PG_TYPE
-    foreach port $supplies {
+proc ::driftaudit::pgaudit::ImpliedTypes {facts} {
+    set name [dict get $facts name]
+    set roles [dict get $facts roles]
+    set eligible [dict get $facts eligible]
+    set outPower [dict get $facts outPower]
+    set implied {}
+    foreach port [dict get $facts supplies] {
         set list [expr {[dict exists $roles $port] ? [dict get $roles $port] : {}}]
-        if {$port in $powers} {
-            set implied($port) [expr {$eligible && $port eq $outPower ? {backup_power primary_power} : {primary_power}}]
-        } elseif {$port in $grounds} {
-            set implied($port) primary_ground
+        if {$port in [dict get $facts powers]} {
+            dict set implied $port [expr {$eligible && $port eq $outPower ? {backup_power primary_power} : {primary_power}}]
+        } elseif {$port in [dict get $facts grounds]} {
+            dict set implied $port primary_ground
         } elseif {"pfet_body" in $list && "nfet_body" in $list} {
             return -code error "$name: supply $port is the body of both pfets and nfets"
         } elseif {"pfet_body" in $list} {
-            set implied($port) nwell
+            dict set implied $port nwell
         } elseif {"nfet_body" in $list} {
-            set implied($port) pwell
-        } elseif {$alwaysOn && $port in $unused} {
-            set implied($port) primary_power
+            dict set implied $port pwell
+        } elseif {[dict get $facts alwaysOn] && $port in [dict get $facts unused]} {
+            dict set implied $port primary_power
         } else {
-            set implied($port) {}
+            dict set implied $port {}
         }
     }
+    return $implied
+}
+
+# PG_PIN AND VOLTAGE_NAME
+
+proc ::driftaudit::pgaudit::PgPinRows {facts subckt} {
+    set name [dict get $facts name]
+    set pg [dict get $facts pg]
+    set supplies [dict get $facts supplies]
+    set implied [dict get $facts implied]
+    set rows {}
     dict for {port group} $pg {
         set type [::driftaudit::liberty::attr $group pg_type]
         if {$port ni [dict get $subckt ports]} {
@@ -364,25 +429,31 @@ proc ::driftaudit::pgaudit::cell {libcell subckt record corner voltages} {
         } elseif {$port ni $supplies} {
             lappend rows [::driftaudit::findings::row $name $port pg_type $type "none, a signal port" \
                 "remove pg_pin $port"]
-        } elseif {![llength $implied($port)]} {
+        } elseif {![llength [dict get $implied $port]]} {
             lappend rows [::driftaudit::findings::row $name $port pg_type $type \
                 "none, $port reaches no device and the cell is not always-on" \
                 "remove pg_pin $port, or mark the device supply backup_power where the cell is always-on"]
-        } elseif {$type ni $implied($port)} {
-            lappend rows [::driftaudit::findings::row $name $port pg_type $type [join $implied($port) " or "] \
-                "set pg_type of $port to [lindex $implied($port) 0]"]
+        } elseif {$type ni [dict get $implied $port]} {
+            lappend rows [::driftaudit::findings::row $name $port pg_type $type [join [dict get $implied $port] " or "] \
+                "set pg_type of $port to [lindex [dict get $implied $port] 0]"]
         }
     }
     foreach port $supplies {
         if {![dict exists $pg $port]} {
-            set type [expr {[llength $implied($port)] ? [lindex $implied($port) 0] : "none"}]
+            set type [expr {[llength [dict get $implied $port]] ? [lindex [dict get $implied $port] 0] : "none"}]
             lappend rows [::driftaudit::findings::row $name $port pg_pin absent "pg_pin with pg_type $type" \
                 "add pg_pin $port"]
         }
     }
+    return $rows
+}
 
-    # VOLTAGE_NAME
-    dict for {port group} $pg {
+proc ::driftaudit::pgaudit::VoltageNameRows {facts voltages corner} {
+    variable tolerance
+    set name [dict get $facts name]
+    set level [dict get $facts level]
+    set rows {}
+    dict for {port group} [dict get $facts pg] {
         set entry [::driftaudit::liberty::attr $group voltage_name ""]
         set want [expr {[dict exists $level $port] ? [Volts [dict get $level $port]] : "a voltage_map entry"}]
         if {$entry eq ""} {
@@ -394,7 +465,7 @@ proc ::driftaudit::pgaudit::cell {libcell subckt record corner voltages} {
                 "name a voltage_map entry at $want"]
         } elseif {[dict exists $level $port]
                 && abs([dict get $voltages $entry] - [dict get $level $port]) > $tolerance} {
-            set feed [dict get $feeds $port]
+            set feed [dict get $facts feeds $port]
             set rail [expr {$feed eq "0" ? "ground" : $feed}]
             lappend rows [::driftaudit::findings::row $name $port voltage_name \
                 "$entry at [Volts [dict get $voltages $entry]]" \
@@ -402,10 +473,16 @@ proc ::driftaudit::pgaudit::cell {libcell subckt record corner voltages} {
                 "name a voltage_map entry at $want, or correct $entry"]
         }
     }
+    return $rows
+}
 
-    # RELATED PINS
-    dict for {pin group} $pins {
-        foreach attribute {related_power_pin related_ground_pin} want [dict get $related $pin] {
+# RELATED PINS
+
+proc ::driftaudit::pgaudit::RelatedPinRows {facts} {
+    set name [dict get $facts name]
+    set rows {}
+    dict for {pin group} [dict get $facts pins] {
+        foreach attribute {related_power_pin related_ground_pin} want [dict get $facts related $pin] {
             set found [::driftaudit::liberty::attr $group $attribute ""]
             if {$found eq ""} {
                 lappend rows [::driftaudit::findings::row $name $pin $attribute absent $want \
@@ -413,15 +490,19 @@ proc ::driftaudit::pgaudit::cell {libcell subckt record corner voltages} {
             } elseif {$found ne $want} {
                 lappend rows [::driftaudit::findings::row $name $pin $attribute $found $want \
                     "set $attribute of $pin to $want"]
-            } elseif {![dict exists $pg $found]} {
+            } elseif {![dict exists $facts pg $found]} {
                 lappend rows [::driftaudit::findings::row $name $pin $attribute $found "a pg_pin of the cell" \
                     "add pg_pin $found"]
             }
         }
     }
+    return $rows
+}
 
-    # RELATED BIAS PINS
-    set owners [bias_owners $subckt $supplies]
+# RELATED BIAS PINS
+
+# pg_pins naming each bias port
+proc ::driftaudit::pgaudit::NamedBiases {name pg} {
     set named {}
     dict for {port group} $pg {
         set value [::driftaudit::liberty::attr $group related_bias_pin -]
@@ -434,6 +515,16 @@ proc ::driftaudit::pgaudit::cell {libcell subckt record corner voltages} {
             dict lappend named $bias $port
         }
     }
+    return $named
+}
+
+proc ::driftaudit::pgaudit::BiasPinRows {facts subckt} {
+    set name [dict get $facts name]
+    set pg [dict get $facts pg]
+    set owners [bias_owners $subckt [dict get $facts supplies]]
+    set named [NamedBiases $name $pg]
+    set alwaysOnSupply [expr {[dict get $facts alwaysOn] ? [dict get $facts outPower] : ""}]
+    set rows {}
     foreach bias [lsort -unique [concat [dict keys $owners] [dict keys $named]]] {
         set want {}
         if {[dict exists $owners $bias]} {
@@ -450,18 +541,46 @@ proc ::driftaudit::pgaudit::cell {libcell subckt record corner voltages} {
         }
         lappend rows [::driftaudit::findings::row $name $bias related_bias_pin \
             [expr {[llength $have] ? "named by [join $have {, }]" : "named by no pg_pin"}] $owner \
-            [BiasFix $bias $have $want [expr {$alwaysOn ? $outPower : ""}] [lindex $unused 0]]]
+            [BiasFix $bias $have $want $alwaysOnSupply [lindex [dict get $facts unused] 0]]]
     }
+    return $rows
+}
 
-    # STD_CELL_MAIN_RAIL
+# Where an always-on supply gains the bias pin, the well itself must move to that supply
+# first: tied to the row rail, it would leave the always-on devices unbiased while the row
+# rail is off.
+proc ::driftaudit::pgaudit::BiasFix {bias have want alwaysOn rowRail} {
+    set add [lmap port $want {if {$port in $have} continue; set port}]
+    set drop [lmap port $have {if {$port in $want} continue; set port}]
+    set steps {}
+    if {[llength $add]} {
+        lappend steps "give [join $add {, }] related_bias_pin : \"$bias\""
+    }
+    if {[llength $drop]} {
+        lappend steps "remove $bias from the related_bias_pin of [join $drop {, }]"
+    }
+    set fix [join $steps " and "]
+    if {$alwaysOn ne "" && $alwaysOn in $add} {
+        set fix "tie $bias to the always-on supply $alwaysOn, not to the row rail $rowRail,\
+            so the well of the $alwaysOn devices stays biased while $rowRail is off; in the Liberty, $fix"
+    }
+    return $fix
+}
+
+# STD_CELL_MAIN_RAIL
+
+proc ::driftaudit::pgaudit::MainRailRows {facts} {
+    set name [dict get $facts name]
+
     # In an always-on cell the main rail is the row rail that reaches no device.
-    set main [expr {$alwaysOn ? [lindex $unused 0] : $outPower}]
+    set main [expr {[dict get $facts alwaysOn] ? [lindex [dict get $facts unused] 0] : [dict get $facts outPower]}]
     set marked {}
-    dict for {port group} $pg {
+    dict for {port group} [dict get $facts pg] {
         if {[Boolean $group std_cell_main_rail "$name pg_pin $port"]} {
             lappend marked $port
         }
     }
+    set rows {}
     foreach port $marked {
         if {$port ne $main} {
             lappend rows [::driftaudit::findings::row $name $port std_cell_main_rail true absent \
@@ -472,17 +591,30 @@ proc ::driftaudit::pgaudit::cell {libcell subckt record corner voltages} {
         lappend rows [::driftaudit::findings::row $name $main std_cell_main_rail absent true \
             "set std_cell_main_rail : true on $main"]
     }
+    return $rows
+}
 
-    # LEVEL SHIFTER
-    set inputs [lsearch -all -inline -exact -not [dict keys $pins] $output]
+# LEVEL SHIFTER
+
+# Input supplies other than the output's
+proc ::driftaudit::pgaudit::Crossings {facts} {
+    set outPower [dict get $facts outPower]
     set crossing {}
-    foreach pin $inputs {
-        set supply [lindex [dict get $related $pin] 0]
+    foreach pin [dict get $facts inputs] {
+        set supply [lindex [dict get $facts related $pin] 0]
         if {$supply ne $outPower && $supply ni $crossing} {
             lappend crossing $supply
         }
     }
+    return $crossing
+}
+
+proc ::driftaudit::pgaudit::ShifterRows {facts libcell} {
+    set name [dict get $facts name]
+    set outPower [dict get $facts outPower]
+    set crossing [Crossings $facts]
     set shifter [expr {[llength $crossing] > 0}]
+    set rows {}
     set flag [Boolean $libcell is_level_shifter $name]
     if {$flag != $shifter} {
         lappend rows [::driftaudit::findings::row $name (cell) is_level_shifter \
@@ -491,53 +623,78 @@ proc ::driftaudit::pgaudit::cell {libcell subckt record corner voltages} {
                 : "remove is_level_shifter, every input stage runs from $outPower"}]]
     }
     set type [::driftaudit::liberty::attr $libcell level_shifter_type ""]
+    if {$shifter} {
+        lappend rows {*}[CrossingRows $facts $libcell $type $crossing]
+    } elseif {$type ne ""} {
+        lappend rows [::driftaudit::findings::row $name (cell) level_shifter_type $type absent \
+            "remove level_shifter_type"]
+    }
+    return $rows
+}
+
+# Shifter type and voltage ranges
+proc ::driftaudit::pgaudit::CrossingRows {facts libcell type crossing} {
+    variable shifterTypes
+    variable tolerance
+    set name [dict get $facts name]
+    if {$type ne "" && $type ni $shifterTypes} {
+        return -code error "$name: level_shifter_type is '$type', not one of [join $shifterTypes {, }]"
+    }
+    set outPower [dict get $facts outPower]
+    set outVolts [dict get $facts level $outPower]
+    set rows {}
     set ranges {}
-    if {!$shifter} {
-        if {$type ne ""} {
-            lappend rows [::driftaudit::findings::row $name (cell) level_shifter_type $type absent \
-                "remove level_shifter_type"]
+    foreach supply $crossing {
+        set inVolts [dict get $facts level $supply]
+        set allowed [expr {$inVolts <= $outVolts + $tolerance ? {LH HL_LH} : {HL HL_LH}}]
+        if {$type ni $allowed} {
+            lappend rows [::driftaudit::findings::row $name (cell) level_shifter_type \
+                [expr {$type eq "" ? "absent" : $type}] [join $allowed " or "] \
+                "set level_shifter_type for $supply at [Volts $inVolts] into $outPower at [Volts $outVolts]"]
         }
-    } else {
-        if {$type ne "" && $type ni $shifterTypes} {
-            return -code error "$name: level_shifter_type is '$type', not one of [join $shifterTypes {, }]"
+        lappend ranges input_voltage_range $supply $inVolts
+    }
+    lappend ranges output_voltage_range $outPower $outVolts
+    lappend rows {*}[RangeRows $libcell $name $ranges]
+    return $rows
+}
+
+# Voltage range attributes
+proc ::driftaudit::pgaudit::RangeRows {libcell name ranges} {
+    variable tolerance
+    set rows {}
+    foreach {attribute supply volts} $ranges {
+        set entries [::driftaudit::liberty::complexes $libcell $attribute]
+        set range [lindex $entries 0]
+        set problem ""
+        if {![llength $entries]} {
+            set problem absent
+        } elseif {[llength $entries] > 1 || [llength $range] != 2
+                || ![string is double -strict [lindex $range 0]]
+                || ![string is double -strict [lindex $range 1]]
+                || [lindex $range 0] > [lindex $range 1]} {
+            set problem "garbled ([join [join $entries] {, }])"
+        } elseif {$volts < [lindex $range 0] - $tolerance || $volts > [lindex $range 1] + $tolerance} {
+            set problem "[Volts [lindex $range 0]] to [Volts [lindex $range 1]]"
         }
-        set outVolts [dict get $level $outPower]
-        foreach supply $crossing {
-            set inVolts [dict get $level $supply]
-            set allowed [expr {$inVolts <= $outVolts + $tolerance ? {LH HL_LH} : {HL HL_LH}}]
-            if {$type ni $allowed} {
-                lappend rows [::driftaudit::findings::row $name (cell) level_shifter_type \
-                    [expr {$type eq "" ? "absent" : $type}] [join $allowed " or "] \
-                    "set level_shifter_type for $supply at [Volts $inVolts] into $outPower at [Volts $outVolts]"]
-            }
-            lappend ranges input_voltage_range $supply $inVolts
-        }
-        lappend ranges output_voltage_range $outPower $outVolts
-        foreach {attribute supply volts} $ranges {
-            set entries [::driftaudit::liberty::complexes $libcell $attribute]
-            set range [lindex $entries 0]
-            set problem ""
-            if {![llength $entries]} {
-                set problem absent
-            } elseif {[llength $entries] > 1 || [llength $range] != 2
-                    || ![string is double -strict [lindex $range 0]]
-                    || ![string is double -strict [lindex $range 1]]
-                    || [lindex $range 0] > [lindex $range 1]} {
-                set problem "garbled ([join [join $entries] {, }])"
-            } elseif {$volts < [lindex $range 0] - $tolerance || $volts > [lindex $range 1] + $tolerance} {
-                set problem "[Volts [lindex $range 0]] to [Volts [lindex $range 1]]"
-            }
-            if {$problem ne ""} {
-                lappend rows [::driftaudit::findings::row $name (cell) $attribute $problem \
-                    "a range holding [Volts $volts] ($supply)" \
-                    "give $attribute a low and a high voltage around [Volts $volts]"]
-            }
+        if {$problem ne ""} {
+            lappend rows [::driftaudit::findings::row $name (cell) $attribute $problem \
+                "a range holding [Volts $volts] ($supply)" \
+                "give $attribute a low and a high voltage around [Volts $volts]"]
         }
     }
+    return $rows
+}
 
-    # ISOLATION
+# ISOLATION
+
+proc ::driftaudit::pgaudit::IsolationRows {facts libcell} {
+    set name [dict get $facts name]
+    set output [dict get $facts output]
+    set function [dict get $facts function]
     set enable [enable_pin $function]
     set isolation [expr {$enable ne ""}]
+    set rows {}
     set flag [Boolean $libcell is_isolation_cell $name]
     if {$flag != $isolation} {
         lappend rows [::driftaudit::findings::row $name (cell) is_isolation_cell \
@@ -545,8 +702,8 @@ proc ::driftaudit::pgaudit::cell {libcell subckt record corner voltages} {
             [expr {$isolation ? "set is_isolation_cell : true, $enable holds $output constant" \
                 : "remove is_isolation_cell, no input of $function holds $output constant"}]]
     }
-    foreach pin $inputs {
-        set group [dict get $pins $pin]
+    foreach pin [dict get $facts inputs] {
+        set group [dict get $facts pins $pin]
         set expected(isolation_cell_enable_pin) [expr {$isolation && $pin eq $enable}]
         set expected(isolation_cell_data_pin) [expr {$isolation && $pin ne $enable}]
         foreach attribute {isolation_cell_enable_pin isolation_cell_data_pin} {
@@ -558,16 +715,23 @@ proc ::driftaudit::pgaudit::cell {libcell subckt record corner voltages} {
             }
         }
     }
-
-    # ALWAYS_ON
-    set flag [Boolean $libcell always_on $name]
-    if {$flag != $alwaysOn} {
-        lappend rows [::driftaudit::findings::row $name (cell) always_on \
-            [expr {$flag ? "true" : "false"}] [expr {$alwaysOn ? "true" : "false"}] \
-            [expr {$alwaysOn ? "set always_on : true, the devices run from backup_power $outPower only" \
-                : "remove always_on, the devices run from primary_power"}]]
-    }
     return $rows
+}
+
+# ALWAYS_ON
+
+proc ::driftaudit::pgaudit::AlwaysOnRows {facts libcell} {
+    set name [dict get $facts name]
+    set alwaysOn [dict get $facts alwaysOn]
+    set outPower [dict get $facts outPower]
+    set flag [Boolean $libcell always_on $name]
+    if {$flag == $alwaysOn} {
+        return {}
+    }
+    return [list [::driftaudit::findings::row $name (cell) always_on \
+        [expr {$flag ? "true" : "false"}] [expr {$alwaysOn ? "true" : "false"}] \
+        [expr {$alwaysOn ? "set always_on : true, the devices run from backup_power $outPower only" \
+            : "remove always_on, the devices run from primary_power"}]]]
 }
 
 # LIBRARY
