@@ -743,6 +743,14 @@ proc ::driftaudit::pgaudit::present {path names} {
 # The kit's lsbuf_lh_isowell_4 leaves its lower rail a_424_82# without a port, so its output
 # reaches no ground. The cell is audited on a copy with the net joined to the port that the
 # cell table names (VGND), as the placed row connects it.
+proc ::driftaudit::pgaudit::Placed {subckt entry} {
+    if {![dict exists $entry join]} {
+        return $subckt
+    }
+    lassign [dict get $entry join] net port
+    return [::driftaudit::netlist::rename_net $subckt $net $port]
+}
+
 proc ::driftaudit::pgaudit::library {path corner args} {
     if {[llength $args] > 1} {
         return -code error "usage: library PATH CORNER ?CELLS?"
@@ -776,11 +784,7 @@ proc ::driftaudit::pgaudit::library {path corner args} {
     set rows {}
     foreach name $cells {
         set entry [::driftaudit::cells::get $name]
-        set subckt [dict get $subckts $name]
-        if {[dict exists $entry join]} {
-            lassign [dict get $entry join] net port
-            set subckt [::driftaudit::netlist::rename_net $subckt $net $port]
-        }
+        set subckt [Placed [dict get $subckts $name] $entry]
         lappend rows {*}[cell [dict get $lib cells $name] $subckt $entry $record $voltages]
     }
     return $rows
@@ -801,8 +805,7 @@ proc ::driftaudit::pgaudit::missing {path corner leftout} {
     return $result
 }
 
-# Audits the written library of every corner under BUILD, prints each finding and merges
-# the rows into the findings CSV. Returns the exit status.
+# Audit of every written library, returning the exit status
 proc ::driftaudit::pgaudit::run {build corners leftoutPath} {
     set leftout [::driftaudit::leftout::read $leftoutPath]
     set out [::driftaudit::leftout::corners $leftout]
