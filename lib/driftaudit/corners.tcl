@@ -1,5 +1,5 @@
 namespace eval ::driftaudit::corners {
-    namespace export shipped own all get ci locked pdk_root
+    namespace export shipped all get ci locked pdk_root
 
     # SHIPPED CORNERS
     # The kit's names, one Liberty file each; the _ccsnoise files repeat two of them.
@@ -54,6 +54,11 @@ proc ::driftaudit::corners::parse {name} {
         set vlow [expr {$lowint + [scan $lowfrac %d] / 100.0}]
     }
     return [dict create name $name process $process temp $temp vdd $vdd vlow $vlow]
+}
+
+proc ::driftaudit::corners::shipped {} {
+    variable shipped
+    return $shipped
 }
 
 proc ::driftaudit::corners::all {} {

@@ -28,6 +28,11 @@ namespace eval ::driftaudit::cycle {
     variable leakage_share 1e-5
 }
 
+proc ::driftaudit::cycle::corner {} {
+    variable corner
+    return $corner
+}
+
 # TOOLS
 # PATH is searched on every call instead of through auto_execok, whose cache would hide
 # a tool that was taken away.
