@@ -117,7 +117,7 @@ proc ::driftaudit::findings::voltage_map {corner header} {
 # Read from the kit's SPICE and the headers of its shipped Liberty files.
 proc ::driftaudit::findings::kit {cells corners} {
     set rows {}
-    set subckts [::driftaudit::netlist::read [::driftaudit::plan::kitspice] $cells]
+    set subckts [::driftaudit::netlist::read [::driftaudit::netlist::kitfile] $cells]
     foreach cell $cells {
         set record [::driftaudit::cells::get $cell]
         set grounds {}
