@@ -60,7 +60,7 @@ proc build_with {file} {
 set spareRecord {
     ports {A VGND VNB VPB VPWR VSPARE Y}
     supplies {VGND 0 VNB 0 VPB vdd VPWR vdd VSPARE vdd}
-    rail {A VPWR Y VPWR}
+    powered_by {A VPWR Y VPWR}
     output Y
 }
 

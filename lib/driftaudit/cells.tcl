@@ -4,52 +4,53 @@ namespace eval ::driftaudit::cells {
     variable prefix sky130_fd_sc_hd__
 
     # CELL TABLE
-    # supplies: port -> rail of the corner (vdd, vlow or 0). rail: the supply of each
-    # signal pin's swing. Ports that reach no device are still fed, as in a placed row.
-    # output: the output pin. join: an internal net that the kit's SPICE leaves without a port, and the port that
-    # the placed row joins it to; the cell is simulated on a copy with the two joined.
+    # Every supply port is fed from a rail of the corner (vdd, vlow or 0), even one that
+    # reaches no device, as in a placed row. powered_by names the supply port that sets the
+    # swing of each signal pin. A join names an internal net that the kit's SPICE leaves
+    # without a port and the port that the placed row joins it to. The cell is then
+    # simulated on a copy with the two joined.
     variable table {
         lpflow_isobufsrc_8 {
             ports {A SLEEP VGND VNB VPB VPWR X}
             supplies {VGND 0 VNB 0 VPB vdd VPWR vdd}
-            rail {A VPWR SLEEP VPWR X VPWR}
+            powered_by {A VPWR SLEEP VPWR X VPWR}
             output X
         }
         lpflow_inputiso1p_1 {
             ports {A SLEEP VGND VNB VPB VPWR X}
             supplies {VGND 0 VNB 0 VPB vdd VPWR vdd}
-            rail {A VPWR SLEEP VPWR X VPWR}
+            powered_by {A VPWR SLEEP VPWR X VPWR}
             output X
         }
         lpflow_inputiso0n_1 {
             ports {A SLEEP_B VGND VNB VPB VPWR X}
             supplies {VGND 0 VNB 0 VPB vdd VPWR vdd}
-            rail {A VPWR SLEEP_B VPWR X VPWR}
+            powered_by {A VPWR SLEEP_B VPWR X VPWR}
             output X
         }
         lpflow_lsbuf_lh_hl_isowell_tap_2 {
             ports {A VGND VPB VPWRIN VPWR X}
             supplies {VGND 0 VPB vdd VPWRIN vlow VPWR vdd}
-            rail {A VPWRIN X VPWR}
+            powered_by {A VPWRIN X VPWR}
             output X
         }
         lpflow_lsbuf_lh_isowell_4 {
             ports {A LOWLVPWR VGND VNB VPB VPWR X}
             supplies {LOWLVPWR vlow VGND 0 VNB 0 VPB vdd VPWR vdd}
-            rail {A LOWLVPWR X VPWR}
+            powered_by {A LOWLVPWR X VPWR}
             output X
             join {a_424_82# VGND}
         }
         lpflow_clkbufkapwr_2 {
             ports {A KAPWR VGND VNB VPB VPWR X}
             supplies {KAPWR vdd VGND 0 VNB 0 VPB vdd VPWR vdd}
-            rail {A KAPWR X KAPWR}
+            powered_by {A KAPWR X KAPWR}
             output X
         }
         lpflow_clkinvkapwr_1 {
             ports {A KAPWR VGND VNB VPB VPWR Y}
             supplies {KAPWR vdd VGND 0 VNB 0 VPB vdd VPWR vdd}
-            rail {A KAPWR Y KAPWR}
+            powered_by {A KAPWR Y KAPWR}
             output Y
         }
     }
@@ -75,13 +76,13 @@ proc ::driftaudit::cells::get {name} {
     return [dict get $table $short]
 }
 
-# Level of a pin's swing at a corner, from the supply that its rail names.
+# SWING LEVELS
 proc ::driftaudit::cells::level {cell pin corner} {
     set record [get $cell]
-    if {![dict exists $record rail $pin]} {
+    if {![dict exists $record powered_by $pin]} {
         return -code error "cell $cell has no rail for pin $pin"
     }
-    set supply [dict get $record rail $pin]
+    set supply [dict get $record powered_by $pin]
     return [supply_level $cell $supply $corner]
 }
 
