@@ -1,9 +1,9 @@
 JOBS ?= auto
 TCLSH ?= tclsh8.6
 
-.PHONY: audit test unit drift leftout signoff full clean
+.PHONY: characterise test unit drift leftout signoff full clean
 
-audit:
+characterise:
 	bin/driftaudit characterise -jobs $(JOBS)
 
 test:

@@ -47,12 +47,42 @@ These six form the CI sample and are locked in `signoff/driftaudit.limits.toml`.
 
 ## Use
 
-Two commands do all the work:
+Two make targets do all the work:
+
+| target | what it does |
+|---|---|
+| `make characterise` | runs `bin/driftaudit characterise` on the CI sample, which writes `build/lib/CORNER/*.lib`, `build/lib-all/CORNER/*.lib` and a one-screen summary per corner in `build/report/CORNER.md` |
+| `make test` | runs every tcltest file, the kit findings, the CI sample, the own checks, the Yosys mapping, the drift run with its left-out check, the sample report, the study and `signoff run signoff/driftaudit.toml` with its planted faults; it fails unless sign-off ends in SIGNOFF PASS or SIGNOFF OPEN, and its last line is the tally |
+
+Each of the other targets runs a single step:
+
+| target | what it does |
+|---|---|
+| `make unit` | runs every tcltest file |
+| `make drift` | runs the drift run, `signoff run signoff/drift.toml --only reference,arcs` |
+| `make leftout` | runs `bin/driftaudit leftout check` on the report of the drift run |
+| `make signoff` | runs `signoff run signoff/driftaudit.toml` |
+| `make full` | fails and prints the `signoff/pending` row of the full run, which is not built |
+| `make clean` | removes `build/` |
+
+`make characterise JOBS=2` limits the pool to two ngspice processes, and so does `make test JOBS=2`.
+
+`make test` runs every command of `bin/driftaudit` except `write` and the plain `report`, and `-help` after a command lists its options:
 
 | command | what it does |
 |---|---|
-| `make audit` | characterises the CI sample and writes `build/lib/CORNER/*.lib`, `build/lib-all/CORNER/*.lib` and a one-screen summary per corner in `build/report/CORNER.md` |
-| `make test` | runs every tcltest file, the kit findings, the CI sample, the own checks, the Yosys mapping, the drift run with its left-out check, the sample report, the study and `signoff run signoff/driftaudit.toml` with its planted faults; it fails unless sign-off ends in SIGNOFF PASS or SIGNOFF OPEN, and its last line is the tally |
+| `audit` | audits the pg_pin data of the shipped Liberty of all 16 shipped corners and reads the kit findings from the SPICE, into `build/report/findings.csv` and `build/report/pg-audit.md` |
+| `characterise` | simulates the corners (by default the CI sample) in ngspice, keeps every point in `build/CORNER/measured.tcl`, and writes `build/lib/CORNER/*.lib`, `build/lib-all/CORNER/*.lib` and `build/report/CORNER.md` |
+| `write` | writes `build/lib` and `build/lib-all` again from `build/CORNER/measured.tcl`, without ngspice |
+| `report` | writes `build/report/CORNER.md` again from `build/CORNER/measured.tcl` |
+| `report -sample` | writes `build/report/ci-sample.md` from the measured records, the written libraries, the drift run and the own checks; `reports/ci-sample.md` is its committed copy |
+| `crosscheck` | runs the own checks of `max_capacitance`, leakage and energy at unseen points |
+| `centres` | checks every simulated point between the grid points against the written tables |
+| `cycle` | checks one active cycle of isobufsrc_8 in OpenSTA against ngspice |
+| `synth` | maps the clamp design onto every written library with Yosys |
+| `pgaudit` | audits the pg_pin data of every written library |
+| `leftout check` | checks `signoff/left_out` against the report of the drift run, `signoff/pending` and `signoff/driftaudit.toml` |
+| `study` | writes the study of the CI sample (section Study) |
 
 The own checks hold the figures that sign-off compares only roughly or not at all:
 
@@ -65,8 +95,6 @@ The own checks hold the figures that sign-off compares only roughly or not at al
 | Yosys `abc -liberty` maps the clamp design (`synth/clamp.v`) onto every written library, using isobufsrc_8 and inputiso1p_1 | no error | `bin/driftaudit synth` |
 | pg_pin audit of every written library against the kit netlist (voltage_name, pg_type, related pins, the well that each `related_bias_pin` names, std_cell_main_rail, level-shifter and isolation attributes), with every described cell present unless `signoff/left_out` names the cell at that corner or the whole corner | no finding, no missing cell | `bin/driftaudit pgaudit` |
 | every simulated point between the grid points (from `measured.tcl`) against the written table in `build/lib` and `build/lib-all`, read as OpenSTA does, and every `centre` row of `signoff/left_out` still true | 5 % or 2 ps, and a row within 0.5 points of its worst point | `bin/driftaudit centres` |
-
-`make audit JOBS=2` limits the pool to two ngspice processes. `bin/driftaudit report -sample` writes `build/report/ci-sample.md`, of which `reports/ci-sample.md` is the committed copy.
 
 ## Study
 
@@ -121,8 +149,8 @@ The kit is looked up in `$PDK_ROOT`, or in `/opt/pdk` when the variable is unset
 
 | path | contents |
 |---|---|
-| `bin/driftaudit` | command line (`audit`, `characterise`, `write`, `report`, `study`, `crosscheck`, `centres`, `cycle`, `synth`, `pgaudit`, `leftout`) |
-| `lib/driftaudit/` | the Tcl package, one file per stage |
+| `bin/driftaudit` | command line (`audit`, `characterise`, `write`, `report`, `crosscheck`, `centres`, `cycle`, `synth`, `pgaudit`, `leftout`, `study`) |
+| `lib/driftaudit/` | the Tcl package, one file per stage (below) |
 | `decks/` | SPICE deck templates |
 | `sta/`, `synth/` | the OpenSTA script and netlist of the cycle check, and the clamp design Yosys maps |
 | `signoff/` | sign-off configurations, the locked limits, `pending` and `left_out` |
@@ -130,3 +158,29 @@ The kit is looked up in `$PDK_ROOT`, or in `/opt/pdk` when the variable is unset
 | `reports/` | short committed reports, each naming the run that made it, and the study's histograms under `reports/study/` |
 | `doc/` | `design_review.rst` |
 | `tests/` | tcltest files, `cases/` (inputs written here), `fixtures/`, `faults/`, `misses` (failing cases kept in) |
+
+The package keeps each stage of the flow in a file of its own, and each check beside it:
+
+| file | holds |
+|---|---|
+| `corners.tcl` | the corner table, the kit folder, the shipped Liberty of each corner and the locked corners |
+| `cells.tcl` | the cell table, the swing level of each pin and supply, and Liberty functions |
+| `liberty.tcl` | Liberty parsing and formatting |
+| `netlist.tcl` | the path of the kit's SPICE, reading and writing subcircuits, renamed nets and the supplies a net reaches |
+| `models.tcl` | the include lines of a process section of the model library |
+| `plan.tcl` | the context of each corner, cells, arcs, side states, tasks and the run |
+| `decks.tcl` | deck templates, the deck jobs of arcs, pins and leakage, the window of a point, and the saved decks and job list |
+| `runner.tcl` | the job pool and the pass loop |
+| `measure.tcl` | log reading, the judgement of each point, the collection of results and reruns, the measured record and `measured.tcl` |
+| `table.tcl` | table assembly, worst picks, off-grid points, refinement and the worst-centre budget |
+| `power.tcl` | leakage per state, internal energy, energy tables, and input-pin capacitance and energy |
+| `writer.tcl` | every Liberty write |
+| `report.tcl` | the reports |
+| `findings.tcl` | the kit findings and `findings.csv` |
+| `pgaudit.tcl` | the pg_pin audit |
+| `checks.tcl` | the checks of `crosscheck` |
+| `centres.tcl` | the check of `centres` |
+| `cycle.tcl` | the check of `cycle` |
+| `synth.tcl` | the check of `synth` |
+| `leftout.tcl` | `signoff/left_out` and the left-out check |
+| `study.tcl` | the study |
