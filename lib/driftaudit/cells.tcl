@@ -1,5 +1,5 @@
 namespace eval ::driftaudit::cells {
-    namespace export names get expression evaluate arcs
+    namespace export names get expression evaluate
 
     variable prefix sky130_fd_sc_hd__
 
@@ -56,6 +56,7 @@ namespace eval ::driftaudit::cells {
     }
 }
 
+# CELL RECORDS
 proc ::driftaudit::cells::names {} {
     variable prefix
     variable table
@@ -101,10 +102,11 @@ proc ::driftaudit::cells::supply_level {cell supply corner} {
 }
 
 # LIBERTY FUNCTIONS
-# A Liberty function or when string becomes a Tcl expression over the array values(PIN).
-# Operators: ! (not), & or * or juxtaposition (and), | or + (or), ^ (xor). The postfix
-# complement ' is refused rather than guessed at, because no function of these cells uses it.
+# A function or when string becomes a Tcl expression over the array values(PIN). The
+# postfix complement ' is refused rather than guessed at, because no function of these
+# cells uses it.
 proc ::driftaudit::cells::expression {function} {
+    # tokens
     set tokens {}
     set text [string trim $function]
     set position 0
@@ -131,6 +133,7 @@ proc ::driftaudit::cells::expression {function} {
         return -code error "function is empty"
     }
 
+    # Tcl expression
     set output ""
     set previous ""
     set depth 0
@@ -179,8 +182,7 @@ proc ::driftaudit::cells::evaluate {function assignment} {
     return [expr "($script) ? 1 : 0"]
 }
 
-# Every assignment of the given pins, in binary counting order with the first pin as the
-# most significant bit.
+# Binary counting order, the first pin being the most significant bit
 proc ::driftaudit::cells::assignments {pins} {
     set states {}
     set count [llength $pins]
@@ -197,9 +199,7 @@ proc ::driftaudit::cells::assignments {pins} {
 }
 
 # SIDE STATES
-# For an arc from PIN to the output of FUNCTION: every state of the other inputs in which
-# an edge of PIN moves the output, limited by WHEN where the shipped timing group has one.
-# Each state carries the input edge that gives an output rise.
+# A WHEN of the shipped timing group keeps a state that it allows at either level of PIN.
 proc ::driftaudit::cells::side_states {function inputs pin {when ""}} {
     if {$pin ni $inputs} {
         return -code error "pin $pin is not an input ($inputs)"

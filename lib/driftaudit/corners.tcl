@@ -2,7 +2,7 @@ namespace eval ::driftaudit::corners {
     namespace export shipped all get ci locked pdk_root
 
     # SHIPPED CORNERS
-    # The kit's names, one Liberty file each; the _ccsnoise files repeat two of them.
+    # One per Liberty file of the kit. The _ccsnoise files repeat two of them.
     variable shipped {
         ff_100C_1v65 ff_100C_1v95 ff_n40C_1v56 ff_n40C_1v65 ff_n40C_1v76 ff_n40C_1v95
         ss_100C_1v40 ss_100C_1v60 ss_n40C_1v28 ss_n40C_1v35 ss_n40C_1v40 ss_n40C_1v44
@@ -10,25 +10,28 @@ namespace eval ::driftaudit::corners {
     }
 
     # OWN CORNERS
-    # The shifter input rail sits below VPWR; grids and the kit-median gate come from the anchor.
+    # The shifter input rail sits below VPWR. Grids and the kit-median gate come from the anchor.
     variable own {
         tt_025C_1v80_lv1v20 {anchor tt_025C_1v80}
         ss_150C_1v60_lv1v20 {anchor ss_100C_1v60}
     }
 
+    # CI SAMPLE
     variable ci {
         tt_025C_1v80 ss_n40C_1v28 ff_n40C_1v95 ss_100C_1v60
         tt_025C_1v80_lv1v20 ss_150C_1v60_lv1v20
     }
 
+    # A corner's seed adds its place in the list of all corners, so a corner added to the
+    # lists moves the seeds of those after it.
     variable seed 20261222
 
     variable pdk_default /opt/pdk
 }
 
 # KIT FOLDER
-# PDK_ROOT names the folder that holds sky130A, /opt/pdk when it is unset. An empty value
-# is refused, because a path built on it would point at the root of the file system.
+# An empty PDK_ROOT is refused, because a path built on it would point at the root of the
+# file system.
 proc ::driftaudit::corners::pdk_root {} {
     variable pdk_default
     if {![info exists ::env(PDK_ROOT)]} {
@@ -40,6 +43,7 @@ proc ::driftaudit::corners::pdk_root {} {
     return $::env(PDK_ROOT)
 }
 
+# CORNER NAMES
 proc ::driftaudit::corners::parse {name} {
     set pattern {^(tt|ss|ff)_(n?)([0-9]+)C_([0-9])v([0-9]{2})(?:_lv([0-9])v([0-9]{2}))?$}
     if {![regexp $pattern $name -> process minus temp vint vfrac lowint lowfrac]} {
@@ -56,6 +60,7 @@ proc ::driftaudit::corners::parse {name} {
     return [dict create name $name process $process temp $temp vdd $vdd vlow $vlow]
 }
 
+# CORNER LISTS
 proc ::driftaudit::corners::shipped {} {
     variable shipped
     return $shipped
@@ -72,8 +77,9 @@ proc ::driftaudit::corners::ci {} {
     return $ci
 }
 
-# Corner record: process, temp, vdd, vlow, anchor (the shipped corner whose grids and
-# kit tables stand behind it; itself for a shipped corner), own, seed.
+# CORNER RECORD
+# The anchor is the shipped corner whose grids and kit tables stand behind an own corner.
+# A shipped corner is its own anchor.
 proc ::driftaudit::corners::get {name} {
     variable shipped
     variable own
@@ -104,6 +110,7 @@ proc ::driftaudit::corners::get {name} {
     return $corner
 }
 
+# SHIPPED LIBERTY
 proc ::driftaudit::corners::libfile {name} {
     set anchor [dict get [get $name] anchor]
     set path [file join [pdk_root] sky130A libs.ref sky130_fd_sc_hd lib sky130_fd_sc_hd__$anchor.lib]
@@ -114,8 +121,7 @@ proc ::driftaudit::corners::libfile {name} {
 }
 
 # LOCKED CORNERS
-# Reads the [[corner]] tables of the locked sign-off limits, so that a test can hold the
-# corner table above to them. Only the flat key = value lines the file uses are read.
+# Only the flat key = value lines that the locked sign-off limits use are read.
 proc ::driftaudit::corners::locked {path} {
     set corners {}
     set current ""

@@ -4,6 +4,7 @@ namespace eval ::driftaudit::findings {
     variable columns {source cell pin attribute found implied fix}
 }
 
+# FINDING ROWS
 proc ::driftaudit::findings::row {cell pin attribute found implied fix} {
     return [dict create cell $cell pin $pin attribute $attribute found $found implied $implied fix $fix]
 }
@@ -114,7 +115,6 @@ proc ::driftaudit::findings::voltage_map {corner header} {
 }
 
 # KIT FINDINGS
-# Read from the kit's SPICE and the headers of its shipped Liberty files.
 proc ::driftaudit::findings::kit {cells corners} {
     set rows {}
     set subckts [::driftaudit::netlist::read [::driftaudit::netlist::kitfile] $cells]
@@ -138,6 +138,7 @@ proc ::driftaudit::findings::kit {cells corners} {
     return $rows
 }
 
+# FINDINGS FILE
 proc ::driftaudit::findings::write {path rows} {
     package require csv
     variable columns
@@ -155,8 +156,8 @@ proc ::driftaudit::findings::write {path rows} {
     return $path
 }
 
-# Replaces the rows of one kind of source in the CSV at PATH (the rows whose source starts
-# with PREFIX) by ROWS, keeping the others; a missing file starts empty.
+# The rows whose source starts with PREFIX are replaced by ROWS, and the others are kept.
+# A missing file starts empty.
 proc ::driftaudit::findings::merge {path prefix rows} {
     package require csv
     variable columns

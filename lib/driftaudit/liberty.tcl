@@ -455,7 +455,7 @@ namespace eval ::driftaudit::liberty {
                     }
                 }
 
-                # a brace outside strings and comments at end
+                # opening or closing brace
                 if {$index == $count} {
                     if {$depth >= 2 && $clean && [string match *cell* $content]
                             && [regexp {(?:^|[\s;{}])cell\s*\([^()]*\)\s*$} $content]} {

@@ -2,10 +2,12 @@ namespace eval ::driftaudit::models {
     namespace export libfile lines text
 }
 
+# MODEL LIBRARY
 proc ::driftaudit::models::libfile {} {
     return [file join [::driftaudit::corners::pdk_root] sky130A libs.tech combined sky130.lib.spice]
 }
 
+# PROCESS SECTION
 # Decks copy the section's .param and .include lines instead of `.lib FILE PROCESS`,
 # which loads about 20 times slower in every ngspice process. A glob over continuous/
 # must never be used, because the five parameters_fet files all load and the last one
@@ -22,7 +24,7 @@ proc ::driftaudit::models::lines {process {libfile ""}} {
     set body [split [read $handle] \n]
     close $handle
 
-    # FIND THE SECTION
+    # find the section
     set start -1
     set index 0
     foreach line $body {
@@ -38,7 +40,7 @@ proc ::driftaudit::models::lines {process {libfile ""}} {
         return -code error "no section .lib $process in $libfile"
     }
 
-    # COPY PARAMS AND INCLUDES
+    # copy params and includes
     set result {}
     set includes 0
     set closed 0

@@ -1,10 +1,11 @@
 namespace eval ::driftaudit::netlist {
-    # read and write stay unexported, because an import would hide the Tcl commands
+    # read and write stay unexported, because an import would hide the Tcl commands.
     namespace export kitfile render rename_net port_reach supplies driven_by
 
     variable terminals {d g s b}
 }
 
+# KIT NETLIST
 proc ::driftaudit::netlist::kitfile {} {
     return [file join [::driftaudit::corners::pdk_root] sky130A libs.ref sky130_fd_sc_hd spice sky130_fd_sc_hd.spice]
 }
@@ -18,7 +19,7 @@ proc ::driftaudit::netlist::read {path cells} {
     set body [split [::read $handle] \n]
     close $handle
 
-    # CUT OUT REQUESTED BLOCKS
+    # cut out the wanted blocks
     set wanted [dict create]
     foreach cell $cells {
         dict set wanted $cell 1
@@ -60,7 +61,7 @@ proc ::driftaudit::netlist::read {path cells} {
         return -code error "cell [join $missing {, }] not found in $path"
     }
 
-    # PARSE
+    # parse each block
     set result [dict create]
     foreach cell $cells {
         lassign [dict get $blocks $cell] start text
@@ -69,11 +70,11 @@ proc ::driftaudit::netlist::read {path cells} {
     return $result
 }
 
-# One .subckt ... .ends block, `start` being the file line of the .subckt card.
+# START is the file line of the .subckt card, for messages.
 proc ::driftaudit::netlist::parse {text path start} {
     variable terminals
 
-    # JOIN CONTINUATIONS
+    # join continuations
     set cards {}
     set number [expr {$start - 1}]
     foreach line $text {
@@ -92,7 +93,7 @@ proc ::driftaudit::netlist::parse {text path start} {
         lappend cards [list $number $trimmed]
     }
 
-    # HEADER
+    # subckt card
     lassign [lindex $cards 0] number header
     set words [regexp -all -inline {\S+} $header]
     set name [lindex $words 1]
@@ -109,7 +110,7 @@ proc ::driftaudit::netlist::parse {text path start} {
         return -code error "$path:$number: subckt $name repeats a port"
     }
 
-    # DEVICES
+    # devices
     set devices {}
     set names [dict create]
     foreach card [lrange $cards 1 end-1] {

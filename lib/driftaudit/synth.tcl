@@ -11,9 +11,8 @@ namespace eval ::driftaudit::synth {
     variable temporary /tmp
 }
 
-# Maps the clamp design onto LIB with Yosys's abc and returns a dict cell -> count of the
-# mapped netlist. Any ERROR from Yosys or abc, a warning that abc found no inverter, or a
-# design left with unmapped gates is an error.
+# MAPPING
+# A warning that abc found no inverter fails the mapping, as any ERROR does.
 proc ::driftaudit::synth::map {lib {top clamp}} {
     variable design
     variable temporary
@@ -59,8 +58,7 @@ proc ::driftaudit::synth::map {lib {top clamp}} {
     return [cells $output]
 }
 
-# Single-input gates abc needs: an inverter and a buffer, found by the functions of the
-# library's cells.
+# Inverter and buffer that abc needs, found by function
 proc ::driftaudit::synth::missing_gates {lib} {
     set channel [open $lib r]
     set text [read $channel]
@@ -94,8 +92,9 @@ proc ::driftaudit::synth::missing_gates {lib} {
     return $missing
 }
 
-# Cell counts of the last stat report in a Yosys log: a line "N cells" followed by one
-# line "COUNT NAME" per cell type.
+# CELL COUNTS
+# Read from the last stat report of the log, a line "N cells" followed by one line
+# "COUNT NAME" per cell type.
 proc ::driftaudit::synth::cells {output} {
     set lines [split $output \n]
     set start -1
@@ -123,6 +122,7 @@ proc ::driftaudit::synth::cells {output} {
     return $counts
 }
 
+# CHECK
 # Every mapped cell is a library cell, and each clamp cell is used.
 proc ::driftaudit::synth::check {counts} {
     variable clamps
