@@ -59,7 +59,7 @@ Each of the other targets runs a single step:
 | target | what it does |
 |---|---|
 | `make unit` | runs every tcltest file |
-| `make drift` | runs the drift run, `signoff run signoff/drift.toml --only reference,arcs` |
+| `make drift` | runs `signoff run signoff/drift.toml --only reference,arcs`, the drift run of the CI sample |
 | `make leftout` | runs `bin/driftaudit leftout check` on the report of the drift run |
 | `make signoff` | runs `signoff run signoff/driftaudit.toml` |
 | `make full` | fails and prints the `signoff/pending` row of the full run, which is not built |
@@ -75,7 +75,7 @@ Each of the other targets runs a single step:
 | `characterise` | simulates the corners (by default the CI sample) in ngspice, keeps every point in `build/CORNER/measured.tcl`, and writes `build/lib/CORNER/*.lib`, `build/lib-all/CORNER/*.lib` and `build/report/CORNER.md` |
 | `write` | writes `build/lib` and `build/lib-all` again from `build/CORNER/measured.tcl`, without ngspice |
 | `report` | writes `build/report/CORNER.md` again from `build/CORNER/measured.tcl` |
-| `report -sample` | writes `build/report/ci-sample.md` from the measured records, the written libraries, the drift run and the own checks; `reports/ci-sample.md` is its committed copy |
+| `report -sample` | writes `build/report/ci-sample.md` (committed as `reports/ci-sample.md`) from the measured records, the written libraries, the drift run and the own checks |
 | `crosscheck` | runs the own checks of `max_capacitance`, leakage and energy at unseen points |
 | `centres` | checks every simulated point between the grid points against the written tables |
 | `cycle` | checks one active cycle of isobufsrc_8 in OpenSTA against ngspice |
