@@ -4,13 +4,15 @@ package require fileutil
 namespace eval ::driftaudit::checks {
     namespace export max_capacitance leakage energy run
 
-    # A written figure against its second simulation: 5 % or 2 ps, as an arc.
+    # Slew bound, 5 % or 2 ps
     variable percent 5.0
     variable floor 0.002
 
-    # Leakage against a second run: 5 % or 1 pW. Energy at unseen points: 5 % or 1 fJ.
+    # Leakage bound, 5 % or 1 pW
     variable leakage_percent 5.0
     variable leakage_floor 1e-12
+
+    # Energy bound, 5 % or 1 fJ
     variable energy_percent 5.0
     variable energy_floor 0.001
 
@@ -18,9 +20,7 @@ namespace eval ::driftaudit::checks {
 }
 
 # WRITTEN LIBRARIES
-# The written library of each corner and the cells it holds, as {corner path cells}, and
-# the results for what is absent. A corner or cell that signoff/left_out lists is absent
-# from build/lib by design and is counted as excluded; any other absent cell fails.
+# Written libraries as {corner path cells}, and results for absent parts
 proc ::driftaudit::checks::written {corners cells build rows} {
     set out [::driftaudit::leftout::corners $rows]
     set libraries {}
@@ -58,12 +58,8 @@ proc ::driftaudit::checks::written {corners cells build rows} {
 }
 
 # MAX CAPACITANCE
-# Where the written max_capacitance of an output comes from the slew rule, every arc and
-# edge of that pin is simulated again at that load, at each shipped input slew up to the
-# related pin's max_transition and at that limit itself. The worst output slew must meet
-# the pin's max_transition within the bound. An output that keeps the shipped value is a
-# note. The check fails when no output at all has its value from the slew rule, because
-# it then compares nothing. Returns a list of result dicts.
+# The check fails when no output has its max_capacitance from the slew rule, because it
+# then compares nothing.
 proc ::driftaudit::checks::max_capacitance {corners cells build workers rows} {
     lassign [written $corners $cells $build $rows] libraries results
     set contexts [dict create]
@@ -92,8 +88,7 @@ proc ::driftaudit::checks::max_capacitance {corners cells build workers rows} {
     return $results
 }
 
-# The arc tasks of one corner at the written max_capacitance of their output, the load
-# and max_transition of each such output, and a note for each output without one.
+# Arc tasks at the written max_capacitance
 proc ::driftaudit::checks::maxcap_tasks {context written} {
     set name [dict get $context name]
     set shipped [dict get $context lib]
@@ -131,8 +126,7 @@ proc ::driftaudit::checks::maxcap_tasks {context written} {
     return [list $tasks $expected $notes]
 }
 
-# The worst output slew of each output over its arcs, edges and input slews, judged
-# against its max_transition.
+# Worst output slew per output
 proc ::driftaudit::checks::maxcap_results {expected tasks} {
     set slews [dict create]
     set failures [dict create]
@@ -179,8 +173,8 @@ proc ::driftaudit::checks::maxcap_results {expected tasks} {
     return $results
 }
 
-# The worst output slew at the written max_capacitance against the pin's max_transition,
-# on either side, within 5 % of the limit or 2 ps. Returns the status and the bound.
+# The slew is judged on either side of max_transition, because the slew rule placed the
+# load where the slew reaches it.
 proc ::driftaudit::checks::slew_compare {simulated transition} {
     variable percent
     variable floor
@@ -195,8 +189,7 @@ proc ::driftaudit::checks::slew_compare {simulated transition} {
     return [list [expr {abs($simulated - $transition) <= $bound ? "pass" : "fail"}] $bound]
 }
 
-# The written max_capacitance of OUTPUT when the slew rule set it (smaller than the
-# shipped value), with the pin's max_transition and the related input's max_transition.
+# Slew-rule limits of OUTPUT, or "" where the shipped max_capacitance stands
 proc ::driftaudit::checks::limits {written shipped output related} {
     variable number
     set pin [lindex [::driftaudit::liberty::groups $written pin $output] 0]
@@ -226,9 +219,9 @@ proc ::driftaudit::checks::limits {written shipped output related} {
 }
 
 # OWN CHECKS
-# The written figures are checked on the corners and cells that signoff/left_out does not
-# list, and leakage on every measured corner. Each check removes its figure file before
-# it starts, so a check that stops with an error leaves none for the report to read.
+# Leakage is checked on every measured corner, the left-out ones included. Each figure
+# file is deleted before its check starts, so a check that stops with an error leaves
+# none for the report to read.
 proc ::driftaudit::checks::run {corners cells build workers leftout} {
     set rows [::driftaudit::leftout::read $leftout]
     set failed 0
@@ -258,7 +251,7 @@ proc ::driftaudit::checks::run {corners cells build workers leftout} {
     return [expr {$failed > 0 ? 1 : 0}]
 }
 
-# Prints each result and counts them by status.
+# Print and count by status
 proc ::driftaudit::checks::tally {label results} {
     set counts [dict create pass 0 fail 0 under 0 excluded 0 note 0]
     foreach result $results {
@@ -272,7 +265,7 @@ proc ::driftaudit::checks::tally {label results} {
     return $counts
 }
 
-# The results as CSV, written under a temporary name and moved into place.
+# Results as CSV
 proc ::driftaudit::checks::save {path results} {
     set channel [open $path.tmp w]
     puts $channel "part,status,text"
@@ -284,10 +277,9 @@ proc ::driftaudit::checks::save {path results} {
 }
 
 # LEAKAGE AGAINST A SECOND RUN
-# Each state of each cell again, as a plain .op deck whose printed branch currents are
-# read, in place of the control loop and its echo. The bound is 5 % or 1 pW. A state under
-# 1 pW is reported as under the floor. The check can see a doubled or swapped state only
-# where two states exceed 5 pW and differ by more than two times, so it fails when no
+# Each state is run again as a plain .op deck, and its printed branch currents are read in
+# place of the control loop and its echo. The check can see a doubled or swapped state
+# only where two states exceed 5 pW and differ by more than two times, so it fails when no
 # corner gives such a pair.
 
 proc ::driftaudit::checks::op_deck {context cell state} {
@@ -316,7 +308,7 @@ proc ::driftaudit::checks::OpLog {path} {
     return [fileutil::cat $path]
 }
 
-# Branch currents of the supply sources in a plain .op log, in A.
+# Supply branch currents in A
 proc ::driftaudit::checks::op_currents {path supplies} {
     set text [OpLog $path]
     set currents [dict create]
@@ -331,7 +323,7 @@ proc ::driftaudit::checks::op_currents {path supplies} {
     return $currents
 }
 
-# Voltage of one top-level node in a plain .op log, in V.
+# Node voltage in V
 proc ::driftaudit::checks::op_voltage {path node} {
     set text [OpLog $path]
     set node [string tolower $node]
@@ -342,7 +334,7 @@ proc ::driftaudit::checks::op_voltage {path node} {
     return $value
 }
 
-# Static power of a plain .op log in W, once the output passes the function check.
+# Static power in W
 proc ::driftaudit::checks::op_power {log cell corner state function} {
     set output [dict get [::driftaudit::cells::get $cell] output]
     set rail [::driftaudit::cells::level $cell $output $corner]
@@ -369,7 +361,7 @@ proc ::driftaudit::checks::leakage_compare {first second} {
     return [list [expr {abs($first - $second) <= $bound ? "pass" : "fail"}] $bound]
 }
 
-# States that can show a doubled or swapped value: over 5 pW, and unlike by two times.
+# States that can show a doubling
 proc ::driftaudit::checks::telling {powers} {
     set large [lmap power [lsort -real $powers] {expr {$power > 5e-12 ? $power : [continue]}}]
     if {[llength $large] < 2} {
@@ -378,8 +370,7 @@ proc ::driftaudit::checks::telling {powers} {
     return [expr {[lindex $large end] > 2.0 * [lindex $large 0]}]
 }
 
-# One state against its second DC run: the run must end, and its output must pass the
-# function check, before the two figures are compared.
+# One state against its second run
 proc ::driftaudit::checks::leakage_result {part power status log cell corner state function} {
     if {$status != 0} {
         return [dict create part $part status fail text "ngspice exited with $status"]
@@ -447,10 +438,8 @@ proc ::driftaudit::checks::leakage {corners cells build workers} {
 }
 
 # ENERGY AT UNSEEN POINTS
-# One point in each power table of the written library, drawn with the corner's seed
-# inside the grid, is simulated directly and compared with the table's bilinear value.
-# An input pin without a power table is a note where none is due (the kit ships the pin
-# without one, or every edge of the pin moves the output) and fails otherwise.
+# One point of each power table, drawn inside the grid with the corner's seed, is run
+# directly and compared with the table's bilinear value.
 proc ::driftaudit::checks::energy_compare {table direct} {
     variable energy_percent
     variable energy_floor
@@ -517,7 +506,7 @@ proc ::driftaudit::checks::energy {corners cells build workers rows} {
     return $results
 }
 
-# Leakage of every state of each cell in W, keyed by CORNER/CELL, from measured.tcl.
+# Measured leakage in W, by CORNER/CELL
 proc ::driftaudit::checks::measured_leakage {name cells build} {
     set path [file join $build $name measured.tcl]
     set measured [::driftaudit::measure::load $path]
@@ -531,8 +520,7 @@ proc ::driftaudit::checks::measured_leakage {name cells build} {
     return $leakages
 }
 
-# An arc task at one drawn point of the output's power table of its related pin and edge,
-# with that point's table value.
+# Arc task at one drawn point
 proc ::driftaudit::checks::energy_arc {task group shipped} {
     set output [dict get $task output]
     set related [dict get $task pin]
@@ -557,8 +545,7 @@ proc ::driftaudit::checks::energy_arc {task group shipped} {
     return [list $task $points ""]
 }
 
-# An input pin task at one drawn slew of the pin's power tables, with their values at it,
-# or a note where no table is due.
+# Pin task at one drawn slew
 proc ::driftaudit::checks::energy_pin {task group shipped} {
     set name [dict get $task pin]
     set cell [lindex [dict get $group args] 0]
@@ -591,7 +578,7 @@ proc ::driftaudit::checks::energy_pin {task group shipped} {
     return [list $task $points ""]
 }
 
-# Why an input pin may have no power table, or an error when it must have one.
+# Why an input pin has no power table
 proc ::driftaudit::checks::power_absent {task shipped cell} {
     set name [dict get $task pin]
     set kit [lindex [::driftaudit::liberty::groups $shipped pin $name] 0]
@@ -616,7 +603,7 @@ proc ::driftaudit::checks::power_table {power edge where} {
     return [::driftaudit::liberty::table $group]
 }
 
-# The direct energy of one simulated task against its table values.
+# Direct energy against the table
 proc ::driftaudit::checks::energy_results {task contexts leakages expected} {
     set name [dict get $task corner]
     set cell [dict get $task cell]
