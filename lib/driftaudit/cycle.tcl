@@ -8,7 +8,7 @@ namespace eval ::driftaudit::cycle {
     variable corner tt_025C_1v80_lv1v20
     variable ports {A SLEEP VGND VNB VPB VPWR X}
 
-    # Off every grid point of the tables, with a period in which every edge settles.
+    # Off every grid point, with a period in which every edge settles
     variable slew 0.07
     variable load 0.01
     variable period 10.0
@@ -51,9 +51,7 @@ proc ::driftaudit::cycle::positive {what value} {
     return $value
 }
 
-# Runs a command in FOLDER with its output in FOLDER/LOG. Returns the output, or raises an
-# error with its first error line (or its last lines) when the command ends with a
-# non-zero status.
+# Run in FOLDER, output to LOG
 proc ::driftaudit::cycle::execute {folder log command} {
     set script {cd "$1" && shift && log=$1 && shift && exec "$@" > "$log" 2>&1}
     set failed [catch {exec sh -c $script sh $folder $log {*}$command} problem]
@@ -73,14 +71,11 @@ proc ::driftaudit::cycle::execute {folder log command} {
 }
 
 # OPENSTA
-# Reads a report_power text, with report_units ahead of it, and returns the energies of
-# one period in pJ (the total as energy, and the internal, switching and leakage groups).
-# OpenSTA's internal group holds the arc groups of X, each weighted by the toggles of its
-# related pin, and the input-pin groups of A and SLEEP times their pin's toggles and the
-# share of time their when holds. Switching is 1/2 C V^2 per toggle of X, C being the
-# set_load plus the pin capacitances on the net, and leakage weights each leakage_power by
-# its when. The input ports' own pin capacitance is not counted, because OpenSTA charges
-# switching to cell outputs only.
+# Energies of one period in pJ from report_power. OpenSTA weights an arc group of X by
+# the toggles of its related pin, and an input-pin group of A or SLEEP by that pin's
+# toggles and the share of time its when holds. Switching is 1/2 C V^2 per toggle of X, C
+# being the set_load plus the pin capacitances on the net. The input ports' own pin
+# capacitance is not counted, because OpenSTA charges switching to cell outputs only.
 proc ::driftaudit::cycle::report_energy {text period} {
     positive period $period
     set units [dict create]
@@ -170,9 +165,8 @@ proc ::driftaudit::cycle::opensta {libs slew load period} {
 }
 
 # NGSPICE
-# DUT is a dict: cell, netlist (file holding the subckt), ports (in subckt order), models
-# (text) and corner (record of ::driftaudit::corners::get). Returns the energy in pJ that
-# VPWR and VPB deliver over one period, with each supply's share and the output levels.
+# DUT holds cell, netlist, ports (in subckt order), models (text) and corner (a record of
+# ::driftaudit::corners::get). The energy in pJ is what VPWR and VPB deliver in one period.
 proc ::driftaudit::cycle::simulate {dut slew load period} {
     variable root
     variable ports
@@ -188,7 +182,7 @@ proc ::driftaudit::cycle::simulate {dut slew load period} {
     set corner [dict get $dut corner]
     set vdd [dict get $corner vdd]
 
-    # STIMULUS TIMES
+    # Stimulus times
     # A rises after a twentieth of the period, so the operating point at zero is the settled
     # start, and falls at half the period.
     set ramp [expr {$slew / $ramp_share * 1e-9}]
@@ -236,7 +230,7 @@ proc ::driftaudit::cycle::simulate {dut slew load period} {
         file delete -force $folder
     }
 
-    # WINDOW CHECKS
+    # Window checks
     set high [dict get $values xhigh]
     set low [dict get $values xlow]
     if {abs($high - $vdd) > $settle_share * $vdd} {
@@ -255,7 +249,7 @@ proc ::driftaudit::cycle::number {value} {
     return [format %.9g $value]
 }
 
-# The deck's one DA cycle line, every value a number, and its closing DA done line
+# Values of the DA cycle line
 proc ::driftaudit::cycle::echoed {text} {
     set values ""
     set done 0
@@ -291,7 +285,7 @@ proc ::driftaudit::cycle::echoed {text} {
     return $values
 }
 
-# The kit's transistor netlist of the cell at CORNER
+# Cycle on the kit netlist at CORNER
 proc ::driftaudit::cycle::ngspice {slew load period {corner ""}} {
     variable cell
     if {$corner eq ""} {
@@ -315,9 +309,9 @@ proc ::driftaudit::cycle::ngspice {slew load period {corner ""}} {
 # while get_lib_cells may name the other. The leakage it reports for the cell therefore
 # shows which library it used.
 
-# Leakage in W that OpenSTA gives the cell of LIB over the cycle: every leakage_power
-# weighted by the share of the cycle in which its when holds. Each state of the cycle
-# must be held by exactly one group, so that cell_leakage_power carries no weight.
+# Cycle leakage of LIB in W, each leakage_power weighted by the share of the cycle in
+# which its when holds. Each state of the cycle must be held by exactly one group, so
+# that cell_leakage_power carries no weight.
 proc ::driftaudit::cycle::leakage {lib} {
     variable cell
     variable states
@@ -360,8 +354,7 @@ proc ::driftaudit::cycle::leakage {lib} {
     return $watts
 }
 
-# Compares the leakage in W that OpenSTA REPORTED for the cell with the values of OURS
-# and SHIPPED, and returns ours, or an error naming the library whose value it got.
+# Reported leakage against both libraries
 proc ::driftaudit::cycle::read_order {reported ours shipped} {
     variable cell
     variable leakage_share
@@ -384,7 +377,7 @@ proc ::driftaudit::cycle::read_order {reported ours shipped} {
 }
 
 # COMPARISON
-# Energies in pJ, ngspice being the reference of the percentage and of the bound.
+# Energies in pJ, ngspice the reference of percentage and bound
 proc ::driftaudit::cycle::compare {opensta ngspice} {
     variable bound_pct
     variable floor_fj
@@ -404,9 +397,8 @@ proc ::driftaudit::cycle::compare {opensta ngspice} {
 }
 
 # GRID
-# Raises an error when SLEW is on the first index or LOAD on the second index of a
-# rise_power or fall_power table of the cell in LIB, because OpenSTA would then read a
-# table value and its interpolation would go unchecked.
+# A slew on the first index or a load on the second index of a power table is an error,
+# because OpenSTA would then read a table value and its interpolation would go unchecked.
 proc ::driftaudit::cycle::off_grid {lib slew load} {
     variable cell
     positive slew $slew
