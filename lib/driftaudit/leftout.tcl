@@ -138,7 +138,7 @@ proc ::driftaudit::leftout::load_report {path} {
     return $report
 }
 
-# Items of one check as a list of {name status text}, or an error when the check is absent.
+# Items of one check, each {name status text}
 proc ::driftaudit::leftout::items {report check path} {
     if {[catch {dict get $report checks $check items} items]} {
         return -code error "report $path has no $check check"
@@ -158,7 +158,7 @@ proc ::driftaudit::leftout::items {report check path} {
     return $result
 }
 
-# The kit median of a corner, from the reference check's figures or else the top-level ones.
+# Kit median of a corner
 proc ::driftaudit::leftout::median {report corner} {
     variable number
     set name kit_median_error_${corner}_plain_pct
@@ -175,7 +175,7 @@ proc ::driftaudit::leftout::median {report corner} {
     return $figure
 }
 
-# Status of CORNER/plain: pass, fail, missing, or an error for any other status.
+# Status of CORNER/plain, or missing
 proc ::driftaudit::leftout::plain {reference corner} {
     set name $corner/plain
     set found {}
@@ -197,7 +197,7 @@ proc ::driftaudit::leftout::plain {reference corner} {
     return $status
 }
 
-# Items of the arcs check, grouped by CELL/CORNER.
+# Arcs items by CELL/CORNER
 proc ::driftaudit::leftout::by_part {arcs path} {
     set groups [dict create]
     foreach item $arcs {
@@ -211,14 +211,14 @@ proc ::driftaudit::leftout::by_part {arcs path} {
     return $groups
 }
 
-# Delay and slew items, the kinds whose failing text gives an error percentage.
+# Only delay and slew items give an error percentage in their failing text.
 proc ::driftaudit::leftout::timing {items} {
     lmap item $items {
         expr {[lindex [split [lindex $item 0] /] 2] in {delay slew} ? $item : [continue]}
     }
 }
 
-# Names of the items that fail or could not run, without the PART prefix, sorted.
+# Failing item names without PART
 proc ::driftaudit::leftout::failing {items part} {
     set result {}
     foreach item $items {
@@ -230,7 +230,7 @@ proc ::driftaudit::leftout::failing {items part} {
     return [lsort $result]
 }
 
-# Largest absolute error among the failing items, as {percentage name}, or {} when none fails.
+# Worst failing error as {percentage name}
 proc ::driftaudit::leftout::worst {items} {
     set result {}
     foreach item $items {
@@ -260,7 +260,7 @@ proc ::driftaudit::leftout::check {rows report_path covered {pending_path ""} {t
     set problems {}
     set out_corners [corners $rows]
 
-    # rows against the drift run
+    # Rows against the drift run
     set have_report [expr {![catch {load_report $report_path} report]}]
     if {!$have_report} {
         lappend problems $report
@@ -348,7 +348,7 @@ proc ::driftaudit::leftout::check {rows report_path covered {pending_path ""} {t
         }
     }
 
-    # corners the run covered that are not left out
+    # Covered corners not left out
     if {$have_reference} {
         foreach corner $covered {
             if {$corner in $out_corners} continue
@@ -365,7 +365,7 @@ proc ::driftaudit::leftout::check {rows report_path covered {pending_path ""} {t
         }
     }
 
-    # failing parts without a row
+    # Failing parts without a row
     set named [lmap row $rows {dict get $row part}]
     if {$have_reference} {
         lappend problems {*}[unlisted_corners $reference $named $covered $report_path]
@@ -386,8 +386,7 @@ proc ::driftaudit::leftout::check {rows report_path covered {pending_path ""} {t
     return $problems
 }
 
-# A failing reference item names its corner, which must be left out. CORNER/plain of a
-# covered corner is judged with the anchors above, so it is skipped here.
+# CORNER/plain of a covered corner is skipped here, because the anchors above judge it.
 proc ::driftaudit::leftout::unlisted_corners {reference named covered path} {
     set problems {}
     foreach item $reference {
@@ -404,7 +403,7 @@ proc ::driftaudit::leftout::unlisted_corners {reference named covered path} {
     return $problems
 }
 
-# A failing arcs item needs a row for its cell at that corner, or for the whole corner.
+# Failing arcs items without a row
 proc ::driftaudit::leftout::unlisted_cells {groups named} {
     set problems {}
     dict for {part items} $groups {
@@ -417,7 +416,7 @@ proc ::driftaudit::leftout::unlisted_cells {groups named} {
     return $problems
 }
 
-# Corners written to build/lib that the arcs check did not judge
+# Corners without an arcs item
 proc ::driftaudit::leftout::unjudged {groups present} {
     set judged [lsort -unique [lmap part [dict keys $groups] {lindex [split $part /] 1}]]
     lmap corner $present {
@@ -464,7 +463,7 @@ proc ::driftaudit::leftout::pending_problems {rows path} {
 }
 
 # SIGN-OFF CONFIGURATION
-# Reads name and lib of every [[corner]] table, as a dict name -> 1 when it lists a lib.
+# Whether each [[corner]] table lists a lib, by name
 proc ::driftaudit::leftout::corner_libs {path} {
     set channel [open $path r]
     set text [::read $channel]
