@@ -8,8 +8,6 @@ namespace eval ::driftaudit::study {
 }
 
 # CONTEXT
-# What every section reads: the characterised corners, the described cells, the left-out
-# rows, the drift run and each corner's two libraries, parsed once.
 proc ::driftaudit::study::context {options workers} {
     set build [dict get $options build]
     set context [dict create \
@@ -35,7 +33,7 @@ proc ::driftaudit::study::context {options workers} {
     return $context
 }
 
-# A part that signoff/left_out keeps out of build/lib is still reported, marked.
+# Whether signoff/left_out keeps the part out of build/lib
 proc ::driftaudit::study::left_out {context cell corner} {
     set rows [dict get $context leftout]
     return [expr {$corner in [::driftaudit::leftout::corners $rows]
@@ -47,15 +45,12 @@ proc ::driftaudit::study::section {lines rows findings {failed {}}} {
 }
 
 # ENVELOPE SHARE
-# Our transition points above the output pin's max_transition by more than the file's
-# printed resolution, on the kit's index points and, apart, on the refined ones, with the
-# kit's own share from its tables of the same corner (of the anchor for an own corner).
 
 proc ::driftaudit::study::Short {cell} {
     return [string map {sky130_fd_sc_hd__lpflow_ {}} $cell]
 }
 
-# A liberty::table error names its line; this puts the file in front of it.
+# A liberty::table error names only its line, so the file is put in front of it.
 proc ::driftaudit::study::Where {path message} {
     if {[regsub {^line ([0-9]+): } $message "$path:\\1: " message]} {
         return $message
@@ -63,8 +58,7 @@ proc ::driftaudit::study::Where {path message} {
     return "$path: $message"
 }
 
-# Place of the last nonzero digit after the decimal point, 6 for 1.505322 and for
-# 1505322e-6, or "" for a zero
+# Last nonzero decimal place (6 for 1.505322 and 1505322e-6), or "" for a zero
 proc ::driftaudit::study::Places {text} {
     if {![regexp {^[-+]?([0-9]*)(?:\.([0-9]*))?(?:[eE]([-+]?[0-9]+))?$} $text -> whole fraction exponent]
             || "$whole$fraction" eq ""} {
@@ -81,8 +75,7 @@ proc ::driftaudit::study::Places {text} {
     return $places
 }
 
-# Printed resolution of a library, as the count of decimal places: the finest place that
-# carries a nonzero digit in default_max_transition or any max_transition of CELLS.
+# Printed resolution in decimal places
 proc ::driftaudit::study::resolution {library cells} {
     set path [dict get $library path]
     set header [dict get $library header]
@@ -114,7 +107,7 @@ proc ::driftaudit::study::resolution {library cells} {
     return $finest
 }
 
-# Transition limit of an output: its max_transition, else the library's default
+# Transition limit of an output
 proc ::driftaudit::study::Limit {library cell pin} {
     set path [dict get $library path]
     set name [lindex [dict get $pin args] 0]
@@ -139,9 +132,8 @@ proc ::driftaudit::study::Threshold {limit places} {
     return [expr {double([format %.*f $places [expr {$limit + double("1e-$places")}]])}]
 }
 
-# Timing groups of a cell's outputs, each a dict of output (the pin group), pin, related,
-# ordinal and group. The ordinal counts the pin's groups with the same related pin, which
-# pairs our groups with the kit's.
+# Timing groups of the outputs, with output the pin group and pin its name. The ordinal
+# counts the pin's groups with the same related pin, which pairs our groups with the kit's.
 proc ::driftaudit::study::Arcs {library cell} {
     set path [dict get $library path]
     set arcs {}
@@ -184,7 +176,7 @@ proc ::driftaudit::study::Table {library cell arc kind} {
     return $table
 }
 
-# The kit's table of the same cell, pin, arc and kind, whose index gives the shipped points
+# Kit's table of the same arc
 proc ::driftaudit::study::Shipped {kit cell arc kind} {
     foreach candidate [Arcs $kit $cell] {
         if {[dict get $candidate pin] eq [dict get $arc pin]
@@ -215,9 +207,7 @@ proc ::driftaudit::study::OnIndex {axis value} {
     return 0
 }
 
-# Points of TABLE above THRESHOLD, as {over total refined_over refined_total}. A point is
-# a shipped one where its slew and load are both points of the index of SHIPPED, and every
-# shipped point must be in the table.
+# Points above THRESHOLD, as {over total refined_over refined_total}
 proc ::driftaudit::study::count_over {table shipped threshold} {
     set counts {0 0 0 0}
     foreach slew [dict get $table index_1] row [dict get $table values] {
@@ -237,7 +227,7 @@ proc ::driftaudit::study::count_over {table shipped threshold} {
     return $counts
 }
 
-# Envelope counts of one cell per output pin, each {over total refined_over refined_total}
+# Envelope counts per output pin
 proc ::driftaudit::study::envelope_cell {library kit cell places} {
     set counts [dict create]
     foreach arc [Arcs $library $cell] {
@@ -273,10 +263,9 @@ proc ::driftaudit::study::Share {over total} {
     return [format "%d of %d (%.1f %%)" $over $total [expr {100.0 * $over / $total}]]
 }
 
-# Load at which TABLE read at input slew SLEW reaches LIMIT through the same bilinear
-# interpolation, on the slope of the nearest interval outside the index, or "" where it
-# never does. A table already above the limit at its first load gives the load where the
-# first interval meets it, at least 0.
+# Load at which TABLE at SLEW reaches LIMIT, or "" where it never does. Outside the index
+# the slope of the nearest interval is followed, and a table already above the limit at
+# its first load gives the load where the first interval meets it, at least 0.
 proc ::driftaudit::study::reach {table slew limit} {
     set loads [dict get $table index_2]
     set values [lmap load $loads {::driftaudit::table::lookup $table $slew $load}]
@@ -303,10 +292,7 @@ proc ::driftaudit::study::reach {table slew limit} {
     return [expr {$high + ($limit - $after) / ($after - $before) * ($high - $low)}]
 }
 
-# A finding for an output with our points above the envelope: the load at which its worst
-# transition reaches max_transition at the largest legal input slew, against the shipped
-# and the written max_capacitance. Empty where the written limits already keep every
-# such point out.
+# Finding for an output above the envelope
 proc ::driftaudit::study::envelope_finding {library kit cell pin counts corner} {
     set path [dict get $library path]
     set header [dict get $library header]
@@ -378,7 +364,7 @@ proc ::driftaudit::study::Marks {context cell corner} {
     return $marks
 }
 
-# One cell at one corner: its line of the section's table, its study rows and findings
+# One cell at one corner
 proc ::driftaudit::study::envelope_part {context corner cell places kitplaces} {
     set ours [dict get $context libraries $corner ours]
     set kit [dict get $context libraries $corner kit]
@@ -462,10 +448,6 @@ proc ::driftaudit::study::Resolutions {resolutions} {
 }
 
 # WORST DELAY
-# The largest cell_rise or cell_fall of our tables on the kit's index points and within
-# the legal envelope, the two shifters across every corner, and direct ngspice runs at
-# the worst legal point of tap_2 at the crossing corner and at the fixed point at the hot
-# corner.
 
 namespace eval ::driftaudit::study {
     variable shifters {
@@ -477,12 +459,12 @@ namespace eval ::driftaudit::study {
     variable hot ss_150C_1v60_lv1v20
 }
 
-# The largest of a list of picks {value ...}; the first of equal values wins.
+# Largest pick, the first of equal values winning
 proc ::driftaudit::study::Largest {picks} {
     return [lindex $picks [::driftaudit::table::worst [lmap pick $picks {lindex $pick 0}] max]]
 }
 
-# Largest value of a table on the index points of SHIPPED, as {value slew load}
+# Largest value on the shipped index
 proc ::driftaudit::study::shipped_worst {table shipped} {
     set picks {}
     foreach slew [dict get $table index_1] row [dict get $table values] {
@@ -510,9 +492,8 @@ proc ::driftaudit::study::Edges {axis limit} {
     return [lsort -real $points]
 }
 
-# Largest value of a table with input slew at most SLEW_LIMIT and load at most
-# LOAD_LIMIT, as {value slew load}. A bilinear table is largest at a grid point inside
-# the envelope or where its edges cross the grid lines, so those are all that are read.
+# Largest value inside the legal envelope. A bilinear table is largest at a grid point
+# inside the envelope or where its edges cross the grid lines, so only those are read.
 proc ::driftaudit::study::legal_worst {table slew_limit load_limit} {
     set picks {}
     foreach slew [Edges [dict get $table index_1] $slew_limit] {
@@ -527,8 +508,7 @@ proc ::driftaudit::study::Arc {arc} {
     return [dict get $arc related]-[dict get $arc pin]
 }
 
-# Worst delays of one cell, as a dict of shipped and legal picks, each {value arc edge
-# slew load}, and the limits of the legal envelope.
+# Worst delays of one cell
 proc ::driftaudit::study::worst_cell {library kit cell} {
     set path [dict get $library path]
     set slew_limit [::driftaudit::liberty::attr [dict get $library header] default_max_transition ""]
@@ -554,8 +534,7 @@ proc ::driftaudit::study::worst_cell {library kit cell} {
     return [dict create shipped [Largest $shipped] legal [Largest $legal] slew_limit $slew_limit]
 }
 
-# cell_rise and cell_fall at one point, each the largest over the cell's arcs, as
-# {rise {value arc} fall {value arc}}
+# Largest cell_rise and cell_fall at one point
 proc ::driftaudit::study::fixed_point {library cell slew load} {
     set result [dict create]
     foreach edge {rise fall} {
@@ -574,10 +553,9 @@ proc ::driftaudit::study::Pick {pick} {
 }
 
 # ONE-POINT RUNS
-# Each comparison is simulated by the plan's own arc task, narrowed to one slew and one
-# load, as the max_capacitance check does; the deck, the side states of the arc's when
-# and the measure code are those of the characterisation. A point is {label corner cell
-# arc edge slew load table}.
+# Each point is run as the plan's own arc task narrowed to one slew and one load, so the
+# deck, the side states of the arc's when and the measure code are those of the
+# characterisation. A point is {label corner cell arc edge slew load table}.
 proc ::driftaudit::study::point_task {plan point} {
     lassign $point label corner cell arc edge slew load
     lassign [split $arc -] related output
@@ -594,8 +572,7 @@ proc ::driftaudit::study::point_task {plan point} {
     return -code error "no arc $arc $edge of $cell at $corner to simulate"
 }
 
-# Simulates the points together on the context's workers in FOLDER. Returns per point the
-# delay of each side state, in ns.
+# Delay of each side state per point, in ns
 proc ::driftaudit::study::simulate_points {context points folder} {
     set plans [dict create]
     set tasks {}
@@ -629,8 +606,7 @@ proc ::driftaudit::study::simulate_points {context points folder} {
     return $results
 }
 
-# The table value against the slowest side state, within 5 % or 2 ps of the simulated
-# value. Returns {status slowest bound difference}.
+# Table against the slowest side state
 proc ::driftaudit::study::judge {table delays} {
     if {[llength $delays] == 0} {
         return -code error "no simulated delay to compare"
@@ -641,9 +617,8 @@ proc ::driftaudit::study::judge {table delays} {
     return [list [expr {abs($difference) <= $bound ? "pass" : "fail"}] $slowest $bound $difference]
 }
 
-# The points to compare: tap_2's worst legal delay at the crossing corner, and its
-# cell_rise and cell_fall at the fixed point at the hot corner. A point whose corner or
-# cell is not characterised is returned as a reason instead.
+# Points to compare. A point whose corner or cell is not characterised is returned as a
+# reason instead.
 proc ::driftaudit::study::comparison_points {context legal fixeds} {
     variable crossing
     variable hot
@@ -677,7 +652,7 @@ proc ::driftaudit::study::compare_points {context points} {
     return [linsert [judged $points $delays] end $seconds]
 }
 
-# Table lines, study rows and failures of the compared points
+# Lines, rows and failures
 proc ::driftaudit::study::judged {points delays} {
     set lines {}
     set rows {}
@@ -703,8 +678,7 @@ proc ::driftaudit::study::judged {points delays} {
     return [list $lines $rows $failed]
 }
 
-# Shifter rows across the corners: the operating point, the worst legal delay and the
-# delays at the fixed point.
+# Shifter rows across the corners
 proc ::driftaudit::study::shifter_lines {context legal fixed} {
     variable shifters
     set lines {}
@@ -722,7 +696,7 @@ proc ::driftaudit::study::shifter_lines {context legal fixed} {
     return $lines
 }
 
-# The delay to budget for each shifter's crossing at the hot and the crossing corner
+# Crossing budget of each shifter
 proc ::driftaudit::study::worst_findings {context legal} {
     variable shifters
     variable crossing
@@ -751,8 +725,7 @@ proc ::driftaudit::study::worst_findings {context legal} {
     return $findings
 }
 
-# One cell at one corner: its line of the section's table, its study rows, its legal
-# pick and its delays at the fixed point
+# One cell at one corner
 proc ::driftaudit::study::worst_part {context corner cell} {
     variable fixed
     variable shifters
@@ -843,7 +816,7 @@ proc ::driftaudit::study::worst_lines {context table shifter_lines} {
 package require math::statistics
 
 namespace eval ::driftaudit::study {
-    # Table of each class in sign-off's reference CSV, with its name in the report
+    # Reference tables and class names
     variable classes {
         cell_rise {delay rise}
         cell_fall {delay fall}
@@ -891,9 +864,7 @@ proc ::driftaudit::study::classes {context} {
     return [section $lines $rows $findings]
 }
 
-# Reference points
-# Signed difference (ours - kit) / |kit| in % of every point of sign-off's reference CSV,
-# by table.
+# REFERENCE POINTS
 proc ::driftaudit::study::reference_points {path} {
     variable classes
     variable reference_columns
@@ -968,8 +939,8 @@ proc ::driftaudit::study::class_name {table} {
     return [dict get $classes $table]
 }
 
-# Histograms
-# Share of the points in % per bin of the fixed range, and the counts below and above it.
+# HISTOGRAMS
+# Shares per bin, and counts outside the range
 proc ::driftaudit::study::bins {signed} {
     variable bin_width
     variable histogram_span
@@ -1010,7 +981,7 @@ proc ::driftaudit::study::draw_histograms {context figures shipped} {
     return $drawn
 }
 
-# Writes NAME.dat and NAME.gp beside the SVG and runs gnuplot on them.
+# One histogram through gnuplot
 proc ::driftaudit::study::histogram {svg title shares top} {
     variable bin_width
     variable histogram_span
@@ -1065,7 +1036,7 @@ proc ::driftaudit::study::check_svg {path} {
     }
 }
 
-# Class table
+# CLASS TABLE
 proc ::driftaudit::study::class_lines {context figures drawn} {
     variable bin_width
     variable histogram_span
@@ -1103,7 +1074,7 @@ proc ::driftaudit::study::class_lines {context figures drawn} {
     return $lines
 }
 
-# Sign-off's own figure for each shipped corner, so that the classes read against it
+# Sign-off's kit median per corner
 proc ::driftaudit::study::median_lines {context shipped} {
     if {[llength $shipped] == 0} {
         return {}
@@ -1123,8 +1094,7 @@ proc ::driftaudit::study::corner_label {context corner} {
     return $corner
 }
 
-# The own corner's library is held to ngspice only, so the kit drift of its anchor
-# stands beside it with its signs.
+# Anchor drift beside an own corner
 proc ::driftaudit::study::anchor_note {corner record figures} {
     set anchor [dict get $record anchor]
     set slower {}
@@ -1205,8 +1175,7 @@ proc ::driftaudit::study::class_findings {figures shipped} {
     return $findings
 }
 
-# Power against the kit
-# The power drift of the CI sample report, its heading put one level down.
+# POWER AGAINST THE KIT
 proc ::driftaudit::study::power_lines {context shipped} {
     if {[llength $shipped] == 0} {
         return [list "" "No shipped corner is among the corners of this run, so there is no power against the kit."]
@@ -1228,7 +1197,7 @@ proc ::driftaudit::study::power_rows {context shipped} {
     return $rows
 }
 
-# Leakage ratio
+# LEAKAGE RATIO
 # cell_leakage_power of one cell in W
 proc ::driftaudit::study::ratio_watts {library cell} {
     set header [dict get $library header]
@@ -1244,7 +1213,7 @@ proc ::driftaudit::study::ratio_watts {library cell} {
     return [expr {$value * $size * $scale}]
 }
 
-# Kit's cell_leakage_power over ours, per cell, with both in W
+# Kit over ours per cell
 proc ::driftaudit::study::kit_ratios {context corner} {
     set ratios [dict create]
     foreach cell [dict get $context cells] {
@@ -1353,9 +1322,6 @@ proc ::driftaudit::study::ratio_findings {ratios} {
 }
 
 # LEAKAGE AT THE HOT END
-# One leakage state of two cells is simulated again as the plain DC point of the leakage
-# runs, three ways: on the kit's plain SPICE, on its layout extracted by signoff extract
-# (junction areas and perimeters), and on the plain SPICE with the older model set.
 namespace eval ::driftaudit::study {
     variable leakage_hot ss_100C_1v60
     variable leakage_contrast tt_025C_1v80
@@ -1452,7 +1418,7 @@ proc ::driftaudit::study::leakage_of {library cell state} {
     return $total
 }
 
-# The input state with the largest leakage in a library, the first of equal ones.
+# Largest-leakage state, the first of equal ones
 proc ::driftaudit::study::leakage_largest {library cell} {
     set best ""
     foreach state [::driftaudit::cells::assignments [leakage_inputs [leakage_cell $library $cell]]] {
@@ -1527,8 +1493,7 @@ proc ::driftaudit::study::leakage_extracted {folder cells} {
 }
 
 # RUNS
-# The deck context of each run at one prepared corner: plain SPICE and extracted layout on
-# the corner's models, and plain SPICE on the older set's section of the same process.
+# Deck context of each run
 proc ::driftaudit::study::leakage_contexts {prepared extracted older} {
     set process [dict get $prepared corner process]
     set contexts [dict create plain $prepared]
@@ -1658,7 +1623,7 @@ proc ::driftaudit::study::leakage_section {points} {
     return [section $lines $rows $findings $failed]
 }
 
-# How each cell's state was chosen, in a sentence
+# How each state was chosen
 proc ::driftaudit::study::leakage_choice {points} {
     variable leakage_hot
     set parts {}
@@ -1834,7 +1799,7 @@ proc ::driftaudit::study::header {context options} {
     return $lines
 }
 
-# The run that made the report: commit of the checkout, date and ngspice processes.
+# Run that made the report
 proc ::driftaudit::study::run_name {options} {
     set commit "no git checkout"
     if {![catch {exec git -C [file dirname [file normalize [dict get $options build]]] rev-parse --short HEAD 2>/dev/null} found]} {
@@ -1848,7 +1813,7 @@ proc ::driftaudit::study::run_name {options} {
     return "make test at $commit on $date, -jobs [dict get $options jobs]"
 }
 
-# Every finding of the sections, as build/report/findings.csv holds it
+# Findings table
 proc ::driftaudit::study::findings_lines {findings} {
     set lines [list "" "## Findings" ""]
     if {[llength $findings] == 0} {
