@@ -67,6 +67,17 @@ proc ::driftaudit::cells::names {} {
     return $names
 }
 
+# The kit leaves a net of lsbuf_lh_isowell_4 without a port; the cell table's join puts
+# it on the port it must meet, or the subcircuit cannot be simulated or audited.
+proc ::driftaudit::cells::joined {cell subckt} {
+    set record [get $cell]
+    if {![dict exists $record join]} {
+        return $subckt
+    }
+    lassign [dict get $record join] net port
+    return [::driftaudit::netlist::rename_net $subckt $net $port]
+}
+
 proc ::driftaudit::cells::get {name} {
     variable prefix
     variable table

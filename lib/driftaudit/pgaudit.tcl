@@ -740,17 +740,6 @@ proc ::driftaudit::pgaudit::present {path names} {
     return [::driftaudit::liberty::present $path $names]
 }
 
-# The kit's lsbuf_lh_isowell_4 leaves its lower rail a_424_82# without a port, so its output
-# reaches no ground. The cell is audited on a copy with the net joined to the port that the
-# cell table names (VGND), as the placed row connects it.
-proc ::driftaudit::pgaudit::Placed {subckt entry} {
-    if {![dict exists $entry join]} {
-        return $subckt
-    }
-    lassign [dict get $entry join] net port
-    return [::driftaudit::netlist::rename_net $subckt $net $port]
-}
-
 proc ::driftaudit::pgaudit::library {path corner args} {
     if {[llength $args] > 1} {
         return -code error "usage: library PATH CORNER ?CELLS?"
@@ -784,7 +773,7 @@ proc ::driftaudit::pgaudit::library {path corner args} {
     set rows {}
     foreach name $cells {
         set entry [::driftaudit::cells::get $name]
-        set subckt [Placed [dict get $subckts $name] $entry]
+        set subckt [::driftaudit::cells::joined $name [dict get $subckts $name]]
         lappend rows {*}[cell [dict get $lib cells $name] $subckt $entry $record $voltages]
     }
     return $rows

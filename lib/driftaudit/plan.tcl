@@ -17,22 +17,17 @@ proc ::driftaudit::plan::prepare {name cells build} {
     set netlists [dict create]
     set subckts [::driftaudit::netlist::read [::driftaudit::netlist::kitfile] $cells]
     foreach cell $cells {
-        set subckt [dict get $subckts $cell]
-        set record [::driftaudit::cells::get $cell]
-        if {[dict exists $record join]} {
-            lassign [dict get $record join] net port
-            set subckt [::driftaudit::netlist::rename_net $subckt $net $port]
+        set target [file normalize [file join $build netlists $cell.sp]]
+        if {[dict exists [::driftaudit::cells::get $cell] join]} {
             set target [file normalize [file join $build $name $cell.sp]]
-        } else {
-            set target [file normalize [file join $build netlists $cell.sp]]
         }
-        ::driftaudit::netlist::write $subckt $target
+        ::driftaudit::netlist::write [::driftaudit::cells::joined $cell [dict get $subckts $cell]] $target
         dict set netlists $cell $target
     }
 
     return [dict create name $name corner $corner lib $lib header $header \
-        lead [expr {$::driftaudit::decks::lead * 1e9}] netlists $netlists models [::driftaudit::models::text [dict get $corner process]] \
-        folder [file normalize [file join $build $name]]]
+        lead [expr {$::driftaudit::decks::lead * 1e9}] netlists $netlists \
+        models [::driftaudit::models::text [dict get $corner process]] folder [file normalize [file join $build $name]]]
 }
 
 # A header in other units than the kit's is refused rather than scaled by guess.
