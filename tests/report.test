@@ -28,7 +28,7 @@ proc build_with {measured leftout} {
 }
 
 proc write_all {options} {
-    return [::driftaudit::report::write_libraries $options \
+    return [::driftaudit::writer::write_libraries $options \
         [::driftaudit::report::load_measured $options] $::command]
 }
 

@@ -1,5 +1,5 @@
 namespace eval ::driftaudit::report {
-    namespace export write_libraries summaries load_measured sample
+    namespace export summaries load_measured sample
 
     # Above this junction temperature in C every figure is a model extrapolation.
     variable model_top 125
@@ -16,58 +16,6 @@ proc ::driftaudit::report::load_measured {options} {
 
 proc ::driftaudit::report::libname {corner} {
     return lpflow__$corner.lib
-}
-
-# WRITE
-# Every measured cell of every corner goes to build/lib-all, and the same less what
-# signoff/left_out lists to build/lib. A cell with a failed job or without a record in
-# measured.tcl goes to neither. Returns 1 when any cell was not written.
-proc ::driftaudit::report::write_libraries {options measured command} {
-    variable model_top
-    set build [dict get $options build]
-    set rows [::driftaudit::leftout::read [dict get $options leftout]]
-    set out_corners [::driftaudit::leftout::corners $rows]
-    set any_failed 0
-    foreach corner [dict get $options corners] {
-        set record [::driftaudit::corners::get $corner]
-        set cells [dict get $options cells]
-        set lib [::driftaudit::liberty::read [::driftaudit::corners::libfile $corner] $cells]
-        set header [dict get $lib header]
-        set done [dict get $measured $corner]
-
-        set all {}
-        set written {}
-        set out_cells [::driftaudit::leftout::cells $rows $corner]
-        foreach cell $cells {
-            if {![dict exists $done $cell]} {
-                puts stderr "$corner: $cell has no record in [file join $build $corner measured.tcl], so it is not written"
-                set any_failed 1
-                continue
-            }
-            if {[dict get $done $cell status] ne "ok"} {
-                foreach failure [dict get $done $cell failures] {
-                    puts stderr "$corner: $cell left unwritten: $failure"
-                }
-                set any_failed 1
-                continue
-            }
-            lappend all [dict get $lib cells $cell]
-            if {$corner ni $out_corners && $cell ni $out_cells} {
-                lappend written [dict get $lib cells $cell]
-            }
-        }
-
-        set allpath [file join $build lib-all $corner [libname $corner]]
-        set path [file join $build lib $corner [libname $corner]]
-        file delete -force [file dirname $path] [file dirname $allpath]
-        if {[llength $all] > 0} {
-            ::driftaudit::writer::library $allpath $header $record $all $done $command $model_top
-        }
-        if {[llength $written] > 0} {
-            ::driftaudit::writer::library $path $header $record $written $done $command $model_top
-        }
-    }
-    return $any_failed
 }
 
 # SUMMARY

@@ -1,5 +1,5 @@
 namespace eval ::driftaudit::writer {
-    namespace export library leftout
+    namespace export library write_libraries
 
     # Rails of the kit's voltage_map and where each is fed at a corner.
     variable rails {
@@ -591,4 +591,56 @@ proc ::driftaudit::writer::library {path shipped_header corner cells measured co
     puts -nonewline $channel [::driftaudit::liberty::format $header]
     close $channel
     return $path
+}
+
+# WRITE
+# Every measured cell of every corner goes to build/lib-all, and the same less what
+# signoff/left_out lists to build/lib. A cell with a failed job or without a record in
+# measured.tcl goes to neither. Returns 1 when any cell was not written.
+proc ::driftaudit::writer::write_libraries {options measured command} {
+    variable ::driftaudit::report::model_top
+    set build [dict get $options build]
+    set rows [::driftaudit::leftout::read [dict get $options leftout]]
+    set out_corners [::driftaudit::leftout::corners $rows]
+    set any_failed 0
+    foreach corner [dict get $options corners] {
+        set record [::driftaudit::corners::get $corner]
+        set cells [dict get $options cells]
+        set lib [::driftaudit::liberty::read [::driftaudit::corners::libfile $corner] $cells]
+        set header [dict get $lib header]
+        set done [dict get $measured $corner]
+
+        set all {}
+        set written {}
+        set out_cells [::driftaudit::leftout::cells $rows $corner]
+        foreach cell $cells {
+            if {![dict exists $done $cell]} {
+                puts stderr "$corner: $cell has no record in [file join $build $corner measured.tcl], so it is not written"
+                set any_failed 1
+                continue
+            }
+            if {[dict get $done $cell status] ne "ok"} {
+                foreach failure [dict get $done $cell failures] {
+                    puts stderr "$corner: $cell left unwritten: $failure"
+                }
+                set any_failed 1
+                continue
+            }
+            lappend all [dict get $lib cells $cell]
+            if {$corner ni $out_corners && $cell ni $out_cells} {
+                lappend written [dict get $lib cells $cell]
+            }
+        }
+
+        set allpath [file join $build lib-all $corner [::driftaudit::report::libname $corner]]
+        set path [file join $build lib $corner [::driftaudit::report::libname $corner]]
+        file delete -force [file dirname $path] [file dirname $allpath]
+        if {[llength $all] > 0} {
+            library $allpath $header $record $all $done $command $model_top
+        }
+        if {[llength $written] > 0} {
+            library $path $header $record $written $done $command $model_top
+        }
+    }
+    return $any_failed
 }
