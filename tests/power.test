@@ -287,7 +287,7 @@ proc iso1p_record {} {
             }
             dict set tables energy [dict create index_1 $index_1 index_2 $index_2 values $energy]
             lappend arcs [dict create pin [::driftaudit::liberty::attr $timing related_pin] output X \
-                timing $number edge $edge tables $tables added {}]
+                when [::driftaudit::liberty::attr $timing when ""] edge $edge tables $tables added {}]
         }
         incr number
     }

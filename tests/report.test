@@ -219,14 +219,14 @@ proc sample_build {leftout} {
     set records [fileutil::cat [file join $::cases measured_both_ok.tcl]]
     file mkdir [file join $build tt_025C_1v80] [file join $build tt_025C_1v80_lv1v20]
     fileutil::writeFile [file join $build tt_025C_1v80 measured.tcl] $records
-    set rise {pin A output X timing 0 edge rise added {} unresolved {} states}
-    set fall {pin A output X timing 0 edge fall added {} unresolved {} states}
+    set rise {pin A output X when {} edge rise added {} unresolved {} states}
+    set fall {pin A output X when {} edge fall added {} unresolved {} states}
     if {[string first $rise $records] < 0 || [string first $fall $records] < 0} {
         error "measured_both_ok.tcl no longer holds the A arcs that the sample marks"
     }
     foreach {from to} [list \
-            $rise {pin A output X timing 0 edge rise added {} unresolved {{delay 0.0530 0.0013} {slew 0.0530 0.0013}} states} \
-            $fall {pin A output X timing 0 edge fall added {} unresolved {{delay 0.6507 0.0238}} states}] {
+            $rise {pin A output X when {} edge rise added {} unresolved {{delay 0.0530 0.0013} {slew 0.0530 0.0013}} states} \
+            $fall {pin A output X when {} edge fall added {} unresolved {{delay 0.6507 0.0238}} states}] {
         set at [string first $from $records]
         set records [string replace $records $at [expr {$at + [string length $from] - 1}] $to]
     }

@@ -97,7 +97,6 @@ proc measured_record {cell} {
             dict set pins $name $figures
             continue
         }
-        set number 0
         foreach timing [::driftaudit::liberty::groups $pin timing] {
             set grid [::driftaudit::liberty::table [lindex [::driftaudit::liberty::groups $timing cell_rise] 0] $::header]
             set index_1 [lsort -real [concat [dict get $grid index_1] $::added]]
@@ -117,10 +116,9 @@ proc measured_record {cell} {
                     dict set tables $kind [dict create index_1 $index_1 index_2 $index_2 values $values]
                 }
                 lappend arcs [dict create pin [::driftaudit::liberty::attr $timing related_pin] \
-                    output $name timing $number edge $edge tables $tables \
+                    output $name when [::driftaudit::liberty::attr $timing when ""] edge $edge tables $tables \
                     added [list [list index_1 $::added]] unresolved {} states {}]
             }
-            incr number
         }
     }
     set leakage [dict create]

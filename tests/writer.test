@@ -50,7 +50,6 @@ proc measured_record {cell} {
     foreach pin [::driftaudit::liberty::groups [shipped $cell] pin] {
         if {[::driftaudit::liberty::attr $pin direction] ne "output"} continue
         set output [lindex [dict get $pin args] 0]
-        set number 0
         foreach timing [::driftaudit::liberty::groups $pin timing] {
             set kit [::driftaudit::liberty::table [lindex [::driftaudit::liberty::groups $timing cell_rise] 0] $header]
             set index_1 [refined [dict get $kit index_1]]
@@ -82,13 +81,12 @@ proc measured_record {cell} {
                     lappend energies $energy_row
                 }
                 lappend arcs [dict create pin [::driftaudit::liberty::attr $timing related_pin] \
-                    output $output timing $number edge $edge tables [dict create \
+                    output $output when [::driftaudit::liberty::attr $timing when ""] edge $edge tables [dict create \
                     delay [dict create index_1 $index_1 index_2 $index_2 values $delays] \
                     slew [dict create index_1 $index_1 index_2 $index_2 values $slews] \
                     energy [dict create index_1 $index_1 index_2 $index_2 values $energies]] \
                     added $added]
             }
-            incr number
         }
     }
 
@@ -125,13 +123,13 @@ foreach cell $kitCells {
     dict set measured $cell [measured_record $cell]
 }
 
-proc measured_arc {arcs number edge} {
+proc measured_arc {arcs related when edge} {
     foreach arc $arcs {
-        if {[dict get $arc timing] == $number && [dict get $arc edge] eq $edge} {
+        if {[dict get $arc pin] eq $related && [dict get $arc when] eq $when && [dict get $arc edge] eq $edge} {
             return $arc
         }
     }
-    error "no measured arc $number $edge"
+    error "no measured arc $related $when $edge"
 }
 
 # Entries as numbers, index points within SPAN
@@ -180,8 +178,8 @@ proc max_capacitance_of {tables {cell ""}} {
     set power [lindex [::driftaudit::liberty::groups [pin_of [shipped $::iso1p] X] internal_power] 0]
     set energy [::driftaudit::liberty::table [lindex [::driftaudit::liberty::groups $power rise_power] 0]]
     set arcs {}
-    foreach table $tables {pin number edge} {A 0 rise A 0 fall SLEEP 1 rise SLEEP 1 fall} {
-        lappend arcs [dict create pin $pin output X timing $number edge $edge added {} \
+    foreach table $tables {pin when edge} {A {} rise A {} fall SLEEP {} rise SLEEP {} fall} {
+        lappend arcs [dict create pin $pin output X when $when edge $edge added {} \
             tables [dict create delay $delay slew $table energy $energy]]
     }
     set record [dict get $::measured $::iso1p]
@@ -238,7 +236,8 @@ proc table_problems {span} {
         foreach timing [::driftaudit::liberty::groups [pin_of [dict get $written cells $cell] X] timing] {
             foreach {type edge kind} {cell_rise rise delay cell_fall fall delay
                     rise_transition rise slew fall_transition fall slew} {
-                set wanted [dict get [measured_arc $arcs $number $edge] tables $kind]
+                set wanted [dict get [measured_arc $arcs [::driftaudit::liberty::attr $timing related_pin] \
+                    [::driftaudit::liberty::attr $timing when ""] $edge] tables $kind]
                 set read [::driftaudit::liberty::table [lindex [::driftaudit::liberty::groups $timing $type] 0] \
                     [dict get $written header]]
                 set problem [same_table $read $wanted $span]
@@ -315,11 +314,9 @@ test writer-power-tables {every output power table comes back as the arc's energ
         set arcs [dict get $measured $cell arcs]
         foreach power [::driftaudit::liberty::groups [pin_of [dict get $written cells $cell] X] internal_power] {
             set related [::driftaudit::liberty::attr $power related_pin]
-            set number [lindex [lmap arc $arcs {
-                expr {[dict get $arc pin] eq $related ? [dict get $arc timing] : [continue]}
-            }] 0]
+            set when [::driftaudit::liberty::attr $power when ""]
             foreach edge {rise fall} {
-                set wanted [dict get [measured_arc $arcs $number $edge] tables energy]
+                set wanted [dict get [measured_arc $arcs $related $when $edge] tables energy]
                 set read [::driftaudit::liberty::table [lindex [::driftaudit::liberty::groups $power ${edge}_power] 0]]
                 set problem [same_table $read $wanted 1e-6]
                 if {$problem ne ""} {
@@ -597,11 +594,11 @@ test writer-maxcap-over-at-smallest-load {a slew already above max_transition at
 test writer-missing-edge {a measured record without one arc's edge fails naming it} -body {
     set record [dict get $measured $iso1p]
     dict set record arcs [lmap arc [dict get $record arcs] {
-        if {[dict get $arc timing] == 1 && [dict get $arc edge] eq "fall"} continue
+        if {[dict get $arc pin] eq "SLEEP" && [dict get $arc when] eq "" && [dict get $arc edge] eq "fall"} continue
         set arc
     }]
     ::driftaudit::writer::cell [shipped $iso1p] $record $header
-} -returnCodes error -result {no measured arc for timing group 1 of X, fall}
+} -returnCodes error -result {sky130_fd_sc_hd__lpflow_inputiso1p_1 has no measured arc from SLEEP to X with when '' on the fall edge}
 
 test writer-unmeasured-table {a timing group with a table kind driftaudit does not measure fails} -body {
     set cell [shipped $iso1p]

@@ -12,32 +12,29 @@ proc ::driftaudit::centres::measured {path} {
     return [::driftaudit::measure::load $path]
 }
 
-# The simulated points off the grid of one arc, each {slew load delay transition}, with
-# the related pin the measurement names.
-proc ::driftaudit::centres::stored {measured path cell output timing edge} {
+# The simulated points off the grid of one arc, each {slew load delay transition}.
+proc ::driftaudit::centres::stored {measured path cell output related when edge} {
     if {![dict exists $measured $cell status]} {
         return -code error "$path holds no record of $cell"
     }
     if {[dict get $measured $cell status] ne "ok"} {
         return -code error "$path: $cell has status [dict get $measured $cell status]"
     }
-    foreach arc [dict get $measured $cell arcs] {
-        if {[dict get $arc output] ne $output || [dict get $arc timing] != $timing
-                || [dict get $arc edge] ne $edge} continue
-        set name "$cell [dict get $arc pin] to $output $edge"
-        if {![dict exists $arc centres]} {
-            return -code error "$path: $name holds no simulated centres, so it was measured before they were kept; characterise again"
-        }
-        set number 0
-        foreach centre [dict get $arc centres] {
-            if {[llength $centre] != 4 || [lsearch -not -regexp $centre {^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$}] >= 0} {
-                return -code error "$path: $name centre $number \"$centre\" is not a slew, a load, a delay and a transition"
-            }
-            incr number
-        }
-        return [list [dict get $arc pin] [dict get $arc centres]]
+    if {[catch {::driftaudit::writer::arc [dict get $measured $cell arcs] $cell $output $related $when $edge} arc]} {
+        return -code error "$path: $arc"
     }
-    return -code error "$path: $cell has no arc for timing group $timing of $output, $edge"
+    set name "$cell $related to $output $edge"
+    if {![dict exists $arc centres]} {
+        return -code error "$path: $name holds no simulated centres, so it was measured before they were kept; characterise again"
+    }
+    set number 0
+    foreach centre [dict get $arc centres] {
+        if {[llength $centre] != 4 || [lsearch -not -regexp $centre {^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$}] >= 0} {
+            return -code error "$path: $name centre $number \"$centre\" is not a slew, a load, a delay and a transition"
+        }
+        incr number
+    }
+    return [dict get $arc centres]
 }
 
 # COMPARISON
@@ -82,23 +79,19 @@ proc ::driftaudit::centres::library {path cells measured mpath} {
         foreach pin [::driftaudit::liberty::groups [dict get $lib cells $cell] pin] {
             if {[::driftaudit::liberty::attr $pin direction] ne "output"} continue
             set output [lindex [dict get $pin args] 0]
-            set number 0
             foreach timing [::driftaudit::liberty::groups $pin timing] {
                 set related [::driftaudit::liberty::attr $timing related_pin]
+                set when [::driftaudit::liberty::attr $timing when ""]
                 foreach {type edge column kind} $kinds {
                     set group [lindex [::driftaudit::liberty::groups $timing $type] 0]
                     if {$group eq ""} {
                         return -code error "$path: $cell $related to $output has no $type"
                     }
-                    lassign [stored $measured $mpath $cell $output $number $edge] pin_name centres
-                    if {$pin_name ne $related} {
-                        return -code error "$path: timing group $number of $cell $output starts at $related, but $mpath measured it from $pin_name"
-                    }
+                    set centres [stored $measured $mpath $cell $output $related $when $edge]
                     set table [::driftaudit::liberty::table $group $header]
                     lappend results [list $cell "$related to $output $edge $kind" \
                         {*}[compare $table $centres $column]]
                 }
-                incr number
             }
         }
     }

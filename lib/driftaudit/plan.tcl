@@ -762,7 +762,7 @@ proc ::driftaudit::plan::assemble {context cell tasks} {
                     set tables [tables $task]
                     dict set tables energy [energy_table $task $supplies $leakages]
                     dict lappend record arcs [dict create pin [dict get $task pin] \
-                        output [dict get $task output] timing [dict get $task timing] \
+                        output [dict get $task output] when [dict get $task when] \
                         edge [dict get $task edge] tables $tables added [dict get $task added] \
                         unresolved [dict get $task unresolved] states [dict get $task states] \
                         centres [offgrid $task]]

@@ -245,7 +245,6 @@ proc ::driftaudit::writer::pin {group measured maxcaps cellname} {
         return -code error "$cellname: no pin figures measured for input $name"
     }
     set items {}
-    set number 0
     foreach item [dict get $group items] {
         lassign $item kind key value
         if {$kind eq "group"} { set value $key }
@@ -269,8 +268,7 @@ proc ::driftaudit::writer::pin {group measured maxcaps cellname} {
         }
         switch -- [dict get $value type] {
             timing {
-                set value [timing $value $measured $name $number $cellname]
-                incr number
+                set value [timing $value $measured $name $cellname]
             }
             internal_power {
                 if {$direction eq "input"} {
@@ -328,15 +326,7 @@ proc ::driftaudit::writer::input_power {group figures cellname pin} {
 # each value is the arc's energy at that grid point.
 proc ::driftaudit::writer::output_power {group measured output cellname} {
     set related [::driftaudit::liberty::attr $group related_pin]
-    set number ""
-    foreach arc [dict get $measured arcs] {
-        if {[dict get $arc output] eq $output && [dict get $arc pin] eq $related} {
-            set number [dict get $arc timing]
-        }
-    }
-    if {$number eq ""} {
-        return -code error "$cellname $output: no arc from $related for its internal_power"
-    }
+    set when [::driftaudit::liberty::attr $group when ""]
     set items {}
     foreach item [dict get $group items] {
         lassign $item kind key value
@@ -350,7 +340,7 @@ proc ::driftaudit::writer::output_power {group measured output cellname} {
             return -code error "$cellname $output: internal_power holds $type, which driftaudit does not measure"
         }
         set edge [string range $type 0 3]
-        set arc [arc $measured $output $number $edge]
+        set arc [arc [dict get $measured arcs] $cellname $output $related $when $edge]
         set energy [dict get $arc tables energy]
         set shipped [::driftaudit::liberty::table $value]
         set index_1 [merged [dict get $shipped index_1] [dict get $arc added] index_1]
@@ -395,17 +385,24 @@ proc ::driftaudit::writer::nearest {axis value what} {
     return -code error "$what $value is no measured grid point"
 }
 
-proc ::driftaudit::writer::arc {measured output number edge} {
-    foreach arc [dict get $measured arcs] {
-        if {[dict get $arc output] eq $output && [dict get $arc timing] == $number
-            && [dict get $arc edge] eq $edge} {
-            return $arc
-        }
+# The measured arc of a timing or power group, found by its output, related pin, when
+# and edge.
+proc ::driftaudit::writer::arc {arcs cellname output related when edge} {
+    set found [lmap arc $arcs {
+        expr {[dict get $arc output] eq $output && [dict get $arc pin] eq $related
+            && [dict get $arc when] eq $when && [dict get $arc edge] eq $edge ? $arc : [continue]}
+    }]
+    if {[llength $found] == 1} {
+        return [lindex $found 0]
     }
-    return -code error "no measured arc for timing group $number of $output, $edge"
+    set count [expr {[llength $found] == 0 ? "no measured arc" : "[llength $found] measured arcs"}]
+    return -code error "$cellname has $count from $related to $output with when '$when' on the $edge edge"
 }
 
-proc ::driftaudit::writer::timing {group measured output number cellname} {
+proc ::driftaudit::writer::timing {group measured output cellname} {
+    set related [::driftaudit::liberty::attr $group related_pin]
+    set when [::driftaudit::liberty::attr $group when ""]
+    set arcs [dict get $measured arcs]
     set items {}
     foreach item [dict get $group items] {
         lassign $item kind key value
@@ -419,12 +416,12 @@ proc ::driftaudit::writer::timing {group measured output number cellname} {
         switch -- $type {
             cell_rise - cell_fall {
                 set edge [string range $type 5 end]
-                set arc [arc $measured $output $number $edge]
+                set arc [arc $arcs $cellname $output $related $when $edge]
                 lappend items [list group [table_group $type $template [dict get $arc tables delay]]]
             }
             rise_transition - fall_transition {
                 set edge [lindex [split $type _] 0]
-                set arc [arc $measured $output $number $edge]
+                set arc [arc $arcs $cellname $output $related $when $edge]
                 lappend items [list group [table_group $type $template [dict get $arc tables slew]]]
             }
             default {

@@ -9,7 +9,7 @@ sky130_fd_sc_hd__lpflow_inputiso1p_1 {
                 fall {index_1 {0.01 0.0230506 0.0531329 0.122474 0.282311 0.650743 1.5} index_2 {} values {{0.00131 0.00130 0.00129 0.00128 0.00127 0.00126 0.00125}}}}}
     }
     arcs {
-        {pin A output X timing 0 edge rise added {} unresolved {} states {} tables {
+        {pin A output X when {} edge rise added {} unresolved {} states {} tables {
             delay {index_1 {0.01 1.5} index_2 {0.0005 0.164805} values {{0.0612 1.1021} {0.1903 1.2402}}}
             slew {index_1 {0.01 1.5} index_2 {0.0005 0.164805} values {{0.0223 1.4011} {0.0531 1.4022}}}
             energy {index_1 {0.01 0.0230506 0.0531329 0.122474 0.282311 0.650743 1.5} index_2 {0.0005 0.00131413 0.00345385 0.00907758 0.0238581 0.0627052 0.164805} values {
@@ -20,7 +20,7 @@ sky130_fd_sc_hd__lpflow_inputiso1p_1 {
                 {0.0510 0.0520 0.0530 0.0540 0.0550 0.0560 0.0570}
                 {0.0610 0.0620 0.0630 0.0640 0.0650 0.0660 0.0670}
                 {0.0710 0.0720 0.0730 0.0740 0.0750 0.0760 0.0770}}}}}
-        {pin A output X timing 0 edge fall added {} unresolved {} states {} tables {
+        {pin A output X when {} edge fall added {} unresolved {} states {} tables {
             delay {index_1 {0.01 1.5} index_2 {0.0005 0.164805} values {{0.1734 0.7751} {0.6142 1.2563}}}
             slew {index_1 {0.01 1.5} index_2 {0.0005 0.164805} values {{0.0354 0.7541} {0.0652 0.7512}}}
             energy {index_1 {0.01 0.0230506 0.0531329 0.122474 0.282311 0.650743 1.5} index_2 {0.0005 0.00131413 0.00345385 0.00907758 0.0238581 0.0627052 0.164805} values {
@@ -31,7 +31,7 @@ sky130_fd_sc_hd__lpflow_inputiso1p_1 {
                 {0.0610 0.0620 0.0630 0.0640 0.0650 0.0660 0.0670}
                 {0.0710 0.0720 0.0730 0.0740 0.0750 0.0760 0.0770}
                 {0.0810 0.0820 0.0830 0.0840 0.0850 0.0860 0.0870}}}}}
-        {pin SLEEP output X timing 1 edge rise added {} unresolved {} states {} tables {
+        {pin SLEEP output X when {} edge rise added {} unresolved {} states {} tables {
             delay {index_1 {0.01 1.5} index_2 {0.0005 0.164805} values {{0.0611 1.0974} {0.1901 1.2433}}}
             slew {index_1 {0.01 1.5} index_2 {0.0005 0.164805} values {{0.0214 1.4025} {0.0532 1.4036}}}
             energy {index_1 {0.01 0.0230506 0.0531329 0.122474 0.282311 0.650743 1.5} index_2 {0.0005 0.00131413 0.00345385 0.00907758 0.0238581 0.0627052 0.164805} values {
@@ -42,7 +42,7 @@ sky130_fd_sc_hd__lpflow_inputiso1p_1 {
                 {0.0710 0.0720 0.0730 0.0740 0.0750 0.0760 0.0770}
                 {0.0810 0.0820 0.0830 0.0840 0.0850 0.0860 0.0870}
                 {0.0910 0.0920 0.0930 0.0940 0.0950 0.0960 0.0970}}}}}
-        {pin SLEEP output X timing 1 edge fall added {} unresolved {} states {} tables {
+        {pin SLEEP output X when {} edge fall added {} unresolved {} states {} tables {
             delay {index_1 {0.01 1.5} index_2 {0.0005 0.164805} values {{0.1891 0.7915} {0.6104 1.2486}}}
             slew {index_1 {0.01 1.5} index_2 {0.0005 0.164805} values {{0.0361 0.7547} {0.0663 0.7518}}}
             energy {index_1 {0.01 0.0230506 0.0531329 0.122474 0.282311 0.650743 1.5} index_2 {0.0005 0.00131413 0.00345385 0.00907758 0.0238581 0.0627052 0.164805} values {
@@ -66,7 +66,7 @@ sky130_fd_sc_hd__lpflow_inputiso0n_1 {
                 fall {index_1 {0.01 0.0230506 0.0531329 0.122474 0.282311 0.650743 1.5} index_2 {} values {{0.00147 0.00146 0.00145 0.00144 0.00143 0.00142 0.00141}}}}}
     }
     arcs {
-        {pin A output X timing 0 edge rise added {} unresolved {} states {} tables {
+        {pin A output X when {} edge rise added {} unresolved {} states {} tables {
             delay {index_1 {0.01 1.5} index_2 {0.0005 0.158396} values {{0.0723 1.1311} {0.2032 1.2701}}}
             slew {index_1 {0.01 1.5} index_2 {0.0005 0.158396} values {{0.0241 1.4113} {0.0552 1.4134}}}
             energy {index_1 {0.01 0.0230506 0.0531329 0.122474 0.282311 0.650743 1.5} index_2 {0.0005 0.00130547 0.00340849 0.00889933 0.0232356 0.0606665 0.158396} values {
@@ -77,7 +77,7 @@ sky130_fd_sc_hd__lpflow_inputiso0n_1 {
                 {0.0520 0.0530 0.0540 0.0550 0.0560 0.0570 0.0580}
                 {0.0620 0.0630 0.0640 0.0650 0.0660 0.0670 0.0680}
                 {0.0720 0.0730 0.0740 0.0750 0.0760 0.0770 0.0780}}}}}
-        {pin A output X timing 0 edge fall added {} unresolved {} states {} tables {
+        {pin A output X when {} edge fall added {} unresolved {} states {} tables {
             delay {index_1 {0.01 1.5} index_2 {0.0005 0.158396} values {{0.1812 0.7834} {0.6223 1.2645}}}
             slew {index_1 {0.01 1.5} index_2 {0.0005 0.158396} values {{0.0372 0.7623} {0.0671 0.7594}}}
             energy {index_1 {0.01 0.0230506 0.0531329 0.122474 0.282311 0.650743 1.5} index_2 {0.0005 0.00130547 0.00340849 0.00889933 0.0232356 0.0606665 0.158396} values {
@@ -88,7 +88,7 @@ sky130_fd_sc_hd__lpflow_inputiso0n_1 {
                 {0.0620 0.0630 0.0640 0.0650 0.0660 0.0670 0.0680}
                 {0.0720 0.0730 0.0740 0.0750 0.0760 0.0770 0.0780}
                 {0.0820 0.0830 0.0840 0.0850 0.0860 0.0870 0.0880}}}}}
-        {pin SLEEP_B output X timing 1 edge rise added {} unresolved {} states {} tables {
+        {pin SLEEP_B output X when {} edge rise added {} unresolved {} states {} tables {
             delay {index_1 {0.01 1.5} index_2 {0.0005 0.158396} values {{0.0702 1.1253} {0.2011 1.2654}}}
             slew {index_1 {0.01 1.5} index_2 {0.0005 0.158396} values {{0.0235 1.4102} {0.0544 1.4121}}}
             energy {index_1 {0.01 0.0230506 0.0531329 0.122474 0.282311 0.650743 1.5} index_2 {0.0005 0.00130547 0.00340849 0.00889933 0.0232356 0.0606665 0.158396} values {
@@ -99,7 +99,7 @@ sky130_fd_sc_hd__lpflow_inputiso0n_1 {
                 {0.0720 0.0730 0.0740 0.0750 0.0760 0.0770 0.0780}
                 {0.0820 0.0830 0.0840 0.0850 0.0860 0.0870 0.0880}
                 {0.0920 0.0930 0.0940 0.0950 0.0960 0.0970 0.0980}}}}}
-        {pin SLEEP_B output X timing 1 edge fall added {} unresolved {} states {} tables {
+        {pin SLEEP_B output X when {} edge fall added {} unresolved {} states {} tables {
             delay {index_1 {0.01 1.5} index_2 {0.0005 0.158396} values {{0.1955 0.8012} {0.6251 1.2599}}}
             slew {index_1 {0.01 1.5} index_2 {0.0005 0.158396} values {{0.0383 0.7655} {0.0684 0.7623}}}
             energy {index_1 {0.01 0.0230506 0.0531329 0.122474 0.282311 0.650743 1.5} index_2 {0.0005 0.00130547 0.00340849 0.00889933 0.0232356 0.0606665 0.158396} values {

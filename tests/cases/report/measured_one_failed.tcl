@@ -9,7 +9,7 @@ sky130_fd_sc_hd__lpflow_inputiso1p_1 {
                 fall {index_1 {0.01 0.0230506 0.0531329 0.122474 0.282311 0.650743 1.5} index_2 {} values {{0.00131 0.00130 0.00129 0.00128 0.00127 0.00126 0.00125}}}}}
     }
     arcs {
-        {pin A output X timing 0 edge rise added {} unresolved {} states {} tables {
+        {pin A output X when {} edge rise added {} unresolved {} states {} tables {
             delay {index_1 {0.01 1.5} index_2 {0.0005 0.164805} values {{0.0612 1.1021} {0.1903 1.2402}}}
             slew {index_1 {0.01 1.5} index_2 {0.0005 0.164805} values {{0.0223 1.4011} {0.0531 1.4022}}}
             energy {index_1 {0.01 0.0230506 0.0531329 0.122474 0.282311 0.650743 1.5} index_2 {0.0005 0.00131413 0.00345385 0.00907758 0.0238581 0.0627052 0.164805} values {
@@ -20,7 +20,7 @@ sky130_fd_sc_hd__lpflow_inputiso1p_1 {
                 {0.0510 0.0520 0.0530 0.0540 0.0550 0.0560 0.0570}
                 {0.0610 0.0620 0.0630 0.0640 0.0650 0.0660 0.0670}
                 {0.0710 0.0720 0.0730 0.0740 0.0750 0.0760 0.0770}}}}}
-        {pin A output X timing 0 edge fall added {} unresolved {} states {} tables {
+        {pin A output X when {} edge fall added {} unresolved {} states {} tables {
             delay {index_1 {0.01 1.5} index_2 {0.0005 0.164805} values {{0.1734 0.7751} {0.6142 1.2563}}}
             slew {index_1 {0.01 1.5} index_2 {0.0005 0.164805} values {{0.0354 0.7541} {0.0652 0.7512}}}
             energy {index_1 {0.01 0.0230506 0.0531329 0.122474 0.282311 0.650743 1.5} index_2 {0.0005 0.00131413 0.00345385 0.00907758 0.0238581 0.0627052 0.164805} values {
@@ -31,7 +31,7 @@ sky130_fd_sc_hd__lpflow_inputiso1p_1 {
                 {0.0610 0.0620 0.0630 0.0640 0.0650 0.0660 0.0670}
                 {0.0710 0.0720 0.0730 0.0740 0.0750 0.0760 0.0770}
                 {0.0810 0.0820 0.0830 0.0840 0.0850 0.0860 0.0870}}}}}
-        {pin SLEEP output X timing 1 edge rise added {} unresolved {} states {} tables {
+        {pin SLEEP output X when {} edge rise added {} unresolved {} states {} tables {
             delay {index_1 {0.01 1.5} index_2 {0.0005 0.164805} values {{0.0611 1.0974} {0.1901 1.2433}}}
             slew {index_1 {0.01 1.5} index_2 {0.0005 0.164805} values {{0.0214 1.4025} {0.0532 1.4036}}}
             energy {index_1 {0.01 0.0230506 0.0531329 0.122474 0.282311 0.650743 1.5} index_2 {0.0005 0.00131413 0.00345385 0.00907758 0.0238581 0.0627052 0.164805} values {
@@ -42,7 +42,7 @@ sky130_fd_sc_hd__lpflow_inputiso1p_1 {
                 {0.0710 0.0720 0.0730 0.0740 0.0750 0.0760 0.0770}
                 {0.0810 0.0820 0.0830 0.0840 0.0850 0.0860 0.0870}
                 {0.0910 0.0920 0.0930 0.0940 0.0950 0.0960 0.0970}}}}}
-        {pin SLEEP output X timing 1 edge fall added {} unresolved {} states {} tables {
+        {pin SLEEP output X when {} edge fall added {} unresolved {} states {} tables {
             delay {index_1 {0.01 1.5} index_2 {0.0005 0.164805} values {{0.1891 0.7915} {0.6104 1.2486}}}
             slew {index_1 {0.01 1.5} index_2 {0.0005 0.164805} values {{0.0361 0.7547} {0.0663 0.7518}}}
             energy {index_1 {0.01 0.0230506 0.0531329 0.122474 0.282311 0.650743 1.5} index_2 {0.0005 0.00131413 0.00345385 0.00907758 0.0238581 0.0627052 0.164805} values {
