@@ -346,14 +346,14 @@ test power-writer-leakage-missing {a state the record lacks fails} -body {
 
 # Groups !A&SLEEP, !A&!SLEEP, A (for A&SLEEP) and A&!SLEEP: 2, 1, 6 and 4 nW, mean 3.25 nW
 test power-writer-cell-leakage {cell_leakage_power is the mean of the written states} -body {
-    set cell [::driftaudit::writer::cell [with_leakage_when $shipped A&SLEEP A] [iso1p_record] $header]
+    set cell [lindex [::driftaudit::writer::cell [with_leakage_when $shipped A&SLEEP A] [iso1p_record] $header {}] 0]
     list [lmap group [::driftaudit::liberty::groups $cell leakage_power] {
         format %.4f [::driftaudit::liberty::attr $group value]
     }] [format %.4f [::driftaudit::liberty::attr $cell cell_leakage_power]]
 } -result {{2.0000 1.0000 6.0000 4.0000} 3.2500}
 
 test power-writer-capacitance {an input pin gets the mean, rise and fall capacitance} -body {
-    set pin [pin_of [::driftaudit::writer::cell $shipped [iso1p_record] $header] SLEEP]
+    set pin [pin_of [lindex [::driftaudit::writer::cell $shipped [iso1p_record] $header {}] 0] SLEEP]
     lmap name {capacitance rise_capacitance fall_capacitance} {
         format %.4f [::driftaudit::liberty::attr $pin $name]
     }
@@ -362,7 +362,7 @@ test power-writer-capacitance {an input pin gets the mean, rise and fall capacit
 test power-writer-no-pins {a record without pin figures for an input fails} -body {
     set record [iso1p_record]
     dict set record pins {}
-    ::driftaudit::writer::cell $shipped $record $header
+    ::driftaudit::writer::cell $shipped $record $header {}
 } -returnCodes error -result {sky130_fd_sc_hd__lpflow_inputiso1p_1: no pin figures measured for input A}
 
 # INPUT POWER
@@ -377,7 +377,7 @@ test power-writer-input-power {the input power carries the when and the measured
     set rise [dict get $figures power rise]
     dict set figures power rise [dict create index_1 [linsert [dict get $rise index_1] 6 0.9] index_2 {} \
         values [list [linsert [lindex [dict get $rise values] 0] 6 99.0]]]
-    set group [::driftaudit::writer::input_power $inputPower $figures iso1p SLEEP]
+    set group [lindex [::driftaudit::writer::input_power $inputPower $figures iso1p SLEEP {}] 0]
     list [::driftaudit::liberty::attr $group when] [dict get [written_table $group rise_power] values] \
         [dict get [written_table $group fall_power] values]
 } -result {A {{1.01 1.0230506 1.0531329 1.122474 1.282311 1.650743 2.5}} {{-1.01 -1.0230506 -1.0531329 -1.122474 -1.282311 -1.650743 -2.5}}}
@@ -387,13 +387,13 @@ test power-writer-input-slew-missing {a shipped slew the record lacks fails} -bo
     set fall [dict get $figures power fall]
     dict set figures power fall [dict create index_1 [lrange [dict get $fall index_1] 0 5] index_2 {} \
         values [list [lrange [lindex [dict get $fall values] 0] 0 5]]]
-    ::driftaudit::writer::input_power $inputPower $figures iso1p SLEEP
+    ::driftaudit::writer::input_power $inputPower $figures iso1p SLEEP {}
 } -returnCodes error -result {iso1p SLEEP: no fall_power measured at slew 1.5}
 
 test power-writer-input-dropped {a pin with no power table gets no internal_power group} -body {
     set record [iso1p_record]
     dict set record pins A power {}
-    set pin [pin_of [::driftaudit::writer::cell $shipped $record $header] A]
+    set pin [pin_of [lindex [::driftaudit::writer::cell $shipped $record $header {}] 0] A]
     llength [::driftaudit::liberty::groups $pin internal_power]
 } -result 0
 
@@ -403,7 +403,7 @@ test power-writer-input-dropped {a pin with no power table gets no internal_powe
 set outputPower [lindex [::driftaudit::liberty::groups [pin_of $shipped X] internal_power] 0]
 
 proc output_power {record} {
-    ::driftaudit::writer::output_power $::outputPower $record X iso1p
+    lindex [::driftaudit::writer::output_power $::outputPower $record X iso1p {}] 0
 }
 
 # The energy grid with its first slew moved to FIRST

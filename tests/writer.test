@@ -184,7 +184,7 @@ proc max_capacitance_of {tables {cell ""}} {
     }
     set record [dict get $::measured $::iso1p]
     dict set record arcs $arcs
-    set written [::driftaudit::writer::cell $cell $record $::header]
+    set written [lindex [::driftaudit::writer::cell $cell $record $::header {}] 0]
     return [format %.7f [::driftaudit::liberty::attr [pin_of $written X] max_capacitance]]
 }
 
@@ -597,7 +597,7 @@ test writer-missing-edge {a measured record without one arc's edge fails naming 
         if {[dict get $arc pin] eq "SLEEP" && [dict get $arc when] eq "" && [dict get $arc edge] eq "fall"} continue
         set arc
     }]
-    ::driftaudit::writer::cell [shipped $iso1p] $record $header
+    ::driftaudit::writer::cell [shipped $iso1p] $record $header {}
 } -returnCodes error -result {sky130_fd_sc_hd__lpflow_inputiso1p_1 has no measured arc from SLEEP to X with when '' on the fall edge}
 
 test writer-unmeasured-table {a timing group with a table kind driftaudit does not measure fails} -body {
@@ -620,7 +620,7 @@ test writer-unmeasured-table {a timing group with a table kind driftaudit does n
         }
         set item
     }]
-    ::driftaudit::writer::cell $cell [dict get $measured $iso1p] $header
+    ::driftaudit::writer::cell $cell [dict get $measured $iso1p] $header {}
 } -returnCodes error -result {sky130_fd_sc_hd__lpflow_inputiso1p_1 X: timing group holds output_current_rise, which driftaudit does not measure}
 
 test writer-unmeasured-cell {a cell without a measured record fails} -body {
@@ -634,7 +634,7 @@ test writer-garbled-delay {a delay entry that is not a number fails} -body {
     dict set arc tables delay values [lreplace [dict get $arc tables delay values] 0 0 \
         [lreplace [lindex [dict get $arc tables delay values] 0] 0 0 1.0x]]
     dict set record arcs [lreplace [dict get $record arcs] 0 0 $arc]
-    ::driftaudit::writer::cell [shipped $iso1p] $record $header
+    ::driftaudit::writer::cell [shipped $iso1p] $record $header {}
 } -returnCodes error -match glob -result {*1.0x*}
 
 test writer-unknown-rail {a voltage_map rail driftaudit does not feed fails} -body {

@@ -23,11 +23,10 @@ proc ::driftaudit::writer::index {values} {
 
 # A table whose index differs in length from its template's takes a template of its own
 # shape: Yosys's abc refuses a table whose index is longer or shorter than the template's.
-proc ::driftaudit::writer::table_group {type template table} {
-    variable shapes
+proc ::driftaudit::writer::table_group {type template table shapes} {
     set count_1 [llength [dict get $table index_1]]
     set count_2 [llength [dict get $table index_2]]
-    if {[info exists shapes] && [dict exists $shapes templates $template]} {
+    if {[dict exists $shapes templates $template]} {
         lassign [dict get $shapes templates $template] length_1 length_2
         if {$length_1 != $count_1 || $length_2 != $count_2} {
             set shaped [expr {$count_2 ? "${template}_${count_1}x${count_2}" : "${template}_${count_1}"}]
@@ -41,7 +40,7 @@ proc ::driftaudit::writer::table_group {type template table} {
         lappend items [list complex index_2 [list [index [dict get $table index_2]]]]
     }
     lappend items [list complex values $rows]
-    return [dict create type $type args [list $template] line 0 items $items]
+    return [list [dict create type $type args [list $template] line 0 items $items] $shapes]
 }
 
 proc ::driftaudit::writer::set_attr {group name raw} {
@@ -136,7 +135,7 @@ proc ::driftaudit::writer::drop_attr {group name} {
 # CELL
 # The shipped cell with every measured table in place of the kit's, the parts not yet
 # measured removed, std_cell_main_rail on VPWR and max_capacitance by the slew rule.
-proc ::driftaudit::writer::cell {shipped measured header} {
+proc ::driftaudit::writer::cell {shipped measured header shapes} {
     set cellname [lindex [dict get $shipped args] 0]
     set shipped [always_on_bias $shipped]
     set maxcaps [max_capacitances $shipped $measured $header]
@@ -172,7 +171,7 @@ proc ::driftaudit::writer::cell {shipped measured header} {
                 }
             }
             pin {
-                set value [pin $value $measured $maxcaps $cellname]
+                lassign [pin $value $measured $maxcaps $cellname $shapes] value shapes
             }
         }
         lappend items [list group $value]
@@ -185,7 +184,7 @@ proc ::driftaudit::writer::cell {shipped measured header} {
         expr {$item eq {attr cell_leakage_power CELL_LEAKAGE} ? [list attr cell_leakage_power [number $mean]] : $item}
     }]
     dict set shipped items $items
-    return $shipped
+    return [list $shipped $shapes]
 }
 
 # ALWAYS-ON WELL
@@ -238,7 +237,7 @@ proc ::driftaudit::writer::leakage {measured inputs when cellname} {
     return [expr {[::tcl::mathop::+ {*}$powers] / double([llength $powers])}]
 }
 
-proc ::driftaudit::writer::pin {group measured maxcaps cellname} {
+proc ::driftaudit::writer::pin {group measured maxcaps cellname shapes} {
     set name [lindex [dict get $group args] 0]
     set direction [::driftaudit::liberty::attr $group direction]
     if {$direction eq "input" && ![dict exists $measured pins $name]} {
@@ -268,29 +267,29 @@ proc ::driftaudit::writer::pin {group measured maxcaps cellname} {
         }
         switch -- [dict get $value type] {
             timing {
-                set value [timing $value $measured $name $cellname]
+                lassign [timing $value $measured $name $cellname $shapes] value shapes
             }
             internal_power {
                 if {$direction eq "input"} {
-                    set value [input_power $value [dict get $measured pins $name] $cellname $name]
+                    lassign [input_power $value [dict get $measured pins $name] $cellname $name $shapes] value shapes
                     if {$value eq ""} continue
                 } else {
-                    set value [output_power $value $measured $name $cellname]
+                    lassign [output_power $value $measured $name $cellname $shapes] value shapes
                 }
             }
         }
         lappend items [list group $value]
     }
     dict set group items $items
-    return $group
+    return [list $group $shapes]
 }
 
 # Input-pin power holds only the states in which the pin's edge cannot move the output,
 # so that no tool adds it to the energy of an arc on the same edge. A pin whose every
 # edge moves the output has no such group.
-proc ::driftaudit::writer::input_power {group figures cellname pin} {
+proc ::driftaudit::writer::input_power {group figures cellname pin shapes} {
     if {[dict size [dict get $figures power]] == 0} {
-        return ""
+        return [list "" $shapes]
     }
     set items [list [list attr when [::driftaudit::liberty::quote [dict get $figures when]]]]
     foreach item [dict get $group items] {
@@ -317,14 +316,15 @@ proc ::driftaudit::writer::input_power {group figures cellname pin} {
             lappend values [lindex [dict get $measured values] 0 $at]
         }
         set table [dict create index_1 [dict get $shipped index_1] index_2 {} values [list $values]]
-        lappend items [list group [table_group $type [lindex [dict get $value args] 0] $table]]
+        lassign [table_group $type [lindex [dict get $value args] 0] $table $shapes] written shapes
+        lappend items [list group $written]
     }
-    return [dict create type internal_power args [dict get $group args] line 0 items $items]
+    return [list [dict create type internal_power args [dict get $group args] line 0 items $items] $shapes]
 }
 
 # Output power on the shipped power index plus the points refinement added to the arc;
 # each value is the arc's energy at that grid point.
-proc ::driftaudit::writer::output_power {group measured output cellname} {
+proc ::driftaudit::writer::output_power {group measured output cellname shapes} {
     set related [::driftaudit::liberty::attr $group related_pin]
     set when [::driftaudit::liberty::attr $group when ""]
     set items {}
@@ -356,10 +356,11 @@ proc ::driftaudit::writer::output_power {group measured output cellname} {
             lappend rows $row
         }
         set table [dict create index_1 $index_1 index_2 $index_2 values $rows]
-        lappend items [list group [table_group $type [lindex [dict get $value args] 0] $table]]
+        lassign [table_group $type [lindex [dict get $value args] 0] $table $shapes] written shapes
+        lappend items [list group $written]
     }
     dict set group items $items
-    return $group
+    return [list $group $shapes]
 }
 
 proc ::driftaudit::writer::merged {shipped added axis} {
@@ -399,7 +400,7 @@ proc ::driftaudit::writer::arc {arcs cellname output related when edge} {
     return -code error "$cellname has $count from $related to $output with when '$when' on the $edge edge"
 }
 
-proc ::driftaudit::writer::timing {group measured output cellname} {
+proc ::driftaudit::writer::timing {group measured output cellname shapes} {
     set related [::driftaudit::liberty::attr $group related_pin]
     set when [::driftaudit::liberty::attr $group when ""]
     set arcs [dict get $measured arcs]
@@ -417,12 +418,14 @@ proc ::driftaudit::writer::timing {group measured output cellname} {
             cell_rise - cell_fall {
                 set edge [string range $type 5 end]
                 set arc [arc $arcs $cellname $output $related $when $edge]
-                lappend items [list group [table_group $type $template [dict get $arc tables delay]]]
+                lassign [table_group $type $template [dict get $arc tables delay] $shapes] written shapes
+                lappend items [list group $written]
             }
             rise_transition - fall_transition {
                 set edge [lindex [split $type _] 0]
                 set arc [arc $arcs $cellname $output $related $when $edge]
-                lappend items [list group [table_group $type $template [dict get $arc tables slew]]]
+                lassign [table_group $type $template [dict get $arc tables slew] $shapes] written shapes
+                lappend items [list group $written]
             }
             default {
                 return -code error "$cellname $output: timing group holds $type, which driftaudit does not measure"
@@ -430,7 +433,7 @@ proc ::driftaudit::writer::timing {group measured output cellname} {
         }
     }
     dict set group items $items
-    return $group
+    return [list $group $shapes]
 }
 
 # MAX CAPACITANCE
@@ -527,7 +530,6 @@ proc ::driftaudit::writer::kit_relative {path} {
 }
 
 proc ::driftaudit::writer::library {path shipped_header corner cells measured command top} {
-    variable shapes
     set header [header $shipped_header $corner]
 
     # Template shapes of the header, by name
@@ -550,7 +552,8 @@ proc ::driftaudit::writer::library {path shipped_header corner cells measured co
     set cellitems {}
     foreach group $cells {
         set name [lindex [dict get $group args] 0]
-        lappend cellitems [list group [cell $group [dict get $measured $name] $header]]
+        lassign [cell $group [dict get $measured $name] $header $shapes] written shapes
+        lappend cellitems [list group $written]
     }
 
     # Templates of the shapes the cells took, after the one each comes from
@@ -581,7 +584,6 @@ proc ::driftaudit::writer::library {path shipped_header corner cells measured co
         }
     }
     dict set header items [concat $items $cellitems]
-    unset shapes
     file mkdir [file dirname $path]
     set channel [open $path w]
     puts $channel [comment $command $corner [lmap group $cells {lindex [dict get $group args] 0}] $top]
