@@ -1,16 +1,16 @@
 namespace eval ::driftaudit::writer {
     namespace export library write_libraries
 
-    # Rails of the kit's voltage_map and where each is fed at a corner.
-    variable rails {
+    # voltage_map rails and the corner supply that feeds each
+    variable voltage_map {
         VSS 0 VGND 0 VNB 0
         VPWR vdd VPB vdd KAPWR vdd
         LOWLVPWR vlow VPWRIN vlow
     }
 
-    # Power index points within this share of a measured grid point are that point: the
-    # kit writes its power and timing indices with different rounding.
-    variable match 1e-5
+    # The kit writes its power and timing indices with different rounding, so a power
+    # index point within this share of a measured grid point is taken as that point.
+    variable index_share 1e-5
 }
 
 proc ::driftaudit::writer::number {value} {
@@ -21,8 +21,10 @@ proc ::driftaudit::writer::index {values} {
     return [join [lmap value $values {number $value}] ", "]
 }
 
+# TABLES
 # A table whose index differs in length from its template's takes a template of its own
-# shape: Yosys's abc refuses a table whose index is longer or shorter than the template's.
+# shape, because Yosys's abc refuses a table whose index is longer or shorter than the
+# template's.
 proc ::driftaudit::writer::table_group {type template table shapes} {
     set count_1 [llength [dict get $table index_1]]
     set count_2 [llength [dict get $table index_2]]
@@ -63,11 +65,18 @@ proc ::driftaudit::writer::set_attr {group name raw} {
     return $group
 }
 
+proc ::driftaudit::writer::drop_attr {group name} {
+    set items {}
+    foreach item [dict get $group items] {
+        if {[lindex $item 0] eq "attr" && [lindex $item 1] eq $name} continue
+        lappend items $item
+    }
+    dict set group items $items
+    return $group
+}
+
 # HEADER
-# The shipped header with the corner's own conditions and rails; units, thresholds,
-# derate, driver waveform, templates and delay_model stay as shipped.
 proc ::driftaudit::writer::header {shipped corner} {
-    variable rails
     set name [dict get $corner name]
     set items {}
     foreach item [dict get $shipped items] {
@@ -85,25 +94,14 @@ proc ::driftaudit::writer::header {shipped corner} {
             }
             complex {
                 if {$key eq "voltage_map"} {
-                    set rail [lindex $value 0]
-                    if {![dict exists $rails $rail]} {
-                        return -code error "voltage_map names rail $rail, which driftaudit does not feed"
-                    }
-                    set source [dict get $rails $rail]
-                    set volts [expr {$source eq "0" ? 0.0 : [dict get $corner $source]}]
-                    lappend items [list complex voltage_map [list $rail [number $volts]]]
+                    lappend items [rail_voltage [lindex $value 0] $corner]
                     continue
                 }
                 lappend items $item
             }
             group {
                 if {[dict get $value type] eq "operating_conditions"} {
-                    set group [dict create type operating_conditions args [list $name] line 0 items {}]
-                    set group [set_attr $group voltage [number [dict get $corner vdd]]]
-                    set group [set_attr $group process [number 1.0]]
-                    set group [set_attr $group temperature [number [dict get $corner temp]]]
-                    set group [set_attr $group tree_type [::driftaudit::liberty::quote balanced_tree]]
-                    lappend items [list group $group]
+                    lappend items [list group [operating_conditions $corner]]
                     continue
                 }
                 if {[dict get $value type] eq "wire_load"} continue
@@ -122,19 +120,26 @@ proc ::driftaudit::writer::header {shipped corner} {
     return $header
 }
 
-proc ::driftaudit::writer::drop_attr {group name} {
-    set items {}
-    foreach item [dict get $group items] {
-        if {[lindex $item 0] eq "attr" && [lindex $item 1] eq $name} continue
-        lappend items $item
+proc ::driftaudit::writer::rail_voltage {rail corner} {
+    variable voltage_map
+    if {![dict exists $voltage_map $rail]} {
+        return -code error "voltage_map names rail $rail, which driftaudit does not feed"
     }
-    dict set group items $items
+    set source [dict get $voltage_map $rail]
+    set volts [expr {$source eq "0" ? 0.0 : [dict get $corner $source]}]
+    return [list complex voltage_map [list $rail [number $volts]]]
+}
+
+proc ::driftaudit::writer::operating_conditions {corner} {
+    set group [dict create type operating_conditions args [list [dict get $corner name]] line 0 items {}]
+    set group [set_attr $group voltage [number [dict get $corner vdd]]]
+    set group [set_attr $group process [number 1.0]]
+    set group [set_attr $group temperature [number [dict get $corner temp]]]
+    set group [set_attr $group tree_type [::driftaudit::liberty::quote balanced_tree]]
     return $group
 }
 
 # CELL
-# The shipped cell with every measured table in place of the kit's, the parts not yet
-# measured removed, std_cell_main_rail on VPWR and max_capacitance by the slew rule.
 proc ::driftaudit::writer::cell {shipped measured header shapes} {
     set cellname [lindex [dict get $shipped args] 0]
     set shipped [always_on_bias $shipped]
@@ -146,7 +151,6 @@ proc ::driftaudit::writer::cell {shipped measured header shapes} {
         }
     }
     set states [list]
-    set total 0.0
     set items {}
     foreach item [dict get $shipped items] {
         lassign $item kind key value
@@ -176,15 +180,19 @@ proc ::driftaudit::writer::cell {shipped measured header shapes} {
         }
         lappend items [list group $value]
     }
+    dict set shipped items [cell_leakage $items $states $cellname]
+    return [list $shipped $shapes]
+}
+
+# The mean of the written states in place of the cell_leakage_power placeholder
+proc ::driftaudit::writer::cell_leakage {items states cellname} {
     if {[llength $states] == 0} {
         return -code error "$cellname: the shipped cell has no leakage_power state to write"
     }
     set mean [expr {[::tcl::mathop::+ {*}$states] / double([llength $states])}]
-    set items [lmap item $items {
+    return [lmap item $items {
         expr {$item eq {attr cell_leakage_power CELL_LEAKAGE} ? [list attr cell_leakage_power [number $mean]] : $item}
     }]
-    dict set shipped items $items
-    return [list $shipped $shapes]
 }
 
 # ALWAYS-ON WELL
@@ -220,7 +228,7 @@ proc ::driftaudit::writer::always_on_bias {shipped} {
     return $shipped
 }
 
-# Leakage of a when state, the mean over the input states it holds.
+# Mean leakage of the input states that a when holds
 proc ::driftaudit::writer::leakage {measured inputs when cellname} {
     set powers {}
     foreach state [::driftaudit::cells::assignments $inputs] {
@@ -249,12 +257,7 @@ proc ::driftaudit::writer::pin {group measured maxcaps cellname shapes} {
         if {$kind eq "group"} { set value $key }
         if {$kind eq "attr" && $key in {capacitance rise_capacitance fall_capacitance}} {
             if {$direction ne "input"} continue
-            set figures [dict get $measured pins $name capacitance]
-            set rise [dict get $figures rise]
-            set fall [dict get $figures fall]
-            set written [dict create capacitance [expr {($rise + $fall) / 2.0}] \
-                rise_capacitance $rise fall_capacitance $fall]
-            lappend items [list attr $key [number [dict get $written $key]]]
+            lappend items [list attr $key [number [capacitance [dict get $measured pins $name capacitance] $key]]]
             continue
         }
         if {$kind eq "attr" && $key eq "max_capacitance" && [dict exists $maxcaps $name]} {
@@ -282,6 +285,14 @@ proc ::driftaudit::writer::pin {group measured maxcaps cellname shapes} {
     }
     dict set group items $items
     return [list $group $shapes]
+}
+
+proc ::driftaudit::writer::capacitance {figures key} {
+    set rise [dict get $figures rise]
+    set fall [dict get $figures fall]
+    set written [dict create capacitance [expr {($rise + $fall) / 2.0}] \
+        rise_capacitance $rise fall_capacitance $fall]
+    return [dict get $written $key]
 }
 
 # Input-pin power holds only the states in which the pin's edge cannot move the output,
@@ -322,8 +333,7 @@ proc ::driftaudit::writer::input_power {group figures cellname pin shapes} {
     return [list [dict create type internal_power args [dict get $group args] line 0 items $items] $shapes]
 }
 
-# Output power on the shipped power index plus the points refinement added to the arc;
-# each value is the arc's energy at that grid point.
+# Arc energy on the shipped power index and the points refinement added
 proc ::driftaudit::writer::output_power {group measured output cellname shapes} {
     set related [::driftaudit::liberty::attr $group related_pin]
     set when [::driftaudit::liberty::attr $group when ""]
@@ -375,10 +385,10 @@ proc ::driftaudit::writer::merged {shipped added axis} {
 }
 
 proc ::driftaudit::writer::nearest {axis value what} {
-    variable match
+    variable index_share
     set index 0
     foreach point $axis {
-        if {abs($point - $value) <= $match * max(abs($point), abs($value))} {
+        if {abs($point - $value) <= $index_share * max(abs($point), abs($value))} {
             return $index
         }
         incr index
@@ -386,8 +396,7 @@ proc ::driftaudit::writer::nearest {axis value what} {
     return -code error "$what $value is no measured grid point"
 }
 
-# The measured arc of a timing or power group, found by its output, related pin, when
-# and edge.
+# Measured arc of a timing or power group
 proc ::driftaudit::writer::arc {arcs cellname output related when edge} {
     set found [lmap arc $arcs {
         expr {[dict get $arc output] eq $output && [dict get $arc pin] eq $related
@@ -437,8 +446,6 @@ proc ::driftaudit::writer::timing {group measured output cellname shapes} {
 }
 
 # MAX CAPACITANCE
-# The shipped value, or where smaller the load at which the worst output slew of the pin
-# reaches its max_transition, input slews held to the related pin's max_transition.
 proc ::driftaudit::writer::max_capacitances {shipped measured header} {
     set result [dict create]
     set inputs [dict create]
@@ -457,7 +464,7 @@ proc ::driftaudit::writer::max_capacitances {shipped measured header} {
             return -code error "output $name has max_capacitance but no max_transition, and the header no default_max_transition"
         }
 
-        # Each arc is held to its own related pin's max_transition; the least load wins.
+        # Least load over the arcs, each held to its related pin's max_transition
         set best ""
         foreach arc [dict get $measured arcs] {
             if {[dict get $arc output] ne $name} continue
@@ -481,21 +488,7 @@ proc ::driftaudit::writer::max_capacitances {shipped measured header} {
     return $result
 }
 
-# LIBRARY
-# Writes one library for a corner. CELLS is a list of shipped cell groups, MEASURED the
-# dict cell -> measured record, COMMAND the line that wrote it (its first comment).
-# Placeholder index of a template, as the kit writes them: 1, 2, ... COUNT.
-proc ::driftaudit::writer::counting {count} {
-    set values {}
-    for {set value 1} {$value <= $count} {incr value} {
-        lappend values $value
-    }
-    return [join $values {, }]
-}
-
 # FIRST COMMENT
-# The command, the device models and netlists every figure comes from, and for a corner
-# above TOP degrees C the extrapolation. Kit paths are given from the PDK root.
 proc ::driftaudit::writer::comment {command corner cells top} {
     set models [kit_relative [::driftaudit::models::libfile]]
     set netlists [kit_relative [::driftaudit::netlist::kitfile]]
@@ -529,12 +522,28 @@ proc ::driftaudit::writer::kit_relative {path} {
     return [file join {*}[lrange $parts [llength $root] end]]
 }
 
+# LIBRARY
 proc ::driftaudit::writer::library {path shipped_header corner cells measured command top} {
     set header [header $shipped_header $corner]
+    set shapes [dict create templates [template_lengths $header] made {}]
+    set cellitems {}
+    foreach group $cells {
+        set name [lindex [dict get $group args] 0]
+        lassign [cell $group [dict get $measured $name] $header $shapes] written shapes
+        lappend cellitems [list group $written]
+    }
+    dict set header items [concat [shaped_templates $header [dict get $shapes made]] $cellitems]
+    file mkdir [file dirname $path]
+    set channel [open $path w]
+    puts $channel [comment $command $corner [lmap group $cells {lindex [dict get $group args] 0}] $top]
+    puts -nonewline $channel [::driftaudit::liberty::format $header]
+    close $channel
+    return $path
+}
 
-    # Template shapes of the header, by name
-    set shapes [dict create templates {} made {}]
-    set originals [dict create]
+# Index lengths of each template of the header
+proc ::driftaudit::writer::template_lengths {header} {
+    set templates [dict create]
     foreach item [dict get $header items] {
         if {[lindex $item 0] ne "group"} continue
         set group [lindex $item 1]
@@ -545,18 +554,13 @@ proc ::driftaudit::writer::library {path shipped_header corner cells measured co
             set values [lindex [::driftaudit::liberty::complexes $group $axis] 0 0]
             lappend lengths [expr {$values eq "" ? 0 : [llength [split $values ,]]}]
         }
-        dict set shapes templates $name $lengths
-        dict set originals $name $group
+        dict set templates $name $lengths
     }
+    return $templates
+}
 
-    set cellitems {}
-    foreach group $cells {
-        set name [lindex [dict get $group args] 0]
-        lassign [cell $group [dict get $measured $name] $header $shapes] written shapes
-        lappend cellitems [list group $written]
-    }
-
-    # Templates of the shapes the cells took, after the one each comes from
+# Header items with the template of each shape the cells took after the one it comes from
+proc ::driftaudit::writer::shaped_templates {header made} {
     set items {}
     foreach item [dict get $header items] {
         lappend items $item
@@ -564,7 +568,7 @@ proc ::driftaudit::writer::library {path shipped_header corner cells measured co
         set group [lindex $item 1]
         if {[dict get $group type] ni {lu_table_template power_lut_template}} continue
         set name [lindex [dict get $group args] 0]
-        dict for {shaped record} [dict get $shapes made] {
+        dict for {shaped record} $made {
             lassign $record original count_1 count_2
             if {$original ne $name} continue
             set copy [dict create type [dict get $group type] args [list $shaped] line 0 items {}]
@@ -583,19 +587,22 @@ proc ::driftaudit::writer::library {path shipped_header corner cells measured co
             lappend items [list group $copy]
         }
     }
-    dict set header items [concat $items $cellitems]
-    file mkdir [file dirname $path]
-    set channel [open $path w]
-    puts $channel [comment $command $corner [lmap group $cells {lindex [dict get $group args] 0}] $top]
-    puts -nonewline $channel [::driftaudit::liberty::format $header]
-    close $channel
-    return $path
+    return $items
+}
+
+# Template index as the kit writes it (1, 2, ... COUNT)
+proc ::driftaudit::writer::counting {count} {
+    set values {}
+    for {set value 1} {$value <= $count} {incr value} {
+        lappend values $value
+    }
+    return [join $values {, }]
 }
 
 # WRITE
-# Every measured cell of every corner goes to build/lib-all, and the same less what
-# signoff/left_out lists to build/lib. A cell with a failed job or without a record in
-# measured.tcl goes to neither. Returns 1 when any cell was not written.
+# Every measured cell goes to build/lib-all, and build/lib leaves out what signoff/left_out
+# lists. A cell with a failed job or without a record goes to neither, and the call then
+# returns 1.
 proc ::driftaudit::writer::write_libraries {options measured command} {
     variable ::driftaudit::report::model_top
     set build [dict get $options build]
