@@ -19,57 +19,13 @@ proc ::driftaudit::report::libname {corner} {
 }
 
 # SUMMARY
-# One screen per corner: what was measured, refined, written and left out.
 proc ::driftaudit::report::summaries {options} {
-    variable model_top
     set build [dict get $options build]
     set rows [::driftaudit::leftout::read [dict get $options leftout]]
     set measured [load_measured $options]
     file mkdir [file join $build report]
     foreach corner [dict get $options corners] {
-        set record [::driftaudit::corners::get $corner]
-        set done [dict get $measured $corner]
-        set lines {}
-        lappend lines "# $corner" ""
-        lappend lines [format "Process %s, VPWR %.2f V, shifter input rail %.2f V, %d C. Grids and window sizes from %s." \
-            [dict get $record process] [dict get $record vdd] [dict get $record vlow] \
-            [dict get $record temp] [dict get $record anchor]]
-        if {[dict get $record temp] > $model_top} {
-            lappend lines "" "This corner lies above $model_top C, so every figure of it is a model extrapolation."
-        }
-        lappend lines "" "| cell | status | tables | points added | centres over half the bound | written |" "|---|---|---|---|---|---|"
-        set out_corner [expr {$corner in [::driftaudit::leftout::corners $rows]}]
-        set out_cells [::driftaudit::leftout::cells $rows $corner]
-        foreach cell [dict get $options cells] {
-            if {![dict exists $done $cell]} {
-                lappend lines "| $cell | not measured | | | | no |"
-                continue
-            }
-            set status [dict get $done $cell status]
-            set tables 0
-            set added 0
-            set unresolved 0
-            foreach arc [dict get $done $cell arcs] {
-                incr tables 2
-                incr added [llength [dict get $arc added]]
-                incr unresolved [llength [dict get $arc unresolved]]
-            }
-            set written [expr {$status eq "ok" && !$out_corner && $cell ni $out_cells ? "yes" : "no"}]
-            lappend lines "| $cell | $status | $tables | $added | $unresolved | $written |"
-        }
-        foreach row $rows {
-            set part [dict get $row part]
-            if {$part eq $corner || [string match */$corner $part]} {
-                lappend lines "" "Left out: $part, [dict get $row gate] [dict get $row error_pct] % ([dict get $row run])."
-            }
-        }
-        foreach cell [dict get $options cells] {
-            if {[dict exists $done $cell failures]} {
-                foreach failure [dict get $done $cell failures] {
-                    lappend lines "" "Failed: $failure"
-                }
-            }
-        }
+        set lines [summary $corner [dict get $options cells] $rows [dict get $measured $corner]]
         set path [file join $build report $corner.md]
         set channel [open $path w]
         puts $channel [join $lines \n]
@@ -79,10 +35,58 @@ proc ::driftaudit::report::summaries {options} {
     }
 }
 
+# What one corner measured, refined, wrote and left out
+proc ::driftaudit::report::summary {corner cells rows done} {
+    variable model_top
+    set record [::driftaudit::corners::get $corner]
+    set lines {}
+    lappend lines "# $corner" ""
+    lappend lines [format "Process %s, VPWR %.2f V, shifter input rail %.2f V, %d C. Grids and window sizes from %s." \
+        [dict get $record process] [dict get $record vdd] [dict get $record vlow] \
+        [dict get $record temp] [dict get $record anchor]]
+    if {[dict get $record temp] > $model_top} {
+        lappend lines "" "This corner lies above $model_top C, so every figure of it is a model extrapolation."
+    }
+    lappend lines "" "| cell | status | tables | points added | centres over half the bound | written |" "|---|---|---|---|---|---|"
+    set out_corner [expr {$corner in [::driftaudit::leftout::corners $rows]}]
+    set out_cells [::driftaudit::leftout::cells $rows $corner]
+    foreach cell $cells {
+        lappend lines [summary_row $cell $done $out_corner $out_cells]
+    }
+    foreach row $rows {
+        set part [dict get $row part]
+        if {$part eq $corner || [string match */$corner $part]} {
+            lappend lines "" "Left out: $part, [dict get $row gate] [dict get $row error_pct] % ([dict get $row run])."
+        }
+    }
+    foreach cell $cells {
+        if {[dict exists $done $cell failures]} {
+            foreach failure [dict get $done $cell failures] {
+                lappend lines "" "Failed: $failure"
+            }
+        }
+    }
+    return $lines
+}
+
+proc ::driftaudit::report::summary_row {cell done out_corner out_cells} {
+    if {![dict exists $done $cell]} {
+        return "| $cell | not measured | | | | no |"
+    }
+    set status [dict get $done $cell status]
+    set tables 0
+    set added 0
+    set unresolved 0
+    foreach arc [dict get $done $cell arcs] {
+        incr tables 2
+        incr added [llength [dict get $arc added]]
+        incr unresolved [llength [dict get $arc unresolved]]
+    }
+    set written [expr {$status eq "ok" && !$out_corner && $cell ni $out_cells ? "yes" : "no"}]
+    return "| $cell | $status | $tables | $added | $unresolved | $written |"
+}
+
 # CI SAMPLE REPORT
-# Per corner the kit median of the drift run, the arcs items there, and what was
-# written or left out. Written to build/report/ci-sample.md; reports/ci-sample.md is a
-# committed copy.
 proc ::driftaudit::report::sample {options drift} {
     set build [dict get $options build]
     set corners [dict get $options corners]
@@ -90,13 +94,8 @@ proc ::driftaudit::report::sample {options drift} {
     set rows [::driftaudit::leftout::read [dict get $options leftout]]
     set measured [load_measured $options]
     complete $measured $options
-    set shipped [lmap corner $corners {
-        expr {[dict get [::driftaudit::corners::get $corner] own] ? [continue] : $corner}
-    }]
-    set sources [lmap corner $corners {file join $build $corner measured.tcl}]
-    foreach {path step} [figure_files $build $drift $shipped] {
-        fresh $path $step $sources
-    }
+    set shipped [shipped_corners $corners]
+    refuse_stale $build $drift $shipped $corners
 
     set bound ""
     if {[llength $shipped] > 0} {
@@ -109,6 +108,12 @@ proc ::driftaudit::report::sample {options drift} {
     }
     lappend lines {*}[checks_section $build]
     return [write_text [file join $build report ci-sample.md] $lines]
+}
+
+proc ::driftaudit::report::shipped_corners {corners} {
+    return [lmap corner $corners {
+        expr {[dict get [::driftaudit::corners::get $corner] own] ? [continue] : $corner}
+    }]
 }
 
 proc ::driftaudit::report::read_drift {drift} {
@@ -149,8 +154,16 @@ proc ::driftaudit::report::complete {measured options} {
 }
 
 # STALE FIGURES
-# Every figure file with the step that writes it. A file from before the
-# characterisation describes tables that are gone.
+# A figure file from before the characterisation describes tables that are gone, so it
+# stops the report.
+proc ::driftaudit::report::refuse_stale {build drift shipped corners} {
+    set sources [lmap corner $corners {file join $build $corner measured.tcl}]
+    foreach {path step} [figure_files $build $drift $shipped] {
+        fresh $path $step $sources
+    }
+}
+
+# Every figure file with the step that writes it
 proc ::driftaudit::report::figure_files {build drift shipped} {
     set files [list $drift "drift run"]
     foreach corner $shipped {
@@ -351,10 +364,8 @@ proc ::driftaudit::report::power_section {build cells shipped} {
     return $lines
 }
 
-# Median of |ours - kit| / |kit| per kind of power figure at one corner, read from our
-# library of every measured cell and the kit's file of the anchor. Our power tables hold
-# every shipped index point, so each kit entry is compared at its own point. Kit entries
-# that cannot be compared are counted by reason under the key excluded.
+# Median of |ours - kit| / |kit| by kind of power figure at one corner. Our power tables
+# hold every shipped index point, so each kit entry is compared at its own point.
 proc ::driftaudit::report::power_medians {build corner cells} {
     package require math::statistics
     set ours [::driftaudit::liberty::read [file join $build lib-all $corner [libname $corner]] $cells]
@@ -381,8 +392,7 @@ proc ::driftaudit::report::power_medians {build corner cells} {
     return $medians
 }
 
-# One cell against the kit's: relative differences by kind, and the kit entries left
-# out, counted by reason.
+# One cell against the kit's
 proc ::driftaudit::report::power_differences {mine theirs header} {
     set found [dict create excluded [dict create] \
         differences [dict create leakage {} capacitance {} input_energy {} arc_energy {}]]
@@ -427,7 +437,7 @@ proc ::driftaudit::report::power_differences {mine theirs header} {
     return $found
 }
 
-# A kit internal_power group against ours of the same related_pin, at every kit entry.
+# A kit internal_power group against ours of the same related_pin
 proc ::driftaudit::report::power_group {found cell pin power candidates header} {
     set related [::driftaudit::liberty::attr $power related_pin ""]
     set kind [expr {$related eq "" ? "input_energy" : "arc_energy"}]
@@ -500,9 +510,7 @@ proc ::driftaudit::report::relative {ours kit} {
     return [expr {abs($ours - $kit) / abs($kit)}]
 }
 
-# Median relative error of our table entries against the kit's, by cell, from sign-off's
-# reference CSV (columns cell, arc, timing_type, table, index, own_ps, kit_ps). Returns
-# the medians and, by cell, the count of entries left out because the kit gives 0.
+# Median error by cell from sign-off's reference CSV, with the kit's zeros counted by cell
 proc ::driftaudit::report::cell_medians {path} {
     package require csv
     package require math::statistics
@@ -541,7 +549,7 @@ proc ::driftaudit::report::cell_medians {path} {
 }
 
 # OWN CHECKS
-# Bounds as the checks define them; their floors are in ns, W and pJ.
+# Bounds as the checks define them, with floors in ns, W and pJ
 proc ::driftaudit::report::check_bounds {} {
     namespace upvar ::driftaudit::checks percent percent floor floor \
         leakage_percent leakage_percent leakage_floor leakage_floor \
@@ -619,8 +627,6 @@ proc ::driftaudit::report::write_text {path lines} {
 }
 
 # PG AUDIT REPORT
-# The findings on the shipped Liberty of every shipped corner and the kit findings, by
-# attribute, with one example each. Written to build/report/pg-audit.md.
 proc ::driftaudit::report::pg_audit {path rows shipped} {
     set lines {}
     lappend lines "# pg_pin audit of the shipped libraries" ""
