@@ -12,7 +12,7 @@ proc ::driftaudit::centres::measured {path} {
     return [::driftaudit::measure::load $path]
 }
 
-# The simulated points off the grid of one arc, each {slew load delay transition}.
+# Simulated points off the grid of one arc, each {slew load delay transition}
 proc ::driftaudit::centres::stored {measured path cell output related when edge} {
     if {![dict exists $measured $cell status]} {
         return -code error "$path holds no record of $cell"
@@ -38,9 +38,8 @@ proc ::driftaudit::centres::stored {measured path cell output related when edge}
 }
 
 # COMPARISON
-# Every centre against the written table at its slew and load. Returns the count of
-# centres, the count over the bound and the worst of those as {excess slew load
-# simulated interpolated error_pct}, or {} when none is over.
+# Centres, centres over the bound, and the worst as {excess slew load simulated
+# interpolated error_pct} or {} when none is over
 proc ::driftaudit::centres::compare {table centres column} {
     set over 0
     set worst {}
@@ -69,7 +68,7 @@ proc ::driftaudit::centres::describe {count over worst} {
 }
 
 # WRITTEN LIBRARY
-# One result per timing table of the written cells: cell, table name, count, over, worst.
+# One result per timing table, {cell table count over worst}
 proc ::driftaudit::centres::library {path cells measured mpath} {
     variable kinds
     set lib [::driftaudit::liberty::read $path $cells]
@@ -99,9 +98,8 @@ proc ::driftaudit::centres::library {path cells measured mpath} {
 }
 
 # CHECK
-# Items of the check, each {library part table status centres over text}. A table of
-# build/lib over the bound fails. In build/lib-all a table over the bound fails unless a
-# left_out row keeps its cell or corner out, and every centre row must still hold.
+# A table over the bound fails in build/lib, and in build/lib-all unless a left_out row
+# keeps its cell or corner out. Every centre row must still hold.
 proc ::driftaudit::centres::check {corners cells build rows} {
     set items {}
     set worst [dict create]
@@ -146,9 +144,8 @@ proc ::driftaudit::centres::check {corners cells build rows} {
     return $items
 }
 
-# The tables of one written library, as {items results}: ITEMS holds the failures of a
-# missing file or cell, or of a library that cannot be checked. Build/lib must hold
-# every cell but those in OUT, build/lib-all every cell.
+# Failures and results of one written library. build/lib must hold every cell but those
+# in OUT, and build/lib-all every cell.
 proc ::driftaudit::centres::written {folder path corner cells out measured mpath} {
     set expected {}
     foreach cell $cells {
