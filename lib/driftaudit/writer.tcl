@@ -245,6 +245,7 @@ proc ::driftaudit::writer::leakage {measured inputs when cellname} {
     return [expr {[::tcl::mathop::+ {*}$powers] / double([llength $powers])}]
 }
 
+# PINS
 proc ::driftaudit::writer::pin {group measured maxcaps cellname shapes} {
     set name [lindex [dict get $group args] 0]
     set direction [::driftaudit::liberty::attr $group direction]
@@ -396,6 +397,7 @@ proc ::driftaudit::writer::nearest {axis value what} {
     return -code error "$what $value is no measured grid point"
 }
 
+# TIMING
 # Measured arc of a timing or power group
 proc ::driftaudit::writer::arc {arcs cellname output related when edge} {
     set found [lmap arc $arcs {
