@@ -12,38 +12,34 @@ proc ::driftaudit::centres::measured {path} {
     return [::driftaudit::measure::load $path]
 }
 
-# The simulated points off the grid of one arc, each {slew load delay transition}, with
-# the related pin the measurement names.
-proc ::driftaudit::centres::stored {measured path cell output timing edge} {
+# Simulated points off the grid of one arc, each {slew load delay transition}
+proc ::driftaudit::centres::stored {measured path cell output related when edge} {
     if {![dict exists $measured $cell status]} {
         return -code error "$path holds no record of $cell"
     }
     if {[dict get $measured $cell status] ne "ok"} {
         return -code error "$path: $cell has status [dict get $measured $cell status]"
     }
-    foreach arc [dict get $measured $cell arcs] {
-        if {[dict get $arc output] ne $output || [dict get $arc timing] != $timing
-                || [dict get $arc edge] ne $edge} continue
-        set name "$cell [dict get $arc pin] to $output $edge"
-        if {![dict exists $arc centres]} {
-            return -code error "$path: $name holds no simulated centres, so it was measured before they were kept; characterise again"
-        }
-        set number 0
-        foreach centre [dict get $arc centres] {
-            if {[llength $centre] != 4 || [lsearch -not -regexp $centre {^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$}] >= 0} {
-                return -code error "$path: $name centre $number \"$centre\" is not a slew, a load, a delay and a transition"
-            }
-            incr number
-        }
-        return [list [dict get $arc pin] [dict get $arc centres]]
+    if {[catch {::driftaudit::writer::arc [dict get $measured $cell arcs] $cell $output $related $when $edge} arc]} {
+        return -code error "$path: $arc"
     }
-    return -code error "$path: $cell has no arc for timing group $timing of $output, $edge"
+    set name "$cell $related to $output $edge"
+    if {![dict exists $arc centres]} {
+        return -code error "$path: $name holds no simulated centres, so it was measured before they were kept; characterise again"
+    }
+    set number 0
+    foreach centre [dict get $arc centres] {
+        if {[llength $centre] != 4 || [lsearch -not -regexp $centre {^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$}] >= 0} {
+            return -code error "$path: $name centre $number \"$centre\" is not a slew, a load, a delay and a transition"
+        }
+        incr number
+    }
+    return [dict get $arc centres]
 }
 
 # COMPARISON
-# Every centre against the written table at its slew and load. Returns the count of
-# centres, the count over the bound and the worst of those as {excess slew load
-# simulated interpolated error_pct}, or {} when none is over.
+# Centres, centres over the bound, and the worst as {excess slew load simulated
+# interpolated error_pct} or {} when none is over
 proc ::driftaudit::centres::compare {table centres column} {
     set over 0
     set worst {}
@@ -72,7 +68,7 @@ proc ::driftaudit::centres::describe {count over worst} {
 }
 
 # WRITTEN LIBRARY
-# One result per timing table of the written cells: cell, table name, count, over, worst.
+# One result per timing table, {cell table count over worst}
 proc ::driftaudit::centres::library {path cells measured mpath} {
     variable kinds
     set lib [::driftaudit::liberty::read $path $cells]
@@ -82,23 +78,19 @@ proc ::driftaudit::centres::library {path cells measured mpath} {
         foreach pin [::driftaudit::liberty::groups [dict get $lib cells $cell] pin] {
             if {[::driftaudit::liberty::attr $pin direction] ne "output"} continue
             set output [lindex [dict get $pin args] 0]
-            set number 0
             foreach timing [::driftaudit::liberty::groups $pin timing] {
                 set related [::driftaudit::liberty::attr $timing related_pin]
+                set when [::driftaudit::liberty::attr $timing when ""]
                 foreach {type edge column kind} $kinds {
                     set group [lindex [::driftaudit::liberty::groups $timing $type] 0]
                     if {$group eq ""} {
                         return -code error "$path: $cell $related to $output has no $type"
                     }
-                    lassign [stored $measured $mpath $cell $output $number $edge] pin_name centres
-                    if {$pin_name ne $related} {
-                        return -code error "$path: timing group $number of $cell $output starts at $related, but $mpath measured it from $pin_name"
-                    }
+                    set centres [stored $measured $mpath $cell $output $related $when $edge]
                     set table [::driftaudit::liberty::table $group $header]
                     lappend results [list $cell "$related to $output $edge $kind" \
                         {*}[compare $table $centres $column]]
                 }
-                incr number
             }
         }
     }
@@ -106,9 +98,8 @@ proc ::driftaudit::centres::library {path cells measured mpath} {
 }
 
 # CHECK
-# Items of the check, each {library part table status centres over text}. A table of
-# build/lib over the bound fails. In build/lib-all a table over the bound fails unless a
-# left_out row keeps its cell or corner out, and every centre row must still hold.
+# A table over the bound fails in build/lib, and in build/lib-all unless a left_out row
+# keeps its cell or corner out. Every centre row must still hold.
 proc ::driftaudit::centres::check {corners cells build rows} {
     set items {}
     set worst [dict create]
@@ -153,9 +144,8 @@ proc ::driftaudit::centres::check {corners cells build rows} {
     return $items
 }
 
-# The tables of one written library, as {items results}: ITEMS holds the failures of a
-# missing file or cell, or of a library that cannot be checked. Build/lib must hold
-# every cell but those in OUT, build/lib-all every cell.
+# Failures and results of one written library. build/lib must hold every cell but those
+# in OUT, and build/lib-all every cell.
 proc ::driftaudit::centres::written {folder path corner cells out measured mpath} {
     set expected {}
     foreach cell $cells {

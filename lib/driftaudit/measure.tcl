@@ -320,7 +320,7 @@ proc ::driftaudit::measure::record {context cell tasks} {
                     set tables [::driftaudit::table::arc_tables $task]
                     dict set tables energy [::driftaudit::power::energy_table $task $supplies $leakages]
                     dict lappend record arcs [dict create pin [dict get $task pin] \
-                        output [dict get $task output] timing [dict get $task timing] \
+                        output [dict get $task output] when [dict get $task when] \
                         edge [dict get $task edge] tables $tables added [dict get $task added] \
                         unresolved [dict get $task unresolved] states [dict get $task states] \
                         centres [::driftaudit::table::offgrid $task]]
