@@ -351,9 +351,9 @@ test checks-energy-arc-no-power {an output without internal_power fails} -body {
     ::driftaudit::checks::energy_arc [task_named $iso1p-A-X-rise] [drop_power $written_cell X] $shipped
 } -returnCodes error -result "output X of $iso1p has no internal_power related to A in the written library"
 
-test checks-energy-arc-wrong-group {a power group related to another pin than the arc's fails} -body {
+test checks-energy-arc-wrong-group {an arc whose when no power group of its related pin holds fails} -body {
     set task [task_named $iso1p-A-X-rise]
-    dict set task timing 1
+    dict set task when SLEEP
     ::driftaudit::checks::energy_arc $task $written_cell $shipped
 } -returnCodes error -result "output X of $iso1p has no internal_power related to A in the written library"
 

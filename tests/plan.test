@@ -251,7 +251,7 @@ proc record_tasks {} {
     set leakage [dict create kind leakage name $::iso1p-leakage corner tt_025C_1v80 cell $::iso1p \
         states $states results $results failed ""]
     set arc [dict create name $::iso1p-A-X-rise corner tt_025C_1v80 cell $::iso1p pin A output X \
-        timing 0 when {} edge rise output_level 1.8 states {{side {SLEEP 0} input_for_rise rise}} \
+        when {} edge rise output_level 1.8 states {{side {SLEEP 0} input_for_rise rise}} \
         index_1 {0.1} index_2 {0.01} results {0|0.1|0.01 {0.2 0.3}} \
         charges {0|0.1|0.01 {tin 1e-10 stop 5e-10 qvpb 0 qvpwr -1e-13}} \
         added {} unresolved {} failed ""]

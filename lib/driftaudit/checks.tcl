@@ -531,8 +531,15 @@ proc ::driftaudit::checks::energy_arc {task group shipped} {
     if {$pin eq ""} {
         return -code error "output $output of $cell is missing from the written library"
     }
-    set power [lindex [::driftaudit::liberty::groups $pin internal_power] [dict get $task timing]]
-    if {$power eq "" || [::driftaudit::liberty::attr $power related_pin ""] ne $related} {
+    set power ""
+    foreach candidate [::driftaudit::liberty::groups $pin internal_power] {
+        if {[::driftaudit::liberty::attr $candidate related_pin ""] eq $related
+            && [::driftaudit::liberty::attr $candidate when ""] eq [dict get $task when]} {
+            set power $candidate
+            break
+        }
+    }
+    if {$power eq ""} {
         return -code error "output $output of $cell has no internal_power related to $related in the written library"
     }
     set table [power_table $power $edge "output $output of $cell"]

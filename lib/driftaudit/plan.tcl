@@ -77,7 +77,6 @@ proc ::driftaudit::plan::tasks {context} {
             if {[::driftaudit::liberty::attr $pin direction] ne "output"} continue
             set output [lindex [dict get $pin args] 0]
             set function [::driftaudit::liberty::attr $pin function]
-            set number 0
             foreach timing [::driftaudit::liberty::groups $pin timing] {
                 set related [::driftaudit::liberty::attr $timing related_pin]
                 set when [::driftaudit::liberty::attr $timing when ""]
@@ -93,7 +92,7 @@ proc ::driftaudit::plan::tasks {context} {
                     set index_1 [union [dict get $delay index_1] [dict get $slew index_1]]
                     set index_2 [union [dict get $delay index_2] [dict get $slew index_2]]
                     set task [task arc [format %s-%s-%s-%s $cell $related $output $edge] $context $cell $output \
-                        [dict create pin $related timing $number when $when edge $edge states $states \
+                        [dict create pin $related when $when edge $edge states $states \
                             shipped [dict create delay $delay slew $slew] \
                             original [dict create index_1 $index_1 index_2 $index_2] \
                             index_1 $index_1 index_2 $index_2 \
@@ -101,7 +100,6 @@ proc ::driftaudit::plan::tasks {context} {
                     dict set task pending [wanted $task]
                     lappend tasks $task
                 }
-                incr number
             }
         }
         lappend tasks {*}[input_tasks $context $cell $group $inputs $tasks]
