@@ -833,7 +833,7 @@ namespace eval ::driftaudit::study {
     variable bin_width 2.5 ;# %
     variable histogram_span 60 ;# %
 
-    variable leakage_factor 2
+    variable ratio_factor 2.0 ;# kit over ours, per cell
 }
 
 proc ::driftaudit::study::classes {context} {
@@ -1242,20 +1242,20 @@ proc ::driftaudit::study::factor {ratio} {
 # Two figures under the floor of the leakage check raise no finding, because that check
 # cannot resolve a factor of two there.
 proc ::driftaudit::study::beyond {figures} {
-    variable leakage_factor
+    variable ratio_factor
     set ratio [dict get $figures ratio]
     return [expr {![dict get $figures under]
-        && ($ratio > $leakage_factor || $ratio < 1.0 / $leakage_factor)}]
+        && ($ratio > $ratio_factor || $ratio < 1.0 / $ratio_factor)}]
 }
 
 proc ::driftaudit::study::ratio_lines {context ratios} {
-    variable leakage_factor
+    variable ratio_factor
     set lines {}
     lappend lines "" "### Leakage, kit over ours" ""
     if {[dict size $ratios] == 0} {
         return [concat $lines [list "No shipped corner is among the corners of this run, so there is no leakage ratio."]]
     }
-    lappend lines "The kit's `cell_leakage_power` over ours, per cell, read from build/lib-all and the shipped Liberty of the corner. A factor in bold lies above $leakage_factor or below [expr {1.0 / $leakage_factor}] and is a finding. A factor in italics has both figures under [format %g [expr {$::driftaudit::checks::leakage_floor * 1e12}]] pW, the floor of the leakage check, and raises no finding." ""
+    lappend lines "The kit's `cell_leakage_power` over ours, per cell, read from build/lib-all and the shipped Liberty of the corner. A factor in bold lies above $ratio_factor or below [expr {1.0 / $ratio_factor}] and is a finding. A factor in italics has both figures under [format %g [expr {$::driftaudit::checks::leakage_floor * 1e12}]] pW, the floor of the leakage check, and raises no finding." ""
     lappend lines "| cell | [join [dict keys $ratios] { | }] |" "|---[string repeat |--- [dict size $ratios]]|"
     foreach cell [dict get $context cells] {
         set entries {}
@@ -1299,7 +1299,7 @@ proc ::driftaudit::study::ratio_rows {context ratios} {
 }
 
 proc ::driftaudit::study::ratio_findings {ratios} {
-    variable leakage_factor
+    variable ratio_factor
     set findings {}
     dict for {corner found} $ratios {
         dict for {cell figures} $found {
@@ -1307,7 +1307,7 @@ proc ::driftaudit::study::ratio_findings {ratios} {
             if {![beyond $figures]} continue
             set ours [format %.4g [dict get $figures ours]]
             set kit [format %.4g [dict get $figures kit]]
-            if {$ratio > $leakage_factor} {
+            if {$ratio > $ratio_factor} {
                 set fix "budget leakage with the kit's $kit W, the larger; our $ours W is what libs.tech/combined gives on the kit's netlist, and no netlist and model set on this machine reproduces the kit's figure, so the gap is not explained"
             } else {
                 set fix "budget leakage with our $ours W, the larger, measured with libs.tech/combined on the kit's netlist; the kit's $kit W lies below what the current models give"
@@ -1315,7 +1315,7 @@ proc ::driftaudit::study::ratio_findings {ratios} {
             lappend findings [dict create source "study $corner" cell $cell pin (cell) \
                 attribute cell_leakage_power \
                 found "kit $kit W, ours $ours W (kit over ours [factor $ratio])" \
-                implied "within a factor of $leakage_factor of ours" fix $fix]
+                implied "within a factor of $ratio_factor of ours" fix $fix]
         }
     }
     return $findings
