@@ -34,8 +34,7 @@ proc ::driftaudit::decks::number {value} {
     return [format %.6g $value]
 }
 
-# Full 0 to 100 % time of a straight ramp whose time between the slew thresholds, read
-# as Liberty does (times the derate), is SLEW.
+# Full ramp time of a Liberty slew (thresholds and derate)
 proc ::driftaudit::decks::ramp {slew lower upper derate} {
     if {$upper <= $lower} {
         return -code error "slew thresholds $lower and $upper are not increasing"
@@ -58,7 +57,7 @@ proc ::driftaudit::decks::vector {name values} {
     return "compose $name values [lmap value $values {number $value}]"
 }
 
-# Node and source names of the ports of a cell: supply sources are v<port>.
+# Supply sources, named v<port>
 proc ::driftaudit::decks::supply_lines {supplies} {
     set lines {}
     foreach {port volts} $supplies {
@@ -92,7 +91,6 @@ proc ::driftaudit::decks::charges {supplies {extra {}}} {
 }
 
 # STIMULUS
-# The vectors of a list of ramp points and the side sources they set.
 proc ::driftaudit::decks::stimulus {header points} {
     set sides [lsort [dict keys [dict get [lindex $points 0] side]]]
     set side_lines {}

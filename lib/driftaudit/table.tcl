@@ -520,15 +520,15 @@ namespace eval ::driftaudit::table {
 
     # MAX CAPACITANCE
 
-    # First load at or above the first index load where one slew row reaches limit
-    proc Reach {table slew limit} {
+    # First load at or above the first index load where one slew row reaches max_transition
+    proc Reach {table slew transition} {
         set loads [dict get $table index_2]
         set first [lindex $loads 0]
         set previous [lookup $table $slew $first]
-        if {$previous > $limit} {
-            error "output slew $previous at input slew $slew and the smallest load $first is already above $limit"
+        if {$previous > $transition} {
+            error "output slew $previous at input slew $slew and the smallest load $first is already above $transition"
         }
-        if {$previous == $limit} {
+        if {$previous == $transition} {
             return $first
         }
         if {[llength $loads] == 1} {
@@ -537,8 +537,8 @@ namespace eval ::driftaudit::table {
         set low $first
         foreach high [lrange $loads 1 end] {
             set next [lookup $table $slew $high]
-            if {$next >= $limit} {
-                return [expr {$low + ($limit - $previous) / ($next - $previous) * ($high - $low)}]
+            if {$next >= $transition} {
+                return [expr {$low + ($transition - $previous) / ($next - $previous) * ($high - $low)}]
             }
             set low $high
             set previous $next
@@ -550,11 +550,11 @@ namespace eval ::driftaudit::table {
         if {$slope <= 0} {
             return ""
         }
-        return [expr {$low + ($limit - $previous) / $slope}]
+        return [expr {$low + ($transition - $previous) / $slope}]
     }
 
-    proc max_capacitance {tables limit input_limit shipped} {
-        foreach {value what} [list $limit "max_transition" $input_limit "input max_transition" $shipped "shipped max_capacitance"] {
+    proc max_capacitance {tables transition input_transition shipped} {
+        foreach {value what} [list $transition "max_transition" $input_transition "input max_transition" $shipped "shipped max_capacitance"] {
             Number $value $what
             if {$value <= 0} {
                 error "$what must be positive, got $value"
@@ -577,22 +577,22 @@ namespace eval ::driftaudit::table {
             set used {}
             set listed 0
             foreach slew $slews {
-                if {$slew <= $input_limit} {
+                if {$slew <= $input_transition} {
                     lappend used $slew
                 }
-                if {$slew == $input_limit} {
+                if {$slew == $input_transition} {
                     set listed 1
                 }
             }
-            if {!$listed && $input_limit > [lindex $slews 0] && $input_limit < [lindex $slews end]} {
-                lappend used $input_limit
+            if {!$listed && $input_transition > [lindex $slews 0] && $input_transition < [lindex $slews end]} {
+                lappend used $input_transition
             }
             if {[llength $used] == 0} {
-                error "transition table $number has no input slew up to $input_limit"
+                error "transition table $number has no input slew up to $input_transition"
             }
 
             foreach slew $used {
-                set load [Reach $table $slew $limit]
+                set load [Reach $table $slew $transition]
                 if {$load ne "" && ($reach eq "" || $load < $reach)} {
                     set reach $load
                 }
