@@ -1,13 +1,13 @@
 namespace eval ::driftaudit::measure {
     namespace export log point
 
-    # function check
+    # Function check
     variable function_share 0.10
 
-    # settled at tstop
+    # Settled at tstop
     variable settle_share 0.01
 
-    # reruns of a point, each with tstop doubled
+    # Reruns of a point, each with tstop doubled
     variable reruns 3
 }
 

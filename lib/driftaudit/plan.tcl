@@ -130,6 +130,25 @@ proc ::driftaudit::plan::output_of {group} {
 }
 
 # INPUT PIN TASKS
+# A pin shipped without a power table is still measured for its capacitance, at the
+# smallest slew of its first arc.
+proc ::driftaudit::plan::pin_slews {cell pin header arc} {
+    set name [lindex [dict get $pin args] 0]
+    set power [lindex [::driftaudit::liberty::groups $pin internal_power] 0]
+    if {$power eq ""} {
+        return [list [lindex [dict get $arc original index_1] 0]]
+    }
+    set slews {}
+    foreach edge {rise fall} {
+        set table [lindex [::driftaudit::liberty::groups $power ${edge}_power] 0]
+        if {$table eq ""} {
+            return -code error "$cell $name: the shipped internal_power group lacks ${edge}_power"
+        }
+        set slews [union $slews [dict get [::driftaudit::liberty::table $table $header] index_1]]
+    }
+    return $slews
+}
+
 proc ::driftaudit::plan::input_tasks {context cell group inputs arcs} {
     set header [dict get $context lib header]
     set corner [dict get $context corner]
@@ -138,6 +157,7 @@ proc ::driftaudit::plan::input_tasks {context cell group inputs arcs} {
     foreach pin [::driftaudit::liberty::groups $group pin] {
         if {[::driftaudit::liberty::attr $pin direction] ne "input"} continue
         set name [lindex [dict get $pin args] 0]
+
         # Arcs of the pin
         set related {}
         foreach task $arcs {
@@ -150,20 +170,7 @@ proc ::driftaudit::plan::input_tasks {context cell group inputs arcs} {
         }
         set load [lindex [dict get [lindex $related 0] original index_2] 0]
 
-        # A pin shipped without a power table is still measured for its capacitance, at
-        # the smallest slew of its arcs.
-        set power [lindex [::driftaudit::liberty::groups $pin internal_power] 0]
-        set slews {}
-        if {$power eq ""} {
-            set slews [list [lindex [dict get [lindex $related 0] original index_1] 0]]
-        }
-        foreach edge [expr {$power eq "" ? {} : {rise fall}}] {
-            set table [lindex [::driftaudit::liberty::groups $power ${edge}_power] 0]
-            if {$table eq ""} {
-                return -code error "$cell $name: the shipped internal_power group lacks ${edge}_power"
-            }
-            set slews [union $slews [dict get [::driftaudit::liberty::table $table $header] index_1]]
-        }
+        set slews [pin_slews $cell $pin $header [lindex $related 0]]
 
         set others [lsearch -all -inline -not -exact $inputs $name]
         set states {}
