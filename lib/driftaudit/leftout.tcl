@@ -252,8 +252,6 @@ proc ::driftaudit::leftout::worst {items} {
 
 # CHECK
 proc ::driftaudit::leftout::check {rows report_path covered {pending_path ""} {toml_path ""}} {
-    variable tolerance
-
     foreach corner $covered {
         ::driftaudit::corners::get $corner
     }
@@ -286,83 +284,27 @@ proc ::driftaudit::leftout::check {rows report_path covered {pending_path ""} {t
 
     foreach row $rows {
         if {[dict get $row gate] eq "centre"} continue ;# judged by the centres check
-        set part [dict get $row part]
-        set gate [dict get $row gate]
-        set line [dict get $row line]
-        set given [dict get $row error_pct]
         set corner [corner_of $row]
         if {$corner ni $covered} {
-            lappend problems "$part is left out on line $line, but the drift run did not cover $corner"
+            lappend problems "[dict get $row part] is left out on line [dict get $row line], but the drift run did not cover $corner"
             continue
         }
-
-        switch -- $gate {
+        switch -- [dict get $row gate] {
             reference - anchor {
-                if {!$have_reference} continue
-                set anchor [dict get [::driftaudit::corners::get $corner] anchor]
-                set label [expr {$gate eq "anchor" ? "anchor item" : "item"}]
-                if {[catch {plain $reference $anchor} status]} {
-                    lappend problems "$part: $status"
-                    continue
-                }
-                if {$status eq "missing"} {
-                    lappend problems "$part: the report has no $label $anchor/plain for the $gate row on line $line"
-                    continue
-                }
-                if {$status eq "pass"} {
-                    lappend problems "$part: $label $anchor/plain passes, so the $gate row on line $line is no longer true"
-                    continue
-                }
-                if {[catch {median $report $anchor} measured]} {
-                    lappend problems "$part: $measured"
-                    continue
-                }
-                if {abs($measured - $given) > $tolerance} {
-                    lappend problems "$part: the $gate row on line $line gives $given % but the report gives $measured % for $anchor"
+                if {$have_reference} {
+                    lappend problems {*}[reference_row $row $corner $report $reference]
                 }
             }
             arcs {
-                if {!$have_arcs} continue
-                if {![dict exists $groups $part]} {
-                    lappend problems "$part: the report has no arcs item for the arcs row on line $line"
-                    continue
-                }
-                set failed [failing [dict get $groups $part] $part]
-                if {$failed eq ""} {
-                    lappend problems "$part: every arcs item passes, so the arcs row on line $line is no longer true"
-                    continue
-                }
-                if {[catch {worst [timing [dict get $groups $part]]} found]} {
-                    lappend problems "$part: $found"
-                    continue
-                }
-                if {$found eq ""} {
-                    lappend problems "$part: no failing item gives a percentage ([join $failed {, }]), so the $given % of the arcs row on line $line cannot be checked"
-                    continue
-                }
-                lassign $found measured name
-                if {abs($measured - $given) > $tolerance} {
-                    lappend problems "$part: the arcs row on line $line gives $given % but the worst failing item gives $measured % ($name)"
+                if {$have_arcs} {
+                    lappend problems {*}[arcs_row $row $groups]
                 }
             }
         }
     }
 
-    # Covered corners not left out
     if {$have_reference} {
-        foreach corner $covered {
-            if {$corner in $out_corners} continue
-            set record [::driftaudit::corners::get $corner]
-            set anchor [dict get $record anchor]
-            set label [expr {[dict get $record own] ? "its anchor item" : "item"}]
-            if {[catch {plain $reference $anchor} status]} {
-                lappend problems "$corner: $status"
-            } elseif {$status eq "missing"} {
-                lappend problems "$corner is present but the report has no $anchor/plain item"
-            } elseif {$status eq "fail"} {
-                lappend problems "$corner is present but $label $anchor/plain fails"
-            }
-        }
+        lappend problems {*}[present_corners $reference $covered $out_corners]
     }
 
     # Failing parts without a row
@@ -382,6 +324,76 @@ proc ::driftaudit::leftout::check {rows report_path covered {pending_path ""} {t
     }
     if {$toml_path ne ""} {
         lappend problems {*}[toml_problems $out_corners $covered $toml_path]
+    }
+    return $problems
+}
+
+proc ::driftaudit::leftout::reference_row {row corner report reference} {
+    variable tolerance
+    set part [dict get $row part]
+    set gate [dict get $row gate]
+    set line [dict get $row line]
+    set given [dict get $row error_pct]
+    set anchor [dict get [::driftaudit::corners::get $corner] anchor]
+    set label [expr {$gate eq "anchor" ? "anchor item" : "item"}]
+    if {[catch {plain $reference $anchor} status]} {
+        return [list "$part: $status"]
+    }
+    if {$status eq "missing"} {
+        return [list "$part: the report has no $label $anchor/plain for the $gate row on line $line"]
+    }
+    if {$status eq "pass"} {
+        return [list "$part: $label $anchor/plain passes, so the $gate row on line $line is no longer true"]
+    }
+    if {[catch {median $report $anchor} measured]} {
+        return [list "$part: $measured"]
+    }
+    if {abs($measured - $given) > $tolerance} {
+        return [list "$part: the $gate row on line $line gives $given % but the report gives $measured % for $anchor"]
+    }
+    return {}
+}
+
+proc ::driftaudit::leftout::arcs_row {row groups} {
+    variable tolerance
+    set part [dict get $row part]
+    set line [dict get $row line]
+    set given [dict get $row error_pct]
+    if {![dict exists $groups $part]} {
+        return [list "$part: the report has no arcs item for the arcs row on line $line"]
+    }
+    set failed [failing [dict get $groups $part] $part]
+    if {$failed eq ""} {
+        return [list "$part: every arcs item passes, so the arcs row on line $line is no longer true"]
+    }
+    if {[catch {worst [timing [dict get $groups $part]]} found]} {
+        return [list "$part: $found"]
+    }
+    if {$found eq ""} {
+        return [list "$part: no failing item gives a percentage ([join $failed {, }]), so the $given % of the arcs row on line $line cannot be checked"]
+    }
+    lassign $found measured name
+    if {abs($measured - $given) > $tolerance} {
+        return [list "$part: the arcs row on line $line gives $given % but the worst failing item gives $measured % ($name)"]
+    }
+    return {}
+}
+
+# Covered corners not left out
+proc ::driftaudit::leftout::present_corners {reference covered out_corners} {
+    set problems {}
+    foreach corner $covered {
+        if {$corner in $out_corners} continue
+        set record [::driftaudit::corners::get $corner]
+        set anchor [dict get $record anchor]
+        set label [expr {[dict get $record own] ? "its anchor item" : "item"}]
+        if {[catch {plain $reference $anchor} status]} {
+            lappend problems "$corner: $status"
+        } elseif {$status eq "missing"} {
+            lappend problems "$corner is present but the report has no $anchor/plain item"
+        } elseif {$status eq "fail"} {
+            lappend problems "$corner is present but $label $anchor/plain fails"
+        }
     }
     return $problems
 }
