@@ -249,10 +249,17 @@ namespace eval ::driftaudit::liberty {
         return $raw
     }
 
+    # Next token that is not a comment, or {} at the end
+    proc TakeCode {} {
+        set token [Take]
+        while {[lindex $token 0] eq "c"} {
+            set token [Take]
+        }
+        return $token
+    }
+
     # One statement, as {item ENTRY}, {skip}, {close} or {open TYPE ARGS OFFSET}
     proc ParseStatement {keepComments} {
-        variable tokens
-        variable position
         variable namePattern
         set token [Take]
         lassign $token kind word offset
@@ -282,10 +289,7 @@ namespace eval ::driftaudit::liberty {
         if {![regexp $namePattern $word]} {
             Fail $offset "statement does not parse: '$word' is not a name"
         }
-        set next [Take]
-        while {[lindex $next 0] eq "c"} {
-            set next [Take]
-        }
+        set next [TakeCode]
         if {$next eq ""} {
             Fail $offset "statement $word does not parse: text ends"
         }
@@ -296,10 +300,15 @@ namespace eval ::driftaudit::liberty {
             Fail $offset "statement $word does not parse: expected ':' or '(' but found '[lindex $next 1]'"
         }
         set arguments [ParseArgs $word [lindex $next 2]]
-        set after [Take]
-        while {[lindex $after 0] eq "c"} {
-            set after [Take]
-        }
+        return [ParseComplexOrGroup $word $arguments $offset $keepComments]
+    }
+
+    # End of a statement after its arguments, a semicolon for a complex attribute or an
+    # opening brace for a group
+    proc ParseComplexOrGroup {word arguments offset keepComments} {
+        variable tokens
+        variable position
+        set after [TakeCode]
         if {[IsPunct $after ";"]} {
             if {$word eq "values"} {
                 CheckRows $arguments
@@ -399,16 +408,10 @@ namespace eval ::driftaudit::liberty {
     # between two brace characters is taken as it stands when it holds an even number of
     # quotes and no comment; otherwise the tokenizer walks it to find the real brace.
 
-    proc ScanBraces {} {
+    # Offsets of comment openings, ending with the size of the text. They are found without
+    # a search that would convert the text to Unicode.
+    proc CommentOpenings {} {
         variable text
-        set size [string length $text]
-        set depth 0
-        set position 0
-        set skipTo -1
-        set libraryOpen -1
-        set children {}
-
-        # comment openings, found without a search that would convert the text to Unicode
         set comments {}
         set at -1
         foreach piece [split $text /] {
@@ -418,7 +421,18 @@ namespace eval ::driftaudit::liberty {
             incr at [string length $piece]
             incr at
         }
-        lappend comments $size
+        lappend comments [string length $text]
+        return $comments
+    }
+
+    proc ScanBraces {} {
+        variable text
+        set size [string length $text]
+        set depth 0
+        set position 0
+        set skipTo -1
+        set children {}
+        set comments [CommentOpenings]
         set nextComment [lindex $comments 0]
         set commentIndex 0
 
@@ -457,16 +471,11 @@ namespace eval ::driftaudit::liberty {
 
                 # opening or closing brace
                 if {$index == $count} {
-                    if {$depth >= 2 && $clean && [string match *cell* $content]
-                            && [regexp {(?:^|[\s;{}])cell\s*\([^()]*\)\s*$} $content]} {
-                        Fail $end "a cell group opens inside the group at line [LineOf $open($depth)],\
-                            so a closing brace is missing above this line"
+                    if {$depth >= 2 && $clean && [string match *cell* $content]} {
+                        CheckNotCell $content $end $open($depth)
                     }
                     incr depth
                     set open($depth) $end
-                    if {$depth == 1} {
-                        set libraryOpen $end
-                    }
                 } else {
                     if {$depth == 0} {
                         Fail $end "unbalanced braces: '\}' without '\{'"
@@ -476,21 +485,34 @@ namespace eval ::driftaudit::liberty {
                     }
                     incr depth -1
                     if {$depth == 0} {
-                        return [list $libraryOpen $end $children]
+                        return [list $open(1) $end $children]
                     }
                 }
             }
         }
 
         if {$depth > 0} {
-            set message "unbalanced braces: the group that opens here is never closed"
-            if {$depth == 1 && [llength $children]} {
-                append message ", the last group inside it opens at line\
-                    [LineOf [lindex $children end 0]]"
-            }
-            Fail $open($depth) $message
+            FailUnclosed $open($depth) [expr {$depth == 1}] $children
         }
         Fail $size "no library group"
+    }
+
+    # A cell group opens only in the library group, so a cell one level deeper means that
+    # a closing brace was lost above it.
+    proc CheckNotCell {content end parent} {
+        if {[regexp {(?:^|[\s;{}])cell\s*\([^()]*\)\s*$} $content]} {
+            Fail $end "a cell group opens inside the group at line [LineOf $parent],\
+                so a closing brace is missing above this line"
+        }
+    }
+
+    proc FailUnclosed {open library children} {
+        set message "unbalanced braces: the group that opens here is never closed"
+        if {$library && [llength $children]} {
+            append message ", the last group inside it opens at line\
+                [LineOf [lindex $children end 0]]"
+        }
+        Fail $open $message
     }
 
     # READER
@@ -521,14 +543,30 @@ namespace eval ::driftaudit::liberty {
     }
 
     proc Parse {file cells} {
-        variable text
-        variable tokens
         lassign [ScanBraces] libraryOpen libraryClose children
-        foreach name $cells {
-            set wanted($name) 1
+        set header [ParseHead $libraryOpen]
+        lassign [ParseBody $libraryOpen $libraryClose $children $cells] items found
+        dict set header items $items
+
+        # after the library
+        set after [NextToken [expr {$libraryClose + 1}]]
+        if {$after >= 0} {
+            Fail $after "text after the library group, which closes at line [LineOf $libraryClose]"
         }
 
-        # library head
+        set result {}
+        foreach name $cells {
+            if {![dict exists $found $name]} {
+                throw {DRIFTAUDIT LIBERTY} "$file: no cell $name in this file"
+            }
+            dict set result $name [dict get $found $name]
+        }
+        return [dict create path $file header $header cells $result]
+    }
+
+    # The library group with its name and no entries yet
+    proc ParseHead {libraryOpen} {
+        variable tokens
         UseTokens [Tokenize 0 $libraryOpen]
         set first [lindex $tokens 0 2]
         lappend tokens [list p "\{" $libraryOpen]
@@ -540,10 +578,18 @@ namespace eval ::driftaudit::liberty {
         if {$type ne "library"} {
             Fail $offset "expected a library group, found $type"
         }
-        set header [dict create type library args $arguments line [LineOf $offset] items {}]
+        return [dict create type library args $arguments line [LineOf $offset] items {}]
+    }
 
-        # library body
+    # Entries of the library group as {ITEMS FOUND}, FOUND holding the wanted cells by
+    # name. Other cells are passed over without parsing when their name is plain.
+    proc ParseBody {libraryOpen libraryClose children cells} {
+        variable text
+        foreach name $cells {
+            set wanted($name) 1
+        }
         set items {}
+        set found {}
         set from [expr {$libraryOpen + 1}]
         foreach child $children {
             lassign $child open close
@@ -563,13 +609,13 @@ namespace eval ::driftaudit::liberty {
                 if {![info exists wanted($name)]} {
                     continue
                 }
-                if {[info exists found($name)]} {
+                if {[dict exists $found $name]} {
                     Fail $offset "cell $name appears a second time, first at line\
-                        [dict get $found($name) line]"
+                        [dict get $found $name line]"
                 }
                 set line [LineOf $offset]
                 UseTokens [Tokenize [expr {$open + 1}] [expr {$close + 1}]]
-                set found($name) [dict create type cell args $arguments line $line \
+                dict set found $name [dict create type cell args $arguments line $line \
                     items [ParseItems 0]]
             } else {
                 set line [LineOf $offset]
@@ -580,22 +626,7 @@ namespace eval ::driftaudit::liberty {
         }
         UseTokens [Tokenize $from [expr {$libraryClose + 1}]]
         lappend items {*}[ParseItems 1]
-        dict set header items $items
-
-        # after the library
-        set after [NextToken [expr {$libraryClose + 1}]]
-        if {$after >= 0} {
-            Fail $after "text after the library group, which closes at line [LineOf $libraryClose]"
-        }
-
-        set result {}
-        foreach name $cells {
-            if {![info exists found($name)]} {
-                throw {DRIFTAUDIT LIBERTY} "$file: no cell $name in this file"
-            }
-            dict set result $name $found($name)
-        }
-        return [dict create path $file header $header cells $result]
+        return [list $items $found]
     }
 
     # Offset of the first token that is not a comment, or -1
