@@ -752,19 +752,28 @@ namespace eval ::driftaudit::liberty {
         if {[llength [complexes $group index_3]]} {
             return -code error "$where has index_3, and 3-D tables are not read"
         }
-
         if {$template eq "scalar"} {
-            if {[llength [complexes $group index_1]] || [llength [complexes $group index_2]]} {
-                return -code error "$where is scalar but has an index"
-            }
-            set values [Numbers $group values [join $rows ,]]
-            if {[llength $rows] != 1 || [llength $values] != 1} {
-                return -code error "$where is scalar but has [llength $values] values"
-            }
-            return [dict create template scalar index_1 {} index_2 {} values [list $values]]
+            return [ScalarTable $group $rows $where]
         }
+        lassign [TableIndexes $group $header $template $where] index_1 index_2
+        set values [TableValues $group $rows $index_1 $index_2 $where]
+        return [dict create template $template index_1 $index_1 index_2 $index_2 \
+            values $values]
+    }
 
-        # indexes, from the group or else from its template
+    proc ScalarTable {group rows where} {
+        if {[llength [complexes $group index_1]] || [llength [complexes $group index_2]]} {
+            return -code error "$where is scalar but has an index"
+        }
+        set values [Numbers $group values [join $rows ,]]
+        if {[llength $rows] != 1 || [llength $values] != 1} {
+            return -code error "$where is scalar but has [llength $values] values"
+        }
+        return [dict create template scalar index_1 {} index_2 {} values [list $values]]
+    }
+
+    # Both indexes, each from the group or else from its template
+    proc TableIndexes {group header template where} {
         set source ""
         if {$header ne ""} {
             set source [Template $header $template [dict get $group type]]
@@ -790,20 +799,23 @@ namespace eval ::driftaudit::liberty {
                 set index($axis) {}
             }
         }
+        return [list $index(index_1) $index(index_2)]
+    }
 
-        # values, one row per index_1 point
+    # One row of values per index_1 point
+    proc TableValues {group rows index_1 index_2 where} {
         set values {}
-        if {[llength $index(index_2)]} {
-            if {[llength $rows] != [llength $index(index_1)]} {
+        if {[llength $index_2]} {
+            if {[llength $rows] != [llength $index_1]} {
                 return -code error "$where has [llength $rows] rows of values for\
-                    [llength $index(index_1)] index_1 points"
+                    [llength $index_1] index_1 points"
             }
-            set width [llength $index(index_2)]
+            set width [llength $index_2]
         } else {
             if {[llength $rows] != 1} {
                 return -code error "$where is 1-D but has [llength $rows] rows of values"
             }
-            set width [llength $index(index_1)]
+            set width [llength $index_1]
         }
         set number 0
         foreach row $rows {
@@ -814,8 +826,7 @@ namespace eval ::driftaudit::liberty {
             }
             lappend values $row
         }
-        return [dict create template $template index_1 $index(index_1) index_2 $index(index_2) \
-            values $values]
+        return $values
     }
 
     # HEADER
@@ -834,13 +845,32 @@ namespace eval ::driftaudit::liberty {
     }
 
     proc header_info {library} {
-        variable numberPattern
         if {![dict exists $library type] && [dict exists $library header]} {
             set library [dict get $library header]
         }
-        set info {}
+        set info [HeaderUnits $library]
+        set info [dict merge $info [HeaderThresholds $library]]
 
-        # units
+        # nominal point and supplies
+        dict set info delay_model [attr $library delay_model ""]
+        foreach name {nom_process nom_temperature nom_voltage} {
+            if {[attr $library $name ""] eq ""} {
+                dict set info $name ""
+            } else {
+                dict set info $name [HeaderNumber $library $name]
+            }
+        }
+        set default [attr $library default_operating_conditions ""]
+        dict set info default_operating_conditions $default
+        dict set info voltage_map [VoltageMap $library]
+        dict set info operating_conditions [OperatingConditions $library $default]
+        dict set info driver_waveform [lindex [groups $library normalized_driver_waveform] 0]
+        return $info
+    }
+
+    proc HeaderUnits {library} {
+        variable numberPattern
+        set info {}
         foreach {name pattern} {
             time_unit {^(1|10|100)(f|p|n|u)s$}
             voltage_unit {^(1|10|100)(m|)V$}
@@ -859,8 +889,11 @@ namespace eval ::driftaudit::liberty {
             return -code error "header capacitive_load_unit is '[join $load {, }]', not a unit"
         }
         dict set info capacitive_load_unit [list [expr {double([lindex $load 0])}] [lindex $load 1]]
+        return $info
+    }
 
-        # thresholds
+    proc HeaderThresholds {library} {
+        set info {}
         foreach name {
             input_threshold_pct_rise input_threshold_pct_fall
             output_threshold_pct_rise output_threshold_pct_fall
@@ -879,18 +912,11 @@ namespace eval ::driftaudit::liberty {
         }
         dict set info slew_derate_from_library \
             [HeaderNumber $library slew_derate_from_library 0 1 closed]
+        return $info
+    }
 
-        # nominal point and supplies
-        dict set info delay_model [attr $library delay_model ""]
-        foreach name {nom_process nom_temperature nom_voltage} {
-            if {[attr $library $name ""] eq ""} {
-                dict set info $name ""
-            } else {
-                dict set info $name [HeaderNumber $library $name]
-            }
-        }
-        set default [attr $library default_operating_conditions ""]
-        dict set info default_operating_conditions $default
+    proc VoltageMap {library} {
+        variable numberPattern
         set voltages {}
         foreach entry [complexes $library voltage_map] {
             lassign $entry name value
@@ -902,7 +928,13 @@ namespace eval ::driftaudit::liberty {
             }
             dict set voltages $name [expr {double($value)}]
         }
-        dict set info voltage_map $voltages
+        return $voltages
+    }
+
+    # Attributes of the default operating conditions, or of the first group when the header
+    # names no default
+    proc OperatingConditions {library default} {
+        variable numberPattern
         if {$default ne ""} {
             set conditions [groups $library operating_conditions $default]
             if {![llength $conditions]} {
@@ -920,9 +952,7 @@ namespace eval ::driftaudit::liberty {
                 dict set values $name $value
             }
         }
-        dict set info operating_conditions $values
-        dict set info driver_waveform [lindex [groups $library normalized_driver_waveform] 0]
-        return $info
+        return $values
     }
 
     # WRITER
