@@ -980,7 +980,6 @@ namespace eval ::driftaudit::liberty {
 
     proc FormatGroup {group indent} {
         variable namePattern
-        variable tokenPattern
         foreach key {type args items} {
             if {![dict exists $group $key]} {
                 return -code error "group has no $key: $group"
@@ -996,35 +995,10 @@ namespace eval ::driftaudit::liberty {
             lassign $item kind name value
             switch -- $kind {
                 attr {
-                    if {![regexp $namePattern $name]} {
-                        return -code error "attribute name '$name' is not a name"
-                    }
-                    set words [regexp -all -inline -- $tokenPattern $value]
-                    if {![llength $words] || [string trim $value] ne $value
-                            || [string first \n $value] >= 0} {
-                        return -code error "attribute $name value '$value' cannot be written"
-                    }
-                    foreach word $words {
-                        if {[string index $word 0] in [list \{ \} ( ) : \; , \\]
-                                || $word in [list \" /]} {
-                            return -code error "attribute $name value '$value' cannot be written"
-                        }
-                    }
-                    lappend lines "$inner$name : $value;"
+                    lappend lines [FormatSimple $name $value $inner]
                 }
                 complex {
-                    if {![regexp $namePattern $name]} {
-                        return -code error "attribute name '$name' is not a name"
-                    }
-                    if {$name eq "values" && [llength $value] > 1} {
-                        set rows {}
-                        foreach row $value {
-                            lappend rows [quote $row]
-                        }
-                        lappend lines "$inner$name\([join $rows ", \\\n$inner    "]);"
-                    } else {
-                        lappend lines "$inner$name\([FormatArgs $name $value]);"
-                    }
+                    lappend lines [FormatComplex $name $value $inner]
                 }
                 group {
                     lappend lines [FormatGroup [lindex $item 1] $inner]
@@ -1042,6 +1016,42 @@ namespace eval ::driftaudit::liberty {
         }
         lappend lines "$indent\}"
         return [join $lines \n]
+    }
+
+    # A value that would read back as other tokens is refused
+    proc FormatSimple {name value indent} {
+        variable namePattern
+        variable tokenPattern
+        if {![regexp $namePattern $name]} {
+            return -code error "attribute name '$name' is not a name"
+        }
+        set words [regexp -all -inline -- $tokenPattern $value]
+        if {![llength $words] || [string trim $value] ne $value
+                || [string first \n $value] >= 0} {
+            return -code error "attribute $name value '$value' cannot be written"
+        }
+        foreach word $words {
+            if {[string index $word 0] in [list \{ \} ( ) : \; , \\]
+                    || $word in [list \" /]} {
+                return -code error "attribute $name value '$value' cannot be written"
+            }
+        }
+        return "$indent$name : $value;"
+    }
+
+    proc FormatComplex {name value indent} {
+        variable namePattern
+        if {![regexp $namePattern $name]} {
+            return -code error "attribute name '$name' is not a name"
+        }
+        if {$name eq "values" && [llength $value] > 1} {
+            set rows {}
+            foreach row $value {
+                lappend rows [quote $row]
+            }
+            return "$indent$name\([join $rows ", \\\n$indent    "]);"
+        }
+        return "$indent$name\([FormatArgs $name $value]);"
     }
 
     proc format {group {indent ""}} {
