@@ -19,11 +19,31 @@ proc ::driftaudit::netlist::read {path cells} {
     set body [split [::read $handle] \n]
     close $handle
 
-    # cut out the wanted blocks
     set wanted [dict create]
     foreach cell $cells {
         dict set wanted $cell 1
     }
+    set blocks [cut_blocks $path $body $wanted]
+    set missing {}
+    foreach cell [dict keys $wanted] {
+        if {![dict exists $blocks $cell]} {
+            lappend missing $cell
+        }
+    }
+    if {[llength $missing]} {
+        return -code error "cell [join $missing {, }] not found in $path"
+    }
+
+    set result [dict create]
+    foreach cell $cells {
+        lassign [dict get $blocks $cell] start text
+        dict set result $cell [parse $text $path $start]
+    }
+    return $result
+}
+
+# Lines of each wanted subckt by name, as {START LINES}
+proc ::driftaudit::netlist::cut_blocks {path body wanted} {
     set blocks [dict create]
     set current ""
     set number 0
@@ -51,30 +71,37 @@ proc ::driftaudit::netlist::read {path cells} {
     if {$current ne ""} {
         return -code error "$path:$start: subckt $current has no .ends"
     }
-    set missing {}
-    foreach cell [dict keys $wanted] {
-        if {![dict exists $blocks $cell]} {
-            lappend missing $cell
-        }
-    }
-    if {[llength $missing]} {
-        return -code error "cell [join $missing {, }] not found in $path"
-    }
-
-    # parse each block
-    set result [dict create]
-    foreach cell $cells {
-        lassign [dict get $blocks $cell] start text
-        dict set result $cell [parse $text $path $start]
-    }
-    return $result
+    return $blocks
 }
 
 # START is the file line of the .subckt card, for messages.
 proc ::driftaudit::netlist::parse {text path start} {
-    variable terminals
+    set cards [join_cards $text $path $start]
+    lassign [subckt_card $path [lindex $cards 0]] name ports
 
-    # join continuations
+    # devices
+    set devices {}
+    set names [dict create]
+    foreach card [lrange $cards 1 end-1] {
+        lassign $card number line
+        set device [device $path $number $line]
+        if {[dict exists $names [dict get $device name]]} {
+            return -code error "$path:$number: device [dict get $device name] appears twice in $name"
+        }
+        dict set names [dict get $device name] 1
+        lappend devices $device
+    }
+    lassign [lindex $cards end] number last
+    if {![regexp -nocase {^\.ends\M} $last]} {
+        return -code error "$path:$number: unparsed line: $last"
+    }
+
+    return [dict create name $name ports $ports devices $devices \
+            text [join $text \n] line $start path $path]
+}
+
+# Cards as {LINE TEXT}, continuations joined and comments dropped
+proc ::driftaudit::netlist::join_cards {text path start} {
     set cards {}
     set number [expr {$start - 1}]
     foreach line $text {
@@ -92,9 +119,12 @@ proc ::driftaudit::netlist::parse {text path start} {
         }
         lappend cards [list $number $trimmed]
     }
+    return $cards
+}
 
-    # subckt card
-    lassign [lindex $cards 0] number header
+# Name and ports of the .subckt card
+proc ::driftaudit::netlist::subckt_card {path card} {
+    lassign $card number header
     set words [regexp -all -inline {\S+} $header]
     set name [lindex $words 1]
     set ports [lrange $words 2 end]
@@ -109,54 +139,41 @@ proc ::driftaudit::netlist::parse {text path start} {
     if {[llength $ports] != [llength [lsort -unique $ports]]} {
         return -code error "$path:$number: subckt $name repeats a port"
     }
+    return [list $name $ports]
+}
 
-    # devices
-    set devices {}
-    set names [dict create]
-    foreach card [lrange $cards 1 end-1] {
-        lassign $card number line
-        if {![string match -nocase x* $line]} {
-            return -code error "$path:$number: unparsed line: $line"
-        }
-        set words [regexp -all -inline {\S+} $line]
-        set first [lsearch -glob $words *=*]
-        if {$first < 0} {
-            set first [llength $words]
-        }
-        set nodes [lrange $words 1 [expr {$first - 2}]]
-        set model [lindex $words [expr {$first - 1}]]
-        if {$first != 6 || ![regexp -nocase {[pn]fet} $model]} {
-            return -code error "$path:$number: device line does not parse as X d g s b FET_MODEL: $line"
-        }
-        set device [dict create name [lindex $words 0]]
-        foreach terminal $terminals node $nodes {
-            dict set device $terminal $node
-        }
-        dict set device model $model
-        set params [dict create]
-        foreach word [lrange $words $first end] {
-            if {![regexp {^([^=]+)=([^=]+)$} $word -> key value]} {
-                return -code error "$path:$number: device parameter does not parse: $word"
-            }
-            if {[dict exists $params $key]} {
-                return -code error "$path:$number: device parameter $key given twice"
-            }
-            dict set params $key $value
-        }
-        dict set device params $params
-        if {[dict exists $names [dict get $device name]]} {
-            return -code error "$path:$number: device [dict get $device name] appears twice in $name"
-        }
-        dict set names [dict get $device name] 1
-        lappend devices $device
+proc ::driftaudit::netlist::device {path number line} {
+    variable terminals
+    if {![string match -nocase x* $line]} {
+        return -code error "$path:$number: unparsed line: $line"
     }
-    lassign [lindex $cards end] number last
-    if {![regexp -nocase {^\.ends\M} $last]} {
-        return -code error "$path:$number: unparsed line: $last"
+    set words [regexp -all -inline {\S+} $line]
+    set first [lsearch -glob $words *=*]
+    if {$first < 0} {
+        set first [llength $words]
     }
-
-    return [dict create name $name ports $ports devices $devices \
-            text [join $text \n] line $start path $path]
+    set nodes [lrange $words 1 [expr {$first - 2}]]
+    set model [lindex $words [expr {$first - 1}]]
+    if {$first != 6 || ![regexp -nocase {[pn]fet} $model]} {
+        return -code error "$path:$number: device line does not parse as X d g s b FET_MODEL: $line"
+    }
+    set device [dict create name [lindex $words 0]]
+    foreach terminal $terminals node $nodes {
+        dict set device $terminal $node
+    }
+    dict set device model $model
+    set params [dict create]
+    foreach word [lrange $words $first end] {
+        if {![regexp {^([^=]+)=([^=]+)$} $word -> key value]} {
+            return -code error "$path:$number: device parameter does not parse: $word"
+        }
+        if {[dict exists $params $key]} {
+            return -code error "$path:$number: device parameter $key given twice"
+        }
+        dict set params $key $value
+    }
+    dict set device params $params
+    return $device
 }
 
 # WRITE
