@@ -23,8 +23,12 @@ proc ::driftaudit::models::lines {process {libfile ""}} {
     set handle [open $libfile r]
     set body [split [read $handle] \n]
     close $handle
+    set start [find_section $body $process $libfile]
+    return [copy_section $body $start $process $libfile $folder]
+}
 
-    # find the section
+# Index of the .lib line of the section
+proc ::driftaudit::models::find_section {body process libfile} {
     set start -1
     set index 0
     foreach line $body {
@@ -39,8 +43,11 @@ proc ::driftaudit::models::lines {process {libfile ""}} {
     if {$start < 0} {
         return -code error "no section .lib $process in $libfile"
     }
+    return $start
+}
 
-    # copy params and includes
+# The .param and .include lines from START up to the .endl
+proc ::driftaudit::models::copy_section {body start process libfile folder} {
     set result {}
     set includes 0
     set closed 0
@@ -62,15 +69,7 @@ proc ::driftaudit::models::lines {process {libfile ""}} {
             continue
         }
         if {[regexp -nocase {^\.inc(?:lude)?\s+(?:"([^"]+)"|'([^']+)'|(\S+))$} $line -> double single bare]} {
-            set path [file normalize [file join $folder "$double$single$bare"]]
-            if {![file isfile $path]} {
-                return -code error "$where: included file $path not found"
-            }
-            if {[regexp {\s} $path]} {
-                lappend result ".include \"$path\""
-            } else {
-                lappend result ".include $path"
-            }
+            lappend result [include_line $where [file join $folder "$double$single$bare"]]
             incr includes
             continue
         }
@@ -83,6 +82,17 @@ proc ::driftaudit::models::lines {process {libfile ""}} {
         return -code error "$libfile: section .lib $process includes no file"
     }
     return $result
+}
+
+proc ::driftaudit::models::include_line {where file} {
+    set path [file normalize $file]
+    if {![file isfile $path]} {
+        return -code error "$where: included file $path not found"
+    }
+    if {[regexp {\s} $path]} {
+        return ".include \"$path\""
+    }
+    return ".include $path"
 }
 
 proc ::driftaudit::models::text {process {libfile ""}} {
