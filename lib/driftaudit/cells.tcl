@@ -117,7 +117,19 @@ proc ::driftaudit::cells::supply_level {cell supply corner} {
 # postfix complement ' is refused rather than guessed at, because no function of these
 # cells uses it.
 proc ::driftaudit::cells::expression {function} {
-    # tokens
+    set tokens [tokenize $function]
+    if {[llength $tokens] == 0} {
+        return -code error "function is empty"
+    }
+    set output [translate $function $tokens]
+    if {[catch {expr [regsub -all {\$values\([A-Za-z0-9_]+\)} $output 1]} problem]} {
+        return -code error "function '$function' does not parse: $problem"
+    }
+    return $output
+}
+
+# Tokens as {KIND TEXT}, KIND one of name, const or op
+proc ::driftaudit::cells::tokenize {function} {
     set tokens {}
     set text [string trim $function]
     set position 0
@@ -140,11 +152,11 @@ proc ::driftaudit::cells::expression {function} {
         }
         return -code error "function '$function': unexpected '$char' at [expr {$position + 1}]"
     }
-    if {[llength $tokens] == 0} {
-        return -code error "function is empty"
-    }
+    return $tokens
+}
 
-    # Tcl expression
+# Tcl expression of the tokens, two operands side by side being an and
+proc ::driftaudit::cells::translate {function tokens} {
     set output ""
     set previous ""
     set depth 0
@@ -174,9 +186,6 @@ proc ::driftaudit::cells::expression {function} {
     }
     if {$depth != 0} {
         return -code error "function '$function': unbalanced parentheses"
-    }
-    if {[catch {expr [regsub -all {\$values\([A-Za-z0-9_]+\)} $output 1]} problem]} {
-        return -code error "function '$function' does not parse: $problem"
     }
     return $output
 }
