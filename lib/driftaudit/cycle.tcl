@@ -173,10 +173,7 @@ proc ::driftaudit::cycle::opensta {libs slew load period} {
 # DUT holds cell, netlist, ports (in subckt order), models (text) and corner (a record of
 # ::driftaudit::corners::get). The energy in pJ is what VPWR and VPB deliver in one period.
 proc ::driftaudit::cycle::simulate {dut slew load period} {
-    variable root
     variable ports
-    variable settle_share
-    variable ramp_share
     positive slew $slew
     positive load $load
     positive period $period
@@ -184,47 +181,8 @@ proc ::driftaudit::cycle::simulate {dut slew load period} {
         return -code error "[dict get $dut cell] has ports [dict get $dut ports], not $ports"
     }
     set ngspice [tool ngspice]
-    set corner [dict get $dut corner]
-    set vdd [dict get $corner vdd]
-
-    # Stimulus times
-    # A rises after a twentieth of the period, so the operating point at zero is the settled
-    # start, and falls at half the period.
-    set ramp [expr {$slew / $ramp_share * 1e-9}]
-    set stop [expr {$period * 1e-9}]
-    set rise_start [expr {$stop / 20.0}]
-    set fall_start [expr {$stop / 2.0}]
-    if {$rise_start + $ramp >= $fall_start || $fall_start + $ramp >= $stop} {
-        return -code error "period $period ns is too short for a ramp of [expr {$ramp * 1e9}] ns"
-    }
-
-    set template [file join $root decks cycle.sp]
-    if {![file readable $template]} {
-        return -code error "no deck template $template"
-    }
-    set mapping [list \
-        @CELL@ [dict get $dut cell] \
-        @CORNER@ [dict get $corner name] \
-        @SLEW@ $slew \
-        @LOAD@ $load \
-        @PERIOD@ $period \
-        @MODELS@ [dict get $dut models] \
-        @NETLIST@ [file normalize [dict get $dut netlist]] \
-        @TEMP@ [dict get $corner temp] \
-        @VDD@ [number $vdd] \
-        @RISE_START@ [number $rise_start] \
-        @RISE_END@ [number [expr {$rise_start + $ramp}]] \
-        @FALL_START@ [number $fall_start] \
-        @FALL_END@ [number [expr {$fall_start + $ramp}]] \
-        @LOAD_FARAD@ [number [expr {$load * 1e-12}]] \
-        @PORT_NODES@ [string tolower [dict get $dut ports]] \
-        @STEP@ [number [expr {$ramp / 20.0}]] \
-        @STOP@ [number $stop] \
-    ]
-    set deck [string map $mapping [fileutil::cat $template]]
-    if {[regexp {@[A-Z_]+@} $deck left]} {
-        return -code error "deck placeholder $left has no value"
-    }
+    set vdd [dict get $dut corner vdd]
+    set deck [fill_deck $dut $slew $load $period [stimulus $slew $period]]
 
     set folder [fileutil::maketempdir -prefix driftaudit-cycle-]
     fileutil::writeFile [file join $folder cycle.sp] $deck
@@ -238,16 +196,70 @@ proc ::driftaudit::cycle::simulate {dut slew load period} {
     # Window checks
     set high [dict get $values xhigh]
     set low [dict get $values xlow]
+    settled $high $low $vdd
+    set vpwr [expr {$vdd * [dict get $values qvpwr]}]
+    set vpb [expr {$vdd * [dict get $values qvpb]}]
+    return [dict create energy [expr {$vpwr + $vpb}] vpwr $vpwr vpb $vpb xhigh $high xlow $low]
+}
+
+# Stimulus times in s as {RAMP STOP RISE_START FALL_START}. A rises after a twentieth of
+# the period, so the operating point at zero is the settled start, and falls at half the
+# period.
+proc ::driftaudit::cycle::stimulus {slew period} {
+    variable ramp_share
+    set ramp [expr {$slew / $ramp_share * 1e-9}]
+    set stop [expr {$period * 1e-9}]
+    set rise_start [expr {$stop / 20.0}]
+    set fall_start [expr {$stop / 2.0}]
+    if {$rise_start + $ramp >= $fall_start || $fall_start + $ramp >= $stop} {
+        return -code error "period $period ns is too short for a ramp of [expr {$ramp * 1e9}] ns"
+    }
+    return [list $ramp $stop $rise_start $fall_start]
+}
+
+proc ::driftaudit::cycle::fill_deck {dut slew load period times} {
+    variable root
+    lassign $times ramp stop rise_start fall_start
+    set corner [dict get $dut corner]
+    set template [file join $root decks cycle.sp]
+    if {![file readable $template]} {
+        return -code error "no deck template $template"
+    }
+    set mapping [list \
+        @CELL@ [dict get $dut cell] \
+        @CORNER@ [dict get $corner name] \
+        @SLEW@ $slew \
+        @LOAD@ $load \
+        @PERIOD@ $period \
+        @MODELS@ [dict get $dut models] \
+        @NETLIST@ [file normalize [dict get $dut netlist]] \
+        @TEMP@ [dict get $corner temp] \
+        @VDD@ [number [dict get $corner vdd]] \
+        @RISE_START@ [number $rise_start] \
+        @RISE_END@ [number [expr {$rise_start + $ramp}]] \
+        @FALL_START@ [number $fall_start] \
+        @FALL_END@ [number [expr {$fall_start + $ramp}]] \
+        @LOAD_FARAD@ [number [expr {$load * 1e-12}]] \
+        @PORT_NODES@ [string tolower [dict get $dut ports]] \
+        @STEP@ [number [expr {$ramp / 20.0}]] \
+        @STOP@ [number $stop] \
+    ]
+    set deck [string map $mapping [fileutil::cat $template]]
+    if {[regexp {@[A-Z_]+@} $deck left]} {
+        return -code error "deck placeholder $left has no value"
+    }
+    return $deck
+}
+
+# X at its rail at the end of each half period
+proc ::driftaudit::cycle::settled {high low vdd} {
+    variable settle_share
     if {abs($high - $vdd) > $settle_share * $vdd} {
         return -code error [format "X at %.4f V when A starts to fall, not within 1 %% of %.2f V" $high $vdd]
     }
     if {abs($low) > $settle_share * $vdd} {
         return -code error [format "X at %.4f V at the end of the period, not within 1 %% of 0 V" $low]
     }
-
-    set vpwr [expr {$vdd * [dict get $values qvpwr]}]
-    set vpb [expr {$vdd * [dict get $values qvpb]}]
-    return [dict create energy [expr {$vpwr + $vpb}] vpwr $vpwr vpb $vpb xhigh $high xlow $low]
 }
 
 proc ::driftaudit::cycle::number {value} {
