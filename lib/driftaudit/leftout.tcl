@@ -255,33 +255,10 @@ proc ::driftaudit::leftout::check {rows report_path covered {pending_path ""} {t
     foreach corner $covered {
         ::driftaudit::corners::get $corner
     }
-    set problems {}
     set out_corners [corners $rows]
+    lassign [drift_items $report_path] problems report have_reference reference have_arcs groups
 
     # Rows against the drift run
-    set have_report [expr {![catch {load_report $report_path} report]}]
-    if {!$have_report} {
-        lappend problems $report
-    }
-    set have_reference 0
-    if {$have_report} {
-        if {[catch {items $report reference $report_path} reference]} {
-            lappend problems $reference
-        } else {
-            set have_reference 1
-        }
-    }
-    set have_arcs 0
-    if {$have_report} {
-        if {[catch {items $report arcs $report_path} arcs]} {
-            lappend problems $arcs
-        } elseif {[catch {by_part $arcs $report_path} groups]} {
-            lappend problems $groups
-        } else {
-            set have_arcs 1
-        }
-    }
-
     foreach row $rows {
         if {[dict get $row gate] eq "centre"} continue ;# judged by the centres check
         set corner [corner_of $row]
@@ -326,6 +303,30 @@ proc ::driftaudit::leftout::check {rows report_path covered {pending_path ""} {t
         lappend problems {*}[toml_problems $out_corners $covered $toml_path]
     }
     return $problems
+}
+
+# Problems, the report, and whether its reference items and its arcs items by part read
+proc ::driftaudit::leftout::drift_items {report_path} {
+    if {[catch {load_report $report_path} report]} {
+        return [list [list $report] "" 0 "" 0 ""]
+    }
+    set problems {}
+    set have_reference [expr {![catch {items $report reference $report_path} reference]}]
+    if {!$have_reference} {
+        lappend problems $reference
+    }
+    set have_arcs 0
+    if {[catch {items $report arcs $report_path} arcs]} {
+        lappend problems $arcs
+    } elseif {[catch {by_part $arcs $report_path} groups]} {
+        lappend problems $groups
+    } else {
+        set have_arcs 1
+    }
+    if {!$have_arcs} {
+        set groups ""
+    }
+    return [list $problems $report $have_reference $reference $have_arcs $groups]
 }
 
 proc ::driftaudit::leftout::reference_row {row corner report reference} {
