@@ -600,6 +600,34 @@ test writer-missing-edge {a measured record without one arc's edge fails naming 
     ::driftaudit::writer::cell [shipped $iso1p] $record $header {}
 } -returnCodes error -result {sky130_fd_sc_hd__lpflow_inputiso1p_1 has no measured arc from SLEEP to X with when '' on the fall edge}
 
+test writer-arc-twice {a record with the same arc twice fails naming the count} -body {
+    set arcs [dict get $measured $iso1p arcs]
+    set arc [lindex [lmap arc $arcs {expr {[dict get $arc pin] eq "A" && [dict get $arc edge] eq "rise" ? $arc : [continue]}}] 0]
+    ::driftaudit::writer::arc [linsert $arcs end $arc] $iso1p X A "" rise
+} -returnCodes error -result {sky130_fd_sc_hd__lpflow_inputiso1p_1 has 2 measured arcs from A to X with when '' on the rise edge}
+
+# Two arcs of one related pin that differ only in when, given in both orders
+test writer-arc-when {the arc whose when matches is taken, whichever comes first} -body {
+    set arcs [dict get $measured $iso1p arcs]
+    set first [lindex [lmap arc $arcs {expr {[dict get $arc pin] eq "A" && [dict get $arc edge] eq "rise" ? $arc : [continue]}}] 0]
+    set plain [dict set first added plain]
+    set gated [dict set first when SLEEP]
+    dict set gated added gated
+    set results {}
+    foreach pair [list [list $plain $gated] [list $gated $plain]] {
+        foreach when {"" SLEEP} {
+            lappend results [dict get [::driftaudit::writer::arc $pair $iso1p X A $when rise] added]
+        }
+    }
+    set results
+} -result {plain gated plain gated}
+
+test writer-arc-old-record {an arc measured before arcs carried their when fails with a sentence} -body {
+    set arcs [dict get $measured $iso1p arcs]
+    lset arcs 0 [dict remove [lindex $arcs 0] when]
+    ::driftaudit::writer::arc $arcs $iso1p X A "" rise
+} -returnCodes error -result {a measured arc of sky130_fd_sc_hd__lpflow_inputiso1p_1 has no when, so it was measured before arcs carried their when; characterise again}
+
 test writer-unmeasured-table {a timing group with a table kind driftaudit does not measure fails} -body {
     set cell [shipped $iso1p]
     set pin [pin_of $cell X]

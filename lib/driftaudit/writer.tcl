@@ -400,6 +400,13 @@ proc ::driftaudit::writer::nearest {axis value what} {
 # TIMING
 # Measured arc of a timing or power group
 proc ::driftaudit::writer::arc {arcs cellname output related when edge} {
+    foreach arc $arcs {
+        foreach key {output pin when edge} {
+            if {![dict exists $arc $key]} {
+                return -code error "a measured arc of $cellname has no $key, so it was measured before arcs carried their when; characterise again"
+            }
+        }
+    }
     set found [lmap arc $arcs {
         expr {[dict get $arc output] eq $output && [dict get $arc pin] eq $related
             && [dict get $arc when] eq $when && [dict get $arc edge] eq $edge ? $arc : [continue]}
