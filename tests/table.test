@@ -445,6 +445,34 @@ test worst-table-empty {empty table list errors} -body {
     worst_table {}
 } -returnCodes error -result {no tables to merge}
 
+# REACH
+set reach_table {index_1 {0.1 1.0} index_2 {0.01 0.1 0.2} values {{0.1 0.5 0.9} {0.3 1.1 1.9}}}
+
+# At slew 0.55 the rows average to 0.2, 0.8, 1.4: 1.0 is reached at 0.1 + 0.2/0.6 * 0.1,
+# 2.0 at 0.2 + 0.6/0.6 * 0.1 past the end, and the flat table falls after 0.1 pF.
+test reach-inside-past-never {the load at the limit inside the index, past its end, and never} -body {
+    set flat {index_1 {0.1 1.0} index_2 {0.01 0.1 0.2} values {{0.1 0.5 0.5} {0.3 1.1 1.0}}}
+    list [format %.6f [reach $reach_table 0.55 1.0]] [format %.6f [reach $reach_table 0.55 2.0]] \
+        [reach $flat 0.55 1.0]
+} -result {0.133333 0.300000 {}}
+
+# At slew 0.55 the first interval rises from 0.2 to 0.8 over 0.09 pF, so 0.15 is met
+# 0.0075 pF below the first load, and 0.1 would be met below zero load.
+test reach-below-first-load {a row already past the limit at the first load, on the first interval's slope and never below zero} -body {
+    list [format %.6f [reach $reach_table 0.55 0.15]] [format %.6f [reach $reach_table 0.55 0.2]] \
+        [reach $reach_table 0.55 0.1]
+} -result {0.002500 0.010000 0.0}
+
+test reach-first-interval-flat {a row already past the limit whose first interval does not rise gives the first load} -body {
+    set falling {index_1 {0.1 1.0} index_2 {0.01 0.1 0.2} values {{0.5 0.4 0.9} {0.5 0.4 1.9}}}
+    set level {index_1 {0.1 1.0} index_2 {0.01 0.1 0.2} values {{0.5 0.5 0.9} {0.5 0.5 1.9}}}
+    list [reach $falling 0.55 0.3] [reach $level 0.55 0.5] [format %.7f [reach $level 0.55 0.50001]]
+} -result {0.01 0.01 0.1000011}
+
+test reach-one-load {a row of one load cannot be read for the load at a limit} -body {
+    reach {index_1 {0.1 1.0} index_2 {0.01} values {{0.1} {0.3}}} 0.55 1.0
+} -returnCodes error -result {a table with one load cannot be read for the load at a limit}
+
 # MAX CAPACITANCE
 set slew_table {
     index_1 {0.1 0.5 1.5}

@@ -1,7 +1,7 @@
 package require Tcl 8.6
 
 namespace eval ::driftaudit::table {
-    namespace export check lookup centres bound excess misses grow refine worst worst_table max_capacitance
+    namespace export check lookup centres bound excess misses grow refine worst worst_table max_capacitance reach
 
     variable limit 16         ;# points per axis beyond the shipped index
     variable step_share 1e-6  ;# fraction of the index step
@@ -520,37 +520,47 @@ namespace eval ::driftaudit::table {
 
     # MAX CAPACITANCE
 
-    # First load at or above the first index load where one slew row reaches max_transition
+    # Load at which one slew row reaches TRANSITION. Outside the index the row is read on the
+    # slope of its first or last interval, never below zero load. A row already at the limit
+    # whose first interval does not rise gives the first load, and a row that never rises to
+    # the limit gives "".
+    proc reach {table slew transition} {
+        set loads [dict get $table index_2]
+        if {[llength $loads] < 2} {
+            error "a table with one load cannot be read for the load at a limit"
+        }
+        set values [lmap load $loads {lookup $table $slew $load}]
+        lassign $loads low high
+        lassign $values before after
+        if {$before >= $transition} {
+            if {$after <= $before} {
+                return $low
+            }
+            return [expr {max(0.0, $low - ($before - $transition) / ($after - $before) * ($high - $low))}]
+        }
+        foreach low [lrange $loads 0 end-1] high [lrange $loads 1 end] \
+                before [lrange $values 0 end-1] after [lrange $values 1 end] {
+            if {$after >= $transition} {
+                return [expr {$low + ($transition - $before) / ($after - $before) * ($high - $low)}]
+            }
+        }
+        if {$after <= $before} {
+            return ""
+        }
+        return [expr {$high + ($transition - $after) / ($after - $before) * ($high - $low)}]
+    }
+
+    # Load of one slew row at max_transition, which must not be passed at the first load
     proc Reach {table slew transition} {
         set loads [dict get $table index_2]
-        set first [lindex $loads 0]
-        set previous [lookup $table $slew $first]
-        if {$previous > $transition} {
-            error "output slew $previous at input slew $slew and the smallest load $first is already above $transition"
-        }
-        if {$previous == $transition} {
-            return $first
+        set first [lookup $table $slew [lindex $loads 0]]
+        if {$first > $transition} {
+            error "output slew $first at input slew $slew and the smallest load [lindex $loads 0] is already above $transition"
         }
         if {[llength $loads] == 1} {
-            return ""
+            return [expr {$first == $transition ? [lindex $loads 0] : ""}]
         }
-        set low $first
-        foreach high [lrange $loads 1 end] {
-            set next [lookup $table $slew $high]
-            if {$next >= $transition} {
-                return [expr {$low + ($transition - $previous) / ($next - $previous) * ($high - $low)}]
-            }
-            set low $high
-            set previous $next
-        }
-
-        # Past the last load, on the slope of the last interval
-        set before [lindex $loads end-1]
-        set slope [expr {($previous - [lookup $table $slew $before]) / ($low - $before)}]
-        if {$slope <= 0} {
-            return ""
-        }
-        return [expr {$low + ($transition - $previous) / $slope}]
+        return [reach $table $slew $transition]
     }
 
     proc max_capacitance {tables transition input_transition shipped} {

@@ -1,0 +1,173 @@
+package require csv
+
+namespace eval ::driftaudit::study {
+    namespace export run
+
+    variable columns {figure corner cell arc edge slew_ns load_pf value unit kit note}
+    variable order {classes leakage envelope worst}
+}
+
+proc ::driftaudit::study::context {options workers} {
+    set build [dict get $options build]
+    set context [dict create \
+        build $build \
+        corners [dict get $options corners] \
+        cells [dict get $options cells] \
+        leftout [::driftaudit::leftout::read [dict get $options leftout]] \
+        drift [file join $build signoff drift report.json] \
+        models [file join $build signoff drift models] \
+        out [file join $build report] \
+        workers $workers]
+    set libraries [dict create]
+    foreach corner [dict get $options corners] {
+        set ours [file join $build lib-all $corner [::driftaudit::report::libname $corner]]
+        if {![file readable $ours]} {
+            return -code error "no written library $ours for corner $corner; run bin/driftaudit characterise first"
+        }
+        dict set libraries $corner ours [::driftaudit::liberty::read $ours [dict get $options cells]]
+        dict set libraries $corner kit [::driftaudit::liberty::read \
+            [::driftaudit::corners::libfile $corner] [dict get $options cells]]
+    }
+    dict set context libraries $libraries
+    return $context
+}
+
+# Whether signoff/left_out keeps the part out of build/lib
+proc ::driftaudit::study::left_out {context cell corner} {
+    set rows [dict get $context leftout]
+    return [expr {$corner in [::driftaudit::leftout::corners $rows]
+        || $cell in [::driftaudit::leftout::cells $rows $corner]}]
+}
+
+proc ::driftaudit::study::section {lines rows findings {failed {}}} {
+    return [dict create lines $lines rows $rows findings $findings failed $failed]
+}
+
+proc ::driftaudit::study::Short {cell} {
+    return [string map {sky130_fd_sc_hd__lpflow_ {}} $cell]
+}
+
+# A liberty::table error names only its line, so the file is put in front of it.
+proc ::driftaudit::study::Where {path message} {
+    if {[regsub {^line ([0-9]+): } $message "$path:\\1: " message]} {
+        return $message
+    }
+    return "$path: $message"
+}
+
+proc ::driftaudit::study::Number {value} {
+    return [format %.10g $value]
+}
+
+proc ::driftaudit::study::Extrapolated {corner} {
+    return [expr {[dict get [::driftaudit::corners::get $corner] temp] > $::driftaudit::report::model_top}]
+}
+
+# Marks of a part in a table row: left out, model extrapolation
+proc ::driftaudit::study::Marks {context cell corner} {
+    set marks {}
+    if {[left_out $context $cell $corner]} {
+        lappend marks "left out"
+    }
+    if {[Extrapolated $corner]} {
+        lappend marks "model extrapolation"
+    }
+    return $marks
+}
+
+proc ::driftaudit::study::Capacitance {library cell pin} {
+    set value [::driftaudit::liberty::attr $pin max_capacitance ""]
+    if {![string is double -strict $value] || $value <= 0} {
+        return -code error "[dict get $library path]:[dict get $pin line]: max_capacitance of $cell pin [lindex [dict get $pin args] 0] is '$value', not a positive number"
+    }
+    return $value
+}
+
+# Timing groups of the outputs, with output the pin group and pin its name. The ordinal
+# counts the pin's groups with the same related pin, which pairs our groups with the kit's.
+proc ::driftaudit::study::Arcs {library cell} {
+    set path [dict get $library path]
+    set arcs {}
+    foreach pin [::driftaudit::liberty::groups [dict get $library cells $cell] pin] {
+        if {[::driftaudit::liberty::attr $pin direction ""] ne "output"} continue
+        set name [lindex [dict get $pin args] 0]
+        set seen [dict create]
+        foreach timing [::driftaudit::liberty::groups $pin timing] {
+            set related [::driftaudit::liberty::attr $timing related_pin ""]
+            if {$related eq ""} {
+                return -code error "$path:[dict get $timing line]: a timing group of $cell pin $name has no related_pin"
+            }
+            dict incr seen $related
+            lappend arcs [dict create output $pin pin $name related $related \
+                ordinal [dict get $seen $related] group $timing]
+        }
+    }
+    if {[llength $arcs] == 0} {
+        return -code error "$path: $cell has no timing group on an output pin"
+    }
+    return $arcs
+}
+
+proc ::driftaudit::study::Table {library cell arc kind} {
+    set path [dict get $library path]
+    set timing [dict get $arc group]
+    set group [lindex [::driftaudit::liberty::groups $timing $kind] 0]
+    if {$group eq ""} {
+        return -code error "$path:[dict get $timing line]: timing group [dict get $arc related] to [dict get $arc pin] of $cell has no $kind"
+    }
+    if {[catch {::driftaudit::liberty::table $group [dict get $library header]} table]} {
+        return -code error [Where $path $table]
+    }
+    if {[catch {::driftaudit::table::check $table} problem]} {
+        return -code error "$path:[dict get $group line]: $kind of $cell [dict get $arc related] to [dict get $arc pin]: $problem"
+    }
+    if {[llength [dict get $table index_2]] == 0} {
+        return -code error "$path:[dict get $group line]: $kind of $cell [dict get $arc related] to [dict get $arc pin] has no load index"
+    }
+    return $table
+}
+
+# Kit's table of the same arc
+proc ::driftaudit::study::Shipped {kit cell arc kind} {
+    foreach candidate [Arcs $kit $cell] {
+        if {[dict get $candidate pin] eq [dict get $arc pin]
+                && [dict get $candidate related] eq [dict get $arc related]
+                && [dict get $candidate ordinal] == [dict get $arc ordinal]} {
+            if {[catch {Table $kit $cell $candidate $kind} table]} {
+                return -code error "$table, so the shipped index points of our $kind cannot be told"
+            }
+            return $table
+        }
+    }
+    return -code error "[dict get $kit path]: $cell has no timing group [dict get $arc related] to [dict get $arc pin] to pair with ours, so the shipped index points of its $kind cannot be told"
+}
+
+# Our index prints the kit's points with %.10f, so a point is matched within a millionth
+# of the smallest step of the axis rather than as text.
+proc ::driftaudit::study::OnIndex {axis value} {
+    set step [expr {abs([lindex $axis 0])}]
+    foreach low [lrange $axis 0 end-1] high [lrange $axis 1 end] {
+        set step [expr {min($step, $high - $low)}]
+    }
+    set tolerance [expr {1e-6 * max($step, 1e-12)}]
+    foreach point $axis {
+        if {abs($point - $value) <= $tolerance} {
+            return 1
+        }
+    }
+    return 0
+}
+
+# Run that made the report
+proc ::driftaudit::study::run_name {options} {
+    set commit "no git checkout"
+    if {![catch {exec git -C [file dirname [file normalize [dict get $options build]]] rev-parse --short HEAD 2>/dev/null} found]} {
+        set commit "commit $found"
+        if {![catch {exec git -C [file dirname [file normalize [dict get $options build]]] status --porcelain --untracked-files=no} dirty]
+            && $dirty ne ""} {
+            append commit " with local changes"
+        }
+    }
+    set date [clock format [clock seconds] -format %Y-%m-%d -gmt 1]
+    return "make test at $commit on $date, -jobs [dict get $options jobs]"
+}

@@ -1,0 +1,198 @@
+package require tcltest
+namespace import ::tcltest::*
+source [file join [file dirname [info script]] study_setup.tcl]
+
+# DRIFT BY ARC CLASS
+set classcases [file join $root tests cases study classes]
+
+# Context of the small reference and leakage cases
+proc class_context {corners {models ""}} {
+    if {$models eq ""} {
+        set models $::classcases
+    }
+    set ours [::driftaudit::liberty::read [file join $::classcases leakage_ours.lib] {cell_a cell_b cell_c cell_d cell_e cell_f cell_g}]
+    set kit [::driftaudit::liberty::read [file join $::classcases leakage_kit.lib] {cell_a cell_b cell_c cell_d cell_e cell_f cell_g}]
+    return [dict create corners $corners cells {cell_a cell_b cell_c cell_d cell_e cell_f cell_g} leftout {} \
+        models $models out [file join $::scratch report] drift [file join $::classcases drift.json] \
+        libraries [dict create tt_025C_1v80 [dict create ours $ours kit $kit]]]
+}
+
+# Points, signed median, median size and 90th percentile size of every class, to 1e-9 %
+proc class_table {figures} {
+    set result {}
+    dict for {table found} $figures {
+        lappend result $table [dict get $found points] {*}[lmap key {signed_median median p90} {
+            format %.9g [dict get $found $key]
+        }]
+    }
+    return $result
+}
+
+test study-class-hand {class figures of the small case against a hand calculation} -body {
+    class_table [::driftaudit::study::corner_figures [class_context tt_025C_1v80] tt_025C_1v80]
+} -result {cell_rise 5 -4 10 30 cell_fall 4 -6 10 25 rise_transition 3 -10.01 10.01 30 fall_transition 3 -9.99 9.99 40}
+
+test study-class-negative-kit {a negative kit value divides by its size, so a faster point of ours stays negative} -body {
+    lindex [dict get [::driftaudit::study::reference_points [file join $classcases reference.tt_025C_1v80.csv]] cell_fall] 0
+} -result -25.0
+
+test study-class-reversed {the rows in the reverse order give the same figures} -body {
+    set forward [::driftaudit::study::reference_points [file join $classcases reference.tt_025C_1v80.csv]]
+    set backward [::driftaudit::study::reference_points [file join $classcases reversed.csv]]
+    set result {}
+    dict for {table signed} $forward {
+        lappend result [expr {[class_table [list $table [::driftaudit::study::class_figures $signed]]]
+            eq [class_table [list $table [::driftaudit::study::class_figures [dict get $backward $table]]]]}]
+    }
+    list $result [dict get $backward cell_rise]
+} -result {{1 1 1 1} {30.0 5.0 -4.0 -10.0 -20.0}}
+
+test study-class-percentile {the 90th percentile is the value of rank round(0.9 n), in either order} -body {
+    set ten {1 2 3 4 5 6 7 8 9 10}
+    set twenty {}
+    for {set value 20} {$value >= 1} {incr value -1} { lappend twenty [expr {-$value}] }
+    list [dict get [::driftaudit::study::class_figures $ten] p90] \
+        [dict get [::driftaudit::study::class_figures [lreverse $ten]] p90] \
+        [dict get [::driftaudit::study::class_figures $twenty] p90] \
+        [dict get [::driftaudit::study::class_figures $twenty] signed_median]
+} -result {9 9 18 -10.5}
+
+test study-class-findings {a signed median just past 10 % either way is a finding, one just inside is not} -body {
+    set context [class_context {tt_025C_1v80 ss_n40C_1v28}]
+    set figures [dict create]
+    foreach corner {tt_025C_1v80 ss_n40C_1v28} {
+        dict set figures $corner [::driftaudit::study::corner_figures $context $corner]
+    }
+    lmap row [::driftaudit::study::class_findings $figures {tt_025C_1v80 ss_n40C_1v28}] {
+        list [dict get $row source] [dict get $row attribute] [dict get $row found] [dict get $row fix]
+    }
+} -result {{{study tt_025C_1v80} rise_transition {signed median -10.0 %, 90th percentile of the size 30.0 % (3 points)} {the shipped rise_transition tables at tt_025C_1v80 are slower than ngspice with libs.tech/combined on the kit's plain netlists by a median of 10.0 %; count that as margin already held by timing closed on them, or use the written library of the corner}} {{study ss_n40C_1v28} cell_rise {signed median +10.0 %, 90th percentile of the size 30.0 % (3 points)} {the shipped cell_rise tables at ss_n40C_1v28 are faster than ngspice with libs.tech/combined on the kit's plain netlists by a median of 10.0 %; add that as margin to timing closed on them, or use the written library of the corner}}}
+
+test study-class-anchor {an own corner gives its anchor's signed medians with their signs} -body {
+    set context [class_context ss_n40C_1v28]
+    ::driftaudit::study::anchor_note tt_025C_1v80_lv1v20 [::driftaudit::corners::get tt_025C_1v80_lv1v20] \
+        [::driftaudit::study::corner_figures $context ss_n40C_1v28]
+} -result {tt_025C_1v80_lv1v20 has no kit tables of its own, and sign-off holds its library to ngspice only, on the same netlists and models. At its anchor tt_025C_1v80 the kit's tables are slower than ours on rise slews (-2.0 %), and not slower on rise delays (+10.0 %), fall delays (+10.0 %), fall slews (+2.0 %). The figures are signed medians of (ours - kit) / |kit|.}
+
+test study-class-table-rows {an own corner's rows carry its anchor's figures and histogram, marked as the anchor's} -body {
+    set context [class_context {tt_025C_1v80 tt_025C_1v80_lv1v20}]
+    set figures [dict create tt_025C_1v80 [::driftaudit::study::corner_figures $context tt_025C_1v80]]
+    set drawn [dict create tt_025C_1v80 [dict create cell_rise study/drift-tt_025C_1v80-cell_rise.svg]]
+    set lines [::driftaudit::study::class_lines $context $figures $drawn]
+    join [lmap line $lines {expr {[string match "*| delay rise |*" $line] ? $line : [continue]}}] \n
+} -result [join {
+    {| tt_025C_1v80 | delay rise | 5 | -4.0 % | 10.0 % | 30.0 % | 0 | [drift-tt_025C_1v80-cell_rise.svg](study/drift-tt_025C_1v80-cell_rise.svg) |}
+    {| tt_025C_1v80_lv1v20, figures of its anchor tt_025C_1v80 | delay rise | 5 | -4.0 % | 10.0 % | 30.0 % | 0 | [drift-tt_025C_1v80-cell_rise.svg](study/drift-tt_025C_1v80-cell_rise.svg) |}
+} \n]
+
+test study-class-missing-file {a missing reference CSV fails, naming it} -body {
+    ::driftaudit::study::classes [class_context ff_n40C_1v95]
+} -returnCodes error -result "no reference figures [file join $classcases reference.ff_n40C_1v95.csv]; the drift run (signoff/drift.toml) writes them"
+
+test study-class-missing-column {a header without kit_ps fails at line 1} -body {
+    ::driftaudit::study::reference_points [file join $classcases no_kit_column.csv]
+} -returnCodes error -result "[file join $classcases no_kit_column.csv]:1: the header has no column kit_ps: 'cell,arc,timing_type,table,index,own_ps'"
+
+test study-class-garbled {an unparsed number fails with its file and line} -body {
+    ::driftaudit::study::reference_points [file join $classcases garbled.csv]
+} -returnCodes error -result "[file join $classcases garbled.csv]:3: own_ps '1.8.0' is not a number"
+
+test study-class-zero-kit {a kit value of zero fails with its file and line} -body {
+    ::driftaudit::study::reference_points [file join $classcases zero_kit.csv]
+} -returnCodes error -result "[file join $classcases zero_kit.csv]:3: kit_ps is 0, so the point has no relative difference"
+
+test study-class-unknown-table {a table of no class fails with its file and line} -body {
+    ::driftaudit::study::reference_points [file join $classcases unknown_table.csv]
+} -returnCodes error -result "[file join $classcases unknown_table.csv]:3: table 'rise_constraint' is none of cell_rise, cell_fall, rise_transition, fall_transition"
+
+test study-class-empty-class {a class without a point at a shipped corner fails} -body {
+    ::driftaudit::study::corner_figures [class_context tt_025C_1v80 [file join $classcases no_slew_fall]] tt_025C_1v80
+} -returnCodes error -result "[file join $classcases no_slew_fall reference.tt_025C_1v80.csv] holds no fall_transition point, so tt_025C_1v80 has no slew fall figures"
+
+test study-class-bins {bins of 2.5 % from -60 % to +60 %, with the points outside counted apart} -body {
+    set bins [::driftaudit::study::bins {-60 -59 -1 0 0.5 2.5 61}]
+    set shares [dict get $bins shares]
+    list [llength $shares] [dict get $bins below] [dict get $bins above] \
+        [format %.4f [lindex $shares 0]] [format %.4f [lindex $shares 23]] [format %.4f [lindex $shares 24]] \
+        [format %.4f [::tcl::mathop::+ {*}$shares]]
+} -result {48 1 1 14.2857 28.5714 28.5714 71.4286}
+
+test study-class-histogram {a histogram of the small case is drawn as a non-empty SVG} -body {
+    set svg [file join $scratch drift-tt_025C_1v80-cell_rise.svg]
+    set signed [dict get [::driftaudit::study::reference_points [file join $classcases reference.tt_025C_1v80.csv]] cell_rise]
+    ::driftaudit::study::histogram $svg "tt_025C_1v80, delay rise" [dict get [::driftaudit::study::bins $signed] shares] 25
+    set channel [open $svg r]
+    set head [read $channel 200]
+    close $channel
+    list [expr {[file size $svg] > 1000}] [regexp {^<\?xml[^>]*\?>\s*<svg\s} $head] \
+        [file exists $svg.new] [lsort [glob -tails -directory $scratch drift-tt_025C_1v80-cell_rise.*]]
+} -result {1 1 0 {drift-tt_025C_1v80-cell_rise.dat drift-tt_025C_1v80-cell_rise.gp drift-tt_025C_1v80-cell_rise.svg}}
+
+test study-class-no-gnuplot {gnuplot missing from PATH fails with its message} -setup {
+    set path $::env(PATH)
+    set ::env(PATH) [file join $scratch empty]
+    file mkdir $::env(PATH)
+} -body {
+    ::driftaudit::study::histogram [file join $scratch none.svg] "tt_025C_1v80, delay rise" [lrepeat 48 1.0] 5
+} -cleanup {
+    set ::env(PATH) $path
+} -returnCodes error -result "gnuplot is not on PATH, so [file join $scratch none.gp] cannot draw its histogram (Debian package gnuplot-nox)"
+
+test study-class-gnuplot-error {a gnuplot error fails with gnuplot's message} -body {
+    set script [file join $scratch bad.gp]
+    ::driftaudit::report::write_text $script {{plot sin(x) with nothing}}
+    ::driftaudit::study::gnuplot $script
+} -returnCodes error -result "gnuplot failed on [file join $scratch bad.gp]: plot sin(x) with nothing\n[string repeat { } 24]^\n\"[file join $scratch bad.gp]\" line 1: unrecognized plot type"
+
+test study-class-empty-svg {an empty SVG or one without an SVG header fails} -body {
+    set empty [file join $scratch empty.svg]
+    close [open $empty w]
+    set text [file join $scratch text.svg]
+    ::driftaudit::report::write_text $text {{set terminal dumb}}
+    list [catch {::driftaudit::study::check_svg $empty} one] $one \
+        [catch {::driftaudit::study::check_svg $text} two] $two \
+        [catch {::driftaudit::study::check_svg [file join $scratch absent.svg]} three] $three
+} -result [list 1 "gnuplot wrote no SVG at [file join $scratch empty.svg]" \
+    1 "[file join $scratch text.svg] does not start with an SVG header" \
+    1 "gnuplot wrote no SVG at [file join $scratch absent.svg]"]
+
+test study-class-leakage-ratio {kit over ours of cell_a against a hand calculation, units included} -body {
+    # cell_a: kit 0.0202 nW over our 10.0 pW
+    set found [::driftaudit::study::kit_ratios [class_context tt_025C_1v80] tt_025C_1v80]
+    list [format %.9g [dict get $found cell_a ours]] [format %.9g [dict get $found cell_a kit]] \
+        [format %.9g [dict get $found cell_a ratio]] [expr {abs([dict get $found cell_a ratio] - 0.0202e-9 / 10.0e-12) < 1e-12}]
+} -result {1e-11 2.02e-11 2.02 1}
+
+test study-class-leakage-findings {a ratio just past 2 or just under 0.5 is a finding, one just inside is not, nor one of two figures under 1 pW} -body {
+    set ratios [dict create tt_025C_1v80 [::driftaudit::study::kit_ratios [class_context tt_025C_1v80] tt_025C_1v80]]
+    lmap row [::driftaudit::study::ratio_findings $ratios] {
+        list [dict get $row cell] [dict get $row found] [dict get $row fix]
+    }
+} -result {{cell_a {kit 2.02e-11 W, ours 1e-11 W (kit over ours 2.02)} {budget leakage with the kit's 2.02e-11 W, the larger; our 1e-11 W is what libs.tech/combined gives on the kit's netlist, and no netlist and model set on this machine reproduces the kit's figure, so the gap is not explained}} {cell_c {kit 4.9e-11 W, ours 1e-10 W (kit over ours 0.49)} {budget leakage with our 1e-10 W, the larger, measured with libs.tech/combined on the kit's netlist; the kit's 4.9e-11 W lies below what the current models give}} {cell_f {kit 5e-13 W, ours 1.2e-12 W (kit over ours 0.42)} {budget leakage with our 1.2e-12 W, the larger, measured with libs.tech/combined on the kit's netlist; the kit's 5e-13 W lies below what the current models give}}}
+
+test study-class-leakage-table {the ratio table marks findings in bold and figures under the floor in italics} -body {
+    set context [class_context {tt_025C_1v80 tt_025C_1v80_lv1v20}]
+    set ratios [dict create tt_025C_1v80 [::driftaudit::study::kit_ratios $context tt_025C_1v80]]
+    join [lrange [::driftaudit::study::ratio_lines $context $ratios] 5 end] \n
+} -result [join {{| cell | tt_025C_1v80 |} {|---|---|} {| cell_a | **2.02** |} {| cell_b | 1.98 |} {| cell_c | **0.49** |} {| cell_d | 0.51 |} {| cell_e | _0.45_ |} {| cell_f | **0.42** |} {| cell_g | _0.40_ |} {} {tt_025C_1v80_lv1v20 has no kit library of its own, so no ratio is given there.}} \n]
+
+test study-class-leakage-garbled {an unparsed leakage figure fails, naming file and cell} -body {
+    set kit [::driftaudit::liberty::read [file join $classcases leakage_garbled.lib] cell_c]
+    ::driftaudit::study::ratio_watts $kit cell_c
+} -returnCodes error -result "[file join $classcases leakage_garbled.lib]: cell_leakage_power of cell_c is '4.9e-2x', not a number"
+
+test study-class-kit-median {sign-off's kit median and bound stand under the class table} -body {
+    ::driftaudit::study::median_lines [class_context tt_025C_1v80] tt_025C_1v80
+} -result {{} {Sign-off's kit median of the same drift run, over every class, with its verdict against the bound of 25 %: tt_025C_1v80 14.41 % (pass).}}
+
+test study-class-kit-median-missing {a drift report without the corner's figure fails} -body {
+    ::driftaudit::study::median_lines [dict replace [class_context tt_025C_1v80] drift \
+        [file join $root tests cases report drift_no_figure.json]] tt_025C_1v80
+} -returnCodes error -result "[file join $root tests cases report drift_no_figure.json] has the item tt_025C_1v80/plain but no figure kit_median_error_tt_025C_1v80_plain_pct"
+
+test study-class-factor {ratios as plain factors} -body {
+    lmap ratio {0.0742 0.623 1.1 437.4 3385.2} {::driftaudit::study::factor $ratio}
+} -result {0.074 0.62 1.10 437 3385}
+
+file delete -force $scratch
+cleanupTests

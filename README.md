@@ -183,4 +183,4 @@ The package keeps each stage of the flow in a file of its own, and each check be
 | `cycle.tcl` | the check of `cycle` |
 | `synth.tcl` | the check of `synth` |
 | `leftout.tcl` | `signoff/left_out` and the left-out check |
-| `study.tcl` | the study |
+| `study/` | the study, a file per section: `context.tcl` (the context and the table readers the sections share), `classes.tcl` (drift by arc class, power against the kit and the leakage ratio), `leakage.tcl` (leakage at the hot end), `envelope.tcl`, `worst.tcl` and `report.tcl` (the assembly of the report) |
