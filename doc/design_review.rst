@@ -3,10 +3,12 @@ Design review faults
 
 Each fault found in the design review of the architecture and in the review of the landed
 slices, with its failing case, the fix in driftaudit and the test or run that covers it.
-Faults B1 to C1 and S1 to S6, P1 to P5 carry the ids of the design review. CR1 to CR14 are
-the failing cases of the code review of main at cfd7a9a, by their number there, and its
-items 11, 12 and 13 are S1, S5 and S6. A fault whose part is not built yet says so and
-names its row in ``signoff/pending``. Figures name the run that made them.
+Faults B1 to C1, S1 to S6, P1 to P5 and LR1 to LR5 carry the ids of the design review. CR1
+to CR14 are the failing cases of the code review of main at cfd7a9a, by their number there,
+and its items 11, 12 and 13 are S1, S5 and S6. RS1 to RS15 are the items of the review of
+the study and the stage files at 00a96a4, by their number there. A fault whose part is not
+built yet says so and names its row in ``signoff/pending``. Figures name the run that made
+them.
 
 .. list-table::
    :header-rows: 1
@@ -286,6 +288,44 @@ names its row in ``signoff/pending``. Figures name the run that made them.
      - ``write_sdf`` with three digits moves a path by up to 0.9 ps.
      - SDF is to be written with six digits and compared within 0.1 ps. Not built yet.
      - Nothing yet. Pending row ``own:sta:paths``.
+   * - LR1
+     - high
+     - ``signoff extract`` on lsbuf_lh_isowell_4 exits with "the port VGND is open", and
+       ``joined = ["VGND"]`` alone leaves ``a_424_82#`` unmatched, so an extracted run
+       would fail on every landing.
+     - The extracted set is not built. Its ``[[cell]]`` for isowell_4 is to carry
+       ``joined = ["VGND"]`` and ``schematic`` naming the joined copy.
+     - Nothing yet. Pending row ``own:netlists:extracted``.
+   * - LR2
+     - high
+     - A hold of inputisolatch_1 defined by a 10 % push-out has no value, because a D
+       edge after the latch closes moves no output.
+     - The latch is not built. Hold is to be the least offset at which Q keeps its
+       stored level with any glitch under 10 % of the swing, and sign-off is to be told
+       with ``differs``.
+     - Nothing yet. Pending row ``own:cells:drives``.
+   * - LR3
+     - medium
+     - Three more cells, the latch's constraints and the extracted set at tt would bring
+       the CI sample to 47 to 60 minutes on two workers.
+     - Not built. The constraint search is to start from a bracket around the kit's
+       value, and CI is to stay under 40 minutes on two workers.
+     - Nothing yet. Pending rows ``own:cells:drives`` and ``own:netlists:extracted``.
+   * - LR4
+     - medium
+     - A sweep point anchored on process and VPWR alone matches two shipped corners, and
+       the median over all cells passes while a shifter alone misses.
+     - The sweep is not built. Its anchor is to match process, VPWR and temperature and
+       be judged by the shifters' own median.
+     - Nothing yet. Pending row ``own:corners:supplies``.
+   * - LR5
+     - medium
+     - bleeder_1's SHORT input has a shipped capacitance and power tables, which a plan
+       of pg_pins and leakage alone would leave out, so OpenSTA would load its driver
+       with 0 fF.
+     - bleeder_1 is not built. SHORT's capacitance and input power are to be measured as
+       for any input and go to the own cross-checks.
+     - Nothing yet. Pending row ``own:cells:drives``.
    * - CR1
      - high
      - With the inputiso0n_1 row dropped from ``left_out`` and its failing items kept in
@@ -411,3 +451,17 @@ names its row in ``signoff/pending``. Figures name the run that made them.
        ``own:netlists:extracted`` and ``own:corners:supplies``.
      - ``tests/leftout.test`` (``leftout-pending-1.4``, ``1.5``: own rows are not
        left-out rows, and the committed lists agree).
+   * - RS15
+     - low
+     - The study was one file of 1861 lines, and its ``reach`` repeated the table's own
+       load-at-limit search.
+     - ``lib/driftaudit/study/`` holds a file per section (context and the shared table
+       readers, drift by class, leakage at the hot end, envelope, worst delay, report
+       assembly), and its tests are split the same way. ``table::reach`` serves the
+       study and ``max_capacitance``, which keeps its own error for a row already above
+       the limit at the first load.
+     - ``tests/table.test`` (``reach-*``, among them ``reach-first-interval-flat``, the
+       surviving mutant of RS9). The study run on a copy of the CI sample build of
+       ``.ci/run`` at 00a96a4 gave a ``study.md`` equal to that run's apart from its run
+       line and the wall time of the one-point runs, and byte-equal ``study.csv``,
+       ``findings.csv`` and histograms.
