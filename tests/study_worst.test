@@ -45,13 +45,27 @@ test study-worst-legal-order {the larger of two legal candidates wins in both or
 
 test study-worst-cell {the worst on the shipped points and the legal worst over arcs and edges} -body {
     ::driftaudit::study::worst_cell [case_lib ours.lib] [case_lib kit.lib] case_buffer
-} -result {shipped {0.951 A-X fall 1.5 0.2} legal {0.7288929219600725 A-X fall 1.2000000000 0.1500000000 0.1500000000} slew_limit 1.2000000000}
+} -result {shipped {0.951 A-X fall 1.5 0.2} legal {0.7288929219600725 A-X fall 1.2000000000 0.1500000000 0.1500000000 1.2000000000}}
 
 test study-worst-cell-order {with the fall value lowered the rise value is picked} -body {
     set path [variant lowered.lib {0.9510000000 0.9310000000 0.5260000000 0.2260000000 0.3670000000 0.1670000000}]
     set found [::driftaudit::study::worst_cell [::driftaudit::liberty::read $path $pair] [case_lib kit.lib] case_buffer]
     list [dict get $found shipped] [lrange [dict get $found legal] 1 end] [format %.7f [lindex [dict get $found legal] 0]]
-} -result {{0.944 A-X rise 1.5 0.2} {A-X rise 1.2000000000 0.1500000000 0.1500000000} 0.6599286}
+} -result {{0.944 A-X rise 1.5 0.2} {A-X rise 1.2000000000 0.1500000000 0.1500000000 1.2000000000} 0.6599286}
+
+test study-worst-finding-limit {the finding gives default_max_transition as the slew limit, not the slew of the worst point} -body {
+    # With the slew 1.5 rows of A-X lowered, the legal worst lies on the slew line 0.8 at
+    # load 0.15: 0.433 + 0.5 * (0.544 - 0.433). default_max_transition stays 1.2.
+    set path [variant falling.lib {
+        {0.5010000000, 0.5220000000, 0.6330000000, 0.9440000000} {0.2010000000, 0.2220000000, 0.2330000000, 0.2440000000}
+        {0.5050000000, 0.5260000000, 0.9510000000} {0.2050000000, 0.2260000000, 0.2510000000}
+    }]
+    set found [::driftaudit::study::worst_cell [::driftaudit::liberty::read $path $pair] [case_lib kit.lib] case_buffer]
+    set shifter sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_2
+    set legal [dict create ss_150C_1v60_lv1v20 [dict create $shifter [dict get $found legal]]]
+    set finding [lindex [::driftaudit::study::worst_findings [dict create leftout {}] $legal] 0]
+    list [format %.6f [expr {0.433 + 0.5 * (0.544 - 0.433)}]] [dict get $finding found] [dict get $finding implied]
+} -result {0.488500 {worst legal delay 0.4885 ns (A-X rise, input slew 0.8 ns, load 0.1500 pF), a model extrapolation above 125 C} {load at most max_capacitance 0.1500 pF, input slew at most default_max_transition 1.2 ns}}
 
 test study-worst-fixed {cell_rise at 0.1 ns and 5 fF against a bilinear value worked out in the test} -body {
     # Slew 0.1 lies 0.05/0.75 of the way from 0.05 to 0.8, load 0.005 lies 0.004/0.009 of

@@ -77,10 +77,10 @@ proc ::driftaudit::study::worst_cell {library kit cell} {
             lassign $pick value slew load
             lappend shipped [list $value [Arc $arc] $edge $slew $load]
             lassign [legal_worst $table $slew_limit $load_limit] value slew load
-            lappend legal [list $value [Arc $arc] $edge $slew $load $load_limit]
+            lappend legal [list $value [Arc $arc] $edge $slew $load $load_limit $slew_limit]
         }
     }
-    return [dict create shipped [Largest $shipped] legal [Largest $legal] slew_limit $slew_limit]
+    return [dict create shipped [Largest $shipped] legal [Largest $legal]]
 }
 
 # Largest cell_rise and cell_fall at one point
@@ -254,7 +254,7 @@ proc ::driftaudit::study::worst_findings {context legal} {
     foreach cell $shifters {
         foreach corner [list $hot $crossing] {
             if {![dict exists $legal $corner $cell]} continue
-            lassign [dict get $legal $corner $cell] value arc edge slew load load_limit
+            lassign [dict get $legal $corner $cell] value arc edge slew load load_limit slew_limit
             set found [format "worst legal delay %.4f ns (%s %s, input slew %s ns, load %.4f pF)" \
                 $value $arc $edge [Number $slew] $load]
             if {[Extrapolated $corner]} {
@@ -266,7 +266,7 @@ proc ::driftaudit::study::worst_findings {context legal} {
             set record [::driftaudit::corners::get $corner]
             lappend findings [dict create source "study $corner" cell $cell pin $arc \
                 attribute cell_$edge found $found \
-                implied [format "load at most max_capacitance %.4f pF, input slew at most default_max_transition %s ns" $load_limit [Number $slew]] \
+                implied [format "load at most max_capacitance %.4f pF, input slew at most default_max_transition %s ns" $load_limit [Number $slew_limit]] \
                 fix [format "budget %.0f ps for the crossing through %s from a %.2f V input rail to VPWR %.2f V at %s" \
                     [expr {ceil($value * 1e3)}] [Short $cell] [dict get $record vlow] [dict get $record vdd] $corner]]
         }
