@@ -163,18 +163,38 @@ test study-class-leakage-ratio {kit over ours of cell_a against a hand calculati
         [format %.9g [dict get $found cell_a ratio]] [expr {abs([dict get $found cell_a ratio] - 0.0202e-9 / 10.0e-12) < 1e-12}]
 } -result {1e-11 2.02e-11 2.02 1}
 
-test study-class-leakage-findings {a ratio just past 2 or just under 0.5 is a finding, one just inside is not, nor one of two figures under 1 pW} -body {
+test study-class-leakage-findings {a ratio just past 2 or just under 0.5 is a finding, one just inside is not, nor one with a figure under 1 pW} -body {
     set ratios [dict create tt_025C_1v80 [::driftaudit::study::kit_ratios [class_context tt_025C_1v80] tt_025C_1v80]]
     lmap row [::driftaudit::study::ratio_findings $ratios] {
         list [dict get $row cell] [dict get $row found] [dict get $row fix]
     }
-} -result {{cell_a {kit 2.02e-11 W, ours 1e-11 W (kit over ours 2.02)} {budget leakage with the kit's 2.02e-11 W, the larger; our 1e-11 W is what libs.tech/combined gives on the kit's netlist, and no netlist and model set on this machine reproduces the kit's figure, so the gap is not explained}} {cell_c {kit 4.9e-11 W, ours 1e-10 W (kit over ours 0.49)} {budget leakage with our 1e-10 W, the larger, measured with libs.tech/combined on the kit's netlist; the kit's 4.9e-11 W lies below what the current models give}} {cell_f {kit 5e-13 W, ours 1.2e-12 W (kit over ours 0.42)} {budget leakage with our 1.2e-12 W, the larger, measured with libs.tech/combined on the kit's netlist; the kit's 5e-13 W lies below what the current models give}}}
+} -result {{cell_a {kit 2.02e-11 W, ours 1e-11 W (kit over ours 2.02)} {budget leakage with the kit's 2.02e-11 W, the larger; our 1e-11 W is what libs.tech/combined gives on the kit's netlist, and no netlist and model set on this machine reproduces the kit's figure, so the gap is not explained}} {cell_c {kit 4.9e-11 W, ours 1e-10 W (kit over ours 0.49)} {budget leakage with our 1e-10 W, the larger, measured with libs.tech/combined on the kit's netlist; the kit's 4.9e-11 W lies below what the current models give}}}
+
+test study-class-leakage-floor {a ratio past 2 either way is a finding only with both figures at least 1 pW, whichever side is near the floor and whichever is larger} -body {
+    set cells {ours_099_kit_larger ours_101_kit_larger kit_099_ours_larger kit_101_ours_larger
+        ours_099_ours_larger ours_101_ours_larger kit_099_kit_larger kit_101_kit_larger}
+    set folder [file join $root tests cases study ratio]
+    set context [dict create cells $cells leftout {} libraries [dict create tt_025C_1v80 [dict create \
+        ours [::driftaudit::liberty::read [file join $folder ours.lib] $cells] \
+        kit [::driftaudit::liberty::read [file join $folder kit.lib] $cells]]]]
+    set ratios [dict create tt_025C_1v80 [::driftaudit::study::kit_ratios $context tt_025C_1v80]]
+    list [lmap cell $cells {dict get $ratios tt_025C_1v80 $cell under}] \
+        [lmap row [::driftaudit::study::ratio_findings $ratios] {list [dict get $row cell] [dict get $row found]}]
+} -result {{1 0 1 0 1 1 1 1} {{ours_101_kit_larger {kit 2.5e-12 W, ours 1.01e-12 W (kit over ours 2.48)}} {kit_101_ours_larger {kit 1.01e-12 W, ours 2.5e-12 W (kit over ours 0.40)}}}}
+
+test study-class-leakage-floor-readme {the floor of the ratio finding in the README is the floor of the leakage check} -body {
+    set text [fileutil::cat [file join $root README.md]]
+    if {![regexp {kit leakage is more than twice or under half of ours \(both figures at least ([0-9.]+) pW} $text -> floor]} {
+        error "the README gives no floor for the leakage ratio"
+    }
+    expr {$floor * 1e-12 == $::driftaudit::checks::leakage_floor}
+} -result 1
 
 test study-class-leakage-table {the ratio table marks findings in bold and figures under the floor in italics} -body {
     set context [class_context {tt_025C_1v80 tt_025C_1v80_lv1v20}]
     set ratios [dict create tt_025C_1v80 [::driftaudit::study::kit_ratios $context tt_025C_1v80]]
     join [lrange [::driftaudit::study::ratio_lines $context $ratios] 5 end] \n
-} -result [join {{| cell | tt_025C_1v80 |} {|---|---|} {| cell_a | **2.02** |} {| cell_b | 1.98 |} {| cell_c | **0.49** |} {| cell_d | 0.51 |} {| cell_e | _0.45_ |} {| cell_f | **0.42** |} {| cell_g | _0.40_ |} {} {tt_025C_1v80_lv1v20 has no kit library of its own, so no ratio is given there.}} \n]
+} -result [join {{| cell | tt_025C_1v80 |} {|---|---|} {| cell_a | **2.02** |} {| cell_b | 1.98 |} {| cell_c | **0.49** |} {| cell_d | 0.51 |} {| cell_e | _0.45_ |} {| cell_f | _0.42_ |} {| cell_g | _0.40_ |} {} {tt_025C_1v80_lv1v20 has no kit library of its own, so no ratio is given there.}} \n]
 
 test study-class-leakage-garbled {an unparsed leakage figure fails, naming file and cell} -body {
     set kit [::driftaudit::liberty::read [file join $classcases leakage_garbled.lib] cell_c]

@@ -408,7 +408,7 @@ proc ::driftaudit::study::kit_ratios {context corner} {
             return -code error "$corner: our cell_leakage_power of $cell is $ours W, so the kit's has no ratio to it"
         }
         dict set ratios $cell [dict create ours $ours kit $kit ratio [expr {$kit / $ours}] \
-            under [expr {max($ours, $kit) < $::driftaudit::checks::leakage_floor}] \
+            under [expr {min($ours, $kit) < $::driftaudit::checks::leakage_floor}] \
             out [left_out $context $cell $corner]]
     }
     return $ratios
@@ -424,8 +424,8 @@ proc ::driftaudit::study::factor {ratio} {
     return [format %.2g $ratio]
 }
 
-# Two figures under the floor of the leakage check raise no finding, because that check
-# cannot resolve a factor of two there.
+# A ratio needs both figures at or above the floor of the leakage check, because below
+# it the check cannot tell values apart, so a factor over such a figure says nothing.
 proc ::driftaudit::study::beyond {figures} {
     variable ratio_factor
     set ratio [dict get $figures ratio]
@@ -440,7 +440,7 @@ proc ::driftaudit::study::ratio_lines {context ratios} {
     if {[dict size $ratios] == 0} {
         return [concat $lines [list "No shipped corner is among the corners of this run, so there is no leakage ratio."]]
     }
-    lappend lines "The kit's `cell_leakage_power` over ours, per cell, read from build/lib-all and the shipped Liberty of the corner. A factor in bold lies above $ratio_factor or below [expr {1.0 / $ratio_factor}] and is a finding. A factor in italics has both figures under [format %g [expr {$::driftaudit::checks::leakage_floor * 1e12}]] pW, the floor of the leakage check, and raises no finding." ""
+    lappend lines "The kit's `cell_leakage_power` over ours, per cell, read from build/lib-all and the shipped Liberty of the corner. A factor in bold lies above $ratio_factor or below [expr {1.0 / $ratio_factor}] and is a finding. A factor in italics has a figure under [format %g [expr {$::driftaudit::checks::leakage_floor * 1e12}]] pW, the floor of the leakage check, and raises no finding." ""
     lappend lines "| cell | [join [dict keys $ratios] { | }] |" "|---[string repeat |--- [dict size $ratios]]|"
     foreach cell [dict get $context cells] {
         set entries {}

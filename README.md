@@ -111,7 +111,7 @@ The kit prints `max_transition` as its worst in-range table value cut to 1e-6 ns
 
 Three figures are simulated again in ngspice by the study itself, with the characterisation's decks: the worst legal delay of lsbuf_lh_hl_isowell_tap_2 at tt_025C_1v80_lv1v20 and its two delays at the fixed point at ss_150C_1v60_lv1v20, each within 5 % or 2 ps. The plain DC run of the leakage section must give our written leakage within 5 % or 1 pW. A miss fails `bin/driftaudit study` and is listed at the end of the report.
 
-A class whose signed median lies beyond 10 % either way, a cell whose kit leakage is more than twice or under half of ours (both figures at least 1 pW), an output whose transition leaves the envelope below the shipped `max_capacitance` at the largest legal input slew, a shifter crossing at the hot or the crossing corner, and an extracted-layout leakage off ours by more than 5 % or 1 pW each become a row of `findings.csv`, whose `source` column is `study CORNER`, and the report lists them at its end. Every figure of ss_150C_1v60_lv1v20 is stated as a model extrapolation, and each written library's first comment names the device models and netlists it was measured on.
+A class whose signed median lies beyond 10 % either way, a cell whose kit leakage is more than twice or under half of ours (both figures at least 1 pW, the floor of the leakage check), an output whose transition leaves the envelope below the shipped `max_capacitance` at the largest legal input slew, a shifter crossing at the hot or the crossing corner, and an extracted-layout leakage off ours by more than 5 % or 1 pW each become a row of `findings.csv`, whose `source` column is `study CORNER`, and the report lists them at its end. Every figure of ss_150C_1v60_lv1v20 is stated as a model extrapolation, and each written library's first comment names the device models and netlists it was measured on.
 
 ## OpenSTA with the shipped library
 
