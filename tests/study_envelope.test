@@ -12,18 +12,66 @@ test study-envelope-places-garbled {a value that is not a number is refused} -bo
     ::driftaudit::study::Places 1.50532.2
 } -returnCodes error -result {'1.50532.2' is not a number}
 
-test study-envelope-resolution {the finest place over max_transition and default_max_transition} -body {
-    list [::driftaudit::study::resolution [case_lib ours.lib] $pair] \
-        [::driftaudit::study::resolution [case_lib ours.lib] case_inverter]
-} -result {6 1}
+test study-envelope-resolution {the finest place over every max_transition and default_max_transition of the file, a cell never chosen included} -body {
+    list [::driftaudit::study::resolution [file join $envelope ours.lib]] \
+        [::driftaudit::study::resolution [file join $envelope finer_unchosen.lib]]
+} -result {6 7}
+
+test study-envelope-resolution-unchosen {a finer limit on a cell that is not chosen sets the resolution of the section} -body {
+    # At 1e-7 the threshold of X is 1.5053221, so 1.5053224 and 1.5053229 count beside
+    # 1.5053231, 1.7 and 1.58: 5 of the 36 shipped points, against 3 at 1e-6.
+    set context [case_context tt_025C_1v80 finer_unchosen.lib kit.lib]
+    set section [::driftaudit::study::envelope $context]
+    list [dict keys [dict get $context libraries tt_025C_1v80 ours cells]] \
+        [line_of $section "The printed resolution*"] [row_of $section envelope_share case_buffer]
+} -result [list {case_buffer case_inverter} \
+    [list "The printed resolution came out as 1e-7 ns in [file join $envelope finer_unchosen.lib]; 1e-6 ns in [file join $envelope kit.lib]."] \
+    {figure envelope_share corner tt_025C_1v80 cell case_buffer value 13.89 unit % kit 0.00 note {5 of 36 shipped points; kit 0 of 36 at tt_025C_1v80}}]
+
+test study-envelope-resolution-cells {a run of clkbufkapwr_2 alone, whose own limits go no finer than 1e-5 ns, prints the resolution and share of the seven-cell run} -body {
+    set path [::driftaudit::corners::libfile tt_025C_1v80]
+    set single sky130_fd_sc_hd__lpflow_clkbufkapwr_2
+    set found {}
+    foreach cells [list [::driftaudit::cells::names] [list $single]] {
+        set kit [::driftaudit::liberty::read $path $cells]
+        set context [dict create corners tt_025C_1v80 cells $cells leftout {} \
+            libraries [dict create tt_025C_1v80 [dict create ours $kit kit $kit]]]
+        set section [::driftaudit::study::envelope $context]
+        lappend found [list [line_of $section "The printed resolution*"] [row_of $section envelope_share $single]]
+    }
+    set own [list [::driftaudit::study::Places [::driftaudit::liberty::attr [dict get $kit header] default_max_transition]]]
+    foreach pin [::driftaudit::liberty::groups [dict get $kit cells $single] pin] {
+        lappend own [::driftaudit::study::Places [::driftaudit::liberty::attr $pin max_transition]]
+    }
+    list [::tcl::mathfunc::max {*}$own] [expr {[lindex $found 0] eq [lindex $found 1]}] [lindex $found 1 0]
+} -result {5 1 {{The printed resolution came out as 1e-6 ns in every file read.}}}
 
 test study-envelope-resolution-whole {a file whose limits carry no nonzero decimal digit fails} -body {
-    ::driftaudit::study::resolution [case_lib whole_limits.lib] $pair
-} -returnCodes error -result "[file join $envelope whole_limits.lib]: no max_transition or default_max_transition of case_buffer, case_inverter has a nonzero digit after the decimal point, so the printed resolution cannot be told"
+    ::driftaudit::study::resolution [file join $envelope whole_limits.lib]
+} -returnCodes error -result "[file join $envelope whole_limits.lib]: no max_transition or default_max_transition has a nonzero digit after the decimal point, so the printed resolution cannot be told"
 
-test study-envelope-resolution-garbled {a garbled max_transition fails with its line} -body {
-    ::driftaudit::study::resolution [case_lib ours_bad_limit.lib] $pair
-} -returnCodes error -result "[file join $envelope ours_bad_limit.lib]:17: max_transition of case_buffer pin X is '1.50532.20000', not a number"
+test study-envelope-resolution-garbled {a garbled max_transition fails with its file and line} -body {
+    ::driftaudit::study::resolution [file join $envelope ours_bad_limit.lib]
+} -returnCodes error -result "[file join $envelope ours_bad_limit.lib]:21: max_transition is '1.50532.20000', not a number"
+
+test study-envelope-resolution-unchosen-garbled {a garbled max_transition on a cell that is not chosen fails the section with its file and line} -body {
+    set path [file join $scratch garbled_unchosen.lib]
+    fileutil::writeFile $path [string map {{max_transition : 1.5053221000} {max_transition : 1.50532.21000}} \
+        [fileutil::cat [file join $envelope finer_unchosen.lib]]]
+    set context [case_context tt_025C_1v80 ours.lib kit.lib]
+    dict set context libraries tt_025C_1v80 ours [::driftaudit::liberty::read $path $pair]
+    ::driftaudit::study::envelope $context
+} -returnCodes error -result "[file join $scratch garbled_unchosen.lib]:138: max_transition is '1.50532.21000', not a number"
+
+test study-envelope-resolution-unread {a missing file fails, naming it} -body {
+    ::driftaudit::study::resolution [file join $scratch nokit.lib]
+} -returnCodes error -match glob -result "cannot read [file join $scratch nokit.lib] for its printed resolution: *"
+
+test study-envelope-resolution-attribute {a max_transition that is not an attribute of its own line fails with its file and line} -body {
+    set path [file join $scratch one_line.lib]
+    fileutil::writeFile $path "library (x) \{\n    default_max_transition : 1.25;\n    pin (A) \{ max_transition : 1.5; \}\n\}\n"
+    ::driftaudit::study::resolution $path
+} -returnCodes error -result "[file join $scratch one_line.lib]:3: cannot read 'pin (A) { max_transition : 1.5; }' as a max_transition attribute"
 
 test study-envelope-threshold {at the limit, within the resolution and one step above are not counted, just past is} -body {
     set table {index_1 {0.1} index_2 {0.01 0.02 0.03 0.04 0.05} values {{1.505322 1.5053224 1.505323 1.5053231 1.5053219}}}
@@ -75,7 +123,7 @@ test study-envelope-marks {a left-out part and a corner above 125 C are marked} 
 test study-envelope-kit-shipped {the kit's share at tt_025C_1v80 is 0 for all seven cells} -body {
     set cells [::driftaudit::cells::names]
     set kit [::driftaudit::liberty::read [::driftaudit::corners::libfile tt_025C_1v80] $cells]
-    set places [::driftaudit::study::resolution $kit $cells]
+    set places [::driftaudit::study::resolution [dict get $kit path]]
     set result [list $places]
     foreach cell $cells {
         lassign [::driftaudit::study::Sum [::driftaudit::study::envelope_cell $kit $kit $cell $places]] over total

@@ -15,34 +15,39 @@ proc ::driftaudit::study::Places {text} {
     return $places
 }
 
-# Printed resolution in decimal places
-proc ::driftaudit::study::resolution {library cells} {
-    set path [dict get $library path]
-    set header [dict get $library header]
-    set values {}
-    set default [::driftaudit::liberty::attr $header default_max_transition ""]
-    if {$default ne ""} {
-        lappend values $default [dict get $header line] "default_max_transition"
+# Printed resolution in decimal places, the finest of every max_transition and
+# default_max_transition in the file. The text is scanned rather than parsed, because the
+# reader parses only the chosen cells and the resolution must not depend on the choice.
+proc ::driftaudit::study::resolution {path} {
+    if {[catch {open $path r} channel]} {
+        return -code error "cannot read $path for its printed resolution: $channel"
     }
-    foreach cell $cells {
-        foreach pin [::driftaudit::liberty::groups [dict get $library cells $cell] pin] {
-            set value [::driftaudit::liberty::attr $pin max_transition ""]
-            if {$value ne ""} {
-                lappend values $value [dict get $pin line] "max_transition of $cell pin [lindex [dict get $pin args] 0]"
-            }
-        }
-    }
+    set lines [split [read $channel] \n]
+    close $channel
+
     set finest ""
-    foreach {value line what} $values {
+    foreach index [lsearch -all -glob $lines *max_transition*] {
+        set line [regsub -all {/\*.*?(\*/|$)} [lindex $lines $index] {}]
+        set number [expr {$index + 1}]
+        if {![regexp {^\s*([A-Za-z_]*max_transition)\M} $line -> name]} {
+            if {[string match *max_transition* $line]} {
+                return -code error "$path:$number: cannot read '[string trim $line]' as a max_transition attribute"
+            }
+            continue
+        }
+        if {$name ni {max_transition default_max_transition}} continue
+        if {![regexp {^\s*[a-z_]+\s*:\s*([^;\s]*)\s*;\s*$} $line -> value]} {
+            return -code error "$path:$number: cannot read '[string trim $line]' as a $name attribute"
+        }
         if {[catch {Places $value} places]} {
-            return -code error "$path:$line: $what is '$value', not a number"
+            return -code error "$path:$number: $name is '$value', not a number"
         }
         if {$places ne "" && $places > 0 && ($finest eq "" || $places > $finest)} {
             set finest $places
         }
     }
     if {$finest eq ""} {
-        return -code error "$path: no max_transition or default_max_transition of [join [lmap cell $cells {Short $cell}] {, }] has a nonzero digit after the decimal point, so the printed resolution cannot be told"
+        return -code error "$path: no max_transition or default_max_transition has a nonzero digit after the decimal point, so the printed resolution cannot be told"
     }
     return $finest
 }
@@ -218,12 +223,18 @@ proc ::driftaudit::study::envelope {context} {
     set rows {}
     set findings {}
     set resolutions [dict create]
+    set found_places [dict create]
     set cells [dict get $context cells]
     foreach corner [dict get $context corners] {
-        set places [resolution [dict get $context libraries $corner ours] $cells]
-        set kitplaces [resolution [dict get $context libraries $corner kit] $cells]
-        dict lappend resolutions 1e-$places [dict get $context libraries $corner ours path]
-        dict lappend resolutions 1e-$kitplaces [dict get $context libraries $corner kit path]
+        foreach side {ours kit} {
+            set path [dict get $context libraries $corner $side path]
+            if {![dict exists $found_places $path]} {
+                dict set found_places $path [resolution $path]
+                dict lappend resolutions 1e-[dict get $found_places $path] $path
+            }
+        }
+        set places [dict get $found_places [dict get $context libraries $corner ours path]]
+        set kitplaces [dict get $found_places [dict get $context libraries $corner kit path]]
         foreach cell $cells {
             lassign [envelope_part $context $corner $cell $places $kitplaces] line found_rows found_findings
             lappend table $line
@@ -233,7 +244,7 @@ proc ::driftaudit::study::envelope {context} {
     }
 
     set lines [list "## Envelope share" ""]
-    lappend lines "A point counts when our rise_transition or fall_transition exceeds the output pin's max_transition (the library's default_max_transition where the pin has none) by more than the file's printed resolution. The kit prints max_transition as its worst in-range table value cut to that resolution, so a plain comparison would count its own rounding. Points on the kit's index of the same table are counted apart from the points that refinement added. The kit's share is counted by the same code on its own tables, of the anchor for an own corner." ""
+    lappend lines "A point counts when our rise_transition or fall_transition exceeds the output pin's max_transition (the library's default_max_transition where the pin has none) by more than the file's printed resolution, the finest decimal place of any max_transition or default_max_transition in the file, whichever cells it holds. The kit prints max_transition as its worst in-range table value cut to that resolution, so a plain comparison would count its own rounding. Points on the kit's index of the same table are counted apart from the points that refinement added. The kit's share is counted by the same code on its own tables, of the anchor for an own corner." ""
     lappend lines [Resolutions $resolutions] ""
     lappend lines "| corner | cell | ours, shipped points | ours, refined points | kit | note |" "|---|---|---|---|---|---|"
     lappend lines {*}$table
