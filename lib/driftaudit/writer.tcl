@@ -652,10 +652,72 @@ proc ::driftaudit::writer::write_libraries {options measured command} {
         file delete -force [file dirname $path] [file dirname $allpath]
         if {[llength $all] > 0} {
             library $allpath $header $record $all $done $command $model_top
+            write_record [file join [file dirname $allpath] run.tcl] $command
         }
         if {[llength $written] > 0} {
             library $path $header $record $written $done $command $model_top
         }
     }
     return $any_failed
+}
+
+# RUN RECORD
+# Each library in build/lib-all gets a run.tcl beside it naming the commit, date and command
+# that wrote it. They stay out of the library text, because sign-off's rebuilt check compares
+# the committed samples with a fresh build byte for byte.
+namespace eval ::driftaudit::writer {
+    variable root [file normalize [file join [file dirname [info script]] .. ..]]
+    variable record_keys {commit date command}
+}
+
+# Commit of the checkout holding FOLDER, with "with local changes" when a tracked file differs
+proc ::driftaudit::writer::checkout {folder} {
+    if {[catch {exec git -C $folder rev-parse --short HEAD} commit]} {
+        if {[string match "*not a git repository*" $commit]} {
+            return "no git checkout"
+        }
+        return -code error "the commit of $folder cannot be told: $commit"
+    }
+    if {[catch {exec git -C $folder status --porcelain --untracked-files=no} changes]} {
+        return -code error "the local changes of $folder cannot be told: $changes"
+    }
+    if {$changes ne ""} {
+        append commit " with local changes"
+    }
+    return $commit
+}
+
+proc ::driftaudit::writer::write_record {path command} {
+    variable root
+    set date [clock format [clock seconds] -format %Y-%m-%d -gmt 1]
+    return [::driftaudit::report::write_text $path [list \
+        [list commit [checkout $root]] [list date $date] [list command $command]]]
+}
+
+proc ::driftaudit::writer::read_record {path} {
+    variable record_keys
+    if {![file readable $path]} {
+        return -code error "no run record $path, so the commit that wrote the library beside it cannot be told; run bin/driftaudit write or characterise again"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    if {[catch {dict size $text} size] || $size != [llength $record_keys]
+            || [lsort [dict keys $text]] ne [lsort $record_keys]} {
+        return -code error "$path does not read as a run record of exactly [join $record_keys {, }]"
+    }
+    set commit [dict get $text commit]
+    if {![regexp {^([0-9a-f]{7,40}( with local changes)?|no git checkout)$} $commit]} {
+        return -code error "$path: '$commit' is not a commit"
+    }
+    set date [dict get $text date]
+    # clock scan takes 2026-13-45 as a later date, so the date must come back unchanged
+    if {[catch {clock format [clock scan $date -format %Y-%m-%d -gmt 1] -format %Y-%m-%d -gmt 1} again]
+            || $again ne $date} {
+        return -code error "$path: '$date' is not a date"
+    }
+    if {[string trim [dict get $text command]] eq ""} {
+        return -code error "$path names no command"
+    }
+    return $text
 }
