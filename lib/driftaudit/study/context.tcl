@@ -18,12 +18,10 @@ proc ::driftaudit::study::context {options workers} {
         models [file join $build signoff drift models] \
         out [file join $build report] \
         workers $workers]
+    dict set context records [inputs $context]
     set libraries [dict create]
     foreach corner [dict get $options corners] {
         set ours [file join $build lib-all $corner [::driftaudit::report::libname $corner]]
-        if {![file readable $ours]} {
-            return -code error "no written library $ours for corner $corner; run bin/driftaudit characterise first"
-        }
         dict set libraries $corner ours [::driftaudit::liberty::read $ours [dict get $options cells]]
         dict set libraries $corner kit [::driftaudit::liberty::read \
             [::driftaudit::corners::libfile $corner] [dict get $options cells]]
@@ -156,6 +154,55 @@ proc ::driftaudit::study::OnIndex {axis value} {
         }
     }
     return 0
+}
+
+# INPUTS
+# The files that the sections read are held to the sample report's rule, each no older than
+# the newest measured.tcl of the corners read. The drift run must also be no older than
+# the libraries, because a write after it replaces the libraries it judged. Returns the
+# run record of each corner.
+proc ::driftaudit::study::inputs {context} {
+    set build [dict get $context build]
+    set corners [dict get $context corners]
+    set sources {}
+    foreach corner $corners {
+        set path [file join $build $corner measured.tcl]
+        if {![file readable $path]} {
+            return -code error "no measurements $path of corner $corner, so the age of the files the study reads cannot be told; run bin/driftaudit characterise first"
+        }
+        lappend sources $path
+    }
+
+    # Libraries
+    set libraries {}
+    set anchors {}
+    foreach corner $corners {
+        set path [file join $build lib-all $corner [::driftaudit::report::libname $corner]]
+        if {![file readable $path]} {
+            return -code error "no written library $path for corner $corner; run bin/driftaudit characterise first"
+        }
+        ::driftaudit::report::fresh $path "library write (bin/driftaudit write)" $sources
+        lappend libraries $path
+        set anchor [dict get [::driftaudit::corners::get $corner] anchor]
+        if {$anchor ni $anchors} {
+            lappend anchors $anchor
+        }
+    }
+
+    # Drift run
+    set files [lmap anchor $anchors {file join [dict get $context models] reference.$anchor.csv}]
+    if {[llength [::driftaudit::report::shipped_corners $corners]] > 0} {
+        set files [linsert $files 0 [dict get $context drift]]
+    }
+    foreach path $files {
+        ::driftaudit::report::fresh $path "drift run" [concat $sources $libraries]
+    }
+
+    set records [dict create]
+    foreach corner $corners {
+        dict set records $corner [::driftaudit::writer::read_record [file join $build lib-all $corner run.tcl]]
+    }
+    return $records
 }
 
 # Run that made the report
