@@ -21,8 +21,11 @@ proc with_sections {body sections} {
         }
     }
     proc ::driftaudit::study::context {options workers} {
+        set record [dict create commit 4fe592d date 2026-12-22 \
+            command {bin/driftaudit characterise -corners {tt_025C_1v80 ss_150C_1v60_lv1v20}}]
         return [dict create corners {tt_025C_1v80 ss_150C_1v60_lv1v20} \
-            cells {sky130_fd_sc_hd__lpflow_inputiso1p_1} out [file join [dict get $options build] report]]
+            cells {sky130_fd_sc_hd__lpflow_inputiso1p_1} out [file join [dict get $options build] report] \
+            records [dict create tt_025C_1v80 $record ss_150C_1v60_lv1v20 $record]]
     }
     foreach name {classes leakage envelope worst} {
         proc ::driftaudit::study::$name {context} [dict get $sections $name]
@@ -116,6 +119,68 @@ test study-report-stale {an earlier report is removed before the sections run} -
     } $sections
     file exists [file join $build report study.md]
 } -errorOutput "study: classes: broken\n" -result 0
+
+# RUN AND BUILD
+set contextcases [file join $root tests cases study context]
+
+proc record_of {name} {
+    return [::driftaudit::writer::read_record [file join $::contextcases $name.tcl]]
+}
+
+proc default_options {} {
+    return [dict create build build corners [::driftaudit::corners::ci] \
+        cells [::driftaudit::cells::names] leftout signoff/left_out jobs 2]
+}
+
+test study-report-command {the command names the options that differ from the defaults, and always -jobs} -body {
+    list [::driftaudit::study::command_line [default_options]] \
+        [::driftaudit::study::command_line [dict replace [default_options] build /tmp/other \
+            corners {tt_025C_1v80 ss_n40C_1v28} jobs auto]]
+} -result {{bin/driftaudit study -jobs 2} {bin/driftaudit study -corners {tt_025C_1v80 ss_n40C_1v28} -build /tmp/other -jobs auto}}
+
+test study-report-run-alone {run alone, the study names its own command and no caller} -body {
+    unset -nocomplain ::env(DRIFTAUDIT_CALLER)
+    ::driftaudit::study::run_line [default_options]
+} -match regexp -result {^Run: `bin/driftaudit study -jobs 2` (at commit [0-9a-f]+( with local changes)?|outside a git checkout) on [0-9]{4}-[0-9]{2}-[0-9]{2}\.$}
+
+test study-report-run-caller {DRIFTAUDIT_CALLER names the script the study ran in} -body {
+    set ::env(DRIFTAUDIT_CALLER) tests/run
+    set line [::driftaudit::study::run_line [default_options]]
+    unset ::env(DRIFTAUDIT_CALLER)
+    set line
+} -match glob -result {Run: `bin/driftaudit study -jobs 2`, a stage of tests/run, at commit * on *.}
+
+test study-report-build-one {one run record for every corner gives one line} -body {
+    ::driftaudit::study::build_lines [dict create tt_025C_1v80 [record_of run] ss_n40C_1v28 [record_of run]]
+} -result {{Build: build/lib-all, written by `bin/driftaudit characterise -corners {tt_025C_1v80 ss_n40C_1v28}` at commit 4fe592d on 2026-12-22 (the run record of every corner).}}
+
+test study-report-build-commits {records naming two commits are listed, in either order} -body {
+    list [::driftaudit::study::build_lines [dict create tt_025C_1v80 [record_of run] ss_n40C_1v28 [record_of run_other_commit]]] \
+        [::driftaudit::study::build_lines [dict create tt_025C_1v80 [record_of run_other_commit] ss_n40C_1v28 [record_of run]]]
+} -result [list [list \
+    {Build: the run records of build/lib-all name 2 commits (4fe592d, c3320d9 with local changes), so its corners were not written by one checkout:} {} \
+    {- tt_025C_1v80: `bin/driftaudit characterise -corners {tt_025C_1v80 ss_n40C_1v28}` at commit 4fe592d on 2026-12-22} \
+    {- ss_n40C_1v28: `bin/driftaudit characterise -corners {tt_025C_1v80 ss_n40C_1v28}` at commit c3320d9 with local changes on 2026-12-22}] [list \
+    {Build: the run records of build/lib-all name 2 commits (4fe592d, c3320d9 with local changes), so its corners were not written by one checkout:} {} \
+    {- tt_025C_1v80: `bin/driftaudit characterise -corners {tt_025C_1v80 ss_n40C_1v28}` at commit c3320d9 with local changes on 2026-12-22} \
+    {- ss_n40C_1v28: `bin/driftaudit characterise -corners {tt_025C_1v80 ss_n40C_1v28}` at commit 4fe592d on 2026-12-22}]]
+
+test study-report-build-rewrite {a rewrite of one corner at the same commit is listed as a second run} -body {
+    ::driftaudit::study::build_lines [dict create tt_025C_1v80 [record_of run] ss_n40C_1v28 [record_of run_rewrite]]
+} -result [list {Build: the run records of build/lib-all name 2 runs at commit 4fe592d:} {} \
+    {- tt_025C_1v80: `bin/driftaudit characterise -corners {tt_025C_1v80 ss_n40C_1v28}` at commit 4fe592d on 2026-12-22} \
+    {- ss_n40C_1v28: `bin/driftaudit write -corners {ss_n40C_1v28}, from the runs of bin/driftaudit characterise` at commit 4fe592d on 2026-12-22}]
+
+test study-report-header {the report names the study's command and the build's run} -body {
+    set build [report_build]
+    unset -nocomplain ::env(DRIFTAUDIT_CALLER)
+    with_sections {
+        ::driftaudit::study::run [dict create build $build jobs 1 corners {} cells {} leftout {}] 1
+    } [plain_sections]
+    set text [read_text [file join $build report study.md]]
+    list [regexp -line -inline {^Run: `[^`]*`} $text] [regexp -line -inline {^Build: .*$} $text]
+} -result [list [list "Run: `bin/driftaudit study -corners {} -cells {} -build [file join $scratch report_build] -leftout {} -jobs 1`"] \
+    {{Build: build/lib-all, written by `bin/driftaudit characterise -corners {tt_025C_1v80 ss_150C_1v60_lv1v20}` at commit 4fe592d on 2026-12-22 (the run record of every corner).}}]
 
 test study-report-unknown-column {a figure under a column the CSV lacks is an error} -body {
     ::driftaudit::study::write_csv [file join [report_build] report study.csv] [list [dict create figure x colour red]]

@@ -205,16 +205,34 @@ proc ::driftaudit::study::inputs {context} {
     return $records
 }
 
-# Run that made the report
-proc ::driftaudit::study::run_name {options} {
-    set commit "no git checkout"
-    if {![catch {exec git -C [file dirname [file normalize [dict get $options build]]] rev-parse --short HEAD 2>/dev/null} found]} {
-        set commit "commit $found"
-        if {![catch {exec git -C [file dirname [file normalize [dict get $options build]]] status --porcelain --untracked-files=no} dirty]
-            && $dirty ne ""} {
-            append commit " with local changes"
+# RUN
+# The command is rebuilt from the options, naming those that differ from bin/driftaudit's
+# defaults. DRIFTAUDIT_CALLER names the script that ran it, which tests/run sets.
+proc ::driftaudit::study::command_line {options} {
+    set words [list bin/driftaudit study]
+    set defaults [list corners [::driftaudit::corners::ci] cells [::driftaudit::cells::names] \
+        build build leftout signoff/left_out]
+    foreach {key default} $defaults {
+        if {[dict get $options $key] ne $default} {
+            lappend words -$key [dict get $options $key]
         }
     }
+    lappend words -jobs [dict get $options jobs]
+    return $words
+}
+
+proc ::driftaudit::study::run_line {options} {
+    set text "Run: `[command_line $options]`"
+    if {[info exists ::env(DRIFTAUDIT_CALLER)] && $::env(DRIFTAUDIT_CALLER) ne ""} {
+        append text ", a stage of $::env(DRIFTAUDIT_CALLER),"
+    }
     set date [clock format [clock seconds] -format %Y-%m-%d -gmt 1]
-    return "make test at $commit on $date, -jobs [dict get $options jobs]"
+    return "$text [at_commit [::driftaudit::writer::checkout $::driftaudit::writer::root]] on $date."
+}
+
+proc ::driftaudit::study::at_commit {commit} {
+    if {$commit eq "no git checkout"} {
+        return "outside a git checkout"
+    }
+    return "at commit $commit"
 }
