@@ -171,6 +171,11 @@ test study-report-build-rewrite {a rewrite of one corner at the same commit is l
     {- tt_025C_1v80: `bin/driftaudit characterise -corners {tt_025C_1v80 ss_n40C_1v28}` at commit 4fe592d on 2026-12-22} \
     {- ss_n40C_1v28: `bin/driftaudit write -corners {ss_n40C_1v28}, from the runs of bin/driftaudit characterise` at commit 4fe592d on 2026-12-22}]
 
+test study-report-build-lines {the writer's command is shown on one line} -body {
+    set record [dict create commit 4fe592d date 2026-12-22 command "bin/driftaudit write -corners {\n    tt_025C_1v80 ss_n40C_1v28\n}, from the runs of bin/driftaudit characterise"]
+    ::driftaudit::study::build_lines [dict create tt_025C_1v80 $record]
+} -result {{Build: build/lib-all, written by `bin/driftaudit write -corners { tt_025C_1v80 ss_n40C_1v28 }, from the runs of bin/driftaudit characterise` at commit 4fe592d on 2026-12-22 (the run record of every corner).}}
+
 test study-report-header {the report names the study's command and the build's run} -body {
     set build [report_build]
     unset -nocomplain ::env(DRIFTAUDIT_CALLER)

@@ -222,7 +222,7 @@ proc ::driftaudit::study::command_line {options} {
 }
 
 proc ::driftaudit::study::run_line {options} {
-    set text "Run: `[command_line $options]`"
+    set text "Run: `[one_line [command_line $options]]`"
     if {[info exists ::env(DRIFTAUDIT_CALLER)] && $::env(DRIFTAUDIT_CALLER) ne ""} {
         append text ", a stage of $::env(DRIFTAUDIT_CALLER),"
     }

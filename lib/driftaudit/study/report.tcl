@@ -67,7 +67,8 @@ proc ::driftaudit::study::build_lines {records} {
     set runs [dict create]
     set commits {}
     dict for {corner record} $records {
-        dict lappend runs [list [dict get $record command] [dict get $record commit] [dict get $record date]] $corner
+        set command [one_line [dict get $record command]]
+        dict lappend runs [list $command [dict get $record commit] [dict get $record date]] $corner
         lappend commits [dict get $record commit]
     }
     set commits [lsort -unique $commits]
@@ -85,6 +86,11 @@ proc ::driftaudit::study::build_lines {records} {
         lappend lines "- [join $corners {, }]: `$command` [at_commit $commit] on $date"
     }
     return $lines
+}
+
+# The writer's command holds the CI sample's corner list with its line breaks.
+proc ::driftaudit::study::one_line {text} {
+    return [string trim [regsub -all {\s+} $text " "]]
 }
 
 # Findings table
