@@ -18,12 +18,10 @@ proc ::driftaudit::study::context {options workers} {
         models [file join $build signoff drift models] \
         out [file join $build report] \
         workers $workers]
+    dict set context records [inputs $context]
     set libraries [dict create]
     foreach corner [dict get $options corners] {
         set ours [file join $build lib-all $corner [::driftaudit::report::libname $corner]]
-        if {![file readable $ours]} {
-            return -code error "no written library $ours for corner $corner; run bin/driftaudit characterise first"
-        }
         dict set libraries $corner ours [::driftaudit::liberty::read $ours [dict get $options cells]]
         dict set libraries $corner kit [::driftaudit::liberty::read \
             [::driftaudit::corners::libfile $corner] [dict get $options cells]]
@@ -158,16 +156,83 @@ proc ::driftaudit::study::OnIndex {axis value} {
     return 0
 }
 
-# Run that made the report
-proc ::driftaudit::study::run_name {options} {
-    set commit "no git checkout"
-    if {![catch {exec git -C [file dirname [file normalize [dict get $options build]]] rev-parse --short HEAD 2>/dev/null} found]} {
-        set commit "commit $found"
-        if {![catch {exec git -C [file dirname [file normalize [dict get $options build]]] status --porcelain --untracked-files=no} dirty]
-            && $dirty ne ""} {
-            append commit " with local changes"
+# INPUTS
+# The files that the sections read are held to the sample report's rule, each no older than
+# the newest measured.tcl of the corners read. The drift run must also be no older than
+# the libraries, because a write after it replaces the libraries it judged. Returns the
+# run record of each corner.
+proc ::driftaudit::study::inputs {context} {
+    set build [dict get $context build]
+    set corners [dict get $context corners]
+    set sources {}
+    foreach corner $corners {
+        set path [file join $build $corner measured.tcl]
+        if {![file readable $path]} {
+            return -code error "no measurements $path of corner $corner, so the age of the files the study reads cannot be told; run bin/driftaudit characterise first"
+        }
+        lappend sources $path
+    }
+
+    # Libraries
+    set libraries {}
+    set anchors {}
+    foreach corner $corners {
+        set path [file join $build lib-all $corner [::driftaudit::report::libname $corner]]
+        if {![file readable $path]} {
+            return -code error "no written library $path for corner $corner; run bin/driftaudit characterise first"
+        }
+        ::driftaudit::report::fresh $path "library write (bin/driftaudit write)" $sources
+        lappend libraries $path
+        set anchor [dict get [::driftaudit::corners::get $corner] anchor]
+        if {$anchor ni $anchors} {
+            lappend anchors $anchor
         }
     }
+
+    # Drift run
+    set files [lmap anchor $anchors {file join [dict get $context models] reference.$anchor.csv}]
+    if {[llength [::driftaudit::report::shipped_corners $corners]] > 0} {
+        set files [linsert $files 0 [dict get $context drift]]
+    }
+    foreach path $files {
+        ::driftaudit::report::fresh $path "drift run" [concat $sources $libraries]
+    }
+
+    set records [dict create]
+    foreach corner $corners {
+        dict set records $corner [::driftaudit::writer::read_record [file join $build lib-all $corner run.tcl]]
+    }
+    return $records
+}
+
+# RUN
+# The command is rebuilt from the options, naming those that differ from bin/driftaudit's
+# defaults. DRIFTAUDIT_CALLER names the script that ran it, which tests/run sets.
+proc ::driftaudit::study::command_line {options} {
+    set words [list bin/driftaudit study]
+    set defaults [list corners [::driftaudit::corners::ci] cells [::driftaudit::cells::names] \
+        build build leftout signoff/left_out]
+    foreach {key default} $defaults {
+        if {[dict get $options $key] ne $default} {
+            lappend words -$key [dict get $options $key]
+        }
+    }
+    lappend words -jobs [dict get $options jobs]
+    return $words
+}
+
+proc ::driftaudit::study::run_line {options} {
+    set text "Run: `[one_line [command_line $options]]`"
+    if {[info exists ::env(DRIFTAUDIT_CALLER)] && $::env(DRIFTAUDIT_CALLER) ne ""} {
+        append text ", a stage of $::env(DRIFTAUDIT_CALLER),"
+    }
     set date [clock format [clock seconds] -format %Y-%m-%d -gmt 1]
-    return "make test at $commit on $date, -jobs [dict get $options jobs]"
+    return "$text [at_commit [::driftaudit::writer::checkout $::driftaudit::writer::root]] on $date."
+}
+
+proc ::driftaudit::study::at_commit {commit} {
+    if {$commit eq "no git checkout"} {
+        return "outside a git checkout"
+    }
+    return "at commit $commit"
 }
