@@ -1,21 +1,25 @@
 JOBS ?= auto
 TCLSH ?= tclsh8.6
 
-.PHONY: characterise test unit drift leftout signoff full clean
+.PHONY: setup characterise test unit drift leftout signoff full clean
 
-characterise:
+# The Debian packages are installed only when one is missing (bin/setup holds the list).
+setup:
+	@bin/setup
+
+characterise: setup
 	bin/driftaudit characterise -jobs $(JOBS)
 
-test:
+test: setup
 	JOBS=$(JOBS) tests/run
 
-unit:
+unit: setup
 	$(TCLSH) tests/all.tcl
 
 drift:
 	signoff run signoff/drift.toml --only reference,arcs
 
-leftout:
+leftout: setup
 	bin/driftaudit leftout check -report build/signoff/drift/report.json
 
 signoff:
