@@ -4,9 +4,8 @@ package require fileutil
 package require csv
 
 set root [file normalize [file join [file dirname [info script]] ..]]
-foreach module {liberty corners cells netlist findings} {
-    source [file join $root lib driftaudit $module.tcl]
-}
+lappend auto_path [file join $root lib]
+package require driftaudit
 
 set cases [file join $root tests cases findings]
 set scratch [fileutil::maketempdir -prefix driftaudit_findings]
@@ -140,7 +139,6 @@ test findings-csv-missing-column {a row without its fix column fails} -body {
         [list [dict remove [lindex $rows 0] fix]]
 } -returnCodes error -match glob -result {*fix*}
 
-file delete -force $scratch
 test findings-merge-replaces {merge replaces the rows of its source prefix and keeps the others} -body {
     set path [file join $scratch merged.csv]
     set kit [dict merge [dict create source "kit SPICE"] [lindex $rows 0]]
@@ -165,4 +163,105 @@ test findings-merge-garbled {merge on a file with another header fails} -body {
     ::driftaudit::findings::merge $path "written " {}
 } -returnCodes error -match glob -result {*does not start with the columns*}
 
+test findings-write-line-break {a field holding a line break fails} -body {
+    ::driftaudit::findings::write [file join $scratch break.csv] \
+        [list [dict replace [lindex $rows 0] fix "join a\nto VGND"]]
+} -returnCodes error -result {finding of cell_a X holds a line break, which findings.csv cannot keep on one line}
+
+test findings-write-whole {a write leaves findings.csv alone in its folder, with no file under another name} -body {
+    set folder [file join $scratch whole]
+    ::driftaudit::findings::write [file join $folder findings.csv] $rows
+    ::driftaudit::findings::write [file join $folder findings.csv] [lrange $rows 0 0]
+    list [lmap path [glob -directory $folder *] {file tail $path}] \
+        [llength [split [string trimright [fileutil::cat [file join $folder findings.csv]] \n] \n]]
+} -result {findings.csv 2}
+
+# REPLACE
+test findings-replace-other-source {a row whose source the stage does not replace fails and leaves the file as it was} -body {
+    set path [file join $scratch other.csv]
+    file copy -force [file join $cases seeded.csv] $path
+    set status [catch {::driftaudit::findings::replace $path [list "kit SPICE"] \
+        [list [dict merge [dict create source "study tt_025C_1v80"] [lindex $rows 0]]]} message]
+    list $status $message [expr {[fileutil::cat $path] eq [fileutil::cat [file join $cases seeded.csv]]}]
+} -result {1 {finding of source 'study tt_025C_1v80' is not one of the sources this stage replaces (kit SPICE)} 1}
+
+test findings-replace-patterns {every pattern of the stage replaces its rows, and a source only starting alike is kept} -body {
+    set path [file join $scratch patterns.csv]
+    file copy -force [file join $cases seeded.csv] $path
+    ::driftaudit::findings::replace $path [list "kit SPICE" "tt_025C_1v80 Liberty" "ss_100C_1v60"] {}
+    lmap row [::driftaudit::findings::read_rows $path] {dict get $row source}
+} -result {{study tt_025C_1v80} {written tt_025C_1v80_lv1v20} {study ss_100C_1v60} {ss_100C_1v60 Liberty}}
+
+# AUDIT
+# A build whose findings.csv holds the study's rows, a written library's row and rows of an
+# earlier audit, interleaved
+proc seeded_build {name csv} {
+    set build [file join $::scratch $name]
+    file mkdir [file join $build report]
+    file copy -force [file join $::cases $csv] [file join $build report findings.csv]
+    return $build
+}
+
+proc sources {path} {
+    lmap row [::driftaudit::findings::read_rows $path] {dict get $row source}
+}
+
+test findings-audit-keeps-study {the audit after the study replaces its own rows and keeps the study's and the written library's rows as they were} -body {
+    set build [seeded_build audit_after_study seeded.csv]
+    set path [::driftaudit::findings::audit $build {tt_025C_1v80}]
+    set seeded [split [string trimright [fileutil::cat [file join $cases seeded.csv]] \n] \n]
+    set lines [split [string trimright [fileutil::cat $path] \n] \n]
+    set kept [lmap index {1 3 5 6} {lindex $seeded $index}]
+    set sources [sources $path]
+    list [expr {[lrange $lines 1 4] eq $kept}] [lrange $sources 0 3] \
+        [llength [lsearch -all -exact $sources "kit SPICE"]] \
+        [llength [lsearch -all -exact $sources "tt_025C_1v80 Liberty"]] \
+        [lsearch -glob $lines "*pg_type,primary_power,primary_ground*"] \
+        [lsearch -glob $lines "kit SPICE,sky130_fd_sc_hd__lpflow_isobufsrc_8,*"] \
+        [file exists [file join $build report pg-audit.md]]
+} -output "audit: 4 kit findings and 9 pg audit findings on the 1 shipped corners in [file join $scratch audit_after_study report findings.csv], summary in [file join $scratch audit_after_study report pg-audit.md]\n" \
+    -result {1 {{study tt_025C_1v80} {written tt_025C_1v80_lv1v20} {study ss_100C_1v60} {ss_100C_1v60 Liberty}} 3 10 -1 -1 1}
+
+test findings-audit-twice {a second audit gives the same file} -body {
+    set build [seeded_build audit_twice seeded.csv]
+    set path [::driftaudit::findings::audit $build {tt_025C_1v80}]
+    set first [fileutil::cat $path]
+    ::driftaudit::findings::audit $build {tt_025C_1v80}
+    expr {[fileutil::cat $path] eq $first}
+} -output "*" -match glob -result 1
+
+test findings-audit-then-study {the study's merge after the audit keeps the audit's rows} -body {
+    set build [seeded_build study_after_audit seeded.csv]
+    set path [::driftaudit::findings::audit $build {tt_025C_1v80}]
+    set audit [lsearch -all -inline -regexp [sources $path] {^(kit SPICE|.* Liberty)$}]
+    ::driftaudit::findings::merge $path "study " [list [dict merge [dict create source "study ff_n40C_1v95"] [lindex $rows 0]]]
+    set sources [sources $path]
+    list [expr {[lsearch -all -inline -regexp $sources {^(kit SPICE|.* Liberty)$}] eq $audit}] \
+        [lsearch -all -inline -glob $sources "study *"]
+} -output "*" -match glob -result {1 {{study ff_n40C_1v95}}}
+
+foreach {name csv message} {
+    wrong-columns wrong_columns.csv "does not start with the columns source cell pin attribute found implied fix"
+    short-row short_row.csv "cannot read 'study tt_025C_1v80,(library),(every arc),cell_fall,\"signed median -11.4 %\",within 10 % of the kit's tables'"
+    open-quote open_quote.csv "cannot read 'study tt_025C_1v80,(library),(every arc),cell_fall,\"signed median -11.4 %, 90th percentile,within 10 %,refresh,extra'"
+    empty empty.csv "does not start with the columns source cell pin attribute found implied fix"
+} {
+    test findings-audit-$name "the audit on a findings.csv of $csv fails and leaves it as it was" -body {
+        set build [seeded_build garbled_[file rootname $csv] $csv]
+        set path [file join $build report findings.csv]
+        set status [catch {::driftaudit::findings::audit $build {tt_025C_1v80}} problem]
+        list $status $problem [expr {[fileutil::cat $path] eq [fileutil::cat [file join $cases $csv]]}] \
+            [file exists [file join $build report pg-audit.md]]
+    } -result [list 1 "[file join $scratch garbled_[file rootname $csv] report findings.csv][expr {[string match cannot* $message] ? {: } : { }}]$message" 1 0]
+}
+
+test findings-audit-own-corner {an own corner is refused, because it has no shipped Liberty of its own} -body {
+    ::driftaudit::findings::audit [file join $scratch own] {tt_025C_1v80_lv1v20}
+} -returnCodes error -result {the audit reads shipped corners only, and tt_025C_1v80_lv1v20 is not one}
+
+test findings-audit-nokit {a made-up corner is refused} -body {
+    ::driftaudit::findings::audit [file join $scratch nokit] {nokit}
+} -returnCodes error -result {the audit reads shipped corners only, and nokit is not one}
+
+file delete -force $scratch
 cleanupTests

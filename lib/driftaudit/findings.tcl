@@ -1,5 +1,5 @@
 namespace eval ::driftaudit::findings {
-    namespace export kit write
+    namespace export kit replace merge audit
 
     variable columns {source cell pin attribute found implied fix}
 }
@@ -148,40 +148,102 @@ proc ::driftaudit::findings::write {path rows} {
         if {![dict exists $row source]} {
             dict set row source ""
         }
-        lappend lines [::csv::join [lmap column $columns {dict get $row $column}]]
+        set fields [lmap column $columns {dict get $row $column}]
+        if {[regexp {[\r\n]} $fields]} {
+            return -code error "finding of [dict get $row cell] [dict get $row pin] holds a line break, which findings.csv cannot keep on one line"
+        }
+        lappend lines [::csv::join $fields]
     }
-    set channel [open $path w]
-    puts $channel [join $lines \n]
-    close $channel
-    return $path
+    return [::driftaudit::report::write_text $path $lines]
 }
 
-# The rows whose source starts with PREFIX are replaced by ROWS, and the others are kept.
-# A missing file starts empty.
-proc ::driftaudit::findings::merge {path prefix rows} {
+# A missing file holds no rows, and a file that cannot be read whole fails.
+proc ::driftaudit::findings::read_rows {path} {
     package require csv
     variable columns
-    set kept {}
-    if {[file exists $path]} {
-        set channel [open $path r]
-        set lines [split [string trimright [::read $channel] \n] \n]
-        close $channel
-        if {[::csv::split [lindex $lines 0]] ne $columns} {
-            return -code error "$path does not start with the columns $columns"
+    if {![file exists $path]} {
+        return {}
+    }
+    set channel [open $path r]
+    set lines [split [string trimright [::read $channel] \n] \n]
+    close $channel
+    if {[::csv::split [lindex $lines 0]] ne $columns} {
+        return -code error "$path does not start with the columns $columns"
+    }
+    set rows {}
+    foreach line [lrange $lines 1 end] {
+        if {[catch {::csv::split $line} fields] || [llength $fields] != [llength $columns]} {
+            return -code error "$path: cannot read '$line'"
         }
-        foreach line [lrange $lines 1 end] {
-            set fields [::csv::split $line]
-            if {[llength $fields] != [llength $columns]} {
-                return -code error "$path: cannot read '$line'"
-            }
-            set row [dict create]
-            foreach column $columns field $fields {
-                dict set row $column $field
-            }
-            if {![string match $prefix* [dict get $row source]]} {
-                lappend kept $row
-            }
+        set row [dict create]
+        foreach column $columns field $fields {
+            dict set row $column $field
+        }
+        lappend rows $row
+    }
+    return $rows
+}
+
+# Every stage that writes findings.csv comes through here. The rows whose source matches
+# one of the glob patterns OWNED are replaced by ROWS and the others are kept, so a stage
+# never drops the findings of another.
+proc ::driftaudit::findings::replace {path owned rows} {
+    foreach row $rows {
+        set source [expr {[dict exists $row source] ? [dict get $row source] : ""}]
+        if {![owns $owned $source]} {
+            return -code error "finding of source '$source' is not one of the sources this stage replaces ([join $owned {, }])"
+        }
+    }
+    set kept {}
+    foreach row [read_rows $path] {
+        if {![owns $owned [dict get $row source]]} {
+            lappend kept $row
         }
     }
     return [write $path [concat $kept $rows]]
+}
+
+proc ::driftaudit::findings::owns {owned source} {
+    foreach pattern $owned {
+        if {[string match $pattern $source]} {
+            return 1
+        }
+    }
+    return 0
+}
+
+# The rows whose source starts with PREFIX are replaced.
+proc ::driftaudit::findings::merge {path prefix rows} {
+    return [replace $path [list $prefix*] $rows]
+}
+
+# AUDIT OF THE SHIPPED KIT
+# The kit findings and the pg_pin audit of the shipped Liberty of CORNERS replace the rows
+# of their own sources in findings.csv, and pg-audit.md is written anew.
+proc ::driftaudit::findings::audit {build corners} {
+    foreach corner $corners {
+        if {$corner ni [::driftaudit::corners::shipped]} {
+            return -code error "the audit reads shipped corners only, and $corner is not one"
+        }
+    }
+    set path [file join $build report findings.csv]
+
+    # A findings.csv that cannot be read fails before the long part of the audit.
+    read_rows $path
+    set rows [kit [::driftaudit::cells::names] $corners]
+    set count [llength $rows]
+    set shipped [dict create]
+    foreach corner $corners {
+        set found [::driftaudit::pgaudit::library [::driftaudit::corners::libfile $corner] $corner]
+        dict set shipped $corner $found
+        foreach row $found {
+            lappend rows [dict merge [dict create source "$corner Liberty"] $row]
+        }
+    }
+
+    set owned [list "kit SPICE" {*}[lmap corner $corners {string cat $corner " Liberty"}]]
+    replace $path $owned $rows
+    set report [::driftaudit::report::pg_audit [file join $build report pg-audit.md] $rows $shipped]
+    puts "audit: $count kit findings and [expr {[llength $rows] - $count}] pg audit findings on the [llength $corners] shipped corners in $path, summary in $report"
+    return $path
 }
