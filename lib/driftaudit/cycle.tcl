@@ -1,7 +1,7 @@
 package require fileutil
 
 namespace eval ::driftaudit::cycle {
-    namespace export opensta ngspice run compare report_energy simulate off_grid leakage read_order
+    namespace export opensta ngspice run check compare report_energy simulate off_grid leakage read_order
 
     variable root [file normalize [file join [file dirname [info script]] .. ..]]
     variable cell sky130_fd_sc_hd__lpflow_isobufsrc_8
@@ -478,4 +478,20 @@ proc ::driftaudit::cycle::run {lib {slew ""} {load ""}} {
     dict set result load $load
     dict set result period $period
     return $result
+}
+
+# COMMAND
+# The report of an earlier run is removed first, so a check that throws leaves none.
+proc ::driftaudit::cycle::check {build} {
+    variable corner
+    set lib [file join $build lib $corner lpflow__$corner.lib]
+    set report [file join $build report cycle.txt]
+    file delete $report
+    if {[catch {run $lib} result]} {
+        puts "cycle check fail: $result"
+        return 1
+    }
+    ::driftaudit::report::write_text $report [list [dict get $result text]]
+    puts "cycle check [dict get $result status]: [dict get $result text]"
+    return [expr {[dict get $result status] eq "pass" ? 0 : 1}]
 }

@@ -1,0 +1,116 @@
+package require tcltest 2
+namespace import ::tcltest::*
+package require fileutil
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+lappend auto_path [file join $root lib]
+package require driftaudit
+set scratch [fileutil::maketempdir -prefix driftaudit_cli]
+set cases [file join $root tests cases findings]
+
+# HELPERS
+# Exit status of bin/driftaudit and what it prints on stdout and stderr together
+proc driftaudit {args} {
+    set command [list [info nameofexecutable] [file join $::root bin driftaudit] {*}$args]
+    if {[catch {exec {*}$command 2>@1} output options] == 0} {
+        return [list 0 $output]
+    }
+    set code [dict get $options -errorcode]
+    if {[lindex $code 0] ne "CHILDSTATUS"} {
+        return -code error "bin/driftaudit did not run: $output"
+    }
+    return [list [lindex $code 2] [string trimright [string map {"child process exited abnormally" ""} $output] \n]]
+}
+
+proc build {name} {
+    return [file join $::scratch $name]
+}
+
+set corners [join [::driftaudit::corners::all] {, }]
+set cells [join [::driftaudit::cells::names] {, }]
+
+# UNKNOWN CORNERS AND CELLS
+test cli-corner-unknown {an unknown corner prints one sentence with the known corners, exits 1 and makes no build folder} -body {
+    list {*}[driftaudit characterise -corners tt_999C_9v99 -build [build unknown]] [file exists [build unknown]]
+} -result [list 1 "corner tt_999C_9v99 is neither a shipped corner nor one of our own. The known corners are $corners." 0]
+
+test cli-corner-nokit {the corner name nokit, after a known one, is refused the same way} -body {
+    list {*}[driftaudit characterise -corners {tt_025C_1v80 nokit} -build [build nokit]] [file exists [build nokit]]
+} -result [list 1 "corner nokit is neither a shipped corner nor one of our own. The known corners are $corners." 0]
+
+test cli-cell-unknown {an unknown cell prints one sentence with the known cells and exits 1} -body {
+    list {*}[driftaudit characterise -corners tt_025C_1v80 -cells sky130_fd_sc_hd__nokit_1 -build [build cell]] \
+        [file exists [build cell]]
+} -result [list 1 "cell sky130_fd_sc_hd__nokit_1 is not one driftaudit describes. The known cells are $cells." 0]
+
+test cli-corner-other-commands {every command that takes -corners refuses nokit} -body {
+    lsort -unique [lmap command {write report centres pgaudit crosscheck study} {
+        driftaudit $command -corners nokit -build [build $command]
+    }]
+} -result [list [list 1 "corner nokit is neither a shipped corner nor one of our own. The known corners are $corners."]]
+
+test cli-debug {-debug adds the Tcl stack trace after the sentence} -body {
+    lassign [driftaudit -debug characterise -corners nokit -build [build debug]] status output
+    set lines [split $output \n]
+    list $status [lindex $lines 0] [lindex $lines 1] [expr {[llength $lines] > 2}]
+} -result [list 1 "corner nokit is neither a shipped corner nor one of our own. The known corners are $corners." \
+    "    while executing" 1]
+
+test cli-debug-after-command {-debug is taken after the command too} -body {
+    lassign [driftaudit characterise -corners nokit -debug -build [build debug]] status output
+    list $status [lindex [split $output \n] 1]
+} -result {1 {    while executing}}
+
+# An error raised in a worker, far below the command line
+test cli-worker-error {an empty PDK_ROOT stops the audit with its sentence alone} -body {
+    set saved [array get ::env PDK_ROOT]
+    set ::env(PDK_ROOT) ""
+    try {
+        driftaudit audit -build [build empty_pdk]
+    } finally {
+        unset ::env(PDK_ROOT)
+        array set ::env $saved
+    }
+} -result {1 {PDK_ROOT is set but empty. Unset it to use /opt/pdk, or set it to the folder that holds sky130A.}}
+
+test cli-usage {an unknown command prints the usage and exits 2} -body {
+    driftaudit nokit
+} -result {2 {usage: driftaudit ?-debug? audit|characterise|write|report|crosscheck|centres|cycle|synth|pgaudit|leftout|study ?options?  (driftaudit COMMAND -help)}}
+
+# AUDIT OPTIONS
+foreach {option value} {corners tt_025C_1v80 cells sky130_fd_sc_hd__lpflow_isobufsrc_8} {
+    test cli-audit-$option "audit refuses -$option with its reason" -body {
+        driftaudit audit -$option $value -build [build audit_$option]
+    } -result [list 1 "audit takes no -$option, because it always audits the 16 shipped corners and every described cell, so that findings.csv and pg-audit.md describe the whole kit."]
+}
+
+test cli-audit-jobs {audit refuses -jobs} -body {
+    driftaudit audit -jobs 2 -build [build audit_jobs]
+} -result {1 {audit takes no -jobs, because it runs no ngspice.}}
+
+# AUDIT AFTER THE STUDY
+proc seeded {name csv} {
+    set build [build $name]
+    file mkdir [file join $build report]
+    file copy [file join $::cases $csv] [file join $build report findings.csv]
+    return $build
+}
+
+test cli-audit-after-study {audit on a findings.csv holding the study's rows keeps them and adds its own} -body {
+    set build [seeded after_study seeded.csv]
+    lassign [driftaudit audit -build $build] status output
+    set lines [split [string trimright [fileutil::cat [file join $build report findings.csv]] \n] \n]
+    set sources [lsort -unique [lmap line [lrange $lines 1 end] {lindex [split $line ,] 0}]]
+    list $status [lsearch -all -inline -glob $sources study*] [lsearch -all -inline -glob $sources written*] \
+        [llength [lsearch -all -inline -glob $sources "* Liberty"]] [lsearch -inline $sources "kit SPICE"] \
+        [string match "audit: * kit findings and * pg audit findings on the 16 shipped corners in *" $output]
+} -result {0 {{study ss_100C_1v60} {study tt_025C_1v80}} {{written tt_025C_1v80_lv1v20}} 16 {kit SPICE} 1}
+
+test cli-audit-garbled {audit on a findings.csv with other columns fails with its sentence and leaves the file} -body {
+    set build [seeded garbled wrong_columns.csv]
+    set path [file join $build report findings.csv]
+    list {*}[driftaudit audit -build $build] [expr {[fileutil::cat $path] eq [fileutil::cat [file join $cases wrong_columns.csv]]}]
+} -result [list 1 "[file join $scratch garbled report findings.csv] does not start with the columns source cell pin attribute found implied fix" 1]
+
+file delete -force $scratch
+cleanupTests
