@@ -2,6 +2,15 @@
 
 driftaudit is a library QA tool for the sky130_fd_sc_hd lpflow level-shifter, isolation and always-on cells. It reads the kit's shipped Liberty and SPICE, re-measures every timing table in ngspice 45 on the shipped index grids, and writes a fresh Liberty file per corner from its own measurements only. The same runs show how far the shipped tables drift from the kit's own device models, which matters most to a team working at high junction temperature.
 
+## Quick start
+
+```sh
+make characterise
+make test
+```
+
+The first writes the libraries of the CI sample under `build/lib` and `build/lib-all`, and the second runs the whole test and ends with its tally. Each target first installs the Debian packages it needs when one is missing, which takes root once (`sudo bin/setup`). ngspice 45, OpenSTA, Yosys, signoff and the kit must already be on the machine (section Requirements).
+
 ## Design
 
 The flow runs one pass per corner and keeps its stages apart, each writing files under `build/` that the next one reads:
@@ -58,6 +67,7 @@ Each of the other targets runs a single step:
 
 | target | what it does |
 |---|---|
+| `make setup` | installs the Debian packages that `bin/setup` lists and finds missing |
 | `make unit` | runs every tcltest file |
 | `make drift` | runs `signoff run signoff/drift.toml --only reference,arcs`, the drift run of the CI sample |
 | `make leftout` | runs `bin/driftaudit leftout check` on the report of the drift run |
@@ -83,6 +93,18 @@ Each of the other targets runs a single step:
 | `pgaudit` | audits the pg_pin data of every written library |
 | `leftout check` | checks `signoff/left_out` against the report of the drift run, `signoff/pending` and `signoff/driftaudit.toml` |
 | `study` | writes the study of the CI sample (section Study) |
+
+An error stops a command with its sentence alone and exit status 1, and `-debug` anywhere on the line adds the Tcl stack trace. A corner or cell that driftaudit does not know is refused with the list of the known ones. `audit` takes only `-build`, because it always audits the 16 shipped corners and every described cell, so that `findings.csv` and `pg-audit.md` describe the whole kit.
+
+Three commands add rows to `build/report/findings.csv`, and each replaces only the rows of its own `source` column, so they can run in any order:
+
+| command | source |
+|---|---|
+| `audit` | `kit SPICE` and `CORNER Liberty` for each shipped corner |
+| `pgaudit` | `written CORNER` |
+| `study` | `study CORNER` |
+
+A `findings.csv` that cannot be read whole stops the command and is left as it was.
 
 The own checks hold the figures that sign-off compares only roughly or not at all:
 
@@ -139,7 +161,7 @@ OpenSTA 3.1.0 takes the timing and power of a cell that both libraries hold from
 | gnuplot | 6.0 | Debian `gnuplot-nox`, draws the study's histograms as SVG |
 | sky130A | in `$PDK_ROOT` (default `/opt/pdk`) | `libs.ref/sky130_fd_sc_hd` and `libs.tech/combined` |
 
-`.ci/run` installs the Debian packages and stops with a clear message when ngspice 45, `sta`, `yosys`, `signoff` or the kit is missing.
+The Debian packages are listed once, in `bin/setup`, which every make target that runs Tcl calls first, and so does `.ci/run`. It checks the list with `dpkg-query`, runs `apt-get` only when a package is missing, and stops with a sentence when it cannot install, for example when it is not run as root or there is no `apt-get`. `bin/setup -n` names what it would install without running `apt-get`. `.ci/run` also stops with a clear message when ngspice 45, `sta`, `yosys`, `signoff` or the kit is missing.
 
 The kit is looked up in `$PDK_ROOT`, or in `/opt/pdk` when the variable is unset. A set but empty `PDK_ROOT` is an error, in `bin/driftaudit` and `.ci/run` alike. Yosys is started with `TMPDIR=/tmp` because its abc hangs under a long temporary path. Only the Yosys process gets that value, and driftaudit itself keeps the caller's `TMPDIR`.
 
