@@ -4,7 +4,7 @@ package require fileutil
 package require csv
 
 set root [file normalize [file join [file dirname [info script]] ..]]
-foreach module {liberty netlist cells corners findings leftout pgaudit} {
+foreach module {liberty netlist cells corners report findings leftout pgaudit} {
     source [file join $root lib driftaudit $module.tcl]
 }
 
