@@ -475,4 +475,26 @@ test checks-leakage-result-garbled {a log without the output voltage fails} -bod
     leakage_verdict 30.67e-12 0 tap2_no_output.txt
 } -result [list fail "[file join $leakcases tap2_no_output.txt]: no voltage of node x"]
 
+# TELLING STATES
+# Only states above 5 pW count, and the largest must be more than twice the smallest.
+test checks-telling-twice {states exactly twice apart are not telling, in either order} -body {
+    list [::driftaudit::checks::telling {6e-12 12e-12}] [::driftaudit::checks::telling {12e-12 6e-12}]
+} -result {0 0}
+
+test checks-telling-past-twice {states just over twice apart are telling, in either order} -body {
+    list [::driftaudit::checks::telling {6e-12 12.001e-12}] [::driftaudit::checks::telling {12.001e-12 6e-12}]
+} -result {1 1}
+
+test checks-telling-at-floor {a state of exactly 5 pW does not count, in either order} -body {
+    list [::driftaudit::checks::telling {5e-12 20e-12}] [::driftaudit::checks::telling {20e-12 5e-12}]
+} -result {0 0}
+
+test checks-telling-past-floor {a state just above 5 pW counts, in either order} -body {
+    list [::driftaudit::checks::telling {5.001e-12 20e-12}] [::driftaudit::checks::telling {20e-12 5.001e-12}]
+} -result {1 1}
+
+test checks-telling-floor-smallest {a state of exactly 5 pW is not taken as the smallest, in either order} -body {
+    list [::driftaudit::checks::telling {5e-12 11e-12 20e-12}] [::driftaudit::checks::telling {20e-12 11e-12 5e-12}]
+} -result {0 0}
+
 cleanupTests
