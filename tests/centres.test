@@ -110,6 +110,36 @@ test centres-compare-garbled-table {a written table with a value that is not a n
     ::driftaudit::centres::compare {index_1 {0.1 0.5} index_2 {0.01 0.03} values {{0.010 x} {0.030 0.040}}} {{0.3 0.02 0.02 0.02}} 2
 } -returnCodes error -result {row 0 value is not a number: "x"}
 
+# A point simulated at 0 ns has no percentage, so the 2 ps floor alone judges it.
+proc flat_table {value} {
+    return [list index_1 {0.1 0.5} index_2 {0.01 0.03} values [list [list $value $value] [list $value $value]]]
+}
+
+test centres-compare-zero-past {a centre simulated at 0 ns with 2.1 ps in the table fails without a percentage} -body {
+    lassign [::driftaudit::centres::compare [flat_table 0.0021] {{0.3 0.02 0 0}} 2] count over worst
+    list $count $over [lrange $worst 1 3] [format %.4f [lindex $worst 4]] [lindex $worst 5]
+} -result {1 1 {0.3 0.02 0} 0.0021 {}}
+
+test centres-compare-zero-past-low {a centre simulated at 0 ns with -2.1 ps in the table fails} -body {
+    lindex [::driftaudit::centres::compare [flat_table -0.0021] {{0.3 0.02 0 0}} 2] 1
+} -result 1
+
+test centres-compare-zero-inside {a centre simulated at 0 ns with 1.9 ps either way in the table passes} -body {
+    list [::driftaudit::centres::compare [flat_table 0.0019] {{0.3 0.02 0 0}} 2] \
+        [::driftaudit::centres::compare [flat_table -0.0019] {{0.3 0.02 0 0}} 2]
+} -result {{1 0 {}} {1 0 {}}}
+
+test centres-describe-zero {the worst centre simulated at 0 ns is given in ps} -body {
+    set found [lindex [::driftaudit::centres::compare [flat_table 0.0021] {{0.3 0.02 0 0}} 2] 2]
+    ::driftaudit::centres::describe 1 1 $found
+} -result {1 of 1 centres over the bound, the worst at slew 0.3 ns and load 0.02 pF: 0.000000 ns simulated, 0.002100 ns in the table, 2.10 ps off (bound 0.002000 ns)}
+
+test centres-row-zero {a centre row whose worst centre is simulated at 0 ns fails, saying why} -body {
+    set found [lindex [::driftaudit::centres::compare [flat_table 0.0021] {{0.3 0.02 0 0}} 2] 2]
+    set worst [dict create $part [linsert $found end {A to X rise delay}]]
+    ::driftaudit::centres::row_items [centre_rows] tt_025C_1v80 [list $part] $worst
+} -result [list [list signoff/left_out $part "" fail 0 0 {the centre row on line 2 gives 11.06 %, but the worst centre is simulated at 0 ns and lies 2.10 ps from the table, which no percentage can give (A to X rise delay at slew 0.3 ns and load 0.02 pF)}]]
+
 # WRITTEN LIBRARIES
 test centres-check-pass {every written table within the bound at its centres passes} -body {
     set items [check_build [planted measured_ok.tcl]]

@@ -39,7 +39,8 @@ proc ::driftaudit::centres::stored {measured path cell output related when edge}
 
 # COMPARISON
 # Centres, centres over the bound, and the worst as {excess slew load simulated
-# interpolated error_pct} or {} when none is over
+# interpolated error_pct} or {} when none is over. A point simulated at 0 ns has no
+# percentage, so its error_pct is "" and the 2 ps floor alone judges it.
 proc ::driftaudit::centres::compare {table centres column} {
     set over 0
     set worst {}
@@ -51,7 +52,10 @@ proc ::driftaudit::centres::compare {table centres column} {
         if {$excess <= 1.0} continue
         incr over
         if {$worst eq "" || $excess > [lindex $worst 0]} {
-            set error [expr {100.0 * abs($interpolated - $simulated) / abs($simulated)}]
+            set error ""
+            if {$simulated != 0} {
+                set error [expr {100.0 * abs($interpolated - $simulated) / abs($simulated)}]
+            }
             set worst [list $excess $slew $load $simulated $interpolated $error]
         }
     }
@@ -63,8 +67,9 @@ proc ::driftaudit::centres::describe {count over worst} {
         return "$count centres within the bound"
     }
     lassign $worst excess slew load simulated interpolated error
-    return [format "%d of %d centres over the bound, the worst at slew %.6g ns and load %.6g pF: %.6f ns simulated, %.6f ns in the table, %.2f %% off (bound %.6f ns)" \
-        $over $count $slew $load $simulated $interpolated $error [::driftaudit::table::bound $simulated]]
+    set off [expr {$error eq "" ? [format "%.2f ps" [expr {1000.0 * abs($interpolated - $simulated)}]] : [format "%.2f %%" $error]}]
+    return [format "%d of %d centres over the bound, the worst at slew %.6g ns and load %.6g pF: %.6f ns simulated, %.6f ns in the table, %s off (bound %.6f ns)" \
+        $over $count $slew $load $simulated $interpolated $off [::driftaudit::table::bound $simulated]]
 }
 
 # WRITTEN LIBRARY
@@ -195,6 +200,10 @@ proc ::driftaudit::centres::row_items {rows corners checked worst} {
         }
         lassign [dict get $worst $part] excess slew load simulated interpolated error table
         set where [format "%s at slew %.6g ns and load %.6g pF" $table $slew $load]
+        if {$error eq ""} {
+            lappend items [list signoff/left_out $part "" fail 0 0 [format "the centre row on line %d gives %s %%, but the worst centre is simulated at 0 ns and lies %.2f ps from the table, which no percentage can give (%s)" $line $given [expr {1000.0 * abs($interpolated)}] $where]]
+            continue
+        }
         if {abs($error - $given) > $tolerance} {
             lappend items [list signoff/left_out $part "" fail 0 0 [format "the centre row on line %d gives %s %%, but the worst centre is %.2f %% off (%s)" $line $given $error $where]]
             continue
