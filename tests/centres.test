@@ -131,7 +131,7 @@ test centres-compare-zero-inside {a centre simulated at 0 ns with 1.9 ps either 
 
 test centres-describe-zero {the worst centre simulated at 0 ns is given in ps} -body {
     set found [lindex [::driftaudit::centres::compare [flat_table 0.0021] {{0.3 0.02 0 0}} 2] 2]
-    ::driftaudit::centres::describe 1 1 $found
+    ::driftaudit::centres::describe 1 1 $found {} 1
 } -result {1 of 1 centres over the bound, the worst at slew 0.3 ns and load 0.02 pF: 0.000000 ns simulated, 0.002100 ns in the table, 2.10 ps off (bound 0.002000 ns)}
 
 test centres-row-zero {a centre row whose worst centre is simulated at 0 ns fails, saying why} -body {
@@ -140,25 +140,89 @@ test centres-row-zero {a centre row whose worst centre is simulated at 0 ns fail
     ::driftaudit::centres::row_items [centre_rows] tt_025C_1v80 [list $part] $worst
 } -result [list [list signoff/left_out $part "" fail 0 0 {the centre row on line 2 gives 11.06 %, but the worst centre is simulated at 0 ns and lies 2.10 ps from the table, which no percentage can give (A to X rise delay at slew 0.3 ns and load 0.02 pF)}]]
 
+# CELL CENTRES
+# The planted cell_rise table has four cell centres. A stored point lies on one within a
+# millionth of the smallest step of each axis: 0.4e-6 ns of slew and 0.02e-6 pF of load.
+set four {{0.3 0.02 0.1 0.1} {0.3 0.05 0.1 0.1} {0.9 0.02 0.1 0.1} {0.9 0.05 0.1 0.1}}
+
+proc moved {slew load} {
+    return [lreplace $::four 1 1 [list $slew $load 0.1 0.1]]
+}
+
+test centres-missing-none {four stored centres leave none missing} -body {
+    ::driftaudit::centres::missing $rise $four
+} -result {}
+
+test centres-missing-all {no stored centre leaves all four missing} -body {
+    ::driftaudit::centres::missing $rise {}
+} -result {{0.3 0.02} {0.3 0.05} {0.9 0.02} {0.9 0.05}}
+
+test centres-missing-two {two stored centres leave the other two missing, whatever their order} -body {
+    list [::driftaudit::centres::missing $rise [lrange $four 0 1]] \
+        [::driftaudit::centres::missing $rise [lreverse [lrange $four 2 3]]]
+} -result {{{0.9 0.02} {0.9 0.05}} {{0.3 0.02} {0.3 0.05}}}
+
+test centres-missing-index-line {a stored point on an index line is no cell centre} -body {
+    ::driftaudit::centres::missing $rise [lreplace $four 1 1 {0.5 0.05 0.1 0.1}]
+} -result {{0.3 0.05}}
+
+test centres-missing-off-grid {a stored point neither on an index line nor at a midpoint is no cell centre} -body {
+    ::driftaudit::centres::missing $rise [lreplace $four 1 1 {0.31 0.05 0.1 0.1}]
+} -result {{0.3 0.05}}
+
+test centres-missing-slew-inside {a stored slew 0.39e-6 ns either side of the centre matches} -body {
+    list [::driftaudit::centres::missing $rise [moved 0.30000039 0.05]] \
+        [::driftaudit::centres::missing $rise [moved 0.29999961 0.05]]
+} -result {{} {}}
+
+test centres-missing-slew-past {a stored slew 0.41e-6 ns either side of the centre does not match} -body {
+    list [::driftaudit::centres::missing $rise [moved 0.30000041 0.05]] \
+        [::driftaudit::centres::missing $rise [moved 0.29999959 0.05]]
+} -result {{{0.3 0.05}} {{0.3 0.05}}}
+
+test centres-missing-load-inside {a stored load 0.019e-6 pF either side of the centre matches} -body {
+    list [::driftaudit::centres::missing $rise [moved 0.3 0.050000019]] \
+        [::driftaudit::centres::missing $rise [moved 0.3 0.049999981]]
+} -result {{} {}}
+
+test centres-missing-load-past {a stored load 0.021e-6 pF either side of the centre does not match} -body {
+    list [::driftaudit::centres::missing $rise [moved 0.3 0.050000021]] \
+        [::driftaudit::centres::missing $rise [moved 0.3 0.049999979]]
+} -result {{{0.3 0.05}} {{0.3 0.05}}}
+
+test centres-describe-missing {a table with missing centres names each} -body {
+    ::driftaudit::centres::describe 2 0 {} {{0.9 0.02} {0.9 0.05}} 4
+} -result {2 centres within the bound, but 2 of 4 cell centres have no simulated point: slew 0.9 ns and load 0.02 pF, slew 0.9 ns and load 0.05 pF}
+
 # WRITTEN LIBRARIES
 test centres-check-pass {every written table within the bound at its centres passes} -body {
     set items [check_build [planted measured_ok.tcl]]
     list [llength $items] [lsort -unique [statuses $items]] [lsort -unique [lmap item $items {lindex $item 4}]] \
         [lindex $items 0 2] [lindex $items 0 6]
-} -result {8 pass 2 {A to X rise delay} {2 centres within the bound}}
+} -result {8 pass 4 {A to X rise delay} {4 centres within the bound}}
+
+test centres-check-partial {tables with two of their four cell centres stored fail in lib and lib-all, naming the other two} -body {
+    set items [check_build [planted measured_partial.tcl]]
+    list [llength $items] [lsort -unique [statuses $items]] [lindex $items 0 6] [lindex $items end 0]
+} -result {8 fail {2 centres within the bound, but 2 of 4 cell centres have no simulated point: slew 0.3 ns and load 0.05 pF, slew 0.9 ns and load 0.02 pF} lib-all}
+
+test centres-check-partial-left-out {a table over the bound with centres missing fails even where a centre row leaves its cell out} -body {
+    set items [check_build [planted measured_over_partial.tcl lib-all] [centre_rows]]
+    list [statuses $items] [lindex $items 0 6]
+} -result {{fail fail fail fail pass} {1 of 2 centres over the bound, the worst at slew 0.9 ns and load 0.05 pF: 0.220000 ns simulated, 0.198750 ns in the table, 9.66 % off (bound 0.011000 ns), but 2 of 4 cell centres have no simulated point: slew 0.3 ns and load 0.05 pF, slew 0.9 ns and load 0.02 pF}}
 
 test centres-check-over {a written table over the bound fails in lib and in lib-all without a row} -body {
     problems [check_build [planted measured_over.tcl]]
 } -result [list \
-    [list lib $part {A to X rise delay} fail {1 of 2 centres over the bound, the worst at slew 0.9 ns and load 0.05 pF: 0.220000 ns simulated, 0.198750 ns in the table, 9.66 % off (bound 0.011000 ns)}] \
-    [list lib $part {A to X fall slew} fail {1 of 2 centres over the bound, the worst at slew 0.3 ns and load 0.02 pF: 0.052000 ns simulated, 0.046250 ns in the table, 11.06 % off (bound 0.002600 ns)}] \
-    [list lib-all $part {A to X rise delay} fail {1 of 2 centres over the bound, the worst at slew 0.9 ns and load 0.05 pF: 0.220000 ns simulated, 0.198750 ns in the table, 9.66 % off (bound 0.011000 ns)}] \
-    [list lib-all $part {A to X fall slew} fail {1 of 2 centres over the bound, the worst at slew 0.3 ns and load 0.02 pF: 0.052000 ns simulated, 0.046250 ns in the table, 11.06 % off (bound 0.002600 ns)}]]
+    [list lib $part {A to X rise delay} fail {1 of 4 centres over the bound, the worst at slew 0.9 ns and load 0.05 pF: 0.220000 ns simulated, 0.198750 ns in the table, 9.66 % off (bound 0.011000 ns)}] \
+    [list lib $part {A to X fall slew} fail {1 of 4 centres over the bound, the worst at slew 0.3 ns and load 0.02 pF: 0.052000 ns simulated, 0.046250 ns in the table, 11.06 % off (bound 0.002600 ns)}] \
+    [list lib-all $part {A to X rise delay} fail {1 of 4 centres over the bound, the worst at slew 0.9 ns and load 0.05 pF: 0.220000 ns simulated, 0.198750 ns in the table, 9.66 % off (bound 0.011000 ns)}] \
+    [list lib-all $part {A to X fall slew} fail {1 of 4 centres over the bound, the worst at slew 0.3 ns and load 0.02 pF: 0.052000 ns simulated, 0.046250 ns in the table, 11.06 % off (bound 0.002600 ns)}]]
 
 test centres-check-row-holds {a cell left out by a centre row that still holds passes, its tables counted as left out} -body {
     set items [check_build [planted measured_over.tcl lib-all] [centre_rows]]
     list [statuses $items] [lindex [problems $items] end]
-} -result {{out pass pass out pass} {lib-all sky130_fd_sc_hd__lpflow_inputiso1p_1/tt_025C_1v80 {A to X fall slew} out {1 of 2 centres over the bound, the worst at slew 0.3 ns and load 0.02 pF: 0.052000 ns simulated, 0.046250 ns in the table, 11.06 % off (bound 0.002600 ns)}}}
+} -result {{out pass pass out pass} {lib-all sky130_fd_sc_hd__lpflow_inputiso1p_1/tt_025C_1v80 {A to X fall slew} out {1 of 4 centres over the bound, the worst at slew 0.3 ns and load 0.02 pF: 0.052000 ns simulated, 0.046250 ns in the table, 11.06 % off (bound 0.002600 ns)}}}
 
 test centres-check-row-text {the row's item names the worst centre of the part} -body {
     lindex [check_build [planted measured_over.tcl lib-all] [centre_rows]] end
@@ -213,10 +277,10 @@ test centres-check-not-a-dict {a measured.tcl that is not a dict fails} -body {
     lindex [string map [list $build BUILD] [problems [check_build $build]]] 0
 } -result {{} tt_025C_1v80 {} fail {measurements in BUILD/tt_025C_1v80/measured.tcl do not read as a dict of cells}}
 
-test centres-check-nothing {written tables without any centre fail the check} -body {
+test centres-check-nothing {written tables without any centre fail the check, each naming its centres} -body {
     set items [check_build [planted measured_empty.tcl]]
-    list [lsort -unique [lrange [statuses $items] 0 end-1]] [lindex [problems $items] end]
-} -result {pass {{} {} {} fail {no written table has a simulated centre, so nothing was checked}}}
+    list [lsort -unique [lrange [statuses $items] 0 end-1]] [lindex $items 0 6] [lindex [problems $items] end]
+} -result {fail {0 centres within the bound, but 4 of 4 cell centres have no simulated point: slew 0.3 ns and load 0.02 pF, slew 0.3 ns and load 0.05 pF, slew 0.9 ns and load 0.02 pF, slew 0.9 ns and load 0.05 pF} {{} {} {} fail {no written table has a simulated centre, so nothing was checked}}}
 
 test centres-check-no-library {a corner without its written library fails} -body {
     set build [planted measured_ok.tcl lib-all]

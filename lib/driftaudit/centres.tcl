@@ -62,18 +62,56 @@ proc ::driftaudit::centres::compare {table centres column} {
     return [list [llength $centres] $over $worst]
 }
 
-proc ::driftaudit::centres::describe {count over worst} {
-    if {$over == 0} {
-        return "$count centres within the bound"
+# Cell centres of TABLE that no stored point lies on, each {slew load}. A stored point is
+# placed on the index as refinement places it, within a millionth of the smallest step,
+# because measured.tcl keeps nine digits and the written index ten decimals.
+proc ::driftaudit::centres::missing {table centres} {
+    set slews [dict get $table index_1]
+    set loads [dict get $table index_2]
+    set seen [dict create]
+    foreach centre $centres {
+        lassign $centre slew load
+        if {[llength $loads] == 0} {
+            set load ""
+        }
+        if {[catch {::driftaudit::table::Spot $slews $loads $slew $load} spot]} continue
+        lassign $spot i on_slew j on_load
+        if {!$on_slew && ([llength $loads] == 0 || !$on_load)} {
+            dict set seen [list $i $j] 1
+        }
     }
-    lassign $worst excess slew load simulated interpolated error
-    set off [expr {$error eq "" ? [format "%.2f ps" [expr {1000.0 * abs($interpolated - $simulated)}]] : [format "%.2f %%" $error]}]
-    return [format "%d of %d centres over the bound, the worst at slew %.6g ns and load %.6g pF: %.6f ns simulated, %.6f ns in the table, %s off (bound %.6f ns)" \
-        $over $count $slew $load $simulated $interpolated $off [::driftaudit::table::bound $simulated]]
+    set result {}
+    foreach centre [::driftaudit::table::centres $table] {
+        lassign $centre i j x y
+        if {![dict exists $seen [list $i $j]]} {
+            lappend result [list $x $y]
+        }
+    }
+    return $result
+}
+
+proc ::driftaudit::centres::describe {count over worst missing cell_centres} {
+    if {$over == 0} {
+        set text "$count centres within the bound"
+    } else {
+        lassign $worst excess slew load simulated interpolated error
+        set off [expr {$error eq "" ? [format "%.2f ps" [expr {1000.0 * abs($interpolated - $simulated)}]] : [format "%.2f %%" $error]}]
+        set text [format "%d of %d centres over the bound, the worst at slew %.6g ns and load %.6g pF: %.6f ns simulated, %.6f ns in the table, %s off (bound %.6f ns)" \
+            $over $count $slew $load $simulated $interpolated $off [::driftaudit::table::bound $simulated]]
+    }
+    if {[llength $missing] == 0} {
+        return $text
+    }
+    set places [lmap centre $missing {
+        lassign $centre slew load
+        expr {$load eq "" ? [format "slew %.6g ns" $slew] : [format "slew %.6g ns and load %.6g pF" $slew $load]}
+    }]
+    return [format "%s, but %d of %d cell centres have no simulated point: %s" \
+        $text [llength $missing] $cell_centres [join $places ", "]]
 }
 
 # WRITTEN LIBRARY
-# One result per timing table, {cell table count over worst}
+# One result per timing table, {cell table count over worst missing cell_centres}
 proc ::driftaudit::centres::library {path cells measured mpath} {
     variable kinds
     set lib [::driftaudit::liberty::read $path $cells]
@@ -94,7 +132,8 @@ proc ::driftaudit::centres::library {path cells measured mpath} {
                     set centres [stored $measured $mpath $cell $output $related $when $edge]
                     set table [::driftaudit::liberty::table $group $header]
                     lappend results [list $cell "$related to $output $edge $kind" \
-                        {*}[compare $table $centres $column]]
+                        {*}[compare $table $centres $column] [missing $table $centres] \
+                        [llength [::driftaudit::table::centres $table]]]
                 }
             }
         }
@@ -104,7 +143,8 @@ proc ::driftaudit::centres::library {path cells measured mpath} {
 
 # CHECK
 # A table over the bound fails in build/lib, and in build/lib-all unless a left_out row
-# keeps its cell or corner out. Every centre row must still hold.
+# keeps its cell or corner out. A table with a cell centre that was not simulated fails in
+# both. Every centre row must still hold.
 proc ::driftaudit::centres::check {corners cells build rows} {
     set items {}
     set worst [dict create]
@@ -125,20 +165,20 @@ proc ::driftaudit::centres::check {corners cells build rows} {
             lassign [written $folder $path $corner $cells $out $measured $mpath] problems results
             lappend items {*}$problems
             foreach result $results {
-                lassign $result cell table count over found
+                lassign $result cell table count over found missing cell_centres
                 set part $cell/$corner
                 incr total $count
-                set status [expr {$over > 0 ? "fail" : "pass"}]
+                set status [expr {$over > 0 || [llength $missing] > 0 ? "fail" : "pass"}]
                 if {$folder eq "lib-all"} {
                     lappend checked $part
-                    if {$over > 0 && $cell in $out} {
+                    if {$over > 0 && [llength $missing] == 0 && $cell in $out} {
                         set status out
                     }
                     if {$over > 0 && (![dict exists $worst $part] || [lindex $found 0] > [lindex [dict get $worst $part] 0])} {
                         dict set worst $part [linsert $found end $table]
                     }
                 }
-                lappend items [list $folder $part $table $status $count $over [describe $count $over $found]]
+                lappend items [list $folder $part $table $status $count $over [describe $count $over $found $missing $cell_centres]]
             }
         }
     }
