@@ -390,6 +390,24 @@ test leftout-run-1.4 {a failing cell whose row and pending row were dropped retu
     run_check left_out_dropped report.json pending_dropped driftaudit.toml
 } -result 1 -output "left-out check: $iso0n fails in the drift run, but no left_out row names it or its corner: delay/A-X/fall/between, energy/X, slew/A-X/fall\n"
 
+# A list at the one corner tt_025C_1v80, whose inputiso1p_1 fails the drift run by 25.6 %
+proc run_one_corner {list} {
+    ::driftaudit::leftout::run [list check -report [case report_one_corner.json] -corners tt_025C_1v80 \
+        -left-out [case left_out_$list] -pending [case pending_$list] -toml [case toml_one_corner]]
+}
+
+test leftout-run-2.1 {a list of one centre row counts no row true and leaves the row to the centres check} -body {
+    run_one_corner centre
+} -result 0 -output "left-out check: 0 rows true, 1 row left to the centres check, 1 corner consistent\n"
+
+test leftout-run-2.2 {a list of one judged row counts it true} -body {
+    run_one_corner judged
+} -result 0 -output "left-out check: 1 row true, 1 corner consistent\n"
+
+test leftout-run-2.3 {a judged row and a centre row are counted apart} -body {
+    run_one_corner both
+} -result 0 -output "left-out check: 1 row true, 1 row left to the centres check, 1 corner consistent\n"
+
 test leftout-run-1.5 {an unknown subcommand returns 2} -body {
     ::driftaudit::leftout::run {list}
 } -result 2 -errorOutput "usage: driftaudit leftout check ?options?\n"

@@ -599,6 +599,26 @@ proc ::driftaudit::leftout::run {arguments} {
         }
         return 1
     }
-    puts "left-out check: [llength $rows] rows true, [llength $covered] corners consistent"
+
+    # Centre rows are judged by the centres check, not here
+    set judged 0
+    set centre 0
+    foreach row $rows {
+        if {[dict get $row gate] eq "centre"} {
+            incr centre
+        } else {
+            incr judged
+        }
+    }
+    set tally [list "[counted $judged row rows] true"]
+    if {$centre > 0} {
+        lappend tally "[counted $centre row rows] left to the centres check"
+    }
+    lappend tally "[counted [llength $covered] corner corners] consistent"
+    puts "left-out check: [join $tally {, }]"
     return 0
+}
+
+proc ::driftaudit::leftout::counted {count one many} {
+    return "$count [expr {$count == 1 ? $one : $many}]"
 }
