@@ -369,6 +369,18 @@ test plan-refine-limit-past {one slew point short of the bend, the arc is listed
         [::driftaudit::table::over_lines [list $task]]
 } -result {12 1 {{characterise: tt_025C_1v80 fake A to X fall delay, points over the bound: 1, the worst at slew 1.2875 ns and load 0.03 pF, 0.365586 ns simulated and 0.346255 ns interpolated (-5.29 %)} {characterise: fake/tt_025C_1v80 stays over the bound, left_out row: fake/tt_025C_1v80,centre,5.29,bin/driftaudit characterise}}}
 
+# The worst unresolved point of each task simulated at 0 ns, interpolated 2.5 ps above and
+# below it: no percentage can be given, so the line gives picoseconds and no left_out row.
+test plan-over-zero {a worst point simulated at 0 ns is reported in ps, in either sign, with no centre row} -body {
+    set lines {}
+    foreach interpolated {0.0025 -0.0025} {
+        set task [dict create cell zero corner tt_025C_1v80 pin A output X edge fall failed {} \
+            unresolved [list [list delay 1.5 0.2 0.0 $interpolated 1.25]]]
+        lappend lines {*}[::driftaudit::table::over_lines [list $task]]
+    }
+    set lines
+} -result {{characterise: tt_025C_1v80 zero A to X fall delay, points over the bound: 1, the worst at slew 1.5 ns and load 0.2 pF, 0.000000 ns simulated and 0.002500 ns interpolated (+2.50 ps)} {characterise: zero/tt_025C_1v80 stays over the bound at a point simulated at 0 ns, which a centre row of signoff/left_out cannot give as a percentage} {characterise: tt_025C_1v80 zero A to X fall delay, points over the bound: 1, the worst at slew 1.5 ns and load 0.2 pF, 0.000000 ns simulated and -0.002500 ns interpolated (-2.50 ps)} {characterise: zero/tt_025C_1v80 stays over the bound at a point simulated at 0 ns, which a centre row of signoff/left_out cannot give as a percentage}}
+
 test plan-refine-limit-inside {with eight slew points no point stays over the bound, one over half} -body {
     set task [with_limit 8 {fake_run [fake_task]}]
     list [llength [dict get $task index_1]] [llength [dict get $task unresolved]] \

@@ -74,7 +74,7 @@ proc ::driftaudit::centres::missing {table centres} {
         if {[llength $loads] == 0} {
             set load ""
         }
-        if {[catch {::driftaudit::table::Spot $slews $loads $slew $load} spot]} continue
+        if {[catch {::driftaudit::table::grid_place $slews $loads $slew $load} spot]} continue
         lassign $spot i on_slew j on_load
         if {!$on_slew && ([llength $loads] == 0 || !$on_load)} {
             dict set seen [list $i $j] 1

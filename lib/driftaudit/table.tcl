@@ -1,7 +1,7 @@
 package require Tcl 8.6
 
 namespace eval ::driftaudit::table {
-    namespace export check lookup centres bound excess misses grow refine worst worst_table max_capacitance reach
+    namespace export check lookup centres bound excess misses grow refine worst worst_table max_capacitance reach grid_place
 
     variable limit 16         ;# points per axis beyond the shipped index
     variable step_share 1e-6  ;# fraction of the index step
@@ -326,7 +326,7 @@ namespace eval ::driftaudit::table {
         set expected [dict create]
         foreach centre [centres $table] {
             lassign $centre i j x y
-            dict set expected [Spot $slews $loads $x $y] [list $x $y]
+            dict set expected [grid_place $slews $loads $x $y] [list $x $y]
         }
 
         set seen [dict create]
@@ -340,7 +340,7 @@ namespace eval ::driftaudit::table {
             if {$flat && $y ne ""} {
                 error "$name: a 1-D table takes no load"
             }
-            set spot [Spot $slews $loads $x $y]
+            set spot [grid_place $slews $loads $x $y]
             lassign $spot i on_slew j on_load
             if {$on_slew && ($flat || $on_load)} {
                 error "$name is an index point, not between them"
@@ -379,7 +379,8 @@ namespace eval ::driftaudit::table {
         return [Worst $result]
     }
 
-    proc Spot {slews loads x y} {
+    # Place of a point on each axis, {position 1} on an index point or {lower 0} at a midpoint
+    proc grid_place {slews loads x y} {
         Number $x "slew"
         set spot [Place $slews $x "slew"]
         if {[llength $loads] == 0} {
@@ -732,16 +733,28 @@ proc ::driftaudit::table::over_lines {tasks} {
         set over [over $task]
         if {[llength $over] == 0} continue
         lassign [lindex $over 0] kind slew load measured interpolated excess
-        set error [expr {100.0 * ($interpolated - $measured) / abs($measured)}]
         set part [dict get $task cell]/[dict get $task corner]
-        lappend lines [format "characterise: %s %s %s to %s %s %s, points over the bound: %d, the worst at slew %.6g ns and load %.6g pF, %.6f ns simulated and %.6f ns interpolated (%+.2f %%)" \
+
+        # A point simulated at 0 ns has no relative error, so only the 2 ps floor judges it
+        if {$measured == 0} {
+            set error ""
+            set off [format "%+.2f ps" [expr {1e3 * $interpolated}]]
+        } else {
+            set error [expr {abs(100.0 * ($interpolated - $measured) / $measured)}]
+            set off [format "%+.2f %%" [expr {100.0 * ($interpolated - $measured) / abs($measured)}]]
+        }
+        lappend lines [format "characterise: %s %s %s to %s %s %s, points over the bound: %d, the worst at slew %.6g ns and load %.6g pF, %.6f ns simulated and %.6f ns interpolated (%s)" \
             [dict get $task corner] [dict get $task cell] [dict get $task pin] [dict get $task output] \
-            [dict get $task edge] $kind [llength $over] $slew $load $measured $interpolated $error]
+            [dict get $task edge] $kind [llength $over] $slew $load $measured $interpolated $off]
         if {![dict exists $parts $part] || $excess > [lindex [dict get $parts $part] 0]} {
-            dict set parts $part [list $excess [expr {abs($error)}]]
+            dict set parts $part [list $excess $error]
         }
     }
     dict for {part worst} $parts {
+        if {[lindex $worst 1] eq ""} {
+            lappend lines "characterise: $part stays over the bound at a point simulated at 0 ns, which a centre row of signoff/left_out cannot give as a percentage"
+            continue
+        }
         lappend lines [format "characterise: %s stays over the bound, left_out row: %s,centre,%.2f,bin/driftaudit characterise" \
             $part $part [lindex $worst 1]]
     }
