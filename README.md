@@ -20,7 +20,7 @@ The flow runs one pass per corner and keeps its stages apart, each writing files
 - **Measure.** Every point echoes its index with its crossing times and the output level at the start and end of the transient. An output that starts or ends away from its rail fails the job, and a crossing outside the window is rerun with the window doubled, at most three times.
 - **Power.** The same arc decks integrate every supply current over the window, so each delay point also gives the arc's internal energy: the supply energy less the leakage of the states before and after the input crossing, less half of C_load V squared on each edge. A pin deck ramps each input in every state of the others at the smallest load for its capacitance (charge over swing, the larger over the states) and for the input-pin energy of the states in which the edge cannot move the output. Each input-pin power group carries a `when` holding only those states, so that OpenSTA never adds it to an arc's energy on the same edge. Leakage is a DC point per input state at gmin 1e-15, summed as V times I over every supply, and `cell_leakage_power` is the mean of the shipped `when` states.
 - **Tabulate.** The centre of every grid cell is simulated and compared with bilinear interpolation of its corners, and so is every centre of an earlier pass that now lies on an index line. Where a point is off by more than half of the arc bound (2.5 % or 1 ps), the slew or load midpoint, whichever axis the table bends along, is added as a whole row or column and the new points are simulated. This goes on until no point is over half the bound or the arc has 16 added points on the axis it needs, the delay and transition tables of an arc sharing that count. Points over the full bound (5 % or 2 ps) get their rows and columns first, and the others wait while they do. An arc still over the full bound at the end is printed by `characterise` with its worst point and the `signoff/left_out` row (gate `centre`, paired with its pending row) that leaves its cell out at that corner. Every simulated point off the grid is kept in `build/CORNER/measured.tcl`. In the CI sample run of `tests/run` on a clean clone at 75bf6d4, the largest table needed 13 slew and 11 load points beyond the shipped index (isobufsrc_8, SLEEP to X fall, at ss_100C_1v60), so the count of 16 was never reached, and no point stayed over half the bound.
-- **Write.** Each corner gets `build/lib-all/CORNER/lpflow__CORNER.lib` with every measured cell, and `build/lib/CORNER/lpflow__CORNER.lib` without the parts that `signoff/left_out` lists. The header, pins and pg_pins come from the shipped file with the corner's own conditions and rails. `std_cell_main_rail` is set on VPWR, and `max_capacitance` is the shipped value or, where smaller, the load at which the worst output slew reaches `max_transition`.
+- **Write.** Each corner gets `build/lib-all/CORNER/lpflow__CORNER.lib` with every measured cell, and `build/lib/CORNER/lpflow__CORNER.lib` without the parts that `signoff/left_out` lists. The header, pins and pg_pins come from the shipped file with the corner's own conditions and rails. `std_cell_main_rail` is set on VPWR, and `max_capacitance` is the shipped value or, where smaller, the load at which the worst output slew reaches `max_transition`. Beside each library in `build/lib-all` the writer puts `run.tcl`, a record of the commit (marked "with local changes" when a tracked file differs), the date and the command that wrote it. `bin/driftaudit write` writes a record of its own, so a rewrite names itself rather than the characterisation.
 - **Judge.** The drift run (`signoff/drift.toml`) judges `build/lib-all` against the kit's tables and fresh ngspice runs. Its figures decide what `signoff/left_out` holds, and our left-out check fails when that list and the figures disagree. Sign-off proper (`signoff/driftaudit.toml`) then judges `build/lib`.
 
 Device models are loaded with the include lines of the `.lib PROCESS` section of `libs.tech/combined/sky130.lib.spice`, copied with absolute paths, because a glob over its folder loads the wrong process.
@@ -83,7 +83,7 @@ Each of the other targets runs a single step:
 |---|---|
 | `audit` | audits the pg_pin data of the shipped Liberty of all 16 shipped corners and reads the kit findings from the SPICE, into `build/report/findings.csv` and `build/report/pg-audit.md` |
 | `characterise` | simulates the corners (by default the CI sample) in ngspice, keeps every point in `build/CORNER/measured.tcl`, and writes `build/lib/CORNER/*.lib`, `build/lib-all/CORNER/*.lib` and `build/report/CORNER.md` |
-| `write` | writes `build/lib` and `build/lib-all` again from `build/CORNER/measured.tcl`, without ngspice |
+| `write` | writes `build/lib` and `build/lib-all` again from `build/CORNER/measured.tcl`, without ngspice; the drift run must then be run again before the study |
 | `report` | writes `build/report/CORNER.md` again from `build/CORNER/measured.tcl` |
 | `report -sample` | writes `build/report/ci-sample.md` (committed as `reports/ci-sample.md`) from the measured records, the written libraries, the drift run and the own checks |
 | `crosscheck` | runs the own checks of `max_capacitance`, leakage and energy at unseen points |
@@ -116,11 +116,11 @@ The own checks hold the figures that sign-off compares only roughly or not at al
 | one active cycle of isobufsrc_8 in OpenSTA `report_power` against ngspice | 5 % or 1 fJ | `bin/driftaudit cycle` |
 | Yosys `abc -liberty` maps the clamp design (`synth/clamp.v`) onto every written library, using isobufsrc_8 and inputiso1p_1 | no error | `bin/driftaudit synth` |
 | pg_pin audit of every written library against the kit netlist (voltage_name, pg_type, related pins, the well that each `related_bias_pin` names, std_cell_main_rail, level-shifter and isolation attributes), with every described cell present unless `signoff/left_out` names the cell at that corner or the whole corner | no finding, no missing cell | `bin/driftaudit pgaudit` |
-| every simulated point between the grid points (from `measured.tcl`) against the written table in `build/lib` and `build/lib-all`, read as OpenSTA does, and every `centre` row of `signoff/left_out` still true | 5 % or 2 ps, and a row within 0.5 points of its worst point | `bin/driftaudit centres` |
+| every cell centre of every written table in `build/lib` and `build/lib-all` simulated and kept in `measured.tcl`, every simulated point between the grid points against the written table read as OpenSTA does, and every `centre` row of `signoff/left_out` still true | 5 % or 2 ps (a point simulated at 0 ns by 2 ps alone), no centre missing, and a row within 0.5 points of its worst point | `bin/driftaudit centres` |
 
 ## Study
 
-`bin/driftaudit study` turns the CI sample into the figures a designer reads at the edge of the library's range, as the cryogenic recharacterization study asks them (Abstract): how many table points break the library's own `max_transition`, how the worst delay of a level shifter moves with the operating point, and how far the shipped tables are from the device models. It reads `build/lib-all` of every characterised corner, so a left-out part is still reported and marked, the kit's Liberty of the same corners (of the anchor for an own corner) and the drift run, and writes `build/report/study.md`, `build/report/study.csv` and histograms as SVG under `build/report/study/`. Every figure a designer must act on is added to `build/report/findings.csv` with its fix. `reports/study.md` is the committed copy and names the run that made it.
+`bin/driftaudit study` turns the CI sample into the figures a designer reads at the edge of the library's range, as the cryogenic recharacterization study asks them (Abstract): how many table points break the library's own `max_transition`, how the worst delay of a level shifter moves with the operating point, and how far the shipped tables are from the device models. It reads `build/lib-all` of every characterised corner, so a left-out part is still reported and marked, the kit's Liberty of the same corners (of the anchor for an own corner) and the drift run, and writes `build/report/study.md`, `build/report/study.csv` and histograms as SVG under `build/report/study/`. Every figure a designer must act on is added to `build/report/findings.csv` with its fix. `reports/study.md` is the committed copy. Its header names the command that made it (and `tests/run` when it ran there) and the commit and date of the build it read, taken from the run records in `build/lib-all`, listing them when the corners differ. The study refuses a library, drift report or reference CSV older than the newest `build/CORNER/measured.tcl` it reads, as the sample report does, and a drift report or reference CSV older than the libraries.
 
 | section | figures | read from |
 |---|---|---|
