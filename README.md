@@ -172,6 +172,7 @@ The kit is looked up in `$PDK_ROOT`, or in `/opt/pdk` when the variable is unset
 | path | contents |
 |---|---|
 | `bin/driftaudit` | command line (`audit`, `characterise`, `write`, `report`, `crosscheck`, `centres`, `cycle`, `synth`, `pgaudit`, `leftout`, `study`) |
+| `bin/setup` | the one list of Debian packages, installed by the make targets and `.ci/run` when one is missing |
 | `lib/driftaudit/` | the Tcl package, one file per stage (below) |
 | `decks/` | SPICE deck templates |
 | `sta/`, `synth/` | the OpenSTA script and netlist of the cycle check, and the clamp design Yosys maps |
