@@ -615,14 +615,53 @@ proc ::driftaudit::report::cycle_result {path} {
     return $text
 }
 
-# A generated file goes in under a temporary name, so that a failed write leaves no
-# half report in place.
-proc ::driftaudit::report::write_text {path lines} {
-    file mkdir [file dirname $path]
-    set channel [open $path.new w]
-    puts $channel [join $lines \n]
-    close $channel
-    file rename -force $path.new $path
+# WRITE
+# Every generated file goes in under a temporary name of this process and is renamed over
+# the old one, so that a stage stopped half way leaves the old file whole and no later stage
+# reads a truncated one. LINES are joined by newlines and end in one, unless -nonewline is
+# given.
+proc ::driftaudit::report::write_text {args} {
+    set newline 1
+    if {[lindex $args 0] eq "-nonewline"} {
+        set newline 0
+        set args [lrange $args 1 end]
+    }
+    if {[llength $args] != 2} {
+        return -code error "wrong # args: should be \"write_text ?-nonewline? path lines\""
+    }
+    lassign $args path lines
+    set temporary $path.[pid].new
+    set channel ""
+    set opened 0
+    try {
+        file mkdir [file dirname $path]
+        set channel [open $temporary w]
+        set opened 1
+        fconfigure $channel -translation lf
+        puts -nonewline $channel [join $lines \n]
+        if {$newline} {
+            puts $channel ""
+        }
+
+        # Close releases the channel even when its last flush fails
+        set closing $channel
+        set channel ""
+        close $closing
+
+        # Rename moves a file into a folder of the target's name, so a folder must fail
+        if {[file isdirectory $path]} {
+            error "a folder of that name is in the way"
+        }
+        file rename -force $temporary $path
+    } on error {message} {
+        if {$channel ne ""} {
+            catch {close $channel}
+        }
+        if {$opened} {
+            catch {file delete $temporary}
+        }
+        return -code error "$path not written: $message"
+    }
     return $path
 }
 
