@@ -3,7 +3,7 @@ namespace import ::tcltest::*
 package require fileutil
 
 set root [file normalize [file join [file dirname [info script]] ..]]
-foreach module {corners cells liberty netlist models decks runner measure} {
+foreach module {corners cells liberty netlist models decks runner measure report} {
     source [file join $root lib driftaudit $module.tcl]
 }
 

@@ -5,6 +5,7 @@ package require fileutil
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root lib driftaudit corners.tcl]
 source [file join $root lib driftaudit netlist.tcl]
+source [file join $root lib driftaudit report.tcl]
 
 set cases [file join $root tests cases netlist]
 

@@ -2,7 +2,7 @@ package require tcltest
 namespace import ::tcltest::*
 
 set root [file normalize [file join [file dirname [info script]] ..]]
-foreach module {liberty corners cells table power decks measure plan} {
+foreach module {liberty corners cells table power decks measure plan report} {
     source [file join $root lib driftaudit $module.tcl]
 }
 

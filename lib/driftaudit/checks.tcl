@@ -267,13 +267,11 @@ proc ::driftaudit::checks::tally {label results} {
 
 # Results as CSV
 proc ::driftaudit::checks::save {path results} {
-    set channel [open $path.tmp w]
-    puts $channel "part,status,text"
+    set lines [list part,status,text]
     foreach result $results {
-        puts $channel [::csv::join [list [dict get $result part] [dict get $result status] [dict get $result text]]]
+        lappend lines [::csv::join [list [dict get $result part] [dict get $result status] [dict get $result text]]]
     }
-    close $channel
-    file rename -force $path.tmp $path
+    ::driftaudit::report::write_text $path $lines
 }
 
 # LEAKAGE AGAINST A SECOND RUN
@@ -402,9 +400,7 @@ proc ::driftaudit::checks::leakage {corners cells build workers} {
             dict for {state power} [dict get $measured $cell leakage] {
                 set label [join [lmap {pin level} $state {expr {$level ? $pin : "!$pin"}}] &]
                 set job [file join $folder $cell-[string map {& _ ! n} $label]]
-                set channel [open $job.sp w]
-                puts -nonewline $channel [op_deck $context $cell $state]
-                close $channel
+                ::driftaudit::report::write_text -nonewline $job.sp [list [op_deck $context $cell $state]]
                 lappend jobs [dict create name $name/$cell/$label deck $job.sp log $job.log folder $folder]
                 dict set expected $name/$cell/$label [list [expr {$power * 1e-9}] $job.log $name $cell $state]
             }

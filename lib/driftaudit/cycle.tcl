@@ -160,7 +160,7 @@ proc ::driftaudit::cycle::opensta {libs slew load period} {
         [list set load $load] \
         [list set period $period] \
         [list source [file join $root sta cycle.tcl]]]
-    fileutil::writeFile [file join $folder run.tcl] "[join $script \n]\n"
+    ::driftaudit::report::write_text [file join $folder run.tcl] $script
     try {
         set text [execute $folder report.txt [list $sta -no_init -no_splash -exit run.tcl]]
         return [report_energy $text $period]
@@ -185,7 +185,7 @@ proc ::driftaudit::cycle::simulate {dut slew load period} {
     set deck [fill_deck $dut $slew $load $period [stimulus $slew $period]]
 
     set folder [fileutil::maketempdir -prefix driftaudit-cycle-]
-    fileutil::writeFile [file join $folder cycle.sp] $deck
+    ::driftaudit::report::write_text -nonewline [file join $folder cycle.sp] [list $deck]
     try {
         set text [execute $folder cycle.txt [list $ngspice -b cycle.sp]]
         set values [echoed $text]

@@ -304,10 +304,7 @@ proc ::driftaudit::decks::save {context task text} {
     set folder [dict get $context folder]
     set deck [file join $folder decks [dict get $task name].$pass.sp]
     set log [file join $folder logs [dict get $task name].$pass.log]
-    file mkdir [file dirname $deck]
-    set channel [open $deck w]
-    puts -nonewline $channel $text
-    close $channel
+    ::driftaudit::report::write_text -nonewline $deck [list $text]
     return [dict create name [dict get $context name]/[dict get $task name].$pass deck $deck log $log folder $folder]
 }
 

@@ -31,9 +31,7 @@ proc ::driftaudit::measure::save {path records} {
     if {[file exists $path]} {
         set records [dict merge [load $path] $records]
     }
-    set channel [open $path w]
-    puts $channel $records
-    close $channel
+    ::driftaudit::report::write_text $path [list $records]
     return $records
 }
 

@@ -178,12 +178,7 @@ proc ::driftaudit::netlist::device {path number line} {
 
 # WRITE
 proc ::driftaudit::netlist::write {subckt path} {
-    file mkdir [file dirname $path]
-    set handle [open $path w]
-    fconfigure $handle -translation lf
-    puts $handle [dict get $subckt text]
-    close $handle
-    return $path
+    return [::driftaudit::report::write_text $path [list [dict get $subckt text]]]
 }
 
 # Fresh text for a subckt whose devices were edited. Long port lists are not wrapped.

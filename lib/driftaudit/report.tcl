@@ -26,10 +26,7 @@ proc ::driftaudit::report::summaries {options} {
     file mkdir [file join $build report]
     foreach corner [dict get $options corners] {
         set lines [summary $corner [dict get $options cells] $rows [dict get $measured $corner]]
-        set path [file join $build report $corner.md]
-        set channel [open $path w]
-        puts $channel [join $lines \n]
-        close $channel
+        write_text [file join $build report $corner.md] $lines
         puts [join $lines \n]
         puts ""
     }
@@ -697,9 +694,5 @@ proc ::driftaudit::report::pg_audit {path rows shipped} {
         set counts [::driftaudit::pgaudit::summary $found]
         lappend lines "| $corner | [join [lmap {attribute count} $counts {string cat $attribute " " $count}] {, }] |"
     }
-    file mkdir [file dirname $path]
-    set channel [open $path w]
-    puts $channel [join $lines \n]
-    close $channel
-    return $path
+    return [write_text $path $lines]
 }

@@ -542,12 +542,9 @@ proc ::driftaudit::writer::library {path shipped_header corner cells measured co
         lappend cellitems [list group $written]
     }
     dict set header items [concat [shaped_templates $header [dict get $shapes made]] $cellitems]
-    file mkdir [file dirname $path]
-    set channel [open $path w]
-    puts $channel [comment $command $corner [lmap group $cells {lindex [dict get $group args] 0}] $top]
-    puts -nonewline $channel [::driftaudit::liberty::format $header]
-    close $channel
-    return $path
+    return [::driftaudit::report::write_text -nonewline $path [list \
+        [comment $command $corner [lmap group $cells {lindex [dict get $group args] 0}] $top] \
+        [::driftaudit::liberty::format $header]]]
 }
 
 # Index lengths of each template of the header
