@@ -353,11 +353,20 @@ proc ::driftaudit::decks::leakage_job {context task} {
 }
 
 # Job list of a corner
-proc ::driftaudit::decks::save_job {context job pass} {
+# The list gains the jobs of each pass before they run. It is written whole again every
+# pass rather than appended to, so that a run stopped half way leaves the list of the
+# passes before it whole.
+proc ::driftaudit::decks::save_jobs {context jobs pass} {
     set path [file join [dict get $context folder] jobs.tcl]
-    file mkdir [file dirname $path]
-    set channel [open $path a]
-    puts $channel [list job [dict get $job name] pass $pass folder [dict get $job folder] \
-        command [list ngspice -b [dict get $job deck]] log [dict get $job log]]
-    close $channel
+    set lines {}
+    if {[file exists $path]} {
+        set channel [open $path r]
+        set lines [split [string trimright [read $channel] \n] \n]
+        close $channel
+    }
+    foreach job $jobs {
+        lappend lines [list job [dict get $job name] pass $pass folder [dict get $job folder] \
+            command [list ngspice -b [dict get $job deck]] log [dict get $job log]]
+    }
+    ::driftaudit::report::write_text $path $lines
 }

@@ -114,6 +114,7 @@ proc ::driftaudit::runner::passes {contexts tasks workers} {
     while 1 {
         set jobs {}
         set owners [dict create]
+        set listed [dict create]
         for {set index 0} {$index < [llength $tasks]} {incr index} {
             set task [lindex $tasks $index]
             if {[dict get $task failed] ne "" || [dict get $task done]} continue
@@ -132,7 +133,10 @@ proc ::driftaudit::runner::passes {contexts tasks workers} {
             lset tasks $index $task
             lappend jobs $job
             dict set owners [dict get $job name] $index
-            ::driftaudit::decks::save_job $context $job $pass
+            dict lappend listed [dict get $task corner] $job
+        }
+        dict for {corner added} $listed {
+            ::driftaudit::decks::save_jobs [dict get $contexts $corner] $added $pass
         }
         if {[llength $jobs] == 0} break
         set statuses [::driftaudit::runner::run $jobs $workers "pass $pass"]
