@@ -276,11 +276,7 @@ proc ::driftaudit::centres::run {options} {
             puts "centres check $status: [expr {$label eq "" ? "" : "$label: "}]$text"
         }
     }
-    file mkdir [file dirname $path]
-    set channel [open $path.new w]
-    puts $channel [join $lines \n]
-    close $channel
-    file rename -force $path.new $path
+    ::driftaudit::report::write_text $path $lines
 
     puts [format "centres check: %d passed, %d failed, %d tables over the bound in parts left out, %d rows not checked" \
         [dict get $counts pass] [dict get $counts fail] [dict get $counts out] [dict get $counts unchecked]]

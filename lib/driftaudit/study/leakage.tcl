@@ -202,9 +202,8 @@ proc ::driftaudit::study::leakage_points {context picks extracted} {
                 kit [leakage_of [dict get $context libraries $corner kit] $cell $state]]
             dict for {run deckcontext} $contexts {
                 set job [file join $folder $cell-$corner-$run]
-                set channel [open $job.sp w]
-                puts -nonewline $channel [::driftaudit::checks::op_deck $deckcontext $cell $state]
-                close $channel
+                ::driftaudit::report::write_text -nonewline $job.sp \
+                    [list [::driftaudit::checks::op_deck $deckcontext $cell $state]]
                 lappend jobs [dict create name $cell/$corner/$run deck $job.sp log $job.log folder $folder]
                 dict set point logs $run $job.log
             }
