@@ -50,6 +50,8 @@ proc ::driftaudit::study::classes {context} {
 }
 
 # REFERENCE POINTS
+# Rows of the drift run's reference figures by class, each with its line, its index as
+# two whole numbers and its signed difference in %
 proc ::driftaudit::study::reference_points {path} {
     variable classes
     variable reference_columns
@@ -91,9 +93,89 @@ proc ::driftaudit::study::reference_points {path} {
         if {$value(kit_ps) == 0} {
             return -code error "$path:$number: kit_ps is 0, so the point has no relative difference"
         }
-        dict lappend points $table [expr {100.0 * ($value(own_ps) - $value(kit_ps)) / abs($value(kit_ps))}]
+        set index [lindex $fields [dict get $at index]]
+        if {![regexp {^(0|[1-9][0-9]*) (0|[1-9][0-9]*)$} $index -> slew load]} {
+            return -code error "$path:$number: index '$index' is not two whole numbers, the slew's place and the load's"
+        }
+        dict lappend points $table [dict create line $number \
+            cell [lindex $fields [dict get $at cell]] \
+            arc [lindex $fields [dict get $at arc]] \
+            timing_type [lindex $fields [dict get $at timing_type]] \
+            index [list $slew $load] \
+            signed [expr {100.0 * ($value(own_ps) - $value(kit_ps)) / abs($value(kit_ps))}]]
     }
     return $points
+}
+
+# Our library and the kit's of a shipped corner, read for the anchor of an own corner
+# when the anchor itself is not among the corners of the run
+proc ::driftaudit::study::reference_libraries {context corner} {
+    if {[dict exists $context libraries $corner]} {
+        return [dict get $context libraries $corner]
+    }
+    set ours [file join [dict get $context build] lib-all $corner [::driftaudit::report::libname $corner]]
+    if {![file readable $ours]} {
+        return -code error "no written library $ours for corner $corner, whose reference figures are read on it; run bin/driftaudit characterise on $corner first"
+    }
+    return [dict create \
+        ours [::driftaudit::liberty::read $ours [dict get $context cells]] \
+        kit [::driftaudit::liberty::read [::driftaudit::corners::libfile $corner] [dict get $context cells]]]
+}
+
+# Our timing group of a reference row. The drift run names an arc by its related pin and
+# output pin, with the group's when after an @ and the spaces around its operators taken out.
+proc ::driftaudit::study::reference_arc {where library row} {
+    set cell [dict get $row cell]
+    set path [dict get $library path]
+    if {![dict exists $library cells $cell]} {
+        return -code error "$where: cell $cell is not in $path, so the point cannot be placed on the kit's index"
+    }
+    set found {}
+    foreach arc [Arcs $library $cell] {
+        set group [dict get $arc group]
+        set name "[dict get $arc related]-[dict get $arc pin]"
+        set when [::driftaudit::liberty::attr $group when 1]
+        if {$when ne "1"} {
+            append name @[string map {* &} [regsub -all {\s*([^\w\s])\s*} $when {\1}]]
+        }
+        if {$name eq [dict get $row arc]
+                && [::driftaudit::liberty::attr $group timing_type combinational] eq [dict get $row timing_type]} {
+            lappend found $arc
+        }
+    }
+    if {[llength $found] != 1} {
+        set count [expr {[llength $found] == 0 ? "no timing group" : "[llength $found] timing groups"}]
+        return -code error "$where: $path has $count [dict get $row arc] ([dict get $row timing_type]) of $cell, so the point cannot be placed on the kit's index"
+    }
+    return [lindex $found 0]
+}
+
+# Our table of a reference row and the kit's table of the same arc
+proc ::driftaudit::study::reference_tables {where libraries row table} {
+    set ours [dict get $libraries ours]
+    set cell [dict get $row cell]
+    set arc [reference_arc $where $ours $row]
+    if {[catch {Table $ours $cell $arc $table} own]} {
+        return -code error "$where: $own"
+    }
+    if {[catch {Shipped [dict get $libraries kit] $cell $arc $table} shipped]} {
+        return -code error "$where: $shipped"
+    }
+    return [list $own $shipped]
+}
+
+# The index column counts along the axes of our table, so the row's slew and load are
+# read from our table before they are looked up on the kit's index.
+proc ::driftaudit::study::on_kit_index {where tables row table} {
+    lassign $tables own shipped
+    lassign [dict get $row index] slew load
+    set slews [dict get $own index_1]
+    set loads [dict get $own index_2]
+    if {$slew >= [llength $slews] || $load >= [llength $loads]} {
+        return -code error "$where: index '$slew $load' lies outside our $table of [dict get $row cell] [dict get $row arc], which has [llength $slews] slews and [llength $loads] loads"
+    }
+    return [expr {[OnIndex [dict get $shipped index_1] [lindex $slews $slew]]
+        && [OnIndex [dict get $shipped index_2] [lindex $loads $load]]}]
 }
 
 # The 90th percentile is the value of rank round(0.9 n) among the n sorted sizes, as
@@ -109,14 +191,51 @@ proc ::driftaudit::study::class_figures {signed} {
 
 proc ::driftaudit::study::corner_figures {context corner} {
     set path [file join [dict get $context models] reference.$corner.csv]
+    set points [reference_points $path]
+    return [point_figures $path $points [reference_libraries $context $corner] $corner]
+}
+
+# Figures of each class on the kit's index points (kit) and on every point of the drift
+# run (all)
+proc ::driftaudit::study::point_figures {path points libraries corner} {
+    set tables [dict create]
     set figures [dict create]
-    dict for {table signed} [reference_points $path] {
-        if {[llength $signed] == 0} {
+    dict for {table rows} $points {
+        if {[llength $rows] == 0} {
             return -code error "$path holds no $table point, so $corner has no [class_name $table] figures"
         }
-        dict set figures $table [class_figures $signed]
+        set kit {}
+        set all {}
+        foreach row $rows {
+            set where $path:[dict get $row line]
+            set key [list [dict get $row cell] [dict get $row arc] [dict get $row timing_type]]
+            if {![dict exists $tables $key $table]} {
+                dict set tables $key $table [reference_tables $where $libraries $row $table]
+            }
+            if {[on_kit_index $where [dict get $tables $key $table] $row $table]} {
+                lappend kit [dict get $row signed]
+            }
+            lappend all [dict get $row signed]
+        }
+        if {[llength $kit] == 0} {
+            return -code error "$path holds no $table point on the kit's index, so $corner has no [class_name $table] figures there"
+        }
+        dict set figures $table [dict create kit [class_figures $kit] all [class_figures $all]]
     }
     return $figures
+}
+
+# The four classes of a corner taken together
+proc ::driftaudit::study::every_class {found} {
+    set every [dict create]
+    foreach set {kit all} {
+        set signed {}
+        dict for {table figures} $found {
+            lappend signed {*}[dict get $figures $set signed]
+        }
+        dict set every $set [class_figures $signed]
+    }
+    return $every
 }
 
 proc ::driftaudit::study::class_name {table} {
@@ -145,7 +264,7 @@ proc ::driftaudit::study::share_top {figures shipped} {
     set top 0
     foreach corner $shipped {
         dict for {table found} [dict get $figures $corner] {
-            set top [::tcl::mathfunc::max $top {*}[dict get [bins [dict get $found signed]] shares]]
+            set top [::tcl::mathfunc::max $top {*}[dict get [bins [dict get $found kit signed]] shares]]
         }
     }
     return [expr {5 * max(1, int(ceil($top / 5.0)))}]
@@ -159,7 +278,8 @@ proc ::driftaudit::study::draw_histograms {context figures shipped} {
     foreach corner $shipped {
         dict for {table found} [dict get $figures $corner] {
             set svg [file join $folder drift-$corner-$table.svg]
-            histogram $svg "$corner, [class_name $table]" [dict get [bins [dict get $found signed]] shares] $top
+            histogram $svg "$corner, [class_name $table], kit index points" \
+                [dict get [bins [dict get $found kit signed]] shares] $top
             dict set drawn $corner $table study/[file tail $svg]
         }
     }
@@ -227,8 +347,9 @@ proc ::driftaudit::study::class_lines {context figures drawn} {
     variable histogram_span
     set lines {}
     lappend lines "## Drift by arc class" ""
-    lappend lines "Each delay and slew point of sign-off's drift run (models/reference.CORNER.csv of `signoff run signoff/drift.toml --only reference,arcs` on build/lib-all) is compared with the kit's table at the same index point as (ours - kit) / |kit|. A negative signed median means that our table lies below the kit's, so the kit is the slower. The median and the 90th percentile are of the size of that difference. The 90th percentile is the value of rank round(0.9 n) among the n sorted sizes, with no interpolation." ""
-    lappend lines "Each histogram has bins of $bin_width % from -$histogram_span % to +$histogram_span % and the same share axis at every corner. Points outside that range are counted in the table." ""
+    lappend lines "Each delay and slew point of sign-off's drift run (models/reference.CORNER.csv of `signoff run signoff/drift.toml --only reference,arcs` on build/lib-all) is compared with the kit's table at the same slew and load as (ours - kit) / |kit|. A negative signed median means that our table lies below the kit's, so the kit is the slower. The median and the 90th percentile are of the size of that difference. The 90th percentile is the value of rank round(0.9 n) among the n sorted sizes, with no interpolation." ""
+    lappend lines "The drift run holds every point of our refined tables. On the kit's index points, where both the slew and the load lie on the kit's index of the same arc, the kit's figure is its own table entry. At a point that the refinement added, the kit's figure is its table interpolated at our slew and load, so the difference there also holds the kit's interpolation error. Each cell of the table gives the figure on the kit's index points first and the figure over every point of the drift run after the slash. The findings and the histograms stand on the kit's index points, while sign-off's kit median below is taken over every point. The row of every class takes the four classes of a corner together." ""
+    lappend lines "Each histogram draws the kit's index points of one class in bins of $bin_width % from -$histogram_span % to +$histogram_span %, with the same share axis at every corner. The kit's index points outside that range are counted in the table." ""
     lappend lines "| corner | class | points | signed median | median size | 90th percentile size | outside ±$histogram_span % | histogram |"
     lappend lines "|---|---|---|---|---|---|---|---|"
     foreach corner [dict get $context corners] {
@@ -237,16 +358,19 @@ proc ::driftaudit::study::class_lines {context figures drawn} {
         if {$anchor ne $corner} {
             set label "$label, figures of its anchor $anchor"
         }
-        dict for {table found} [dict get $figures $anchor] {
-            set bins [bins [dict get $found signed]]
+        set found [dict get $figures $anchor]
+        dict set found every [every_class $found]
+        dict for {table sets} $found {
+            set bins [bins [dict get $sets kit signed]]
             set link ""
             if {[dict exists $drawn $anchor $table]} {
                 set path [dict get $drawn $anchor $table]
                 set link "\[[file tail $path]\]($path)"
             }
-            lappend lines [format "| %s | %s | %d | %+.1f %% | %.1f %% | %.1f %% | %d | %s |" \
-                $label [class_name $table] [dict get $found points] [dict get $found signed_median] \
-                [dict get $found median] [dict get $found p90] \
+            set name [expr {$table eq "every" ? "every class" : [class_name $table]}]
+            lappend lines [format "| %s | %s | %s | %s | %s | %s | %d | %s |" $label $name \
+                [both $sets points %d] [both $sets signed_median "%+.1f %%"] \
+                [both $sets median "%.1f %%"] [both $sets p90 "%.1f %%"] \
                 [expr {[dict get $bins below] + [dict get $bins above]}] $link]
         }
     }
@@ -257,6 +381,11 @@ proc ::driftaudit::study::class_lines {context figures drawn} {
         }
     }
     return $lines
+}
+
+# A figure on the kit's index points, then over every point
+proc ::driftaudit::study::both {sets key pattern} {
+    return "[format $pattern [dict get $sets kit $key]] / [format $pattern [dict get $sets all $key]]"
 }
 
 # Sign-off's kit median per corner
@@ -285,7 +414,7 @@ proc ::driftaudit::study::anchor_note {corner record figures} {
     set slower {}
     set faster {}
     dict for {table found} $figures {
-        set median [dict get $found signed_median]
+        set median [dict get $found kit signed_median]
         set text [format "%s (%+.1f %%)" [plural [class_name $table]] $median]
         if {$median < 0} {
             lappend slower $text
@@ -300,7 +429,7 @@ proc ::driftaudit::study::anchor_note {corner record figures} {
     } else {
         append note " At its anchor $anchor the kit's tables are not slower than ours on any class: [join $faster {, }]."
     }
-    append note " The figures are signed medians of (ours - kit) / |kit|."
+    append note " The figures are signed medians of (ours - kit) / |kit| on the kit's index points."
     if {[dict get $record temp] > $::driftaudit::report::model_top} {
         append note " $corner lies above $::driftaudit::report::model_top C, so every figure of it is a model extrapolation."
     }
@@ -312,34 +441,49 @@ proc ::driftaudit::study::plural {class} {
     return "$edge ${kind}s"
 }
 
+proc ::driftaudit::study::counted {number noun} {
+    return "$number $noun[expr {$number == 1 ? "" : "s"}]"
+}
+
 proc ::driftaudit::study::class_rows {context figures} {
     set rows {}
     foreach corner [dict get $context corners] {
         set anchor [dict get [::driftaudit::corners::get $corner] anchor]
-        dict for {table found} [dict get $figures $anchor] {
-            set note "[class_name $table] ($table)"
-            if {$anchor ne $corner} {
-                append note ", figure of the anchor $anchor"
+        set found [dict get $figures $anchor]
+        dict set found every [every_class $found]
+        dict for {table sets} $found {
+            if {$table eq "every"} {
+                set edge ""
+                set class "every class"
+            } else {
+                set edge [lindex [class_name $table] 1]
+                set class "[class_name $table] ($table)"
             }
-            foreach {figure key unit} {
-                drift_points points points drift_signed_median signed_median %
-                drift_median median % drift_p90 p90 %
+            foreach {set prefix where} {
+                kit drift "on the kit's index points"
+                all drift_all "over every point of the drift run"
             } {
-                lappend rows [dict create figure $figure corner $corner \
-                    edge [lindex [class_name $table] 1] \
-                    value [format %.6g [dict get $found $key]] unit $unit note $note]
+                set note "$class, $where"
+                if {$anchor ne $corner} {
+                    append note ", figure of the anchor $anchor"
+                }
+                foreach {name key unit} {points points points signed_median signed_median % median median % p90 p90 %} {
+                    lappend rows [dict create figure ${prefix}_$name corner $corner edge $edge \
+                        value [format %.6g [dict get $sets $set $key]] unit $unit note $note]
+                }
             }
         }
     }
     return $rows
 }
 
+# A finding stands on the kit's index points, where the kit's figure is its own entry.
 proc ::driftaudit::study::class_findings {figures shipped} {
     variable class_bound
     set findings {}
     foreach corner $shipped {
-        dict for {table found} [dict get $figures $corner] {
-            set median [dict get $found signed_median]
+        dict for {table sets} [dict get $figures $corner] {
+            set median [dict get $sets kit signed_median]
             if {abs($median) <= $class_bound} continue
             if {$median < 0} {
                 set action "count that as margin already held by timing closed on them"
@@ -350,10 +494,11 @@ proc ::driftaudit::study::class_findings {figures shipped} {
             }
             lappend findings [dict create source "study $corner" cell (library) pin "(every arc)" \
                 attribute $table \
-                found [format "signed median %+.1f %%, 90th percentile of the size %.1f %% (%d points)" \
-                    $median [dict get $found p90] [dict get $found points]] \
+                found [format "signed median %+.1f %% and 90th percentile of the size %.1f %% on %s, %+.1f %% and %.1f %% on all %s" \
+                    $median [dict get $sets kit p90] [counted [dict get $sets kit points] "kit index point"] \
+                    [dict get $sets all signed_median] [dict get $sets all p90] [counted [dict get $sets all points] point]] \
                 implied "within $class_bound % of the kit's tables (sign-off's reference bound on extracted netlists)" \
-                fix [format "the shipped %s tables at %s are %s than ngspice with libs.tech/combined on the kit's plain netlists by a median of %.1f %%; %s, or use the written library of the corner" \
+                fix [format "the shipped %s tables at %s are %s than ngspice with libs.tech/combined on the kit's plain netlists by a median of %.1f %% on their own index points; %s, or use the written library of the corner" \
                     $table $corner $pace [expr {abs($median)}] $action]]
         }
     }
