@@ -169,6 +169,19 @@ test study-class-percentile {the 90th percentile is the value of rank round(0.9 
         [dict get [::driftaudit::study::class_figures $twenty] signed_median]
 } -result {9 9 18 -10.5}
 
+test study-class-percentile-half {a rank of 0.9 n on .5 is rounded up, away from zero, in either order} -body {
+    # 0.9 n is 4.5, 13.5 and 22.5. Rounding half to even would give ranks 4, 14 and 22,
+    # and rounding half down 4, 13 and 22.
+    set result {}
+    foreach count {5 15 25} {
+        set sizes {}
+        for {set value 1} {$value <= $count} {incr value} { lappend sizes [expr {-10 * $value}] }
+        lappend result $count [dict get [::driftaudit::study::class_figures $sizes] p90] \
+            [dict get [::driftaudit::study::class_figures [lreverse $sizes]] p90]
+    }
+    set result
+} -result {5 50 50 15 140 140 25 230 230}
+
 test study-class-findings {a signed median just past 10 % either way is a finding, one just inside is not} -body {
     set context [drift_context {tt_025C_1v80 ss_n40C_1v28}]
     set figures [dict create]

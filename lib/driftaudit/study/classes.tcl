@@ -179,7 +179,8 @@ proc ::driftaudit::study::on_kit_index {where tables row table} {
 }
 
 # The 90th percentile is the value of rank round(0.9 n) among the n sorted sizes, as
-# math::statistics::quantiles gives it on raw data, with no interpolation.
+# math::statistics::quantiles gives it on raw data, with no interpolation. Tcl's round()
+# takes a half away from zero, so a rank on .5 goes up (the 5th of 5, the 14th of 15).
 proc ::driftaudit::study::class_figures {signed} {
     set sizes [lmap value $signed {expr {abs($value)}}]
     return [dict create points [llength $signed] \
@@ -347,7 +348,7 @@ proc ::driftaudit::study::class_lines {context figures drawn} {
     variable histogram_span
     set lines {}
     lappend lines "## Drift by arc class" ""
-    lappend lines "Each delay and slew point of sign-off's drift run (models/reference.CORNER.csv of `signoff run signoff/drift.toml --only reference,arcs` on build/lib-all) is compared with the kit's table at the same slew and load as (ours - kit) / |kit|. A negative signed median means that our table lies below the kit's, so the kit is the slower. The median and the 90th percentile are of the size of that difference. The 90th percentile is the value of rank round(0.9 n) among the n sorted sizes, with no interpolation." ""
+    lappend lines "Each delay and slew point of sign-off's drift run (models/reference.CORNER.csv of `signoff run signoff/drift.toml --only reference,arcs` on build/lib-all) is compared with the kit's table at the same slew and load as (ours - kit) / |kit|. A negative signed median means that our table lies below the kit's, so the kit is the slower. The median and the 90th percentile are of the size of that difference. The 90th percentile is the value of rank round(0.9 n) among the n sorted sizes, with no interpolation. Tcl's round() takes a half away from zero, so a rank that falls on .5 is rounded up (the largest of 5 sizes, the 14th of 15)." ""
     lappend lines "The drift run holds every point of our refined tables. On the kit's index points, where both the slew and the load lie on the kit's index of the same arc, the kit's figure is its own table entry. At a point that the refinement added, the kit's figure is its table interpolated at our slew and load, so the difference there also holds the kit's interpolation error. Each cell of the table gives the figure on the kit's index points first and the figure over every point of the drift run after the slash. The findings and the histograms stand on the kit's index points, while sign-off's kit median below is taken over every point. The row of every class takes the four classes of a corner together." ""
     lappend lines "Each histogram draws the kit's index points of one class in bins of $bin_width % from -$histogram_span % to +$histogram_span %, with the same share axis at every corner. The kit's index points outside that range are counted in the table." ""
     lappend lines "| corner | class | points | signed median | median size | 90th percentile size | outside ±$histogram_span % | histogram |"
