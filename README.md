@@ -124,16 +124,18 @@ The own checks hold the figures that sign-off compares only roughly or not at al
 
 | section | figures | read from |
 |---|---|---|
-| Drift by arc class | per shipped corner and class (delay rise, delay fall, slew rise, slew fall): the signed median of (ours - kit) / \|kit\|, the median and 90th percentile of its size, and a histogram drawn by gnuplot; the anchor's figures beside each own corner; the power against the kit and the kit's `cell_leakage_power` over ours per cell | sign-off's `models/reference.CORNER.csv` of the drift run, `build/lib-all`, the kit's Liberty |
+| Drift by arc class | per shipped corner, for each class (delay rise, delay fall, slew rise, slew fall) and for every class together: the signed median of (ours - kit) / \|kit\|, the median and 90th percentile of its size, each on the kit's index points and over every point of the drift run, and a histogram of the kit's index points drawn by gnuplot; the anchor's figures beside each own corner; the power against the kit and the kit's `cell_leakage_power` over ours per cell | sign-off's `models/reference.CORNER.csv` of the drift run, `build/lib-all`, the kit's Liberty |
 | Leakage at the hot end | one state of lsbuf_lh_hl_isowell_tap_2 and of isobufsrc_8 at ss_100C_1v60 and tt_025C_1v80 as a DC point on the plain SPICE, on the layout extracted by `signoff extract` and on the older `libs.tech/ngspice` models, beside the kit's value | direct ngspice runs in `build/study/` |
 | Envelope share | per cell and corner, our transition points above the output pin's `max_transition` by more than the file's printed resolution, counted on the kit's index points, with the refined points apart and the kit's own share beside it | `build/lib-all`, the kit's Liberty |
 | Worst delay | per cell and corner, the largest `cell_rise` or `cell_fall` on the kit's index points and within the legal envelope (load at most the written `max_capacitance`, input slew at most `default_max_transition`); for the two shifters, the worst legal delay and the delay at 0.1 ns and 5 fF at every corner | `build/lib-all`, with direct ngspice runs |
+
+The drift run holds every point of our refined tables, and at a point that refinement added it takes the kit's figure from the kit's table interpolated at our slew and load. The class figures are therefore given on the kit's index points, where both the slew and the load lie on the kit's index of the same arc, with the figures over every point beside them. The 90th percentile is the size of rank round(0.9 n) among the n sorted sizes, and a rank on .5 is rounded up. In the study run at be14560 on the CI sample build of `tests/run` at 00a96a4, rise delays at ss_100C_1v60 have a signed median of -28.5 % on the 490 kit index points against -23.3 % over all 1005 points, and the median size over every class is 24.9 % against 21.9 %, which is sign-off's kit median.
 
 The kit prints `max_transition` as its worst in-range table value cut to 1e-6 ns (lsbuf_lh_hl_isowell_tap_2 X at tt_025C_1v80: 1.5053224 in the table against 1.505322), so a point counts only when it lies above the limit by more than the resolution the file prints its limits to. The legal worst delay is read by bilinear interpolation at every grid point inside the envelope and where the envelope's edges cross the grid lines, which is exact for a bilinear table.
 
 Three figures are simulated again in ngspice by the study itself, with the characterisation's decks: the worst legal delay of lsbuf_lh_hl_isowell_tap_2 at tt_025C_1v80_lv1v20 and its two delays at the fixed point at ss_150C_1v60_lv1v20, each within 5 % or 2 ps. The plain DC run of the leakage section must give our written leakage within 5 % or 1 pW. A miss fails `bin/driftaudit study` and is listed at the end of the report.
 
-A class whose signed median lies beyond 10 % either way, a cell whose kit leakage is more than twice or under half of ours (both figures at least 1 pW, the floor of the leakage check), an output whose transition leaves the envelope below the shipped `max_capacitance` at the largest legal input slew, a shifter crossing at the hot or the crossing corner, and an extracted-layout leakage off ours by more than 5 % or 1 pW each become a row of `findings.csv`, whose `source` column is `study CORNER`, and the report lists them at its end. Every figure of ss_150C_1v60_lv1v20 is stated as a model extrapolation, and each written library's first comment names the device models and netlists it was measured on.
+A class whose signed median on the kit's index points lies beyond 10 % either way, a cell whose kit leakage is more than twice or under half of ours (both figures at least 1 pW, the floor of the leakage check), an output whose transition leaves the envelope below the shipped `max_capacitance` at the largest legal input slew, a shifter crossing at the hot or the crossing corner, and an extracted-layout leakage off ours by more than 5 % or 1 pW each become a row of `findings.csv`, whose `source` column is `study CORNER`, and the report lists them at its end. Every figure of ss_150C_1v60_lv1v20 is stated as a model extrapolation, and each written library's first comment names the device models and netlists it was measured on.
 
 ## OpenSTA with the shipped library
 
