@@ -241,6 +241,7 @@ proc sample_build {leftout} {
 proc stamp {options} {
     foreach corner [dict get $options corners] {
         file mtime [file join [dict get $options build] $corner measured.tcl] $::made
+        file mtime [file join [dict get $options build] lib-all $corner lpflow__$corner.lib] $::made
     }
     foreach path [figure_files [dict get $options build]] {
         file mtime $path [expr {$::made + 1}]
@@ -369,6 +370,37 @@ test report-sample-stale-newest {a figure between two characterisations is refus
         [file join $scratch build $later measured.tcl] \
         ", so it does not report on that characterisation; run the cycle check again"
 }] \n]
+
+# A write after the drift run replaces the libraries it judged, in either corner
+test report-sample-stale-library {the drift run a second older than a library of build/lib-all is refused} -body {
+    set messages {}
+    foreach later $corners {
+        set options [sample_build left_out_none]
+        set library [file join [dict get $options build] lib-all $later lpflow__$later.lib]
+        file mtime $library [expr {$made + 2}]
+        catch {sample $options} message
+        lappend messages $message
+    }
+    join $messages \n
+} -result [join [lmap later $corners {
+    string cat [file join $scratch build signoff drift report.json] " is older than " \
+        [file join $scratch build lib-all $later lpflow__$later.lib] \
+        ", so it does not report on that characterisation; run the drift run again"
+}] \n]
+
+test report-sample-library-same-second {a library of the drift run's second is current} -body {
+    set options [sample_build left_out_none]
+    foreach corner $corners {
+        file mtime [file join [dict get $options build] lib-all $corner lpflow__$corner.lib] [expr {$made + 1}]
+    }
+    file tail [sample $options]
+} -result ci-sample.md
+
+test report-sample-no-library {a missing library of build/lib-all fails with a sentence} -body {
+    set options [sample_build left_out_none]
+    file delete [file join [dict get $options build] lib-all tt_025C_1v80_lv1v20 lpflow__tt_025C_1v80_lv1v20.lib]
+    sample $options
+} -returnCodes error -result "no written library [file join $scratch build lib-all tt_025C_1v80_lv1v20 lpflow__tt_025C_1v80_lv1v20.lib] for corner tt_025C_1v80_lv1v20; run bin/driftaudit characterise first"
 
 test report-sample-no-cycle {a missing cycle result fails} -body {
     set options [sample_build left_out_none]
