@@ -451,6 +451,165 @@ them.
        ``own:netlists:extracted`` and ``own:corners:supplies``.
      - ``tests/leftout.test`` (``leftout-pending-1.4``, ``1.5``: own rows are not
        left-out rows, and the committed lists agree).
+   * - RS1
+     - high
+     - With a reference CSV a day older than ``measured.tcl`` the study printed that old
+       file's class medians, while the sample report refused the same file.
+     - ``study::inputs``, in the context before any section runs, holds every library of
+       ``build/lib-all``, the reference CSV of each anchor and the drift report to
+       ``report::fresh`` against the newest ``measured.tcl`` read, and the drift files
+       also against the libraries, because a ``write`` after the drift run replaces
+       what it judged. The sample report holds its drift files to the libraries too.
+     - ``tests/study_context.test`` (``study-inputs-*``: each file a second older, the
+       same second, the later corner in both orders, a write after the drift run, an
+       own corner's anchor, each input missing; ``study-run-stale``),
+       ``tests/report.test`` (``report-sample-stale-library``,
+       ``report-sample-library-same-second``, ``report-sample-no-library``).
+   * - RS2
+     - high
+     - A written table with two of its four cell centres stored passed the centres check
+       as "2 centres within the bound".
+     - Every cell centre that ``table::centres`` gives for a written table must be among
+       the stored points, placed as refinement places them (``table::grid_place``), or
+       the table fails naming each missing centre, also where a centre row leaves its
+       cell out.
+     - ``tests/centres.test`` (``centres-missing-*`` just inside and just past the match
+       on each axis, ``centres-check-partial``, ``centres-check-partial-left-out``,
+       ``centres-check-pass`` with all four stored). ``bin/driftaudit centres`` on a copy
+       of the CI sample build of ``.ci/run`` at 00a96a4: 480 tables passed, every one of
+       their cell centres stored.
+   * - RS3
+     - low
+     - A ``left_out`` list holding one centre row at 99 % printed "1 rows true", though
+       the left-out check skips centre rows.
+     - The tally counts only the rows the check judged, and gives centre rows as left to
+       the centres check.
+     - ``tests/leftout.test`` (``leftout-run-2.1`` to ``2.3``: a centre row alone, a
+       judged row alone, and both).
+   * - RS4
+     - medium
+     - The study's header said "make test at commit" of the checkout, even when
+       ``bin/driftaudit study`` ran alone on a build made at another commit.
+     - The writer puts ``run.tcl`` (commit, marked when the checkout has local changes,
+       date and command) beside each library of ``build/lib-all``, and ``write`` records
+       itself as a rewrite. The header names the command that ran, ``tests/run`` when it
+       ran there, and the build's commit and date from the records, listing them when
+       the corners differ. A missing or garbled record fails the study.
+     - ``tests/study_context.test`` (``study-record-*``, ``study-checkout``,
+       ``study-inputs-records``, ``study-inputs-no-record``), ``tests/study_report.test``
+       (``study-report-command``, ``-run-alone``, ``-run-caller``, ``-build-one``,
+       ``-build-commits`` in both orders, ``-build-rewrite``, ``-header``).
+   * - RS5
+     - medium
+     - The README asked for both figures at least 1 pW before a leakage-ratio finding, and
+       the code only for one, so ours at 0.3 pW against the kit's 1.5 pW raised one.
+     - The README's rule, because a ratio over a figure under the leakage check's floor
+       says nothing. The floor is ``checks::leakage_floor``, read by the code and the
+       report text.
+     - ``tests/study_classes.test`` (``study-class-leakage-floor``: 0.99 and 1.01 pW on
+       each side with the kit larger and ours larger, ``-floor-readme``,
+       ``-findings``, ``-table``).
+   * - RS6
+     - low
+     - The worst-delay finding printed the worst point's input slew as the
+       ``default_max_transition`` limit.
+     - The legal pick carries the slew limit, and the finding prints it.
+     - ``tests/study_worst.test`` (``study-worst-finding-limit``, a worst point at 0.8 ns
+       against a limit of 1.2 ns).
+   * - RS7
+     - medium
+     - The printed resolution came from the chosen cells' ``max_transition``, so
+       ``-cells`` with clkbufkapwr_2 alone gave 1e-5 ns at tt_025C_1v80 against 1e-6 ns
+       for all seven.
+     - The resolution is the finest decimal place of every ``max_transition`` and
+       ``default_max_transition`` in the file, read from its text whatever cells are
+       chosen. A value or line it cannot read fails with file and line.
+     - ``tests/study_envelope.test`` (``study-envelope-resolution-cells``: one cell
+       against seven on the kit's tt_025C_1v80 file, ``-unchosen`` and
+       ``-unchosen-garbled``: a finer or garbled value on a cell not chosen,
+       ``-garbled``, ``-unread``).
+   * - RS8
+     - medium
+     - The class figures mixed the kit's own entries with its interpolations at the
+       points refinement added (515 of 1005 rise-delay points at ss_100C_1v60), so the
+       rise-delay signed median read -23.3 % where the kit's 490 index points give
+       -28.5 %.
+     - Each row of the drift run's reference CSV is placed by our table's slew and load
+       on the kit's index of the same arc. Figures, findings and histograms stand on the
+       kit's index points, with the figures over every point and an every-class row
+       beside them. A row that no table answers fails with file and line, and a 90th
+       percentile rank on .5 is stated to round up.
+     - ``tests/study_classes.test`` (``study-class-hand`` against a hand calculation of
+       both sets, ``-added-point``, ``-tolerance``, ``-outside-index``,
+       ``-no-kit-table``, ``-no-own-arc``, ``-garbled-index``, ``-percentile-half`` at 5,
+       15 and 25 sizes in both orders). The study at be14560 on a copy of the CI sample
+       build of ``.ci/run`` at 00a96a4 gave -28.5 % against -23.3 %, and 24.9 % against
+       21.9 % over every class at ss_100C_1v60, the second equal to sign-off's kit
+       median.
+   * - RS9
+     - low
+     - Two mutants survived: ``reach`` returning the first load when a row is already at
+       the limit and its first interval does not rise, and ``checks::telling`` at
+       exactly twice the smallest power.
+     - Tests only. The study's ``reach`` is now ``table::reach`` (RS15), and
+       ``checks::telling`` is unchanged because no test found a fault.
+     - ``tests/table.test`` (``reach-first-interval-flat``, ``reach-below-first-load``),
+       ``tests/checks.test`` (``checks-telling-twice``, ``-past-twice``, ``-at-floor``,
+       ``-past-floor``, each in both orders; both ``>=`` mutants fail them).
+   * - RS10
+     - high
+     - ``bin/driftaudit audit`` rewrote ``findings.csv`` from scratch, so an audit after
+       the study lost its 47 rows, and a garbled file was overwritten without a word.
+     - ``findings::replace`` is the one write of ``findings.csv``. Each stage replaces
+       the rows of its own sources (audit: ``kit SPICE`` and ``CORNER Liberty``;
+       pgaudit: ``written``; study: ``study``), a row of another source is refused, and
+       a file that cannot be read fails and is left as it was.
+     - ``tests/findings.test`` (``findings-audit-keeps-study``,
+       ``findings-audit-then-study``, ``findings-audit-wrong-columns``, ``-short-row``,
+       ``-open-quote``, ``-empty``, ``findings-replace-other-source``),
+       ``tests/cli.test`` (``cli-audit-after-study``, ``cli-audit-garbled``). Study then
+       audit on a copy of the CI sample build kept 47 study rows and 166 audit rows.
+   * - RS11
+     - medium
+     - Libraries, reports, records and CSVs were written straight to their path, so a
+       stage stopped half way left a truncated file. The one temporary-name writer used
+       a fixed name shared by every process, and with a folder at the target it moved
+       the file into the folder and returned success.
+     - Every such write goes through ``report::write_text``, which writes
+       ``PATH.PID.new``, deletes it and names the path on any failure, refuses a folder
+       at the target and renames into place. ``jobs.tcl`` is rewritten whole each pass.
+     - ``tests/write.test`` (``write-locked-folder``, ``write-close-fails``,
+       ``write-rename-fails``, ``write-no-temporary``, ``write-own-temporary`` and the
+       normal writes). ``write``, ``report``, ``report -sample``, ``pgaudit``,
+       ``cycle``, ``audit``, ``crosscheck`` and ``characterise -corners
+       tt_025C_1v80_lv1v20`` gave byte-equal outputs to the code before the change.
+   * - RS12
+     - medium
+     - A centre simulated at exactly 0 ns and over the bound crashed the centres check
+       with a division by zero, and ``characterise`` had the same division.
+     - The 2 ps floor alone judges such a point, its error is given in ps, and a centre
+       row cannot hold against it. ``characterise`` prints it in ps with no row.
+     - ``tests/centres.test`` (``centres-compare-zero-past``, ``-zero-past-low``,
+       ``-zero-inside``, ``centres-describe-zero``, ``centres-row-zero``),
+       ``tests/plan.test`` (``plan-over-zero``, interpolated 2.5 ps above and below).
+   * - RS13
+     - medium
+     - ``bin/driftaudit characterise -corners tt_999C_9v99`` printed the sentence and then
+       a Tcl stack trace, and ``audit`` ignored ``-corners`` and ``-cells``.
+     - The command line prints the message alone with exit 1 (``-debug`` keeps the
+       trace), refuses an unknown corner or cell with the known ones listed, and
+       ``audit`` refuses options it cannot honour. Each command calls one worker.
+     - ``tests/cli.test`` (``cli-corner-unknown``, ``cli-corner-nokit``,
+       ``cli-cell-unknown``, ``cli-debug``, ``cli-audit-corners``, ``cli-audit-cells``).
+   * - RS14
+     - low
+     - The README gave ``make characterise`` halfway down, and only ``.ci/run``
+       installed tcllib and gnuplot.
+     - The README opens with a quick start. ``bin/setup`` holds the one package list,
+       which the make targets and ``.ci/run`` call, and runs ``apt-get`` only when a
+       package is missing, failing with a sentence without root or ``apt-get``.
+     - ``tests/make.test`` (``make-setup-list``, ``-present``, ``-dry``, ``-no-apt``,
+       ``-not-root``, ``-no-dpkg``). ``.ci/run`` runs it first.
    * - RS15
      - low
      - The study was one file of 1861 lines, and its ``reach`` repeated the table's own
