@@ -88,6 +88,32 @@ test cli-audit-jobs {audit refuses -jobs} -body {
     driftaudit audit -jobs 2 -build [build audit_jobs]
 } -result {1 {audit takes no -jobs, because it runs no ngspice.}}
 
+# IGNORED OPTIONS
+# Each command refuses the common options it has no use for, with its reason
+foreach {command option value reason} {
+    write jobs 2 "it runs no ngspice"
+    report jobs 2 "it runs no ngspice"
+    centres jobs 2 "it runs no ngspice"
+    pgaudit cells sky130_fd_sc_hd__lpflow_isobufsrc_8 "it audits every described cell that each written library must hold"
+    pgaudit jobs 2 "it runs no ngspice"
+    synth corners tt_025C_1v80 "it maps the clamp design onto every written library in build/lib"
+    synth cells sky130_fd_sc_hd__lpflow_isobufsrc_8 "it maps the clamp design onto every written library in build/lib"
+    synth jobs 2 "it runs no ngspice"
+    synth leftout signoff/left_out "it reads build/lib, which the writer has already cut to the left-out list"
+    cycle corners tt_025C_1v80 "it checks one cycle of lpflow_isobufsrc_8 at tt_025C_1v80_lv1v20"
+    cycle cells sky130_fd_sc_hd__lpflow_isobufsrc_8 "it checks one cycle of lpflow_isobufsrc_8 at tt_025C_1v80_lv1v20"
+    cycle jobs 2 "it runs one ngspice deck"
+    cycle leftout signoff/left_out "it reads the written library of its corner"
+} {
+    test cli-$command-$option "$command refuses -$option with its reason" -body {
+        list {*}[driftaudit $command -$option $value -build [build ${command}_$option]] [file exists [build ${command}_$option]]
+    } -result [list 1 "$command takes no -$option, because $reason." 0]
+}
+
+test cli-report-sample-jobs {report -sample refuses -jobs too} -body {
+    driftaudit report -sample -jobs 2 -build [build sample_jobs]
+} -result {1 {report takes no -jobs, because it runs no ngspice.}}
+
 # AUDIT AFTER THE STUDY
 proc seeded {name csv} {
     set build [build $name]

@@ -94,7 +94,7 @@ Each of the other targets runs a single step:
 | `leftout check` | checks `signoff/left_out` against the report of the drift run, `signoff/pending` and `signoff/driftaudit.toml` |
 | `study` | writes the study of the CI sample (section Study) |
 
-An error stops a command with its sentence alone and exit status 1, and `-debug` anywhere on the line adds the Tcl stack trace. A corner or cell that driftaudit does not know is refused with the list of the known ones. `audit` takes only `-build`, because it always audits the 16 shipped corners and every described cell, so that `findings.csv` and `pg-audit.md` describe the whole kit.
+An error stops a command with its sentence alone and exit status 1, and `-debug` anywhere on the line adds the Tcl stack trace. A corner or cell that driftaudit does not know is refused with the list of the known ones. `audit` takes only `-build`, because it always audits the 16 shipped corners and every described cell, so that `findings.csv` and `pg-audit.md` describe the whole kit. Every other command likewise refuses, with its reason, a common option it has no use for (`-jobs` where no ngspice runs, `-corners` and `-cells` for `synth` and `cycle`, `-cells` for `pgaudit`).
 
 Three commands add rows to `build/report/findings.csv`, and each replaces only the rows of its own `source` column, so they can run in any order:
 
