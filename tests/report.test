@@ -402,6 +402,18 @@ test report-sample-no-library {a missing library of build/lib-all fails with a s
     sample $options
 } -returnCodes error -result "no written library [file join $scratch build lib-all tt_025C_1v80_lv1v20 lpflow__tt_025C_1v80_lv1v20.lib] for corner tt_025C_1v80_lv1v20; run bin/driftaudit characterise first"
 
+test report-sample-build-line {the sample names the run that wrote build/lib-all from its run records} -body {
+    set options [sample_build left_out_none]
+    sample_lines $options "Build: *"
+} -match glob -result [list "Build: build/lib-all, written by `[::driftaudit::writer::one_line $command]` at commit * on 20*-*-* (the run record of every corner)."]
+
+test report-sample-no-record {a missing run record fails the sample with a sentence} -body {
+    set options [sample_build left_out_none]
+    set path [file join [dict get $options build] lib-all tt_025C_1v80 run.tcl]
+    file delete $path
+    sample $options
+} -returnCodes error -result "no run record [file join $scratch build lib-all tt_025C_1v80 run.tcl], so the commit that wrote the library beside it cannot be told; run bin/driftaudit write or characterise again"
+
 test report-sample-no-cycle {a missing cycle result fails} -body {
     set options [sample_build left_out_none]
     file delete [file join [dict get $options build] report cycle.txt]

@@ -151,12 +151,12 @@ test study-report-run-caller {DRIFTAUDIT_CALLER names the script the study ran i
 } -match glob -result {Run: `bin/driftaudit study -jobs 2`, a stage of tests/run, at commit * on *.}
 
 test study-report-build-one {one run record for every corner gives one line} -body {
-    ::driftaudit::study::build_lines [dict create tt_025C_1v80 [record_of run] ss_n40C_1v28 [record_of run]]
+    ::driftaudit::writer::build_lines [dict create tt_025C_1v80 [record_of run] ss_n40C_1v28 [record_of run]]
 } -result {{Build: build/lib-all, written by `bin/driftaudit characterise -corners {tt_025C_1v80 ss_n40C_1v28}` at commit 4fe592d on 2026-12-22 (the run record of every corner).}}
 
 test study-report-build-commits {records naming two commits are listed, in either order} -body {
-    list [::driftaudit::study::build_lines [dict create tt_025C_1v80 [record_of run] ss_n40C_1v28 [record_of run_other_commit]]] \
-        [::driftaudit::study::build_lines [dict create tt_025C_1v80 [record_of run_other_commit] ss_n40C_1v28 [record_of run]]]
+    list [::driftaudit::writer::build_lines [dict create tt_025C_1v80 [record_of run] ss_n40C_1v28 [record_of run_other_commit]]] \
+        [::driftaudit::writer::build_lines [dict create tt_025C_1v80 [record_of run_other_commit] ss_n40C_1v28 [record_of run]]]
 } -result [list [list \
     {Build: the run records of build/lib-all name 2 commits (4fe592d, c3320d9 with local changes), so its corners were not written by one checkout:} {} \
     {- tt_025C_1v80: `bin/driftaudit characterise -corners {tt_025C_1v80 ss_n40C_1v28}` at commit 4fe592d on 2026-12-22} \
@@ -166,14 +166,14 @@ test study-report-build-commits {records naming two commits are listed, in eithe
     {- ss_n40C_1v28: `bin/driftaudit characterise -corners {tt_025C_1v80 ss_n40C_1v28}` at commit 4fe592d on 2026-12-22}]]
 
 test study-report-build-rewrite {a rewrite of one corner at the same commit is listed as a second run} -body {
-    ::driftaudit::study::build_lines [dict create tt_025C_1v80 [record_of run] ss_n40C_1v28 [record_of run_rewrite]]
+    ::driftaudit::writer::build_lines [dict create tt_025C_1v80 [record_of run] ss_n40C_1v28 [record_of run_rewrite]]
 } -result [list {Build: the run records of build/lib-all name 2 runs at commit 4fe592d:} {} \
     {- tt_025C_1v80: `bin/driftaudit characterise -corners {tt_025C_1v80 ss_n40C_1v28}` at commit 4fe592d on 2026-12-22} \
     {- ss_n40C_1v28: `bin/driftaudit write -corners {ss_n40C_1v28}, from the runs of bin/driftaudit characterise` at commit 4fe592d on 2026-12-22}]
 
 test study-report-build-lines {the writer's command is shown on one line} -body {
     set record [dict create commit 4fe592d date 2026-12-22 command "bin/driftaudit write -corners {\n    tt_025C_1v80 ss_n40C_1v28\n}, from the runs of bin/driftaudit characterise"]
-    ::driftaudit::study::build_lines [dict create tt_025C_1v80 $record]
+    ::driftaudit::writer::build_lines [dict create tt_025C_1v80 $record]
 } -result {{Build: build/lib-all, written by `bin/driftaudit write -corners { tt_025C_1v80 ss_n40C_1v28 }, from the runs of bin/driftaudit characterise` at commit 4fe592d on 2026-12-22 (the run record of every corner).}}
 
 test study-report-header {the report names the study's command and the build's run} -body {

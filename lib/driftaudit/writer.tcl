@@ -718,3 +718,41 @@ proc ::driftaudit::writer::read_record {path} {
     }
     return $text
 }
+
+# The run records of build/lib-all, one line when every corner was written by one run
+proc ::driftaudit::writer::build_lines {records} {
+    set runs [dict create]
+    set commits {}
+    dict for {corner record} $records {
+        set command [one_line [dict get $record command]]
+        dict lappend runs [list $command [dict get $record commit] [dict get $record date]] $corner
+        lappend commits [dict get $record commit]
+    }
+    set commits [lsort -unique $commits]
+    if {[dict size $runs] == 1} {
+        lassign [lindex [dict keys $runs] 0] command commit date
+        return [list "Build: build/lib-all, written by `$command` [at_commit $commit] on $date (the run record of every corner)."]
+    }
+    if {[llength $commits] > 1} {
+        set lines [list "Build: the run records of build/lib-all name [llength $commits] commits ([join $commits {, }]), so its corners were not written by one checkout:" ""]
+    } else {
+        set lines [list "Build: the run records of build/lib-all name [dict size $runs] runs [at_commit [lindex $commits 0]]:" ""]
+    }
+    dict for {run corners} $runs {
+        lassign $run command commit date
+        lappend lines "- [join $corners {, }]: `$command` [at_commit $commit] on $date"
+    }
+    return $lines
+}
+
+# The writer's command holds the CI sample's corner list with its line breaks.
+proc ::driftaudit::writer::one_line {text} {
+    return [string trim [regsub -all {\s+} $text " "]]
+}
+
+proc ::driftaudit::writer::at_commit {commit} {
+    if {$commit eq "no git checkout"} {
+        return "outside a git checkout"
+    }
+    return "at commit $commit"
+}

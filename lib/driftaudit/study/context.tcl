@@ -222,17 +222,10 @@ proc ::driftaudit::study::command_line {options} {
 }
 
 proc ::driftaudit::study::run_line {options} {
-    set text "Run: `[one_line [command_line $options]]`"
+    set text "Run: `[::driftaudit::writer::one_line [command_line $options]]`"
     if {[info exists ::env(DRIFTAUDIT_CALLER)] && $::env(DRIFTAUDIT_CALLER) ne ""} {
         append text ", a stage of $::env(DRIFTAUDIT_CALLER),"
     }
     set date [clock format [clock seconds] -format %Y-%m-%d -gmt 1]
-    return "$text [at_commit [::driftaudit::writer::checkout $::driftaudit::writer::root]] on $date."
-}
-
-proc ::driftaudit::study::at_commit {commit} {
-    if {$commit eq "no git checkout"} {
-        return "outside a git checkout"
-    }
-    return "at commit $commit"
+    return "$text [::driftaudit::writer::at_commit [::driftaudit::writer::checkout $::driftaudit::writer::root]] on $date."
 }
