@@ -129,7 +129,7 @@ The own checks hold the figures that sign-off compares only roughly or not at al
 | Envelope share | per cell and corner, our transition points above the output pin's `max_transition` by more than the file's printed resolution, counted on the kit's index points, with the refined points apart and the kit's own share beside it | `build/lib-all`, the kit's Liberty |
 | Worst delay | per cell and corner, the largest `cell_rise` or `cell_fall` on the kit's index points and within the legal envelope (load at most the written `max_capacitance`, input slew at most `default_max_transition`); for the two shifters, the worst legal delay and the delay at 0.1 ns and 5 fF at every corner | `build/lib-all`, with direct ngspice runs |
 
-The drift run holds every point of our refined tables, and at a point that refinement added it takes the kit's figure from the kit's table interpolated at our slew and load. The class figures are therefore given on the kit's index points, where both the slew and the load lie on the kit's index of the same arc, with the figures over every point beside them. The 90th percentile is the size of rank round(0.9 n) among the n sorted sizes, and a rank on .5 is rounded up. In the study run at be14560 on the CI sample build of `tests/run` at 00a96a4, rise delays at ss_100C_1v60 have a signed median of -28.5 % on the 490 kit index points against -23.3 % over all 1005 points, and the median size over every class is 24.9 % against 21.9 %, which is sign-off's kit median.
+The drift run holds every point of our refined tables, and at a point that refinement added it takes the kit's figure from the kit's table interpolated at our slew and load. The class figures are therefore given on the kit's index points, where both the slew and the load lie on the kit's index of the same arc, with the figures over every point beside them. The 90th percentile is the size of rank round(0.9 n) among the n sorted sizes, and a rank on .5 is rounded up. In the CI sample run of `.ci/run` on a clean clone at 933cf5c (`reports/study.md`), rise delays at ss_100C_1v60 have a signed median of -28.5 % on the 490 kit index points against -23.3 % over all 1005 points, and the median size over every class is 24.9 % against 21.9 %, which is sign-off's kit median.
 
 The kit prints `max_transition` as its worst in-range table value cut to 1e-6 ns (lsbuf_lh_hl_isowell_tap_2 X at tt_025C_1v80: 1.5053224 in the table against 1.505322), so a point counts only when it lies above the limit by more than the resolution the file prints its limits to. The legal worst delay is read by bilinear interpolation at every grid point inside the envelope and where the envelope's edges cross the grid lines, which is exact for a bilinear table.
 
