@@ -568,7 +568,8 @@ them.
        ``findings-audit-then-study``, ``findings-audit-wrong-columns``, ``-short-row``,
        ``-open-quote``, ``-empty``, ``findings-replace-other-source``),
        ``tests/cli.test`` (``cli-audit-after-study``, ``cli-audit-garbled``). Study then
-       audit on a copy of the CI sample build kept 47 study rows and 166 audit rows.
+       audit on a copy of the CI sample build of ``.ci/run`` at 00a96a4, with the code
+       of the change, kept 47 study rows and 166 audit rows.
    * - RS11
      - medium
      - Libraries, reports, records and CSVs were written straight to their path, so a
@@ -582,7 +583,9 @@ them.
        ``write-rename-fails``, ``write-no-temporary``, ``write-own-temporary`` and the
        normal writes). ``write``, ``report``, ``report -sample``, ``pgaudit``,
        ``cycle``, ``audit``, ``crosscheck`` and ``characterise -corners
-       tt_025C_1v80_lv1v20`` gave byte-equal outputs to the code before the change.
+       tt_025C_1v80_lv1v20`` on a copy of the CI sample build of ``.ci/run`` at
+       00a96a4 gave outputs byte-equal to those of the code at c3320d9, before the
+       change.
    * - RS12
      - medium
      - A centre simulated at exactly 0 ns and over the bound crashed the centres check
