@@ -229,6 +229,17 @@ test study-crossing-point-swapped {an echoed input level other than the state's 
     dict get [::driftaudit::study::crossing_results $deck 0] 1
 } -result {status fail reason {input at 1.2 V, not the 1.35 V of its state}}
 
+# 1 pA into every source of the direct circuit: 1.8 V times 2 pA from VPB and VPWR, and
+# 1.2 V times 1 pA from the input source, 4.8 pW in all
+test study-crossing-point-input {the input source's power is counted with the supplies} -body {
+    set sources [::driftaudit::study::crossing_sources direct $lv 1.2]
+    set values [dict create va 1.2 iin -1e-12 vy 0]
+    foreach source $sources {
+        dict set values [dict get $source key] -1e-12
+    }
+    near 4.8e-12 [dict get [::driftaudit::study::crossing_point $values $sources 1.2 {vy 0} 1.8] power]
+} -result 1
+
 # FUNCTION CHECK
 # Y and X against 10 % of VPWR 1.8 V: 0.18 V off a rail is at the limit. A direct point
 # reads vy alone, a shifted point vx and vy.
@@ -380,15 +391,16 @@ test study-crossing-shifted-transient {a settled transient of lsbuf_lh_isowell_4
         [expr {[dict get $rising vx] > 1.62 && [dict get $falling vx] < 0.18}]
 } -result {1 1 1 1 1}
 
-test study-crossing-section-run {the section runs both shifters at one corner without a miss} -body {
+test study-crossing-section-run {the section runs both shifters at one corner without a miss, the direct figures written once} -body {
     set build [file join $crossscratch section]
     set corner tt_025C_1v80_lv1v20
     set context [dict create build $build corners [list $corner] cells $shifters leftout {} workers 2 \
         libraries [dict create $corner [dict create kit [::driftaudit::liberty::read [::driftaudit::corners::libfile $corner] $shifters]]]]
     set section [::driftaudit::study::crossing $context]
     list [dict get $section failed] [llength [lsearch -all -glob [dict get $section lines] "| $corner | lsbuf*"]] \
-        [llength [dict get $section findings]] [llength [glob -directory [file join $build study crossing] *.log]]
-} -result {{} 2 2 4}
+        [llength [dict get $section findings]] [llength [glob -directory [file join $build study crossing] *.log]] \
+        [lsort [lmap row [dict get $section rows] {expr {[dict get $row cell] eq "sky130_fd_sc_hd__inv_1" ? [dict get $row figure] : [continue]}}]]
+} -result {{} 2 2 4 {crossing_direct_bit crossing_direct_high crossing_direct_low}}
 
 file delete -force $scratch
 file delete -force $crossscratch
