@@ -276,7 +276,7 @@ test plan-assemble {the measured record holds status, arcs with energy, pins and
         [format %.6f [lindex [dict get $arc tables energy values] 0 0]] \
         [dict keys [dict get $record pins A]] [dict get $record pins A when] \
         [lmap {state power} [dict get $record leakage] {list $state [format %.4f $power]}]
-} -result {{status failures arcs pins leakage} ok {delay slew energy} 0.163800 {capacitance power when} SLEEP {{{A 0 SLEEP 0} 0.0018} {{A 0 SLEEP 1} 0.0036} {{A 1 SLEEP 0} 0.0054} {{A 1 SLEEP 1} 0.0072}}}
+} -result {{status failures arcs pins leakage port_leakage} ok {delay slew energy} 0.163800 {capacitance power when} SLEEP {{{A 0 SLEEP 0} 0.0018} {{A 0 SLEEP 1} 0.0036} {{A 1 SLEEP 0} 0.0054} {{A 1 SLEEP 1} 0.0072}}}
 
 test plan-assemble-failed {a failed task gives a failed record with its reason} -body {
     set tasks [record_tasks]

@@ -197,6 +197,20 @@ proc ::driftaudit::measure::supply_energy {values supplies} {
     return $energy
 }
 
+# Watts of each supply that is not at 0 V
+proc ::driftaudit::measure::port_powers {values supplies} {
+    set powers [dict create]
+    foreach {port volts} $supplies {
+        if {$volts == 0} continue
+        set key i[string tolower $port]
+        if {![dict exists $values $key] || [dict get $values $key] eq ""} {
+            return -code error "no current $key for supply $port"
+        }
+        dict set powers $port [expr {-$volts * [dict get $values $key]}]
+    }
+    return $powers
+}
+
 proc ::driftaudit::measure::supply_power {values supplies} {
     set power 0.0
     foreach {port volts} $supplies {
@@ -304,13 +318,18 @@ proc ::driftaudit::measure::record {context cell tasks} {
     foreach task $own {
         if {[::driftaudit::plan::kind $task] eq "leakage"} {
             set leakages [::driftaudit::power::leakages $task $supplies]
+            set port_leakages [::driftaudit::power::port_leakages $task $supplies]
         }
     }
     if {$leakages eq ""} {
         return -code error "$name $cell: no leakage task"
     }
     set record [dict create status ok failures {} arcs {} pins {} \
-        leakage [dict map {state power} $leakages {expr {$power * 1e9}}]]
+        leakage [dict map {state power} $leakages {expr {$power * 1e9}}] \
+        port_leakage [dict map {state ports} $port_leakages {
+            dict map {port power} $ports {expr {$power * 1e9}}
+        }]]
+    set load_port [dict get [::driftaudit::cells::get $cell] powered_by [dict get [::driftaudit::cells::get $cell] output]]
     if {[catch {
         foreach task $own {
             switch -- [::driftaudit::plan::kind $task] {
@@ -321,7 +340,8 @@ proc ::driftaudit::measure::record {context cell tasks} {
                         output [dict get $task output] when [dict get $task when] \
                         edge [dict get $task edge] tables $tables added [dict get $task added] \
                         unresolved [dict get $task unresolved] states [dict get $task states] \
-                        centres [::driftaudit::table::offgrid $task]]
+                        centres [::driftaudit::table::offgrid $task] \
+                        port_energy [::driftaudit::power::port_energy_tables $task $supplies $port_leakages $load_port]]
                 }
                 pin {
                     dict set record pins [dict get $task pin] [::driftaudit::power::pin_figures $task $supplies $leakages]

@@ -18,6 +18,20 @@ proc ::driftaudit::power::leakages {task supplies} {
     return $powers
 }
 
+# Watts of each supply port per input state, ports at 0 V left out
+proc ::driftaudit::power::port_leakages {task supplies} {
+    set powers [dict create]
+    set states [dict get $task states]
+    for {set index 0} {$index < [llength $states]} {incr index} {
+        if {![dict exists $task results $index]} {
+            return -code error "[dict get $task name]: no operating point for state $index"
+        }
+        dict set powers [lsort -stride 2 -index 0 [lindex $states $index]] \
+            [::driftaudit::measure::port_powers [dict get $task results $index] $supplies]
+    }
+    return $powers
+}
+
 proc ::driftaudit::power::leakage_of {leakages state} {
     set key [lsort -stride 2 -index 0 $state]
     if {![dict exists $leakages $key]} {
@@ -39,8 +53,9 @@ proc ::driftaudit::power::internal_energy {values supplies before after leakages
 
 # Half of C V squared comes off each edge, so that the two edges of an output add up to
 # the cycle less the energy that charges the load. Each entry is the mean over the side
-# states, in pJ.
-proc ::driftaudit::power::energy_table {task supplies leakages} {
+# states, in pJ. LOAD_SHARE 0 leaves the load's energy on, for a rail that does not
+# charge the load.
+proc ::driftaudit::power::energy_table {task supplies leakages {load_share 1}} {
     set states [dict get $task states]
     set output_level [dict get $task output_level]
     set pin [dict get $task pin]
@@ -59,7 +74,7 @@ proc ::driftaudit::power::energy_table {task supplies leakages} {
                 set start [expr {$input eq "rise" ? 0 : 1}]
                 set before [dict merge [dict get $record side] [list $pin $start]]
                 set after [dict merge [dict get $record side] [list $pin [expr {1 - $start}]]]
-                set half [expr {0.5 * $load * 1e-12 * $output_level * $output_level}]
+                set half [expr {$load_share * 0.5 * $load * 1e-12 * $output_level * $output_level}]
                 set sum [expr {$sum + [internal_energy [dict get $task charges $key] $supplies $before $after $leakages $half]}]
             }
             lappend row [expr {$sum / [llength $states] * 1e12}]
@@ -67,6 +82,22 @@ proc ::driftaudit::power::energy_table {task supplies leakages} {
         lappend rows $row
     }
     return [dict create index_1 [dict get $task index_1] index_2 [dict get $task index_2] values $rows]
+}
+
+# Energy table of each supply port that is not at 0 V, each net of its own leakage. Only
+# LOAD_PORT, which charges the output, gives up half of C V squared, so the ports add up
+# to the energy table of the whole cell.
+proc ::driftaudit::power::port_energy_tables {task supplies port_leakages load_port} {
+    set tables [dict create]
+    foreach {port volts} $supplies {
+        if {$volts == 0} continue
+        set leakages [dict map {state ports} $port_leakages {dict get $ports $port}]
+        dict set tables $port [energy_table $task [list $port $volts] $leakages [expr {$port eq $load_port}]]
+    }
+    if {![dict exists $tables $load_port]} {
+        return -code error "[dict get $task name]: the output's supply $load_port is not a supply above 0 V"
+    }
+    return $tables
 }
 
 # INPUT PINS
