@@ -4,7 +4,7 @@ package require fileutil
 package require json
 
 set root [file normalize [file join [file dirname [info script]] ..]]
-foreach module {liberty corners table measure leftout report writer centres} {
+foreach module {liberty corners table measure leftout report rails writer centres} {
     source [file join $root lib driftaudit $module.tcl]
 }
 

@@ -3,7 +3,7 @@ namespace import ::tcltest::*
 package require fileutil
 
 set root [file normalize [file join [file dirname [info script]] ..]]
-foreach module {corners netlist models table power decks runner measure plan checks report} {
+foreach module {corners netlist models table power decks runner measure plan rails checks report} {
     source [file join $root lib driftaudit $module.tcl]
 }
 

@@ -2,7 +2,7 @@ package require tcltest 2
 namespace import ::tcltest::*
 
 set root [file normalize [file join [file dirname [info script]] ..]]
-foreach module {liberty corners cells table measure power plan writer checks} {
+foreach module {liberty corners cells table measure power plan rails writer checks} {
     source [file join $root lib driftaudit $module.tcl]
 }
 

@@ -3,7 +3,7 @@ namespace import ::tcltest::*
 package require fileutil
 
 set root [file normalize [file join [file dirname [info script]] ..]]
-foreach module {liberty corners cells table netlist models decks runner measure plan writer leftout report checks cycle} {
+foreach module {liberty corners cells table netlist models decks runner measure plan rails writer leftout report checks cycle} {
     source [file join $root lib driftaudit $module.tcl]
 }
 

@@ -3,7 +3,7 @@ namespace import ::tcltest::*
 package require fileutil
 
 set root [file normalize [file join [file dirname [info script]] ..]]
-foreach module {liberty corners cells table models netlist writer report} {
+foreach module {liberty corners cells table models netlist plan rails writer report} {
     source [file join $root lib driftaudit $module.tcl]
 }
 

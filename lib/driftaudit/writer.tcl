@@ -140,10 +140,14 @@ proc ::driftaudit::writer::operating_conditions {corner} {
 }
 
 # CELL
-proc ::driftaudit::writer::cell {shipped measured header shapes} {
+# A cell with more than one primary_power pg_pin gets its leakage and arc energy once per
+# rail, every rail in every group, because OpenSTA 3.1.0 sums a split that lacks a rail
+# for one when wrongly and without a warning. CORNER is needed only for such a cell.
+proc ::driftaudit::writer::cell {shipped measured header shapes {corner ""}} {
     set cellname [lindex [dict get $shipped args] 0]
     set shipped [always_on_bias $shipped]
     set maxcaps [max_capacitances $shipped $measured $header]
+    set booking [booking $shipped $measured $corner $cellname]
     set inputs {}
     foreach pin [::driftaudit::liberty::groups $shipped pin] {
         if {[::driftaudit::liberty::attr $pin direction] eq "input"} {
@@ -167,6 +171,14 @@ proc ::driftaudit::writer::cell {shipped measured header shapes} {
                 set when [::driftaudit::liberty::attr $value when]
                 set power [leakage $measured $inputs $when $cellname]
                 lappend states $power
+                if {[dict size $booking] > 0} {
+                    set railpowers [rail_leakage $measured $inputs $when $booking $cellname]
+                    foreach rail [lsort [dict keys $railpowers]] {
+                        set group [with_rail [set_attr $value value [number [dict get $railpowers $rail]]] $rail value]
+                        lappend items [list group $group]
+                    }
+                    continue
+                }
                 set value [set_attr $value value [number $power]]
             }
             pg_pin {
@@ -175,13 +187,77 @@ proc ::driftaudit::writer::cell {shipped measured header shapes} {
                 }
             }
             pin {
-                lassign [pin $value $measured $maxcaps $cellname $shapes] value shapes
+                lassign [pin $value $measured $maxcaps $cellname $shapes $booking] value shapes
             }
         }
         lappend items [list group $value]
     }
     dict set shipped items [cell_leakage $items $states $cellname]
     return [list $shipped $shapes]
+}
+
+# RAILS
+# Supply port to rail for a cell written per rail, or an empty dict. A record measured
+# before the supplies were kept apart cannot be split and must be measured again.
+proc ::driftaudit::writer::booking {shipped measured corner cellname} {
+    set primaries [::driftaudit::rails::primaries $shipped]
+    if {[dict size $primaries] < 2} {
+        return [dict create]
+    }
+    set again "so it was measured before the power of a cell with [dict size $primaries] primary_power pg_pins was kept per supply; characterise $cellname again"
+    if {![dict exists $measured port_leakage]} {
+        return -code error "$cellname: the measured record holds no leakage per supply, $again"
+    }
+    foreach arc [dict get $measured arcs] {
+        if {![dict exists $arc port_energy]} {
+            return -code error "$cellname: a measured arc holds no energy per supply, $again"
+        }
+    }
+    if {$corner eq ""} {
+        return -code error "$cellname is written per rail, which needs the corner's supplies"
+    }
+    return [::driftaudit::rails::booking $primaries [::driftaudit::plan::supplies $cellname $corner] $cellname]
+}
+
+# Group GROUP with a related_pg_pin of RAIL before its attribute BEFORE
+proc ::driftaudit::writer::with_rail {group rail before} {
+    set items {}
+    set placed 0
+    foreach item [dict get $group items] {
+        if {[lindex $item 0] eq "attr" && [lindex $item 1] eq "related_pg_pin"} continue
+        if {!$placed && [lindex $item 0] eq "attr" && [lindex $item 1] eq $before} {
+            lappend items [list attr related_pg_pin [::driftaudit::liberty::quote $rail]]
+            set placed 1
+        }
+        lappend items $item
+    }
+    if {!$placed} {
+        lappend items [list attr related_pg_pin [::driftaudit::liberty::quote $rail]]
+    }
+    dict set group items $items
+    return $group
+}
+
+# Mean leakage of each rail over the input states that a when holds
+proc ::driftaudit::writer::rail_leakage {measured inputs when booking cellname} {
+    set sums [dict create]
+    set count 0
+    foreach state [::driftaudit::cells::assignments $inputs] {
+        if {![::driftaudit::cells::evaluate $when $state]} continue
+        set key [lsort -stride 2 -index 0 $state]
+        if {![dict exists $measured port_leakage $key]} {
+            return -code error "$cellname: no leakage per supply measured in state $state"
+        }
+        set rails [::driftaudit::rails::book $booking [dict get $measured port_leakage $key] $cellname]
+        dict for {rail power} $rails {
+            dict set sums $rail [expr {([dict exists $sums $rail] ? [dict get $sums $rail] : 0.0) + $power}]
+        }
+        incr count
+    }
+    if {$count == 0} {
+        return -code error "$cellname: leakage state '$when' holds no input state"
+    }
+    return [dict map {rail sum} $sums {expr {$sum / double($count)}}]
 }
 
 # The mean of the written states in place of the cell_leakage_power placeholder
@@ -246,7 +322,7 @@ proc ::driftaudit::writer::leakage {measured inputs when cellname} {
 }
 
 # PINS
-proc ::driftaudit::writer::pin {group measured maxcaps cellname shapes} {
+proc ::driftaudit::writer::pin {group measured maxcaps cellname shapes {booking {}}} {
     set name [lindex [dict get $group args] 0]
     set direction [::driftaudit::liberty::attr $group direction]
     if {$direction eq "input" && ![dict exists $measured pins $name]} {
@@ -277,6 +353,15 @@ proc ::driftaudit::writer::pin {group measured maxcaps cellname shapes} {
                 if {$direction eq "input"} {
                     lassign [input_power $value [dict get $measured pins $name] $cellname $name $shapes] value shapes
                     if {$value eq ""} continue
+                    if {[dict size $booking] > 0} {
+                        return -code error "$cellname $name: input-pin power is not measured per rail, so a cell written per rail cannot carry it"
+                    }
+                } elseif {[dict size $booking] > 0} {
+                    foreach rail [lsort -unique [dict values $booking]] {
+                        lassign [output_power $value $measured $name $cellname $shapes $rail $booking] written shapes
+                        lappend items [list group [with_rail $written $rail related_pin]]
+                    }
+                    continue
                 } else {
                     lassign [output_power $value $measured $name $cellname $shapes] value shapes
                 }
@@ -334,8 +419,9 @@ proc ::driftaudit::writer::input_power {group figures cellname pin shapes} {
     return [list [dict create type internal_power args [dict get $group args] line 0 items $items] $shapes]
 }
 
-# Arc energy on the shipped power index and the points refinement added
-proc ::driftaudit::writer::output_power {group measured output cellname shapes} {
+# Arc energy on the shipped power index and the points refinement added, of the whole cell
+# or of rail RAIL alone
+proc ::driftaudit::writer::output_power {group measured output cellname shapes {rail ""} {booking {}}} {
     set related [::driftaudit::liberty::attr $group related_pin]
     set when [::driftaudit::liberty::attr $group when ""]
     set items {}
@@ -353,6 +439,9 @@ proc ::driftaudit::writer::output_power {group measured output cellname shapes} 
         set edge [string range $type 0 3]
         set arc [arc [dict get $measured arcs] $cellname $output $related $when $edge]
         set energy [dict get $arc tables energy]
+        if {$rail ne ""} {
+            set energy [::driftaudit::rails::book_table $booking [dict get $arc port_energy] $rail $cellname]
+        }
         set shipped [::driftaudit::liberty::table $value]
         set index_1 [merged [dict get $shipped index_1] [dict get $arc added] index_1]
         set index_2 [merged [dict get $shipped index_2] [dict get $arc added] index_2]
@@ -538,7 +627,7 @@ proc ::driftaudit::writer::library {path shipped_header corner cells measured co
     set cellitems {}
     foreach group $cells {
         set name [lindex [dict get $group args] 0]
-        lassign [cell $group [dict get $measured $name] $header $shapes] written shapes
+        lassign [cell $group [dict get $measured $name] $header $shapes $corner] written shapes
         lappend cellitems [list group $written]
     }
     dict set header items [concat [shaped_templates $header [dict get $shapes made]] $cellitems]
