@@ -359,7 +359,7 @@ test checks-energy-arc-wrong-group {an arc whose when no power group of its rela
 
 test checks-energy-arc-no-edge {an output power group without rise_power fails} -body {
     ::driftaudit::checks::energy_arc [task_named $iso1p-A-X-rise] [drop_power $written_cell X rise] $shipped
-} -returnCodes error -result "output X of $iso1p: internal_power has no rise_power in the written library"
+} -returnCodes error -result "output X of $iso1p: internal_power has no rise_power"
 
 test checks-energy-left-out {a left-out corner is excluded, and with nothing else the check fails} -body {
     set results [::driftaudit::checks::energy {ss_n40C_1v28} [list $iso1p] [file join $cases build] 1 \

@@ -3,7 +3,7 @@ namespace import ::tcltest::*
 package require fileutil
 
 set root [file normalize [file join [file dirname [info script]] ..]]
-foreach module {liberty corners cells models netlist cycle report} {
+foreach module {liberty corners cells models netlist cycle report rails} {
     source [file join $root lib driftaudit $module.tcl]
 }
 
@@ -417,11 +417,32 @@ test cycle-leakage-bad-when {a when over a pin the cell lacks fails with its lin
 
 test cycle-leakage-twice {a state of the cycle held by two groups fails} -body {
     ::driftaudit::cycle::leakage [edited_kit twice {{when : "A&SLEEP";} {when : "A&!SLEEP";}}]
-} -returnCodes error -result "[file join $scratch twice.lib]: 2 leakage_power groups of sky130_fd_sc_hd__lpflow_isobufsrc_8 hold with A=1 SLEEP=0, not one"
+} -returnCodes error -result "[file join $scratch twice.lib]: 2 leakage_power groups of sky130_fd_sc_hd__lpflow_isobufsrc_8 hold with A=1 SLEEP=0, not one or one per rail"
 
 test cycle-leakage-none {a state of the cycle held by no group fails} -body {
     ::driftaudit::cycle::leakage [edited_kit none {{when : "!A&!SLEEP";} {when : "!A&SLEEP&A";}}]
-} -returnCodes error -result "[file join $scratch none.lib]: 0 leakage_power groups of sky130_fd_sc_hd__lpflow_isobufsrc_8 hold with A=0 SLEEP=0, not one"
+} -returnCodes error -result "[file join $scratch none.lib]: 0 leakage_power groups of sky130_fd_sc_hd__lpflow_isobufsrc_8 hold with A=0 SLEEP=0, not one or one per rail"
+
+# The kit's 16.897 pW of A&!SLEEP split into 12.0 pW on VPWR and 4.897 pW on a second rail
+proc split_kit {name second} {
+    edited_kit $name [list {            value : 0.0168970000;
+            when : "A&!SLEEP";} "            related_pg_pin : \"VPWR\";
+            value : 0.0120000000;
+            when : \"A&!SLEEP\";
+        \}
+        leakage_power () \{
+            related_pg_pin : \"$second\";
+            value : 0.0048970000;
+            when : \"A&!SLEEP\";"]
+}
+
+test cycle-leakage-split {a state held by one group per rail counts the sum of the rails} -body {
+    format %.6e [::driftaudit::cycle::leakage [split_kit split VPWRX]]
+} -result 1.054120e-11
+
+test cycle-leakage-split-twice {a state held by two groups of one rail fails} -body {
+    ::driftaudit::cycle::leakage [split_kit split_twice VPWR]
+} -returnCodes error -result "[file join $scratch split_twice.lib]: 2 leakage_power groups of sky130_fd_sc_hd__lpflow_isobufsrc_8 hold with A=1 SLEEP=0, not one or one per rail"
 
 test cycle-leakage-no-cell {a library without isobufsrc_8 fails} -body {
     ::driftaudit::cycle::leakage [edited_kit other_cell {{cell ("sky130_fd_sc_hd__lpflow_isobufsrc_8")} {cell ("sky130_fd_sc_hd__lpflow_isobufsrc_4")}}]

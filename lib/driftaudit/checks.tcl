@@ -383,9 +383,45 @@ proc ::driftaudit::checks::leakage_result {part power status log cell corner sta
         [expr {$power * 1e12}] [expr {$second * 1e12}] [expr {$bound * 1e12}]]]
 }
 
+# Rail powers in W of an operating point log, for a cell written per rail
+proc ::driftaudit::checks::op_rails {log cell corner booking} {
+    set supplies [::driftaudit::plan::supplies $cell $corner]
+    set values [dict create]
+    dict for {port current} [op_currents $log $supplies] {
+        dict set values i[string tolower $port] $current
+    }
+    return [::driftaudit::rails::book $booking [::driftaudit::measure::port_powers $values $supplies] $cell]
+}
+
+# Each rail of one state against its second run. RAILS holds the measured figure of each
+# rail in W, and STATUS is the verdict of the state's own comparison, which has already
+# run the function check on the log.
+proc ::driftaudit::checks::rail_results {part rails status log cell corner booking} {
+    if {$status eq "fail" && ![file readable $log]} {
+        return [lmap rail [dict keys $rails] {dict create part $part/$rail status fail text "no second run of the state"}]
+    }
+    if {[catch {op_rails $log $cell $corner $booking} second]} {
+        return [lmap rail [dict keys $rails] {dict create part $part/$rail status fail text $second}]
+    }
+    set results {}
+    dict for {rail power} $rails {
+        if {![dict exists $second $rail]} {
+            lappend results [dict create part $part/$rail status fail text "the second run books nothing to rail $rail"]
+            continue
+        }
+        set other [dict get $second $rail]
+        lassign [leakage_compare $power $other] verdict bound
+        lappend results [dict create part $part/$rail status $verdict first $power second $other \
+            text [format "rail %s: %.4g pW written, %.4g pW from the second run (bound %.3g pW)" \
+            $rail [expr {$power * 1e12}] [expr {$other * 1e12}] [expr {$bound * 1e12}]]]
+    }
+    return $results
+}
+
 proc ::driftaudit::checks::leakage {corners cells build workers} {
     set jobs {}
     set expected [dict create]
+    set railed [dict create]
     set contexts [dict create]
     foreach name $corners {
         set context [::driftaudit::plan::prepare $name $cells $build]
@@ -397,12 +433,28 @@ proc ::driftaudit::checks::leakage {corners cells build workers} {
             if {![dict exists $measured $cell leakage]} {
                 return -code error "$name $cell: no leakage measured"
             }
+            set booking [dict create]
+            set libcell [dict get $context lib cells $cell]
+            if {[::driftaudit::rails::per_rail $libcell]} {
+                if {![dict exists $measured $cell port_leakage]} {
+                    return -code error "$name $cell: no leakage per supply measured, so its rails cannot be checked; characterise $cell again"
+                }
+                set booking [::driftaudit::rails::booking [::driftaudit::rails::primaries $libcell] \
+                    [::driftaudit::plan::supplies $cell [dict get $context corner]] $cell]
+            }
             dict for {state power} [dict get $measured $cell leakage] {
                 set label [join [lmap {pin level} $state {expr {$level ? $pin : "!$pin"}}] &]
                 set job [file join $folder $cell-[string map {& _ ! n} $label]]
                 ::driftaudit::report::write_text -nonewline $job.sp [list [op_deck $context $cell $state]]
                 lappend jobs [dict create name $name/$cell/$label deck $job.sp log $job.log folder $folder]
                 dict set expected $name/$cell/$label [list [expr {$power * 1e-9}] $job.log $name $cell $state]
+                if {[dict size $booking] > 0} {
+                    if {![dict exists $measured $cell port_leakage $state]} {
+                        return -code error "$name $cell: no leakage per supply measured in state $label"
+                    }
+                    set rails [::driftaudit::rails::book $booking [dict get $measured $cell port_leakage $state] $cell]
+                    dict set railed $name/$cell/$label [list [dict map {rail power} $rails {expr {$power * 1e-9}}] $booking]
+                }
             }
         }
     }
@@ -420,6 +472,11 @@ proc ::driftaudit::checks::leakage {corners cells build workers} {
             dict lappend groups $name/$cell $power
         }
         lappend results $result
+        if {[dict exists $railed $part]} {
+            lassign [dict get $railed $part] rails booking
+            lappend results {*}[rail_results $part $rails [dict get $result status] $log $cell \
+                [dict get $context corner] $booking]
+        }
     }
     set seen 0
     dict for {group powers} $groups {
@@ -513,6 +570,11 @@ proc ::driftaudit::checks::measured_leakage {name cells build} {
             return -code error "$path: no leakage of $cell"
         }
         dict set leakages $name/$cell [dict map {state power} [dict get $measured $cell leakage] {expr {$power * 1e-9}}]
+        if {[dict exists $measured $cell port_leakage]} {
+            dict set leakages $name/$cell/ports [dict map {state ports} [dict get $measured $cell port_leakage] {
+                dict map {port power} $ports {expr {$power * 1e-9}}
+            }]
+        }
     }
     return $leakages
 }
@@ -527,18 +589,12 @@ proc ::driftaudit::checks::energy_arc {task group shipped} {
     if {$pin eq ""} {
         return -code error "output $output of $cell is missing from the written library"
     }
-    set power ""
-    foreach candidate [::driftaudit::liberty::groups $pin internal_power] {
-        if {[::driftaudit::liberty::attr $candidate related_pin ""] eq $related
-            && [::driftaudit::liberty::attr $candidate when ""] eq [dict get $task when]} {
-            set power $candidate
-            break
-        }
-    }
-    if {$power eq ""} {
+    set powers [::driftaudit::rails::power_groups $pin $related [dict get $task when]]
+    if {[llength $powers] == 0} {
         return -code error "output $output of $cell has no internal_power related to $related in the written library"
     }
-    set table [power_table $power $edge "output $output of $cell"]
+    set where "output $output of $cell"
+    set table [::driftaudit::rails::summed_table $powers $edge $where]
     set slew [draw [lindex [dict get $table index_1] 0] [lindex [dict get $table index_1] end]]
     set load [draw [lindex [dict get $table index_2] 0] [lindex [dict get $table index_2] end]]
     dict set task index_1 [list $slew]
@@ -546,6 +602,14 @@ proc ::driftaudit::checks::energy_arc {task group shipped} {
     dict set task name [dict get $task name]-energy
     dict set task pending [::driftaudit::plan::wanted $task]
     set points [dict create [dict get $task name] [list [::driftaudit::table::lookup $table $slew $load] $slew $load]]
+
+    # Each rail of a split cell is compared on its own as well
+    foreach power $powers {
+        set rail [::driftaudit::liberty::attr $power related_pg_pin ""]
+        if {$rail eq ""} continue
+        dict set points [dict get $task name]/$rail \
+            [list [::driftaudit::table::lookup [power_table $power $edge $where] $slew $load] $slew $load]
+    }
     return [list $task $points ""]
 }
 
@@ -619,7 +683,27 @@ proc ::driftaudit::checks::energy_results {task contexts leakages expected} {
     set leakage [dict get $leakages $name/$cell]
     if {[::driftaudit::plan::kind $task] eq "arc"} {
         set direct [lindex [dict get [::driftaudit::power::energy_table $task $supplies $leakage] values] 0 0]
-        return [list [energy_result $part [dict get $expected $part] $direct]]
+        set results [list [energy_result $part [dict get $expected $part] $direct]]
+        set railparts [lsearch -all -inline -glob [dict keys $expected] $part/*]
+        if {[llength $railparts] == 0} {
+            return $results
+        }
+
+        # Rails of a split cell
+        if {![dict exists $leakages $name/$cell/ports]} {
+            return -code error "$cell: no leakage per supply measured, so its rails cannot be checked; characterise $cell again"
+        }
+        set record [::driftaudit::cells::get $cell]
+        set tables [::driftaudit::power::port_energy_tables $task $supplies [dict get $leakages $name/$cell/ports] \
+            [dict get $record powered_by [dict get $record output]]]
+        set libcell [dict get $contexts $name lib cells $cell]
+        set booking [::driftaudit::rails::booking [::driftaudit::rails::primaries $libcell] $supplies $cell]
+        foreach railpart $railparts {
+            set rail [lindex [split $railpart /] end]
+            set table [::driftaudit::rails::book_table $booking $tables $rail $cell]
+            lappend results [energy_result $railpart [dict get $expected $railpart] [lindex [dict get $table values] 0 0]]
+        }
+        return $results
     }
     set figures [::driftaudit::power::pin_figures $task $supplies $leakage]
     set results {}

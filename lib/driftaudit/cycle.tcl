@@ -327,8 +327,9 @@ proc ::driftaudit::cycle::ngspice {slew load period {corner ""}} {
 # shows which library it used.
 
 # Cycle leakage of LIB in W, each leakage_power weighted by the share of the cycle in
-# which its when holds. Each state of the cycle must be held by exactly one group, so
-# that cell_leakage_power carries no weight.
+# which its when holds. Each state of the cycle must be held by exactly one group, or by
+# one group per related_pg_pin in a library that splits the cell's power by rail, so that
+# cell_leakage_power carries no weight.
 proc ::driftaudit::cycle::leakage {lib} {
     variable cell
     variable states
@@ -344,6 +345,7 @@ proc ::driftaudit::cycle::leakage {lib} {
         set where "$lib:[dict get $group line]"
         set when [::driftaudit::liberty::attr $group when ""]
         set value [::driftaudit::liberty::attr $group value ""]
+        set rail [::driftaudit::liberty::attr $group related_pg_pin ""]
         if {$when eq ""} {
             return -code error "$where: a leakage_power of $cell has no when"
         }
@@ -355,18 +357,22 @@ proc ::driftaudit::cycle::leakage {lib} {
                 return -code error "$where: when '$when' of $cell does not read: $holds"
             }
             if {$holds} {
-                lset held $index end+1 $value
+                lset held $index end+1 [list $rail $value]
             }
         }
     }
 
     set watts 0.0
-    foreach state $states values $held {
-        if {[llength $values] != 1} {
-            set assignment [join [lmap {pin level} $state {string cat $pin = $level}]]
-            return -code error "$lib: [llength $values] leakage_power groups of $cell hold with $assignment, not one"
+    foreach state $states groups $held {
+        set assignment [join [lmap {pin level} $state {string cat $pin = $level}]]
+        set rails [lmap group $groups {lindex $group 0}]
+        if {[llength $groups] == 0 || ([llength $groups] > 1
+                && ("" in $rails || [llength [lsort -unique $rails]] != [llength $rails]))} {
+            return -code error "$lib: [llength $groups] leakage_power groups of $cell hold with $assignment, not one or one per rail"
         }
-        set watts [expr {$watts + $values * $scale / [llength $states]}]
+        foreach group $groups {
+            set watts [expr {$watts + [lindex $group 1] * $scale / [llength $states]}]
+        }
     }
     return $watts
 }

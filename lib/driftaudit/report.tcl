@@ -415,20 +415,15 @@ proc ::driftaudit::report::power_differences {mine theirs header} {
     set cell [lindex [dict get $theirs args] 0]
 
     # LEAKAGE STATES
+    # Ours may be written per rail, and the kit's figure is compared with the rails' sum.
+    set sums [::driftaudit::rails::leakage_sums $mine $cell]
     foreach group [::driftaudit::liberty::groups $theirs leakage_power] {
         set when [::driftaudit::liberty::attr $group when ""]
-        set matches [lmap candidate [::driftaudit::liberty::groups $mine leakage_power] {
-            expr {[::driftaudit::liberty::attr $candidate when ""] eq $when ? $candidate : [continue]}
-        }]
-        if {[llength $matches] > 1} {
-            return -code error "$cell has [llength $matches] leakage_power groups with when '$when'"
-        }
-        if {[llength $matches] == 0} {
+        if {![dict exists $sums $when]} {
             set found [exclude $found "leakage states of the kit with a when that none of ours has" 1]
             continue
         }
-        set found [compared $found leakage "leakage states" \
-            [::driftaudit::liberty::attr [lindex $matches 0] value] [::driftaudit::liberty::attr $group value]]
+        set found [compared $found leakage "leakage states" [dict get $sums $when] [::driftaudit::liberty::attr $group value]]
     }
 
     # PINS
@@ -461,8 +456,9 @@ proc ::driftaudit::report::power_group {found cell pin power candidates header} 
     set matches [lmap candidate $candidates {
         expr {[::driftaudit::liberty::attr $candidate related_pin ""] eq $related ? $candidate : [continue]}
     }]
-    if {[llength $matches] > 1} {
-        return -code error "$cell pin $pin has [llength $matches] internal_power groups related to '$related', where the kit has one"
+    set whens [lsort -unique [lmap match $matches {::driftaudit::liberty::attr $match when ""}]]
+    if {[llength $whens] > 1} {
+        return -code error "$cell pin $pin has internal_power groups related to '$related' with [llength $whens] whens, where the kit has one group"
     }
     foreach edge {rise_power fall_power} {
         set kit_group [lindex [::driftaudit::liberty::groups $power $edge] 0]
@@ -473,11 +469,8 @@ proc ::driftaudit::report::power_group {found cell pin power candidates header} 
                 [expr {[llength $points] / 2}]]
             continue
         }
-        set our_group [lindex [::driftaudit::liberty::groups [lindex $matches 0] $edge] 0]
-        if {$our_group eq ""} {
-            return -code error "$cell pin $pin: our internal_power related to '$related' has no $edge"
-        }
-        set table [::driftaudit::liberty::table $our_group]
+        set table [::driftaudit::rails::summed_table $matches [string range $edge 0 3] \
+            "$cell pin $pin, internal_power related to '$related'"]
         foreach {point value} $points {
             set found [compared $found $kind $label [::driftaudit::table::lookup $table {*}$point] $value]
         }
