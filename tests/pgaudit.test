@@ -543,6 +543,39 @@ test pgaudit-run-passes {a written library of the seven case cells passes} -setu
     ::driftaudit::pgaudit::run $build tt_025C_1v80_lv1v20 [file join $cases left_out_empty]
 } -result 0 -output "pg audit of the written libraries: 0 findings, 0 missing cells or libraries\n"
 
+# POWER PER RAIL
+
+test pgaudit-rails-clean {tap_2 with every rail for every when of its leakage and arc power gives no finding} -body {
+    audit tap2_rails
+} -result {}
+
+test pgaudit-rails-missing {a rail missing from one leakage when and from the arc power is named with its group} -body {
+    audit tap2_rail_missing
+} -result {{{leakage_power when '!A'} related_pg_pin {no group for VPWRIN} {one group for VPWRIN}} {{internal_power of X related to 'A' when ''} related_pg_pin {no group for VPWRIN} {one group for VPWRIN}}}
+
+test pgaudit-rails-unknown {a leakage group booked to the well VPB and an arc group booked to VGND name the rail and the missing VPWR} -body {
+    audit tap2_rail_unknown
+} -result {{{leakage_power when '!A'} related_pg_pin VPB {one of the primary_power pg_pins VPWR, VPWRIN}} {{leakage_power when '!A'} related_pg_pin {no group for VPWR} {one group for VPWR}} {{internal_power of X related to 'A' when ''} related_pg_pin VGND {one of the primary_power pg_pins VPWR, VPWRIN}} {{internal_power of X related to 'A' when ''} related_pg_pin {no group for VPWR} {one group for VPWR}}}
+
+test pgaudit-rails-unsplit {a group without related_pg_pin beside a split is a finding} -body {
+    audit tap2_rail_unsplit
+} -result {{{leakage_power when 'A'} related_pg_pin {1 of 3 groups without related_pg_pin} {one group for each of VPWR, VPWRIN}}}
+
+test pgaudit-rails-twice {a rail written twice for one arc is a finding} -body {
+    audit tap2_rail_twice
+} -result {{{internal_power of X related to 'A' when ''} related_pg_pin {2 groups for VPWR} {one group for VPWR}}}
+
+test pgaudit-rails-garbled {a related_pg_pin naming two rails fails with its group} -body {
+    audit tap2_rail_garbled
+} -returnCodes error -match glob -result {*lsbuf_lh_hl_isowell_tap_2: leakage_power when '!A' at line * has related_pg_pin 'VPWR VPWRIN', not one pg_pin name}
+
+test pgaudit-rails-unsplit-shipped {the shipped shifters, whose groups carry no related_pg_pin, give no rail finding} -body {
+    lmap row [::driftaudit::pgaudit::library $shipped tt_025C_1v80] {
+        if {[dict get $row attribute] ne "related_pg_pin"} continue
+        set row
+    }
+} -result {}
+
 # SUMMARY
 
 test pgaudit-summary {counts by attribute, the same in both orders} -body {

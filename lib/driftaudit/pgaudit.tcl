@@ -196,6 +196,7 @@ proc ::driftaudit::pgaudit::cell {libcell subckt record corner voltages} {
     lappend rows {*}[ShifterRows $facts $libcell]
     lappend rows {*}[IsolationRows $facts $libcell]
     lappend rows {*}[AlwaysOnRows $facts $libcell]
+    lappend rows {*}[PowerRailRows $facts $libcell]
     return $rows
 }
 
@@ -732,6 +733,82 @@ proc ::driftaudit::pgaudit::AlwaysOnRows {facts libcell} {
         [expr {$flag ? "true" : "false"}] [expr {$alwaysOn ? "true" : "false"}] \
         [expr {$alwaysOn ? "set always_on : true, the devices run from backup_power $outPower only" \
             : "remove always_on, the devices run from primary_power"}]]]
+}
+
+# POWER PER RAIL
+# A related_pg_pin of a power group must name a primary_power pg_pin. Once any group of a
+# cell is split by rail, every primary_power rail needs its own group for every when of
+# the leakage and every related_pin and when of the internal power, because OpenSTA 3.1.0
+# books a split that lacks a rail wrongly and without a warning.
+
+# Power groups of a cell as a dict of label to groups
+proc ::driftaudit::pgaudit::PowerGroups {libcell} {
+    set sets [dict create]
+    foreach group [::driftaudit::liberty::groups $libcell leakage_power] {
+        dict lappend sets "leakage_power when '[::driftaudit::liberty::attr $group when {}]'" $group
+    }
+    foreach pin [::driftaudit::liberty::groups $libcell pin] {
+        set name [lindex [dict get $pin args] 0]
+        foreach group [::driftaudit::liberty::groups $pin internal_power] {
+            set related [::driftaudit::liberty::attr $group related_pin ""]
+            set when [::driftaudit::liberty::attr $group when ""]
+            dict lappend sets "internal_power of $name related to '$related' when '$when'" $group
+        }
+    }
+    return $sets
+}
+
+proc ::driftaudit::pgaudit::PowerRailRows {facts libcell} {
+    set name [dict get $facts name]
+    set primaries [dict keys [dict filter [dict get $facts pg] script {port group} {
+        expr {[::driftaudit::liberty::attr $group pg_type] eq "primary_power"}
+    }]]
+    set wanted "one of the primary_power pg_pins [join $primaries {, }]"
+    set sets [PowerGroups $libcell]
+
+    # Rails of each group
+    set split 0
+    set railsOf [dict create]
+    dict for {label groups} $sets {
+        set rails {}
+        foreach group $groups {
+            set rail [::driftaudit::liberty::attr $group related_pg_pin -]
+            if {$rail ne "-"} {
+                if {[llength [regexp -all -inline {\S+} $rail]] != 1} {
+                    return -code error "$name: $label at line [dict get $group line] has related_pg_pin '$rail', not one pg_pin name"
+                }
+                set split 1
+            }
+            lappend rails $rail
+        }
+        dict set railsOf $label $rails
+    }
+
+    set rows {}
+    dict for {label rails} $railsOf {
+        foreach rail [lsort -unique $rails] {
+            if {$rail ne "-" && $rail ni $primaries} {
+                lappend rows [::driftaudit::findings::row $name $label related_pg_pin $rail $wanted \
+                    "book the group to $wanted"]
+            }
+        }
+        if {!$split} continue
+        set count [llength [lsearch -all -exact $rails -]]
+        if {$count > 0} {
+            lappend rows [::driftaudit::findings::row $name $label related_pg_pin \
+                "$count of [llength $rails] groups without related_pg_pin" "one group for each of [join $primaries {, }]" \
+                "give every group of $label its related_pg_pin"]
+        }
+        foreach rail $primaries {
+            set found [llength [lsearch -all -exact $rails $rail]]
+            if {$found == 1} continue
+            set text [expr {$found == 0 ? "no group for $rail" : "$found groups for $rail"}]
+            set fix [expr {$found == 0 ? "add the $rail group of $label, 0 where the rail carries no power" \
+                : "keep one group of $label for $rail"}]
+            lappend rows [::driftaudit::findings::row $name $label related_pg_pin $text "one group for $rail" $fix]
+        }
+    }
+    return $rows
 }
 
 # LIBRARY
