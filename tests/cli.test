@@ -75,7 +75,7 @@ test cli-worker-error {an empty PDK_ROOT stops the audit with its sentence alone
 
 test cli-usage {an unknown command prints the usage and exits 2} -body {
     driftaudit nokit
-} -result {2 {usage: driftaudit ?-debug? audit|characterise|write|report|crosscheck|centres|cycle|synth|pgaudit|leftout|study ?options?  (driftaudit COMMAND -help)}}
+} -result {2 {usage: driftaudit ?-debug? audit|characterise|write|report|crosscheck|centres|cycle|rails|synth|pgaudit|leftout|study ?options?  (driftaudit COMMAND -help)}}
 
 # AUDIT OPTIONS
 foreach {option value} {corners tt_025C_1v80 cells sky130_fd_sc_hd__lpflow_isobufsrc_8} {
@@ -104,6 +104,8 @@ foreach {command option value reason} {
     cycle cells sky130_fd_sc_hd__lpflow_isobufsrc_8 "it checks one cycle of lpflow_isobufsrc_8 at tt_025C_1v80_lv1v20"
     cycle jobs 2 "it runs one ngspice deck"
     cycle leftout signoff/left_out "it reads the written library of its corner"
+    rails cells sky130_fd_sc_hd__lpflow_isobufsrc_8 "it checks every level shifter that each written library holds"
+    rails jobs 2 "it runs no ngspice"
 } {
     test cli-$command-$option "$command refuses -$option with its reason" -body {
         list {*}[driftaudit $command -$option $value -build [build ${command}_$option]] [file exists [build ${command}_$option]]
