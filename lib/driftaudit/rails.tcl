@@ -372,7 +372,8 @@ proc ::driftaudit::rails::report_powers {text instances} {
 # Equal within two units of the sixth decimal of the larger value's mantissa. OpenSTA
 # keeps Liberty values in single precision (a part in 1.7e7), so rails read apart and
 # summed in one table differ by up to about one unit before report_power -digits 6
-# rounds each figure, which adds up to one more (isowell_4 at ss_n40C_1v28: 1.14 units).
+# rounds each figure, which adds up to one more (1.14 units for isowell_4 at ss_n40C_1v28
+# in the CI sample).
 proc ::driftaudit::rails::agree {first second} {
     foreach value [list $first $second] {
         if {![string is double -strict $value]} {
