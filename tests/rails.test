@@ -359,6 +359,43 @@ rails check fail: rails: no shifter of any written library was compared
 rails check: 0 passed, 2 failed
 "
 
+# A build whose written tt_025C_1v80 library holds the split tap_2 and, with EXTRA, another cell
+proc written_build {name extra} {
+    set build [file join $::scratch $name]
+    file mkdir [file join $build lib tt_025C_1v80]
+    set cells [list [::driftaudit::liberty::format [written_tap2 [tap2_record]] {    }]]
+    if {$extra ne ""} {
+        lappend cells [::driftaudit::liberty::format $extra {    }]
+    }
+    fileutil::writeFile [file join $build lib tt_025C_1v80 lpflow__tt_025C_1v80.lib] \
+        "library (l) \{\n    leakage_power_unit : \"1nW\";\n[join $cells \n]\n\}\n"
+    fileutil::writeFile [file join $::scratch left_out] "part,gate,error_pct,run\n"
+    return $build
+}
+
+test rails-no-opensta {a run without sta on PATH fails for the library, and a shifter absent without a left_out row fails} -body {
+    set build [written_build nosta ""]
+    set saved $::env(PATH)
+    set ::env(PATH) [file join $scratch nowhere]
+    try {
+        ::driftaudit::rails::run $build {tt_025C_1v80} [file join $scratch left_out]
+    } finally {
+        set ::env(PATH) $saved
+    }
+} -result 1 -output "rails check fail: tt_025C_1v80/$isowell: absent from [file join $scratch nosta lib tt_025C_1v80 lpflow__tt_025C_1v80.lib], and [file join $scratch left_out] names neither the cell at tt_025C_1v80 nor the corner
+rails check fail: tt_025C_1v80: sta is not on PATH
+rails check fail: rails: no shifter of any written library was compared
+rails check: 0 passed, 3 failed
+"
+
+test rails-unsplit-shifter {a shifter written without related_pg_pin fails, since the check would compare it with itself} -body {
+    set build [written_build unsplit [shipped $isowell]]
+    ::driftaudit::rails::run $build {tt_025C_1v80} [file join $scratch left_out]
+} -result 1 -output "rails check fail: tt_025C_1v80: [file join $scratch unsplit lib tt_025C_1v80 lpflow__tt_025C_1v80.lib]: $isowell has no leakage_power with related_pg_pin, so its power is not written per rail
+rails check fail: rails: no shifter of any written library was compared
+rails check: 0 passed, 2 failed
+"
+
 # ONE-POINT COMPARISON
 # tap_2 with A low at tt_025C_1v80 as two plain .op decks: one with a source per port, whose
 # currents the booking splits, and one with VPB tied to VPWR through a 0 V source, as in a
