@@ -26,17 +26,14 @@ proc crossing_deck_record {circuit corner low log} {
 
 # Section of one shifter at one corner from per-state powers in pW. A power that is not
 # a number stands for a failed point with that reason.
-proc crossing_case {corner direct shifted {probe {}}} {
+proc crossing_case {corner direct shifted} {
     global tap2
-    if {$probe eq ""} {
-        set probe $direct
-    }
     set decks [dict create]
     set results [dict create]
     set part [dict create corner $corner cell $tap2 low 1.2 rule range]
-    foreach key {direct shifted probe} circuit [list direct $tap2 direct] gmin {1e-15 1e-15 1e-16} powers [list $direct $shifted $probe] {
+    foreach key {direct shifted} circuit [list direct $tap2] powers [list $direct $shifted] {
         dict set part $key $key
-        dict set decks $key [dict create name $key corner $corner circuit $circuit low 1.2 gmin $gmin]
+        dict set decks $key [dict create name $key corner $corner circuit $circuit low 1.2 gmin 1e-15]
         foreach state {0 1} power $powers {
             if {[string is double -strict $power]} {
                 dict set results $key $state [dict create status ok power [expr {$power * 1e-12}]]
@@ -145,12 +142,6 @@ test study-crossing-extrapolated {every figure above 125 C is marked a model ext
         [string match "*a model extrapolation above 125 C" [dict get [lindex [dict get $section findings] 0] found]]
 } -result {{ model extrapolation } 1 1}
 
-# 17.34 fW at gmin 1e-15 against 15.88 fW at 1e-16 is 8.4 % less; 20 fW against 8 fW is 60 % less
-test study-crossing-gmin {the lower gmin's share is stated, and gmin is said to set a figure only where it removes more than half} -body {
-    list [lsearch -all -inline -glob [dict get [crossing_case tt_025C_1v80 {0.01449 0.02019} {1 3} {0.0132 0.01856}] lines] "Under the floor*"] \
-        [lsearch -all -inline -glob [dict get [crossing_case tt_025C_1v80 {0.02 0.02} {1 3} {0.008 0.008}] lines] "Under the floor*"]
-} -result {{{Under the floor, the lower gmin removes at most half of the direct crossing at tt_025C_1v80 (8.4 %), so there the figure is carried by the devices rather than set by gmin.}} {{Under the floor, gmin sets the direct crossing at tt_025C_1v80 (60.0 %), where the lower gmin removes more than half of it.}}}
-
 # LOW RAIL
 test study-crossing-low-range {at equal rails the low rail is the bottom of each shifter's shipped input_voltage_range} -body {
     set library [crossing_library range]
@@ -190,42 +181,42 @@ test study-crossing-low-shipped {the shipped tt_025C_1v80 Liberty gives 1.2 V fo
 # point 0: 1.8 V times (-0.0000138778 + 0.124989 + 4.48972 + 0.639552) pA plus
 # 1.2 V times 0.027563 pA = 9.49072 pW
 test study-crossing-point {a DC log gives V times I over every source of both cells} -body {
-    set results [::driftaudit::study::crossing_results [crossing_deck_record $tap2 tt_025C_1v80_lv1v20 1.2 tap2_ok.log] 0]
+    set results [::driftaudit::study::crossing_results [crossing_deck_record $tap2 tt_025C_1v80_lv1v20 1.2 tap2_ok.txt] 0]
     list [dict get $results 0 status] [near 9.49072042e-12 [dict get $results 0 power] 1e-8] \
         [dict get $results 1 status] [near 9.40460999e-12 [dict get $results 1 power] 1e-8]
 } -result {ok 1 ok 1}
 
 test study-crossing-point-no-current {a point echo without a current fails that point} -body {
-    set results [::driftaudit::study::crossing_results [crossing_deck_record $tap2 tt_025C_1v80_lv1v20 1.2 tap2_no_current.log] 0]
+    set results [::driftaudit::study::crossing_results [crossing_deck_record $tap2 tt_025C_1v80_lv1v20 1.2 tap2_no_current.txt] 0]
     list [dict get $results 0 status] [dict get $results 1]
 } -result {ok {status fail reason {no value of ilsvpwrin at the operating point}}}
 
 test study-crossing-point-empty-current {an empty current fails that point} -body {
-    dict get [::driftaudit::study::crossing_results [crossing_deck_record $tap2 tt_025C_1v80_lv1v20 1.2 tap2_empty_current.log] 0] 1
+    dict get [::driftaudit::study::crossing_results [crossing_deck_record $tap2 tt_025C_1v80_lv1v20 1.2 tap2_empty_current.txt] 0] 1
 } -result {status fail reason {no value of ilsvpwrin at the operating point}}
 
 test study-crossing-point-garbled {a current that is not a number fails every point of the deck} -body {
-    dict get [::driftaudit::study::crossing_results [crossing_deck_record $tap2 tt_025C_1v80_lv1v20 1.2 tap2_garbled.log] 0] 0
-} -result [list status fail reason "job case: value '-4.2x-14' of ilsvpwrin is not a number at [file join $crosscases tap2_garbled.log]:18"]
+    dict get [::driftaudit::study::crossing_results [crossing_deck_record $tap2 tt_025C_1v80_lv1v20 1.2 tap2_garbled.txt] 0] 0
+} -result [list status fail reason "job case: value '-4.2x-14' of ilsvpwrin is not a number at [file join $crosscases tap2_garbled.txt]:18"]
 
 test study-crossing-point-unfinished {a log without its end fails every point of the deck} -body {
-    dict get [::driftaudit::study::crossing_results [crossing_deck_record $tap2 tt_025C_1v80_lv1v20 1.2 tap2_unfinished.log] 0] 1
-} -result [list status fail reason "job case: ngspice did not reach the end of its deck ([file join $crosscases tap2_unfinished.log])"]
+    dict get [::driftaudit::study::crossing_results [crossing_deck_record $tap2 tt_025C_1v80_lv1v20 1.2 tap2_unfinished.txt] 0] 1
+} -result [list status fail reason "job case: ngspice did not reach the end of its deck ([file join $crosscases tap2_unfinished.txt])"]
 
 test study-crossing-point-missing {a point that was not echoed fails} -body {
-    dict get [::driftaudit::study::crossing_results [crossing_deck_record $tap2 tt_025C_1v80_lv1v20 1.2 tap2_one_point.log] 0] 1
-} -result [list status fail reason "point 1 was not echoed in [file join $crosscases tap2_one_point.log]"]
+    dict get [::driftaudit::study::crossing_results [crossing_deck_record $tap2 tt_025C_1v80_lv1v20 1.2 tap2_one_point.txt] 0] 1
+} -result [list status fail reason "point 1 was not echoed in [file join $crosscases tap2_one_point.txt]"]
 
 test study-crossing-point-status {a deck that ngspice ends with an error fails every point} -body {
-    dict get [::driftaudit::study::crossing_results [crossing_deck_record $tap2 tt_025C_1v80_lv1v20 1.2 tap2_ok.log] 1] 0
-} -result [list status fail reason "ngspice exited with status 1 ([file join $crosscases tap2_ok.log])"]
+    dict get [::driftaudit::study::crossing_results [crossing_deck_record $tap2 tt_025C_1v80_lv1v20 1.2 tap2_ok.txt] 1] 0
+} -result [list status fail reason "ngspice exited with status 1 ([file join $crosscases tap2_ok.txt])"]
 
 test study-crossing-point-no-log {a missing log fails every point} -body {
     dict get [::driftaudit::study::crossing_results [crossing_deck_record direct tt_025C_1v80 1.2 absent.log] 0] 1
 } -result [list status fail reason "job case: no log [file join $crosscases absent.log]"]
 
 test study-crossing-point-swapped {an echoed input level other than the state's fails} -body {
-    set deck [crossing_deck_record $tap2 tt_025C_1v80_lv1v20 1.35 tap2_ok.log]
+    set deck [crossing_deck_record $tap2 tt_025C_1v80_lv1v20 1.35 tap2_ok.txt]
     dict get [::driftaudit::study::crossing_results $deck 0] 1
 } -result {status fail reason {input at 1.2 V, not the 1.35 V of its state}}
 
@@ -400,7 +391,7 @@ test study-crossing-section-run {the section runs both shifters at one corner wi
     list [dict get $section failed] [llength [lsearch -all -glob [dict get $section lines] "| $corner | lsbuf*"]] \
         [llength [dict get $section findings]] [llength [glob -directory [file join $build study crossing] *.log]] \
         [lsort [lmap row [dict get $section rows] {expr {[dict get $row cell] eq "sky130_fd_sc_hd__inv_1" ? [dict get $row figure] : [continue]}}]]
-} -result {{} 2 2 4 {crossing_direct_bit crossing_direct_high crossing_direct_low}}
+} -result {{} 2 2 3 {crossing_direct_bit crossing_direct_high crossing_direct_low}}
 
 file delete -force $scratch
 file delete -force $crossscratch

@@ -7,8 +7,6 @@ namespace eval ::driftaudit::study {
         function !A
     }
     variable crossing_gmin 1e-15
-    variable crossing_probe 1e-16     ;# second gmin of the direct crossing
-    variable crossing_share 0.5       ;# share of a figure that the lower gmin removes where gmin sets it
 }
 
 proc ::driftaudit::study::crossing {context} {
@@ -182,11 +180,10 @@ proc ::driftaudit::study::crossing_deck {prepared circuit low gmin receiver} {
     return [list [::driftaudit::decks::fill [::driftaudit::decks::template crossing] $mapping] $sources]
 }
 
-# Decks of every corner, and the parts of the table as {corner cell low rule direct shifted probe},
-# each of the last three naming its deck
+# Decks of every corner, and the parts of the table as {corner cell low rule direct shifted},
+# each of the last two naming its deck
 proc ::driftaudit::study::crossing_plan {context cells folder receiver} {
     variable crossing_gmin
-    variable crossing_probe
     set decks [dict create]
     set parts {}
     foreach corner [dict get $context corners] {
@@ -196,7 +193,8 @@ proc ::driftaudit::study::crossing_plan {context cells folder receiver} {
             lassign [crossing_low $kit $cell $corner] low rule
             set function [lindex [::driftaudit::plan::output_of [leakage_cell $kit $cell]] 1]
             set part [dict create corner $corner cell $cell low $low rule $rule]
-            foreach {key circuit gmin} [list direct direct $crossing_gmin shifted $cell $crossing_gmin probe direct $crossing_probe] {
+            foreach {key circuit} [list direct direct shifted $cell] {
+                set gmin $crossing_gmin
                 set tag [expr {$circuit eq "direct" ? "direct-[::driftaudit::decks::number $low]" : [Short $cell]}]
                 set name $corner-$tag-[::driftaudit::decks::number $gmin]
                 dict set part $key $name
@@ -308,7 +306,7 @@ proc ::driftaudit::study::crossing_needed {direct shifted} {
 # Figures of one part from its deck results; "" where a point failed
 proc ::driftaudit::study::crossing_figures {part results} {
     set figures [dict create]
-    foreach key {direct shifted probe} {
+    foreach key {direct shifted} {
         set powers {}
         foreach state {0 1} name {low high} {
             set result [dict get $results [dict get $part $key] $state]
@@ -380,8 +378,6 @@ proc ::driftaudit::study::crossing_section {context decks parts results} {
     set table {}
     set rows {}
     set findings {}
-    set probes {}
-    set probed [dict create]
     set seen {}
     foreach part $parts {
         set corner [dict get $part corner]
@@ -408,10 +404,6 @@ proc ::driftaudit::study::crossing_section {context decks parts results} {
         lappend rows {*}[crossing_rows $part $figures $receiver $repeated $marks]
         lappend seen [dict get $part direct]
         lappend findings {*}[crossing_finding $part $figures]
-        if {[dict get $part probe] ni $probes} {
-            lappend probes [dict get $part probe]
-            dict set probed [dict get $part probe] [list $part $figures]
-        }
     }
 
     set lines [list "## Static power of a low-to-high crossing" ""]
@@ -424,7 +416,6 @@ proc ::driftaudit::study::crossing_section {context decks parts results} {
     if {$hot ne ""} {
         lappend lines "" [string trim $hot]
     }
-    lappend lines "" {*}[crossing_gmin_lines $probes $probed]
     lappend lines "" [crossing_finding_sentence $findings]
     return [section $lines $rows $findings $failed]
 }
@@ -507,46 +498,4 @@ proc ::driftaudit::study::crossing_finding_sentence {findings} {
         string cat [Short [dict get $finding cell]] " at " [lindex [dict get $finding source] 1]
     }]
     return "A shifter saves more than 1 pW per bit, and the crossing is a finding, for [join $parts {, }]. Everywhere else the saving is at most the floor."
-}
-
-# What gmin sets: the direct crossing again with a tenfold lower gmin
-proc ::driftaudit::study::crossing_gmin_lines {probes probed} {
-    variable crossing_gmin
-    variable crossing_probe
-    variable crossing_share
-    set lines [list "The direct crossing of every corner was run again with gmin=[::driftaudit::decks::number $crossing_probe], to show how much of each figure the solver's gmin conductances carry. The change is the share of the per-bit figure that the lower gmin removes." ""]
-    lappend lines "| corner | low rail (V) | direct per bit, gmin [::driftaudit::decks::number $crossing_gmin] | direct per bit, gmin [::driftaudit::decks::number $crossing_probe] | change |" \
-        "|---|---:|---:|---:|---:|"
-    set carried {}
-    set held {}
-    foreach probe $probes {
-        lassign [dict get $probed $probe] part figures
-        set first [dict get $figures direct_bit]
-        set second [dict get $figures probe_bit]
-        set change failed
-        if {$first ne "" && $second ne "" && $first != 0} {
-            set share [expr {($first - $second) / $first}]
-            set change [format "%.1f %%" [expr {100.0 * $share}]]
-            if {[crossing_under $first]} {
-                if {$share > $crossing_share} {
-                    lappend carried "[dict get $part corner] ($change)"
-                } else {
-                    lappend held "[dict get $part corner] ($change)"
-                }
-            }
-        }
-        lappend lines [format "| %s | %s | %s | %s | %s |" [dict get $part corner] \
-            [::driftaudit::decks::number [dict get $part low]] [crossing_pw $first] [crossing_pw $second] $change]
-    }
-    set sentences {}
-    if {[llength $carried]} {
-        lappend sentences "Under the floor, gmin sets the direct crossing at [join $carried {, }], where the lower gmin removes more than half of it."
-    }
-    if {[llength $held]} {
-        lappend sentences "Under the floor, the lower gmin removes at most half of the direct crossing at [join $held {, }], so there the figure is carried by the devices rather than set by gmin."
-    }
-    if {[llength $sentences]} {
-        lappend lines "" [join $sentences " "]
-    }
-    return $lines
 }

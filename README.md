@@ -130,7 +130,7 @@ The own checks hold the figures that sign-off compares only roughly or not at al
 | Leakage at the hot end | one state of lsbuf_lh_hl_isowell_tap_2 and of isobufsrc_8 at ss_100C_1v60 and tt_025C_1v80 as a DC point on the plain SPICE, on the layout extracted by `signoff extract` and on the older `libs.tech/ngspice` models, beside the kit's value | direct ngspice runs in `build/study/` |
 | Envelope share | per cell and corner, our transition points above the output pin's `max_transition` by more than the file's printed resolution, counted on the kit's index points, with the refined points apart and the kit's own share beside it | `build/lib-all`, the kit's Liberty |
 | Worst delay | per cell and corner, the largest `cell_rise` or `cell_fall` on the kit's index points and within the legal envelope (load at most the written `max_capacitance`, input slew at most `default_max_transition`); for the two shifters, the worst legal delay and the delay at 0.1 ns and 5 fF at every corner | `build/lib-all`, with direct ngspice runs |
-| Static power of a low-to-high crossing | per shifter and corner, the static power of sky130_fd_sc_hd__inv_1 in the VPWR domain driven directly from the low rail and through the shifter, in each input state and per bit, with their ratio and the saving, and the direct crossing again at a tenfold lower gmin | direct ngspice runs in `build/study/crossing/`, the kit's SPICE and Liberty |
+| Static power of a low-to-high crossing | per shifter and corner, the static power of sky130_fd_sc_hd__inv_1 in the VPWR domain driven directly from the low rail and through the shifter, in each input state and per bit, with their ratio and the saving | direct ngspice runs in `build/study/crossing/`, the kit's SPICE and Liberty |
 
 The drift run holds every point of our refined tables, and at a point that refinement added it takes the kit's figure from the kit's table interpolated at our slew and load. The class figures are therefore given on the kit's index points, where both the slew and the load lie on the kit's index of the same arc, with the figures over every point beside them. The 90th percentile is the size of rank round(0.9 n) among the n sorted sizes, and a rank on .5 is rounded up. In the CI sample run of `.ci/run` on a clean clone at 933cf5c (`reports/study.md`), rise delays at ss_100C_1v60 have a signed median of -28.5 % on the 490 kit index points against -23.3 % over all 1005 points, and the median size over every class is 24.9 % against 21.9 %, which is sign-off's kit median.
 
@@ -138,7 +138,7 @@ The kit prints `max_transition` as its worst in-range table value cut to 1e-6 ns
 
 Three figures are simulated again in ngspice by the study itself, with the characterisation's decks: the worst legal delay of lsbuf_lh_hl_isowell_tap_2 at tt_025C_1v80_lv1v20 and its two delays at the fixed point at ss_150C_1v60_lv1v20, each within 5 % or 2 ps. The plain DC run of the leakage section must give our written leakage within 5 % or 1 pW. A miss fails `bin/driftaudit study` and is listed at the end of the report.
 
-The crossing section runs its own DC points from `decks/crossing.sp` (gmin=1e-15). The receiver sits on VPWR, and its A is driven either by an ideal source at 0 V and at the low rail or by the shifter's X, with the shifter's A at the same two levels and its input stage rail (VPWRIN or LOWLVPWR) on the low rail. The low rail is the corner's `vlow` where it lies below VPWR. Where the rails are equal, as at every shipped corner, it is the bottom of the shifter's `input_voltage_range` in the kit's Liberty (1.2 V). Every supply port of both cells has its own source, and the static power is V times I over all of them and the input source. A point whose Y or X lies more than 10 % of VPWR from its rail fails, is listed as a miss and gets no figure. A figure under 1 pW is reported as under the floor and gets no ratio, and a crossing becomes a finding only where the direct per-bit figure exceeds the shifted one by more than 1 pW. The direct crossing is run again at gmin=1e-16, and the report says whether gmin sets a figure under the floor, which it does where the lower gmin removes more than half of it.
+The crossing section runs its own DC points from `decks/crossing.sp` (gmin=1e-15). The receiver sits on VPWR, and its A is driven either by an ideal source at 0 V and at the low rail or by the shifter's X, with the shifter's A at the same two levels and its input stage rail (VPWRIN or LOWLVPWR) on the low rail. The low rail is the corner's `vlow` where it lies below VPWR. Where the rails are equal, as at every shipped corner, it is the bottom of the shifter's `input_voltage_range` in the kit's Liberty (1.2 V). Every supply port of both cells has its own source, and the static power is V times I over all of them and the input source. A point whose Y or X lies more than 10 % of VPWR from its rail fails, is listed as a miss and gets no figure. A figure under 1 pW is reported as under the floor and gets no ratio, and a crossing becomes a finding only where the direct per-bit figure exceeds the shifted one by more than 1 pW.
 
 A class whose signed median on the kit's index points lies beyond 10 % either way, a cell whose kit leakage is more than twice or under half of ours (both figures at least 1 pW, the floor of the leakage check), an output whose transition leaves the envelope below the shipped `max_capacitance` at the largest legal input slew, a shifter crossing at the hot or the crossing corner, a low-to-high crossing whose shifter saves more than 1 pW per bit, and an extracted-layout leakage off ours by more than 5 % or 1 pW each become a row of `findings.csv`, whose `source` column is `study CORNER`, and the report lists them at its end. Every figure of ss_150C_1v60_lv1v20 is stated as a model extrapolation, and each written library's first comment names the device models and netlists it was measured on.
 
