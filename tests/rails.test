@@ -429,6 +429,37 @@ test rails-one-point-tap2 {tap_2's VPWR rail from the booking equals VPWR and VP
         [near 0.0757e-12 [dict get $rails VPWRIN] 0.05] [near $input [dict get $rails VPWRIN] 0.01]
 } -result {{0 0} 1 1 1 1}
 
+# The same for lsbuf_lh_isowell_4 with A high, on the copy whose a_424_82# is joined to
+# VGND, where VPB is the related_bias_pin of VPWR and LOWLVPWR has no bias pin.
+test rails-one-point-isowell {isowell_4's VPWR rail from the booking equals VPWR and VPB on one source within 1 %, LOWLVPWR stays its own, and the two rails differ by more than two times} -body {
+    set context [::driftaudit::plan::prepare tt_025C_1v80 [list $isowell] [file join $scratch build]]
+    set deck [::driftaudit::checks::op_deck $context $isowell {A 1}]
+    set tied [string map {"vvpb vpb 0 1.8" "vvpb vpb vpwr 0"} $deck]
+    if {$tied eq $deck} {
+        error "the VPB source line was not found in the deck"
+    }
+    set jobs {}
+    foreach name {iso_apart iso_tied} text [list $deck $tied] {
+        set folder [file join $scratch $name]
+        file mkdir $folder
+        fileutil::writeFile [file join $folder $name.sp] $text
+        lappend jobs [dict create name $name deck [file join $folder $name.sp] log [file join $folder $name.log] folder $folder]
+    }
+    set statuses [::driftaudit::runner::run $jobs 2 "one-point rails"]
+    set supplies [::driftaudit::plan::supplies $isowell $tt]
+    set booking [::driftaudit::rails::booking [::driftaudit::rails::primaries [shipped $isowell]] $supplies $isowell]
+    set rails [::driftaudit::checks::op_rails [dict get [lindex $jobs 0] log] $isowell $tt $booking]
+    set currents [::driftaudit::checks::op_currents [dict get [lindex $jobs 1] log] $supplies]
+    set row [expr {-[dict get $supplies VPWR] * [dict get $currents VPWR]}]
+    set input [expr {-[dict get $supplies LOWLVPWR] * [dict get $currents LOWLVPWR]}]
+    lappend ::figures [format "one-point rails: isowell_4 VPWR %.4f pW booked, %.4f pW on one source; LOWLVPWR %.4f pW booked, %.4f pW tied" \
+        [expr {[dict get $rails VPWR] * 1e12}] [expr {$row * 1e12}] [expr {[dict get $rails LOWLVPWR] * 1e12}] [expr {$input * 1e12}]]
+    set high [expr {max(abs([dict get $rails VPWR]), abs([dict get $rails LOWLVPWR]))}]
+    set low [expr {min(abs([dict get $rails VPWR]), abs([dict get $rails LOWLVPWR]))}]
+    list [dict values $statuses] [near $row [dict get $rails VPWR] 0.01] \
+        [near $input [dict get $rails LOWLVPWR] 0.01] [expr {$high > 2.0 * $low}]
+} -result {{0 0} 1 1 1}
+
 puts [join $figures \n]
 
 file delete -force $scratch
