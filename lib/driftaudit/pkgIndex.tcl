@@ -1,7 +1,7 @@
 package ifneeded driftaudit 0.1 [list apply {{dir} {
     foreach file {
         liberty netlist models corners cells table power decks runner measure plan writer leftout report checks centres cycle findings synth pgaudit
-        study/context study/envelope study/worst study/classes study/leakage study/report
+        study/context study/envelope study/worst study/classes study/leakage study/powerdown study/report
     } {
         source [file join $dir $file.tcl]
     }

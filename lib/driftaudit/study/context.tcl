@@ -4,7 +4,7 @@ namespace eval ::driftaudit::study {
     namespace export run
 
     variable columns {figure corner cell arc edge slew_ns load_pf value unit kit note}
-    variable order {classes leakage envelope worst}
+    variable order {classes leakage envelope worst powerdown}
 }
 
 proc ::driftaudit::study::context {options workers} {
