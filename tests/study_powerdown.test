@@ -228,6 +228,32 @@ test study-powerdown-latch-wrong {nodes that are not the cross-coupled pair fail
     ::driftaudit::study::powerdown_latch_check $subckts
 } -returnCodes error -result "$tap2: no pfet gated by a_714_47# pulls a_620_911# to VPWR in the kit SPICE, so a_714_47# and a_620_911# are not its latch"
 
+# RERUNS
+# A first hold of 10 ms ends while the latch node of the run from !A still climbs.
+proc rerun_with {hold reruns} {
+    set saved [list $::driftaudit::study::powerdown_hold $::driftaudit::study::powerdown_reruns]
+    set ::driftaudit::study::powerdown_hold $hold
+    set ::driftaudit::study::powerdown_reruns $reruns
+    try {
+        set context [dict create build $::pdscratch corners [list $::crossing] workers 2]
+        set result [lindex [::driftaudit::study::powerdown_runs $context [list [tap2_case]]] 0]
+    } finally {
+        lassign $saved ::driftaudit::study::powerdown_hold ::driftaudit::study::powerdown_reruns
+    }
+    return $result
+}
+
+test study-powerdown-rerun-settles {an unsettled run is run again with a hold ten times longer until it settles} -body {
+    set result [rerun_with 0.01 2]
+    list [dict get $result hold] [dict get $result failed] [dict get $result starts 0 failed] [dict get $result starts 1 failed] \
+        [lsort [lmap path [glob -directory [file join $pdscratch study powerdown] *.log] {file tail $path}]]
+} -result {1.0 {} {} {} {lsbuf_lh_hl_isowell_tap_2-tt_025C_1v80_lv1v20-0.log lsbuf_lh_hl_isowell_tap_2-tt_025C_1v80_lv1v20-1.log lsbuf_lh_hl_isowell_tap_2-tt_025C_1v80_lv1v20-2.log}}
+
+test study-powerdown-rerun-fails {a run still unsettled after its last rerun fails} -body {
+    set result [rerun_with 0.01 1]
+    list [dict get $result hold] [string match "not settled: vsecond from *" [dict get $result starts 0 failed]]
+} -result {0.1 1}
+
 # ONE-POINT COMPARISON
 # The held state from !A is run as the study runs it and compared with a DC point whose
 # nodeset puts the latch at the held levels, within 10 % for the total power and 10 % of
