@@ -237,10 +237,11 @@ proc ::driftaudit::study::powerdown_deck {prepared case hold} {
         dict set phases $phase [join $lines \n]
     }
 
-    # The step is a share of the hold, because a 1 ns step over a 1 s hold kept ngspice
-    # busy for more than ten minutes without reaching the end.
     set froms [lmap level $powerdown_starts {expr {$level ? $low : 0.0}}]
     set number ::driftaudit::decks::number
+
+    # The step is a share of the hold, because a 1 ns step over a 1 s hold kept ngspice
+    # busy for more than ten minutes without reaching the end.
     set mapping [list \
         @CELL@ $cell @CORNER@ [dict get $case corner] \
         @MODELS@ [dict get $prepared models] @NETLIST@ [dict get $prepared netlists $cell] \
@@ -587,6 +588,19 @@ proc ::driftaudit::study::powerdown_list {items} {
 
 proc ::driftaudit::study::powerdown_sentences {results findings failed} {
     set lines {}
+    set alike [dict create]
+    foreach result $results {
+        set record [dict get $result record]
+        set key [list [dict get $record process] [dict get $record temp] [dict get $record vdd] [dict get $result low]]
+        if {[dict get $result corner] ni [dict get [dict merge [dict create $key {}] $alike] $key]} {
+            dict lappend alike $key [dict get $result corner]
+        }
+    }
+    dict for {key corners} $alike {
+        if {[llength $corners] > 1} {
+            lappend lines "[powerdown_list $corners] share the process, temperature, VPWR and powered input rail, so their runs are alike and give the same figures." ""
+        }
+    }
     set run 0
     set resolved {}
     foreach result $results {
