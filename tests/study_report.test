@@ -14,7 +14,7 @@ proc report_build {} {
 
 proc with_sections {body sections} {
     set saved {}
-    foreach name {context classes leakage envelope worst} {
+    foreach name {context classes leakage envelope worst powerdown} {
         if {[llength [info commands ::driftaudit::study::$name]]} {
             rename ::driftaudit::study::$name ::saved_$name
             lappend saved $name
@@ -27,11 +27,11 @@ proc with_sections {body sections} {
             cells {sky130_fd_sc_hd__lpflow_inputiso1p_1} out [file join [dict get $options build] report] \
             records [dict create tt_025C_1v80 $record ss_150C_1v60_lv1v20 $record]]
     }
-    foreach name {classes leakage envelope worst} {
+    foreach name {classes leakage envelope worst powerdown} {
         proc ::driftaudit::study::$name {context} [dict get $sections $name]
     }
     set code [catch {uplevel 1 $body} result]
-    foreach name {context classes leakage envelope worst} {
+    foreach name {context classes leakage envelope worst powerdown} {
         rename ::driftaudit::study::$name {}
         if {$name in $saved} {
             rename ::saved_$name ::driftaudit::study::$name
@@ -42,7 +42,7 @@ proc with_sections {body sections} {
 
 proc plain_sections {} {
     set sections {}
-    foreach name {classes leakage envelope worst} {
+    foreach name {classes leakage envelope worst powerdown} {
         dict set sections $name [list ::driftaudit::study::section [list "## $name" "" "figure of $name"] \
             [list [dict create figure $name corner tt_025C_1v80 value 1]] \
             [list [dict create source "study tt_025C_1v80" cell c pin A-X attribute $name found 1 implied 2 fix act]]]
@@ -65,8 +65,8 @@ test study-report-order {sections in their order, the hot corner stated as an ex
     set text [read_text [file join $build report study.md]]
     list $status [regexp -all -inline {## \w+} $text] \
         [string match "*ss_150C_1v60_lv1v20 lies above 125 C*model extrapolation*" $text] \
-        [lrange [split [string trim $text] \n] end-3 end]
-} -result {0 {{## classes} {## leakage} {## envelope} {## worst} {## Findings}} 1 {{| tt_025C_1v80 | c | A-X | classes | 1 | 2 | act |} {| tt_025C_1v80 | c | A-X | leakage | 1 | 2 | act |} {| tt_025C_1v80 | c | A-X | envelope | 1 | 2 | act |} {| tt_025C_1v80 | c | A-X | worst | 1 | 2 | act |}}}
+        [lrange [split [string trim $text] \n] end-4 end]
+} -result {0 {{## classes} {## leakage} {## envelope} {## worst} {## powerdown} {## Findings}} 1 {{| tt_025C_1v80 | c | A-X | classes | 1 | 2 | act |} {| tt_025C_1v80 | c | A-X | leakage | 1 | 2 | act |} {| tt_025C_1v80 | c | A-X | envelope | 1 | 2 | act |} {| tt_025C_1v80 | c | A-X | worst | 1 | 2 | act |} {| tt_025C_1v80 | c | A-X | powerdown | 1 | 2 | act |}}}
 
 test study-report-csv {one CSV row per figure, under the study's columns} -body {
     set build [report_build]
@@ -74,7 +74,7 @@ test study-report-csv {one CSV row per figure, under the study's columns} -body 
         ::driftaudit::study::run [dict create build $build jobs 1 corners {} cells {} leftout {}] 1
     } [plain_sections]
     split [string trim [read_text [file join $build report study.csv]]] \n
-} -result {figure,corner,cell,arc,edge,slew_ns,load_pf,value,unit,kit,note classes,tt_025C_1v80,,,,,,1,,, leakage,tt_025C_1v80,,,,,,1,,, envelope,tt_025C_1v80,,,,,,1,,, worst,tt_025C_1v80,,,,,,1,,,}
+} -result {figure,corner,cell,arc,edge,slew_ns,load_pf,value,unit,kit,note classes,tt_025C_1v80,,,,,,1,,, leakage,tt_025C_1v80,,,,,,1,,, envelope,tt_025C_1v80,,,,,,1,,, worst,tt_025C_1v80,,,,,,1,,, powerdown,tt_025C_1v80,,,,,,1,,,}
 
 test study-report-findings {study findings replace the study's earlier rows and keep the audit's} -body {
     set build [report_build]
@@ -87,7 +87,7 @@ test study-report-findings {study findings replace the study's earlier rows and 
     lmap line [lrange [split [string trim [read_text [file join $build report findings.csv]]] \n] 1 end] {
         lindex [split $line ,] 0
     }
-} -result {{tt_025C_1v80 Liberty} {study tt_025C_1v80} {study tt_025C_1v80} {study tt_025C_1v80} {study tt_025C_1v80}}
+} -result {{tt_025C_1v80 Liberty} {study tt_025C_1v80} {study tt_025C_1v80} {study tt_025C_1v80} {study tt_025C_1v80} {study tt_025C_1v80}}
 
 test study-report-section-error {a section that cannot run fails the study and leaves no report} -body {
     set build [report_build]
