@@ -87,7 +87,7 @@ test study-report-findings {study findings replace the study's earlier rows and 
     lmap line [lrange [split [string trim [read_text [file join $build report findings.csv]]] \n] 1 end] {
         lindex [split $line ,] 0
     }
-} -result {{tt_025C_1v80 Liberty} {study tt_025C_1v80} {study tt_025C_1v80} {study tt_025C_1v80} {study tt_025C_1v80} {study tt_025C_1v80}}
+} -result {{tt_025C_1v80 Liberty} {study tt_025C_1v80} {study tt_025C_1v80} {study tt_025C_1v80} {study tt_025C_1v80} {study tt_025C_1v80} {study tt_025C_1v80}}
 
 test study-report-section-error {a section that cannot run fails the study and leaves no report} -body {
     set build [report_build]
