@@ -255,9 +255,20 @@ them.
      - high
      - A plain DC point of tap_2 with VPWRIN at 0 V lands on the latch's metastable
        point.
-     - The input rail is to be ramped down in a transient from each powered state. Not
-       built yet.
-     - Nothing yet. Pending row ``own:power:crossing``.
+     - The study's power-down section (``decks/powerdown.sp``) ramps the input rail and A
+       to 0 V in a transient from each powered input state and holds 1 s, rerunning with
+       a tenfold hold while X, a latch node or a supply current still moves. A DC point or
+       held state whose latch nodes (``a_714_47#``, ``a_620_911#``) lie within 10 % of
+       VPWR of each other is rejected as metastable. A held X off its rails by more than
+       10 % of VPWR, or held VPWR power above ten times the powered-on leakage, is a
+       finding with its fix.
+     - ``tests/study_powerdown.test`` (``study-powerdown-metastable``,
+       ``study-powerdown-held-metastable``, ``study-powerdown-power-limit``,
+       ``study-powerdown-second-run`` against a DC point from a nodeset). In the study of
+       the CI sample (``reports/study.md``) tap_2 powered down from A low at
+       tt_025C_1v80_lv1v20 holds X at 0 V and draws 1349 pW on VPWR, 146 times its
+       powered-on leakage, where the plain DC point has both latch nodes at 1.595 V and
+       7.1 pW.
    * - P2
      - medium
      - The kit sets ``max_transition`` to its worst table value cut to six decimals, so
@@ -273,16 +284,31 @@ them.
    * - P3
      - medium
      - An incomplete per-rail leakage split makes OpenSTA report 17.24 pW for 9.27 pW.
-     - The shifters' power is to be written per rail, the bias pin booked with the rail
-       it biases and every rail written for every ``when``. Not built yet.
-     - Nothing yet. Pending row ``own:power:rails``.
+     - The two shifters are written with ``leakage_power`` and ``internal_power`` per
+       ``related_pg_pin``. Each supply is booked with the primary_power pg_pin of its
+       name or the one whose ``related_bias_pin`` names it (VPB with VPWR), and every
+       rail is written for every ``when``, zeros included. The pg audit names a missing,
+       unknown or doubled rail. ``bin/driftaudit rails`` runs ``report_power`` at input
+       duty 0, 0.5 and 1 against a copy with the rails summed, and the crosscheck
+       compares each rail's leakage and energy with its second run.
+     - ``tests/rails.test`` (booking, the split writer, ``rails-one-point-tap2`` and
+       ``rails-one-point-isowell`` against VPB tied to VPWR on one source: tap_2 with A
+       low at tt_025C_1v80 gives 9.2328 pW on VPWR and 0.0757 pW on VPWRIN), the
+       ``pgaudit-rails-*`` cases, fault ``leakage_rail_tap_2`` (the dropped rail makes
+       OpenSTA report 16.97 pW for 6.65 pW), and the ``rails`` stage of ``tests/run``.
    * - P4
      - medium
-     - At ss_n40C_1v28 both crossings are under 1 pW and set by gmin, so a finding would
-       print a negative saving.
-     - Crossing figures under 1 pW are to be reported as under the floor, with no ratio.
-       Not built yet.
-     - Nothing yet. Pending row ``own:power:crossing``.
+     - At ss_n40C_1v28 both crossings are under 1 pW, so a finding would print a negative
+       saving.
+     - The crossing section reports a figure under 1 pW as under the floor with no
+       ratio, gives the saving with its sign, and raises a finding only where the direct
+       per-bit figure exceeds the shifted one by more than 1 pW.
+     - ``tests/study_crossing.test`` (``study-crossing-ratio-floor``,
+       ``study-crossing-ratio-under``, the finding cases at and past the floor, the
+       negative saving, and the one-point runs against the receiver's devices alone and
+       a settled transient). In the study of the CI sample (``reports/study.md``) the
+       direct crossing at ss_n40C_1v28 is 17.34 fW per bit and through tap_2 189.9 fW,
+       with no ratio, a saving of -0.1726 pW and no finding.
    * - P5
      - medium
      - ``write_sdf`` with three digits moves a path by up to 0.9 ps.
