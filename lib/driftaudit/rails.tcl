@@ -69,6 +69,20 @@ proc ::driftaudit::rails::book {booking figures cellname} {
     return $rails
 }
 
+# SUM plus TABLE point by point, TABLE alone where SUM is empty
+proc ::driftaudit::rails::add_table {sum table apart} {
+    if {$sum eq ""} {
+        return $table
+    }
+    if {[dict get $table index_1] ne [dict get $sum index_1] || [dict get $table index_2] ne [dict get $sum index_2]} {
+        return -code error $apart
+    }
+    dict set sum values [lmap mine [dict get $sum values] theirs [dict get $table values] {
+        lmap a $mine b $theirs {expr {$a + $b}}
+    }]
+    return $sum
+}
+
 # Table of rail RAIL, the sum of the tables (supply port to table) booked to it
 proc ::driftaudit::rails::book_table {booking tables rail cellname} {
     set sum ""
@@ -82,17 +96,7 @@ proc ::driftaudit::rails::book_table {booking tables rail cellname} {
         if {![dict exists $tables $port]} {
             return -code error "$cellname: no energy table of supply $port for rail $pg"
         }
-        set table [dict get $tables $port]
-        if {$sum eq ""} {
-            set sum $table
-            continue
-        }
-        if {[dict get $table index_1] ne [dict get $sum index_1] || [dict get $table index_2] ne [dict get $sum index_2]} {
-            return -code error "$cellname: the energy tables of rail $rail lie on different indices"
-        }
-        dict set sum values [lmap mine [dict get $sum values] theirs [dict get $table values] {
-            lmap a $mine b $theirs {expr {$a + $b}}
-        }]
+        set sum [add_table $sum [dict get $tables $port] "$cellname: the energy tables of rail $rail lie on different indices"]
     }
     if {$sum eq ""} {
         return -code error "$cellname: no supply books to rail $rail"
@@ -160,17 +164,7 @@ proc ::driftaudit::rails::summed_table {groups edge where} {
         if {$table_group eq ""} {
             return -code error "$where: internal_power has no ${edge}_power"
         }
-        set table [::driftaudit::liberty::table $table_group]
-        if {$sum eq ""} {
-            set sum $table
-            continue
-        }
-        if {[dict get $table index_1] ne [dict get $sum index_1] || [dict get $table index_2] ne [dict get $sum index_2]} {
-            return -code error "$where: the ${edge}_power tables of the rails lie on different indices"
-        }
-        dict set sum values [lmap mine [dict get $sum values] theirs [dict get $table values] {
-            lmap a $mine b $theirs {expr {$a + $b}}
-        }]
+        set sum [add_table $sum [::driftaudit::liberty::table $table_group] "$where: the ${edge}_power tables of the rails lie on different indices"]
     }
     return $sum
 }
