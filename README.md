@@ -133,7 +133,7 @@ The own checks hold the figures that sign-off compares only roughly or not at al
 | Static power of a low-to-high crossing | per shifter and corner, the static power of sky130_fd_sc_hd__inv_1 in the VPWR domain driven directly from the low rail and through the shifter, in each input state and per bit, with their ratio and the saving | direct ngspice runs in `build/study/crossing/`, the kit's SPICE and Liberty |
 | Input domain powered down | for both shifters at every studied corner, the state held after the input rail and A are ramped to 0 V in a transient from each powered input state (X, the latch nodes, VPWR power with VPB, input-rail power, the powered-on leakage and their ratio), and the plain DC point with the rail off | direct ngspice runs in `build/study/powerdown` |
 
-The drift run holds every point of our refined tables, and at a point that refinement added it takes the kit's figure from the kit's table interpolated at our slew and load. The class figures are therefore given on the kit's index points, where both the slew and the load lie on the kit's index of the same arc, with the figures over every point beside them. The 90th percentile is the size of rank round(0.9 n) among the n sorted sizes, and a rank on .5 is rounded up. In the CI sample run of `.ci/run` on a clean clone at 933cf5c (`reports/study.md`), rise delays at ss_100C_1v60 have a signed median of -28.5 % on the 490 kit index points against -23.3 % over all 1005 points, and the median size over every class is 24.9 % against 21.9 %, which is sign-off's kit median.
+The drift run holds every point of our refined tables, and at a point that refinement added it takes the kit's figure from the kit's table interpolated at our slew and load. The class figures are therefore given on the kit's index points, where both the slew and the load lie on the kit's index of the same arc, with the figures over every point beside them. The 90th percentile is the size of rank round(0.9 n) among the n sorted sizes, and a rank on .5 is rounded up. In the CI sample run of `.ci/run` on a clean clone at de5a8e4 (`reports/study.md`), rise delays at ss_100C_1v60 have a signed median of -28.5 % on the 490 kit index points against -23.3 % over all 1005 points, and the median size over every class is 24.9 % against 21.9 %, which is sign-off's kit median.
 
 The kit prints `max_transition` as its worst in-range table value cut to 1e-6 ns (lsbuf_lh_hl_isowell_tap_2 X at tt_025C_1v80: 1.5053224 in the table against 1.505322), so a point counts only when it lies above the limit by more than the resolution the file prints its limits to. The legal worst delay is read by bilinear interpolation at every grid point inside the envelope and where the envelope's edges cross the grid lines, which is exact for a bilinear table.
 
@@ -143,7 +143,7 @@ The crossing section runs its own DC points from `decks/crossing.sp` (gmin=1e-15
 
 Both shifters keep their output in a latch (nets `a_714_47#` and `a_620_911#` of the kit SPICE) that nothing drives once the input rail is off. The powered-down case therefore starts from each powered input state, with the input rail at the corner's own level where it lies below VPWR and otherwise at the bottom of the shipped `input_voltage_range` (1.2 V), and ramps the rail and A together to 0 V in 100 ns. The hold lasts 1 s. While X, a latch node or a supply current still moves between a tenth of the hold and its end by more than 1 % (of VPWR for a node, of the current or at least 1 fA for a current), the run is repeated with a hold ten times longer, at most twice, and then fails. A held state or DC point whose two latch nodes lie within 10 % of VPWR of each other is rejected as metastable, and a held state that is rejected or has not settled fails the study. A held X more than 10 % of VPWR from both rails, or a held VPWR power (with VPB) above ten times the powered-on leakage of the same start state, taken from the transient's DC start point, is a finding. Test `study-powerdown-second-run` holds the state that tap_2 reaches from A low at tt_025C_1v80_lv1v20 against a DC point whose nodeset puts the latch at the held levels, within 10 % of the total power and 10 % of VPWR for X.
 
-In the run of `bin/driftaudit study -jobs 3` at 75b318b on a copy of the CI sample build of 3d5b03e, lsbuf_lh_hl_isowell_tap_2 powered down from A low at tt_025C_1v80_lv1v20 holds X at 0 V with `a_620_911#` at 0.339 V and draws 1349 pW on VPWR, 146 times its powered-on leakage of 9.27 pW. The plain DC point there has both latch nodes at 1.595 V, X at VPWR and 7.1 pW. At ff_n40C_1v95 the same held state draws 0.95 uW on each shifter. From A high both shifters hold X at VPWR below their powered-on leakage at every corner, so the fix in each finding is a clamp to 1 in the input domain while it is off, or an input rail kept on.
+In the CI sample run of `.ci/run` on a clean clone at de5a8e4 (`reports/study.md`), lsbuf_lh_hl_isowell_tap_2 powered down from A low at tt_025C_1v80_lv1v20 holds X at 0 V with `a_620_911#` at 0.339 V and draws 1349 pW on VPWR, 146 times its powered-on leakage of 9.27 pW. The plain DC point there has both latch nodes at 1.595 V, X at VPWR and 7.1 pW. At ff_n40C_1v95 the same held state draws 0.95 uW on each shifter. From A high both shifters hold X at VPWR below their powered-on leakage at every corner, so the fix in each finding is a clamp to 1 in the input domain while it is off, or an input rail kept on.
 
 A class whose signed median on the kit's index points lies beyond 10 % either way, a cell whose kit leakage is more than twice or under half of ours (both figures at least 1 pW, the floor of the leakage check), an output whose transition leaves the envelope below the shipped `max_capacitance` at the largest legal input slew, a shifter crossing at the hot or the crossing corner, a low-to-high crossing whose shifter saves more than 1 pW per bit, a shifter whose output leaves its rails or whose VPWR power rises above ten times its powered-on leakage once its input domain is off, and an extracted-layout leakage off ours by more than 5 % or 1 pW each become a row of `findings.csv`, whose `source` column is `study CORNER`, and the report lists them at its end. Every figure of ss_150C_1v60_lv1v20 is stated as a model extrapolation, and each written library's first comment names the device models and netlists it was measured on.
 
