@@ -261,6 +261,20 @@ test rails-readers-report {the power against the kit reads the split shifter as 
     list [llength [dict get $found differences leakage]] [llength [dict get $found differences arc_energy]]
 } -result {2 98}
 
+# The summed copy holds one group per when and per related pin, so a reader that took one
+# rail of the split would give other differences than it does on that copy.
+test rails-readers-report-sum {the power against the kit gives the same differences for the split shifter as for its copy with the rails summed} -body {
+    set split [written_tap2 [tap2_record]]
+    set mine [::driftaudit::report::power_differences $split [shipped $tap2] $header]
+    set summed [::driftaudit::report::power_differences [::driftaudit::rails::summed_cell $split] [shipped $tap2] $header]
+    set same {}
+    foreach kind {leakage arc_energy} {
+        lappend same [expr {[lmap value [dict get $mine differences $kind] {format %.9g $value}]
+            eq [lmap value [dict get $summed differences $kind] {format %.9g $value}]}]
+    }
+    set same
+} -result {1 1}
+
 test rails-readers-mixed {a when with a group per rail and one without fails} -body {
     set cell [written_tap2 [tap2_record]]
     set extra [lindex [::driftaudit::liberty::groups [shipped $tap2] leakage_power] 0]
