@@ -294,8 +294,8 @@ them.
      - ``tests/rails.test`` (booking, the split writer, ``rails-one-point-tap2`` and
        ``rails-one-point-isowell`` against VPB tied to VPWR on one source: tap_2 with A
        low at tt_025C_1v80 gives 9.2328 pW on VPWR and 0.0757 pW on VPWRIN), the
-       ``pgaudit-rails-*`` cases, fault ``leakage_rail_tap_2`` (the dropped rail makes
-       OpenSTA report 16.97 pW for 6.65 pW), and the ``rails`` stage of ``tests/run``.
+       ``pgaudit-rails-*`` cases, fault ``leakage_rail_tap_2`` (caught by the pg audit), and
+       the ``rails`` stage of ``tests/run`` (36 items at the six CI corners).
    * - P4
      - medium
      - At ss_n40C_1v28 both crossings are under 1 pW, so a finding would print a negative
