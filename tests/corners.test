@@ -246,5 +246,108 @@ test corners-locked-missing {a missing limits file fails} -body {
     ::driftaudit::corners::locked [file join $scratch absent.toml]
 } -returnCodes error -match glob -result {*absent.toml*}
 
+# FULL RUN
+set full_limits [file join $root signoff driftaudit-full.limits.toml]
+
+# The full limits file with TABLE's [[corner]] table dropped, or NEW added
+proc full_variant {name {drop ""} {add ""}} {
+    set text [fileutil::cat $::full_limits]
+    if {$drop ne ""} {
+        regsub "\\\[\\\[corner\\\]\\\]\nname = \"$drop\"\n\[^\\\[\]*" $text "" text
+    }
+    append text $add
+    return [limits_file $name $text]
+}
+
+test corners-kit-files {the kit's Liberty files give the sixteen shipped corners, the _ccsnoise files folded in} -body {
+    set folder [file join [::driftaudit::corners::pdk_root] sky130A libs.ref sky130_fd_sc_hd lib]
+    list [llength [glob -directory $folder *.lib]] [llength [glob -directory $folder *_ccsnoise.lib]] \
+        [expr {[::driftaudit::corners::kit] eq [lsort $::driftaudit::corners::shipped]}]
+} -result {18 2 1}
+
+test corners-kit-missing {a kit folder without Liberty files fails} -body {
+    with_pdk_root $scratch {::driftaudit::corners::kit}
+} -returnCodes error -result "no Liberty file of the kit in $scratch/sky130A/libs.ref/sky130_fd_sc_hd/lib"
+
+test corners-kit-garbled {a Liberty file whose name holds no corner fails} -setup {
+    set folder [file join $scratch garbled sky130A libs.ref sky130_fd_sc_hd lib]
+    file mkdir $folder
+    fileutil::writeFile [file join $folder sky130_fd_sc_hd__tt_025C_1v80.lib] ""
+    fileutil::writeFile [file join $folder sky130_fd_sc_hd__nokit.lib] ""
+} -body {
+    with_pdk_root [file join $scratch garbled] {::driftaudit::corners::kit}
+} -returnCodes error -match glob -result {*sky130_fd_sc_hd__nokit.lib: corner name 'nokit' is not*}
+
+test corners-full-extra-kit {a kit corner that the shipped list lacks stops the full run} -setup {
+    set folder [file join $scratch extra sky130A libs.ref sky130_fd_sc_hd lib]
+    file mkdir $folder
+    foreach name [concat $::driftaudit::corners::shipped tt_050C_1v80] {
+        fileutil::writeFile [file join $folder sky130_fd_sc_hd__$name.lib] ""
+    }
+} -body {
+    with_pdk_root [file join $scratch extra] {::driftaudit::corners::full}
+} -returnCodes error -result {full run: the kit's Liberty files hold tt_050C_1v80, which the shipped corners lack}
+
+test corners-full-missing-kit {a shipped corner without its kit file stops the full run} -setup {
+    set folder [file join $scratch short sky130A libs.ref sky130_fd_sc_hd lib]
+    file mkdir $folder
+    foreach name [lrange $::driftaudit::corners::shipped 1 end] {
+        fileutil::writeFile [file join $folder sky130_fd_sc_hd__$name.lib] ""
+    }
+} -body {
+    with_pdk_root [file join $scratch short] {::driftaudit::corners::full}
+} -returnCodes error -result "full run: the kit has no Liberty file for [lindex $::driftaudit::corners::shipped 0]"
+
+test corners-full-list {the full run is every corner of the kit's files, then the own corners} -body {
+    set full [::driftaudit::corners::full]
+    list [llength $full] [expr {$full eq [::driftaudit::corners::all]}] [lrange $full end-1 end]
+} -result {18 1 {tt_025C_1v80_lv1v20 ss_150C_1v60_lv1v20}}
+
+test corners-named {ci and full name their sets, and other words are corners} -body {
+    list [expr {[::driftaudit::corners::named ci] eq [::driftaudit::corners::ci]}] \
+        [llength [::driftaudit::corners::named full]] [::driftaudit::corners::named {tt_025C_1v80 ss_n40C_1v28}]
+} -result {1 18 {tt_025C_1v80 ss_n40C_1v28}}
+
+test corners-full-limits {the full run's limits file holds exactly the corners of the full run} -body {
+    ::driftaudit::corners::limits_problems $full_limits
+} -result {}
+
+test corners-full-limits-missing {a limits file without one corner of the full run fails} -body {
+    set path [full_variant missing.toml ss_n40C_1v35]
+    string map [list $path PATH] [::driftaudit::corners::limits_problems $path]
+} -result {{PATH: ss_n40C_1v35 is missing}}
+
+test corners-full-limits-extra {a limits file with a corner outside the full run fails} -body {
+    set path [full_variant extra.toml "" "\n\[\[corner\]\]\nname = \"tt_050C_1v80\"\nprocess = \"tt\"\nvdd = 1.8\ntemp = 50\nparams = {vlow = 1.8}\n"]
+    string map [list $path PATH] [::driftaudit::corners::limits_problems $path]
+} -result {{PATH: tt_050C_1v80 is not a corner of the full run}}
+
+test corners-full-limits-twice {a corner listed twice fails} -body {
+    set path [full_variant twice.toml "" "\n\[\[corner\]\]\nname = \"tt_100C_1v80\"\nprocess = \"tt\"\nvdd = 1.8\ntemp = 100\nparams = {vlow = 1.8}\n"]
+    string map [list $path PATH] [::driftaudit::corners::limits_problems $path]
+} -result {{PATH: tt_100C_1v80 is listed twice}}
+
+test corners-full-limits-values {a corner whose supply, temperature or process differs from its name fails} -body {
+    set text [fileutil::cat $full_limits]
+    set text [string map {"name = \"ss_n40C_1v35\"\nprocess = \"ss\"\nvdd = 1.35\ntemp = -40\nparams = {vlow = 1.35}"
+        "name = \"ss_n40C_1v35\"\nprocess = \"tt\"\nvdd = 1.36\ntemp = 40\nparams = {vlow = 1.35}"} $text]
+    set path [limits_file values.toml $text]
+    string map [list $path PATH] [::driftaudit::corners::limits_problems $path]
+} -result {{PATH: ss_n40C_1v35 has process tt, not the ss of its name} {PATH: ss_n40C_1v35 has vdd 1.36, not the 1.35 of its name} {PATH: ss_n40C_1v35 has temp 40, not the -40 of its name}}
+
+test corners-full-limits-ci {the six CI corners of the full limits file equal the locked ones} -body {
+    set full [dict create]
+    foreach record [::driftaudit::corners::locked $full_limits] {
+        dict set full [dict get $record name] $record
+    }
+    lmap record [::driftaudit::corners::locked $limits] {
+        expr {[dict get $full [dict get $record name]] eq $record ? [continue] : [dict get $record name]}
+    }
+} -result {}
+
+test corners-full-limits-garbled {a garbled limits file fails} -body {
+    ::driftaudit::corners::limits_problems [limits_file full_garbled.toml "[fileutil::cat $full_limits]\nvdd 1.8\n"]
+} -returnCodes error -match glob -result {*full_garbled.toml:*: cannot read 'vdd 1.8'}
+
 file delete -force $scratch
 cleanupTests

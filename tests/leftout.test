@@ -141,9 +141,13 @@ test leftout-check-2.6 {a failing item without its median figure} -body {
     check_report report_no_figure.json [base_rows]
 } -result {{ss_n40C_1v28: the report has no figure kit_median_error_ss_n40C_1v28_plain_pct} {ss_100C_1v60: the report has no figure kit_median_error_ss_100C_1v60_plain_pct} {ss_150C_1v60_lv1v20: the report has no figure kit_median_error_ss_100C_1v60_plain_pct}}
 
-test leftout-check-2.7 {a row at a corner the run did not cover} -body {
+test leftout-check-2.7 {a row at a corner the run did not cover is left to the run that covers it} -body {
     check_report report.json [base_rows] {tt_025C_1v80 ss_100C_1v60 tt_025C_1v80_lv1v20 ss_150C_1v60_lv1v20}
-} -result {{ss_n40C_1v28 is left out on line 4, but the drift run did not cover ss_n40C_1v28}}
+} -result {}
+
+test leftout-check-2.7a {the same row is judged once the run covers its corner} -body {
+    check_report report_passes.json [base_rows] {tt_025C_1v80 ss_n40C_1v28 ss_100C_1v60 tt_025C_1v80_lv1v20 ss_150C_1v60_lv1v20}
+} -result {{ss_n40C_1v28: item ss_n40C_1v28/plain passes, so the reference row on line 4 is no longer true}}
 
 test leftout-check-2.8 {a corner of the run outside the corner table fails} -body {
     check_report report.json [base_rows] {tt_025C_1v80 nokit}
@@ -407,6 +411,33 @@ test leftout-run-2.2 {a list of one judged row counts it true} -body {
 test leftout-run-2.3 {a judged row and a centre row are counted apart} -body {
     run_one_corner both
 } -result 0 -output "left-out check: 1 row true, 1 row left to the centres check, 1 corner consistent\n"
+
+test leftout-run-full {-corners full covers every corner, so a row of any corner is judged} -body {
+    ::driftaudit::leftout::run [list check -report [case report_one_corner.json] -corners full \
+        -left-out [case left_out_outside] -pending "" -toml ""]
+} -result 1 -match glob -output "*left-out check: ss_n40C_1v35: the report has no item ss_n40C_1v35/plain for the reference row on line 3*"
+
+# PENDING ROWS BY CONFIGURATION
+test leftout-name-configurations {sign-off's name of each configuration, from its name key or its file name} -body {
+    lmap config {driftaudit driftaudit-full drift drift-full} {
+        ::driftaudit::leftout::config_name [file join $root signoff $config.toml]
+    }
+} -result {driftaudit driftaudit-full drift drift-full}
+
+test leftout-pending-other-name {the rows of another configuration neither stand for a row nor need one} -body {
+    set rows [lmap row [base_rows] {expr {[dict get $row part] eq "ss_n40C_1v28" ? $row : [continue]}}]
+    list [::driftaudit::leftout::pending_problems $rows [case pending_full] driftaudit] \
+        [::driftaudit::leftout::pending_problems $rows [case pending_full] driftaudit-full]
+} -result [list [list "ss_n40C_1v28 is left out on line 4, but [case pending_full] has no row driftaudit:liberty:ss_n40C_1v28/present"] {}]
+
+test leftout-pending-full-extra {a row of the full configuration without its left-out row fails} -body {
+    ::driftaudit::leftout::pending_problems {} [case pending_full] driftaudit-full
+} -result [list "ss_n40C_1v28: [case pending_full] line 3 pends driftaudit-full:liberty:ss_n40C_1v28/present, but the left-out list has no row for it"]
+
+test leftout-run-outside {rows of corners outside the run are counted apart} -body {
+    ::driftaudit::leftout::run [list check -report [case report_one_corner.json] -corners tt_025C_1v80 \
+        -left-out [case left_out_outside] -pending [case pending_judged] -toml [case toml_one_corner]]
+} -result 0 -output "left-out check: 1 row true, 1 row of corners outside this run left to the run that covers them, 1 corner consistent\n"
 
 test leftout-run-1.5 {an unknown subcommand returns 2} -body {
     ::driftaudit::leftout::run {list}

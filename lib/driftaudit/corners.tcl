@@ -1,5 +1,5 @@
 namespace eval ::driftaudit::corners {
-    namespace export shipped all get ci locked pdk_root
+    namespace export shipped all get ci full named kit limits_problems locked pdk_root
 
     # SHIPPED CORNERS
     # One per Liberty file of the kit. The _ccsnoise files repeat two of them.
@@ -63,18 +63,118 @@ proc ::driftaudit::corners::parse {name} {
 # CORNER LISTS
 proc ::driftaudit::corners::shipped {} {
     variable shipped
-    return $shipped
+    return [list {*}$shipped]
 }
 
 proc ::driftaudit::corners::all {} {
     variable shipped
     variable own
-    return [concat $shipped [dict keys $own]]
+    return [list {*}$shipped {*}[dict keys $own]]
 }
 
 proc ::driftaudit::corners::ci {} {
     variable ci
-    return $ci
+    return [list {*}$ci]
+}
+
+# KIT CORNERS
+# The corner of every Liberty file of the kit, the _ccsnoise files folded into the two
+# corners they repeat.
+proc ::driftaudit::corners::kit {} {
+    set folder [file join [pdk_root] sky130A libs.ref sky130_fd_sc_hd lib]
+    set files [lsort [glob -nocomplain -directory $folder -tails -types f *.lib]]
+    if {[llength $files] == 0} {
+        return -code error "no Liberty file of the kit in $folder"
+    }
+    set names {}
+    foreach file $files {
+        if {![regexp {^sky130_fd_sc_hd__(.+?)(_ccsnoise)?\.lib$} $file -> name]} {
+            return -code error "$folder/$file is not named sky130_fd_sc_hd__CORNER.lib"
+        }
+        if {[catch {parse $name} problem]} {
+            return -code error "$folder/$file: $problem"
+        }
+        lappend names $name
+    }
+    return [lsort -unique $names]
+}
+
+# FULL RUN
+# Every corner of the kit's files and every own corner. Seeds and plans follow the shipped
+# list, so a kit that holds another set of corners stops the run.
+proc ::driftaudit::corners::full {} {
+    variable shipped
+    variable own
+    set kit [kit]
+    set missing [lmap name $shipped {expr {$name in $kit ? [continue] : $name}}]
+    set extra [lmap name $kit {expr {$name in $shipped ? [continue] : $name}}]
+    set problems {}
+    if {[llength $missing]} {
+        lappend problems "the kit has no Liberty file for [join $missing {, }]"
+    }
+    if {[llength $extra]} {
+        lappend problems "the kit's Liberty files hold [join $extra {, }], which the shipped corners lack"
+    }
+    if {[llength $problems]} {
+        return -code error "full run: [join $problems {, and }]"
+    }
+    return [list {*}$kit {*}[dict keys $own]]
+}
+
+# NAMED SETS
+proc ::driftaudit::corners::named {words} {
+    switch -- $words {
+        ci { return [ci] }
+        full { return [full] }
+    }
+    return $words
+}
+
+# Corners of a limits file against the full run: every corner once, with the process,
+# VPWR, temperature and shifter input rail of its name.
+proc ::driftaudit::corners::limits_problems {path} {
+    set problems {}
+    set names {}
+    foreach record [locked $path] {
+        set name [dict get $record name]
+        if {$name in $names} {
+            lappend problems "$name is listed twice"
+            continue
+        }
+        lappend names $name
+        if {[catch {parse $name} corner]} {
+            lappend problems $corner
+            continue
+        }
+        foreach key {process vdd temp vlow} {
+            if {![dict exists $record $key]} {
+                lappend problems "$name has no $key"
+                continue
+            }
+            set given [dict get $record $key]
+            set named [dict get $corner $key]
+            if {$key eq "process"} {
+                set differs [expr {$given ne $named}]
+            } else {
+                set differs [expr {![string is double -strict $given] || abs($given - $named) > 1e-9}]
+            }
+            if {$differs} {
+                lappend problems "$name has $key $given, not the $named of its name"
+            }
+        }
+    }
+    set wanted [full]
+    foreach name $wanted {
+        if {$name ni $names} {
+            lappend problems "$name is missing"
+        }
+    }
+    foreach name $names {
+        if {$name ni $wanted} {
+            lappend problems "$name is not a corner of the full run"
+        }
+    }
+    return [lmap problem $problems {string cat "$path: " $problem}]
 }
 
 # CORNER RECORD

@@ -255,6 +255,8 @@ proc ::driftaudit::leftout::check {rows report_path covered {pending_path ""} {t
     foreach corner $covered {
         ::driftaudit::corners::get $corner
     }
+    set every $rows
+    set rows [within $rows $covered]
     set out_corners [corners $rows]
     lassign [drift_items $report_path] problems report have_reference reference have_arcs groups
 
@@ -262,10 +264,6 @@ proc ::driftaudit::leftout::check {rows report_path covered {pending_path ""} {t
     foreach row $rows {
         if {[dict get $row gate] eq "centre"} continue ;# judged by the centres check
         set corner [corner_of $row]
-        if {$corner ni $covered} {
-            lappend problems "[dict get $row part] is left out on line [dict get $row line], but the drift run did not cover $corner"
-            continue
-        }
         switch -- [dict get $row gate] {
             reference - anchor {
                 if {$have_reference} {
@@ -285,7 +283,7 @@ proc ::driftaudit::leftout::check {rows report_path covered {pending_path ""} {t
     }
 
     # Failing parts without a row
-    set named [lmap row $rows {dict get $row part}]
+    set named [lmap row $every {dict get $row part}]
     if {$have_reference} {
         lappend problems {*}[unlisted_corners $reference $named $covered $report_path]
     }
@@ -297,12 +295,22 @@ proc ::driftaudit::leftout::check {rows report_path covered {pending_path ""} {t
     }
 
     if {$pending_path ne ""} {
-        lappend problems {*}[pending_problems $rows $pending_path]
+        set name driftaudit
+        if {$toml_path ne "" && [file readable $toml_path]} {
+            set name [config_name $toml_path]
+        }
+        lappend problems {*}[pending_problems $rows $pending_path $name]
     }
     if {$toml_path ne ""} {
         lappend problems {*}[toml_problems $out_corners $covered $toml_path]
     }
     return $problems
+}
+
+# Rows of the corners that a run covers. The others are judged by the run that covers them
+# (the CI sample or the full run).
+proc ::driftaudit::leftout::within {rows covered} {
+    return [lmap row $rows {expr {[corner_of $row] in $covered ? $row : [continue]}}]
 }
 
 # Problems, the report, and whether its reference items and its arcs items by part read
@@ -438,7 +446,20 @@ proc ::driftaudit::leftout::unjudged {groups present} {
 }
 
 # PENDING
-proc ::driftaudit::leftout::pending_problems {rows path} {
+# Sign-off names its items after the configuration's name key, or else its file name.
+proc ::driftaudit::leftout::config_name {path} {
+    set channel [open $path r]
+    set text [::read $channel]
+    close $channel
+    set name [file rootname [file tail $path]]
+    foreach line [split $text \n] {
+        if {[string index [string trim $line] 0] eq "\["} break
+        regexp {^\s*name\s*=\s*"([^"]+)"\s*(#.*)?$} $line -> name
+    }
+    return $name
+}
+
+proc ::driftaudit::leftout::pending_problems {rows path {name driftaudit}} {
     if {![file readable $path]} {
         return [list "pending list $path cannot be read"]
     }
@@ -453,7 +474,7 @@ proc ::driftaudit::leftout::pending_problems {rows path} {
         set trimmed [string trim $line]
         if {$trimmed eq "" || [string index $trimmed 0] eq "#"} continue
         set key [lindex [split $trimmed] 0]
-        if {[regexp {^driftaudit:liberty:(.+)/present$} $key -> part]} {
+        if {[regexp {^([^:]+):liberty:(.+)/present$} $key -> owner part] && $owner eq $name} {
             dict set pended $part $line_number
         }
     }
@@ -464,12 +485,12 @@ proc ::driftaudit::leftout::pending_problems {rows path} {
         set part [dict get $row part]
         lappend parts $part
         if {![dict exists $pended $part]} {
-            lappend problems "$part is left out on line [dict get $row line], but $path has no row driftaudit:liberty:$part/present"
+            lappend problems "$part is left out on line [dict get $row line], but $path has no row $name:liberty:$part/present"
         }
     }
     dict for {part line_number} $pended {
         if {$part ni $parts} {
-            lappend problems "$part: $path line $line_number pends driftaudit:liberty:$part/present, but the left-out list has no row for it"
+            lappend problems "$part: $path line $line_number pends $name:liberty:$part/present, but the left-out list has no row for it"
         }
     }
     return $problems
@@ -567,7 +588,7 @@ proc ::driftaudit::leftout::run {arguments} {
     set argv [lrange $arguments 1 end]
     set spec {
         {report.arg "build/signoff/drift/report.json" "report of the drift run"}
-        {corners.arg "" "corners the drift run covered (default: the CI sample)"}
+        {corners.arg "ci" "corners the drift run covered, or ci (the CI sample) or full (every corner)"}
         {left-out.arg "signoff/left_out" "the committed left-out list"}
         {pending.arg "signoff/pending" "pending list (empty to skip)"}
         {toml.arg "signoff/driftaudit.toml" "sign-off configuration (empty to skip)"}
@@ -580,15 +601,12 @@ proc ::driftaudit::leftout::run {arguments} {
         puts stderr "$usage: unexpected arguments $argv"
         return 2
     }
-    set covered [dict get $options corners]
-    if {$covered eq ""} {
-        set covered [::driftaudit::corners::ci]
-    }
-
     # An unreadable list or configuration stops the check, and is printed as its one problem.
     if {[catch {
-        set rows [read [dict get $options left-out]]
-        set problems [check $rows [dict get $options report] $covered \
+        set covered [::driftaudit::corners::named [dict get $options corners]]
+        set every [read [dict get $options left-out]]
+        set rows [within $every $covered]
+        set problems [check $every [dict get $options report] $covered \
             [dict get $options pending] [dict get $options toml]]
     } message]} {
         set problems [list $message]
@@ -613,6 +631,10 @@ proc ::driftaudit::leftout::run {arguments} {
     set tally [list "[counted $judged row rows] true"]
     if {$centre > 0} {
         lappend tally "[counted $centre row rows] left to the centres check"
+    }
+    set others [expr {[llength $every] - [llength $rows]}]
+    if {$others > 0} {
+        lappend tally "[counted $others row rows] of corners outside this run left to the run that covers them"
     }
     lappend tally "[counted [llength $covered] corner corners] consistent"
     puts "left-out check: [join $tally {, }]"

@@ -117,6 +117,20 @@ proc ::driftaudit::report::shipped_corners {corners} {
     }]
 }
 
+# DRIFT RUN
+# Its report lies in build/signoff/NAME, NAME being the configuration's name key or else
+# its file name, as sign-off names the folder.
+proc ::driftaudit::report::drift_run {build config} {
+    set path [file join $::driftaudit::writer::root $config]
+    if {![file readable $path]} {
+        return -code error "drift run configuration $config cannot be read"
+    }
+    set name [::driftaudit::leftout::config_name $path]
+    set folder [file join $build signoff $name]
+    return [dict create config $config name $name report [file join $folder report.json] \
+        models [file join $folder models]]
+}
+
 proc ::driftaudit::report::read_drift {drift} {
     package require json
     if {![file readable $drift]} {

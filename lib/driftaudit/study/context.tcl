@@ -14,10 +14,12 @@ proc ::driftaudit::study::context {options workers} {
         corners [dict get $options corners] \
         cells [dict get $options cells] \
         leftout [::driftaudit::leftout::read [dict get $options leftout]] \
-        drift [file join $build signoff drift report.json] \
-        models [file join $build signoff drift models] \
+        drift_config [drift_config $options] \
         out [file join $build report] \
         workers $workers]
+    set run [::driftaudit::report::drift_run $build [drift_config $options]]
+    dict set context drift [dict get $run report]
+    dict set context models [dict get $run models]
     dict set context records [inputs $context]
     set libraries [dict create]
     foreach corner [dict get $options corners] {
@@ -28,6 +30,21 @@ proc ::driftaudit::study::context {options workers} {
     }
     dict set context libraries $libraries
     return $context
+}
+
+# The drift run's configuration, from the options' drift or the context's drift_config
+proc ::driftaudit::study::drift_config {options} {
+    if {[dict exists $options drift]} {
+        return [dict get $options drift]
+    }
+    return signoff/drift.toml
+}
+
+proc ::driftaudit::study::config_of {context} {
+    if {[dict exists $context drift_config]} {
+        return [dict get $context drift_config]
+    }
+    return signoff/drift.toml
 }
 
 # Whether signoff/left_out keeps the part out of build/lib
@@ -211,14 +228,23 @@ proc ::driftaudit::study::inputs {context} {
 proc ::driftaudit::study::command_line {options} {
     set words [list bin/driftaudit study]
     set defaults [list corners [::driftaudit::corners::ci] cells [::driftaudit::cells::names] \
-        build build leftout signoff/left_out]
+        build build leftout signoff/left_out drift signoff/drift.toml]
+    dict set options drift [drift_config $options]
     foreach {key default} $defaults {
         if {[dict get $options $key] ne $default} {
-            lappend words -$key [dict get $options $key]
+            lappend words -$key [corner_words $key [dict get $options $key]]
         }
     }
     lappend words -jobs [dict get $options jobs]
     return $words
+}
+
+# The corners of the full run are named by their set
+proc ::driftaudit::study::corner_words {key value} {
+    if {$key eq "corners" && ![catch {::driftaudit::corners::full} full] && $value eq $full} {
+        return full
+    }
+    return $value
 }
 
 proc ::driftaudit::study::run_line {options} {
