@@ -25,11 +25,9 @@ leftout: setup
 signoff:
 	signoff run signoff/driftaudit.toml
 
-# The run of every corner is not built yet, so the target fails and prints its pending row.
-full:
-	@test -r signoff/pending || { echo "make full: the full run is not built, and signoff/pending cannot be read" >&2; exit 1; }
-	@awk '$$1 == "own:corners:full" { sub(/^[^ \t]+[ \t]+/, ""); print "make full: the full run stands on signoff/pending as own:corners:full, " $$0; found = 1 } \
-		END { if (!found) print "make full: the full run is not built, and signoff/pending has no row own:corners:full"; exit 1 }' signoff/pending >&2
+# Every corner, outside CI (bin/full lists its stages).
+full: setup
+	JOBS=$(JOBS) bin/full
 
 clean:
 	rm -rf build

@@ -5,46 +5,40 @@ package require fileutil
 set root [file normalize [file join [file dirname [info script]] ..]]
 set scratch [fileutil::maketempdir -prefix driftaudit_make]
 
-# A copy of the Makefile beside a pending list of the given text
-proc scratch_copy {name pending} {
-    set folder [file join $::scratch $name]
-    file mkdir [file join $folder signoff]
-    file copy [file join $::root Makefile] $folder
-    fileutil::writeFile [file join $folder signoff pending] $pending
-    return $folder
-}
-
-# Exit status of make and the first line it prints
-proc make_full {folder} {
-    if {[catch {exec make --no-print-directory -s -C $folder full 2>@1} output options] == 0} {
-        return [list 0 [lindex [split $output \n] 0]]
-    }
-    set code [dict get $options -errorcode]
-    if {[lindex $code 0] ne "CHILDSTATUS"} {
-        return -code error "make did not run: $output"
-    }
-    return [list [lindex $code 2] [lindex [split $output \n] 0]]
-}
-
 # FULL RUN
-test make-full-pending {make full fails and prints its pending row} -body {
-    make_full [scratch_copy pending [fileutil::cat [file join $root signoff pending]]]
-} -result {2 {make full: the full run stands on signoff/pending as own:corners:full, not built: the other 12 shipped corners (make full, signoff/driftaudit-full.toml)}}
+# Subcommands of bin/driftaudit that a script's stages run, each with its words
+proc stage_commands {script} {
+    set commands {}
+    set text [string map [list "\\\n" " "] [fileutil::cat [file join $::root $script]]]
+    foreach line [split $text \n] {
+        if {[regexp {^stage "[^"]+" (.*)$} $line -> words]} {
+            set index [lsearch $words bin/driftaudit]
+            if {$index >= 0} {
+                dict lappend commands [lindex $words $index+1] [lrange $words $index+2 end]
+            }
+        }
+    }
+    return $commands
+}
 
-test make-full-no-row {make full fails when the pending list lacks its row} -body {
-    make_full [scratch_copy no_row "own:report:figures   not built: envelope share\n"]
-} -result {2 {make full: the full run is not built, and signoff/pending has no row own:corners:full}}
+test make-full-recipe {make full checks the packages and runs bin/full} -body {
+    lmap line [split [exec make --no-print-directory -n -C $root full] \n] {string trim $line}
+} -result {bin/setup {JOBS=auto bin/full}}
 
-test make-full-prefix {a row whose key only begins with own:corners:full is not its row} -body {
-    make_full [scratch_copy prefix "own:corners:fuller   not built: a row of another part\n"]
-} -result {2 {make full: the full run is not built, and signoff/pending has no row own:corners:full}}
-
-test make-full-no-list {make full fails when there is no pending list} -body {
-    set folder [file join $scratch no_list]
-    file mkdir $folder
-    file copy [file join $root Makefile] $folder
-    make_full $folder
-} -result {2 {make full: the full run is not built, and signoff/pending cannot be read}}
+test make-full-stages {bin/full runs the CI sample's own stages on every corner, and the one-corner cycle check and the kit audit only in CI} -body {
+    set sample [stage_commands tests/run]
+    set full [stage_commands bin/full]
+    set differences {}
+    dict for {command words} $sample {
+        if {$command in {cycle audit}} continue
+        if {![dict exists $full $command]} {
+            lappend differences "$command is missing"
+        } elseif {$command ni {synth corners} && [lsearch -all [concat {*}[dict get $full $command]] full] eq ""} {
+            lappend differences "$command lacks -corners full"
+        }
+    }
+    list [lsort [dict keys $full]] $differences
+} -result {{centres characterise corners crosscheck leftout pgaudit rails report study synth} {}}
 
 # DEBIAN PACKAGES
 # Exit status of bin/setup and what it prints, run with ENVIRONMENT added

@@ -6,7 +6,7 @@ set root [file normalize [file join [file dirname [info script]] ..]]
 # Status of signoff_verdict for one last line, and what it printed
 proc verdict {line} {
     set script {. "$1"; signoff_verdict "$2"; echo "status $?"}
-    exec bash -c $script verdict [file join $::root tests verdict.sh] $line 2>@1
+    exec bash -c $script verdict [file join $::root bin stages.sh] $line 2>@1
 }
 
 # SIGN-OFF VERDICT

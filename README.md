@@ -54,6 +54,8 @@ The kit's SPICE of lsbuf_lh_isowell_4 leaves its lower rail `a_424_82#` without 
 
 These six form the CI sample and are locked in `signoff/driftaudit.limits.toml`. An own corner is written only while its anchor passes the kit median. The hot corner lies above 125 C, so its figures are a model extrapolation. What was written and left out, with the figures, is in `reports/ci-sample.md`.
 
+The full run (`make full`, outside CI) adds the other twelve shipped corners: ff_100C_1v65, ff_100C_1v95, ff_n40C_1v56, ff_n40C_1v65, ff_n40C_1v76, ss_100C_1v40, ss_n40C_1v35, ss_n40C_1v40, ss_n40C_1v44, ss_n40C_1v60, ss_n40C_1v76 and tt_100C_1v80, each with its rails as named. `-corners full` reads the corners from the names of the kit's Liberty files (the two `_ccsnoise` files repeat tt_025C_1v80 and ff_n40C_1v95) and adds the own corners. It stops when the kit's files and the corner table disagree, and `bin/driftaudit corners` checks the same list against `signoff/driftaudit-full.limits.toml`, the full run's own limits file. The full run uses the code of the CI sample with that list of corners, and its sign-off is `signoff/driftaudit-full.toml`. A corner or cell left out by the full run stands in `signoff/left_out` as in the CI sample, with its pending row under the key of the configuration that drops it (`driftaudit-full:liberty:...`, and `driftaudit:liberty:...` as well for a corner of the CI sample). The left-out check judges the rows of the corners its drift run covers and leaves the others to the run that covers them. The summary of the full run is `reports/full-drift.md`.
+
 ## Use
 
 Two make targets do all the work:
@@ -72,7 +74,7 @@ Each of the other targets runs a single step:
 | `make drift` | runs `signoff run signoff/drift.toml --only reference,arcs`, the drift run of the CI sample |
 | `make leftout` | runs `bin/driftaudit leftout check` on the report of the drift run |
 | `make signoff` | runs `signoff run signoff/driftaudit.toml` |
-| `make full` | fails and prints the `signoff/pending` row of the full run, which is not built |
+| `make full` | runs `bin/full`, the stages of the CI sample on every corner (section Corners): characterise, the own checks, the drift run `signoff/drift-full.toml` with its left-out check, the study, `signoff run signoff/driftaudit-full.toml` and the summary `build/report/full-drift.md`; it records the wall and CPU time of each stage in `build/report/full-stages.csv`, and its last line is the verdict of sign-off |
 | `make clean` | removes `build/` |
 
 `make characterise JOBS=2` limits the pool to two ngspice processes, and so does `make test JOBS=2`.
@@ -92,8 +94,11 @@ Each of the other targets runs a single step:
 | `rails` | checks the per-rail power of the level shifters in OpenSTA against a copy of each library with the rails summed |
 | `synth` | maps the clamp design onto every written library with Yosys |
 | `pgaudit` | audits the pg_pin data of every written library |
-| `leftout check` | checks `signoff/left_out` against the report of the drift run, `signoff/pending` and `signoff/driftaudit.toml` |
-| `study` | writes the study of the CI sample (section Study) |
+| `leftout check` | checks `signoff/left_out` against the report of the drift run, `signoff/pending` and `signoff/driftaudit.toml` (`-corners full -report build/signoff/drift-full/report.json -toml signoff/driftaudit-full.toml` for the full run) |
+| `corners` | checks that the corners of the full run, read from the kit's Liberty files, are those of `signoff/driftaudit-full.limits.toml` |
+| `study` | writes the study of the CI sample (section Study), or of the corners given with the drift run given by `-drift` |
+
+`-corners` takes a list of corners or the name of a set: `ci`, the CI sample and the default, or `full`, every corner.
 
 An error stops a command with its sentence alone and exit status 1, and `-debug` anywhere on the line adds the Tcl stack trace. A corner or cell that driftaudit does not know is refused with the list of the known ones. `audit` takes only `-build`, because it always audits the 16 shipped corners and every described cell, so that `findings.csv` and `pg-audit.md` describe the whole kit. Every other command likewise refuses, with its reason, a common option it has no use for (`-jobs` where no ngspice runs, `-corners` and `-cells` for `synth` and `cycle`, `-cells` for `pgaudit` and `rails`).
 
@@ -183,12 +188,13 @@ The kit is looked up in `$PDK_ROOT`, or in `/opt/pdk` when the variable is unset
 
 | path | contents |
 |---|---|
-| `bin/driftaudit` | command line (`audit`, `characterise`, `write`, `report`, `crosscheck`, `centres`, `cycle`, `synth`, `pgaudit`, `leftout`, `study`) |
+| `bin/driftaudit` | command line (`audit`, `characterise`, `write`, `report`, `crosscheck`, `centres`, `cycle`, `rails`, `synth`, `pgaudit`, `leftout`, `study`, `corners`) |
+| `bin/full`, `bin/stages.sh` | the full run, and the stage helpers it shares with `tests/run` |
 | `bin/setup` | the one list of Debian packages, installed by the make targets and `.ci/run` when one is missing |
 | `lib/driftaudit/` | the Tcl package, one file per stage (below) |
 | `decks/` | SPICE deck templates |
 | `sta/`, `synth/` | the OpenSTA script and netlist of the cycle check, and the clamp design Yosys maps |
-| `signoff/` | sign-off configurations, the locked limits, `pending` and `left_out` |
+| `signoff/` | sign-off configurations (`driftaudit.toml` and `drift.toml` for the CI sample, `driftaudit-full.toml` and `drift-full.toml` for the full run, `cells.toml` with the cells they share), the locked limits of the CI sample, the full run's `driftaudit-full.limits.toml`, `pending` and `left_out` |
 | `liberty/` | the committed samples of the crossing and the hot corner, kept equal to a fresh build by sign-off's `rebuilt` |
 | `reports/` | short committed reports, each naming the run that made it, and the study's histograms under `reports/study/` |
 | `doc/` | `design_review.rst` |
@@ -198,7 +204,7 @@ The package keeps each stage of the flow in a file of its own, and each check be
 
 | file | holds |
 |---|---|
-| `corners.tcl` | the corner table, the kit folder, the shipped Liberty of each corner and the locked corners |
+| `corners.tcl` | the corner table, the sets `ci` and `full`, the kit folder, the shipped Liberty of each corner and the corners of a limits file |
 | `cells.tcl` | the cell table, the swing level of each pin and supply, and Liberty functions |
 | `liberty.tcl` | Liberty parsing and formatting |
 | `netlist.tcl` | the path of the kit's SPICE, reading and writing subcircuits, renamed nets and the supplies a net reaches |
