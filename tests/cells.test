@@ -44,6 +44,10 @@ test cells-evaluate-missing-pin {a pin without a value fails} -body {
     ::driftaudit::cells::evaluate $isobufsrc {A 1}
 } -returnCodes error -result {function '(A&!SLEEP)' reads pin SLEEP, which has no value}
 
+test cells-function-pins {the pins a function reads, in their first order and once each} -body {
+    list [::driftaudit::cells::function_pins {(SLEEP_B&A)}] [::driftaudit::cells::function_pins {A B' | !A&C 1}]
+} -result {{SLEEP_B A} {A B C}}
+
 # GARBLED FUNCTIONS
 test cells-expression-open {an unclosed parenthesis fails} -body {
     ::driftaudit::cells::expression {(A&B}
@@ -63,9 +67,16 @@ test cells-expression-character {an unknown character fails with its place} -bod
     ::driftaudit::cells::expression {A#B}
 } -returnCodes error -result {function 'A#B': unexpected '#' at 2}
 
-test cells-expression-postfix {the postfix complement is refused} -body {
-    ::driftaudit::cells::expression {A'&B}
-} -returnCodes error -result {function 'A'&B': unexpected ''' at 2}
+test cells-evaluate-postfix {a postfix ' complements a name, a constant or a group, and twice restores it} -body {
+    list [truth {A'&B} A B] [truth {(A|B)'} A B] [truth {A''B} A B] [truth {A|0'} A B] [truth {!A'} A B]
+} -result {{0 1 0 0} {1 0 0 0} {0 0 0 1} {1 1 1 1} {0 0 1 1}}
+
+test cells-expression-postfix-alone {a postfix ' after no operand fails} -body {
+    lmap function {'A A&'B (')} {
+        catch {::driftaudit::cells::expression $function} problem
+        set problem
+    }
+} -result {{function ''A': ' follows no operand} {function 'A&'B': ' follows no operand} {function '(')': ' follows no operand}}
 
 test cells-expression-empty {an empty function fails} -body {
     ::driftaudit::cells::expression {  }

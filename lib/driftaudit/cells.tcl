@@ -1,5 +1,5 @@
 namespace eval ::driftaudit::cells {
-    namespace export names get expression evaluate
+    namespace export names get expression evaluate function_pins
 
     variable prefix sky130_fd_sc_hd__
 
@@ -113,9 +113,7 @@ proc ::driftaudit::cells::supply_level {cell supply corner} {
 }
 
 # LIBERTY FUNCTIONS
-# A function or when string becomes a Tcl expression over the array values(PIN). The
-# postfix complement ' is refused rather than guessed at, because no function of these
-# cells uses it.
+# A function or when string becomes a Tcl expression over the array values(PIN).
 proc ::driftaudit::cells::expression {function} {
     set tokens [tokenize $function]
     if {[llength $tokens] == 0} {
@@ -145,7 +143,7 @@ proc ::driftaudit::cells::tokenize {function} {
             incr position [string length $name]
             continue
         }
-        if {$char in {0 1 ! & * | + ^ ( )}} {
+        if {$char in {0 1 ! ' & * | + ^ ( )}} {
             lappend tokens [list [expr {$char in {0 1} ? "const" : "op"}] $char]
             incr position
             continue
@@ -155,11 +153,13 @@ proc ::driftaudit::cells::tokenize {function} {
     return $tokens
 }
 
-# Tcl expression of the tokens, two operands side by side being an and
+# Tcl expression of the tokens, two operands side by side being an and. A postfix '
+# puts a ! before the operand it follows, a name, a constant or a parenthesised group.
 proc ::driftaudit::cells::translate {function tokens} {
     set output ""
     set previous ""
-    set depth 0
+    set opened {}
+    set operand 0
     foreach token $tokens {
         lassign $token kind value
         set starts [expr {$kind in {name const} || $value in {( !}}]
@@ -170,11 +170,24 @@ proc ::driftaudit::cells::translate {function tokens} {
             & - * { set value " && " }
             | - + { set value " || " }
             ^ { set value " ^ " }
-            ( { incr depth }
-            ) { incr depth -1 }
+            ( { lappend opened [string length $output] }
+            ) {
+                if {[llength $opened] == 0} {
+                    return -code error "function '$function': unbalanced parentheses"
+                }
+                set operand [lindex $opened end]
+                set opened [lrange $opened 0 end-1]
+            }
+            ' {
+                if {$previous ni {name const )}} {
+                    return -code error "function '$function': ' follows no operand"
+                }
+                set output "[string range $output 0 $operand-1]![string range $output $operand end]"
+                continue
+            }
         }
-        if {$depth < 0} {
-            return -code error "function '$function': unbalanced parentheses"
+        if {$kind in {name const}} {
+            set operand [string length $output]
         }
         if {$kind eq "name"} {
             append output "\$values($value)"
@@ -184,7 +197,7 @@ proc ::driftaudit::cells::translate {function tokens} {
             set previous [expr {$kind eq "const" ? "const" : [string trim $value]}]
         }
     }
-    if {$depth != 0} {
+    if {[llength $opened] != 0} {
         return -code error "function '$function': unbalanced parentheses"
     }
     return $output
@@ -200,6 +213,17 @@ proc ::driftaudit::cells::evaluate {function assignment} {
         }
     }
     return [expr "($script) ? 1 : 0"]
+}
+
+# Pins that a function reads, in the order of their first use
+proc ::driftaudit::cells::function_pins {function} {
+    set pins {}
+    foreach {- pin} [regexp -all -inline {\$values\(([A-Za-z0-9_]+)\)} [expression $function]] {
+        if {$pin ni $pins} {
+            lappend pins $pin
+        }
+    }
+    return $pins
 }
 
 # Binary counting order, the first pin being the most significant bit

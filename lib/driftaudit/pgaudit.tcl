@@ -138,17 +138,6 @@ proc ::driftaudit::pgaudit::Only {list what} {
 
 # FUNCTION
 
-proc ::driftaudit::pgaudit::function_pins {function} {
-    set pins {}
-    foreach {- pin} [regexp -all -inline {\$values\(([A-Za-z0-9_]+)\)} \
-            [::driftaudit::cells::expression $function]] {
-        if {$pin ni $pins} {
-            lappend pins $pin
-        }
-    }
-    return $pins
-}
-
 # An enable is an input with a level that holds the output constant whatever the other
 # inputs do, while at its other level another input still moves the output. A cell is an
 # isolation cell exactly when its function has an enable. A single-input function has
@@ -156,7 +145,7 @@ proc ::driftaudit::pgaudit::function_pins {function} {
 # the kit. An AND or OR of two pins is symmetric and leaves both as candidates. The kit
 # names the data input A, so the enable is then the one candidate not named A.
 proc ::driftaudit::pgaudit::enable_pin {function} {
-    set pins [function_pins $function]
+    set pins [::driftaudit::cells::function_pins $function]
     set candidates {}
     foreach pin $pins {
         set others [lsearch -all -inline -exact -not $pins $pin]
@@ -288,7 +277,7 @@ proc ::driftaudit::pgaudit::OutputFunction {name pins output} {
     if {$function eq ""} {
         return -code error "$name: output $output has no function"
     }
-    foreach pin [function_pins $function] {
+    foreach pin [::driftaudit::cells::function_pins $function] {
         if {![dict exists $pins $pin] || $pin eq $output} {
             return -code error "$name: function $function reads $pin, which is no input pin"
         }
