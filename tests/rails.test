@@ -191,7 +191,11 @@ test rails-writer-unsplit {a cell with one primary_power pg_pin is written the s
     # Only the leakage and pins matter here, so the output's groups are dropped
     dict set cell items [lmap item [dict get $cell items] {
         if {[lindex $item 0] eq "group" && [dict get [lindex $item 1] type] eq "pin"
-            && [::driftaudit::liberty::attr [lindex $item 1] direction] eq "output"} continue
+            && [::driftaudit::liberty::attr [lindex $item 1] direction] eq "output"} {
+            set output [lindex $item 1]
+            dict set output items [lmap entry [dict get $output items] {expr {[lindex $entry 0] eq "group" ? [continue] : $entry}}]
+            set item [list group $output]
+        }
         set item
     }]
     set shapes [dict create templates {} made {}]

@@ -43,11 +43,16 @@ set quietWhen {
 # Every entry of every table distinct and far from the kit: delays from 1000 ns up,
 # slews from 0.5 ns up in steps of 0.1 ps, all below every output max_transition. Power
 # figures are far from the kit too: leakage from 2000 nW, capacitance from 3000 pF, arc
-# energy from 4000 pJ and input-pin energy from 5000 pJ.
-proc measured_record {cell} {
-    global header
+# energy from 4000 pJ and input-pin energy from 5000 pJ. LIBRARY is the shipped file
+# read, tt_025C_1v80 unless given.
+proc measured_record {cell {library ""}} {
+    if {$library eq ""} {
+        set library $::kit
+    }
+    set header [dict get $library header]
+    set shipped [dict get $library cells $cell]
     set arcs {}
-    foreach pin [::driftaudit::liberty::groups [shipped $cell] pin] {
+    foreach pin [::driftaudit::liberty::groups $shipped pin] {
         if {[::driftaudit::liberty::attr $pin direction] ne "output"} continue
         set output [lindex [dict get $pin args] 0]
         foreach timing [::driftaudit::liberty::groups $pin timing] {
@@ -95,7 +100,7 @@ proc measured_record {cell} {
     set inputs {}
     foreach {name when} [dict get $::quietWhen $cell] {
         set count [incr ::tableCount]
-        set group [pin_of [shipped $cell] $name]
+        set group [pin_of $shipped $name]
         set power [lindex [::driftaudit::liberty::groups $group internal_power] 0]
         set slews [dict get [::driftaudit::liberty::table [lindex [::driftaudit::liberty::groups $power rise_power] 0] $header] index_1]
         set tables [dict create]
@@ -589,6 +594,145 @@ test writer-maxcap-no-output-limit {an output without max_transition and no head
 test writer-maxcap-over-at-smallest-load {a slew already above max_transition at the smallest load fails} -body {
     max_capacitance_of [list [dict create index_1 {0.01 1.5} index_2 {0.001 0.1} values {{1.6 1.7} {1.6 1.7}}] $flat $flat $flat]
 } -returnCodes error -match glob -result {output slew 1.6 at input slew 0.01 *}
+
+# ISOLATION DATA PINS
+set caseNames {iso_or iso_postfix iso_two_data iso_data_on_enable buffer_with_data_pin iso_open_paren
+    iso_odd_character iso_enable_unread iso_no_enable iso_two_enables iso_reads_stranger iso_reads_output
+    iso_enable_only iso_no_function iso_flag_garbled iso_enable_garbled}
+set cases [::driftaudit::liberty::read [file join $root tests cases writer isolation.lib] $caseNames]
+
+proc data_pins {name} {
+    return [::driftaudit::writer::isolation_data_pins [dict get $::cases cells $name]]
+}
+
+# Each pin with its isolation_cell_data_pin and isolation_cell_enable_pin, - where absent
+proc isolation_flags {cell} {
+    return [lmap pin [::driftaudit::liberty::groups $cell pin] {
+        list [lindex [dict get $pin args] 0] [::driftaudit::liberty::attr $pin isolation_cell_data_pin -] \
+            [::driftaudit::liberty::attr $pin isolation_cell_enable_pin -]
+    }]
+}
+
+test writer-isolation-or {the data pin of (A) | (SLEEP) with SLEEP the enable is A} -body {
+    data_pins iso_or
+} -result A
+
+test writer-isolation-postfix {a function with a postfix complement and the enable pin first gives A} -body {
+    data_pins iso_postfix
+} -result A
+
+test writer-isolation-two-data {(A1+A2)*SLEEP_B gives both data pins in pin order} -body {
+    data_pins iso_two_data
+} -result {A1 A2}
+
+test writer-isolation-drops-enable {a shipped data pin attribute on the enable and on the output is dropped} -body {
+    isolation_flags [::driftaudit::writer::isolation_pins [dict get $cases cells iso_data_on_enable]]
+} -result {{A true -} {SLEEP - true} {X - -}}
+
+test writer-isolation-plain-cell {a cell without is_isolation_cell loses a shipped data pin attribute} -body {
+    isolation_flags [::driftaudit::writer::isolation_pins [dict get $cases cells buffer_with_data_pin]]
+} -result {{A - -} {X - -}}
+
+test writer-isolation-kit-others {the always-on cells and shifters of the kit are written without change} -body {
+    set others {sky130_fd_sc_hd__lpflow_clkbufkapwr_2 sky130_fd_sc_hd__lpflow_clkinvkapwr_1
+        sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_2 sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4}
+    set lib [::driftaudit::liberty::read [::driftaudit::corners::libfile tt_025C_1v80] $others]
+    lmap cell $others {
+        set group [dict get $lib cells $cell]
+        expr {[::driftaudit::writer::isolation_pins $group] eq $group}
+    }
+} -result {1 1 1 1}
+
+test writer-isolation-open-paren {an unbalanced parenthesis in the function fails} -body {
+    data_pins iso_open_paren
+} -returnCodes error -result {iso_open_paren X: function '(A&!SLEEP': unbalanced parentheses}
+
+test writer-isolation-odd-character {an unknown character in the function fails} -body {
+    data_pins iso_odd_character
+} -returnCodes error -result {iso_odd_character X: function 'A#SLEEP': unexpected '#' at 2}
+
+test writer-isolation-enable-unread {an enable pin that the function does not read fails} -body {
+    data_pins iso_enable_unread
+} -returnCodes error -result {iso_enable_unread X: function 'A' does not read the enable pin SLEEP}
+
+test writer-isolation-no-enable {an isolation cell without an enable pin fails} -body {
+    data_pins iso_no_enable
+} -returnCodes error -result {iso_no_enable is an isolation cell with 0 input pins carrying isolation_cell_enable_pin, where it must have one}
+
+test writer-isolation-two-enables {an isolation cell with two enable pins fails} -body {
+    data_pins iso_two_enables
+} -returnCodes error -result {iso_two_enables is an isolation cell with 2 input pins (A, SLEEP) carrying isolation_cell_enable_pin, where it must have one}
+
+test writer-isolation-stranger {a function reading a name that is no pin of the cell fails} -body {
+    data_pins iso_reads_stranger
+} -returnCodes error -result {iso_reads_stranger X: function '(A&B) | SLEEP' reads B, which is no input pin}
+
+test writer-isolation-reads-output {a function reading the output pin fails} -body {
+    data_pins iso_reads_output
+} -returnCodes error -result {iso_reads_output X: function '(A&X) | SLEEP' reads X, which is no input pin}
+
+test writer-isolation-enable-only {a function that reads only the enable pin fails} -body {
+    data_pins iso_enable_only
+} -returnCodes error -result {iso_enable_only X: function '!SLEEP' reads no pin besides the enable pin SLEEP}
+
+test writer-isolation-no-function {an isolation cell whose output has no function fails} -body {
+    data_pins iso_no_function
+} -returnCodes error -result {iso_no_function is an isolation cell with 0 output pins that have a function, where it must have one}
+
+test writer-isolation-flag-garbled {an is_isolation_cell that is neither true nor false fails} -body {
+    data_pins iso_flag_garbled
+} -returnCodes error -result {iso_flag_garbled: is_isolation_cell is 'yes', not true or false}
+
+test writer-isolation-enable-garbled {an isolation_cell_enable_pin that is neither true nor false fails} -body {
+    data_pins iso_enable_garbled
+} -returnCodes error -result {iso_enable_garbled pin SLEEP: isolation_cell_enable_pin is 'ture', not true or false}
+
+# The shipped ss_n40C_1v76 file lacks the data pin attribute, so it is written from the
+# same synthetic records as the round trip above.
+set cold [::driftaudit::liberty::read [::driftaudit::corners::libfile ss_n40C_1v76] $kitCells]
+set coldMeasured [dict create]
+foreach cell $kitCells {
+    dict set coldMeasured $cell [measured_record $cell $cold]
+}
+set coldPath [::driftaudit::writer::library [file join $scratch cold lpflow__ss_n40C_1v76.lib] \
+    [dict get $cold header] [::driftaudit::corners::get ss_n40C_1v76] \
+    [lmap cell $kitCells {dict get $cold cells $cell}] $coldMeasured \
+    "bin/driftaudit write -corners ss_n40C_1v76" $top]
+set coldWritten [::driftaudit::liberty::read $coldPath $kitCells]
+
+test writer-isolation-shipped-cold {the shipped ss_n40C_1v76 cells carry the enable pin and no data pin} -body {
+    lmap cell $kitCells {isolation_flags [dict get $cold cells $cell]}
+} -result {{{A - -} {SLEEP - true} {X - -}} {{A - -} {SLEEP - true} {X - -}} {{A - -} {SLEEP_B - true} {X - -}}}
+
+test writer-isolation-written {the written tt_025C_1v80_lv1v20 and ss_n40C_1v76 cells mark A as data pin and keep the enable} -body {
+    lmap library [list $written $coldWritten] {
+        lmap cell $kitCells {isolation_flags [dict get $library cells $cell]}
+    }
+} -result [lrepeat 2 {{{A true -} {SLEEP - true} {X - -}} {{A true -} {SLEEP - true} {X - -}} {{A true -} {SLEEP_B - true} {X - -}}}]
+
+# Entry names of a group in their order, attribute names and group types alike
+proc entry_names {group} {
+    return [lmap item [dict get $group items] {
+        expr {[lindex $item 0] eq "group" ? [dict get [lindex $item 1] type] : [lindex $item 1]}
+    }]
+}
+
+test writer-isolation-place {the added data pin attribute takes the place the kit gives it at tt_025C_1v80} -body {
+    lmap cell $kitCells {
+        expr {[entry_names [pin_of [dict get $coldWritten cells $cell] A]] eq [entry_names [pin_of [dict get $written cells $cell] A]]}
+    }
+} -result {1 1 1}
+
+test writer-isolation-no-library {a garbled function stops the writer before the library is written} -body {
+    set cell [shipped $iso1p]
+    set pin [::driftaudit::writer::set_attr [pin_of $cell X] function {"(A) | (SLEEP"}]
+    dict set cell items [lmap item [dict get $cell items] {
+        expr {[lindex $item 0] eq "group" && [lindex [dict get [lindex $item 1] args] 0] eq "X" ? [list group $pin] : $item}
+    }]
+    set target [file join $scratch garbled lpflow__tt_025C_1v80_lv1v20.lib]
+    list [catch {::driftaudit::writer::library $target $header $corner [list $cell] $measured $command $top} problem] \
+        $problem [file exists $target]
+} -result {1 {sky130_fd_sc_hd__lpflow_inputiso1p_1 X: function '(A) | (SLEEP': unbalanced parentheses} 0}
 
 # MISSING AND GARBLED INPUT
 test writer-missing-edge {a measured record without one arc's edge fails naming it} -body {

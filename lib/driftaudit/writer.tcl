@@ -146,6 +146,7 @@ proc ::driftaudit::writer::operating_conditions {corner} {
 proc ::driftaudit::writer::cell {shipped measured header shapes {corner ""}} {
     set cellname [lindex [dict get $shipped args] 0]
     set shipped [always_on_bias $shipped]
+    set shipped [isolation_pins $shipped]
     set maxcaps [max_capacitances $shipped $measured $header]
     set booking [booking $shipped $measured $corner $cellname]
     set inputs {}
@@ -319,6 +320,120 @@ proc ::driftaudit::writer::leakage {measured inputs when cellname} {
         return -code error "$cellname: leakage state '$when' holds no input state"
     }
     return [expr {[::tcl::mathop::+ {*}$powers] / double([llength $powers])}]
+}
+
+# ISOLATION
+# The data pins are derived at every corner rather than copied, because the shipped
+# ss_n40C_1v76 file leaves isolation_cell_data_pin off the data pins of every isolation cell.
+proc ::driftaudit::writer::isolation_pins {shipped} {
+    set data [isolation_data_pins $shipped]
+    set items {}
+    foreach item [dict get $shipped items] {
+        lassign $item kind value
+        if {$kind eq "group" && [dict get $value type] eq "pin"} {
+            if {[lindex [dict get $value args] 0] in $data} {
+                set value [sorted_attr $value isolation_cell_data_pin [::driftaudit::liberty::quote true]]
+            } else {
+                set value [drop_attr $value isolation_cell_data_pin]
+            }
+            set item [list group $value]
+        }
+        lappend items $item
+    }
+    dict set shipped items $items
+    return $shipped
+}
+
+# Inputs other than the enable that the output's function reads, none for a cell without
+# is_isolation_cell
+proc ::driftaudit::writer::isolation_data_pins {shipped} {
+    set cellname [lindex [dict get $shipped args] 0]
+    if {![flag $shipped is_isolation_cell $cellname]} {
+        return {}
+    }
+    set inputs {}
+    set enables {}
+    set functions {}
+    foreach pin [::driftaudit::liberty::groups $shipped pin] {
+        set name [lindex [dict get $pin args] 0]
+        switch -- [::driftaudit::liberty::attr $pin direction ""] {
+            input {
+                lappend inputs $name
+                if {[flag $pin isolation_cell_enable_pin "$cellname pin $name"]} {
+                    lappend enables $name
+                }
+            }
+            output {
+                set function [::driftaudit::liberty::attr $pin function ""]
+                if {$function ne ""} {
+                    lappend functions $name $function
+                }
+            }
+        }
+    }
+    if {[llength $enables] != 1} {
+        set names [expr {[llength $enables] ? " ([join $enables {, }])" : ""}]
+        return -code error "$cellname is an isolation cell with [llength $enables] input pins$names carrying isolation_cell_enable_pin, where it must have one"
+    }
+    set enable [lindex $enables 0]
+    if {[dict size $functions] != 1} {
+        return -code error "$cellname is an isolation cell with [dict size $functions] output pins that have a function, where it must have one"
+    }
+    lassign $functions output function
+
+    if {[catch {::driftaudit::cells::function_pins $function} reads]} {
+        return -code error "$cellname $output: $reads"
+    }
+    foreach pin $reads {
+        if {$pin ni $inputs} {
+            return -code error "$cellname $output: function '$function' reads $pin, which is no input pin"
+        }
+    }
+    if {$enable ni $reads} {
+        return -code error "$cellname $output: function '$function' does not read the enable pin $enable"
+    }
+    set data [lmap pin $inputs {expr {$pin in $reads && $pin ne $enable ? $pin : [continue]}}]
+    if {[llength $data] == 0} {
+        return -code error "$cellname $output: function '$function' reads no pin besides the enable pin $enable"
+    }
+    return $data
+}
+
+proc ::driftaudit::writer::flag {group name where} {
+    set value [::driftaudit::liberty::attr $group $name false]
+    switch -- $value {
+        true { return 1 }
+        false { return 0 }
+    }
+    return -code error "$where: $name is '$value', not true or false"
+}
+
+# An attribute the group lacks goes before the first entry whose name sorts after its own,
+# which is where the kit places it.
+proc ::driftaudit::writer::sorted_attr {group name raw} {
+    foreach item [dict get $group items] {
+        if {[lindex $item 0] eq "attr" && [lindex $item 1] eq $name} {
+            return [set_attr $group $name $raw]
+        }
+    }
+    set items {}
+    set placed 0
+    foreach item [dict get $group items] {
+        lassign $item kind key
+        if {$kind eq "group"} {
+            set key [dict get $key type]
+        }
+        if {!$placed && $kind ne "comment" && [string compare $key $name] > 0} {
+            lappend items [list attr $name $raw]
+            set placed 1
+        }
+        lappend items $item
+    }
+    if {!$placed} {
+        lappend items [list attr $name $raw]
+    }
+    dict set group items $items
+    return $group
 }
 
 # PINS
