@@ -20,7 +20,7 @@ The flow runs one pass per corner and keeps its stages apart, each writing files
 - **Measure.** Every point echoes its index with its crossing times and the output level at the start and end of the transient. An output that starts or ends away from its rail fails the job, and a crossing outside the window is rerun with the window doubled, at most three times.
 - **Power.** The same arc decks integrate every supply current over the window, so each delay point also gives the arc's internal energy: the supply energy less the leakage of the states before and after the input crossing, less half of C_load V squared on each edge. A pin deck ramps each input in every state of the others at the smallest load for its capacitance (charge over swing, the larger over the states) and for the input-pin energy of the states in which the edge cannot move the output. Each input-pin power group carries a `when` holding only those states, so that OpenSTA never adds it to an arc's energy on the same edge. Leakage is a DC point per input state at gmin 1e-15, summed as V times I over every supply, and `cell_leakage_power` is the mean of the shipped `when` states.
 - **Tabulate.** The centre of every grid cell is simulated and compared with bilinear interpolation of its corners, and so is every centre of an earlier pass that now lies on an index line. Where a point is off by more than half of the arc bound (2.5 % or 1 ps), the slew or load midpoint, whichever axis the table bends along, is added as a whole row or column and the new points are simulated. This goes on until no point is over half the bound or the arc has 16 added points on the axis it needs, the delay and transition tables of an arc sharing that count. Points over the full bound (5 % or 2 ps) get their rows and columns first, and the others wait while they do. An arc still over the full bound at the end is printed by `characterise` with its worst point and the `signoff/left_out` row (gate `centre`, paired with its pending row) that leaves its cell out at that corner. Every simulated point off the grid is kept in `build/CORNER/measured.tcl`. In the CI sample run of `tests/run` on a clean clone at 75bf6d4, the largest table needed 13 slew and 11 load points beyond the shipped index (isobufsrc_8, SLEEP to X fall, at ss_100C_1v60), so the count of 16 was never reached, and no point stayed over half the bound.
-- **Write.** Each corner gets `build/lib-all/CORNER/lpflow__CORNER.lib` with every measured cell, and `build/lib/CORNER/lpflow__CORNER.lib` without the parts that `signoff/left_out` lists. The header, pins and pg_pins come from the shipped file with the corner's own conditions and rails. `std_cell_main_rail` is set on VPWR, and `max_capacitance` is the shipped value or, where smaller, the load at which the worst output slew reaches `max_transition`. Beside each library in `build/lib-all` the writer puts `run.tcl`, a record of the commit (marked "with local changes" when a tracked file differs), the date and the command that wrote it. `bin/driftaudit write` writes a record of its own, so a rewrite names itself rather than the characterisation. The two level shifters have two primary_power pg_pins each, so their `leakage_power` and arc `internal_power` are written once per `related_pg_pin` (VPWR and VPWRIN, or LOWLVPWR and VPWR), from the current and charge of each supply that the decks already record. A supply is booked with the pg_pin of its own name or with the one whose `related_bias_pin` names it (VPB with VPWR), and a supply at 0 V carries no power. Every rail is written for every `when`, zeros included, because OpenSTA 3.1.0 books a split that lacks a rail for one `when` wrongly and without a warning. Each rail's arc energy is net of that rail's leakage, and only the output's supply (VPWR) gives up half of C_load V squared, so the rails add up to the single figure. A shifter record measured before the supplies were kept apart stops the writer with a request to characterise the cell again. Every other cell keeps one group per `when` and related pin.
+- **Write.** Each corner gets `build/lib-all/CORNER/lpflow__CORNER.lib` with every measured cell, and `build/lib/CORNER/lpflow__CORNER.lib` without the parts that `signoff/left_out` lists. The header, pins and pg_pins come from the shipped file with the corner's own conditions and rails, except `isolation_cell_data_pin`, which is derived on every isolation cell from the output's function: the inputs it reads other than the shipped enable pin. The kit's ss_n40C_1v76 file lacks it on all three isolation cells, so the kit audit names that file while our library of the corner carries the attribute. `std_cell_main_rail` is set on VPWR, and `max_capacitance` is the shipped value or, where smaller, the load at which the worst output slew reaches `max_transition`. Beside each library in `build/lib-all` the writer puts `run.tcl`, a record of the commit (marked "with local changes" when a tracked file differs), the date and the command that wrote it. `bin/driftaudit write` writes a record of its own, so a rewrite names itself rather than the characterisation. The two level shifters have two primary_power pg_pins each, so their `leakage_power` and arc `internal_power` are written once per `related_pg_pin` (VPWR and VPWRIN, or LOWLVPWR and VPWR), from the current and charge of each supply that the decks already record. A supply is booked with the pg_pin of its own name or with the one whose `related_bias_pin` names it (VPB with VPWR), and a supply at 0 V carries no power. Every rail is written for every `when`, zeros included, because OpenSTA 3.1.0 books a split that lacks a rail for one `when` wrongly and without a warning. Each rail's arc energy is net of that rail's leakage, and only the output's supply (VPWR) gives up half of C_load V squared, so the rails add up to the single figure. A shifter record measured before the supplies were kept apart stops the writer with a request to characterise the cell again. Every other cell keeps one group per `when` and related pin.
 - **Judge.** The drift run (`signoff/drift.toml`) judges `build/lib-all` against the kit's tables and fresh ngspice runs. Its figures decide what `signoff/left_out` holds, and our left-out check fails when that list and the figures disagree. Sign-off proper (`signoff/driftaudit.toml`) then judges `build/lib`.
 
 Device models are loaded with the include lines of the `.lib PROCESS` section of `libs.tech/combined/sky130.lib.spice`, copied with absolute paths, because a glob over its folder loads the wrong process.
