@@ -75,7 +75,30 @@ test cli-worker-error {an empty PDK_ROOT stops the audit with its sentence alone
 
 test cli-usage {an unknown command prints the usage and exits 2} -body {
     driftaudit nokit
-} -result {2 {usage: driftaudit ?-debug? audit|characterise|write|report|crosscheck|centres|cycle|rails|synth|pgaudit|leftout|study ?options?  (driftaudit COMMAND -help)}}
+} -result {2 {usage: driftaudit ?-debug? audit|characterise|write|report|crosscheck|centres|cycle|rails|synth|pgaudit|leftout|study|corners ?options?  (driftaudit COMMAND -help)}}
+
+# CORNER SETS
+test cli-corners-full-set {-corners full names every corner, the first shipped one first} -body {
+    driftaudit write -corners full -build [build full_set]
+} -result [list 1 "no measurements in [build full_set]/ff_100C_1v65/measured.tcl; run characterise first"]
+
+test cli-corners-ci-set {-corners ci is the CI sample, as the default is} -body {
+    list [driftaudit write -corners ci -build [build ci_set]] [driftaudit write -build [build ci_set]]
+} -result [lrepeat 2 [list 1 "no measurements in [build ci_set]/tt_025C_1v80/measured.tcl; run characterise first"]]
+
+test cli-corners-check {the corners command passes on the full run's limits and fails on the locked CI limits} -body {
+    lassign [driftaudit corners] first_status first
+    lassign [driftaudit corners -limits signoff/driftaudit.limits.toml] second_status second
+    list $first_status $first $second_status [llength [split $second \n]] [lindex [split $second \n] 0]
+} -result {0 {corners: the 18 corners of the full run, read from the kit's Liberty files and the own corners, are those of signoff/driftaudit-full.limits.toml} 1 12 {corners: signoff/driftaudit.limits.toml: ff_100C_1v65 is missing}}
+
+test cli-corners-garbled {the corners command fails on a garbled limits file} -body {
+    driftaudit corners -limits tests/cases/leftout/toml_garbled
+} -result {1 {tests/cases/leftout/toml_garbled:5: cannot read '"sky130_fd_sc_hd__lpflow_isobufsrc_8",'}}
+
+test cli-drift-option {a command that reads no drift run refuses -drift} -body {
+    lindex [driftaudit characterise -drift signoff/drift.toml -build [build drift_option]] 0
+} -result 2
 
 # AUDIT OPTIONS
 foreach {option value} {corners tt_025C_1v80 cells sky130_fd_sc_hd__lpflow_isobufsrc_8} {
