@@ -90,13 +90,10 @@ proc ::driftaudit::report::sample {options drift} {
     set data [read_drift $drift]
     set rows [::driftaudit::leftout::read [dict get $options leftout]]
     set measured [load_measured $options]
-    complete $measured $options
+    complete $measured $options sample
     set shipped [shipped_corners $corners]
-    refuse_stale $build $drift $shipped $corners
-    set records [dict create]
-    foreach corner $corners {
-        dict set records $corner [::driftaudit::writer::read_record [file join $build lib-all $corner run.tcl]]
-    }
+    refuse_stale $build [figure_files $build $drift $shipped] $corners
+    set records [run_records $build $corners]
 
     set bound ""
     if {[llength $shipped] > 0} {
@@ -109,6 +106,14 @@ proc ::driftaudit::report::sample {options drift} {
     }
     lappend lines {*}[checks_section $build]
     return [write_text [file join $build report ci-sample.md] $lines]
+}
+
+proc ::driftaudit::report::run_records {build corners} {
+    set records [dict create]
+    foreach corner $corners {
+        dict set records $corner [::driftaudit::writer::read_record [file join $build lib-all $corner run.tcl]]
+    }
+    return $records
 }
 
 proc ::driftaudit::report::shipped_corners {corners} {
@@ -149,20 +154,20 @@ proc ::driftaudit::report::read_drift {drift} {
 }
 
 # The sample stands for a whole run, so a cell without a record or with a failed job
-# stops it rather than showing as left out.
-proc ::driftaudit::report::complete {measured options} {
+# stops it rather than showing as left out. WHOLE names the report in the message.
+proc ::driftaudit::report::complete {measured options whole} {
     foreach corner [dict get $options corners] {
         set path [file join [dict get $options build] $corner measured.tcl]
         foreach cell [dict get $options cells] {
             if {![dict exists $measured $corner $cell status]} {
-                return -code error "$corner: $cell has no record in $path, so the sample would be incomplete"
+                return -code error "$corner: $cell has no record in $path, so the $whole would be incomplete"
             }
             if {[dict get $measured $corner $cell status] ne "ok"} {
                 set failures {}
                 if {[dict exists $measured $corner $cell failures]} {
                     set failures [dict get $measured $corner $cell failures]
                 }
-                return -code error "$corner: $cell failed ([join $failures {; }]), so the sample would be incomplete"
+                return -code error "$corner: $cell failed ([join $failures {; }]), so the $whole would be incomplete"
             }
         }
     }
@@ -170,10 +175,10 @@ proc ::driftaudit::report::complete {measured options} {
 
 # STALE FIGURES
 # A figure file from before the characterisation describes tables that are gone, so it
-# stops the report.
+# stops the report. FILES pairs each figure file with the step that writes it.
 # The drift run must also be no older than the libraries it judged, because a write after
-# it replaces them.
-proc ::driftaudit::report::refuse_stale {build drift shipped corners} {
+# it replaces them, and the study no older than the drift run it reads.
+proc ::driftaudit::report::refuse_stale {build files corners} {
     set sources [lmap corner $corners {file join $build $corner measured.tcl}]
     set libraries {}
     foreach corner $corners {
@@ -183,21 +188,28 @@ proc ::driftaudit::report::refuse_stale {build drift shipped corners} {
         }
         lappend libraries $path
     }
-    foreach {path step} [figure_files $build $drift $shipped] {
-        if {$step eq "drift run"} {
-            fresh $path $step [concat $sources $libraries]
-        } else {
-            fresh $path $step $sources
+    set drift_files [lmap {path step} $files {expr {$step eq "drift run" ? $path : [continue]}}]
+    foreach {path step} $files {
+        switch -- $step {
+            "drift run" { fresh $path $step [concat $sources $libraries] }
+            study { fresh $path $step [concat $sources $libraries $drift_files] }
+            default { fresh $path $step $sources }
         }
     }
 }
 
-# Every figure file with the step that writes it
-proc ::driftaudit::report::figure_files {build drift shipped} {
+# Files of the drift run, each with its step
+proc ::driftaudit::report::drift_files {drift shipped} {
     set files [list $drift "drift run"]
     foreach corner $shipped {
         lappend files [file join [file dirname $drift] models reference.$corner.csv] "drift run"
     }
+    return $files
+}
+
+# Every figure file of the sample with the step that writes it
+proc ::driftaudit::report::figure_files {build drift shipped} {
+    set files [drift_files $drift $shipped]
     foreach check {max_capacitance leakage energy} {
         lappend files [file join $build report $check.csv] "$check check"
     }
@@ -278,12 +290,23 @@ proc ::driftaudit::report::arcs_count {data drift corner} {
 
 # CORNERS
 proc ::driftaudit::report::corner_section {options data drift rows measured bound records} {
+    set lines {}
+    lappend lines "# CI sample" ""
+    lappend lines "Generated by `bin/driftaudit report -sample` from the drift run of the CI sample (`signoff run signoff/drift.toml --only reference,arcs` on build/lib-all, run by `make test` and `make drift`), the committed signoff/left_out and build/CORNER/measured.tcl. [method_text [dict get $options cells]]" ""
+    lappend lines {*}[::driftaudit::writer::build_lines $records] ""
+    lappend lines {*}[corner_table $options $data $drift $rows $measured $bound]
+    return $lines
+}
+
+proc ::driftaudit::report::method_text {cells} {
+    return "Cells: [join [lmap cell $cells {string map {sky130_fd_sc_hd__ {}} $cell}] {, }]. Netlists: the kit's plain SPICE. Models: libs.tech/combined."
+}
+
+# Kit median, arcs items, tables and the parts written and left out, a row per corner
+proc ::driftaudit::report::corner_table {options data drift rows measured bound} {
     set cells [dict get $options cells]
     set corners [dict get $options corners]
     set lines {}
-    lappend lines "# CI sample" ""
-    lappend lines "Generated by `bin/driftaudit report -sample` from the drift run of the CI sample (`signoff run signoff/drift.toml --only reference,arcs` on build/lib-all, run by `make test` and `make drift`), the committed signoff/left_out and build/CORNER/measured.tcl. Cells: [join [lmap cell $cells {string map {sky130_fd_sc_hd__ {}} $cell}] {, }]. Netlists: the kit's plain SPICE. Models: libs.tech/combined." ""
-    lappend lines {*}[::driftaudit::writer::build_lines $records] ""
     set heading [expr {$bound eq "" ? "kit median" : "kit median (bound $bound %)"}]
     lappend lines "| corner | $heading | arcs items passed | tables | centres left over half the bound | written | left out |"
     lappend lines "|---|---|---|---|---|---|---|"
@@ -338,10 +361,32 @@ proc ::driftaudit::report::extrapolated {corners} {
 
 # KIT MEDIAN BY CELL
 proc ::driftaudit::report::cell_section {drift cells shipped bound} {
-    set lines {}
-    lappend lines "" "## Kit median by cell" ""
-    lappend lines "Median of |ours - kit| / |kit| over each cell's delay and slew entries, from the drift run's models/reference.CORNER.csv. The corner's median is sign-off's gate ($bound %); the figures by cell are reported, not gated, and show which cells carry the drift." ""
+    set figures [cell_figures $drift $cells $shipped]
+    set lines [cell_heading $bound]
     lappend lines "| cell | [join $shipped { | }] |" "|---|[string repeat ---| [llength $shipped]]"
+    foreach cell $cells {
+        set row [lmap corner $shipped {format "%.1f %%" [dict get $figures bycell $corner $cell]}]
+        lappend lines "| [string map {sky130_fd_sc_hd__lpflow_ {}} $cell] | [join $row { | }] |"
+    }
+    lappend lines {*}[zero_lines $figures]
+    return $lines
+}
+
+proc ::driftaudit::report::cell_heading {bound} {
+    return [list "" "## Kit median by cell" "" \
+        "Median of |ours - kit| / |kit| over each cell's delay and slew entries, from the drift run's models/reference.CORNER.csv. The corner's median is sign-off's gate ($bound %); the figures by cell are reported, not gated, and show which cells carry the drift." ""]
+}
+
+proc ::driftaudit::report::zero_lines {figures} {
+    set zeros [dict get $figures zeros]
+    if {[llength $zeros] == 0} {
+        return {}
+    }
+    return [list "" "Entries where the kit gives 0 have no relative error and are left out of these medians: [join $zeros {, }]."]
+}
+
+# Median by cell and corner, and the kit's zeros left out of them
+proc ::driftaudit::report::cell_figures {drift cells shipped} {
     set bycell [dict create]
     set zeros {}
     foreach corner $shipped {
@@ -357,14 +402,7 @@ proc ::driftaudit::report::cell_section {drift cells shipped bound} {
             lappend zeros "$count of [string map {sky130_fd_sc_hd__lpflow_ {}} $cell] at $corner"
         }
     }
-    foreach cell $cells {
-        set row [lmap corner $shipped {format "%.1f %%" [dict get $bycell $corner $cell]}]
-        lappend lines "| [string map {sky130_fd_sc_hd__lpflow_ {}} $cell] | [join $row { | }] |"
-    }
-    if {[llength $zeros] > 0} {
-        lappend lines "" "Entries where the kit gives 0 have no relative error and are left out of these medians: [join $zeros {, }]."
-    }
-    return $lines
+    return [dict create bycell $bycell zeros $zeros]
 }
 
 # POWER AGAINST THE KIT
