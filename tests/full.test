@@ -34,6 +34,10 @@ test full-study-garbled {a row short of its columns fails on its line} -body {
     study garbled_row.csv
 } -returnCodes error -result "[file join $cases garbled_row.csv]:4: cannot read 'leakage_ratio,ss_100C_1v60,sky130_fd_sc_hd__lpflow_inputiso1p_1,,,,,1.99,kit/ours'"
 
+test full-study-no-corner {a row without its corner fails on its line} -body {
+    study no_corner.csv
+} -returnCodes error -result "[file join $cases no_corner.csv]:2: a figure without its name or corner"
+
 test full-study-empty {a study.csv without figures fails} -body {
     study empty.csv
 } -returnCodes error -result "[file join $cases empty.csv] holds no figures"
@@ -139,21 +143,21 @@ test full-label {a corner above the top of the models is marked} -body {
 
 # COST
 test full-cost-missing {a missing full-stages.csv is stated} -body {
-    lindex [::driftaudit::full::cost_section [file join $cases absent.csv]] end
+    lindex [::driftaudit::full::cost_section [file join $cases absent.csv] {} $scratch] end
 } -result "The cost of the run was not recorded, because [file join $cases absent.csv] does not exist."
 
 # By hand: wall 3000.5 + 590.0 + 9.5 = 3600.0 s, 1.00 h; user 20000.0 + 2100.0 + 12.0 = 22112 s;
 # sys 300.2 + 40.3 + 1.5 = 342.0 s.
 test full-cost-hand {stage rows and their sums against a hand calculation, with the failed stage} -body {
-    lrange [::driftaudit::full::cost_section [file join $cases stages.csv]] 7 end
+    lrange [::driftaudit::full::cost_section [file join $cases stages.csv] {} $scratch] 7 end
 } -result {{| characterise every corner | pass | 3000.5 | 20000.0 | 300.2 |} {| drift run | pass | 590.0 | 2100.0 | 40.3 |} {| study | FAIL | 9.5 | 12.0 | 1.5 |} {} {The 3 stages took 3600 s (1.00 h) of wall time one after another, and their processes 22112 s of user and 342 s of system time.} {} {Stages that failed: study.}}
 
 test full-cost-broken {a garbled, empty or short full-stages.csv fails} -body {
     lmap name {stages_status.csv stages_time.csv stages_empty.csv stages_header.csv} {
-        catch {::driftaudit::full::cost_section [file join $cases $name]} message
+        catch {::driftaudit::full::cost_section [file join $cases $name] {} $scratch} message
         string map [list [file join $cases $name] FILE] $message
     }
-} -result {{FILE:2: cannot read '"drift run",ok,590.0,2100.0,40.3'} {FILE:2: '-' is not a time in seconds} {FILE holds no stage} {FILE:1: the header must be stage,status,wall_s,user_s,sys_s, not 'stage,status,wall_s,user_s'}}
+} -result {{FILE:2: status 'ok' is neither pass nor FAIL} {FILE:2: '-' is not a time in seconds} {FILE holds no stage} {FILE:1: the header must be stage,status,wall_s,user_s,sys_s, not 'stage,status,wall_s,user_s'}}
 
 # WHOLE REPORT
 # The two corners of the sample report's case, both characterised with measured_both_ok.tcl,
@@ -235,6 +239,14 @@ test full-report-cost {a full-stages.csv beside the study gives the cost table} 
     file copy [file join $cases stages.csv] [file join [dict get $options build] report full-stages.csv]
     lsearch -all -inline -glob [full_report $options] "The 3 stages*"
 } -result {{The 3 stages took 3600 s (1.00 h) of wall time one after another, and their processes 22112 s of user and 342 s of system time.}}
+
+test full-report-stale-cost {a full-stages.csv older than the characterisation stops the report} -body {
+    set options [full_build]
+    set path [file join [dict get $options build] report full-stages.csv]
+    file copy [file join $cases stages.csv] $path
+    file mtime $path [expr {$made - 1}]
+    full_report $options
+} -returnCodes error -result "$scratch/build/report/full-stages.csv is older than $scratch/build/tt_025C_1v80/measured.tcl, so it does not report on that characterisation; run the full run again"
 
 test full-report-command {bin/driftaudit report -full writes full-drift.md} -body {
     set options [full_build]

@@ -42,7 +42,7 @@ proc ::driftaudit::full::report {options run} {
     }
     lappend lines {*}[shifter_section $study $corners $cells]
     lappend lines {*}[envelope_section $study $corners $cells]
-    lappend lines {*}[cost_section [file join $build report full-stages.csv]]
+    lappend lines {*}[cost_section [file join $build report full-stages.csv] $corners $build]
     return [::driftaudit::report::write_text [file join $build report full-drift.md] $lines]
 }
 
@@ -95,39 +95,27 @@ proc ::driftaudit::full::study_line {path} {
 # Rows of study.csv by figure, corner, cell and drift class. The class is read from the
 # note, because a delay class and a slew class of the same edge share the edge column.
 proc ::driftaudit::full::read_study {path corners} {
-    set columns $::driftaudit::study::columns
     if {![file readable $path]} {
         return -code error "no study figures $path; run bin/driftaudit study first"
     }
-    set channel [open $path r]
-    set lines [split [string trimright [read $channel] \n] \n]
-    close $channel
-    set header [lindex $lines 0]
-    if {[catch {::csv::split $header} names] || $names ne $columns} {
-        return -code error "$path:1: the header must be [join $columns ,], not '$header'"
-    }
+    set columns $::driftaudit::study::columns
     set pattern "\\(([join [dict keys $::driftaudit::study::classes] |])\\), on the kit's index points"
     set figures [dict create]
     set seen {}
-    set number 1
-    foreach line [lrange $lines 1 end] {
-        incr number
-        if {[catch {::csv::split $line} fields] || [llength $fields] != [llength $columns]} {
-            return -code error "$path:$number: cannot read '$line'"
-        }
+    foreach {number fields} [csv_rows $path $columns] {
         set row [dict create line $number]
         foreach column $columns field $fields {
             dict set row $column $field
         }
         if {[dict get $row figure] eq "" || [dict get $row corner] eq ""} {
-            return -code error "$path:$number: a figure without its name or corner: '$line'"
+            return -code error "$path:$number: a figure without its name or corner"
         }
         set class ""
         regexp $pattern [dict get $row note] -> class
         dict lappend figures [list [dict get $row figure] [dict get $row corner] [dict get $row cell] $class] $row
         lappend seen [dict get $row corner]
     }
-    if {$number == 1} {
+    if {[dict size $figures] == 0} {
         return -code error "$path holds no figures"
     }
     foreach corner $corners {
@@ -136,6 +124,26 @@ proc ::driftaudit::full::read_study {path corners} {
         }
     }
     return [dict create path $path figures $figures]
+}
+
+# Line number and fields of every row of a CSV file of exactly COLUMNS
+proc ::driftaudit::full::csv_rows {path columns} {
+    set channel [open $path r]
+    set lines [split [string trimright [read $channel] \n] \n]
+    close $channel
+    if {[catch {::csv::split [lindex $lines 0]} names] || $names ne $columns} {
+        return -code error "$path:1: the header must be [join $columns ,], not '[lindex $lines 0]'"
+    }
+    set rows {}
+    set number 1
+    foreach line [lrange $lines 1 end] {
+        incr number
+        if {[catch {::csv::split $line} fields] || [llength $fields] != [llength $columns]} {
+            return -code error "$path:$number: cannot read '$line'"
+        }
+        lappend rows $number $fields
+    }
+    return $rows
 }
 
 # The one row of a figure
@@ -389,13 +397,16 @@ proc ::driftaudit::full::envelope_section {study corners cells} {
 }
 
 # COST
-# A missing file is stated, because the stages are timed only by the full-run script.
-proc ::driftaudit::full::cost_section {path} {
+# A missing file is stated, because the stages are timed only by the full-run script. The
+# script adds a row after every stage, so a file older than the characterisation is of
+# another run.
+proc ::driftaudit::full::cost_section {path corners build} {
     set lines [list "" "## Cost" ""]
     if {![file exists $path]} {
         lappend lines "The cost of the run was not recorded, because $path does not exist."
         return $lines
     }
+    ::driftaudit::report::fresh $path "full run" [lmap corner $corners {file join $build $corner measured.tcl}]
     set stages [read_stages $path]
     lappend lines "Wall time of each stage and the user and system time of its processes, from $path as it stood when this report was written." ""
     lappend lines "| stage | status | wall (s) | user (s) | sys (s) |" "|---|---|---:|---:|---:|"
@@ -419,20 +430,14 @@ proc ::driftaudit::full::cost_section {path} {
 }
 
 proc ::driftaudit::full::read_stages {path} {
-    set columns {stage status wall_s user_s sys_s}
-    set channel [open $path r]
-    set lines [split [string trimright [read $channel] \n] \n]
-    close $channel
-    if {[catch {::csv::split [lindex $lines 0]} names] || $names ne $columns} {
-        return -code error "$path:1: the header must be [join $columns ,], not '[lindex $lines 0]'"
-    }
     set stages {}
-    set number 1
-    foreach line [lrange $lines 1 end] {
-        incr number
-        if {[catch {::csv::split $line} fields] || [llength $fields] != [llength $columns]
-                || [lindex $fields 0] eq "" || [lindex $fields 1] ni {pass FAIL}} {
-            return -code error "$path:$number: cannot read '$line'"
+    foreach {number fields} [csv_rows $path {stage status wall_s user_s sys_s}] {
+        lassign $fields name status
+        if {$name eq ""} {
+            return -code error "$path:$number: a stage without its name"
+        }
+        if {$status ni {pass FAIL}} {
+            return -code error "$path:$number: status '$status' is neither pass nor FAIL"
         }
         foreach time [lrange $fields 2 end] {
             if {![string is double -strict $time] || $time < 0} {
