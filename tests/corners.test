@@ -308,6 +308,13 @@ test corners-named {ci and full name their sets, and other words are corners} -b
         [llength [::driftaudit::corners::named full]] [::driftaudit::corners::named {tt_025C_1v80 ss_n40C_1v28}]
 } -result {1 18 {tt_025C_1v80 ss_n40C_1v28}}
 
+test corners-set-name {the CI sample and the full run are named by their set, and any other list stays a list} -body {
+    set ci [::driftaudit::corners::ci]
+    list [::driftaudit::corners::set_name $ci] [::driftaudit::corners::set_name [::driftaudit::corners::full]] \
+        [expr {[::driftaudit::corners::set_name [lreverse $ci]] eq [lreverse $ci]}] \
+        [::driftaudit::corners::set_name tt_025C_1v80]
+} -result {ci full 1 tt_025C_1v80}
+
 test corners-full-limits {the full run's limits file holds exactly the corners of the full run} -body {
     ::driftaudit::corners::limits_problems $full_limits
 } -result {}

@@ -1,5 +1,5 @@
 namespace eval ::driftaudit::corners {
-    namespace export shipped all get ci full named kit limits_problems locked pdk_root
+    namespace export shipped all get ci full named set_name kit limits_problems locked pdk_root
 
     # SHIPPED CORNERS
     # One per Liberty file of the kit. The _ccsnoise files repeat two of them.
@@ -128,6 +128,17 @@ proc ::driftaudit::corners::named {words} {
         full { return [full] }
     }
     return $words
+}
+
+# The name of the set a list of corners is, or the list itself
+proc ::driftaudit::corners::set_name {corners} {
+    if {$corners eq [ci]} {
+        return ci
+    }
+    if {![catch {full} every] && $corners eq $every} {
+        return full
+    }
+    return $corners
 }
 
 # Corners of a limits file against the full run: every corner once, with the process,

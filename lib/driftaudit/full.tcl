@@ -65,13 +65,7 @@ proc ::driftaudit::full::header {options run records summary} {
 
 # The command is rebuilt from the options, naming the corner set where there is one.
 proc ::driftaudit::full::command_line {options} {
-    set corners [dict get $options corners]
-    set named $corners
-    if {$corners eq [::driftaudit::corners::ci]} {
-        set named ci
-    } elseif {![catch {::driftaudit::corners::full} full] && $corners eq $full} {
-        set named full
-    }
+    set named [::driftaudit::corners::set_name [dict get $options corners]]
     set words [list bin/driftaudit report -full -corners $named -drift [dict get $options drift]]
     foreach {key default} [list cells [::driftaudit::cells::names] build build leftout signoff/left_out] {
         if {[dict get $options $key] ne $default} {

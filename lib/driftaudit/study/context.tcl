@@ -241,7 +241,7 @@ proc ::driftaudit::study::command_line {options} {
 
 # The corners of the full run are named by their set
 proc ::driftaudit::study::corner_words {key value} {
-    if {$key eq "corners" && ![catch {::driftaudit::corners::full} full] && $value eq $full} {
+    if {$key eq "corners" && [::driftaudit::corners::set_name $value] eq "full"} {
         return full
     }
     return $value

@@ -63,11 +63,9 @@ proc ::driftaudit::study::header {context options} {
 }
 
 proc ::driftaudit::study::run_title {corners} {
-    if {$corners eq [::driftaudit::corners::ci]} {
-        return "the CI sample"
-    }
-    if {![catch {::driftaudit::corners::full} full] && $corners eq $full} {
-        return "the full run"
+    switch -- [::driftaudit::corners::set_name $corners] {
+        ci { return "the CI sample" }
+        full { return "the full run" }
     }
     return [join $corners {, }]
 }
