@@ -69,11 +69,11 @@ test full-leakage-limits {a median of 2.01 or 0.499 names its corner, 1.99 and 0
 
 test full-leakage-within {no corner beyond the factor is said in a sentence} -body {
     ::driftaudit::full::leakage_reading [study leakage_limits.csv] {ss_100C_1v60 ss_n40C_1v28} [list $iso1p]
-} -result "The kit's leakage departs from ours by more than a factor of 2 at none of the 2 shipped corners. At each of them the median over the cells of the kit's cell_leakage_power over ours lies between 0.5 and 2 (table Leakage, kit over ours)."
+} -result "The kit's leakage departs from ours by more than a factor of 2 at none of the 2 shipped corners read. At each of them the median of the kit's cell_leakage_power over ours, over the cells whose figure and the kit's are both at least 1 pW, lies between 0.5 and 2 (table Leakage, kit over ours)."
 
 test full-leakage-named {the corners beyond the factor are named with their medians} -body {
     ::driftaudit::full::leakage_reading [study leakage_limits.csv] {tt_025C_1v80 ss_100C_1v60 ff_n40C_1v95} [list $iso1p]
-} -result "The kit's leakage departs from ours by more than a factor of 2 at 2 of the 3 shipped corners, where the median over the cells of the kit's cell_leakage_power over ours lies above 2 or below 0.5: tt_025C_1v80 (2.01), ff_n40C_1v95 (0.50). The cells beyond that factor at each corner are counted in the table Leakage, kit over ours."
+} -result "The kit's leakage departs from ours by more than a factor of 2 at 2 of the 3 shipped corners read, where the median of the kit's cell_leakage_power over ours, over the cells whose figure and the kit's are both at least 1 pW, lies above 2 or below 0.5: tt_025C_1v80 (2.01), ff_n40C_1v95 (0.50). The cells beyond that factor at each corner are counted in the table Leakage, kit over ours."
 
 # By hand: the ratios 0.64, 3.10 and 2.20 sort to 0.64, 2.20, 3.10, so the median is 2.20,
 # the least 0.64 (isobufsrc_8) and the greatest 3.10 (inputiso1p_1). 3.10 and 2.20 lie above
@@ -84,6 +84,19 @@ test full-leakage-hand {median, extremes and counts of three cells against a han
     list [format %.2f [dict get $found median]] [dict get $found least] [dict get $found greatest] \
         [dict get $found beyond] [dict get $found under]
 } -result [list 2.20 [list 0.64 ${prefix}isobufsrc_8] [list 3.10 $iso1p] 2 1]
+
+# By hand: with inputiso0n_1 under the floor, the median of 0.64 and 3.10 is 1.87, within the
+# factor, although the median of all three (2.20) lies beyond it.
+test full-leakage-floor {the reading leaves out the cells under the floor} -body {
+    set found [study leakage_hand.csv]
+    set cells [list ${prefix}isobufsrc_8 $iso1p $iso0n]
+    list [format %.2f [dict get [::driftaudit::full::leakage_figures $found tt_025C_1v80 $cells] above]] \
+        [::driftaudit::full::leakage_departures $found tt_025C_1v80 $cells]
+} -result {1.87 {}}
+
+test full-leakage-unread {a corner whose every cell lies under the floor is said to be unread} -body {
+    ::driftaudit::full::leakage_reading [study leakage_hand.csv] tt_025C_1v80 [list $iso0n]
+} -result "The kit's leakage departs from ours by more than a factor of 2 at none of the 0 shipped corners read. At each of them the median of the kit's cell_leakage_power over ours, over the cells whose figure and the kit's are both at least 1 pW, lies between 0.5 and 2 (table Leakage, kit over ours). Every cell lies under the floor at tt_025C_1v80, so that corner is not read."
 
 test full-leakage-order {least and greatest follow the values when the two cells swap them} -body {
     set found [study order.csv]
@@ -214,11 +227,11 @@ test full-report {the report of two corners holds each section's figures} -body 
 } -result {# Drift of tt_025C_1v80, tt_025C_1v80_lv1v20
 | tt_025C_1v80 | 14.41 % (pass) | 2 of 3 | 16 | 0 | inputiso1p_1, inputiso0n_1 |  |
 | tt_025C_1v80_lv1v20 | not compared (own corner; anchor tt_025C_1v80) | 2 of 2 | 16 | 0 | inputiso1p_1, inputiso0n_1 |  |
-The kit's leakage departs from ours by more than a factor of 2 at none of the 1 shipped corners. At each of them the median over the cells of the kit's cell_leakage_power over ours lies between 0.5 and 2 (table Leakage, kit over ours).
+The kit's leakage departs from ours by more than a factor of 2 at none of the 1 shipped corners read. At each of them the median of the kit's cell_leakage_power over ours, over the cells whose figure and the kit's are both at least 1 pW, lies between 0.5 and 2 (table Leakage, kit over ours).
 No shipped ss corner is among the corners of this report, so whether the kit is slower at the ss corners is not read.
 | tt_025C_1v80 | 10.0 / 20.0 / -10.0 | 6.0 / 12.0 / -5.5 | 4.0 / 8.0 / +2.2 | 2.0 / 3.0 / -1.0 |
 | tt_025C_1v80 | 20.0 % | 17.5 % |
-| tt_025C_1v80 | 1.75 | 0.50 (inputiso0n_1) | 3.00 (inputiso1p_1) | 1 of 2 | 0 |
+| tt_025C_1v80 | 1.75 | 0.50 (inputiso0n_1) | 3.00 (inputiso1p_1) | 1 of 2 | 0 | 1.75 |
 No level shifter is among the cells of this report.
 | tt_025C_1v80 | 7.1 / 0.0 | 21.4 / 14.3 |
 | tt_025C_1v80_lv1v20 | 7.1 / 0.0 | 21.4 / 14.3 |

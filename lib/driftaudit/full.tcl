@@ -190,11 +190,14 @@ proc ::driftaudit::full::leakage_figures {study corner cells} {
     set under 0
     set least {}
     set greatest {}
+    set floored {}
     foreach cell $cells {
         set ratio [number $study [figure $study leakage_ratio $corner $cell]]
         set leakage [figure $study cell_leakage $corner $cell]
         if {min([number $study $leakage], [number $study $leakage kit]) < $::driftaudit::checks::leakage_floor} {
             incr under
+        } else {
+            lappend floored $ratio
         }
         if {$ratio > $factor || $ratio < 1.0 / $factor} {
             incr beyond
@@ -207,33 +210,53 @@ proc ::driftaudit::full::leakage_figures {study corner cells} {
         }
         lappend ratios $ratio
     }
+    set above ""
+    if {[llength $floored]} {
+        set above [::math::statistics::median $floored]
+    }
     return [dict create median [::math::statistics::median $ratios] least $least greatest $greatest \
-        beyond $beyond under $under]
+        beyond $beyond under $under above $above]
 }
 
-# The corners whose median ratio lies beyond the factor
+# The corners whose median ratio, over the cells at or above the floor of the leakage check,
+# lies beyond the factor. A corner whose every cell lies under the floor is not read, as the
+# study raises no finding there.
 proc ::driftaudit::full::leakage_departures {study shipped cells} {
     set factor $::driftaudit::study::ratio_factor
     set named {}
     foreach corner $shipped {
-        set median [dict get [leakage_figures $study $corner $cells] median]
-        if {$median > $factor || $median < 1.0 / $factor} {
+        set median [dict get [leakage_figures $study $corner $cells] above]
+        if {$median ne "" && ($median > $factor || $median < 1.0 / $factor)} {
             lappend named $corner $median
         }
     }
     return $named
 }
 
+proc ::driftaudit::full::unread_corners {study shipped cells} {
+    lmap corner $shipped {
+        expr {[dict get [leakage_figures $study $corner $cells] above] eq "" ? $corner : [continue]}
+    }
+}
+
 proc ::driftaudit::full::leakage_reading {study shipped cells} {
     set high [format %g $::driftaudit::study::ratio_factor]
     set low [format %g [expr {1.0 / $::driftaudit::study::ratio_factor}]]
+    set floor [format %g [expr {$::driftaudit::checks::leakage_floor * 1e12}]]
     set named [leakage_departures $study $shipped $cells]
-    set count [llength $shipped]
+    set unread [unread_corners $study $shipped $cells]
+    set count [expr {[llength $shipped] - [llength $unread]}]
+    set rule "the median of the kit's cell_leakage_power over ours, over the cells whose figure and the kit's are both at least $floor pW,"
     if {[llength $named] == 0} {
-        return "The kit's leakage departs from ours by more than a factor of $high at none of the $count shipped corners. At each of them the median over the cells of the kit's cell_leakage_power over ours lies between $low and $high (table Leakage, kit over ours)."
+        set text "The kit's leakage departs from ours by more than a factor of $high at none of the $count shipped corners read. At each of them $rule lies between $low and $high (table Leakage, kit over ours)."
+    } else {
+        set parts [lmap {corner median} $named {string cat $corner " (" [::driftaudit::study::factor $median] ")"}]
+        set text "The kit's leakage departs from ours by more than a factor of $high at [expr {[llength $named] / 2}] of the $count shipped corners read, where $rule lies above $high or below $low: [join $parts {, }]. The cells beyond that factor at each corner are counted in the table Leakage, kit over ours."
     }
-    set parts [lmap {corner median} $named {string cat $corner " (" [::driftaudit::study::factor $median] ")"}]
-    return "The kit's leakage departs from ours by more than a factor of $high at [expr {[llength $named] / 2}] of the $count shipped corners, where the median over the cells of the kit's cell_leakage_power over ours lies above $high or below $low: [join $parts {, }]. The cells beyond that factor at each corner are counted in the table Leakage, kit over ours."
+    if {[llength $unread]} {
+        append text " Every cell lies under the floor at [join $unread {, }], so [expr {[llength $unread] > 1 ? "those corners are" : "that corner is"}] not read."
+    }
+    return $text
 }
 
 # Signed medians of the ss corners. A median of exactly 0 does not make the kit the slower.
@@ -327,14 +350,16 @@ proc ::driftaudit::full::leakage_section {study shipped cells} {
     set low [format %g [expr {1.0 / $::driftaudit::study::ratio_factor}]]
     set lines [list "" "### Leakage, kit over ours" ""]
     lappend lines "The study's leakage_ratio, the kit's cell_leakage_power over ours, of the [llength $cells] cells at each shipped corner, read as study.csv prints them, so that a ratio within its last printed digit of a limit is judged on the printed value. A cell departs when its ratio lies above $high or below $low. The last column counts the cells whose own or kit figure lies under [format %g [expr {$::driftaudit::checks::leakage_floor * 1e12}]] pW, the floor of the leakage check, where the study raises no finding." ""
-    lappend lines "| corner | median | least | greatest | cells beyond a factor of $high | cells under the floor |" "|---|---|---|---|---|---|"
+    lappend lines "| corner | median | least | greatest | cells beyond a factor of $high | cells under the floor | median at or above the floor |" "|---|---|---|---|---|---|---|"
     foreach corner $shipped {
         set found [leakage_figures $study $corner $cells]
         set extremes [lmap key {least greatest} {
             lassign [dict get $found $key] ratio cell
             string cat [::driftaudit::study::factor $ratio] " (" [::driftaudit::study::Short $cell] ")"
         }]
-        lappend lines "| [label $corner] | [::driftaudit::study::factor [dict get $found median]] | [join $extremes { | }] | [dict get $found beyond] of [llength $cells] | [dict get $found under] |"
+        set above [dict get $found above]
+        set above [expr {$above eq "" ? "none" : [::driftaudit::study::factor $above]}]
+        lappend lines "| [label $corner] | [::driftaudit::study::factor [dict get $found median]] | [join $extremes { | }] | [dict get $found beyond] of [llength $cells] | [dict get $found under] | $above |"
     }
     return $lines
 }
