@@ -3,7 +3,7 @@ namespace import ::tcltest::*
 package require fileutil
 
 set root [file normalize [file join [file dirname [info script]] ..]]
-foreach module {liberty corners cells models netlist cycle report rails} {
+foreach module {liberty corners cells models netlist runner cycle report rails} {
     source [file join $root lib driftaudit $module.tcl]
 }
 

@@ -110,7 +110,8 @@ proc run_arcs {decks} {
         set text [string map [list "  let vstart" "  wrdata $wave v(x)\n  let vstart"] $text]
         fileutil::writeFile [file join $folder arc.sp] $text
         lappend jobs [dict create name $name deck [file join $folder arc.sp] \
-            log [file join $folder arc.log] folder $folder]
+            log [file join $folder arc.log] folder $folder \
+            transients [lindex [regexp -inline -line {^while point < (\d+)$} $text] 1] dc_points 0]
     }
     set statuses [::driftaudit::runner::run $jobs 2 decks-test]
     set results {}

@@ -28,12 +28,13 @@ proc within {expected actual share} {
 }
 
 # Runs one deck in its own folder and returns its log
-proc simulate {name text} {
+proc simulate {name text transients dc_points} {
     set folder [file join $::scratch $name]
     file mkdir $folder
     set deck [file join $folder $name.sp]
     fileutil::writeFile $deck $text
-    set job [dict create name $name deck $deck log [file join $folder $name.log] folder $folder]
+    set job [dict create name $name deck $deck log [file join $folder $name.log] folder $folder \
+        transients $transients dc_points $dc_points]
     set status [dict get [::driftaudit::runner::run [list $job] 1 handcheck] $name]
     if {$status != 0} {
         return -code error "ngspice exited with $status on $name"
@@ -56,7 +57,7 @@ proc point {input load tstop} {
 test handcheck-pin-capacitance {the charge drawn by a rise and a fall of A over 5 fF is 5 fF times the swing within 1 %} -body {
     set text [::driftaudit::decks::pin [job plain_capacitor \
         points [list [point rise 0.0005 0.5] [point fall 0.0005 0.5]]]]
-    set points [::driftaudit::measure::log [simulate capacitor $text] capacitor]
+    set points [::driftaudit::measure::log [simulate capacitor $text 2 0] capacitor]
     set result {}
     foreach index {0 1} edge {rise fall} {
         set values [::driftaudit::measure::pin_point [dict get $points $index] 1.8 0.0 0.0]
@@ -79,7 +80,7 @@ proc edge_energies {cell} {
     foreach edge {rise fall} {
         set text [::driftaudit::decks::arc [job $cell edge $edge output_level 1.8 \
             points [list [point $edge 0.02 1.0]]]]
-        set points [::driftaudit::measure::log [simulate $cell-$edge $text] $cell-$edge]
+        set points [::driftaudit::measure::log [simulate $cell-$edge $text 1 0] $cell-$edge]
         set values [dict get $points 0]
         set status [dict get [::driftaudit::measure::point $values 1.8 $edge 1.0] status]
         lappend result $status
@@ -143,12 +144,12 @@ test handcheck-leakage {the leakage of inputiso0n_1 with A and SLEEP_B high is t
     set text [::driftaudit::decks::leakage [dict create cell $iso0n corner $corner netlist $netlist \
         models $models ports {A SLEEP_B VGND VNB VPB VPWR X} supplies $supplies output X \
         states {{A 1.8 SLEEP_B 1.8}}]]
-    set values [dict get [::driftaudit::measure::log [simulate cell $text] cell] 0]
+    set values [dict get [::driftaudit::measure::log [simulate cell $text 0 1] cell] 0]
     set status [dict get [::driftaudit::measure::dc_point $values 1.8 1.8] status]
     set cell [::driftaudit::measure::supply_power $values $supplies]
 
     lassign [device_deck $subckt $models] text sources
-    set currents [::driftaudit::checks::op_currents [simulate devices $text] $sources]
+    set currents [::driftaudit::checks::op_currents [simulate devices $text 0 1] $sources]
     set sum 0.0
     dict for {source current} $currents {
         set sum [expr {$sum - [dict get $sources $source] * $current}]

@@ -427,7 +427,8 @@ test rails-one-point-tap2 {tap_2's VPWR rail from the booking equals VPWR and VP
         set folder [file join $scratch $name]
         file mkdir $folder
         fileutil::writeFile [file join $folder $name.sp] $text
-        lappend jobs [dict create name $name deck [file join $folder $name.sp] log [file join $folder $name.log] folder $folder]
+        lappend jobs [dict create name $name deck [file join $folder $name.sp] log [file join $folder $name.log] folder $folder \
+            transients 0 dc_points 1]
     }
     set statuses [::driftaudit::runner::run $jobs 2 "one-point rails"]
     set booking [::driftaudit::rails::booking [::driftaudit::rails::primaries [shipped $tap2]] \
@@ -457,7 +458,8 @@ test rails-one-point-isowell {isowell_4's VPWR rail from the booking equals VPWR
         set folder [file join $scratch $name]
         file mkdir $folder
         fileutil::writeFile [file join $folder $name.sp] $text
-        lappend jobs [dict create name $name deck [file join $folder $name.sp] log [file join $folder $name.log] folder $folder]
+        lappend jobs [dict create name $name deck [file join $folder $name.sp] log [file join $folder $name.log] folder $folder \
+            transients 0 dc_points 1]
     }
     set statuses [::driftaudit::runner::run $jobs 2 "one-point rails"]
     set supplies [::driftaudit::plan::supplies $isowell $tt]

@@ -9,9 +9,10 @@ source [file join $root lib driftaudit measure.tcl]
 set cases [file join $root tests cases runner]
 set scratch [fileutil::maketempdir -prefix driftaudit_runner]
 
+# Each divider deck runs one operating point
 proc job {name folder} {
     return [dict create name $name deck [file join $::cases $name.sp] \
-        log [file join $folder logs $name.log] folder $folder]
+        log [file join $folder logs $name.log] folder $folder transients 0 dc_points 1]
 }
 
 # WORKERS
@@ -85,7 +86,8 @@ test runner-missing-include-log {the log of that deck fails in measure::log} -bo
 
 test runner-missing-deck {a deck file that is not there gives a non-zero status} -body {
     set folder [file join $scratch absent]
-    set job [dict create name absent deck [file join $cases absent.sp] log [file join $folder absent.log] folder $folder]
+    set job [dict create name absent deck [file join $cases absent.sp] log [file join $folder absent.log] folder $folder \
+        transients 0 dc_points 1]
     set statuses [::driftaudit::runner::run [list $job] 1 runner-test]
     expr {[dict get $statuses absent] != 0}
 } -result 1

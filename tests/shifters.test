@@ -20,15 +20,16 @@ proc near {expected actual share} {
     expr {abs($expected - $actual) <= $share * abs($expected)}
 }
 
-# One ngspice run of each deck; returns name -> echoed values of point 0
-proc run_decks {decks} {
+# One ngspice run of each deck, every deck running TRANSIENTS and DC_POINTS; returns
+# name -> echoed values of point 0
+proc run_decks {transients dc_points decks} {
     set jobs {}
     foreach {name text} $decks {
         set folder [file join $::scratch $name]
         file mkdir $folder
         fileutil::writeFile [file join $folder deck.sp] $text
         lappend jobs [dict create name $name deck [file join $folder deck.sp] \
-            log [file join $folder deck.log] folder $folder]
+            log [file join $folder deck.log] folder $folder transients $transients dc_points $dc_points]
     }
     set statuses [::driftaudit::runner::run $jobs 2 shifters-test]
     set echoed [dict create]
@@ -98,7 +99,7 @@ proc leakage_deck {netlist} {
         supplies [::driftaudit::plan::supplies $::isowell $::crossing] output X states {{A 0.0}}]
 }
 
-set dcPoints [run_decks [list kit [leakage_deck $kitNetlist] joined [leakage_deck $joined]]]
+set dcPoints [run_decks 0 1 [list kit [leakage_deck $kitNetlist] joined [leakage_deck $joined]]]
 
 test shifters-dc-kit {the kit's isowell_4 fails the function check: X does not fall} -body {
     set result [::driftaudit::measure::dc_point [dict get $dcPoints kit] 1.8 0.0]
@@ -147,7 +148,7 @@ test shifters-charges-sign {a supply delivering 1 mA for 1 ns reads -1 pC} -body
     set deck [join [list "* driftaudit charge integrator" "vvpwr vpwr 0 1.8" "rload vpwr 0 1.8k" \
         $elements ".control" "set num_threads=1" "tran 1e-11 1e-9" $measures \
         "echo DA point=0 $echoes" "echo DA done" "quit" ".endc" ".end"] \n]
-    set values [dict get [run_decks [list integrator $deck]] integrator]
+    set values [dict get [run_decks 1 0 [list integrator $deck]] integrator]
     list [near -1e-12 [dict get $values qvpwr] 1e-3] \
         [near 1.8e-12 [::driftaudit::measure::supply_energy $values {VPWR 1.8}] 1e-3]
 } -result {1 1}

@@ -306,11 +306,12 @@ file mkdir $runbuild
 set lvprepared [::driftaudit::plan::prepare tt_025C_1v80_lv1v20 $shifters $runbuild]
 set lvreceiver [::driftaudit::study::crossing_receiver_netlist $runbuild]
 
-proc crossing_simulate {name text} {
+proc crossing_simulate {name text transients dc_points} {
     set deck [file join $::runbuild $name.sp]
     set log [file join $::runbuild $name.log]
     fileutil::writeFile $deck $text
-    set status [dict get [::driftaudit::runner::run [list [dict create name $name deck $deck log $log folder $::runbuild]] 1 "crossing test"] $name]
+    set status [dict get [::driftaudit::runner::run [list [dict create name $name deck $deck log $log folder $::runbuild \
+        transients $transients dc_points $dc_points]] 1 "crossing test"] $name]
     if {$status != 0} {
         return -code error "ngspice exited with $status on $name"
     }
@@ -320,7 +321,7 @@ proc crossing_simulate {name text} {
 # Both states of a circuit through the product's deck, in W
 proc crossing_states {circuit} {
     lassign [::driftaudit::study::crossing_deck $::lvprepared $circuit 1.2 1e-15 $::lvreceiver] text sources
-    set log [crossing_simulate [expr {$circuit eq "direct" ? "direct" : [::driftaudit::study::Short $circuit]}] $text]
+    set log [crossing_simulate [expr {$circuit eq "direct" ? "direct" : [::driftaudit::study::Short $circuit]}] $text 0 2]
     set deck [dict create name $circuit log $log corner tt_025C_1v80_lv1v20 circuit $circuit low 1.2 \
         sources $sources vdd 1.8 \
         expected [lmap state {0 1} {::driftaudit::study::crossing_expected $circuit (A) $state}]]
@@ -344,7 +345,7 @@ test study-crossing-direct-devices {the direct crossing with A at the low rail m
         "xp vdd a y vdd sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15" \
         ".control" "set num_threads=1" "op" "let power = -1.8 * i(vdd) - 1.2 * i(va)" \
         "echo DA point=0 power=\$&power" "echo DA done" "quit" ".endc" ".end"] \n]
-    set alone [dict get [::driftaudit::measure::log [crossing_simulate devices $text] devices] 0 power]
+    set alone [dict get [::driftaudit::measure::log [crossing_simulate devices $text 0 1] devices] 0 power]
     list [expr {abs($high - $alone) <= 0.02 * $alone}] [expr {$high > 1e-9}] [expr {abs($low - $alone) > 0.02 * $alone}]
 } -result {1 1 1}
 
@@ -368,7 +369,7 @@ proc crossing_transient {from to} {
         "let n = length(time) - 1" "let m = n" "while time\[m\] > 0.5u" "let m = m - 1" "end" \
         "let power = 0 [join $terms { }]" "let half = 0 [join $early { }]" \
         "let vx = v(x)\[n\]" "echo DA point=0 power=\$&power half=\$&half vx=\$&vx" "echo DA done" "quit" ".endc" ".end"] \n]
-    return [dict get [::driftaudit::measure::log [crossing_simulate transient-$to $text] transient] 0]
+    return [dict get [::driftaudit::measure::log [crossing_simulate transient-$to $text 1 0] transient] 0]
 }
 
 test study-crossing-shifted-transient {a settled transient of lsbuf_lh_isowell_4 ends on the DC figure of its final state} -body {

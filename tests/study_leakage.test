@@ -257,7 +257,8 @@ test study-leakage-run {the extracted run passes the function check and carries 
     foreach run {plain extracted} {
         set deck [file join $build $run.sp]
         fileutil::writeFile $deck [::driftaudit::checks::op_deck [dict get $contexts $run] $tap2 {A 1}]
-        lappend jobs [dict create name $run deck $deck log [file join $build $run.log] folder $build]
+        lappend jobs [dict create name $run deck $deck log [file join $build $run.log] folder $build \
+            transients 0 dc_points 1]
     }
     set statuses [::driftaudit::runner::run $jobs 2 "study test"]
     lmap run {plain extracted} {

@@ -262,8 +262,9 @@ test study-powerdown-second-run {the held state against a DC point from a nodese
     set case [tap2_case]
     set prepared [::driftaudit::plan::prepare $crossing [list $tap2] $pdscratch]
     set jobs {}
-    foreach name {held nodeset} {
-        lappend jobs [dict create name $name deck [file join $pdscratch $name.sp] log [file join $pdscratch $name.log] folder $pdscratch]
+    foreach name {held nodeset} transients [list [llength $::driftaudit::study::powerdown_starts] 0] {
+        lappend jobs [dict create name $name deck [file join $pdscratch $name.sp] log [file join $pdscratch $name.log] folder $pdscratch \
+            transients $transients dc_points 1]
     }
     fileutil::writeFile [file join $pdscratch held.sp] [::driftaudit::study::powerdown_deck $prepared $case 1.0]
     set statuses [::driftaudit::runner::run [lrange $jobs 0 0] 1 held]

@@ -446,7 +446,8 @@ proc ::driftaudit::checks::leakage {corners cells build workers} {
                 set label [join [lmap {pin level} $state {expr {$level ? $pin : "!$pin"}}] &]
                 set job [file join $folder $cell-[string map {& _ ! n} $label]]
                 ::driftaudit::report::write_text -nonewline $job.sp [list [op_deck $context $cell $state]]
-                lappend jobs [dict create name $name/$cell/$label deck $job.sp log $job.log folder $folder]
+                lappend jobs [dict create name $name/$cell/$label deck $job.sp log $job.log folder $folder \
+                    transients 0 dc_points 1]
                 dict set expected $name/$cell/$label [list [expr {$power * 1e-9}] $job.log $name $cell $state]
                 if {[dict size $booking] > 0} {
                     if {![dict exists $measured $cell port_leakage $state]} {

@@ -186,10 +186,13 @@ proc ::driftaudit::cycle::simulate {dut slew load period} {
 
     set folder [fileutil::maketempdir -prefix driftaudit-cycle-]
     ::driftaudit::report::write_text -nonewline [file join $folder cycle.sp] [list $deck]
+    set failed 1
     try {
         set text [execute $folder cycle.txt [list $ngspice -b cycle.sp]]
+        set failed 0
         set values [echoed $text]
     } finally {
+        ::driftaudit::runner::book 1 1 0 $failed
         file delete -force $folder
     }
 

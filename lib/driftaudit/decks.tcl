@@ -296,16 +296,17 @@ proc ::driftaudit::decks::job {context task} {
         netlist [dict get $context netlists $cell] models [dict get $context models] \
         ports [dict get $record ports] supplies $supplies pin [dict get $task pin] \
         output [dict get $task output] edge $edge output_level [dict get $task output_level] points $points]]
-    return [list [save $context $task $text] $task]
+    return [list [save $context $task $text [llength $points] 0] $task]
 }
 
-proc ::driftaudit::decks::save {context task text} {
+proc ::driftaudit::decks::save {context task text transients dc_points} {
     set pass [dict get $task pass]
     set folder [dict get $context folder]
     set deck [file join $folder decks [dict get $task name].$pass.sp]
     set log [file join $folder logs [dict get $task name].$pass.log]
     ::driftaudit::report::write_text -nonewline $deck [list $text]
-    return [dict create name [dict get $context name]/[dict get $task name].$pass deck $deck log $log folder $folder]
+    return [dict create name [dict get $context name]/[dict get $task name].$pass deck $deck log $log folder $folder \
+        transients $transients dc_points $dc_points]
 }
 
 # The window of an input-pin point is the longest of its arcs at that slew and load
@@ -334,7 +335,7 @@ proc ::driftaudit::decks::pin_job {context task} {
         netlist [dict get $context netlists $cell] models [dict get $context models] \
         ports [dict get $record ports] supplies [::driftaudit::plan::supplies $cell $corner] pin [dict get $task pin] \
         output [dict get $task output] points $points]]
-    return [list [save $context $task $text] $task]
+    return [list [save $context $task $text [llength $points] 0] $task]
 }
 
 proc ::driftaudit::decks::leakage_job {context task} {
@@ -349,7 +350,7 @@ proc ::driftaudit::decks::leakage_job {context task} {
         netlist [dict get $context netlists $cell] models [dict get $context models] \
         ports [dict get $record ports] supplies [::driftaudit::plan::supplies $cell $corner] \
         output [dict get $task output] states $states]]
-    return [list [save $context $task $text] $task]
+    return [list [save $context $task $text 0 [llength $states]] $task]
 }
 
 # Job list of a corner
@@ -366,7 +367,8 @@ proc ::driftaudit::decks::save_jobs {context jobs pass} {
     }
     foreach job $jobs {
         lappend lines [list job [dict get $job name] pass $pass folder [dict get $job folder] \
-            command [list ngspice -b [dict get $job deck]] log [dict get $job log]]
+            command [list ngspice -b [dict get $job deck]] log [dict get $job log] \
+            transients [dict get $job transients] dc_points [dict get $job dc_points]]
     }
     ::driftaudit::report::write_text $path $lines
 }

@@ -1,7 +1,15 @@
+package require csv
+
 namespace eval ::driftaudit::runner {
-    namespace export run workers
+    namespace export run workers tally book save_tally
 
     variable state
+
+    # Analyses of the command so far
+    variable tally
+    array set tally {processes 0 transients 0 dc_points 0 failed 0}
+
+    variable tally_columns {command corners processes transients dc_points failed}
 }
 
 proc ::driftaudit::runner::workers {requested} {
@@ -19,11 +27,15 @@ proc ::driftaudit::runner::workers {requested} {
 
 # JOB POOL
 # Each ngspice process runs in FOLDER/run/WORKER on one thread. The result is the exit
-# status of every job by name.
+# status of every job by name. Every job states the transients and DC points its deck
+# runs, and the pool adds them to the tally of the command.
 proc ::driftaudit::runner::run {jobs workers {label jobs}} {
     variable state
     if {[auto_execok ngspice] eq ""} {
         return -code error "ngspice is not on PATH"
+    }
+    foreach job $jobs {
+        counts $job
     }
     set ::env(OMP_NUM_THREADS) 1
 
@@ -48,7 +60,91 @@ proc ::driftaudit::runner::run {jobs workers {label jobs}} {
         vwait ::driftaudit::runner::state(done)
         progress
     }
+
+    set transients 0
+    set dc_points 0
+    set failed 0
+    foreach job $jobs {
+        lassign [counts $job] count points
+        incr transients $count
+        incr dc_points $points
+        if {[dict get $state(result) [dict get $job name]] != 0} {
+            incr failed
+        }
+    }
+    book [llength $jobs] $transients $dc_points $failed
+    puts stderr "$label: [llength $jobs] ngspice processes, $transients transients, $dc_points DC points, $failed failed"
     return $state(result)
+}
+
+# COUNTS
+# Transients and DC points of a job, which must be whole numbers of at least 0
+proc ::driftaudit::runner::counts {job} {
+    set name [expr {[dict exists $job name] ? [dict get $job name] : "without a name"}]
+    set counts {}
+    foreach key {transients dc_points} {
+        if {![dict exists $job $key]} {
+            return -code error "job $name states no $key"
+        }
+        set value [dict get $job $key]
+        if {![string is entier -strict $value] || $value < 0} {
+            return -code error "job $name has $key '$value', not a whole number of at least 0"
+        }
+        lappend counts $value
+    }
+    return $counts
+}
+
+proc ::driftaudit::runner::book {processes transients dc_points failed} {
+    variable tally
+    foreach key {processes transients dc_points failed} {
+        incr tally($key) [set $key]
+    }
+}
+
+proc ::driftaudit::runner::tally {} {
+    variable tally
+    set counts [dict create]
+    foreach key {processes transients dc_points failed} {
+        dict set counts $key $tally($key)
+    }
+    return $counts
+}
+
+proc ::driftaudit::runner::tally_reset {} {
+    variable tally
+    array set tally {processes 0 transients 0 dc_points 0 failed 0}
+}
+
+# One row of BUILD/report/ngspice.csv per command. A file whose header is not ours is
+# refused rather than appended to, because its rows could not be read back.
+proc ::driftaudit::runner::save_tally {build command corners} {
+    variable tally
+    variable tally_columns
+    set path [file join $build report ngspice.csv]
+    set header [join $tally_columns ,]
+    set fresh [expr {![file exists $path]}]
+    if {!$fresh} {
+        set channel [open $path r]
+        set first [gets $channel]
+        close $channel
+        if {$first ne $header} {
+            return -code error "$path begins with '$first', not the header $header"
+        }
+    }
+
+    set row [list $command [join $corners " "]]
+    foreach key [lrange $tally_columns 2 end] {
+        lappend row $tally($key)
+    }
+    file mkdir [file dirname $path]
+    set channel [open $path a]
+    if {$fresh} {
+        puts $channel $header
+    }
+    puts $channel [::csv::join $row]
+    close $channel
+    return $path
 }
 
 proc ::driftaudit::runner::start_more {} {

@@ -204,7 +204,7 @@ proc ::driftaudit::study::crossing_plan {context cells folder receiver} {
                 ::driftaudit::report::write_text -nonewline $path.sp [list $text]
                 set expected [lmap state {0 1} {crossing_expected $circuit $function $state}]
                 dict set decks $name [dict create name $name deck $path.sp log $path.log folder $folder \
-                    corner $corner circuit $circuit low $low gmin $gmin sources $sources expected $expected \
+                    transients 0 dc_points 2 corner $corner circuit $circuit low $low gmin $gmin sources $sources expected $expected \
                     vdd [dict get $prepared corner vdd]]
             }
             lappend parts $part
@@ -217,7 +217,7 @@ proc ::driftaudit::study::crossing_plan {context cells folder receiver} {
 # Each deck gives {state result}, a result being status ok with the power in W or status
 # fail with its reason.
 proc ::driftaudit::study::crossing_run {decks workers} {
-    set jobs [lmap deck [dict values $decks] {dict filter $deck key name deck log folder}]
+    set jobs [lmap deck [dict values $decks] {dict filter $deck key name deck log folder transients dc_points}]
     set statuses [::driftaudit::runner::run $jobs $workers "crossing"]
     set results [dict create]
     dict for {name deck} $decks {

@@ -204,7 +204,8 @@ proc ::driftaudit::study::leakage_points {context picks extracted} {
                 set job [file join $folder $cell-$corner-$run]
                 ::driftaudit::report::write_text -nonewline $job.sp \
                     [list [::driftaudit::checks::op_deck $deckcontext $cell $state]]
-                lappend jobs [dict create name $cell/$corner/$run deck $job.sp log $job.log folder $folder]
+                lappend jobs [dict create name $cell/$corner/$run deck $job.sp log $job.log folder $folder \
+                    transients 0 dc_points 1]
                 dict set point logs $run $job.log
             }
             lappend points $point

@@ -334,6 +334,7 @@ proc ::driftaudit::study::powerdown_figures {case read} {
 # A deck whose held state has not settled is run again with a hold ten times longer.
 proc ::driftaudit::study::powerdown_runs {context cases} {
     variable powerdown_cells
+    variable powerdown_starts
     variable powerdown_hold
     variable powerdown_reruns
     set build [dict get $context build]
@@ -356,7 +357,8 @@ proc ::driftaudit::study::powerdown_runs {context cases} {
             set job [file join $folder [Short [dict get $case cell]]-[dict get $case corner]-$round]
             ::driftaudit::report::write_text -nonewline $job.sp \
                 [list [powerdown_deck [dict get $prepared [dict get $case corner]] $case [lindex $holds $index]]]
-            lappend jobs [dict create name $name deck $job.sp log $job.log folder $folder index $index]
+            lappend jobs [dict create name $name deck $job.sp log $job.log folder $folder index $index \
+                transients [llength $powerdown_starts] dc_points 1]
         }
         set statuses [::driftaudit::runner::run $jobs [dict get $context workers] "power-down runs"]
         set again {}
