@@ -75,7 +75,7 @@ test cli-worker-error {an empty PDK_ROOT stops the audit with its sentence alone
 
 test cli-usage {an unknown command prints the usage and exits 2} -body {
     driftaudit nokit
-} -result {2 {usage: driftaudit ?-debug? audit|characterise|write|report|crosscheck|centres|cycle|rails|synth|pgaudit|leftout|study ?options?  (driftaudit COMMAND -help)}}
+} -result {2 {usage: driftaudit ?-debug? audit|characterise|write|report|crosscheck|centres|cycle|rails|synth|pgaudit|leftout|study|bare ?options?  (driftaudit COMMAND -help)}}
 
 # AUDIT OPTIONS
 foreach {option value} {corners tt_025C_1v80 cells sky130_fd_sc_hd__lpflow_isobufsrc_8} {
