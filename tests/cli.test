@@ -75,7 +75,7 @@ test cli-worker-error {an empty PDK_ROOT stops the audit with its sentence alone
 
 test cli-usage {an unknown command prints the usage and exits 2} -body {
     driftaudit nokit
-} -result {2 {usage: driftaudit ?-debug? audit|characterise|write|report|crosscheck|centres|cycle|rails|synth|pgaudit|leftout|study|corners ?options?  (driftaudit COMMAND -help)}}
+} -result {2 {usage: driftaudit ?-debug? audit|characterise|write|report|crosscheck|centres|cycle|rails|synth|pgaudit|leftout|study|corners|bare ?options?  (driftaudit COMMAND -help)}}
 
 # CORNER SETS
 test cli-corners-full-set {-corners full names every corner, the first shipped one first} -body {
