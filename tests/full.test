@@ -162,7 +162,7 @@ test full-cost-missing {a missing full-stages.csv is stated} -body {
 # By hand: wall 3000.5 + 590.0 + 9.5 = 3600.0 s, 1.00 h; user 20000.0 + 2100.0 + 12.0 = 22112 s;
 # sys 300.2 + 40.3 + 1.5 = 342.0 s.
 test full-cost-hand {stage rows and their sums against a hand calculation, with the failed stage} -body {
-    lrange [::driftaudit::full::cost_section [file join $cases stages.csv] {} $scratch] 7 end
+    lrange [::driftaudit::full::cost_section [file join $cases stages.csv] {} $scratch] 7 13
 } -result {{| characterise every corner | pass | 3000.5 | 20000.0 | 300.2 |} {| drift run | pass | 590.0 | 2100.0 | 40.3 |} {| study | FAIL | 9.5 | 12.0 | 1.5 |} {} {The 3 stages took 3600 s (1.00 h) of wall time one after another, and their processes 22112 s of user and 342 s of system time.} {} {Stages that failed: study.}}
 
 test full-cost-broken {a garbled, empty or short full-stages.csv fails} -body {
@@ -252,6 +252,35 @@ test full-report-cost {a full-stages.csv beside the study gives the cost table} 
     file copy [file join $cases stages.csv] [file join [dict get $options build] report full-stages.csv]
     lsearch -all -inline -glob [full_report $options] "The 3 stages*"
 } -result {{The 3 stages took 3600 s (1.00 h) of wall time one after another, and their processes 22112 s of user and 342 s of system time.}}
+
+# By hand: 120 + 14 processes, 4310 + 22 transients, 36 + 160 DC points, 0 + 1 failed
+test full-report-ngspice {the ngspice tally beside the stages gives one row per command and their sums} -body {
+    set options [full_build]
+    set folder [file join [dict get $options build] report]
+    file copy [file join $cases stages.csv] [file join $folder full-stages.csv]
+    file copy [file join $cases ngspice_tally.csv] [file join $folder ngspice.csv]
+    set lines [full_report $options]
+    lsearch -all -inline -glob [lrange $lines [lsearch $lines "| command |*"] end] "| *"
+} -result {{| command | processes | transients | DC points | failed |} {| characterise | 120 | 4310 | 36 | 0 |} {| study | 14 | 22 | 160 | 1 |} {| every command | 134 | 4332 | 196 | 1 |}}
+
+test full-report-ngspice-missing {a missing ngspice tally is stated, not skipped} -body {
+    set options [full_build]
+    file copy [file join $cases stages.csv] [file join [dict get $options build] report full-stages.csv]
+    string map [list $scratch SCRATCH] [lsearch -all -inline -glob [full_report $options] "The ngspice*"]
+} -result {{The ngspice processes of the run were not counted, because SCRATCH/build/report/ngspice.csv does not exist.}}
+
+test full-report-ngspice-garbled {a count that is not a whole number, or a tally without a command, stops the report} -body {
+    set result {}
+    foreach name {ngspice_garbled ngspice_empty} {
+        set options [full_build]
+        set folder [file join [dict get $options build] report]
+        file copy [file join $cases stages.csv] [file join $folder full-stages.csv]
+        file copy [file join $cases $name.csv] [file join $folder ngspice.csv]
+        catch {full_report $options} message
+        lappend result [string map [list $scratch SCRATCH] $message]
+    }
+    set result
+} -result {{SCRATCH/build/report/ngspice.csv:2: 'many' is not a count} {SCRATCH/build/report/ngspice.csv holds no command}}
 
 test full-report-stale-cost {a full-stages.csv older than the characterisation stops the report} -body {
     set options [full_build]

@@ -445,6 +445,37 @@ proc ::driftaudit::full::cost_section {path corners build} {
     if {[llength $failed] > 0} {
         lappend lines "" "Stages that failed: [join $failed {; }]."
     }
+    lappend lines {*}[ngspice_lines [file join [file dirname $path] ngspice.csv] $corners $build]
+    return $lines
+}
+
+# NGSPICE PROCESSES
+# One row per command of the run that starts ngspice, as the pool counted them. Sign-off's
+# own simulations are not in it.
+proc ::driftaudit::full::ngspice_lines {path corners build} {
+    set lines [list ""]
+    if {![file exists $path]} {
+        lappend lines "The ngspice processes of the run were not counted, because $path does not exist."
+        return $lines
+    }
+    ::driftaudit::report::fresh $path "full run" [lmap corner $corners {file join $build $corner measured.tcl}]
+    lappend lines "The ngspice processes that driftaudit started, from $path (sign-off's own simulations are not counted here)." ""
+    lappend lines "| command | processes | transients | DC points | failed |" "|---|---:|---:|---:|---:|"
+    set totals {0 0 0 0}
+    foreach {number fields} [csv_rows $path $::driftaudit::runner::tally_columns] {
+        set counts [lrange $fields 2 end]
+        foreach count $counts {
+            if {![string is integer -strict $count] || $count < 0} {
+                return -code error "$path:$number: '$count' is not a count"
+            }
+        }
+        lappend lines "| [lindex $fields 0] | [join $counts { | }] |"
+        set totals [lmap total $totals count $counts {expr {$total + $count}}]
+    }
+    if {[llength $lines] == 5} {
+        return -code error "$path holds no command"
+    }
+    lappend lines "| every command | [join $totals { | }] |"
     return $lines
 }
 
