@@ -335,5 +335,14 @@ test cost-cli-cycle-row {cycle on a build without libraries fails and books no p
     list $status [fileutil::cat [file join $empty report ngspice.csv]]
 } -result [list 1 "command,corners,processes,transients,dc_points,failed\ncycle,tt_025C_1v80_lv1v20,0,0,0,0\n"]
 
+test cost-cli-cycle-garbled-file {a tally file with another header stops cycle before its check and is left as it was} -body {
+    set garbled [file join $scratch garbled_build]
+    file mkdir [file join $garbled report]
+    fileutil::writeFile [file join $garbled report ngspice.csv] "command;processes\n"
+    lassign [driftaudit cycle -build $garbled] status output
+    list $status [string match "*ngspice.csv begins with 'command;processes', not the header*" $output] \
+        [string match "*cycle check*" $output] [fileutil::cat [file join $garbled report ngspice.csv]]
+} -result [list 1 1 0 "command;processes\n"]
+
 file delete -force $scratch
 cleanupTests

@@ -1,7 +1,7 @@
 package require csv
 
 namespace eval ::driftaudit::runner {
-    namespace export run workers tally book save_tally
+    namespace export run workers tally book tally_file save_tally
 
     variable state
 
@@ -118,21 +118,25 @@ proc ::driftaudit::runner::tally_reset {} {
 
 # One row of BUILD/report/ngspice.csv per command. A file whose header is not ours is
 # refused rather than appended to, because its rows could not be read back.
-proc ::driftaudit::runner::save_tally {build command corners} {
-    variable tally
+proc ::driftaudit::runner::tally_file {build} {
     variable tally_columns
     set path [file join $build report ngspice.csv]
-    set header [join $tally_columns ,]
-    set fresh [expr {![file exists $path]}]
-    if {!$fresh} {
+    if {[file exists $path]} {
         set channel [open $path r]
         set first [gets $channel]
         close $channel
-        if {$first ne $header} {
-            return -code error "$path begins with '$first', not the header $header"
+        if {$first ne [join $tally_columns ,]} {
+            return -code error "$path begins with '$first', not the header [join $tally_columns ,]"
         }
     }
+    return $path
+}
 
+proc ::driftaudit::runner::save_tally {build command corners} {
+    variable tally
+    variable tally_columns
+    set path [tally_file $build]
+    set fresh [expr {![file exists $path]}]
     set row [list $command [join $corners " "]]
     foreach key [lrange $tally_columns 2 end] {
         lappend row $tally($key)
@@ -140,7 +144,7 @@ proc ::driftaudit::runner::save_tally {build command corners} {
     file mkdir [file dirname $path]
     set channel [open $path a]
     if {$fresh} {
-        puts $channel $header
+        puts $channel [join $tally_columns ,]
     }
     puts $channel [::csv::join $row]
     close $channel
