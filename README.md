@@ -88,6 +88,7 @@ Each of the other targets runs a single step:
 | `write` | writes `build/lib` and `build/lib-all` again from `build/CORNER/measured.tcl`, without ngspice; the drift run must then be run again before the study |
 | `report` | writes `build/report/CORNER.md` again from `build/CORNER/measured.tcl` |
 | `report -sample` | writes `build/report/ci-sample.md` (committed as `reports/ci-sample.md`) from the measured records, the written libraries, the drift run and the own checks |
+| `report -full` | writes `build/report/full-drift.md` (committed as `reports/full-drift.md`) from the same files of the full run, the study and `build/report/full-stages.csv` |
 | `crosscheck` | runs the own checks of `max_capacitance`, leakage and energy at unseen points |
 | `centres` | checks every simulated point between the grid points against the written tables |
 | `cycle` | checks one active cycle of isobufsrc_8 in OpenSTA against ngspice |
@@ -96,6 +97,7 @@ Each of the other targets runs a single step:
 | `pgaudit` | audits the pg_pin data of every written library |
 | `leftout check` | checks `signoff/left_out` against the report of the drift run, `signoff/pending` and `signoff/driftaudit.toml` (`-corners full -report build/signoff/drift-full/report.json -toml signoff/driftaudit-full.toml` for the full run) |
 | `corners` | checks that the corners of the full run, read from the kit's Liberty files, are those of `signoff/driftaudit-full.limits.toml` |
+| `bare` | writes `build/bare/CELL-CORNER.sp`, one ngspice deck that runs every transient of the last characterisation of one cell at one corner in one process, with the models loaded once; it measures the cost of the runner, and nothing reads its results |
 | `study` | writes the study of the CI sample (section Study), or of the corners given with the drift run given by `-drift` |
 
 `-corners` takes a list of corners or the name of a set: `ci`, the CI sample and the default, or `full`, every corner.
@@ -111,6 +113,8 @@ Three commands add rows to `build/report/findings.csv`, and each replaces only t
 | `study` | `study CORNER` |
 
 A `findings.csv` that cannot be read whole stops the command and is left as it was.
+
+Every job that the pool starts states how many transients and DC points its deck runs, and `characterise`, `crosscheck`, `study` and `cycle` each append one row to `build/report/ngspice.csv` with the ngspice processes, transients, DC points and failed processes of that command (a row of zeros when it started none). `bin/full` starts the file afresh, and the summary of the full run gives its rows.
 
 The own checks hold the figures that sign-off compares only roughly or not at all:
 
@@ -211,7 +215,9 @@ The package keeps each stage of the flow in a file of its own, and each check be
 | `models.tcl` | the include lines of a process section of the model library |
 | `plan.tcl` | the context of each corner, cells, arcs, side states, tasks and the run |
 | `decks.tcl` | deck templates, the deck jobs of arcs, pins and leakage, the window of a point, and the saved decks and job list |
-| `runner.tcl` | the job pool and the pass loop |
+| `runner.tcl` | the job pool, the pass loop and the tally of processes, transients and DC points |
+| `bare.tcl` | the bare deck of `bare` |
+| `full.tcl` | the summary of the full run (`report -full`) |
 | `measure.tcl` | log reading, the judgement of each point, the collection of results and reruns, the measured record and `measured.tcl` |
 | `table.tcl` | table assembly, worst picks, off-grid points, refinement and the worst-centre budget |
 | `power.tcl` | leakage per state, internal energy, energy tables, and input-pin capacitance and energy |
