@@ -79,7 +79,7 @@ Each of the other targets runs a single step:
 
 `make characterise JOBS=2` limits the pool to two ngspice processes, and so does `make test JOBS=2`.
 
-`make test` runs every command of `bin/driftaudit` except `write` and the plain `report`, and `-help` after a command lists its options:
+`make test` runs every command of `bin/driftaudit` except `write`, the plain `report`, `report -full`, `corners` and `bare` (`make full` runs the second and third), and `-help` after a command lists its options:
 
 | command | what it does |
 |---|---|
