@@ -311,6 +311,182 @@ test cost-bare-models-differ {source decks that load other models fail} -body {
     ::driftaudit::bare::write $copy $corner $cell
 } -returnCodes error -match glob -result "*$cell-A-pin.0.sp differs from *$cell-A-X-rise.0.sp in its models"
 
+# MERGED JOBS
+# The pass 0 decks of the small case, copied to a folder of their own
+set merge_folder [file join $scratch merge]
+file mkdir [file join $merge_folder decks]
+set tables {}
+foreach job [lrange $jobs 0 3] {
+    set deck [file join $merge_folder decks [file tail [dict get $job deck]]]
+    file copy -force [dict get $job deck] $deck
+    lappend tables [dict replace $job folder $merge_folder deck $deck \
+        log [file join $merge_folder logs [file tail [dict get $job log]]]]
+}
+set processes [::driftaudit::decks::merge $tables 0]
+set merged [lindex $processes 0]
+
+test cost-merge-groups {the three table decks become one job in the place of the first, and the leakage deck runs alone} -body {
+    list [lmap process $processes {dict get $process name}] \
+        [lmap part [dict get $merged parts] {dict get $part name}] \
+        [dict get $merged transients] [dict get $merged dc_points] \
+        [dict exists [lindex $processes 1] parts] [file tail [dict get $merged deck]]
+} -result [list [list $corner/$cell-tables.0 $corner/$cell-leakage.0] \
+    [list $corner/$cell-A-X-rise.0 $corner/$cell-SLEEP-X-fall.0 $corner/$cell-A-pin.0] 6 0 0 $cell-tables.0.sp]
+
+test cost-merge-single {a table deck alone is run as it is} -body {
+    set alone [::driftaudit::decks::merge [lrange $tables 1 1] 3]
+    list [expr {$alone eq [lrange $tables 1 1]}] [file exists [file join $merge_folder decks $cell-tables.3.sp]]
+} -result {1 0}
+
+test cost-merge-other-circuit {a deck at another temperature is kept apart} -body {
+    set other [file join $merge_folder decks other.sp]
+    fileutil::writeFile $other [string map {{.temp 25} {.temp 26}} [fileutil::cat [dict get [lindex $tables 2] deck]]]
+    set apart [::driftaudit::decks::merge [list [lindex $tables 0] [lindex $tables 1] \
+        [dict replace [lindex $tables 2] deck $other]] 4]
+    lmap process $apart {llength [::driftaudit::runner::parts $process]}
+} -result {2 1}
+
+test cost-merge-garbled {a table deck that does not read as the template wrote it stops the merge} -body {
+    set other [file join $merge_folder decks garbled.sp]
+    fileutil::writeFile $other [string map {{cload x 0 1f} {cload x 0 2f}} [fileutil::cat [dict get [lindex $tables 2] deck]]]
+    ::driftaudit::decks::merge [list [lindex $tables 0] [dict replace [lindex $tables 2] deck $other]] 5
+} -returnCodes error -match glob -result "*garbled.sp: unexpected stimulus line 'cload x 0 2f'"
+
+test cost-merge-blocks {each block echoes its deck name, every point index and its own done line} -body {
+    set text [fileutil::cat [dict get $merged deck]]
+    list [regexp -all -inline -line {^echo DA deck \S+$} $text] \
+        [regexp -all -line {^  echo DA point=\$&point } $text] [regexp -all -line {^echo DA done$} $text] \
+        [regexp -all -line {^\.include /opt/pdk/} $text] [lindex [split $text \n] 0]
+} -result [list [list "echo DA deck $cell-A-X-rise.0" "echo DA deck $cell-SLEEP-X-fall.0" "echo DA deck $cell-A-pin.0"] \
+    3 3 13 "* driftaudit tables $cell at $corner, 6 transients from 3 decks"]
+
+# The merged job against its table decks run one by one. Times must agree within 0.1 ps,
+# charges within 0.1 % or 1e-18 C and levels within 1 mV.
+test cost-merge-values {every point of the cut logs gives the values of its table deck} -body {
+    ::driftaudit::runner::tally_reset
+    set folder [file join $scratch one_by_one]
+    set runs [list $merged]
+    foreach job [dict get $merged parts] {
+        lappend runs [dict replace $job folder $folder log [file join $folder [file tail [dict get $job log]]]]
+    }
+    set statuses [::driftaudit::runner::run $runs 2 cost-test]
+    set problems [::driftaudit::runner::cut $merged [dict get $statuses [dict get $merged name]]]
+    set result [list [lsort -unique [dict values $statuses]] [lsort -unique [dict values $problems]]]
+    set compared 0
+    set off {}
+    foreach part [dict get $merged parts] run [lrange $runs 1 end] {
+        set name [dict get $part name]
+        set cut [source_points [dict get $part log] $name]
+        set alone [source_points [dict get $run log] $name]
+        if {[llength $cut] != [llength $alone]} {
+            lappend off "$name: [llength $cut] points against [llength $alone]"
+            continue
+        }
+        foreach first $alone second $cut {
+            dict for {key value} $first {
+                incr compared
+                if {$key eq "point"} {
+                    set same [expr {$value == [dict get $second $key]}]
+                } else {
+                    set same [agree $key $value [dict get $second $key]]
+                }
+                if {!$same} {
+                    lappend off "$name $key: $value against [dict get $second $key]"
+                }
+            }
+        }
+    }
+    lappend result $compared $off [::driftaudit::runner::tally]
+} -result {0 {{}} 56 {} {processes 4 transients 12 dc_points 0 failed 0}}
+
+# CUT LOGS
+# A copy of the merged log with its parts logging to a folder of their own
+proc cut_copy {label edit} {
+    set folder [file join $::scratch cut $label]
+    file mkdir $folder
+    set parts [lmap part [dict get $::merged parts] {
+        dict replace $part log [file join $folder [file tail [dict get $part log]]]
+    }]
+    set job [dict replace $::merged log [file join $::scratch cut $label.log] parts $parts]
+    fileutil::writeFile [dict get $job log] [apply [list text $edit] [fileutil::cat [dict get $::merged log]]]
+    return $job
+}
+
+# Lines of one block from its DA deck line to its DA done line, and the text without them
+proc block_of {text name} {
+    set lines [split $text \n]
+    set start [lsearch -regexp $lines "^DA deck \\S+-$name\\.0\$"]
+    set end [lsearch -exact -start $start $lines "DA done"]
+    list [lrange $lines $start $end] [join [lreplace $lines $start $end] \n]
+}
+
+proc problems {problems} {
+    lmap {name problem} $problems {string map [list $::scratch SCRATCH $::corner/$::cell CELL $::cell CELL] $problem}
+}
+
+test cost-cut-missing {a block missing from the log fails its own part by name and no other} -body {
+    set job [cut_copy missing {lindex [block_of $text SLEEP-X-fall] 1}]
+    set problems [::driftaudit::runner::cut $job 0]
+    list [problems $problems] [file exists [dict get [lindex [dict get $job parts] 1] log]] \
+        [dict size [::driftaudit::measure::log [dict get [lindex [dict get $job parts] 2] log] pin]]
+} -result {{{} {job CELL-SLEEP-X-fall.0: no block CELL-SLEEP-X-fall.0 in SCRATCH/cut/missing.log of the merged job CELL-tables.0} {}} 0 2}
+
+test cost-cut-twice {a block echoed twice fails its part} -body {
+    set job [cut_copy twice {string cat $text \n [join [lindex [block_of $text A-pin] 0] \n]}]
+    problems [::driftaudit::runner::cut $job 0]
+} -result {{} {} {job CELL-A-pin.0: block CELL-A-pin.0 appears twice in SCRATCH/cut/twice.log of the merged job CELL-tables.0}}
+
+test cost-cut-status {a process that exits with an error fails every part it held, by name} -body {
+    problems [::driftaudit::runner::cut [cut_copy status {set text}] 1]
+} -result {{job CELL-A-X-rise.0: ngspice exited with status 1 in the merged job CELL-tables.0} {job CELL-SLEEP-X-fall.0: ngspice exited with status 1 in the merged job CELL-tables.0} {job CELL-A-pin.0: ngspice exited with status 1 in the merged job CELL-tables.0}}
+
+test cost-cut-no-log {a merged job without its log fails every part} -body {
+    set job [dict replace $merged log [file join $scratch cut none.log]]
+    lsort -unique [lmap problem [problems [::driftaudit::runner::cut $job 0]] {string match "job CELL-*: no log SCRATCH/cut/none.log of the merged job CELL-tables.0" $problem}]
+} -result 1
+
+test cost-cut-unfinished {a block cut short before its done line fails when its log is read} -body {
+    set job [cut_copy unfinished {
+        lassign [block_of $text A-X-rise] block rest
+        string cat [join [lrange $block 0 end-1] \n] \n $rest
+    }]
+    set problems [::driftaudit::runner::cut $job 0]
+    set part [lindex [dict get $job parts] 0]
+    list [problems $problems] [catch {::driftaudit::measure::log [dict get $part log] [dict get $part name]} message] \
+        [string match "job $corner/$cell-A-X-rise.0: ngspice did not reach the end of its deck *" $message]
+} -result {{{} {} {}} 1 1}
+
+test cost-cut-fatal-before {a fatal line before the first block fails every part when its log is read} -body {
+    set job [cut_copy fatal {regsub {DA deck } $text "Error on line 3\nDA deck "}]
+    ::driftaudit::runner::cut $job 0
+    lmap part [dict get $job parts] {
+        catch {::driftaudit::measure::log [dict get $part log] [dict get $part name]} message
+        string match "job [dict get $part name]: ngspice stopped at *: Error on line 3" $message
+    }
+} -result {1 1 1}
+
+# A bare deck from a job list of merged jobs reads their parts
+test cost-bare-merged-list {the parts of a merged job are the sources of the bare deck} -body {
+    set copy [copied merged_list]
+    set folder [file join $copy $corner]
+    file delete [file join $folder jobs.tcl]
+    set context [dict create folder $folder]
+    set moved [lmap job [lrange $jobs 0 3] {
+        dict replace $job folder $folder deck [file join $folder decks [file tail [dict get $job deck]]]
+    }]
+    ::driftaudit::decks::save_jobs $context [::driftaudit::decks::merge $moved 0] 0
+    ::driftaudit::decks::save_jobs $context [lrange $jobs end end] 1
+    set written [::driftaudit::bare::write $copy $corner $cell]
+    list [dict remove $written path] [llength [split [string trim [fileutil::cat [file join $folder jobs.tcl]]] \n]]
+} -result {{transients 7 decks 4 left_decks 1 left_dc_points 4} 3}
+
+test cost-bare-garbled-part {a part of a merged job without its deck fails} -body {
+    set copy [copied garbled_part]
+    fileutil::appendToFile [file join $copy $corner jobs.tcl] \
+        "[list job $corner/$cell-tables.2 pass 2 command {ngspice -b x.sp} parts [list [list job $corner/$cell-A-pin.2]]]\n"
+    ::driftaudit::bare::write $copy $corner $cell
+} -returnCodes error -match glob -result "*jobs.tcl:6: part 'job $corner/$cell-A-pin.2' names no job and deck"
+
 # COMMAND LINE
 test cost-cli-bare-corners {bare refuses two corners} -body {
     driftaudit bare -corners {tt_025C_1v80 ss_n40C_1v28} -cells $cell -build $build

@@ -366,9 +366,277 @@ proc ::driftaudit::decks::save_jobs {context jobs pass} {
         close $channel
     }
     foreach job $jobs {
-        lappend lines [list job [dict get $job name] pass $pass folder [dict get $job folder] \
+        set line [list job [dict get $job name] pass $pass folder [dict get $job folder] \
             command [list ngspice -b [dict get $job deck]] log [dict get $job log] \
             transients [dict get $job transients] dc_points [dict get $job dc_points]]
+        if {[dict exists $job parts]} {
+            lappend line parts [lmap part [dict get $job parts] {
+                dict create job [dict get $part name] deck [dict get $part deck] log [dict get $part log] \
+                    transients [dict get $part transients] dc_points [dict get $part dc_points]
+            }]
+        }
+        lappend lines $line
     }
     ::driftaudit::report::write_text $path $lines
+}
+
+# DECK READING
+# The parts of an arc, pin or leakage deck as the templates write them. Any other line
+# fails, because a merged deck must run what its source decks hold and nothing else.
+proc ::driftaudit::decks::parse {path} {
+    if {![file readable $path]} {
+        return -code error "no deck $path"
+    }
+    set lines [split [string trimright [fileutil::cat $path] \n] \n]
+    set title [lindex $lines 0]
+    if {![regexp {^\* driftaudit (arc|input pin|leakage) (\S+) .*at (\S+)$} $title -> kind cell corner]} {
+        return -code error "$path: title '$title' is not that of an arc, pin or leakage deck"
+    }
+    set kind [lindex $kind end]
+    set deck [dict create path $path kind $kind cell $cell corner $corner]
+
+    # Loop count
+    set loop [lsearch -regexp $lines {^while point < }]
+    if {$loop < 0 || ![regexp {^while point < (\d+)$} [lindex $lines $loop] -> count] || $count < 1} {
+        return -code error "$path: no point loop with a count"
+    }
+    set close [lsearch -exact -start $loop $lines end]
+    if {$close < 0} {
+        return -code error "$path: the point loop has no end"
+    }
+    if {[lrange $lines $close+1 end] ne {{echo DA done} quit .endc .end}} {
+        return -code error "$path: the deck does not close with echo DA done, quit, .endc and .end"
+    }
+    set analysis [expr {$kind eq "leakage" ? {^  op$} : {^  tran }}]
+    set body [lrange $lines $loop+1 $close-1]
+    if {[llength [lsearch -all -regexp $body $analysis]] != 1} {
+        return -code error "$path: the point loop does not run exactly one [expr {$kind eq "leakage" ? "op" : "tran"}]"
+    }
+    if {$kind eq "leakage"} {
+        return [dict merge $deck [dict create transients 0 dc_points $count]]
+    }
+    dict set deck transients $count
+    dict set deck dc_points 0
+
+    # Models and netlist
+    set include [lsearch -regexp $lines {^\.include ".*"$}]
+    if {$include < 2} {
+        return -code error "$path: no model lines before the netlist include"
+    }
+    set models [lrange $lines 1 $include-1]
+    foreach line $models {
+        if {![regexp {^\.(param|include|lib) } $line]} {
+            return -code error "$path: '$line' is not a model line"
+        }
+    }
+    dict set deck models $models
+    dict set deck netlist [lindex $lines $include]
+    foreach {key pattern} {temp {^\.temp \S+$} option {^\.option }} offset {1 2} {
+        set line [lindex $lines $include+$offset]
+        if {![regexp $pattern $line]} {
+            return -code error "$path: '$line' where the .$key line belongs"
+        }
+        dict set deck $key $line
+    }
+
+    # Circuit
+    set marks {}
+    foreach mark {{* SUPPLIES} {* STIMULUS} {* SUPPLY CHARGE} .control {* POINTS} {let point = 0}} {
+        set index [lsearch -exact $lines $mark]
+        if {$index < 0} {
+            return -code error "$path: no line '$mark'"
+        }
+        lappend marks $index
+    }
+    lassign $marks supplies stimulus charge control points start
+    if {$start != $loop - 1 || !($supplies < $stimulus && $stimulus < $charge && $charge < $control && $control < $points)} {
+        return -code error "$path: the sections are out of order"
+    }
+    dict set deck supplies [Lines [lrange $lines $supplies+1 $stimulus-1]]
+    dict set deck sides {}
+    foreach line [Lines [lrange $lines $stimulus+1 $charge-1]] {
+        if {[regexp {^vin (\S+) 0 pwl\(0 0 1 0\)$} $line -> node]} {
+            dict set deck driven $node
+        } elseif {[regexp {^vside_(\S+) (\S+) 0 0$} $line -> name node] && $name eq $node} {
+            dict lappend deck sides $node
+        } elseif {[regexp {^cload \S+ 0 1f$} $line]} {
+            dict set deck load $line
+        } elseif {[regexp {^xdut .* \S+$} $line]} {
+            dict set deck instance $line
+        } else {
+            return -code error "$path: unexpected stimulus line '$line'"
+        }
+    }
+    foreach key {driven load instance} {
+        if {![dict exists $deck $key]} {
+            return -code error "$path: the stimulus has no $key line"
+        }
+    }
+    set integrators {}
+    dict set deck input_charge 0
+    foreach line [Lines [lrange $lines $charge+1 $control-1]] {
+        if {[regexp {^[fc]qin nqin } $line]} {
+            dict set deck input_charge 1
+        } elseif {[regexp {^[fc]q\S+ nq\S+ 0 } $line]} {
+            lappend integrators $line
+        } elseif {![string match .ic* $line]} {
+            return -code error "$path: unexpected supply charge line '$line'"
+        }
+    }
+    dict set deck integrators $integrators
+
+    # Point vectors
+    set vectors [Lines [lrange $lines $points+1 $start-1]]
+    foreach line $vectors {
+        if {![regexp {^compose \w+ values( \S+)+$} $line]} {
+            return -code error "$path: '$line' is not a point vector"
+        }
+    }
+    set tstop [lsearch -inline -regexp $vectors {^compose tstop values }]
+    set stops [lrange $tstop 3 end]
+    if {$count == 1 && [llength $stops] == 2 && [lindex $stops 0] == [lindex $stops 1]} {
+        set stops [lrange $stops 0 0]
+    }
+    if {[llength $stops] != $count} {
+        return -code error "$path: [llength $stops] tstop values for $count points"
+    }
+    dict set deck tstops $stops
+    dict set deck vectors $vectors
+    dict set deck loop [lrange $lines $loop-1 $close]
+    return $deck
+}
+
+proc ::driftaudit::decks::Lines {lines} {
+    return [lmap line $lines {expr {[string trim $line] eq "" ? [continue] : $line}}]
+}
+
+# MERGED DECK
+# One circuit with a source on every input pin, and the point loop of each source deck
+# with its alters moved onto those sources. The sides become flat ramps, because a source
+# that one deck ramps must hold a level in the next. Each block opens with DA deck NAME
+# and closes with its own DA done, so that the log can be cut back into one log per deck.
+proc ::driftaudit::decks::merged {title cell corner decks} {
+    set first [lindex $decks 0]
+    set inputs {}
+    set charged {}
+    foreach deck $decks {
+        foreach key {cell corner models netlist temp option supplies load instance integrators} {
+            if {[dict get $deck $key] ne [dict get $first $key]} {
+                return -code error "[dict get $deck path] differs from [dict get $first path] in its $key"
+            }
+        }
+        lappend inputs [dict get $deck driven] {*}[dict get $deck sides]
+        if {[dict get $deck input_charge]} {
+            lappend charged [dict get $deck driven]
+        }
+    }
+    if {[dict get $first cell] ne $cell || [dict get $first corner] ne $corner} {
+        return -code error "[dict get $first path] is a deck of [dict get $first cell] at [dict get $first corner]"
+    }
+    set inputs [lsort -unique $inputs]
+    set charged [lsort -unique $charged]
+
+    set count 0
+    foreach deck $decks {
+        incr count [dict get $deck transients]
+    }
+    set lines [list "* driftaudit $title $cell at $corner, $count transients from [llength $decks] decks"]
+    lappend lines {*}[dict get $first models] [dict get $first netlist] [dict get $first temp] [dict get $first option]
+    lappend lines "" "* SUPPLIES" {*}[dict get $first supplies]
+    lappend lines "" "* STIMULUS"
+    foreach node $inputs {
+        lappend lines "vin_$node $node 0 pwl(0 0 1 0)"
+    }
+    lappend lines [dict get $first load] "" [dict get $first instance]
+
+    lappend lines "" "* SUPPLY CHARGE" {*}[dict get $first integrators]
+    foreach node $charged {
+        lappend lines "fqin_$node nqin_$node 0 vin_$node 1" "cqin_$node nqin_$node 0 1p"
+    }
+    set initial {}
+    foreach line [lrange $lines [lsearch -exact $lines "* SUPPLY CHARGE"]+1 end] {
+        if {[regexp {^c\S+ (\S+) 0 } $line -> node]} {
+            lappend initial "v($node)=0"
+        }
+    }
+    if {[llength $initial] > 0} {
+        lappend lines ".ic [join $initial]"
+    }
+    lappend lines "" .control "set num_threads=1"
+
+    foreach deck $decks {
+        set driven [dict get $deck driven]
+        set sides [dict get $deck sides]
+        foreach node $inputs {
+            if {$node ne $driven && $node ni $sides} {
+                return -code error "[dict get $deck path] leaves input $node undriven"
+            }
+        }
+        lappend lines "" "* [file rootname [file tail [dict get $deck path]]]" \
+            "echo DA deck [file rootname [file tail [dict get $deck path]]]" {*}[dict get $deck vectors]
+        foreach line [dict get $deck loop] {
+            if {[regexp {^(\s*)alter vside_(\S+) = (\S+)$} $line -> indent node level]} {
+                set line "${indent}alter @vin_$node\[pwl\] = \[ 0 $level 1 $level \]"
+            }
+            set line [string map [list "alter @vin\[pwl\]" "alter @vin_$driven\[pwl\]"] $line]
+            lappend lines [regsub -all {\mnqin\M} $line nqin_$driven]
+        }
+        lappend lines "echo DA done"
+    }
+    lappend lines quit .endc .end
+    return [join $lines \n]
+}
+
+# MERGED JOBS
+# The arc and pin decks of one cell in one folder run as one process per pass, so that the
+# models load once per cell rather than once per table. Decks go together only where their
+# circuits and driven inputs are the same. A deck alone and every leakage deck run as they
+# are, and a merged job takes the place of its first deck in the list.
+proc ::driftaudit::decks::merge {jobs pass} {
+    set groups [dict create]
+    set keys {}
+    foreach job $jobs {
+        set deck [parse [dict get $job deck]]
+        if {[dict get $deck kind] eq "leakage"} {
+            set key [list alone [dict get $job name]]
+        } else {
+            set key [list [dict get $job folder] [lsort [list [dict get $deck driven] {*}[dict get $deck sides]]]]
+            foreach field {cell corner models netlist temp option supplies load instance integrators} {
+                lappend key [dict get $deck $field]
+            }
+        }
+        if {![dict exists $groups $key]} {
+            lappend keys $key
+        }
+        dict lappend groups $key [list $job $deck]
+    }
+
+    set merged {}
+    set taken [dict create]
+    foreach key $keys {
+        set group [dict get $groups $key]
+        if {[llength $group] == 1} {
+            lappend merged [lindex $group 0 0]
+            continue
+        }
+        lassign [lindex $group 0] first deck
+        set cell [dict get $deck cell]
+        set corner [dict get $deck corner]
+        set folder [dict get $first folder]
+        set prefix [file dirname [dict get $first name]]
+        dict incr taken [list $folder $cell]
+        set number [dict get $taken [list $folder $cell]]
+        set stem $cell-tables[expr {$number > 1 ? $number : ""}].$pass
+        set text [merged tables $cell $corner [lmap member $group {lindex $member 1}]]
+        set path [file join $folder decks $stem.sp]
+        ::driftaudit::report::write_text -nonewline $path [list $text]
+        set parts [lmap member $group {lindex $member 0}]
+        set transients 0
+        foreach part $parts {
+            incr transients [dict get $part transients]
+        }
+        lappend merged [dict create name $prefix/$stem deck $path log [file join $folder logs $stem.log] \
+            folder $folder transients $transients dc_points 0 parts $parts]
+    }
+    return $merged
 }

@@ -214,7 +214,6 @@ proc ::driftaudit::runner::passes {contexts tasks workers} {
     while 1 {
         set jobs {}
         set owners [dict create]
-        set listed [dict create]
         for {set index 0} {$index < [llength $tasks]} {incr index} {
             set task [lindex $tasks $index]
             if {[dict get $task failed] ne "" || [dict get $task done]} continue
@@ -233,20 +232,108 @@ proc ::driftaudit::runner::passes {contexts tasks workers} {
             lset tasks $index $task
             lappend jobs $job
             dict set owners [dict get $job name] $index
-            dict lappend listed [dict get $task corner] $job
+        }
+        if {[llength $jobs] == 0} break
+        set processes [::driftaudit::decks::merge $jobs $pass]
+        set listed [dict create]
+        foreach process $processes {
+            set task [lindex $tasks [dict get $owners [dict get [lindex [parts $process] 0] name]]]
+            dict lappend listed [dict get $task corner] $process
         }
         dict for {corner added} $listed {
             ::driftaudit::decks::save_jobs [dict get $contexts $corner] $added $pass
         }
-        if {[llength $jobs] == 0} break
-        set statuses [::driftaudit::runner::run $jobs $workers "pass $pass"]
-        foreach job $jobs {
-            set index [dict get $owners [dict get $job name]]
-            set task [lindex $tasks $index]
-            set context [dict get $contexts [dict get $task corner]]
-            lset tasks $index [::driftaudit::measure::collect $task $job [dict get $statuses [dict get $job name]] [dict get $context header]]
+        set statuses [::driftaudit::runner::run $processes $workers "pass $pass"]
+        foreach process $processes {
+            set status [dict get $statuses [dict get $process name]]
+            if {[dict exists $process parts]} {
+                set problems [cut $process $status]
+            } else {
+                set problems [dict create [dict get $process name] ""]
+            }
+            foreach job [parts $process] {
+                set index [dict get $owners [dict get $job name]]
+                set task [lindex $tasks $index]
+                set context [dict get $contexts [dict get $task corner]]
+                if {[dict get $problems [dict get $job name]] ne ""} {
+                    dict set task failed [dict get $problems [dict get $job name]]
+                } else {
+                    set task [::driftaudit::measure::collect $task $job $status [dict get $context header]]
+                }
+                lset tasks $index $task
+            }
         }
         incr pass
     }
     return $tasks
+}
+
+# Table jobs of a process
+proc ::driftaudit::runner::parts {process} {
+    if {[dict exists $process parts]} {
+        return [dict get $process parts]
+    }
+    return [list $process]
+}
+
+# MERGED LOGS
+# The log of a merged job is cut into one log per part: the lines before the first block,
+# then the part's own block. A part whose block is missing or echoed twice fails by name,
+# and so does every part of a process that exited with an error. The result gives each
+# part's failure, or "" where its log was written.
+proc ::driftaudit::runner::cut {job status} {
+    set name [dict get $job name]
+    set parts [dict get $job parts]
+    set problems [dict create]
+    set log [dict get $job log]
+    if {$status != 0} {
+        foreach part $parts {
+            dict set problems [dict get $part name] \
+                "job [dict get $part name]: ngspice exited with status $status in the merged job $name"
+        }
+        return $problems
+    }
+    if {![file readable $log]} {
+        foreach part $parts {
+            dict set problems [dict get $part name] "job [dict get $part name]: no log $log of the merged job $name"
+        }
+        return $problems
+    }
+
+    set channel [open $log r]
+    set text [read $channel]
+    close $channel
+    set before {}
+    set blocks [dict create]
+    set twice {}
+    set current ""
+    foreach line [split $text \n] {
+        if {[regexp {^\s*DA deck (\S+)\s*$} $line -> current]} {
+            if {[dict exists $blocks $current]} {
+                lappend twice $current
+            }
+            dict set blocks $current {}
+            continue
+        }
+        if {$current eq ""} {
+            lappend before $line
+        } else {
+            dict lappend blocks $current $line
+        }
+    }
+
+    foreach part $parts {
+        set part_name [dict get $part name]
+        set block [file rootname [file tail [dict get $part deck]]]
+        file delete [dict get $part log]
+        if {$block in $twice} {
+            dict set problems $part_name "job $part_name: block $block appears twice in $log of the merged job $name"
+        } elseif {![dict exists $blocks $block]} {
+            dict set problems $part_name "job $part_name: no block $block in $log of the merged job $name"
+        } else {
+            ::driftaudit::report::write_text [dict get $part log] [concat $before [dict get $blocks $block]]
+            dict set problems $part_name ""
+        }
+    }
+    return $problems
 }
