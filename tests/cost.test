@@ -352,13 +352,15 @@ test cost-merge-garbled {a table deck that does not read as the template wrote i
     ::driftaudit::decks::merge [list [lindex $tables 0] [dict replace [lindex $tables 2] deck $other]] 5
 } -returnCodes error -match glob -result "*garbled.sp: unexpected stimulus line 'cload x 0 2f'"
 
-test cost-merge-blocks {each block echoes its deck name, every point index and its own done line} -body {
+test cost-merge-blocks {each block echoes its deck name, every point index and its own done line, and only the pin block integrates the input charge} -body {
     set text [fileutil::cat [dict get $merged deck]]
     list [regexp -all -inline -line {^echo DA deck \S+$} $text] \
         [regexp -all -line {^  echo DA point=\$&point } $text] [regexp -all -line {^echo DA done$} $text] \
-        [regexp -all -line {^\.include /opt/pdk/} $text] [lindex [split $text \n] 0]
+        [regexp -all -line {^\.include /opt/pdk/} $text] [lindex [split $text \n] 0] \
+        [regexp -all -inline -line {^alter fqin_\S+ gain = \d$} $text]
 } -result [list [list "echo DA deck $cell-A-X-rise.0" "echo DA deck $cell-SLEEP-X-fall.0" "echo DA deck $cell-A-pin.0"] \
-    3 3 13 "* driftaudit tables $cell at $corner, 6 transients from 3 decks"]
+    3 3 13 "* driftaudit tables $cell at $corner, 6 transients from 3 decks" \
+    {{alter fqin_a gain = 0} {alter fqin_a gain = 0} {alter fqin_a gain = 1}}]
 
 # The merged job against its table decks run one by one. Times must agree within 0.1 ps,
 # charges within 0.1 % or 1e-18 C and levels within 1 mV.

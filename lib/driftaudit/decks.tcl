@@ -515,6 +515,9 @@ proc ::driftaudit::decks::Lines {lines} {
 # with its alters moved onto those sources. The sides become flat ramps, because a source
 # that one deck ramps must hold a level in the next. Each block opens with DA deck NAME
 # and closes with its own DA done, so that the log can be cut back into one log per deck.
+# An input charge integrator is switched off (gain 0) in every block that does not record
+# it. Left on, its capacitor joins the time step control and moves the charges of an arc
+# deck by up to 0.13 % against the same deck run alone.
 proc ::driftaudit::decks::merged {title cell corner decks} {
     set first [lindex $decks 0]
     set inputs {}
@@ -573,7 +576,12 @@ proc ::driftaudit::decks::merged {title cell corner decks} {
             }
         }
         lappend lines "" "* [file rootname [file tail [dict get $deck path]]]" \
-            "echo DA deck [file rootname [file tail [dict get $deck path]]]" {*}[dict get $deck vectors]
+            "echo DA deck [file rootname [file tail [dict get $deck path]]]"
+        foreach node $charged {
+            set gain [expr {[dict get $deck input_charge] && $node eq $driven}]
+            lappend lines "alter fqin_$node gain = $gain"
+        }
+        lappend lines {*}[dict get $deck vectors]
         foreach line [dict get $deck loop] {
             if {[regexp {^(\s*)alter vside_(\S+) = (\S+)$} $line -> indent node level]} {
                 set line "${indent}alter @vin_$node\[pwl\] = \[ 0 $level 1 $level \]"
