@@ -342,12 +342,12 @@ test leftout-pending-1.4 {rows under our own key are not left-out rows} -body {
     ::driftaudit::leftout::check [base_rows] [case report.json] $covered [case pending_own_rows]
 } -result {}
 
-test leftout-pending-1.5 {the committed pending list and left-out list agree, own rows aside} -body {
+test leftout-pending-1.5 {the committed pending list and left-out list agree, own rows aside, and the built full run has left it} -body {
     set pending [file join $root signoff pending]
     set keys [lmap line [split [fileutil::cat $pending] \n] {lindex [split $line] 0}]
     list [::driftaudit::leftout::pending_problems [::driftaudit::leftout::read [file join $root signoff left_out]] $pending] \
         [lmap key {own:corners:full own:cells:drives own:netlists:extracted own:corners:supplies} {expr {$key in $keys}}]
-} -result {{} {1 1 1 1}}
+} -result {{} {0 1 1 1}}
 
 # SIGN-OFF CONFIGURATION
 test leftout-toml-1.1 {a left-out corner that lists a lib} -body {
