@@ -22,7 +22,7 @@ proc stage_commands {script} {
 }
 
 test make-full-recipe {make full checks the packages and runs bin/full, with the default JOBS when the caller sets none} -body {
-    lmap line [split [exec env -u JOBS make --no-print-directory -n -C $root full] \n] {string trim $line}
+    lmap line [split [exec env -u JOBS -u MAKEFLAGS -u MFLAGS -u MAKELEVEL make --no-print-directory -n -C $root full] \n] {string trim $line}
 } -result {bin/setup {JOBS=auto bin/full}}
 
 test make-full-stages {bin/full runs the CI sample's own stages on every corner, and the one-corner cycle check and the kit audit only in CI} -body {
