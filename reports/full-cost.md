@@ -17,7 +17,7 @@ Both runs ended in SIGNOFF PASS. The run at 3df4e93 was made on another clean cl
 
 ## Against a bare deck
 
-A bare deck (`bin/driftaudit bare`) runs every transient of one characterisation of one cell at one corner in one ngspice process with the models loaded once. `bin/driftaudit characterise -corners tt_025C_1v80 -cells CELL -jobs 1` was timed against it as whole processes, 3 counted runs after one warm-up, the two alternated and the ratio taken pair by pair. Since both run the same transients, the ratio of CPU time is the ratio of CPU per transient.
+A bare deck (`bin/driftaudit bare`) runs every transient of one characterisation of one cell at one corner in one ngspice process with the models loaded once. `bin/driftaudit characterise -corners tt_025C_1v80 -cells CELL -jobs 1` was timed against it as whole processes, the two alternated and the ratio taken pair by pair, on 2026-12-23 on a copy of the CI sample's build: with the joined decks at 0dc44d8 (3 counted runs after one warm-up), and with one process per table at d99b9da (5 counted runs; for isobufsrc_8 one session of 4 pairs, the fifth cut by its time-out, and one of 5). The zero-point decks below were timed at d99b9da. Since both run the same transients, the ratio of CPU time is the ratio of CPU per transient.
 
 | cell | transients | processes | characterise CPU | bare deck CPU | ratio |
 |---|---:|---:|---:|---:|---:|
