@@ -128,6 +128,7 @@ The own checks hold the figures that sign-off compares only roughly or not at al
 | Yosys `abc -liberty` maps the clamp design (`synth/clamp.v`) onto every written library, using isobufsrc_8 and inputiso1p_1 | no error | `bin/driftaudit synth` |
 | pg_pin audit of every written library against the kit netlist (voltage_name, pg_type, related pins, the well that each `related_bias_pin` names, std_cell_main_rail, level-shifter and isolation attributes, and every `related_pg_pin` of a power group naming a primary_power pg_pin, with a split cell giving every rail in every group), with every described cell present unless `signoff/left_out` names the cell at that corner or the whole corner | no finding, no missing cell | `bin/driftaudit pgaudit` |
 | every cell centre of every written table in `build/lib` and `build/lib-all` simulated and kept in `measured.tcl`, every simulated point between the grid points against the written table read as OpenSTA does, and every `centre` row of `signoff/left_out` still true | 5 % or 2 ps (a point simulated at 0 ns by 2 ps alone), no centre missing, and a row within 0.5 points of its worst point | `bin/driftaudit centres` |
+| rise_transition of clkbufkapwr_2 (A to X) and the fall energy of isobufsrc_8 (SLEEP to X, A high) at ff_n40C_1v95 between grid points, run from the hand-written decks in `tests/cases/direct/` started with the lines of sign-off's `.spiceinit` (the kit's mode, `ngbehavior=hsa`) against `build/lib-all`, and a run whose log does not echo `ngbehavior=hsa` fails | 5 % or 2 ps, 5 % or 1 fJ | `tclsh8.6 tests/all.tcl 'direct/*.test'`, the stage of `tests/run` after characterise |
 
 ## Study
 
@@ -202,7 +203,7 @@ The kit is looked up in `$PDK_ROOT`, or in `/opt/pdk` when the variable is unset
 | `liberty/` | the committed samples of the crossing and the hot corner, kept equal to a fresh build by sign-off's `rebuilt` |
 | `reports/` | short committed reports, each naming the run that made it, and the study's histograms under `reports/study/` |
 | `doc/` | `design_review.rst` |
-| `tests/` | tcltest files, `cases/` (inputs written here), `fixtures/`, `faults/`, `misses` (failing cases kept in) |
+| `tests/` | tcltest files, `direct/` (tests that need the build of the CI sample, which plain `tests/all.tcl` leaves out), `cases/` (inputs written here), `fixtures/`, `faults/`, `misses` (failing cases kept in) |
 
 The package keeps each stage of the flow in a file of its own, and each check beside it:
 
