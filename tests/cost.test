@@ -165,6 +165,10 @@ test cost-bare-counts {the bare deck holds the transients of the four transient 
         [llength [regexp -all -inline -line {^\.include /opt/pdk/} [lindex $sources 0]]]
 } -result {{transients 7 decks 4 left_decks 1 left_dc_points 4} {2 2 2 1} 1 4 1 13 13}
 
+test cost-bare-startup {the bare deck's folder holds the kit's start-up file as .spiceinit} -body {
+    string equal [fileutil::cat [file join $build bare .spiceinit]] [fileutil::cat [::driftaudit::models::startup]]
+} -result 1
+
 test cost-bare-sources {every input has its own source and the sides become flat ramps} -body {
     set text [fileutil::cat [file join $build bare $cell-$corner.sp]]
     list [regexp -all -inline -line {^vin_\S+ .*$} $text] [regexp -all -line {^\s*alter vside_} $text] \

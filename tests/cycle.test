@@ -318,6 +318,35 @@ test cycle-ngspice-no-tool {ngspice missing from PATH fails} -body {
     without_path {::driftaudit::cycle::simulate [switches switches] 0.07 0.01 10}
 } -returnCodes error -result {ngspice is not on PATH}
 
+test cycle-ngspice-kit-startup {the cycle runs in a folder whose .spiceinit is the kit's start-up file} -body {
+    rename ::driftaudit::cycle::execute ::driftaudit::cycle::execute_plain
+    proc ::driftaudit::cycle::execute {folder log command} {
+        set ::startup_seen [fileutil::cat [file join $folder .spiceinit]]
+        ::driftaudit::cycle::execute_plain $folder $log $command
+    }
+    try {
+        ::driftaudit::cycle::simulate [switches switches] 0.07 0.01 10
+    } finally {
+        rename ::driftaudit::cycle::execute {}
+        rename ::driftaudit::cycle::execute_plain ::driftaudit::cycle::execute
+    }
+    list [string equal $::startup_seen [fileutil::cat [::driftaudit::models::startup]]] \
+        [regexp -line {^set ngbehavior=hsa$} $::startup_seen]
+} -result {1 1}
+
+test cycle-ngspice-no-startup {a kit without its start-up file fails before ngspice runs} -setup {
+    set saved [expr {[info exists env(PDK_ROOT)] ? $env(PDK_ROOT) : ""}]
+    set env(PDK_ROOT) [file join $scratch nokit]
+} -body {
+    ::driftaudit::cycle::simulate [switches switches] 0.07 0.01 10
+} -cleanup {
+    if {$saved eq ""} {
+        unset env(PDK_ROOT)
+    } else {
+        set env(PDK_ROOT) $saved
+    }
+} -returnCodes error -result "the kit's ngspice start-up file [file join $scratch nokit sky130A libs.tech combined spinit] cannot be read"
+
 test cycle-ngspice-nokit-corner {a corner named nokit fails} -body {
     ::driftaudit::cycle::ngspice 0.07 0.01 10 nokit
 } -returnCodes error -match glob -result {corner name 'nokit' *}

@@ -79,6 +79,7 @@ proc ::driftaudit::bare::write {build corner cell} {
         return -code error "the last characterise of $cell at $corner ran no transient deck"
     }
     set path [file join $build bare $cell-$corner.sp]
+    ::driftaudit::runner::startup [file dirname $path]
     ::driftaudit::report::write_text -nonewline $path [list [::driftaudit::decks::merged bare $cell $corner $decks]]
     set transients 0
     foreach deck $decks {

@@ -181,13 +181,15 @@ proc ::driftaudit::cycle::simulate {dut slew load period} {
         return -code error "[dict get $dut cell] has ports [dict get $dut ports], not $ports"
     }
     set ngspice [tool ngspice]
+    ::driftaudit::runner::startup_text
     set vdd [dict get $dut corner vdd]
     set deck [fill_deck $dut $slew $load $period [stimulus $slew $period]]
 
     set folder [fileutil::maketempdir -prefix driftaudit-cycle-]
-    ::driftaudit::report::write_text -nonewline [file join $folder cycle.sp] [list $deck]
     set failed 1
     try {
+        ::driftaudit::runner::startup $folder
+        ::driftaudit::report::write_text -nonewline [file join $folder cycle.sp] [list $deck]
         set text [execute $folder cycle.txt [list $ngspice -b cycle.sp]]
         set failed 0
         set values [echoed $text]

@@ -1,10 +1,15 @@
 namespace eval ::driftaudit::models {
-    namespace export libfile lines text
+    namespace export libfile startup lines text
 }
 
 # MODEL LIBRARY
 proc ::driftaudit::models::libfile {} {
     return [file join [::driftaudit::corners::pdk_root] sky130A libs.tech combined sky130.lib.spice]
+}
+
+# The kit's ngspice start-up file for these models, which every run reads as .spiceinit
+proc ::driftaudit::models::startup {} {
+    return [file join [::driftaudit::corners::pdk_root] sky130A libs.tech combined spinit]
 }
 
 # PROCESS SECTION

@@ -1,7 +1,7 @@
 package require csv
 
 namespace eval ::driftaudit::runner {
-    namespace export run workers tally book tally_file save_tally
+    namespace export run workers startup tally book tally_file save_tally
 
     variable state
 
@@ -37,6 +37,7 @@ proc ::driftaudit::runner::run {jobs workers {label jobs}} {
     foreach job $jobs {
         counts $job
     }
+    startup_text
     set ::env(OMP_NUM_THREADS) 1
 
     array unset state
@@ -93,6 +94,30 @@ proc ::driftaudit::runner::counts {job} {
         lappend counts $value
     }
     return $counts
+}
+
+# KIT START-UP
+# Every run folder gets the kit's start-up file as .spiceinit, because ngspice reads the
+# one in its working folder and no other. Its ngbehavior=hsa is what puts a pfet_01v8_hvt
+# of W = 1.0 um, the kit's usual pull-up, in the wider of the two bins that meet there.
+# Without it the narrower bin is taken, which gives about 2.6 % less current at
+# ff_n40C_1v95.
+proc ::driftaudit::runner::startup_text {} {
+    set path [::driftaudit::models::startup]
+    if {![file isfile $path] || [catch {open $path r} channel]} {
+        return -code error "the kit's ngspice start-up file $path cannot be read"
+    }
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+proc ::driftaudit::runner::startup {folder} {
+    set text [startup_text]
+    file mkdir $folder
+    set channel [open [file join $folder .spiceinit] w]
+    puts -nonewline $channel $text
+    close $channel
 }
 
 proc ::driftaudit::runner::book {processes transients dc_points failed} {
@@ -160,7 +185,7 @@ proc ::driftaudit::runner::start_more {} {
         set state(free) [lrange $state(free) 1 end]
 
         set folder [file join [dict get $job folder] run $worker]
-        file mkdir $folder
+        startup $folder
         set deck [file normalize [dict get $job deck]]
         set log [file normalize [dict get $job log]]
         file mkdir [file dirname $log]

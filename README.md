@@ -16,7 +16,7 @@ The first writes the libraries of the CI sample under `build/lib` and `build/lib
 The flow runs one pass per corner and keeps its stages apart, each writing files under `build/` that the next one reads:
 
 - **Read.** The Liberty reader takes the header and the audited cells out of the shipped file of the corner (or of its anchor, for our own corners), keeping every table's own index. The netlist reader copies each cell's subcircuit out of the kit's SPICE.
-- **Plan and simulate.** One task per cell, timing group and output edge measures the delay and transition tables together, in every side state that the function allows, on exactly the shipped index. Each task becomes one deck from `decks/arc.sp` with a `.control` loop over its points. In each pass the arc and pin decks of one cell at one corner that share a circuit are joined into one ngspice process, so the models load once per cell and pass rather than once per table, and its log is cut back into one log per table before it is read. Each block of the joined deck switches off the input-charge integrators it does not record, so that it runs the circuit of its own table deck. A block that is missing or given twice fails its table by name, and a process that fails fails every table it held. Leakage keeps a deck of its own. At most N ngspice processes run at once (`-jobs N`, default `nproc`), each on one thread in its own folder.
+- **Plan and simulate.** One task per cell, timing group and output edge measures the delay and transition tables together, in every side state that the function allows, on exactly the shipped index. Each task becomes one deck from `decks/arc.sp` with a `.control` loop over its points. In each pass the arc and pin decks of one cell at one corner that share a circuit are joined into one ngspice process, so the models load once per cell and pass rather than once per table, and its log is cut back into one log per table before it is read. Each block of the joined deck switches off the input-charge integrators it does not record, so that it runs the circuit of its own table deck. A block that is missing or given twice fails its table by name, and a process that fails fails every table it held. Leakage keeps a deck of its own. At most N ngspice processes run at once (`-jobs N`, default `nproc`), each on one thread in its own folder. Every folder that ngspice runs in, those of the cycle check and the bare deck included, holds a copy of the kit's start-up file `libs.tech/combined/spinit` as `.spiceinit`, so every ngspice process runs in the kit's compatibility mode (`ngbehavior=hsa`), as sign-off's runs do. The kit's usual pull-up, a pfet_01v8_hvt of W = 1.0 um, lies on the border of two model bins, and in the default mode it takes the narrower one.
 - **Measure.** Every point echoes its index with its crossing times and the output level at the start and end of the transient. An output that starts or ends away from its rail fails the job, and a crossing outside the window is rerun with the window doubled, at most three times.
 - **Power.** The same arc decks integrate every supply current over the window, so each delay point also gives the arc's internal energy: the supply energy less the leakage of the states before and after the input crossing, less half of C_load V squared on each edge. A pin deck ramps each input in every state of the others at the smallest load for its capacitance (charge over swing, the larger over the states) and for the input-pin energy of the states in which the edge cannot move the output. Each input-pin power group carries a `when` holding only those states, so that OpenSTA never adds it to an arc's energy on the same edge. Leakage is a DC point per input state at gmin 1e-15, summed as V times I over every supply, and `cell_leakage_power` is the mean of the shipped `when` states.
 - **Tabulate.** The centre of every grid cell is simulated and compared with bilinear interpolation of its corners, and so is every centre of an earlier pass that now lies on an index line. Where a point is off by more than half of the arc bound (2.5 % or 1 ps), the slew or load midpoint, whichever axis the table bends along, is added as a whole row or column and the new points are simulated. This goes on until no point is over half the bound or the arc has 16 added points on the axis it needs, the delay and transition tables of an arc sharing that count. Points over the full bound (5 % or 2 ps) get their rows and columns first, and the others wait while they do. An arc still over the full bound at the end is printed by `characterise` with its worst point and the `signoff/left_out` row (gate `centre`, paired with its pending row) that leaves its cell out at that corner. Every simulated point off the grid is kept in `build/CORNER/measured.tcl`. In the CI sample run of `tests/run` on a clean clone at 75bf6d4, the largest table needed 13 slew and 11 load points beyond the shipped index (isobufsrc_8, SLEEP to X fall, at ss_100C_1v60), so the count of 16 was never reached, and no point stayed over half the bound.
