@@ -103,14 +103,14 @@ them.
      - On plain netlists the method missed the 25 % kit median at both ss corners with
        five of the cells (27 % and 29 %).
      - A corner that misses the kit median is left out and listed with its figure.
-     - Drift run of the CI sample, seven cells on plain netlists, at cfd7a9a:
-       tt_025C_1v80 14.41 %, ss_n40C_1v28 22.85 %, ff_n40C_1v95 13.92 %, ss_100C_1v60
-       23.27 %, against 25 %. With the three isolation cells alone the two ss corners
-       missed (27.10 % and 25.87 %) and were left out. The medians by cell in
-       ``reports/ci-sample.md`` show the isolation cells above 25 % at ss_n40C_1v28. The
-       full run (``make full`` at dc44fb2, ``reports/full-drift.md``) passes at all 16
-       shipped corners, from 12.47 % (ff_n40C_1v56) to 22.51 % (ss_n40C_1v76), so no
-       corner is left out.
+     - Drift run of the CI sample, seven cells on plain netlists, in the run of
+       ``.ci/run`` on a clean clone at 1dfd1ca: tt_025C_1v80 14.03 %, ss_n40C_1v28
+       22.36 %, ff_n40C_1v95 13.55 %, ss_100C_1v60 21.78 %, against 25 %. With the three
+       isolation cells alone the two ss corners missed (27.10 % and 25.87 %) and were
+       left out. The medians by cell in ``reports/ci-sample.md`` show the isolation cells
+       above 25 % at ss_n40C_1v28. The full run (``make full`` at dc44fb2,
+       ``reports/full-drift.md``) passes at all 16 shipped corners, from 12.47 %
+       (ff_n40C_1v56) to 22.51 % (ss_n40C_1v76), so no corner is left out.
    * - M2
      - high
      - The ss drift is mostly a revision of the device models, which no choice of
@@ -185,13 +185,13 @@ them.
        whose value it got. The README has a section on reading the written library
        beside the shipped one.
      - ``tests/cycle.test`` (``cycle-order-*`` with OpenSTA in both orders,
-       ``cycle-leakage-*``). In the same run at 75bf6d4 the check passes with our
-       leakage of 5.469e-12 W reported. With the order reversed OpenSTA reports the
-       shipped 1.054e-11 W and the check names the shipped file
-       (``cycle-order-reversed``).
+       ``cycle-leakage-*``). In the CI sample run of ``.ci/run`` on a clean clone at
+       1dfd1ca the check passes with our leakage of 5.47e-12 W reported. With the order
+       reversed OpenSTA reports the shipped 1.054e-11 W and the check names the shipped
+       file (``cycle-order-reversed``).
    * - S2
      - high
-     - At ss_100C_1v60 the shipped ``cell_leakage_power`` is 437 to 3385 times ours, and
+     - At ss_100C_1v60 the shipped ``cell_leakage_power`` is 439 to 3385 times ours, and
        the report showed it as one median.
      - The study gives the kit's ``cell_leakage_power`` over ours per cell at every
        shipped corner, and simulates one state of lsbuf_lh_hl_isowell_tap_2 (A) and of
@@ -201,14 +201,14 @@ them.
        the shipped hot leakage. A cell beyond a factor of two either way, both figures at
        least 1 pW, is a finding.
      - ``tests/study.test`` (``study-class-leakage-*``, ``study-leakage-*``). In the
-       study of the run at 4fe592d the kit is 437 to 3385 times ours at ss_100C_1v60,
-       and at the two states it is 326 and 624 times ours, while the extracted layout
-       gives 1.16 and 1.40 times and the older models 0.18 and 0.19 times. In the full
-       run at dc44fb2 (``reports/full-drift.md``, section Readings) the median over the
-       cells above 1 pW departs by more than two times at ff_100C_1v65, ff_100C_1v95,
-       ff_n40C_1v76, ff_n40C_1v95, ss_100C_1v40, ss_100C_1v60 and tt_100C_1v80, every
-       100 C corner above by 17 to 729 times, and every cell lies under the floor at four
-       cold ss corners.
+       study of the CI sample run of ``.ci/run`` on a clean clone at 1dfd1ca the kit is
+       439 to 3385 times ours at ss_100C_1v60, and at the two states it is 327 and 624
+       times ours, while the extracted layout gives 1.16 and 1.40 times and the older
+       models 0.18 and 0.19 times. In the full run at dc44fb2 (``reports/full-drift.md``,
+       section Readings) the median over the cells above 1 pW departs by more than two
+       times at ff_100C_1v65, ff_100C_1v95, ff_n40C_1v76, ff_n40C_1v95, ss_100C_1v40,
+       ss_100C_1v60 and tt_100C_1v80, every 100 C corner above by 17 to 729 times, and
+       every cell lies under the floor at four cold ss corners.
    * - S3
      - medium
      - The hot library's delays are 0.61 to 0.83 times the shipped ss_100C_1v60 tables,
@@ -218,9 +218,10 @@ them.
        written library names the models file and section and the netlists, and above
        125 C states that every figure is a model extrapolation.
      - ``tests/study.test`` (``study-class-anchor``, ``study-class-table-rows``),
-       ``tests/writer.test`` (``writer-comment-*``). In the study of the run at 4fe592d
-       the kit at ss_100C_1v60 is slower than ours by a median of 23.3 % on rise
-       delays, 23.1 % on fall delays, 16.2 % on rise slews and 22.5 % on fall slews.
+       ``tests/writer.test`` (``writer-comment-*``). In the study of the CI sample run of
+       ``.ci/run`` on a clean clone at 1dfd1ca the kit at ss_100C_1v60 is slower than
+       ours by a median of 28.4 % on rise delays, 24.1 % on fall delays, 17.9 % on rise
+       slews and 26.2 % on fall slews.
    * - S4
      - medium
      - Given our library alone, abc builds ordinary logic (a 4-bit counter) from
@@ -256,9 +257,9 @@ them.
      - ``tests/plan.test`` (``plan-refine-bend``: a bend that needs nine added slew
        points, ``plan-refine-limit-*``), ``tests/table.test`` (order and tiers),
        ``tests/centres.test``. In the run at 75bf6d4 no point is left over half the
-       bound at any corner (19, 6, 42, 74, 19 and 95 before), and ``bin/driftaudit
-       centres`` checks 20788 stored points in the 240 tables of ``build/lib``, none
-       over the bound.
+       bound at any corner (19, 6, 42, 74, 19 and 95 before), and in the CI sample run
+       of ``.ci/run`` on a clean clone at 1dfd1ca ``bin/driftaudit centres`` checks
+       20794 stored points in the 240 tables of ``build/lib``, none over the bound.
    * - P1
      - high
      - A plain DC point of tap_2 with VPWRIN at 0 V lands on the latch's metastable
@@ -314,9 +315,10 @@ them.
      - ``tests/study_crossing.test`` (``study-crossing-ratio-floor``,
        ``study-crossing-ratio-under``, the finding cases at and past the floor, the
        negative saving, and the one-point runs against the receiver's devices alone and
-       a settled transient). In the study of the CI sample (``reports/study.md``) the
-       direct crossing at ss_n40C_1v28 is 17.34 fW per bit and through tap_2 189.9 fW,
-       with no ratio, a saving of -0.1726 pW and no finding.
+       a settled transient). In the study of the CI sample run of ``.ci/run`` on a clean
+       clone at 1dfd1ca (``reports/study.md``) the direct crossing at ss_n40C_1v28 is
+       17.22 fW per bit and through tap_2 189.1 fW, with no ratio, a saving of
+       -0.1719 pW and no finding.
    * - P5
      - medium
      - ``write_sdf`` with three digits moves a path by up to 0.9 ps.
@@ -393,9 +395,10 @@ them.
        max_capacitance stays the shipped value and an input pin whose every edge moves
        the output are counted as notes.
      - ``tests/checks.test`` (``checks-maxcap-no-task``, ``checks-written-*``,
-       ``checks-energy-pin-*``, ``checks-energy-arc-*``). In the run at 75bf6d4:
-       max_capacitance 16 passed and 26 notes, leakage 93 passed, 27 under the floor and
-       6 notes, energy 192 passed and 24 notes.
+       ``checks-energy-pin-*``, ``checks-energy-arc-*``). In the CI sample run of
+       ``.ci/run`` on a clean clone at 1dfd1ca: max_capacitance 16 passed and 26 notes,
+       leakage 123 passed, 45 under the floor and 6 notes, energy 240 passed and 24
+       notes.
    * - CR4
      - high
      - A cell missing from ``measured.tcl`` only printed to stderr and ``characterise``
@@ -565,9 +568,9 @@ them.
    * - RS8
      - medium
      - The class figures mixed the kit's own entries with its interpolations at the
-       points refinement added (515 of 1005 rise-delay points at ss_100C_1v60), so the
-       rise-delay signed median read -23.3 % where the kit's 490 index points give
-       -28.5 %.
+       points refinement added (501 of 991 rise-delay points at ss_100C_1v60), so the
+       rise-delay signed median read -22.7 % where the kit's 490 index points give
+       -28.4 %.
      - Each row of the drift run's reference CSV is placed by our table's slew and load
        on the kit's index of the same arc. Figures, findings and histograms stand on the
        kit's index points, with the figures over every point and an every-class row
@@ -576,10 +579,9 @@ them.
      - ``tests/study_classes.test`` (``study-class-hand`` against a hand calculation of
        both sets, ``-added-point``, ``-tolerance``, ``-outside-index``,
        ``-no-kit-table``, ``-no-own-arc``, ``-garbled-index``, ``-percentile-half`` at 5,
-       15 and 25 sizes in both orders). The study at be14560 on a copy of the CI sample
-       build of ``.ci/run`` at 00a96a4 gave -28.5 % against -23.3 %, and 24.9 % against
-       21.9 % over every class at ss_100C_1v60, the second equal to sign-off's kit
-       median.
+       15 and 25 sizes in both orders). The study in the CI sample run of ``.ci/run`` on
+       a clean clone at 1dfd1ca gave -28.4 % against -22.7 %, and 24.8 % against 21.8 %
+       over every class at ss_100C_1v60, the second equal to sign-off's kit median.
    * - RS9
      - low
      - Two mutants survived: ``reach`` returning the first load when a row is already at
@@ -593,7 +595,7 @@ them.
    * - RS10
      - high
      - ``bin/driftaudit audit`` rewrote ``findings.csv`` from scratch, so an audit after
-       the study lost its 47 rows, and a garbled file was overwritten without a word.
+       the study lost its 63 rows, and a garbled file was overwritten without a word.
      - ``findings::replace`` is the one write of ``findings.csv``. Each stage replaces
        the rows of its own sources (audit: ``kit SPICE`` and ``CORNER Liberty``;
        pgaudit: ``written``; study: ``study``), a row of another source is refused, and
@@ -602,8 +604,8 @@ them.
        ``findings-audit-then-study``, ``findings-audit-wrong-columns``, ``-short-row``,
        ``-open-quote``, ``-empty``, ``findings-replace-other-source``),
        ``tests/cli.test`` (``cli-audit-after-study``, ``cli-audit-garbled``). Study then
-       audit on a copy of the CI sample build of ``.ci/run`` at 00a96a4, with the code
-       of the change, kept 47 study rows and 166 audit rows.
+       audit on a copy of the CI sample build of ``.ci/run`` on a clean clone at
+       1dfd1ca, with the code of the change, kept 63 study rows and 166 audit rows.
    * - RS11
      - medium
      - Libraries, reports, records and CSVs were written straight to their path, so a

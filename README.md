@@ -19,7 +19,7 @@ The flow runs one pass per corner and keeps its stages apart, each writing files
 - **Plan and simulate.** One task per cell, timing group and output edge measures the delay and transition tables together, in every side state that the function allows, on exactly the shipped index. Each task becomes one deck from `decks/arc.sp` with a `.control` loop over its points. In each pass the arc and pin decks of one cell at one corner that share a circuit are joined into one ngspice process, so the models load once per cell and pass rather than once per table, and its log is cut back into one log per table before it is read. Each block of the joined deck switches off the input-charge integrators it does not record, so that it runs the circuit of its own table deck. A block that is missing or given twice fails its table by name, and a process that fails fails every table it held. Leakage keeps a deck of its own. At most N ngspice processes run at once (`-jobs N`, default `nproc`), each on one thread in its own folder. Every folder that ngspice runs in, those of the cycle check and the bare deck included, holds a copy of the kit's start-up file `libs.tech/combined/spinit` as `.spiceinit`, so every ngspice process runs in the kit's compatibility mode (`ngbehavior=hsa`), as sign-off's runs do. The kit's usual pull-up, a pfet_01v8_hvt of W = 1.0 um, lies on the border of two model bins, and in the default mode it takes the narrower one.
 - **Measure.** Every point echoes its index with its crossing times and the output level at the start and end of the transient. An output that starts or ends away from its rail fails the job, and a crossing outside the window is rerun with the window doubled, at most three times.
 - **Power.** The same arc decks integrate every supply current over the window, so each delay point also gives the arc's internal energy: the supply energy less the leakage of the states before and after the input crossing, less half of C_load V squared on each edge. A pin deck ramps each input in every state of the others at the smallest load for its capacitance (charge over swing, the larger over the states) and for the input-pin energy of the states in which the edge cannot move the output. Each input-pin power group carries a `when` holding only those states, so that OpenSTA never adds it to an arc's energy on the same edge. Leakage is a DC point per input state at gmin 1e-15, summed as V times I over every supply, and `cell_leakage_power` is the mean of the shipped `when` states.
-- **Tabulate.** The centre of every grid cell is simulated and compared with bilinear interpolation of its corners, and so is every centre of an earlier pass that now lies on an index line. Where a point is off by more than half of the arc bound (2.5 % or 1 ps), the slew or load midpoint, whichever axis the table bends along, is added as a whole row or column and the new points are simulated. This goes on until no point is over half the bound or the arc has 16 added points on the axis it needs, the delay and transition tables of an arc sharing that count. Points over the full bound (5 % or 2 ps) get their rows and columns first, and the others wait while they do. An arc still over the full bound at the end is printed by `characterise` with its worst point and the `signoff/left_out` row (gate `centre`, paired with its pending row) that leaves its cell out at that corner. Every simulated point off the grid is kept in `build/CORNER/measured.tcl`. In the CI sample run of `tests/run` on a clean clone at 75bf6d4, the largest table needed 13 slew and 11 load points beyond the shipped index (isobufsrc_8, SLEEP to X fall, at ss_100C_1v60), so the count of 16 was never reached, and no point stayed over half the bound.
+- **Tabulate.** The centre of every grid cell is simulated and compared with bilinear interpolation of its corners, and so is every centre of an earlier pass that now lies on an index line. Where a point is off by more than half of the arc bound (2.5 % or 1 ps), the slew or load midpoint, whichever axis the table bends along, is added as a whole row or column and the new points are simulated. This goes on until no point is over half the bound or the arc has 16 added points on the axis it needs, the delay and transition tables of an arc sharing that count. Points over the full bound (5 % or 2 ps) get their rows and columns first, and the others wait while they do. An arc still over the full bound at the end is printed by `characterise` with its worst point and the `signoff/left_out` row (gate `centre`, paired with its pending row) that leaves its cell out at that corner. Every simulated point off the grid is kept in `build/CORNER/measured.tcl`. In the CI sample run of `.ci/run` on a clean clone at 1dfd1ca, the largest table needed 13 slew and 12 load points beyond the shipped index (isobufsrc_8, SLEEP to X fall, at ss_100C_1v60), so the count of 16 was never reached, and no point stayed over half the bound.
 - **Write.** Each corner gets `build/lib-all/CORNER/lpflow__CORNER.lib` with every measured cell, and `build/lib/CORNER/lpflow__CORNER.lib` without the parts that `signoff/left_out` lists. The header, pins and pg_pins come from the shipped file with the corner's own conditions and rails, except `isolation_cell_data_pin`, which is derived on every isolation cell from the output's function: the inputs it reads other than the shipped enable pin. The kit's ss_n40C_1v76 file lacks it on all three isolation cells, so the kit audit names that file while our library of the corner carries the attribute. `std_cell_main_rail` is set on VPWR, and `max_capacitance` is the shipped value or, where smaller, the load at which the worst output slew reaches `max_transition`. Beside each library in `build/lib-all` the writer puts `run.tcl`, a record of the commit (marked "with local changes" when a tracked file differs), the date and the command that wrote it. `bin/driftaudit write` writes a record of its own, so a rewrite names itself rather than the characterisation. The two level shifters have two primary_power pg_pins each, so their `leakage_power` and arc `internal_power` are written once per `related_pg_pin` (VPWR and VPWRIN, or LOWLVPWR and VPWR), from the current and charge of each supply that the decks already record. A supply is booked with the pg_pin of its own name or with the one whose `related_bias_pin` names it (VPB with VPWR), and a supply at 0 V carries no power. Every rail is written for every `when`, zeros included, because OpenSTA 3.1.0 books a split that lacks a rail for one `when` wrongly and without a warning. Each rail's arc energy is net of that rail's leakage, and only the output's supply (VPWR) gives up half of C_load V squared, so the rails add up to the single figure. A shifter record measured before the supplies were kept apart stops the writer with a request to characterise the cell again. Every other cell keeps one group per `when` and related pin.
 - **Judge.** The drift run (`signoff/drift.toml`) judges `build/lib-all` against the kit's tables and fresh ngspice runs. Its figures decide what `signoff/left_out` holds, and our left-out check fails when that list and the figures disagree. Sign-off proper (`signoff/driftaudit.toml`) then judges `build/lib`.
 
@@ -143,7 +143,7 @@ The own checks hold the figures that sign-off compares only roughly or not at al
 | Static power of a low-to-high crossing | per shifter and corner, the static power of sky130_fd_sc_hd__inv_1 in the VPWR domain driven directly from the low rail and through the shifter, in each input state and per bit, with their ratio and the saving | direct ngspice runs in `build/study/crossing/`, the kit's SPICE and Liberty |
 | Input domain powered down | for both shifters at every studied corner, the state held after the input rail and A are ramped to 0 V in a transient from each powered input state (X, the latch nodes, VPWR power with VPB, input-rail power, the powered-on leakage and their ratio), and the plain DC point with the rail off | direct ngspice runs in `build/study/powerdown` |
 
-The drift run holds every point of our refined tables, and at a point that refinement added it takes the kit's figure from the kit's table interpolated at our slew and load. The class figures are therefore given on the kit's index points, where both the slew and the load lie on the kit's index of the same arc, with the figures over every point beside them. The 90th percentile is the size of rank round(0.9 n) among the n sorted sizes, and a rank on .5 is rounded up. In the CI sample run of `.ci/run` on a clean clone at de5a8e4 (`reports/study.md`), rise delays at ss_100C_1v60 have a signed median of -28.5 % on the 490 kit index points against -23.3 % over all 1005 points, and the median size over every class is 24.9 % against 21.9 %, which is sign-off's kit median.
+The drift run holds every point of our refined tables, and at a point that refinement added it takes the kit's figure from the kit's table interpolated at our slew and load. The class figures are therefore given on the kit's index points, where both the slew and the load lie on the kit's index of the same arc, with the figures over every point beside them. The 90th percentile is the size of rank round(0.9 n) among the n sorted sizes, and a rank on .5 is rounded up. In the CI sample run of `.ci/run` on a clean clone at 1dfd1ca (`reports/study.md`), rise delays at ss_100C_1v60 have a signed median of -28.4 % on the 490 kit index points against -22.7 % over all 991 points, and the median size over every class is 24.8 % against 21.8 %, which is sign-off's kit median.
 
 The kit prints `max_transition` as its worst in-range table value cut to 1e-6 ns (lsbuf_lh_hl_isowell_tap_2 X at tt_025C_1v80: 1.5053224 in the table against 1.505322), so a point counts only when it lies above the limit by more than the resolution the file prints its limits to. The legal worst delay is read by bilinear interpolation at every grid point inside the envelope and where the envelope's edges cross the grid lines, which is exact for a bilinear table.
 
@@ -168,7 +168,7 @@ read_liberty build/lib/tt_025C_1v80_lv1v20/lpflow__tt_025C_1v80_lv1v20.lib
 
 OpenSTA 3.1.0 takes the timing and power of a cell that both libraries hold from the library read last, and gives no warning. `get_lib_cells` may still name the other library, so it cannot show which tables are in use. Read the other way round, `report_dcalc`, `report_checks` and `report_power` use the shipped tables of every lpflow cell.
 
-`bin/driftaudit cycle` reads the two libraries in this order and fails unless the leakage that OpenSTA reports for isobufsrc_8 is the value of our library. In the CI sample run of `tests/run` on a clean clone at 75bf6d4, OpenSTA gives it 5.469e-12 W over the cycle (SLEEP low, A high half the time), our figure. With the order reversed it reports the shipped 1.054e-11 W, which the check rejects and names (test `cycle-order-reversed`).
+`bin/driftaudit cycle` reads the two libraries in this order and fails unless the leakage that OpenSTA reports for isobufsrc_8 is the value of our library. In the CI sample run of `.ci/run` on a clean clone at 1dfd1ca, OpenSTA gives it 5.47e-12 W over the cycle (SLEEP low, A high half the time), our figure. With the order reversed it reports the shipped 1.054e-11 W, which the check rejects and names (test `cycle-order-reversed`).
 
 ## Requirements
 
