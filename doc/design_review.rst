@@ -191,7 +191,7 @@ them.
        file (``cycle-order-reversed``).
    * - S2
      - high
-     - At ss_100C_1v60 the shipped ``cell_leakage_power`` is 439 to 3385 times ours, and
+     - At ss_100C_1v60 the shipped ``cell_leakage_power`` is 437 to 3385 times ours, and
        the report showed it as one median.
      - The study gives the kit's ``cell_leakage_power`` over ours per cell at every
        shipped corner, and simulates one state of lsbuf_lh_hl_isowell_tap_2 (A) and of
@@ -568,9 +568,9 @@ them.
    * - RS8
      - medium
      - The class figures mixed the kit's own entries with its interpolations at the
-       points refinement added (501 of 991 rise-delay points at ss_100C_1v60), so the
-       rise-delay signed median read -22.7 % where the kit's 490 index points give
-       -28.4 %.
+       points refinement added (515 of 1005 rise-delay points at ss_100C_1v60), so the
+       rise-delay signed median read -23.3 % where the kit's 490 index points give
+       -28.5 %.
      - Each row of the drift run's reference CSV is placed by our table's slew and load
        on the kit's index of the same arc. Figures, findings and histograms stand on the
        kit's index points, with the figures over every point and an every-class row
@@ -595,7 +595,7 @@ them.
    * - RS10
      - high
      - ``bin/driftaudit audit`` rewrote ``findings.csv`` from scratch, so an audit after
-       the study lost its 63 rows, and a garbled file was overwritten without a word.
+       the study lost its 47 rows, and a garbled file was overwritten without a word.
      - ``findings::replace`` is the one write of ``findings.csv``. Each stage replaces
        the rows of its own sources (audit: ``kit SPICE`` and ``CORNER Liberty``;
        pgaudit: ``written``; study: ``study``), a row of another source is refused, and
@@ -604,8 +604,8 @@ them.
        ``findings-audit-then-study``, ``findings-audit-wrong-columns``, ``-short-row``,
        ``-open-quote``, ``-empty``, ``findings-replace-other-source``),
        ``tests/cli.test`` (``cli-audit-after-study``, ``cli-audit-garbled``). Study then
-       audit on a copy of the CI sample build of ``.ci/run`` on a clean clone at
-       1dfd1ca, with the code of the change, kept 63 study rows and 166 audit rows.
+       audit on a copy of the CI sample build of ``.ci/run`` at 00a96a4, with the code
+       of the change, kept 47 study rows and 166 audit rows.
    * - RS11
      - medium
      - Libraries, reports, records and CSVs were written straight to their path, so a
