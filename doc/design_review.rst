@@ -108,9 +108,9 @@ them.
        22.36 %, ff_n40C_1v95 13.55 %, ss_100C_1v60 21.78 %, against 25 %. With the three
        isolation cells alone the two ss corners missed (27.10 % and 25.87 %) and were
        left out. The medians by cell in ``reports/ci-sample.md`` show the isolation cells
-       above 25 % at ss_n40C_1v28. The full run (``make full`` at dc44fb2,
-       ``reports/full-drift.md``) passes at all 16 shipped corners, from 12.47 %
-       (ff_n40C_1v56) to 22.51 % (ss_n40C_1v76), so no corner is left out.
+       above 25 % at ss_n40C_1v28. The full run (``make full`` at add5859,
+       ``reports/full-drift.md``) passes at all 16 shipped corners, from 12.36 %
+       (ff_n40C_1v56) to 22.46 % (ss_n40C_1v76), so no corner is left out.
    * - M2
      - high
      - The ss drift is mostly a revision of the device models, which no choice of
@@ -204,10 +204,10 @@ them.
        study of the CI sample run of ``.ci/run`` on a clean clone at 1dfd1ca the kit is
        439 to 3385 times ours at ss_100C_1v60, and at the two states it is 327 and 624
        times ours, while the extracted layout gives 1.16 and 1.40 times and the older
-       models 0.18 and 0.19 times. In the full run at dc44fb2 (``reports/full-drift.md``,
+       models 0.18 and 0.19 times. In the full run at add5859 (``reports/full-drift.md``,
        section Readings) the median over the cells above 1 pW departs by more than two
        times at ff_100C_1v65, ff_100C_1v95, ff_n40C_1v76, ff_n40C_1v95, ss_100C_1v40,
-       ss_100C_1v60 and tt_100C_1v80, every 100 C corner above by 17 to 729 times, and
+       ss_100C_1v60 and tt_100C_1v80, every 100 C corner above by 20 to 730 times, and
        every cell lies under the floor at four cold ss corners.
    * - S3
      - medium

@@ -54,7 +54,7 @@ The kit's SPICE of lsbuf_lh_isowell_4 leaves its lower rail `a_424_82#` without 
 
 These six form the CI sample and are locked in `signoff/driftaudit.limits.toml`. An own corner is written only while its anchor passes the kit median. The hot corner lies above 125 C, so its figures are a model extrapolation. What was written and left out, with the figures, is in `reports/ci-sample.md`.
 
-The full run (`make full`, outside CI) adds the other twelve shipped corners: ff_100C_1v65, ff_100C_1v95, ff_n40C_1v56, ff_n40C_1v65, ff_n40C_1v76, ss_100C_1v40, ss_n40C_1v35, ss_n40C_1v40, ss_n40C_1v44, ss_n40C_1v60, ss_n40C_1v76 and tt_100C_1v80, each with its rails as named. `-corners full` reads the corners from the names of the kit's Liberty files (the two `_ccsnoise` files repeat tt_025C_1v80 and ff_n40C_1v95) and adds the own corners. It stops when the kit's files and the corner table disagree, and `bin/driftaudit corners` checks the same list against `signoff/driftaudit-full.limits.toml`, the full run's own limits file. The full run uses the code of the CI sample with that list of corners, and its sign-off is `signoff/driftaudit-full.toml`. A corner or cell left out by the full run stands in `signoff/left_out` as in the CI sample, with its pending row under the key of the configuration that drops it (`driftaudit-full:liberty:...`, and `driftaudit:liberty:...` as well for a corner of the CI sample). The left-out check judges the rows of the corners its drift run covers and leaves the others to the run that covers them. The summary of the full run is `reports/full-drift.md`, and its cost `reports/full-cost.md`. In `make full` on a clean clone at dc44fb2 every shipped corner passed the kit median (12.47 % to 22.51 %), nothing was left out, and sign-off ended in SIGNOFF PASS after 1710 s with eight workers.
+The full run (`make full`, outside CI) adds the other twelve shipped corners: ff_100C_1v65, ff_100C_1v95, ff_n40C_1v56, ff_n40C_1v65, ff_n40C_1v76, ss_100C_1v40, ss_n40C_1v35, ss_n40C_1v40, ss_n40C_1v44, ss_n40C_1v60, ss_n40C_1v76 and tt_100C_1v80, each with its rails as named. `-corners full` reads the corners from the names of the kit's Liberty files (the two `_ccsnoise` files repeat tt_025C_1v80 and ff_n40C_1v95) and adds the own corners. It stops when the kit's files and the corner table disagree, and `bin/driftaudit corners` checks the same list against `signoff/driftaudit-full.limits.toml`, the full run's own limits file. The full run uses the code of the CI sample with that list of corners, and its sign-off is `signoff/driftaudit-full.toml`. A corner or cell left out by the full run stands in `signoff/left_out` as in the CI sample, with its pending row under the key of the configuration that drops it (`driftaudit-full:liberty:...`, and `driftaudit:liberty:...` as well for a corner of the CI sample). The left-out check judges the rows of the corners its drift run covers and leaves the others to the run that covers them. The summary of the full run is `reports/full-drift.md`, and its cost `reports/full-cost.md`. In `make full` on a clean clone at add5859 every shipped corner passed the kit median (12.36 % to 22.46 %) and nothing was left out. Its stages took 1806 s with eight workers, and its sign-off ended in SIGNOFF PASS when run again on the same build at 4bcf971, the commit that holds the samples of the CI sample written in the same mode.
 
 ## Use
 

@@ -1,19 +1,19 @@
 # Cost of the full run
 
-Figures of `make full` (`bin/full`, `-jobs 8`) on a clean clone at dc44fb2 on 2026-12-23, on this machine's eight cores. The stage times are those of `reports/full-drift.md`, section Cost.
+Figures of `make full` (`bin/full`, `-jobs 8`) on clean clones, on this machine's eight cores. The run at add5859 is the first with every ngspice process in the kit's compatibility mode, and its stage times are those of `reports/full-drift.md`, section Cost. The runs at dc44fb2 and 3df4e93 were made on 2026-12-23 in ngspice's default mode, dc44fb2 after the arc and pin decks of a cell were joined and 3df4e93 before.
 
-| figure | dc44fb2 (one process per cell and pass) | 3df4e93 (one process per table) |
-|---|---:|---:|
-| whole run, wall | 1710 s | 1467 s |
-| all stages, user + system | 3574 s | 4216 s |
-| characterise, wall | 1446 s | 1185 s |
-| characterise, user + system | 2894 s | 3455 s |
-| characterise, ngspice processes | 445 | 1083 |
-| characterise, transients and DC points | 61099 and 360 | 61099 and 360 |
-| characterise, CPU per transient | 47.4 ms | 56.5 ms |
-| crosscheck, ngspice processes | 549 | 1010 |
+| figure | add5859 (kit's mode) | dc44fb2 (one process per cell and pass) | 3df4e93 (one process per table) |
+|---|---:|---:|---:|
+| whole run, wall | 1806 s | 1710 s | 1467 s |
+| all stages, user + system | 4122 s | 3574 s | 4216 s |
+| characterise, wall | 1479 s | 1446 s | 1185 s |
+| characterise, user + system | 3188 s | 2894 s | 3455 s |
+| characterise, ngspice processes | 445 | 445 | 1083 |
+| characterise, transients and DC points | 61187 and 360 | 61099 and 360 | 61099 and 360 |
+| characterise, CPU per transient | 52.1 ms | 47.4 ms | 56.5 ms |
+| crosscheck, ngspice processes | 548 | 549 | 1010 |
 
-Both runs ended in SIGNOFF PASS. The run at 3df4e93 was made on another clean clone the same day, before the arc and pin decks of a cell were joined.
+All three runs ended in SIGNOFF PASS. At add5859 the sign-off stage first failed the `rebuilt` check, because the committed samples of the CI sample were still those of the default mode, and passed when run again on the same build at 4bcf971, which holds the new samples. Its wall time is the sum of the stages with that second sign-off. A run of the unit suite on one core shared the machine during part of its characterisation, so its CPU per transient is not compared with the others here.
 
 ## Against a bare deck
 
