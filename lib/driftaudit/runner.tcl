@@ -37,10 +37,11 @@ proc ::driftaudit::runner::run {jobs workers {label jobs}} {
     foreach job $jobs {
         counts $job
     }
-    startup_text
+    set startup [startup_text]
     set ::env(OMP_NUM_THREADS) 1
 
     array unset state
+    set state(startup) $startup
     set state(queue) $jobs
     set state(total) [llength $jobs]
     set state(done) 0
@@ -112,8 +113,10 @@ proc ::driftaudit::runner::startup_text {} {
     return $text
 }
 
-proc ::driftaudit::runner::startup {folder} {
-    set text [startup_text]
+proc ::driftaudit::runner::startup {folder {text ""}} {
+    if {$text eq ""} {
+        set text [startup_text]
+    }
     file mkdir $folder
     set channel [open [file join $folder .spiceinit] w]
     puts -nonewline $channel $text
@@ -185,7 +188,7 @@ proc ::driftaudit::runner::start_more {} {
         set state(free) [lrange $state(free) 1 end]
 
         set folder [file join [dict get $job folder] run $worker]
-        startup $folder
+        startup $folder $state(startup)
         set deck [file normalize [dict get $job deck]]
         set log [file normalize [dict get $job log]]
         file mkdir [file dirname $log]
