@@ -102,7 +102,7 @@ proc ::driftaudit::runner::counts {job} {
 # one in its working folder and no other. Its ngbehavior=hsa is what puts a pfet_01v8_hvt
 # of W = 1.0 um, the kit's usual pull-up, in the wider of the two bins that meet there.
 # Without it the narrower bin is taken, which gives about 2.6 % less current at
-# ff_n40C_1v95.
+# ff_n40C_1v95 (runner-kit-mode-pfet).
 proc ::driftaudit::runner::startup_text {} {
     set path [::driftaudit::models::startup]
     if {![file isfile $path] || [catch {open $path r} channel]} {

@@ -168,8 +168,9 @@ test rise-transition {clkbufkapwr_2 A to X rise_transition between grid points i
         [figure $log rise_transition] [::driftaudit::table::lookup $table 1.2877 0.02695] ns $slew_bound
 } -result {within the bound}
 
-# The written leakage is not taken off. Its largest state here, A&SLEEP, is 0.099 nW,
-# which over the 5 ns window is 0.0005 fJ against the 1 fJ floor.
+# The written leakage is not taken off. Its largest state here, A&SLEEP, is 0.0947 nW in
+# the CI sample run of .ci/run at 1dfd1ca, which over the 5 ns window is 0.0005 fJ
+# against the 1 fJ floor.
 test sleep-fall-energy {isobufsrc_8 SLEEP to X fall energy with A high in the kit's mode} -body {
     thresholds $library
     set table [written_table $library $isobuf X internal_power SLEEP fall_power]
