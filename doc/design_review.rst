@@ -6,7 +6,7 @@ slices, with its failing case, the fix in driftaudit and the test or run that co
 Faults B1 to C1, S1 to S6, P1 to P5 and LR1 to LR5 carry the ids of the design review. CR1
 to CR14 are the failing cases of the code review of main at cfd7a9a, by their number there,
 and its items 11, 12 and 13 are S1, S5 and S6. RS1 to RS15 are the items of the review of
-the study and the stage files at 00a96a4, by their number there. K1 was found later. A fault whose part is not
+the study and the stage files at 00a96a4, by their number there. K1 and K2 were found later. A fault whose part is not
 built yet says so and names its row in ``signoff/pending``. Figures name the run that made
 them.
 
@@ -669,3 +669,9 @@ them.
        took the narrower bin, slowing rising outputs at ff.
      - Each run folder holds the kit's ``spinit`` as ``.spiceinit``.
      - ``tests/direct/kit_mode.test``, ``tests/runner.test``.
+   * - K2
+     - medium
+     - Class findings called drift margin and offered the written library; the hot
+       leakage went unqualified though the plain SPICE lacks junction leakage.
+     - Findings keep the shipped tables; study and README say junction leakage is left out.
+     - ``study-class-findings``, ``study-leakage-junction``.

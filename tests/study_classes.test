@@ -191,7 +191,7 @@ test study-class-findings {a signed median just past 10 % either way is a findin
     lmap row [::driftaudit::study::class_findings $figures {tt_025C_1v80 ss_n40C_1v28}] {
         list [dict get $row source] [dict get $row attribute] [dict get $row found] [dict get $row fix]
     }
-} -result {{{study tt_025C_1v80} rise_transition {signed median -10.0 % and 90th percentile of the size 30.0 % on 3 kit index points, -10.0 % and 30.0 % on all 3 points} {the shipped rise_transition tables at tt_025C_1v80 are slower than ngspice with libs.tech/combined on the kit's plain netlists by a median of 10.0 % on their own index points; count that as margin already held by timing closed on them, or use the written library of the corner}} {{study ss_n40C_1v28} cell_rise {signed median +10.0 % and 90th percentile of the size 30.0 % on 3 kit index points, +10.0 % and 30.0 % on all 3 points} {the shipped cell_rise tables at ss_n40C_1v28 are faster than ngspice with libs.tech/combined on the kit's plain netlists by a median of 10.0 % on their own index points; add that as margin to timing closed on them, or use the written library of the corner}}}
+} -result {{{study tt_025C_1v80} rise_transition {signed median -10.0 % and 90th percentile of the size 30.0 % on 3 kit index points, -10.0 % and 30.0 % on all 3 points} {the shipped rise_transition tables at tt_025C_1v80 are slower than ngspice with libs.tech/combined on the kit's plain netlists by a median of 10.0 % on their own index points; keep the shipped tables for timing sign-off, because ours come from the plain SPICE without the layout's parasitics and the share of this drift that those explain is not yet measured}} {{study ss_n40C_1v28} cell_rise {signed median +10.0 % and 90th percentile of the size 30.0 % on 3 kit index points, +10.0 % and 30.0 % on all 3 points} {the shipped cell_rise tables at ss_n40C_1v28 are faster than ngspice with libs.tech/combined on the kit's plain netlists by a median of 10.0 % on their own index points; add that as margin to timing closed on them}}}
 
 test study-class-findings-kit-points {a finding stands on the kit's index points, whatever the figure over all points} -body {
     proc sets {kit all} {

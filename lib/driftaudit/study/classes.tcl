@@ -487,7 +487,7 @@ proc ::driftaudit::study::class_findings {figures shipped} {
             set median [dict get $sets kit signed_median]
             if {abs($median) <= $class_bound} continue
             if {$median < 0} {
-                set action "count that as margin already held by timing closed on them"
+                set action "keep the shipped tables for timing sign-off, because ours come from the plain SPICE without the layout's parasitics and the share of this drift that those explain is not yet measured"
                 set pace slower
             } else {
                 set action "add that as margin to timing closed on them"
@@ -499,7 +499,7 @@ proc ::driftaudit::study::class_findings {figures shipped} {
                     $median [dict get $sets kit p90] [counted [dict get $sets kit points] "kit index point"] \
                     [dict get $sets all signed_median] [dict get $sets all p90] [counted [dict get $sets all points] point]] \
                 implied "within $class_bound % of the kit's tables (sign-off's reference bound on extracted netlists)" \
-                fix [format "the shipped %s tables at %s are %s than ngspice with libs.tech/combined on the kit's plain netlists by a median of %.1f %% on their own index points; %s, or use the written library of the corner" \
+                fix [format "the shipped %s tables at %s are %s than ngspice with libs.tech/combined on the kit's plain netlists by a median of %.1f %% on their own index points; %s" \
                     $table $corner $pace [expr {abs($median)}] $action]]
         }
     }

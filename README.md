@@ -52,7 +52,7 @@ The kit's SPICE of lsbuf_lh_isowell_4 leaves its lower rail `a_424_82#` without 
 | tt_025C_1v80_lv1v20 | 1.80 | 1.20 | 25 | tt_025C_1v80 |
 | ss_150C_1v60_lv1v20 | 1.60 | 1.20 | 150 | ss_100C_1v60 |
 
-These six form the CI sample and are locked in `signoff/driftaudit.limits.toml`. An own corner is written only while its anchor passes the kit median. The hot corner lies above 125 C, so its figures are a model extrapolation. What was written and left out, with the figures, is in `reports/ci-sample.md`.
+These six form the CI sample and are locked in `signoff/driftaudit.limits.toml`. An own corner is written only while its anchor passes the kit median. The hot corner lies above 125 C, so its figures are a model extrapolation. Its written leakage also leaves out the layout's junction leakage, which the plain SPICE does not carry, so at ss_150C_1v60_lv1v20 it is no figure for a power budget (section Study, Leakage at the hot end). What was written and left out, with the figures, is in `reports/ci-sample.md`.
 
 The full run (`make full`, outside CI) adds the other twelve shipped corners: ff_100C_1v65, ff_100C_1v95, ff_n40C_1v56, ff_n40C_1v65, ff_n40C_1v76, ss_100C_1v40, ss_n40C_1v35, ss_n40C_1v40, ss_n40C_1v44, ss_n40C_1v60, ss_n40C_1v76 and tt_100C_1v80, each with its rails as named. `-corners full` reads the corners from the names of the kit's Liberty files (the two `_ccsnoise` files repeat tt_025C_1v80 and ff_n40C_1v95) and adds the own corners. It stops when the kit's files and the corner table disagree, and `bin/driftaudit corners` checks the same list against `signoff/driftaudit-full.limits.toml`, the full run's own limits file. The full run uses the code of the CI sample with that list of corners, and its sign-off is `signoff/driftaudit-full.toml`. A corner or cell left out by the full run stands in `signoff/left_out` as in the CI sample, with its pending row under the key of the configuration that drops it (`driftaudit-full:liberty:...`, and `driftaudit:liberty:...` as well for a corner of the CI sample). The left-out check judges the rows of the corners its drift run covers and leaves the others to the run that covers them. The summary of the full run is `reports/full-drift.md`, and its cost `reports/full-cost.md`. In `make full` on a clean clone at add5859 every shipped corner passed the kit median (12.36 % to 22.46 %) and nothing was left out. Its stages took 1806 s with eight workers, and its sign-off ended in SIGNOFF PASS when run again on the same build at 4bcf971, the commit that holds the samples of the CI sample written in the same mode.
 
@@ -155,7 +155,7 @@ Both shifters keep their output in a latch (nets `a_714_47#` and `a_620_911#` of
 
 In the CI sample run of `.ci/run` on a clean clone at de5a8e4 (`reports/study.md`), lsbuf_lh_hl_isowell_tap_2 powered down from A low at tt_025C_1v80_lv1v20 holds X at 0 V with `a_620_911#` at 0.339 V and draws 1349 pW on VPWR, 146 times its powered-on leakage of 9.27 pW. The plain DC point there has both latch nodes at 1.595 V, X at VPWR and 7.1 pW. At ff_n40C_1v95 the same held state draws 0.95 uW on each shifter. From A high both shifters hold X at VPWR below their powered-on leakage at every corner, so the fix in each finding is a clamp to 1 in the input domain while it is off, or an input rail kept on.
 
-A class whose signed median on the kit's index points lies beyond 10 % either way, a cell whose kit leakage is more than twice or under half of ours (both figures at least 1 pW, the floor of the leakage check), an output whose transition leaves the envelope below the shipped `max_capacitance` at the largest legal input slew, a shifter crossing at the hot or the crossing corner, a low-to-high crossing whose shifter saves more than 1 pW per bit, a shifter whose output leaves its rails or whose VPWR power rises above ten times its powered-on leakage once its input domain is off, and an extracted-layout leakage off ours by more than 5 % or 1 pW each become a row of `findings.csv`, whose `source` column is `study CORNER`, and the report lists them at its end. Every figure of ss_150C_1v60_lv1v20 is stated as a model extrapolation, and each written library's first comment names the device models and netlists it was measured on.
+A class whose signed median on the kit's index points lies beyond 10 % either way, a cell whose kit leakage is more than twice or under half of ours (both figures at least 1 pW, the floor of the leakage check), an output whose transition leaves the envelope below the shipped `max_capacitance` at the largest legal input slew, a shifter crossing at the hot or the crossing corner, a low-to-high crossing whose shifter saves more than 1 pW per bit, a shifter whose output leaves its rails or whose VPWR power rises above ten times its powered-on leakage once its input domain is off, and an extracted-layout leakage off ours by more than 5 % or 1 pW each become a row of `findings.csv`, whose `source` column is `study CORNER`, and the report lists them at its end. Every figure of ss_150C_1v60_lv1v20 is stated as a model extrapolation, and each written library's first comment names the device models and netlists it was measured on. At a shipped corner, timing sign-off keeps the shipped tables, because ours come from the plain SPICE without the layout's parasitics and the share of the drift that those explain is not yet measured (pending row `own:report:attribution`).
 
 ## OpenSTA with the shipped library
 
@@ -166,7 +166,7 @@ read_liberty $env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd
 read_liberty build/lib/tt_025C_1v80_lv1v20/lpflow__tt_025C_1v80_lv1v20.lib
 ```
 
-OpenSTA 3.1.0 takes the timing and power of a cell that both libraries hold from the library read last, and gives no warning. `get_lib_cells` may still name the other library, so it cannot show which tables are in use. Read the other way round, `report_dcalc`, `report_checks` and `report_power` use the shipped tables of every lpflow cell.
+OpenSTA 3.1.0 takes the timing and power of a cell that both libraries hold from the library read last, and gives no warning. `get_lib_cells` may still name the other library, so it cannot show which tables are in use. Read the other way round, `report_dcalc`, `report_checks` and `report_power` use the shipped tables of every lpflow cell. At a shipped corner, timing sign-off keeps the shipped tables, because ours come from the plain SPICE without the layout's parasitics and the share of the drift that those explain is not yet measured.
 
 `bin/driftaudit cycle` reads the two libraries in this order and fails unless the leakage that OpenSTA reports for isobufsrc_8 is the value of our library. In the CI sample run of `.ci/run` on a clean clone at 1dfd1ca, OpenSTA gives it 5.47e-12 W over the cycle (SLEEP low, A high half the time), our figure. With the order reversed it reports the shipped 1.054e-11 W, which the check rejects and names (test `cycle-order-reversed`).
 
