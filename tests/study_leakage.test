@@ -99,6 +99,15 @@ test study-leakage-junction {the written leakage is said to leave out the layout
     leakage_lines [leakage_section] "Our written leakage *"
 } -result [list "Our written leakage is what the kit's device models give on its netlists, and the extracted layout's ratio scales it where the findings list one. It leaves out the layout's junction leakage, which the plain SPICE does not carry: the extracted layout, which carries it, gives 1.20 to 1.50 times ours in these states at ss_100C_1v60 against 0.98 to 1.01 at tt_025C_1v80, so at ss_150C_1v60_lv1v20 our written leakage is no figure for a power budget. A power budget at ss_100C_1v60 takes the larger figure, which is the shipped one, as a bound that no run here explains."]
 
+test study-leakage-junction-none-hot {with no corner above 125 C in the table, no corner is named} -setup {
+    set saved $::driftaudit::corners::own
+    set ::driftaudit::corners::own {tt_025C_1v80_lv1v20 {anchor tt_025C_1v80}}
+} -body {
+    string match "*0.98 to 1.01 at tt_025C_1v80. A power budget*" [leakage_lines [leakage_section] "Our written leakage *"]
+} -cleanup {
+    set ::driftaudit::corners::own $saved
+} -result 1
+
 # The plain run against our written figure: 5 % of the plain run or 1 pW. 100 against
 # 95.3 is 4.7 within 4.765; against 95.2 it is 4.8 past 4.76. 10 against 10.99 is 0.99
 # within 1; against 11.01 it is 1.01 past 1.

@@ -409,9 +409,7 @@ proc ::driftaudit::study::leakage_sentences {points failed} {
     lappend lines "" "At $leakage_contrast the same states give [join $parts {, }] times ours."
     set exthot [leakage_range [lmap point $hot {leakage_ratio [dict get $point extracted] [dict get $point ours]}]]
     set extcontrast [leakage_range [lmap point $contrast {leakage_ratio [dict get $point extracted] [dict get $point ours]}]]
-    set above [lmap corner [::driftaudit::corners::all] {
-        expr {[dict get [::driftaudit::corners::get $corner] temp] > $::driftaudit::report::model_top ? $corner : [continue]}
-    }]
+    set above [lmap corner [::driftaudit::corners::all] {expr {[Extrapolated $corner] ? $corner : [continue]}}]
     set junction "It leaves out the layout's junction leakage, which the plain SPICE does not carry: the extracted layout, which carries it, gives $exthot times ours in these states at $leakage_hot against $extcontrast at $leakage_contrast"
     if {[llength $above]} {
         append junction ", so at [join $above {, }] our written leakage is no figure for a power budget"
